@@ -1,0 +1,188 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : fridtc fractional-N LO synthesizer datasheet
+.. ----------------------------------------------------------------------------
+
+fridtc datasheet
+================
+
+1. Design
+---------
+
+fridtc makes a 2.96 to 3.10 GHz LO from a 100 MHz reference on SKY130 at 1.8 V. The reference
+passes through a 9-bit variable-slope DTC before the PFD. A first-order modulator in the logic
+chooses the divider modulus each reference cycle (29 or 30 below R = 30, 30 or 31 above it), and
+the DTC delays the reference by (1 - r) oscillator periods for the residue r, so the divider
+edge and the delayed reference edge arrive together. A bang-bang flop compares the same two
+edges for the gain calibration that follows in later work. In the runs below the band, the pump
+trim, the flop trim and the DTC gain word are preset from block runs at the corner.
+
+All figures in this datasheet are schematic figures. No block is drawn yet.
+
+2. Ports
+--------
+
+The analog top ``fridtc`` has the ports in the next table. Digital levels are 0 and vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V plus or minus 5%
+   * - iref
+     - input
+     - 20 uA bandgap current into the pin
+   * - ref_in
+     - input
+     - 100 MHz CMOS reference
+   * - lo_p, lo_n
+     - output
+     - complementary CMOS LO, each driving sky130_fd_sc_hd__inv_8 and 20 fF
+   * - clk_ref, clk_div
+     - output
+     - buffered reference and divider output for the logic
+   * - bb_early
+     - output
+     - retimed bang-bang sign, high when the divider edge came first
+   * - dtc_code0..8, div_p0..3
+     - input
+     - DTC code, divider modulus minus 16
+   * - band0..2, icp_trim0..3, bb_trim0..4
+     - input
+     - oscillator band (band 0 is the highest), pump current, flop skew
+   * - preset_en, preset_sel0..3, cp_en, vco_en
+     - input
+     - filter preset, preset level (0.25 + 0.05 sel) vdd, pump and oscillator enables
+
+3. Timing
+---------
+
+The logic updates on the rising edge of clk_div, about 0.7 ns after the divider edge in the
+loop deck. The events of one cycle are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edge
+     - Note
+   * - acc and dtc_code for cycle k+1
+     - clk_div rising edge k
+     - the code delays reference edge k+1
+   * - div_p for cycle k+2
+     - clk_div rising edge k
+     - the divider latches its word while c3 is low and mo3 is high, so a word that changes up
+       to N - 9 input periods after an output edge sets the cycle after next; the logic sends
+       the carry of the next accumulation
+   * - dtc_code enters the DTC
+     - reference low phase
+     - the code latch holds through the ramp of the next edge
+   * - bang-bang decision for edge k
+     - ref_d rising edge k
+     - sampling flop
+   * - bb_early for edge k
+     - ref_d falling edge k
+     - retiming flop
+   * - pump enable
+     - clk_ref falling edge
+     - after two rising edges of clk_ref out of reset, so the first charge is a whole comparison
+
+4. Blocks
+---------
+
+Each block is one file in spice/. The next table gives the MOS instance count (kit standard
+cells counted by their transistors) and the first-cut figures at tt from the block benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MOS
+     - Figures at tt (schematic)
+     - Bench
+   * - vco, coil
+     - 20
+     - 2.798 to 3.271 GHz over 8 bands, step 1.62% or more, 109 MHz/V at mid-band, 5.2 mW,
+       1.33 V smallest differential swing
+     - vco
+   * - outbuf
+     - 16
+     - duty 50.4 to 51.0% over 8 samples, 2.6 mW
+     - outbuf
+   * - dtc
+     - 91
+     - 662.5 ps range, 1.296 ps step, INL 1.01 to 1.22 ps over 8 samples, 754 fs edge jitter
+       estimate at code 511
+     - dtc
+   * - pfd
+     - 88
+     - reset pulse 294 ps
+     - pfdcp
+   * - cp
+     - 46
+     - 201.2 uA up, 201.4 uA down at code 8, mismatch 0.29% from 0.4 to 1.4 V
+     - pfdcp
+   * - lf
+     - 0
+     - C1 81 pF, R1 9.8 kOhm, C2 2.8 pF, R3 5.7 kOhm, C3 1.4 pF (kit MIM and res_high_po)
+     - pfdcp
+   * - bias
+     - 21
+     - mirrors 20.06 uA, preset within 1.9 mV of (0.25 + 0.05 sel) vdd
+     - pfdcp
+   * - mmd (div23_cml, cml2cmos, 3 x div23_tspc)
+     - 186
+     - moduli 16 to 31 counted right, output delay spread 1.06 ps over the moduli, 3.6 mW
+     - mmd (make target)
+   * - bbpd
+     - 68
+     - decision threshold +2.1 ps at code 16, trim step 0.53 ps, range 16.4 ps
+     - bbpd (make target)
+
+5. Results over corners
+-----------------------
+
+The rows of the specification that have a bench are given in the next table, from the
+sign-off runs named in the last column.
+
+RESULTS_TABLE
+
+6. Closed loop
+--------------
+
+RESULTS_LOOP
+
+7. Run time
+-----------
+
+RESULTS_CPU
+
+8. Open items
+-------------
+
+Rows and parts not met or not built are kept in signoff/pending. The first-cut targets that the
+blocks miss are listed in the next table; none of them is a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Target
+     - Figure
+   * - pfd
+     - reset pulse 150 to 250 ps at every corner
+     - 235 ps at ff, 294 ps at tt, 381 ps at ss; the kit flip-flop's reset-to-output delay alone
+       spreads by 1.86 from ff to ss, more than the window allows
+   * - bbpd
+     - trim range plus or minus 8 ps at every corner
+     - the decision threshold is -11 ps at ss and +6.2 ps at ff, so the trim cannot centre it at
+       ss (failure 5.8)
+   * - dtc
+     - design INL 0.8 ps, edge jitter below 0.5 ps rms, 0.7 mW
+     - 1.05 ps, 754 fs (estimate), 1.3 to 1.7 mW
+   * - vco
+     - 7 mW, gain within 15% over 0.6 step of mid-rail
+     - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# dtc.py : DTC delay, INL and jitter bench
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fridtc import corners, inl, ngspice
+from fridtc.lockmeas import MeasurementError, crossings
+
+PERIOD     = 10e-9
+FIRST_EDGE = 2e-9
+CODE_DELAY = 0.5e-9          # code moves this long after each reference edge, as in the loop
+EDGE       = 100e-12
+STEP       = 50e-12
+SLOWEST_LO = 338e-12
+BITS       = 9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- stimulus
+def code_sources(codes, vdd):
+    """PWL sources for c0..c8 that load code k while the edge before k is high."""
+    codes = np.asarray(codes, dtype=int)
+    lines = []
+    for bit in range(BITS):
+        levels = (codes >> bit) & 1
+        points = [(0.0, levels[0] * vdd)]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                start = FIRST_EDGE + (index - 1) * PERIOD + CODE_DELAY
+                points.append((start, levels[index - 1] * vdd))
+                points.append((start + EDGE, levels[index] * vdd))
+        text = " ".join(f"{time:.4e} {value:g}" for time, value in points)
+        lines.append(f"vcode{bit} code{bit} 0 pwl({text})")
+        lines.append(f"rcode{bit} code{bit} c{bit} 1k")
+    return lines
+
+
+def bench_core(header_path, netlist_path, vdd):
+    """Supply, reference driver, DTC and its flop loads."""
+    return [
+        "* dtc bench",
+        f".include {header_path}",
+        f".include {corners.HD_SPICE}",
+        f".include {netlist_path}",
+        f"vvdd vdd 0 {vdd}",
+        "xdut in out c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 dtc",
+        "",
+        "* flop loads of the PFD and the bang-bang detector",
+        "xpfd out vdd vdd 0 0 vdd vdd qpfd sky130_fd_sc_hd__dfrtp_1",
+        "xbbpd out vdd vdd 0 0 vdd vdd qbbpd sky130_fd_sc_hd__dfrtp_1",
+        "cw_out out 0 5f",
+    ]
+
+
+def sweep_deck(header_path, netlist_path, codes, vdd):
+    """One transient with one reference edge per code, plus a first edge to settle the latch."""
+    codes = np.concatenate([[codes[0]], codes])
+    stop = FIRST_EDGE + (len(codes) - 0.5) * PERIOD
+    lines = bench_core(header_path, netlist_path, vdd)
+    lines += [
+        "",
+        "* reference through a kit inverter, codes through 1 kohm like a small buffer",
+        f"vref refb 0 pulse({vdd} 0 {FIRST_EDGE - 2 * EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "xref refb 0 0 vdd vdd in sky130_fd_sc_hd__inv_2",
+        "",
+    ]
+    lines += code_sources(codes, vdd)
+
+    # Dynamic gmin stepping fails at ss and ff and its warning reads as a failed run, so the
+    # operating point goes straight to source stepping. trtol=1 holds edge times to 0.1 ps.
+    lines += [
+        "",
+        ".option reltol=1e-4 trtol=1 klu gminsteps=0",
+        ".control",
+        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        "set wr_singlescale",
+        "set numdgt=14",
+        "wrdata sweep.txt v(in) v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- delay sweep
+def measured_codes():
+    carries = [2 ** bit - 1 for bit in range(2, BITS + 1)]
+    return np.unique(np.concatenate([np.arange(0, 512, 4), carries]))
+
+
+def delays(header_path, netlist_path, folder, codes, vdd):
+    """Delay from in to out rising, at vdd/2, for each code (seconds)."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 1 or codes.size == 0 or codes.min() < 0 or codes.max() > 511:
+        raise BenchError("codes must be a non-empty list within 0..511")
+    folder = Path(folder)
+    ngspice.run(sweep_deck(header_path, netlist_path, codes, vdd), folder, "sweep")
+    time, v_in, v_out = ngspice.read_wrdata(folder / "sweep.txt")
+    start = crossings(time, v_in, vdd / 2)
+    stop = crossings(time, v_out, vdd / 2)
+    if start.size != codes.size + 1:
+        raise BenchError(f"{start.size} reference edges, {codes.size + 1} expected")
+    stop_index = np.searchsorted(stop, start)
+    if stop_index[-1] >= stop.size:
+        raise BenchError("the last reference edge has no output edge")
+    result = stop[stop_index] - start
+    if np.any(result <= 0) or np.any(result >= PERIOD / 2):
+        raise BenchError("an output edge falls outside the high phase of its reference edge")
+    return result[1:]
+
+
+# ---------------------------------------------------------------- jitter
+def noise_deck(header_path, netlist_path, vdd, sink):
+    """.noise at code 511 with the ramp held at the comparator threshold by a bench sink."""
+    lines = bench_core(header_path, netlist_path, vdd)
+    lines += [f"vin in 0 dc {vdd} ac 1"]
+    lines += [f"vc{bit} c{bit} 0 {vdd}" for bit in range(BITS)]
+    lines += [
+        "isink xdut.ramp 0 dc 0",
+        "",
+        "* the latch holds while in is high, so its store nodes need rshunt for a DC path",
+        ".option gminsteps=0 rshunt=1e12",
+        ".control",
+        f"dc isink 0 {sink:.4e} {sink / 400:.4e}",
+        f"meas dc hold when v(xdut.cmp)={vdd / 2}",
+        "print hold",
+        "alter isink dc = $&hold",
+        "noise v(xdut.cmp) vin dec 20 1e4 1e12",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_slope(header_path, netlist_path, folder, vdd):
+    """Slope of the comparator output through mid-supply (0.6 to 0.4 vdd) at code 511 (V/s)."""
+    lines = sweep_deck(header_path, netlist_path, [511, 511], vdd).splitlines()
+    index = lines.index("wrdata sweep.txt v(in) v(out)")
+    lines[index] = "wrdata cmp.txt v(xdut.cmp)"
+    ngspice.run("\n".join(lines) + "\n", folder, "slope")
+    time, volts = ngspice.read_wrdata(Path(folder) / "cmp.txt")
+    upper = crossings(time, volts, 0.6 * vdd, rising=False)
+    lower = crossings(time, volts, 0.4 * vdd, rising=False)
+    if upper.size < 2 or lower.size < 2 or not upper[-1] < lower[-1]:
+        raise BenchError("comparator output never fell cleanly at code 511")
+    return 0.2 * vdd / (lower[-1] - upper[-1])
+
+
+def jitter(header_path, netlist_path, folder, vdd):
+    """Estimated rms edge jitter at code 511 (seconds).
+
+    An estimate, not a transient result: comparator output noise at the static bias where it
+    switches, from 10 kHz to 1 THz, over the slope of the same node in the code 511 transient.
+    Holding the ramp there keeps the full kT/C of the ramp node, so the figure errs high.
+    """
+    folder = Path(folder)
+    sink = 2 * vdd / 300
+    found, _ = ngspice.run(noise_deck(header_path, netlist_path, vdd, sink), folder, "noise")
+    if "onoise_total" not in found or "hold" not in found:
+        raise BenchError("the noise run printed no total")
+    return found["onoise_total"] / edge_slope(header_path, netlist_path, folder, vdd)
+
+
+# ---------------------------------------------------------------- plot
+def plot(table, picture):
+    """Delay and INL against code from a saved delay table (code, seconds)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    codes, measured = np.loadtxt(table, unpack=True)
+    error = inl.inl(codes, measured)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    upper.plot(codes, measured * 1e12, lw=1)
+    upper.set_ylabel("delay (ps)")
+    lower.plot(codes, error * 1e12, lw=1)
+    lower.set_ylabel("INL (ps)")
+    lower.set_xlabel("code")
+    upper.set_title("DTC at tt, schematic (fridtc.benches.dtc plot)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=100)
+
+
+# ---------------------------------------------------------------- signoff entry
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # The loop can ask for any code, so INL is taken over the full span 0..511, on every
+    # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
+    # neighbour in bits 0 and 1 alone, and the run takes a quarter of the time.
+    codes = measured_codes()
+    measured = delays(header, netlist, folder / "sweep", codes, vdd)
+    span = measured[-1] - measured[0]
+    lsb = span / 511
+    rms = jitter(header, netlist, folder / "noise", vdd)
+
+    np.savetxt(folder / "dtc_delays.txt", np.column_stack([codes, measured]), fmt="%d %.6e")
+    print(f"range_ps = {span * 1e12:.3f}")
+    print(f"inl_ps = {inl.peak_inl(codes, measured) * 1e12:.4f}")
+    print(f"lsb_ps = {lsb * 1e12:.4f}")
+    print(f"codes_per_period = {SLOWEST_LO / lsb:.2f}")
+    print(f"jitter_fs = {rms * 1e15:.1f}")
+    print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["plot"]:
+            sys.exit(plot(*sys.argv[2:4]))
+        sys.exit(main())
+    except (BenchError, MeasurementError, ngspice.SimulationError, inl.InlError, KeyError, OSError) as failure:
+        print(f"dtc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# corners.py : corner model headers for design-time sweeps
+# ----------------------------------------------------------------------------
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "fridtc.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+COMBINED = KIT / "libs.tech" / "combined"
+HD_SPICE = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
+               "models_resistors", "models_capacitors")
+
+
+def corners():
+    """Corners of the locked limits, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(name, seed=1):
+    """Model includes, temperature and supply of one corner, as signoff lays them."""
+    corner = corners()[name]
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    lines = [f"* {name}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+             f".include {COMBINED}/continuous/parameters_res_{res}.spice",
+             f".include {COMBINED}/continuous/parameters_cap_{cap}.spice"]
+    lines += [f".include {COMBINED}/continuous/{file}.spice" for file in MODEL_FILES]
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice"]
+    rescap = f"res_{res}__cap_{cap}" if (res, cap) != ("nom", "nom") else "res_typical__cap_typical"
+    lines += [f".include {COMBINED}/rescap/{rescap}.spice",
+              f".include {COMBINED}/rescap/{rescap}__lin.spice"]
+    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_header(name, folder):
+    path = Path(folder) / f"header_{name}.spice"
+    path.write_text(header(name))
+    return path

@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# ngspice.py : batch ngspice runs and their printed figures
+# ----------------------------------------------------------------------------
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILED = re.compile(r"(?im)^\s*(error\b|.*\bfailed\b|.*timestep too small|.*singular matrix|.*no such vector)")
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name="run", minutes=30):
+    """Run one deck in its own folder, one thread, and return (figures, log text)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: no result within {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = failure(text)
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed ({bad or 'exit %d' % done.returncode}); see {log}")
+    return figures(text), text
+
+
+def failure(text):
+    """First line of a log that shows a failed run, or None.
+
+    A gmin or source stepping attempt that fails is forgiven when a later
+    stepping method completes the operating point.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILED.match(line):
+            continue
+        if "stepping failed" in line and any("stepping completed" in later for later in lines[index + 1:]):
+            continue
+        return line.strip()
+    return None
+
+
+def figures(text):
+    """Every 'name = number' line of a log, last value kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file as a list of numpy arrays (x, y pairs interleaved as written)."""
+    import numpy
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path}: no data")
+    return [data[:, column] for column in range(data.shape[1])]
+
+
+def child_cpu_seconds():
+    """CPU time of every simulator run this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_pfdcp.py : pump charge and PFD pulse measurements
+# ----------------------------------------------------------------------------
+import numpy
+import pytest
+
+from fridtc.benches import pfdcp
+from fridtc.lockmeas import MeasurementError
+
+CYCLES = 12
+RAMP   = 2e-12
+STEP   = 0.5e-12
+
+
+def pulses(width, height, cycles=CYCLES, delay=0.0):
+    """Trapezoid pulses of one width (at half height) on every reference edge."""
+    stop = pfdcp.FIRST_EDGE + cycles * pfdcp.PERIOD
+    time = numpy.arange(0, stop + STEP / 2, STEP)
+    phase = (time - pfdcp.FIRST_EDGE - delay) % pfdcp.PERIOD
+    rise = numpy.clip((phase + RAMP / 2) / RAMP, 0, 1)
+    fall = numpy.clip((width + RAMP / 2 - phase) / RAMP, 0, 1)
+    shape = numpy.where(time >= pfdcp.FIRST_EDGE + delay - RAMP, numpy.minimum(rise, fall), 0.0)
+    return time, height * shape, stop
+
+
+def trace(width, current, cycles=CYCLES):
+    time, charge, stop = pulses(width, current, cycles)
+    _, up, _ = pulses(width, 1.8, cycles)
+    return {"time": time, "charge": charge, "up": up, "dn": up.copy(), "stop": stop}
+
+
+# ---------------------------------------------------------------- charge per cycle
+def test_charge_known_answer():
+    assert pfdcp.charge_per_cycle(trace(100e-12, 200e-6), 8) == pytest.approx(20e-15, rel=1e-3)
+
+
+def test_charge_factor_of_two_and_sign():
+    single = pfdcp.charge_per_cycle(trace(100e-12, 200e-6), 8)
+    assert pfdcp.charge_per_cycle(trace(200e-12, 200e-6), 8) == pytest.approx(2 * single, rel=1e-3)
+    assert pfdcp.charge_per_cycle(trace(100e-12, -200e-6), 8) == pytest.approx(-single, rel=1e-3)
+
+
+def test_charge_garbled_raises():
+    bad = trace(100e-12, 200e-6)
+    bad["charge"][len(bad["charge"]) // 2] = numpy.nan
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.charge_per_cycle(bad, 8)
+
+    short = trace(100e-12, 200e-6)
+    short["charge"] = short["charge"][:-10]
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.charge_per_cycle(short, 8)
+
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.charge_per_cycle(trace(100e-12, 200e-6, cycles=4), 8)
+
+    with pytest.raises(KeyError):
+        pfdcp.charge_per_cycle({"time": short["time"], "stop": short["stop"]}, 8)
+
+
+# ---------------------------------------------------------------- pulse widths
+def test_widths_known_answer():
+    widths = pfdcp.pulse_widths(trace(300e-12, 200e-6), "up", 0.9, 8)
+    assert widths.size == 8
+    assert widths == pytest.approx(numpy.full(8, 300e-12), abs=0.5e-12)
+
+
+def test_widths_factor_of_two():
+    short = pfdcp.pulse_widths(trace(300e-12, 200e-6), "dn", 0.9, 8).mean()
+    long = pfdcp.pulse_widths(trace(600e-12, 200e-6), "dn", 0.9, 8).mean()
+    assert long / short == pytest.approx(2, rel=1e-3)
+
+
+def test_widths_inverted_pulse_measures_high_time():
+    data = trace(300e-12, 200e-6)
+    data["up"] = 1.8 - data["up"]
+    width = pfdcp.pulse_widths(data, "up", 0.9, 8).mean()
+    assert width == pytest.approx(pfdcp.PERIOD - 300e-12, abs=0.5e-12)
+
+
+def test_widths_garbled_raises():
+    flat = trace(300e-12, 200e-6)
+    flat["up"] = numpy.zeros_like(flat["up"])
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.pulse_widths(flat, "up", 0.9, 8)
+
+    broken = trace(300e-12, 200e-6)
+    broken["up"][100] = numpy.nan
+    with pytest.raises(MeasurementError):
+        pfdcp.pulse_widths(broken, "up", 0.9, 8)
+
+
+# ---------------------------------------------------------------- trim bits
+def test_bits_order():
+    assert pfdcp.bits(8, 4, 1.8) == [0.0, 0.0, 0.0, 1.8]
+    assert pfdcp.bits(1, 4, 1.8) == [1.8, 0.0, 0.0, 0.0]
+    assert pfdcp.bits(5, 3, 1.0) == [1.0, 0.0, 1.0]

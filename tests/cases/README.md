@@ -1,0 +1,1 @@
+Test inputs that the project writes itself are kept here.
