@@ -148,17 +148,171 @@ cells counted by their transistors) and the first-cut figures at tt from the blo
 The rows of the specification that have a bench are given in the next table, from the
 sign-off runs named in the last column.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Lowest frequency (GHz)
+     - at most 2.96
+     - 2.798
+     - 2.666
+     - 2.943
+     - vco bench
+   * - Highest frequency (GHz)
+     - at least 3.10
+     - 3.271
+     - 3.120
+     - 3.431
+     - vco bench
+   * - Band overlap (% of a step)
+     - at least 20
+     - 63.6
+     - 39.8
+     - 87.4
+     - vco bench
+   * - Reference spur (dBc)
+     - at most -42
+     - -101.7
+     - -94.9
+     - -94.3
+     - pfdcp bench
+   * - DTC range (ps)
+     - at least 360
+     - 662.5
+     - 1094.9
+     - 396.7
+     - dtc bench
+   * - DTC INL, 8 mismatch samples (ps)
+     - at most 1.5
+     - 1.01 to 1.22
+     -
+     -
+     - dtc bench
+   * - Duty cycle, 8 mismatch samples (%)
+     - 45 to 55
+     - 50.4 to 51.0
+     - 50.5 to 51.3
+     - 48.7 to 49.1
+     - outbuf bench
+   * - Lock error (ps)
+     - at most 20
+     - 6.27
+     - 2.95
+     - 6.15
+     - loop bench, settling run
+   * - Power (mW)
+     - at most 90
+     - 13.3
+     -
+     -
+     - loop bench, transistor cycles
+
+The oscillator, pump, DTC and duty figures are from one sign-off run of those four benches on
+the committed cells (signoff run with the loop bench left out). The loop figures are from
+``make loop-tt`` and the same bench at ss and ff.
 
 6. Closed loop
 --------------
 
-RESULTS_LOOP
+The loop bench (fridtc/benches/loop.py) makes three runs a corner on R = 30.3, each preset to
+the lock values of the corner: the band and control voltage from the oscillator's tuning sweep
+at the bench's own time step, and the DTC gain word from a two-code DTC run.
+
+A lock run with every block as transistors does not fit in 30 CPU-minutes. At tt the deck
+holds 548 MOS instances in the IP and 214 in the bench's kit cells (logic port buffers, the LO
+loads and the reference drivers), and one time point costs about 11 ms, so 1.9 us at 50 points
+an oscillator cycle takes about an hour. The settling run therefore uses an oscillator and a
+divider fitted to their benches at the corner: a digital oscillator whose frequency follows the
+measured tuning curve of the lock band, and a counting divider with the transistor divider's
+one-cycle word latency. Every other block is transistors. Ten reference cycles with every block
+as transistors, started in lock with a 60 ps error, show the divider count and the sign of the
+correction. The results at tt are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Value
+   * - settling run, fitted oscillator and divider, 1.9 us
+     - start error at pump enable
+     - 650 ps
+   * -
+     - lock error (peak over the last 20 cycles, phase fitted over 40)
+     - 6.27 ps
+   * -
+     - mean divider-minus-reference error over the last 20 cycles
+     - +40.9 ps
+   * -
+     - CPU time, time points, MOS instances
+     - 23.9 min, 198 596, 556
+   * - step run, fitted oscillator and divider, 30.3 to 30.32 after 50 ns, 0.7 us
+     - ratio over the last 100 ns
+     - 30.3233
+   * -
+     - peak phase error
+     - 245 ps
+   * - ten transistor cycles, started 60 ps late
+     - divider intervals counted wrong
+     - 0
+   * -
+     - control voltage change
+     - -50.3 mV (the right sign)
+   * -
+     - analog supply power over the last five cycles
+     - 13.3 mW
+
+The lock transient at tt is plotted in doc/plots/lock_tt.png. The runs outside CI are given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make loop-full`` (lock run, every block as transistors)
+     - RESULT_FULL
+   * - ``make loop-cp-off`` (pump held off)
+     - RESULT_CPOFF
+   * - ``make loop-step-29`` (transistors, 29.70 to 29.72)
+     - the divider counted 30 where the modulator asked for 29 in 22 of 65 intervals, so the
+       mean modulus was 29.81 and the ratio over the last 100 ns 29.775; the divider bench counts
+       the same word sequence right with a sine source (failure 7.4, open)
 
 7. Run time
 -----------
 
-RESULTS_CPU
+The time of each bench at one corner is given in the next table. CI prints the same table for
+its own run. Command benches report the CPU time of their ngspice runs; decks report the
+elapsed time of their single-thread run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at one corner
+     - Minutes
+   * - loop
+     - 1
+     - 40.3 at tt (lock run 23.9, step run 9.9, transistor cycles 4.6, block measurements and
+       pre-runs 1.9)
+   * - dtc
+     - 1 nominal and 8 samples at tt
+     - about 1.5 a run, 18 for the bench
+   * - pfdcp
+     - 1
+     - about 1
+   * - vco
+     - 1
+     - 0.2
+   * - outbuf
+     - 1 nominal and 8 samples a corner
+     - about 0.2 a run
 
 8. Open items
 -------------

@@ -121,10 +121,10 @@ The four cases of the second review are listed in the next table.
        N - 4 input periods), so a word that changes up to N - 9 periods after
        an output edge sets the next full cycle; the logic sends the word one
        accumulation ahead.
-     - Fixed. fridtc/benches/mmd.py checks 29,30,29,30,30,29 and 30,31,30 with
-       words changing 0.7 ns after each edge at tt, ss and ff (0 count errors,
-       schematic). The transistor step case from R = 29.70 to 29.72 is in
-       section 3.
+     - Still open, and listed. The divider bench (fridtc/benches/mmd.py) counts
+       29,30,29,30,30,29 and 30,31,30 with words changing 0.7 ns after each edge
+       at tt, ss and ff without error (schematic), but the transistor step case
+       from R = 29.70 to 29.72 in the closed loop miscounts (section 3).
    * - 4
      - The drawn DTC has no configuration that requires DRC and LVS.
      - A second configuration of kind analog for the dtc cell, with layout,
@@ -135,7 +135,24 @@ The four cases of the second review are listed in the next table.
 3. Runs outside CI
 ------------------
 
-The runs below were made once outside CI, at tt on the schematic.
+The runs in the next table were made once outside CI, at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Covers
+     - Result
+   * - ``make loop-cp-off``
+     - DR-6, an open loop must fail the lock row
+     - RESULT_CPOFF
+   * - ``make loop-full``
+     - DR-7, lock run with every block as transistors
+     - RESULT_FULL
+   * - ``make loop-step-29``
+     - second review, case 3, transistor step from R = 29.70 to 29.72
+     - the divider counted 30 for 29 in 22 of 65 intervals (mean modulus 29.81), so the case
+       stays open; the divider bench counts the same word sequence right with a sine source
 
 4. Logic bridges in the loop deck
 ---------------------------------

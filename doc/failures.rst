@@ -186,3 +186,21 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    slower than without them. Outputs that the logic holds constant are now
    driven by the tie cell (conb_1) that synthesis maps constants to, the two
    bench-driven inputs go through 1 kOhm, and the run uses device bypass.
+
+7.4 Divider count in the loop deck depends on the time step (open)
+   In the closed loop on transistors a 31 was counted as 32 at R = 30.3 with a
+   10 ps longest step, and at 6.5 ps in a 0.7 us step run at R = 29.7 about a
+   third of the 29s were counted as 30. The same run at 5 ps counted right,
+   and the divider bench counts the same word sequences right with a sine
+   source at 8.4 ps. The ten transistor cycles of the loop bench count right at
+   tt, but at ss they counted every interval as 30, losing both 31s. Not fixed: whether the divider has too little timing margin with the
+   oscillator's own tank waveform, or the count is a numerical artefact of the
+   step, is not settled yet.
+
+7.5 Fitted divider applied the word one cycle early
+   The bench-only counting divider raised its output in the middle of the
+   count and loaded its modulus eight cycles later, so a word that changed
+   after an output edge set the cycle in progress, one cycle earlier than the
+   transistor divider. The settling run then showed a 330 ps error after every
+   31. Fix: the fitted divider's output rises at the reload, which gives the
+   transistor divider's one-cycle latency.

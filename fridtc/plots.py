@@ -32,7 +32,7 @@ def vco_tuning(table, path, title="vco tuning, tt"):
 
 
 # ---------------------------------------------------------------- lock transient
-def lock_transient(run, path, title="lock run, tt"):
+def lock_transient(run, path, title="lock run, tt, fitted oscillator and divider"):
     """Divider-minus-reference error and control voltage of one closed-loop run folder."""
     import numpy
     import matplotlib

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from fridtc import corners, cosim, lockmeas, modulator, ngspice
+from fridtc.benches import pfdcp
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
@@ -136,10 +137,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "xri2      ref_b    0 0 vddd vddd ref_in  sky130_fd_sc_hd__inv_4",
         "",
         "* bandgap current, 1.2 V over 60 kOhm res_high_po",
-        "vbg       nbg      0        1.2",
-        "xrbg      nbg      nbg_s 0  sky130_fd_pr__res_high_po_0p35 l=63.4",
-        "vbg_s     nbg_s    0        0",
-        "fbg       vdda     iref     vbg_s 1",
+        *pfdcp.bandgap_lines(),
         "",
         "* bench controls of the logic",
         f"vrst      rst_src  0        {reset}",
@@ -313,11 +311,13 @@ def settle(setup, folder, header, vdd, lock, stop, ratio=RATIO):
     """Lock run from the start error; returns start error, lock error and the run folder."""
     div0, delay = setup.pairing(folder, header, vdd, lock)
     ref_delay = div0 + START_ERROR - delay
-    run = setup.run("lock", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, stop, 45)
+    run = setup.run("lock", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, stop, 80)
     source, ref_d, div, pump_on, _ = edges(run, vdd)
-    first = np.searchsorted(ref_d, pump_on[0]) if pump_on.size else ref_d.size
+    # with the pump held off, the error is taken where the pump would have started
+    on = pump_on[0] if pump_on.size else ref_delay + 1e-9 + 3 * T_REF
+    first = np.searchsorted(ref_d, on)
     if first + 3 > ref_d.size:
-        raise BenchError("the pump never turned on in the lock run")
+        raise BenchError("the lock run ended before the pump could act")
     start = lockmeas.start_error(ref_d[first:], div, cycles=3)
     lo = ngspice.read_wrdata(run / "lo_p.txt")
     lo_edges = lockmeas.crossings(lo[0], lo[1], vdd / 2)
@@ -332,7 +332,7 @@ def step(setup, folder, header, vdd, lock):
     """Channel step from 30.3 to 30.32, started in lock."""
     div0, delay = setup.pairing(folder, header, vdd, lock)
     ref_delay = div0 - delay
-    run = setup.run("step", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, STEP_RUN, 30,
+    run = setup.run("step", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, STEP_RUN, 60,
                     step_at=ref_delay + STEP_AT)
     source, ref_d, div, _, _ = edges(run, vdd)
     errors = lockmeas.pair_errors(ref_d, div)
@@ -410,13 +410,13 @@ def main(argv=None):
         settling = Setup("fitted", netlist, folder, lock, params, vdd, fitted=True)
     if options.step_only:
         ratio, peak = step(settling, folder, header, vdd, lock)
-        print(f"step_run = {settling.name}")
+        print(f"step run on the {settling.name} set-up")
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
         print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
         return 0
     start, error, final, _ = settle(settling, folder, header, vdd, lock, options.lock_run, options.ratio)
-    print(f"lock_run = {settling.name}")
+    print(f"lock run on the {settling.name} set-up")
     print(f"start_error_ps = {start * 1e12:.2f}")
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"final_phase_error_ps = {final * 1e12:.2f}")
@@ -431,7 +431,7 @@ def main(argv=None):
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
 
     # ten transistor cycles started in lock: count, correction sign, power
-    if not behavioural:
+    if not behavioural and not options.cp_off:
         transistors = Setup("transistor", netlist, folder, lock, params, vdd)
         errors, change, power = cycles(transistors, folder, header, vdd, lock, params)
         print(f"cycles_count_errors = {errors}")
@@ -439,7 +439,7 @@ def main(argv=None):
         print(f"power_mw = {power * 1e3:.3f}")
         if errors:
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles")
-        if not options.cp_off and change >= 0:
+        if change >= 0:
             failed.append("the control voltage did not fall for a reference that came late")
 
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
