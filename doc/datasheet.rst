@@ -267,6 +267,45 @@ correction. The results at tt are given in the next table.
      - analog supply power over the last five cycles
      - 13.3 mW
 
+The same bench at every corner gives the results in the next table. At ss the ten transistor
+cycles counted every interval as 30 where the modulator asked for two 31s, so the bench fails
+there and the lock row at every corner stays on the pending list (failure 7.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start error (ps)
+     - Lock error (ps)
+     - Count errors in ten cycles
+     - Control voltage change (mV)
+     - Power (mW)
+     - Lock run, bench (CPU min)
+   * - tt
+     - 650
+     - 6.27
+     - 0
+     - -50.3
+     - 13.3
+     - 23.9, 40.3
+   * - ss
+     - 654
+     - 2.95
+     - 2
+     - -102.7
+     - 11.3
+     - 22.2, 36.5
+   * - ff
+     - 648
+     - 6.15
+     - 0
+     - -59.9
+     - 15.8
+     - 27.3, 44.2
+
+These runs were made with the bench's bandgap resistor at 64 kOhm (iref 18.7 uA at tt); the
+fixture now uses the pump bench's 60 kOhm resistor, and CI's run gives the figures at 20 uA.
+
 The lock transient at tt is plotted in doc/plots/lock_tt.png. The runs outside CI are given
 in the next table.
 

@@ -204,3 +204,10 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    transistor divider. The settling run then showed a 330 ps error after every
    31. Fix: the fitted divider's output rises at the reload, which gives the
    transistor divider's one-cycle latency.
+
+7.6 Logic not loaded in a run folder with capitals in its path
+   ngspice lowers the case of a whole netlist line, the d_cosim model's
+   sim_args string too, so in a folder such as /tmp/ci.RLN5 the compiled logic
+   was not found and the cosimulation ran with no inputs or outputs. Fix: the
+   loop deck names the compiled logic by a lower-case path relative to its run
+   folder, and the deck generator refuses a path that ngspice would change.

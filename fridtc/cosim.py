@@ -78,6 +78,7 @@ def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), 
                dropped=(), constants=None):
     """d_cosim instance, bridges, port buffers and wire loads of the logic.
 
+    vvp is the compiled logic's path as the run folder sees it, best relative.
     nets maps a logic port bit (clk_div, dtc_code3) to its deck net; by
     default they have the same name. The deck includes the kit cells. Nets in
     extra_in and extra_out are bench-only bits ahead of din and dout, bridged
@@ -86,6 +87,9 @@ def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), 
     that the logic holds constant to their value; synthesis maps such an
     output to a tie cell, so the tie cell drives the net in place of a buffer.
     """
+    # ngspice lowers the case of the whole netlist line, model strings too
+    if str(vvp) != str(vvp).lower():
+        raise CosimError(f"{vvp}: ngspice would lower the case of this path; give a lower-case one")
     nets = dict(nets or {})
     net = lambda name: nets.get(name, name)
     supply = f"{vss} {vss} {vdd} {vdd}"
@@ -124,7 +128,7 @@ def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), 
         lines.append(f"cw_{net(name):<16} {net(name):<12} {vss} {wire:<6} $ {WIRE_UM} um from the logic")
 
     lines += ["",
-              f".model logic_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).resolve()}\"]",
+              f".model logic_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
               f"+ delay={LOGIC_DELAY:g}",
               f".model logic_adc   adc_bridge in_low={{{level}/2}} in_high={{{level}/2}}",
               f"+ rise_delay={SENSE_DELAY:g} fall_delay={SENSE_DELAY:g}",
@@ -140,7 +144,7 @@ def prepare(folder, corner="tt", **params):
     vvp = compile_logic(folder, **params)
     header = corners.header(corner) + f".include {corners.HD_SPICE}\n"
     (folder / "header.spice").write_text(header)
-    (folder / "logic.spice").write_text("\n".join(deck_lines(vvp)) + "\n")
+    (folder / "logic.spice").write_text("\n".join(deck_lines(vvp.name)) + "\n")
     return folder
 
 

@@ -188,7 +188,7 @@ def test_compile_logic_rejects_bad_parameters(tmp_path):
 
 def test_deck_lines_order_and_explicit_bridges(tmp_path):
     vvp = cosim.compile_logic(tmp_path, NINT=30, FRAC=19661, GAIN=GAIN)
-    lines = cosim.deck_lines(vvp, nets={"clk_div": "div_out"})
+    lines = cosim.deck_lines(vvp.name, nets={"clk_div": "div_out"})
     text = "\n".join(lines)
     nets = cosim.output_nets()
     assert len(nets) == 32
@@ -197,14 +197,19 @@ def test_deck_lines_order_and_explicit_bridges(tmp_path):
     assert "xlogic_clk_div      div_out" in text and "cw_div_out" in text
     for key in ("delay=", "rise_delay=", "fall_delay=", "t_rise=", "t_fall=", "input_load="):
         assert key in text
-    assert str(vvp.resolve()) in text
+    assert f'sim_args=["{vvp.name}"]' in text
     assert sum(line.startswith("xlogic_") for line in lines) == 35
     assert sum(line.startswith("rlogic_") for line in lines) == 2
 
 
+def test_deck_lines_refuse_a_path_ngspice_would_lower():
+    with pytest.raises(cosim.CosimError):
+        cosim.deck_lines("/tmp/Run.A1/fridtc_cosim.vvp")
+
+
 def test_deck_lines_tie_constant_outputs(tmp_path):
     vvp = cosim.compile_logic(tmp_path, NINT=30, FRAC=19661, GAIN=GAIN)
-    lines = cosim.deck_lines(vvp, constants={"band2": 1, "band1": 0})
+    lines = cosim.deck_lines(vvp.name, constants={"band2": 1, "band1": 0})
     high = [line for line in lines if line.startswith("xlogic_band2 ")]
     low = [line for line in lines if line.startswith("xlogic_band1 ")]
     assert high and high[0].split()[5:8] == ["band2", "logic_band2_lo", cosim.TIE_CELL]

@@ -292,9 +292,12 @@ class Setup:
             self.extra.update(extra_in=["behav_vco_clk"], extra_out=["behav_div"], dropped=["vco_en"])
 
     def run(self, label, folder, header, vdd, lock, ref_delay, release, stop, minutes, step_at=None):
-        text = deck(header, self.cells, vdd, self.vvp, lock, ref_delay, release, stop,
+        name = f"{label}_{self.name}"
+        # relative, because ngspice lowers the case of an absolute path in a model line
+        vvp = os.path.relpath(self.vvp, folder / name)
+        text = deck(header, self.cells, vdd, vvp, lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, **self.extra)
-        return simulate(f"{label}_{self.name}", folder, text, minutes)
+        return simulate(name, folder, text, minutes)
 
     def pairing(self, folder, header, vdd, lock):
         """Divider phase and DTC path delay from a short run with the logic in reset."""
@@ -449,4 +452,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, lockmeas.MeasurementError, ngspice.SimulationError, cosim.CosimError) as error:
+        print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
