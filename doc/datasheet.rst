@@ -303,8 +303,11 @@ there and the lock row at every corner stays on the pending list (failure 7.4).
      - 15.8
      - 27.3, 44.2
 
-These runs were made with the bench's bandgap resistor at 64 kOhm (iref 18.7 uA at tt); the
-fixture now uses the pump bench's 60 kOhm resistor, and CI's run gives the figures at 20 uA.
+These runs were made with the bench's bandgap resistor at 64 kOhm (iref 18.7 uA at tt). The
+fixture now uses the pump bench's 60 kOhm resistor, and the signoff run of CI's test command on
+a clean clone gave, at 20 uA: lock error 6.84, 2.54 and 5.65 ps at tt, ss and ff; power 13.7
+mW at tt; two count errors at ss again; lock runs of 26.6, 24.1 and 30.0 CPU-minutes with
+eight runs sharing the machine.
 
 The lock transient at tt is plotted in doc/plots/lock_tt.png. The runs outside CI are given
 in the next table.
@@ -315,9 +318,15 @@ in the next table.
    * - Run
      - Result
    * - ``make loop-full`` (lock run, every block as transistors)
-     - RESULT_FULL
+     - lock error 17.4 ps (limit 20), start error 752 ps, 185 divider intervals counted right;
+       the lock run took 52.0 CPU-minutes for 295 061 time points with 762 MOS instances, over
+       the 30-minute budget (schematic, iref 18.7 uA). A first attempt stopped at a 45-minute
+       wall-clock time-out
    * - ``make loop-cp-off`` (pump held off)
-     - RESULT_CPOFF
+     - lock error 23.5 ps, over the 20 ps limit, so the row fails as it must; the mean
+       divider-minus-reference error of the last 20 cycles had drifted to -785 ps (fitted
+       settling run, schematic, iref 18.7 uA). The margin over the limit is small because the
+       preset frequency is close to the channel and the phase is fitted over 40 cycles
    * - ``make loop-step-29`` (transistors, 29.70 to 29.72)
      - the divider counted 30 where the modulator asked for 29 in 22 of 65 intervals, so the
        mean modulus was 29.81 and the ratio over the last 100 ns 29.775; the divider bench counts

@@ -145,10 +145,16 @@ The runs in the next table were made once outside CI, at tt on the schematic.
      - Result
    * - ``make loop-cp-off``
      - DR-6, an open loop must fail the lock row
-     - RESULT_CPOFF
+     - lock error 23.5 ps, over the 20 ps limit, so the row fails as it must; the mean
+       divider-minus-reference error of the last 20 cycles had drifted to -785 ps (fitted
+       settling run, schematic, iref 18.7 uA). The margin over the limit is small because the
+       preset frequency is close to the channel and the phase is fitted over 40 cycles
    * - ``make loop-full``
      - DR-7, lock run with every block as transistors
-     - RESULT_FULL
+     - lock error 17.4 ps (limit 20), start error 752 ps, 185 divider intervals counted right;
+       the lock run took 52.0 CPU-minutes for 295 061 time points with 762 MOS instances, over
+       the 30-minute budget (schematic, iref 18.7 uA). A first attempt stopped at a 45-minute
+       wall-clock time-out
    * - ``make loop-step-29``
      - second review, case 3, transistor step from R = 29.70 to 29.72
      - the divider counted 30 for 29 in 22 of 65 intervals (mean modulus 29.81), so the case

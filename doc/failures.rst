@@ -102,6 +102,22 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    step-to-step ripple into a 4 fC false charge. Fix: integrate on the
    simulator's own time points.
 
+4.5 Pump current twice its design value
+   In the reduced pump a narrow trim unit (w = 0.77) was mirrored from a wide
+   diode (w = 7.7), and the narrow pfet carries about twice the current per
+   width, so the pump gave 411 uA for 200. Fix: the diode is built from the
+   same narrow unit (m = 20).
+
+4.6 Binary preset divider came out with equal weights
+   m and mult are ignored by the kit's res_high_po subcircuits (mult only
+   scales mismatch), so the binary groups of the preset divider were equal.
+   Fix: twenty separate unit resistors.
+
+4.7 Servo latched at the top of the range
+   Two single-stage servo halves summing onto the up-source gate gave 2.3%
+   mismatch at code 15 with the output at 1.4 V, and an lvt up source latched
+   the servo. Fix: one lvt input pair with lvt loads and a push-pull output.
+
 5. Divider and bang-bang flop
 ----------------------------
 

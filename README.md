@@ -23,8 +23,8 @@ loop logic is SystemVerilog (`rtl/`), run inside ngspice through d_cosim.
 ## 1. Results
 
 The figures below are from schematic runs (no block is drawn yet). The block rows come from
-one `signoff run` of the vco, outbuf, dtc and pfdcp benches, the lock rows from `make loop-tt`
-and the same bench at ss and ff. `signoff sim signoff/fridtc.toml BENCH --corner C` repeats a
+one `signoff run` of the vco, outbuf, dtc and pfdcp benches, the lock and power rows from the
+`signoff run` of CI's test command on a clean clone. `signoff sim signoff/fridtc.toml BENCH --corner C` repeats a
 bench at one corner, and CI runs them all through `signoff run`.
 
 | Row | Limit | tt | ss | ff | Run |
@@ -36,8 +36,8 @@ bench at one corner, and CI runs them all through `signoff run`.
 | DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
 | DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.4 to 51.0 | 50.5 to 51.3 | 48.7 to 49.1 | outbuf bench, schematic |
-| Lock error (ps) | at most 20 | 6.27 | 2.95 | 6.15 | loop bench settling run, schematic |
-| Power (mW) | at most 90 | 13.3 | | | loop bench transistor cycles, schematic |
+| Lock error (ps) | at most 20 | 6.84 | 2.54, not met | 5.65 | loop bench settling run, schematic |
+| Power (mW) | at most 90 | 13.7 | | | loop bench transistor cycles, schematic |
 | Bandwidth, margin, jitter, fractional spur | | pending | | | model, not built yet |
 
 The lock row is judged as the specification allows where a whole-transistor lock run would
@@ -45,8 +45,10 @@ take over 30 CPU-minutes: the settling run uses an oscillator and a divider fitt
 benches at the corner (the measured tuning curve of the lock band, and the divider's counting
 and one-cycle word latency) with every other block as transistors, and ten reference cycles on
 transistors alone, started in lock, show the right divider count and a correction of the right
-sign. The run with every block as transistors is `make loop-full`; its result is in section 6
-of the datasheet, doc/datasheet.rst.
+sign. At ss those ten cycles count 30 where the modulator asks for 31, so the lock row is not
+met at ss although the settling run locks. The run with every block as transistors,
+`make loop-full`, locked at tt with a lock error of 17.4 ps but took 52 CPU-minutes (section 6
+of the datasheet, doc/datasheet.rst).
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole.
 
