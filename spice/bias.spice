@@ -11,7 +11,7 @@ xm3    ib_vco  iref      vss     vss  sky130_fd_pr__nfet_01v8     w=4    l=2    
 xm4    ib_cml  iref      vss     vss  sky130_fd_pr__nfet_01v8     w=4    l=2         ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------- select buffers
-xi0    ps0b    ps0       vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58
+xi0    ps0b    ps0       vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum select inverters, static in use
 xi1    ps0b    ps0       vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58
 xi2    ps1b    ps1       vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58
 xi3    ps1b    ps1       vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -23,7 +23,7 @@ xi7    ps3b    ps3       vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 
 * ---------------------------------------------------------------- divider drivers
 * Each driver is scaled with its resistor group, so every branch sees the
 * same share of on-resistance and the tap ratios hold.
-xi8    drv0    ps0b      vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58
+xi8    drv0    ps0b      vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drivers scale with their resistor group so the taps hold ratio
 xi9    drv0    ps0b      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
 xi10   drv1    ps1b      vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 m=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xi11   drv1    ps1b      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 m=2  ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -20,9 +20,9 @@ xr2  rsd  vss  vss  vdd vdd rstb        sky130_fd_sc_hd__inv_1
 * together. Its wide pmos matches rise to fall, which holds the pump's
 * lock point within a few ps of zero skew at every corner.
 xu0  qu   vss  vss  vdd vdd qua         sky130_fd_sc_hd__inv_2
-xu1n  qux  qua  vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xu1n  qux  qua  vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ x4 pre-driver into the x8 output stage
 xu1p  qux  qua  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xu2  qua  vdd  quy  vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu2  qua  vdd  quy  vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ pass gate matched to the inverter delay, sets the lock point near zero
 xu3  qua  vss  quy  vdd sky130_fd_pr__pfet_01v8 w=3.95 l=0.15 ad=1.146 as=1.146 pd=8.48 ps=8.48
 xu4n  upb  qux  vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ drives the 40 fF switch gate
 xu4p  upb  qux  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -33,7 +33,7 @@ xu5p  up   quy  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 m=8 ad=0.232 as=0
 xd0  qd   vss  vss  vdd vdd qda         sky130_fd_sc_hd__inv_2
 xd1n  qdx  qda  vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xd1p  qdx  qda  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xd2  qda  vdd  qdy  vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd2  qda  vdd  qdy  vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ same pass gate on the down path
 xd3  qda  vss  qdy  vdd sky130_fd_pr__pfet_01v8 w=3.95 l=0.15 ad=1.146 as=1.146 pd=8.48 ps=8.48
 xd4n  dnb  qdx  vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xd4p  dnb  qdx  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
