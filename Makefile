@@ -3,29 +3,36 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
+CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
 .PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock
 
 # ---------------------------------------------------------------- set-up
 setup:
-	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest cocotb
 
 # ---------------------------------------------------------------- tests and sign-off
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Sign-off runs whole; its verdict decides, after the open items and the
-# time of each bench are printed.
+# Sign-off runs whole on every configuration; its verdicts decide, after the
+# open items and the time of each bench are printed. The DTC's configuration
+# is short and runs beside the synthesizer's.
 check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1 & dtc=$$!; \
+	signoff run signoff/fridtc.toml || status=1; \
+	wait $$dtc || status=1; \
+	cat build/signoff-dtc.log; \
 	echo "---------------------------------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
 	echo "---------------------------------------------------------------- bench time"; \
 	$(PYTHON) -m fridtc.cputime || status=1; \
+	$(PYTHON) -m fridtc.cputime build/signoff/dtc/spec || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------- design runs
