@@ -1,0 +1,524 @@
+# ----------------------------------------------------------------------------
+# model.py : edge-by-edge time-domain model of the loop
+# ----------------------------------------------------------------------------
+import bisect
+import json
+import math
+import random
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+F_REF          = 100e6
+T_REF          = 1 / F_REF
+LATCH_BEFORE   = 6          # the divider latches its word N - 6 input periods into a cycle
+DIV_HIGH       = T_REF / 2  # divider output high time seen by the flop
+OUTPUTS        = ("dtc_code", "div_p", "band", "icp_trim", "bb_trim", "cp_en", "preset_en",
+                  "preset_sel", "vco_en")
+RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=16, cp_en=0, preset_en=0,
+                      preset_sel=5, vco_en=0)
+NEVER          = math.inf
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Edge(NamedTuple):
+    kind: str        # "ref" for clk_ref, "div" for clk_div
+    time_s: float
+    bb_early: int
+    vctrl: float
+
+
+# ---------------------------------------------------------------- corner parameters
+class Corner:
+    """Block parameters of one corner, as fitted from its block runs."""
+
+    def __init__(self, data):
+        try:
+            self.name = str(data["corner"])
+            self.vdd = float(data["vdd"])
+            self.f_ref = float(data.get("f_ref_hz", F_REF))
+            lf = data["filter"]
+            self.r1, self.c1, self.c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
+            self.r3, self.c3 = lf["r3_ohm"], lf["c3_f"]
+            self.tuning = {int(band): sorted((float(v), float(f)) for v, f in points)
+                           for band, points in data["tuning_hz"].items()}
+            pump = data["pump"]
+            self.pump_v = [float(v) for v in pump["vout_v"]]
+            self.pump_up = [float(i) for i in pump["up_a"]]
+            self.pump_down = [float(i) for i in pump["down_a"]]
+            self.up_scale = [float(s) for s in pump["up_scale"]]
+            self.down_scale = [float(s) for s in pump["down_scale"]]
+            self.reset_pulse = float(pump["reset_pulse_s"])
+            self.lock_skew = float(pump["lock_skew_s"])
+            flop = data["flop"]
+            self.flop_threshold = float(flop["threshold_s"])
+            self.flop_trim = int(flop["threshold_trim"])
+            self.trim_delay = [float(d) for d in flop["trim_delay_s"]]
+            self.dtc = [float(d) for d in data["dtc_delay_s"]]
+            self.divider_delay = float(data["divider"]["delay_s"])
+            self.preset_levels = [float(v) for v in data["preset"]["levels_v"]]
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"corner parameters incomplete: {error}") from None
+        self.check()
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"{path}: {error}") from None
+        return cls(data)
+
+    def check(self):
+        for name in ("r1", "c1", "c2", "r3", "c3", "reset_pulse", "vdd"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{name} is {value}, a positive number expected")
+        if len(self.dtc) != 512:
+            raise ModelError(f"DTC table holds {len(self.dtc)} codes, 512 expected")
+        if len(self.up_scale) != 16 or len(self.down_scale) != 16:
+            raise ModelError("pump trim table must hold 16 codes")
+        if len(self.trim_delay) != 32:
+            raise ModelError("flop trim table must hold 32 codes")
+        if len(self.pump_v) < 2 or len(self.pump_v) != len(self.pump_up) != len(self.pump_down):
+            raise ModelError("pump table is garbled")
+        if sorted(self.tuning) != list(range(8)):
+            raise ModelError(f"tuning table holds bands {sorted(self.tuning)}, 0 to 7 expected")
+        for band, points in self.tuning.items():
+            for (v0, f0), (v1, f1) in zip(points, points[1:]):
+                if not (v1 > v0 and f1 > f0 and f0 > 0):
+                    raise ModelError(f"band {band} tuning curve does not rise at {v0} V")
+
+    # tuning curve
+    def frequency(self, band, vctrl):
+        """Frequency and slope of one band, linear between points and beyond the ends."""
+        points = self.tuning[band]
+        index = bisect.bisect_right(points, (vctrl, math.inf)) - 1
+        index = min(max(index, 0), len(points) - 2)
+        (v0, f0), (v1, f1) = points[index], points[index + 1]
+        slope = (f1 - f0) / (v1 - v0)
+        return f0 + slope * (vctrl - v0), slope
+
+    def control_for(self, band, f_target):
+        """Control voltage of one band for a frequency, extrapolated beyond the table."""
+        points = self.tuning[band]
+        for index in range(len(points) - 1):
+            (v0, f0), (v1, f1) = points[index], points[index + 1]
+            if f_target <= f1 or index == len(points) - 2:
+                if f_target >= f0 or index == 0:
+                    return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+        raise ModelError("tuning curve lookup failed")
+
+    # pump
+    def pump(self, vout, trim):
+        """Up and down currents (A, both positive) at the pump output voltage."""
+        volts = self.pump_v
+        index = min(max(bisect.bisect_right(volts, vout) - 1, 0), len(volts) - 2)
+        share = min(max((vout - volts[index]) / (volts[index + 1] - volts[index]), 0.0), 1.0)
+        up = self.pump_up[index] + share * (self.pump_up[index + 1] - self.pump_up[index])
+        down = self.pump_down[index] + share * (self.pump_down[index + 1] - self.pump_down[index])
+        return up * self.up_scale[trim], down * self.down_scale[trim]
+
+    def overlap_current(self, trim):
+        """Extra current during the reset overlap that puts zero net charge at the lock skew.
+
+        The pump bench finds the divider-minus-reference skew of zero net charge on
+        transistors, which holds charge sharing and injection that the plain current
+        table does not, so the difference is carried as charge in the reset pulse.
+        """
+        mid = self.vdd / 2
+        up, down = self.pump(mid, trim)
+        skew = self.lock_skew
+        charge = down * (self.reset_pulse + max(-skew, 0.0)) - up * (self.reset_pulse + max(skew, 0.0))
+        return charge / self.reset_pulse
+
+    # flop and DTC
+    def threshold(self, trim):
+        """Divider-minus-ref_d skew below which the flop says early."""
+        return self.flop_threshold + self.trim_delay[trim] - self.trim_delay[self.flop_trim]
+
+    def lsb(self):
+        return (self.dtc[511] - self.dtc[0]) / 511
+
+    def preset(self, sel):
+        return self.preset_levels[min(max(sel, 0), len(self.preset_levels) - 1)]
+
+
+# ---------------------------------------------------------------- filter
+class Filter:
+    """Third-order passive filter in modal form, stepped exactly over constant current.
+
+    Node order: pump node (C2), zero node (C1 behind R1), control node (C3 behind R3).
+    """
+
+    def __init__(self, r1, c1, c2, r3, c3):
+        self.values = (r1, c1, c2, r3, c3)
+        a = np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
+                      [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+                      [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
+        eigen, vectors = np.linalg.eig(a)
+        if np.max(np.abs(eigen.imag)) > 1e-9 * np.max(np.abs(eigen)):
+            raise ModelError("filter matrix has complex modes")
+        eigen, vectors = eigen.real, vectors.real
+        scale = np.max(np.abs(eigen))
+        eigen[np.abs(eigen) < 1e-9 * scale] = 0.0
+        inverse = np.linalg.inv(vectors)
+        self.a = a
+        self.poles = [float(x) for x in eigen]
+        self.to_node = [[float(x) for x in row] for row in vectors]
+        self.to_mode = [[float(x) for x in row] for row in inverse]
+        self.drive = [float(inverse[i, 0] / c2) for i in range(3)]
+
+    def modes(self, nodes):
+        return [sum(self.to_mode[i][j] * nodes[j] for j in range(3)) for i in range(3)]
+
+    def nodes(self, modes):
+        return [sum(self.to_node[i][j] * modes[j] for j in range(3)) for i in range(3)]
+
+    def step(self, modes, current, h):
+        """Modes after h seconds of constant pump current, and the integral of the control node."""
+        new = [0.0, 0.0, 0.0]
+        integral = 0.0
+        row = self.to_node[2]
+        for i in range(3):
+            pole = self.poles[i]
+            drive = self.drive[i] * current
+            if pole == 0.0:
+                new[i] = modes[i] + drive * h
+                integral += row[i] * (modes[i] * h + drive * h * h / 2)
+            else:
+                decay = math.exp(pole * h)
+                phi1 = (decay - 1) / pole
+                new[i] = decay * modes[i] + drive * phi1
+                integral += row[i] * (modes[i] * phi1 + drive * (phi1 - h) / pole)
+        return new, integral
+
+    def control(self, modes):
+        row = self.to_node[2]
+        return row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
+
+    def pump_node(self, modes):
+        row = self.to_node[0]
+        return row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
+
+    def impedance(self, s):
+        """Pump current to control voltage transimpedance at complex frequency s."""
+        r1, c1, c2, r3, c3 = self.values
+        admittance = 1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / (r3 + 1 / (s * c3))
+        return 1 / admittance / (1 + s * r3 * c3)
+
+
+# ---------------------------------------------------------------- plant
+class Plant:
+    """The analog blocks of fridtc, edge by edge, for a bench of the logic.
+
+    Usage::
+
+        corner = Corner.load("tests/cases/model_tt.json")
+        plant  = Plant(corner, seed=1, vctrl_clamp=None, dtc_scale=1.0)
+        edge   = plant.next_edge(outputs)
+
+    outputs is a dict of the logic's outputs (dtc_code, div_p, band, icp_trim,
+    bb_trim, cp_en, preset_en, preset_sel, vco_en), all ints, held from this
+    call to the next. next_edge advances the blocks to the next rising edge of
+    clk_ref or clk_div and returns Edge(kind="ref" or "div", time_s, bb_early,
+    vctrl), with bb_early and vctrl as the logic sees them at that edge.
+
+    Latencies follow the timing table of the design. The DTC latch takes
+    dtc_code while the reference is low, so a code given before a clk_ref edge
+    delays that edge's ref_d. The divider latches div_p N - 6 input periods
+    into its cycle and counts the next cycle with it. bb_early is the flop's
+    decision on the last ref_d rising edge, retimed on the falling edge of
+    ref_d. Before lock a reference cycle can hold no divider edge, or two.
+
+    slip() adds one oscillator cycle of phase. vctrl_clamp = (low, high) rails
+    the oscillator's control input, and dtc_scale shrinks the DTC delay span.
+    Units are seconds, volts and hertz.
+    """
+
+    def __init__(self, corner, seed=1, vctrl_clamp=None, dtc_scale=1.0, vctrl=None, ref_phase=None):
+        self.corner = corner
+        self.filter = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
+        self.random = random.Random(seed)
+        self.clamp = tuple(vctrl_clamp) if vctrl_clamp is not None else None
+        if self.clamp is not None and not self.clamp[0] < self.clamp[1]:
+            raise ModelError("vctrl_clamp must be (low, high) with low below high")
+        if not 0 < dtc_scale <= 1.5:
+            raise ModelError("dtc_scale must lie in (0, 1.5]")
+        self.dtc = [corner.dtc[0] + (d - corner.dtc[0]) * dtc_scale for d in corner.dtc]
+        self.t_ref = 1 / corner.f_ref
+        self.overlap = [corner.overlap_current(trim) for trim in range(16)]
+        self.thresholds = [corner.threshold(trim) for trim in range(32)]
+        self.band_top = {band: corner.frequency(band, corner.vdd + 0.5)[0] for band in corner.tuning}
+        self.outputs = dict(RESET_OUTPUTS)
+
+        # filter in modal form
+        f = self.filter
+        self.poles = f.poles
+        self.drive = f.drive
+        self.row_in = f.to_node[0]
+        self.row_out = f.to_node[2]
+        start = corner.vdd / 2 if vctrl is None else vctrl
+        self.modes = f.modes([start, start, start])
+
+        # oscillator and divider
+        self.time = 0.0
+        self.phase = self.random.random()
+        self.lo_cycles = 0.0
+        self.latched = None
+        self.count_end = float(16 + self.outputs["div_p"])
+        self.latch_at = self.count_end - LATCH_BEFORE
+        self.pending_div = NEVER
+        self.div_times = [-NEVER, -NEVER, -NEVER]
+
+        # reference path and flop
+        phase = self.random.random() if ref_phase is None else ref_phase
+        self.next_raw = (0.5 + phase) * self.t_ref
+        self.ref_d = NEVER
+        self.flop = []          # (sample time, fall time) of ref_d edges not yet retimed
+        self.bb_early = 0
+
+        # PFD
+        self.up = False
+        self.down = False
+        self.reset_at = NEVER
+        self.edges = {"ref": 0, "div": 0}
+
+    # ------------------------------------------------------------ read-out
+    def node_voltages(self):
+        return self.filter.nodes(self.modes)
+
+    def vctrl(self):
+        m = self.modes
+        r = self.row_out
+        return r[0] * m[0] + r[1] * m[1] + r[2] * m[2]
+
+    def lo_phase(self):
+        """Oscillator phase in cycles since the plant started."""
+        return self.lo_cycles + self.phase
+
+    def slip(self):
+        self.phase += 1.0
+
+    def set_vctrl(self, volts):
+        """Every filter node to one voltage, as a settled preset leaves them."""
+        self.modes = self.filter.modes([volts, volts, volts])
+
+    # ------------------------------------------------------------ blocks
+    def _tuning(self, vctrl):
+        if not self.outputs["vco_en"]:
+            return 0.0, 0.0
+        band = self.outputs["band"]
+        if self.clamp is not None:
+            if vctrl <= self.clamp[0]:
+                return self.corner.frequency(band, self.clamp[0])[0], 0.0
+            if vctrl >= self.clamp[1]:
+                return self.corner.frequency(band, self.clamp[1])[0], 0.0
+        frequency, slope = self.corner.frequency(band, vctrl)
+        if frequency < 1e8:
+            return 1e8, 0.0
+        return frequency, slope
+
+    def _current(self):
+        out = self.outputs
+        if not (self.up or self.down) or not out["cp_en"] or out["preset_en"]:
+            return 0.0
+        m = self.modes
+        r = self.row_in
+        up, down = self.corner.pump(r[0] * m[0] + r[1] * m[1] + r[2] * m[2], out["icp_trim"])
+        current = (up if self.up else 0.0) - (down if self.down else 0.0)
+        if self.up and self.down:
+            current += self.overlap[out["icp_trim"]]
+        return current
+
+    def _step(self, h, current):
+        """Modes after h seconds of constant current, and the control node's integral."""
+        m0, m1, m2 = self.modes
+        p0, p1, p2 = self.poles
+        d0, d1, d2 = self.drive
+        r0, r1, r2 = self.row_out
+        d0 *= current
+        d1 *= current
+        d2 *= current
+        if p0 == 0.0:
+            n0, i0 = m0 + d0 * h, m0 * h + d0 * h * h / 2
+        else:
+            e = math.exp(p0 * h)
+            q = (e - 1) / p0
+            n0, i0 = e * m0 + d0 * q, m0 * q + d0 * (q - h) / p0
+        if p1 == 0.0:
+            n1, i1 = m1 + d1 * h, m1 * h + d1 * h * h / 2
+        else:
+            e = math.exp(p1 * h)
+            q = (e - 1) / p1
+            n1, i1 = e * m1 + d1 * q, m1 * q + d1 * (q - h) / p1
+        if p2 == 0.0:
+            n2, i2 = m2 + d2 * h, m2 * h + d2 * h * h / 2
+        else:
+            e = math.exp(p2 * h)
+            q = (e - 1) / p2
+            n2, i2 = e * m2 + d2 * q, m2 * q + d2 * (q - h) / p2
+        return (n0, n1, n2), r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
+
+    def _preset_step(self, h):
+        """The pump node held at the preset level, the zero and control nodes relaxing to it."""
+        level = self.corner.preset(self.outputs["preset_sel"])
+        _, mid, out = self.filter.nodes(self.modes)
+        tau1 = self.corner.r1 * self.corner.c1
+        tau3 = self.corner.r3 * self.corner.c3
+        mid = level + (mid - level) * math.exp(-h / tau1)
+        decay = math.exp(-h / tau3)
+        integral = level * h + (out - level) * tau3 * (1 - decay)
+        out = level + (out - level) * decay
+        return tuple(self.filter.modes([level, mid, out])), integral, out
+
+    def _gain(self, h, current, vctrl, frequency, slope):
+        """New modes, phase gained and control voltage after h seconds."""
+        if self.outputs["preset_en"]:
+            modes, integral, end = self._preset_step(h)
+        else:
+            modes, integral, end = self._step(h, current)
+        return modes, frequency * h + slope * (integral - vctrl * h), end
+
+    def _phase_time(self, need, span, current, vctrl, frequency, slope):
+        """Time within span at which the oscillator gains need cycles, or None."""
+        if need <= 0:
+            return 0.0
+        if frequency <= 0 or need > self.band_top[self.outputs["band"]] * span + 1e-6:
+            return None
+        _, gained, _ = self._gain(span, current, vctrl, frequency, slope)
+        if gained < need:
+            return None
+        h = need / frequency
+        for _ in range(12):
+            h = min(max(h, 0.0), span)
+            _, gained, end = self._gain(h, current, vctrl, frequency, slope)
+            error = gained - need
+            if abs(error) < 1e-10:
+                break
+            rate = frequency + slope * (end - vctrl)
+            h -= error / (rate if rate > 0 else frequency)
+        return min(max(h, 0.0), span)
+
+    def _pfd(self, up):
+        if self.reset_at < NEVER:
+            return
+        if up:
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down:
+            self.reset_at = self.time + self.corner.reset_pulse
+
+    def _retime(self):
+        """bb_early after every ref_d falling edge up to now."""
+        while self.flop and self.flop[0][1] <= self.time:
+            sample, _ = self.flop.pop(0)
+            self.bb_early = int(any(sample - DIV_HIGH < t <= sample for t in self.div_times))
+
+    # ------------------------------------------------------------ edges
+    def next_edge(self, outputs):
+        """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
+        for name in OUTPUTS:
+            if name not in outputs:
+                raise ModelError(f"output {name} missing")
+        self.outputs = {name: int(outputs[name]) for name in OUTPUTS}
+        if not 0 <= self.outputs["div_p"] <= 15:
+            raise ModelError(f"div_p {self.outputs['div_p']} is not a 4-bit word")
+        if not 0 <= self.outputs["band"] <= 7:
+            raise ModelError(f"band {self.outputs['band']} is not a 3-bit word")
+
+        while True:
+            vctrl = self.vctrl()
+            frequency, slope = self._tuning(vctrl)
+            current = self._current()
+            timed = min(self.next_raw, self.ref_d, self.reset_at, self.pending_div)
+            span = timed - self.time
+            h = self._phase_time(self.count_end - self.phase, span, current, vctrl, frequency, slope)
+            if h is None:
+                h = span
+            modes, gained, _ = self._gain(h, current, vctrl, frequency, slope)
+            self.modes = modes
+            self.time += h
+            self.phase += gained
+
+            # divider: word latch and count end
+            if self.latched is None and self.phase >= self.latch_at:
+                self.latched = 16 + self.outputs["div_p"]
+            if h < span:
+                if self.latched is None:
+                    self.latched = 16 + self.outputs["div_p"]
+                self.lo_cycles += self.count_end
+                self.phase -= self.count_end
+                self.count_end = float(self.latched)
+                self.latch_at = self.count_end - LATCH_BEFORE
+                self.latched = None
+                self.pending_div = self.time + self.corner.divider_delay
+                if self.corner.divider_delay > 0:
+                    continue
+                timed = self.pending_div
+            self.time = timed
+
+            if timed == self.pending_div:
+                self.pending_div = NEVER
+                self.div_times = self.div_times[1:] + [self.time]
+                self._pfd(up=False)
+                self.edges["div"] += 1
+                self._retime()
+                return Edge("div", self.time, self.bb_early, self._seen_vctrl())
+            if timed == self.reset_at:
+                self.up = self.down = False
+                self.reset_at = NEVER
+                continue
+            if timed == self.ref_d:
+                self._pfd(up=True)
+                self.ref_d = NEVER
+                continue
+
+            # raw reference edge: the DTC latch closes on the code now held
+            code = min(max(self.outputs["dtc_code"], 0), 511)
+            self.ref_d = self.time + self.dtc[code]
+            trim = min(max(self.outputs["bb_trim"], 0), 31)
+            self.flop.append((self.ref_d + self.thresholds[trim], self.time + self.t_ref / 2 + self.dtc[0]))
+            self.next_raw = self.time + self.t_ref
+            self.edges["ref"] += 1
+            self._retime()
+            return Edge("ref", self.time, self.bb_early, self._seen_vctrl())
+
+    def _seen_vctrl(self):
+        vctrl = self.vctrl()
+        if self.clamp is not None:
+            vctrl = min(max(vctrl, self.clamp[0]), self.clamp[1])
+        return vctrl
+
+
+def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, reset_pulse=200e-12,
+              lock_skew=None, threshold=0.0, trim_step=0.5e-12, vdd=1.8, name="synthetic"):
+    """Parameters of an ideal corner: straight tuning lines, flat pump, linear DTC.
+
+    With lock_skew left out, the lock point is the one that the pump mismatch
+    and reset pulse give alone.
+    """
+    volts = [0.3 + 0.15 * k for k in range(9)]
+    bands = {str(band): [[v, f_mid + (band - 4) * 0.02 * f_mid + kvco * (v - vdd / 2)] for v in volts]
+             for band in range(8)}
+    up, down = icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)
+    if lock_skew is None:
+        lock_skew = reset_pulse * (down - up) / up if down >= up else reset_pulse * (down - up) / down
+    return {"corner": name, "vdd": vdd, "f_ref_hz": F_REF,
+            "filter": {"r1_ohm": 9.8e3, "c1_f": 81e-12, "c2_f": 2.8e-12, "r3_ohm": 5.7e3, "c3_f": 1.4e-12},
+            "tuning_hz": bands,
+            "pump": {"vout_v": [0.2, vdd - 0.2], "up_a": [up, up], "down_a": [down, down],
+                     "up_scale": [0.6 + 0.05 * k for k in range(16)],
+                     "down_scale": [0.6 + 0.05 * k for k in range(16)],
+                     "reset_pulse_s": reset_pulse, "lock_skew_s": lock_skew},
+            "flop": {"threshold_s": threshold, "threshold_trim": 16,
+                     "trim_delay_s": [trim_step * k for k in range(32)]},
+            "dtc_delay_s": [100e-12 + lsb * k for k in range(512)],
+            "divider": {"delay_s": 0.0, "measured": False},
+            "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}

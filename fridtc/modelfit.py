@@ -1,0 +1,353 @@
+# ----------------------------------------------------------------------------
+# modelfit.py : block runs that parameterise the loop model
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fridtc import bbsign, corners, ngspice, tuning
+from fridtc.benches import dtc as dtc_bench
+from fridtc.benches import pfdcp
+
+ROOT = corners.ROOT
+CASES = ROOT / "tests" / "cases"
+F_REF = 100e6
+LOCK_RATIO = 30.3
+TUNING_STEP = "6p"
+FLOP_SWEEP = list(range(-40, 41, 2))
+FLOP_EDGE = 40e-12
+FLOP_LEAD = 5.2e-12
+TRIM_CODES = list(range(32))
+PUMP_TRIMS = list(range(16))
+LF_PROBE_HZ = 1e6
+
+# The divider's delay is taken as one constant for every modulus. A constant
+# moves the oscillator phase and nothing else, so it is left at zero until the
+# divider bench measures the difference between moduli.
+DIVIDER_DELAY = 0.0
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- oscillator
+def tuning_table(header, cells, folder, vdd):
+    points = list(np.round(np.linspace(0.3, vdd - 0.3, 9), 4))
+    folder = Path(folder)
+    table = tuning.sweep(pfdcp.include(header, folder, "header.spice"),
+                         pfdcp.include(cells, folder, "cells.spice"),
+                         folder, range(8), points, vdd, step=TUNING_STEP)
+    for band in table:
+        tuning.curve(table, band)
+    return {str(band): [[v, f] for v, f in sorted(points)] for band, points in table.items()}
+
+
+# ---------------------------------------------------------------- pump
+def pump_trim_deck(header, cells, folder, vdd):
+    """Up and down currents at vdd / 2 for every trim code, one DC point each."""
+    lines = ["* pump trim table",
+             pfdcp.include(header, folder, "header.spice"),
+             f".include {corners.HD_SPICE}",
+             pfdcp.include(cells, folder, "cells.spice"),
+             f"vvdd vdd 0 {vdd}",
+             *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
+             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
+             *[f"vtrim{bit} t{bit} 0 0" for bit in range(4)],
+             "xcp up upb dn dnb pout vpreset 0 vdd t0 t1 t2 t3 ib_cp ib_opa vdd 0 cp",
+             "vmeas pout vout 0",
+             f"vout vout 0 {vdd / 2}",
+             ".control"]
+    for code in PUMP_TRIMS:
+        lines += [f"alter vtrim{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(4)]
+        lines += [f"alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+                  "op", f"let up{code} = i(vmeas)", f"print up{code}",
+                  "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+                  "op", f"let dn{code} = -i(vmeas)", f"print dn{code}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_table(header, cells, folder, vdd):
+    folder = Path(folder)
+    volts = np.round(np.arange(0.2, vdd - 0.2 + 1e-6, 0.05), 4)
+    up, down = pfdcp.pump_currents(header, cells, folder / "sweep", pfdcp.CODE, volts, vdd)
+    trim_folder = folder / "trim"
+    trim_folder.mkdir(parents=True, exist_ok=True)
+    found, _ = ngspice.run(pump_trim_deck(header, cells, trim_folder, vdd), trim_folder, "trim")
+    missing = [code for code in PUMP_TRIMS if f"up{code}" not in found or f"dn{code}" not in found]
+    if missing:
+        raise FitError(f"pump trim codes {missing} not measured")
+    up_trim = np.array([found[f"up{code}"] for code in PUMP_TRIMS])
+    down_trim = np.array([found[f"dn{code}"] for code in PUMP_TRIMS])
+    if np.any(up_trim <= 0) or np.any(down_trim <= 0) or np.any(up <= 0) or np.any(down <= 0):
+        raise FitError("a pump current is not positive")
+    return {"vout_v": volts.tolist(), "up_a": up.tolist(), "down_a": down.tolist(),
+            "table_trim": pfdcp.CODE,
+            "up_scale": (up_trim / up_trim[pfdcp.CODE]).tolist(),
+            "down_scale": (down_trim / down_trim[pfdcp.CODE]).tolist()}
+
+
+def pump_lock_point(header, cells, folder, vdd, table, up_mid):
+    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
+    f_target = LOCK_RATIO * F_REF
+    band, vlock = tuning.lock_point({int(b): [tuple(p) for p in v] for b, v in table.items()}, f_target)
+    skews, charges = [], []
+    skew, slope = 0.0, up_mid
+    for run in range(pfdcp.SEARCH_RUNS):
+        trace = pfdcp.lock_run(header, cells, Path(folder) / f"search{run}", vdd, skew,
+                               pfdcp.SEARCH_CYCLES, vlock, band, True)
+        skews.append(skew)
+        charges.append(pfdcp.charge_per_cycle(trace, pfdcp.SEARCH_CYCLES - 2))
+        if run and abs(skews[-1] - skews[-2]) > 0.1e-12:
+            slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
+        skew -= charges[-1] / slope
+    widths = [pfdcp.pulse_widths(trace, name, vdd / 2, pfdcp.SEARCH_CYCLES - 2).mean()
+              for name in ("up", "dn")]
+    lock = skews[-1] - charges[-1] / slope
+    return {"lock_skew_s": float(lock), "reset_pulse_s": float(min(widths)),
+            "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock)}
+
+
+# ---------------------------------------------------------------- DTC
+def dtc_table(header, cells, folder, vdd):
+    folder = Path(folder)
+    header_path = Path(pfdcp.include(header, folder, "header.spice").split(None, 1)[1])
+    cells_path = Path(pfdcp.include(cells, folder, "cells.spice").split(None, 1)[1])
+    delays = dtc_bench.delays(header_path, cells_path, folder, np.arange(512), vdd)
+    if np.any(np.diff(delays) <= -0.5e-12):
+        raise FitError("DTC delay falls by more than 0.5 ps between neighbouring codes")
+    return delays.tolist()
+
+
+# ---------------------------------------------------------------- flop
+def flop_deck(header, cells, folder, vdd):
+    """Threshold sweep at trim 16 and the sampling clock delay of every trim code."""
+    stop = 9e-9
+    lines = ["* bang-bang flop threshold and trim",
+             pfdcp.include(header, folder, "header.spice"),
+             f".include {corners.HD_SPICE}",
+             pfdcp.include(cells, folder, "cells.spice"),
+             f"vvdd vdd 0 {vdd}",
+             f"vr sr 0 pwl(0 0 1n 0 {1e-9 + FLOP_EDGE:.4e} {vdd} 5n {vdd} {5e-9 + FLOP_EDGE:.4e} 0)"]
+    measures = []
+    for index, offset in enumerate(FLOP_SWEEP):
+        start = 1e-9 + offset * 1e-12 + FLOP_LEAD
+        lines += [f"vt{index}_{bit} t{index}_{bit} 0 {vdd * ((16 >> bit) & 1)}" for bit in range(5)]
+        trim = " ".join(f"t{index}_{bit}" for bit in range(5))
+        lines += [f"vd{index} sd{index} 0 pwl(0 0 {start:.6e} 0 {start + FLOP_EDGE:.6e} {vdd})",
+                  f"xd{index}a sd{index} 0 0 vdd vdd dn{index} sky130_fd_sc_hd__inv_2",
+                  f"xd{index}b dn{index} 0 0 vdd vdd div{index} sky130_fd_sc_hd__inv_2",
+                  f"xr{index}a sr 0 0 vdd vdd rn{index} sky130_fd_sc_hd__inv_2",
+                  f"xr{index}b rn{index} 0 0 vdd vdd ref{index} sky130_fd_sc_hd__inv_2",
+                  f"xb{index} ref{index} div{index} early{index} {trim} vdd 0 bbpd"]
+        measures += [f"meas tran tr{index} when v(ref{index})={vdd / 2} rise=1",
+                     f"meas tran td{index} when v(div{index})={vdd / 2} rise=1",
+                     f"meas tran ve{index} find v(early{index}) at={stop - 0.5e-9:.4e}",
+                     f"let skew{index} = td{index} - tr{index}",
+                     f"print skew{index}", f"print ve{index}"]
+
+    # trim delays on one more flop, one short transient a code
+    lines += [*[f"vtt{bit} tt{bit} 0 0" for bit in range(5)],
+              "xtr1 sr 0 0 vdd vdd trn sky130_fd_sc_hd__inv_2",
+              "xtr2 trn 0 0 vdd vdd tref sky130_fd_sc_hd__inv_2",
+              "vtdiv tdiv 0 0",
+              "xbt tref tdiv tearly tt0 tt1 tt2 tt3 tt4 vdd 0 bbpd"]
+    control = ["tran 2p 9n", *measures]
+    for code in TRIM_CODES:
+        control += [f"alter vtt{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        control += ["tran 1p 2.5n",
+                    f"meas tran trim{code} trig v(tref) val={vdd / 2} rise=1 targ v(xbt.cks) val={vdd / 2} rise=1",
+                    f"print trim{code}"]
+    lines += [".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flop_table(header, cells, folder, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found, _ = ngspice.run(flop_deck(header, cells, folder, vdd), folder, "flop")
+    skews, early = [], []
+    for index in range(len(FLOP_SWEEP)):
+        if f"skew{index}" not in found or f"ve{index}" not in found:
+            raise FitError(f"flop case {index} not measured")
+        skews.append(found[f"skew{index}"])
+        early.append(int(found[f"ve{index}"] > vdd / 2))
+    threshold = bbsign.threshold(skews, early)
+    missing = [code for code in TRIM_CODES if f"trim{code}" not in found]
+    if missing:
+        raise FitError(f"flop trim codes {missing} not measured")
+    delays = [found[f"trim{code}"] for code in TRIM_CODES]
+    bbsign.trim_steps(TRIM_CODES, delays)
+    return {"threshold_s": threshold, "threshold_trim": 16, "trim_delay_s": delays,
+            "sweep_step_s": 2e-12}
+
+
+# ---------------------------------------------------------------- filter
+LF_ELEMENT = re.compile(r"^\s*(x\S+)\s+(.*)$", re.I)
+
+
+def lf_elements(netlist):
+    """Resistor and capacitor lines of the lf subcircuit as (name, nodes, model, rest)."""
+    match = re.search(r"(?ims)^\s*\.subckt\s+lf\s+(\S+)\s+(\S+)\s+(\S+)\s*\n(.*?)^\s*\.ends", netlist)
+    if not match:
+        raise FitError("no lf subcircuit in the netlist")
+    ports = [word.lower() for word in match.groups()[:3]]
+    if ports != ["in", "out", "vss"]:
+        raise FitError(f"lf ports are {ports}, in out vss expected")
+    elements = []
+    for line in match.group(4).splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0][0].lower() != "x":
+            raise FitError(f"lf line not read: {line}")
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise FitError(f"lf line with no kit device: {line}")
+        at = words.index(model)
+        elements.append((words[0].lower(), [word.lower() for word in words[1:at]], model,
+                         " ".join(words[at + 1:])))
+    return elements
+
+
+def lf_topology(elements):
+    """Names of R1, C1, C2, R3 and C3 by their nodes."""
+    resistors = [e for e in elements if "res_" in e[2]]
+    capacitors = [e for e in elements if "cap_" in e[2]]
+    if len(resistors) != 2 or len(capacitors) != 3:
+        raise FitError(f"lf holds {len(resistors)} resistors and {len(capacitors)} capacitors, 2 and 3 expected")
+
+    def find(items, nodes):
+        hits = [e for e in items if set(e[1][:2]) == set(nodes)]
+        if len(hits) != 1:
+            raise FitError(f"no single lf device between {nodes}")
+        return hits[0]
+
+    r3 = find(resistors, ("in", "out"))
+    r1 = next(e for e in resistors if e is not r3)
+    if "in" not in r1[1][:2]:
+        raise FitError("R1 does not start at the pump node")
+    mid = [node for node in r1[1][:2] if node != "in"][0]
+    return {"r1": r1, "c1": find(capacitors, (mid, "vss")), "c2": find(capacitors, ("in", "vss")),
+            "r3": r3, "c3": find(capacitors, ("out", "vss"))}
+
+
+def filter_deck(header, cells, folder, topology):
+    lines = ["* loop filter devices at the corner",
+             pfdcp.include(header, folder, "header.spice"),
+             pfdcp.include(cells, folder, "cells.spice")]
+    measures = []
+    for key, (name, nodes, model, rest) in topology.items():
+        if key.startswith("r"):
+            lines.append(f"x{key} n{key} 0 0 {model} {rest}")
+        else:
+            lines.append(f"x{key} n{key} 0 {model} {rest}")
+        lines.append(f"v{key} n{key} 0 dc 0 ac 1")
+        measures += [f"let re{key} = real(i(v{key}))", f"let im{key} = imag(i(v{key}))",
+                     f"print re{key}", f"print im{key}"]
+    lines += [".control", f"ac lin 1 {LF_PROBE_HZ:g} {LF_PROBE_HZ:g}", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_values(header, cells, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = cells.read_text() if isinstance(cells, Path) else str(cells)
+    topology = lf_topology(lf_elements(netlist))
+    found, _ = ngspice.run(filter_deck(header, cells, folder, topology), folder, "filter")
+    values = {}
+    for key in topology:
+        if f"re{key}" not in found or f"im{key}" not in found:
+            raise FitError(f"filter device {key} not measured")
+        admittance = complex(found[f"re{key}"], found[f"im{key}"])
+        if key.startswith("r"):
+            values[key] = abs(1 / admittance.real)
+        else:
+            values[key] = abs(admittance.imag) / (2 * np.pi * LF_PROBE_HZ)
+    for key, value in values.items():
+        if not (np.isfinite(value) and value > 0):
+            raise FitError(f"filter device {key} measures {value}")
+    return {key + ("_ohm" if key.startswith("r") else "_f"): float(value) for key, value in values.items()}
+
+
+# ---------------------------------------------------------------- all blocks
+def fit(corner, vdd, header, cells, folder, log=print):
+    """Every block run of one corner, as the parameter dictionary of the model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = ngspice.child_cpu_seconds()
+
+    def spent(name):
+        log(f"fit_{name}_cpu_s = {ngspice.child_cpu_seconds() - spent.mark:.1f}")
+        spent.mark = ngspice.child_cpu_seconds()
+    spent.mark = started
+
+    filter_part = filter_values(header, cells, folder / "filter")
+    spent("filter")
+    table = tuning_table(header, cells, folder / "tuning", vdd)
+    spent("tuning")
+    pump = pump_table(header, cells, folder / "pump", vdd)
+    spent("pump")
+    up_mid = float(np.interp(vdd / 2, pump["vout_v"], pump["up_a"]))
+    pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table, up_mid))
+    spent("lock")
+    flop = flop_table(header, cells, folder / "flop", vdd)
+    spent("flop")
+    delays = dtc_table(header, cells, folder / "dtc", vdd)
+    spent("dtc")
+    return {"corner": corner, "vdd": vdd, "f_ref_hz": F_REF,
+            "filter": filter_part, "tuning_hz": table, "pump": pump, "flop": flop,
+            "dtc_delay_s": delays,
+            "divider": {"delay_s": DIVIDER_DELAY, "measured": False},
+            "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}
+
+
+def environment(corner, folder):
+    if "SIGNOFF_DIR" in os.environ:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]) / "fit")
+    folder = Path(folder or ROOT / "build" / "work" / "model" / f"fit_{corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = ROOT / "spice"
+    cells = "\n".join((spice / f"{cell}.spice").read_text() for cell in
+                      ("pfd", "cp", "lf", "vco", "coil", "dtc", "bbpd", "bias"))
+    return corner, corners.corners()[corner]["vdd"], corners.header(corner), cells, folder
+
+
+def write_case(parameters, path, command):
+    note = {"generated": f"written by `{command}`; edit the generator, not this file",
+            "run": "schematic block runs at the corner"}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"note": note, **parameters}, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block runs and loop model parameters of a corner")
+    parser.add_argument("corners", nargs="+", choices=sorted(corners.corners()))
+    parser.add_argument("--folder")
+    options = parser.parse_args(argv)
+    for name in options.corners:
+        corner, vdd, header, cells, folder = environment(name, options.folder and Path(options.folder) / name)
+        parameters = fit(corner, vdd, header, cells, folder)
+        write_case(parameters, CASES / f"model_{corner}.json", f"python3 -m fridtc.modelfit {corner}")
+        print(f"wrote {CASES / f'model_{corner}.json'}")
+    print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FitError, ngspice.SimulationError, pfdcp.BenchError, dtc_bench.BenchError,
+            bbsign.MeasureError, ValueError, OSError) as error:
+        print(f"modelfit failed: {error}", file=sys.stderr)
+        sys.exit(1)
