@@ -7,7 +7,8 @@ ACC_BITS      = 16
 MODULUS       = 1 << ACC_BITS
 CODE_MAX      = 511
 NINT_VALUES   = (29, 30, 31)
-RESET_LATENCY = 2     # clk_div edges from rst_n release to the first sum
+GAIN_FRAC_BITS = 6
+RESET_LATENCY = 2     # clk_div edges of the reset synchroniser in fridtc_ctrl
 WORD_LEAD     = 1     # the divider latches a word one cycle after it arrives
 
 
@@ -19,11 +20,10 @@ class Step(NamedTuple):
     dtc_code: int
 
 
-class Row(NamedTuple):
+class Register(NamedTuple):
+    acc: int
     div_p: int
     dtc_code: int
-    lms_sign: int
-    lms_residue: int
 
 
 def channel(ratio):
@@ -45,13 +45,22 @@ def check_word(nint, frac, gain):
         raise ValueError(f"fraction {frac} is not a 16-bit word")
     if nint == 31 and frac:
         raise ValueError("N_int 31 is the integer channel and takes no fraction")
-    if not 0 <= gain <= CODE_MAX:
-        raise ValueError(f"gain {gain} is not a 9-bit word")
+    if not 0 <= gain < CODE_MAX + 1:
+        raise ValueError(f"gain {gain} is outside 0 to 511")
+
+
+def gain_word(gain):
+    """Gain in DTC steps per period as the 9.6 fixed-point word of the logic."""
+    word = round(gain * (1 << GAIN_FRAC_BITS))
+    if not 0 <= word < 1 << (9 + GAIN_FRAC_BITS):
+        raise ValueError(f"gain {gain} is outside the 9.{GAIN_FRAC_BITS} word")
+    return word
 
 
 def code(gain, acc):
-    """round(G * (1 - acc / 2^16)), half up, saturated at 511."""
-    return min(CODE_MAX, (gain * (MODULUS - acc) + MODULUS // 2) >> ACC_BITS)
+    """round(G * (1 - acc / 2^16)), half up, saturated at 511, with G to 1/64 step."""
+    shift = ACC_BITS + GAIN_FRAC_BITS
+    return min(CODE_MAX, (gain_word(gain) * (MODULUS - acc) + (1 << (shift - 1))) >> shift)
 
 
 def sequence(nint, frac, gain, cycles, acc=0):
@@ -93,28 +102,23 @@ def alignment(nint, frac, gain, steps):
     return [errors[k + 1] - step.dtc_code / gain for k, step in enumerate(steps)]
 
 
-def trace(nint, frac, gain, signs):
-    """Logic outputs after each clk_div edge that follows the rst_n release.
+def registers(nint, frac, gains):
+    """acc, div_p and dtc_code of fridtc_modulator after each clk_div edge from reset.
 
-    signs[j] is bb_early between edges j and j + 1, the sign of divider edge j.
+    gains[j] is the gain word (9.6 fixed point) held before edge j. The
+    look-ahead sum leads acc by one edge, so the first edge writes acc 0 and
+    the code of a whole span.
     """
-    check_word(nint, frac, gain)
-    if any(sign not in (0, 1) for sign in signs):
-        raise ValueError("signs must be 0 or 1")
-
+    check_word(nint, frac, 0)
+    ahead, span = 0, MODULUS
     rows = []
-    acc_after = []
-    acc = 0
-    for j in range(len(signs)):
-        active = j >= RESET_LATENCY
-        if active:
-            acc = (acc + frac) % MODULUS
-        acc_after.append(acc)
-
-        # sign of divider edge j-1 with its residue, the sum of edge j-2
-        lms_sign = signs[j - 1] if active else 0
-        lms_residue = acc_after[j - 2] if active else 0
-        # the word goes out one accumulation ahead, for the cycle after next
-        lead = (acc + frac) >> ACC_BITS if active else 0
-        rows.append(Row(nint + lead - 16, code(gain, acc), lms_sign, lms_residue))
+    for word in gains:
+        if not 0 <= word < 1 << (9 + GAIN_FRAC_BITS):
+            raise ValueError(f"gain word {word} is not a 9.{GAIN_FRAC_BITS} word")
+        total = ahead + frac
+        dtc_code = min(CODE_MAX, (word * span + (1 << (ACC_BITS + GAIN_FRAC_BITS - 1)))
+                       >> (ACC_BITS + GAIN_FRAC_BITS))
+        rows.append(Register(ahead, nint - 16 + (total >> ACC_BITS), dtc_code))
+        ahead = total % MODULUS
+        span = MODULUS - ahead
     return rows

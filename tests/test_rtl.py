@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_rtl.py : loop logic against the modulator reference
+# test_rtl.py : code path and synthesis of the loop logic
 # ----------------------------------------------------------------------------
 import random
 import subprocess
@@ -8,54 +8,47 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fridtc import cosim, modulator
-from fridtc.modulator import MODULUS, channel, code, sequence
+from fridtc import cosim, modulator, rtl
+from fridtc.modulator import MODULUS, channel, code, gain_word, registers, sequence
 
-RTL   = cosim.RTL
-BENCH = RTL / "tb" / "fridtc_ctrl_tb.sv"
+BENCH = rtl.RTL / "tb" / "fridtc_modulator_tb.sv"
 GAIN  = 312
 
 
 # ---------------------------------------------------------------- helpers
-def signs(count, seed=1):
+def wandering_gains(count, start, seed=1, step=4):
+    """Gain words that move by up to step LSB an edge, as the LMS moves them."""
     draw = random.Random(seed)
-    return [draw.randint(0, 1) for _ in range(count)]
+    words, word = [], start
+    for _ in range(count):
+        words.append(word)
+        word = min(max(word + draw.randint(-step, step), 0), (1 << 15) - 1)
+    return words
 
 
-def write_vectors(path, rows, sign_list):
-    lines = [f"{sign:x} {row.div_p:x} {row.dtc_code:x} {row.lms_sign:x} {row.lms_residue:x}"
-             for sign, row in zip(sign_list, rows)]
+def write_vectors(path, gains, rows):
+    lines = [f"{gain:x} {row.acc:x} {row.div_p:x} {row.dtc_code:x}" for gain, row in zip(gains, rows)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_bench(folder, nint, frac, gain, vectors):
-    vvp = folder / "tb.vvp"
-    command = ["iverilog", "-g2012", "-s", "fridtc_ctrl_tb", "-o", str(vvp),
-               f"-Pfridtc_ctrl_tb.NINT={nint}", f"-Pfridtc_ctrl_tb.FRAC={frac}",
-               f"-Pfridtc_ctrl_tb.GAIN={gain}", str(BENCH)]
-    command += [str(RTL / source) for source in cosim.SOURCES[:2]]
-    subprocess.run(command, check=True, capture_output=True, text=True)
+def run_bench(folder, nint, frac, vectors):
+    vvp = rtl.compile_bench(folder, "fridtc_modulator_tb", extra=[BENCH],
+                            parameters={"NINT": nint, "FRAC": frac})
     done = subprocess.run(["vvp", "-n", str(vvp), f"+vectors={vectors}"],
                           capture_output=True, text=True, cwd=folder)
-    found = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value.strip().isdigit():
-            found[name.strip()] = int(value)
-    if done.returncode != 0 or {"cycles", "failures", "unknown_outputs"} - found.keys():
-        raise RuntimeError(f"bench did not finish:\n{done.stdout}{done.stderr}")
-    return found
+    if done.returncode != 0:
+        raise rtl.RtlError(f"bench did not finish:\n{done.stdout}{done.stderr}")
+    return rtl.figures(done.stdout, ("cycles", "failures"))
 
 
-def bench_case(tmp_path, ratio, gain=GAIN, cycles=120, corrupt=None):
+def bench_case(folder, ratio, gains, corrupt=None):
     nint, frac = channel(ratio)
-    sign_list = signs(cycles)
-    rows = modulator.trace(nint, frac, gain, sign_list)
+    rows = registers(nint, frac, gains)
     if corrupt:
         rows = corrupt(rows)
-    vectors = write_vectors(tmp_path / "vectors.txt", rows, sign_list)
-    return run_bench(tmp_path, nint, frac, gain, vectors)
+    vectors = write_vectors(folder / "vectors.txt", gains, rows)
+    return run_bench(folder, nint, frac, vectors)
 
 
 # ---------------------------------------------------------------- reference
@@ -76,6 +69,19 @@ def test_code_rounds_and_saturates():
     assert code(100, MODULUS // 2) == 50
     assert code(511, 0) == 511
     assert code(0, 1234) == 0
+    assert code(312.75, 0) == 313
+    assert code(312.25, 0) == 312
+    assert code(200.5, MODULUS // 2) == 100  # 100.25
+    assert code(201.0, MODULUS // 2) == 101  # 100.5 rounds up
+
+
+def test_gain_word_is_nine_six_fixed_point():
+    assert gain_word(312) == 19968
+    assert gain_word(1 / 64) == 1
+    assert gain_word(511 + 63 / 64) == (1 << 15) - 1
+    for bad in (-1 / 64, 512):
+        with pytest.raises(ValueError):
+            gain_word(bad)
 
 
 def test_sequence_at_30p3():
@@ -91,7 +97,9 @@ def test_bad_words_raise():
         with pytest.raises(ValueError):
             sequence(*word, 4)
     with pytest.raises(ValueError):
-        modulator.trace(30, 100, GAIN, [0, 2])
+        registers(30, 100, [1 << 15])
+    with pytest.raises(ValueError):
+        registers(31, 100, [GAIN * 64])
 
 
 @pytest.mark.parametrize("ratio", [30.3, 30.5, 29.7, 30 + 2 ** -10, 29.6, 30.99])
@@ -117,62 +125,91 @@ def test_dtc_delay_cancels_edge_error(ratio):
     assert np.ptp(slipped) > 0.25
 
 
-def test_trace_holds_reset_values_while_synchronising():
-    rows = modulator.trace(30, 19661, GAIN, [1, 1, 0, 1, 0])
-    assert rows[0] == rows[1] == (14, GAIN, 0, 0)
-    assert rows[2] == (14, 218, 1, 0)
-    assert rows[3] == (14, 125, 0, 0)
-    # the word leads by one sum: 58983 + 19661 carries, so the next cycle is 31
-    assert rows[4] == (15, 31, 1, 19661)
+def test_registers_lead_the_sequence_by_one_edge():
+    words = [gain_word(GAIN)] * 6
+    rows = registers(30, 19661, words)
+    steps = sequence(30, 19661, GAIN, 5)
+    assert rows[0] == (0, 14, GAIN)
+    assert [row.acc for row in rows[1:]] == [step.acc for step in steps]
+    assert [row.dtc_code for row in rows[1:]] == [step.dtc_code for step in steps]
+    # the word goes out one accumulation ahead: 58983 + 19661 carries
+    assert [row.div_p for row in rows[:5]] == [step.div_p for step in steps]
+    assert rows[3] == (58983, 15, 31)
+
+
+def test_registers_take_the_gain_of_their_own_edge():
+    rows = registers(30, 19661, [gain_word(GAIN), gain_word(GAIN), gain_word(100)])
+    assert rows[1].dtc_code == 218
+    assert rows[2].dtc_code == code(100, 39322) == 40
 
 
 # ---------------------------------------------------------------- Icarus
 @pytest.mark.parametrize("ratio, gain", [(30.3, GAIN), (30.5, GAIN), (29.7, GAIN),
                                          (30 + 2 ** -10, GAIN), (30.0, 511),
-                                         (31.0, 200), (29.6, 511), (30.3, 0)])
+                                         (31.0, 200), (29.6, 511.984375), (30.3, 0)])
 def test_rtl_matches_reference(tmp_path, ratio, gain):
-    found = bench_case(tmp_path, ratio, gain)
-    assert found["cycles"] == 120
-    assert found["failures"] == 0
-    assert found["unknown_outputs"] == 0
+    found = bench_case(tmp_path, ratio, [gain_word(gain)] * 200)
+    assert found == {"cycles": 200, "failures": 0}
+
+
+@pytest.mark.parametrize("ratio", [30.3, 29.7, 30 + 2 ** -16])
+def test_rtl_follows_a_moving_gain(tmp_path, ratio):
+    found = bench_case(tmp_path, ratio, wandering_gains(300, gain_word(GAIN), step=96))
+    assert found == {"cycles": 300, "failures": 0}
 
 
 def test_bench_catches_a_wrong_code(tmp_path):
     def corrupt(rows):
         rows[40] = rows[40]._replace(dtc_code=rows[40].dtc_code ^ 1)
         return rows
-    assert bench_case(tmp_path, 30.3, corrupt=corrupt)["failures"] == 1
+    assert bench_case(tmp_path, 30.3, [gain_word(GAIN)] * 120, corrupt)["failures"] == 1
 
 
-def test_bench_catches_a_sign_one_cycle_late(tmp_path):
+def test_bench_catches_a_word_one_edge_late(tmp_path):
     def corrupt(rows):
-        return rows[:3] + [row._replace(lms_sign=previous.lms_sign)
-                           for previous, row in zip(rows[2:], rows[3:])]
-    assert bench_case(tmp_path, 30.3, corrupt=corrupt)["failures"] > 20
+        return rows[:1] + [row._replace(div_p=before.div_p) for before, row in zip(rows, rows[1:])]
+    assert bench_case(tmp_path, 30.3, [gain_word(GAIN)] * 120, corrupt)["failures"] > 20
 
 
-def test_bench_catches_a_residue_one_cycle_early(tmp_path):
-    def corrupt(rows):
-        return [row._replace(lms_residue=later.lms_residue)
-                for row, later in zip(rows, rows[1:])]
-    assert bench_case(tmp_path, 30.5, corrupt=corrupt)["failures"] > 20
+def test_bench_catches_a_gain_one_edge_late(tmp_path):
+    gains = wandering_gains(200, gain_word(GAIN), seed=3, step=256)
+    nint, frac = channel(30.3)
+    late = registers(nint, frac, gains[:1] + gains[:-1])
+    vectors = write_vectors(tmp_path / "vectors.txt", gains, late)
+    assert run_bench(tmp_path, nint, frac, vectors)["failures"] > 20
 
 
 def test_bench_without_vectors_fails(tmp_path):
-    with pytest.raises(RuntimeError):
-        run_bench(tmp_path, 30, 19661, GAIN, tmp_path / "missing.txt")
+    with pytest.raises(rtl.RtlError):
+        run_bench(tmp_path, 30, 19661, tmp_path / "missing.txt")
+
+
+def test_figures_refuse_missing_and_repeated_lines():
+    assert rtl.figures("cycles = 3\nfailures = 0\n", ("cycles", "failures")) == {"cycles": 3, "failures": 0}
+    with pytest.raises(rtl.RtlError):
+        rtl.figures("cycles = 3\n", ("cycles", "failures"))
+    with pytest.raises(rtl.RtlError):
+        rtl.figures("cycles = 3\ncycles = 4\nfailures = 0\n", ("cycles", "failures"))
+    with pytest.raises(rtl.RtlError):
+        rtl.figures("cycles = three\nfailures = 0\n", ("cycles", "failures"))
 
 
 # ---------------------------------------------------------------- synthesis
-def test_yosys_elaborates_the_core(tmp_path):
-    sources = " ".join(str(path) for path in sorted(RTL.glob("*.sv")))
-    script = f"read_slang --top fridtc_ctrl {sources}; synth -top fridtc_ctrl; stat"
+def test_yosys_synthesises_without_latches(tmp_path):
+    sources = " ".join(str(path) for path in rtl.sources())
+    script = f"read_slang {sources} --top {rtl.TOP}; synth -top {rtl.TOP}; stat"
     done = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
                           capture_output=True, text=True)
     log = (tmp_path / "yosys.log").read_text()
     assert done.returncode == 0, done.stderr
     assert "ERROR" not in log
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+    assert "DLATCH" not in log.split("Printing statistics")[-1]
     assert "$_DFF_PN0_" in log
+    # ABC's note on a purely combinational cone is the only warning expected
+    warnings = [line for line in log.splitlines() if "warning" in line.lower()
+                and "The network is combinational" not in line and "0 warnings" not in line]
+    assert warnings == []
 
 
 # ---------------------------------------------------------------- d_cosim
