@@ -27,7 +27,7 @@ def compile_bench(folder, top, extra=(), parameters=None, root=ROOT):
     """Compile the logic and a bench top with Icarus; return the .vvp path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{top}.vvp"
+    vvp = (folder / f"{top}.vvp").resolve()
     vvp.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)]
     command += [f"-P{top}.{name}={value}" for name, value in sorted((parameters or {}).items())]
