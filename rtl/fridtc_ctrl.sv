@@ -607,7 +607,7 @@ module fridtc_ctrl #(
             end else if (wait_count == '0 && !counting) begin
               counting     <= 1'b1;
               count_start  <= div_seen;
-              window_count <= 15'(count_window(phase) - 16'd1);
+              window_count <= 15'(count_window(phase));
             end else if (counting && window_count == '0) begin
               counting   <= 1'b0;
               wait_count <= 17'(BAND_WAIT);
@@ -662,7 +662,7 @@ module fridtc_ctrl #(
                 end else if (wait_count == '0 && !counting) begin
                   counting     <= 1'b1;
                   count_start  <= div_seen;
-                  window_count <= 15'(LEVEL_HALF - 16'd1);
+                  window_count <= 15'(LEVEL_HALF);
                 end else if (counting && window_count == '0) begin
                   counting   <= 1'b0;
                   count_low  <= low_now;
@@ -787,7 +787,7 @@ module fridtc_ctrl #(
               set_cal_fail <= 1'b1;
               state        <= RESET;
             end else if (state == CALIBRATE && since_lock > 17'd16 && flags_ref[4] &&
-                         (flags_ref[3] || !skew_en || trim_force)) begin
+                         (flags_ref[3] || !skew_en)) begin
               state <= LOCKED;
             end
           end
@@ -813,9 +813,32 @@ module fridtc_ctrl #(
     else            cp_en <= pump_request;
   end
 
-  // ------------------------------------------------------------ toggles and run requests
+  // ------------------------------------------------------------ requests to clk_div
+  // A new word is sent only once the divider domain has acknowledged the
+  // last one. The divider clock stops while the oscillator is off, and two
+  // toggles sent meanwhile would cancel; a held request keeps the newest word.
+  logic [2:0] acks_ref;
+  logic [2:0] want;
+  logic [2:0] pending;
+  logic [2:0] toggles;
+  logic       gain_write;
+  logic       trim_write;
+
+  fridtc_sync #(.WIDTH(3)) acks_to_ref (
+    .clk   (clk_ref),
+    .rst_n (rst_ref_n),
+    .in    (toggles_seen),
+    .out   (acks_ref)
+  );
+
+  assign toggles = {channel_toggle, gain_toggle, trim_toggle};
+  assign want    = {channel_write, gain_write, trim_write} | {3{state == RESET && start}};
+
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
+      gain_write     <= 1'b0;
+      trim_write     <= 1'b0;
+      pending        <= '0;
       channel_toggle <= 1'b0;
       gain_toggle    <= 1'b0;
       trim_toggle    <= 1'b0;
@@ -825,20 +848,31 @@ module fridtc_ctrl #(
       lms_request    <= 1'b0;
       skew_request   <= 1'b0;
     end else begin
-      if (channel_write || (state == RESET && start)) begin
+      gain_write <= write && address == ADDR_DTC_GAIN;
+      trim_write <= write && address == ADDR_TRIM;
+
+      for (int index = 0; index < 3; index++) begin
+        if (toggles[index] == acks_ref[index] && (want[index] || pending[index]))
+          pending[index] <= 1'b0;
+        else if (want[index])
+          pending[index] <= 1'b1;
+      end
+
+      if (toggles[2] == acks_ref[2] && (want[2] || pending[2])) begin
         channel_hold   <= {nint_word, frac_word};
         channel_toggle <= !channel_toggle;
       end
-      if ((write && address == ADDR_DTC_GAIN) || (state == RESET && start)) begin
-        gain_hold   <= (write && address == ADDR_DTC_GAIN) ? pwdata[14:0] : gain_word;
+      if (toggles[1] == acks_ref[1] && (want[1] || pending[1])) begin
+        gain_hold   <= gain_word;
         gain_toggle <= !gain_toggle;
       end
-      if ((write && address == ADDR_TRIM) || (state == RESET && start)) begin
-        trim_hold   <= (write && address == ADDR_TRIM) ? pwdata[8 +: BB_TRIM_BITS] : bb_word;
+      if (toggles[0] == acks_ref[0] && (want[0] || pending[0])) begin
+        trim_hold   <= bb_word;
         trim_toggle <= !trim_toggle;
       end
+
       lms_request  <= (state == CALIBRATE || state == LOCKED) && lms_en && !gain_force;
-      skew_request <= (state == CALIBRATE || state == LOCKED) && skew_en && !trim_force;
+      skew_request <= (state == CALIBRATE || state == LOCKED) && skew_en;
     end
   end
 

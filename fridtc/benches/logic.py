@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# logic.py : self-checking bench of the loop logic against the model
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from fridtc import rtl
+
+BENCH    = rtl.RTL / "tb" / "fridtc_logic_tb.sv"
+TOP      = "fridtc_logic_tb"
+CASES_IN = rtl.ROOT / "tests" / "cases"
+WORKERS  = 2
+
+# ---------------------------------------------------------------- cases
+# kind        what is run and judged
+# cold        cold start to a lasting LOCKED
+# gain        G started off by gain_start, checked when LOCKED is asserted
+# band        cold start at a fraction of a band step above a band's mid-rail frequency
+# change      LOCKED at ratio, then CHANNEL to ratio_to, LOCKED again
+# keep_band   LOCKED at ratio with keep_band, then CHANNEL to ratio_to; phase error held
+# railed      oscillator railed short of the channel: acquire_fail, no lasting LOCKED
+# dtc_short   DTC span short of one period: cal_fail, never LOCKED
+# slip        one cycle slip while LOCKED: lock_lost, then LOCKED again
+CASES = []
+
+
+def case(name, kind, corner="tt", **settings):
+    CASES.append(dict(name=name, kind=kind, corner=corner, **settings))
+
+
+for corner in ("tt", "ss", "ff"):
+    for ratio in (29.6, 30.3, 30.0, 31.0):
+        case(f"cold_{corner}_{ratio:.1f}", "cold", corner, ratio=ratio)
+
+for label, ratio in (("30+2^-16", 30 + 2 ** -16), ("30-2^-7", 30 - 2 ** -7), ("31-2^-7", 31 - 2 ** -7)):
+    for start in (1.25, 0.75):
+        mu = 4 if ratio == 30 + 2 ** -16 else 2
+        case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start, mu=mu)
+
+for label, ratio in (("30.3", 30.3), ("30.5", 30.5), ("29.7", 29.7), ("30+2^-10", 30 + 2 ** -10)):
+    for start in (1.2, 0.8):
+        case(f"sign_{label}_g{start:.1f}", "gain", ratio=ratio, gain_start=start)
+
+case("change_29.6_31.0", "change", ratio=29.6, ratio_to=31.0)
+case("keep_band_30.30_30.32", "keep_band", ratio=30.30, ratio_to=30.32, limit_ps=150.0)
+case("railed_2MHz", "railed", ratio=30.9, short_hz=2e6)
+case("railed_0.5MHz", "railed", ratio=30.9, short_hz=0.5e6)
+case("dtc_short", "dtc_short", ratio=30.3, dtc_scale=0.5)
+case("slip", "slip", ratio=30.3)
+
+for corner in ("tt", "ss", "ff"):
+    for offset in (0.6, 0.8, 0.95):
+        case(f"band_{corner}_{offset:.2f}", "band", corner, offset=offset)
+
+
+def find(name):
+    for item in CASES:
+        if item["name"] == name:
+            return item
+    raise KeyError(f"no case {name}")
+
+
+# ---------------------------------------------------------------- runs
+def build(folder, root=rtl.ROOT):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[*rtl.sources(root), BENCH], hdl_toplevel=TOP,
+                 build_dir=folder / "build", always=True, log_file=folder / "build.log")
+    return runner
+
+
+def run_case(folder, name, corners):
+    """One case in its own process; returns its result record."""
+    out = folder / name
+    out.mkdir(parents=True, exist_ok=True)
+    result = out / "result.json"
+    result.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "fridtc.benches.logic", "--child", name,
+               "--folder", str(folder), "--corners", str(corners)]
+    with open(out / "case.log", "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=rtl.ROOT)
+    try:
+        record = json.loads(result.read_text())
+    except (OSError, json.JSONDecodeError):
+        return dict(name=name, passed=False, detail=f"no result (exit {done.returncode}), see {out / 'case.log'}")
+    if done.returncode != 0 and record.get("passed"):
+        record.update(passed=False, detail=f"process exit {done.returncode}")
+    return record
+
+
+def child(name, folder, corners):
+    from cocotb_tools.runner import get_runner
+    out = folder / name
+    runner = get_runner("icarus")
+    runner.test(test_module="fridtc.benches.logic_cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                build_dir=folder / "build", test_dir=out, results_xml=str(out / "results.xml"),
+                extra_env={"FRIDTC_CASE": name, "FRIDTC_RESULT": str(out / "result.json"),
+                           "FRIDTC_CORNERS": str(corners), "PYTHONPATH": str(rtl.ROOT),
+                           "COCOTB_TRUST_INERTIAL_WRITES": "1"},
+                log_file=out / "sim.log")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/work/logic"))
+    parser.add_argument("--corners", default=str(CASES_IN), help="folder of model_<corner>.json")
+    parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--child", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    corners = Path(args.corners).resolve()
+    if args.child:
+        return child(args.child, folder, corners)
+
+    names = args.case or [item["name"] for item in CASES]
+    try:
+        for name in names:
+            item = find(name)
+            path = corners / f"model_{item['corner']}.json"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path}: no model parameters for case {name}")
+        folder.mkdir(parents=True, exist_ok=True)
+        build(folder)
+    except Exception as failure:
+        print(f"logic bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        records = list(pool.map(lambda name: run_case(folder, name, corners), names))
+
+    failures = 0
+    for record in records:
+        failures += not record["passed"]
+        verdict = "pass" if record["passed"] else "MISS"
+        print(f"case {record['name']:<24} {verdict}  {record.get('detail', '')}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cases = {len(records)}")
+    print(f"failures = {failures}")
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------------
+# logic_cases.py : cocotb cases of the loop logic closed around the model
+# ----------------------------------------------------------------------------
+import json
+import os
+import statistics
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+from fridtc import model
+from fridtc.benches.logic import find
+from fridtc.modulator import channel, gain_word
+
+# ---------------------------------------------------------------- registers
+CTRL, CHANNEL, BAND, DTC_GAIN, TRIM, STATUS, COUNT, LOCKCFG = range(0, 32, 4)
+STATES = ("RESET", "PRESET", "BAND_SEARCH", "GAIN_CAL", "ACQUIRE", "CALIBRATE", "LOCKED")
+FLAGS  = {"lock_lost": 9, "band_fail": 10, "trim_fail": 11, "acquire_fail": 12, "cal_fail": 13}
+FAILS  = ("band_fail", "trim_fail", "acquire_fail", "cal_fail")
+
+LOCK_LIMIT   = 80000      # reference cycles from enable to LOCKED
+HOLD_CYCLES  = 3000       # LOCKED must last this long
+GAIN_TOL     = 0.04       # G within 4% of one period's worth of DTC steps
+POLL         = 64         # reference cycles between STATUS reads
+
+
+def read_word(handle):
+    """A vector as an int; X or Z is a miss. The string read skips LogicArray, which is slow."""
+    bits = handle._handle.get_signal_val_binstr()
+    try:
+        return int(bits, 2)
+    except ValueError:
+        raise Miss(f"unknown logic output {bits}") from None
+
+
+def decode(word):
+    return {"dtc_code": word & 0x1FF, "div_p": (word >> 9) & 0xF, "band": (word >> 13) & 0x7,
+            "icp_trim": (word >> 16) & 0xF, "bb_trim": (word >> 20) & 0x1F,
+            "preset_sel": (word >> 25) & 0xF, "preset_en": (word >> 29) & 1,
+            "cp_en": (word >> 30) & 1, "vco_en": (word >> 31) & 1, "locked": (word >> 32) & 1}
+
+
+def ctrl_word(enable=1, keep_band=0, lms_en=1, skew_en=1, mu=2, restart=0):
+    return enable | keep_band << 1 | lms_en << 2 | skew_en << 3 | mu << 4 | restart << 8
+
+
+def channel_word(ratio):
+    nint, frac = channel(ratio)
+    return nint << 16 | frac
+
+
+class Miss(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- harness
+class Harness:
+    """The model's edges into the logic, and the logic's outputs back."""
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.origin = get_sim_time("ps")
+        self.now = self.origin
+        self.writes = deque()
+        self.apb_phase = 0
+        self.ref_level = 0
+        self.div_level = 0
+        self.bb_early = 0
+        self.ref_edges = 0
+        self.div_edges = 0
+        self.word = decode(read_word(dut.outputs))
+        self.last_ref = None
+        self.error = None
+        self.errors = None
+        self.locked_seen = False
+        self.trace = []
+        self.status = {"state": "RESET", **{name: 0 for name in FLAGS}}
+
+    async def edge(self):
+        dut = self.dut
+        edge = self.plant.next_edge(self.word)
+        wait = max(self.origin + round(edge.time_s * 1e12) - self.now, 1)
+        await Timer(wait, "ps")
+        self.now += wait
+        if edge.bb_early != self.bb_early:
+            self.bb_early = edge.bb_early
+            dut.bb_early.value = edge.bb_early
+        if edge.kind == "ref":
+            self.apb()
+            self.ref_level ^= 1
+            dut.ref_kick.value = self.ref_level
+            self.ref_edges += 1
+            self.last_ref = edge.time_s + self.plant.dtc[self.word["dtc_code"]]
+        else:
+            self.div_level ^= 1
+            dut.div_kick.value = self.div_level
+            self.div_edges += 1
+            if self.last_ref is not None:
+                self.error = edge.time_s - self.last_ref
+                if self.errors is not None:
+                    self.errors.append(self.error)
+        await ReadOnly()
+        self.word = decode(read_word(dut.outputs))
+        self.locked_seen |= bool(self.word["locked"])
+        return edge
+
+    def apb(self):
+        dut = self.dut
+        if self.apb_phase == 0 and self.writes:
+            address, data = self.writes.popleft()
+            dut.psel.value = 1
+            dut.pwrite.value = 1
+            dut.paddr.value = address
+            dut.pwdata.value = data
+            self.apb_phase = 1
+        elif self.apb_phase == 1:
+            dut.penable.value = 1
+            self.apb_phase = 2
+        elif self.apb_phase == 2:
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            self.apb_phase = 0
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    async def read(self, address):
+        """Register contents as an APB read returns them; only while the bus is idle."""
+        if self.apb_phase != 0:
+            raise Miss("read while a write is on the bus")
+        await self.writable()
+        self.dut.paddr.value = address
+        await ReadOnly()
+        return read_word(self.dut.prdata)
+
+    async def writable(self):
+        """Leave the read-only phase of the last edge before writing an input."""
+        await Timer(1, "ps")
+        self.now += 1
+
+    async def poll(self):
+        if self.apb_phase != 0:
+            return self.status
+        word = await self.read(STATUS)
+        state = STATES[word & 7] if (word & 7) < len(STATES) else f"state {word & 7}"
+        if state != self.status["state"]:
+            count = await self.read(COUNT)
+            self.trace.append(f"{self.ref_edges} {state} band {self.word['band']} "
+                              f"icp_trim {self.word['icp_trim']} preset_sel {self.word['preset_sel']} "
+                              f"counts {count & 0xFFFF} {count >> 16}")
+        self.status = {"state": state, **{name: (word >> bit) & 1 for name, bit in FLAGS.items()}}
+        return self.status
+
+    def failed(self):
+        return [name for name in FAILS if self.status[name]]
+
+    async def run(self, cycles, until=None):
+        """Edges for up to cycles reference cycles, or until until(self) holds."""
+        end = self.ref_edges + cycles
+        while self.ref_edges < end:
+            edge = await self.edge()
+            if edge.kind == "ref" and self.ref_edges % POLL == 0:
+                await self.poll()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def settle_writes(self):
+        while self.writes or self.apb_phase:
+            await self.edge()
+
+    async def gain(self):
+        await self.settle_writes()
+        return (await self.read(DTC_GAIN) & 0x7FFF) / 64
+
+    def describe(self):
+        tracking = self.dut.dut.tracking
+        inside = {name: read_word(getattr(tracking, name)) for name in
+                  ("gain", "gain_settled", "skew_settled", "decisions", "wraps")}
+        return (f"state {self.status['state']}, band {self.word['band']}, icp_trim {self.word['icp_trim']}, "
+                f"bb_trim {self.word['bb_trim']}, flags {','.join(self.failed()) or 'none'}, "
+                f"G {inside['gain'] / 64:.2f}, settled {inside['gain_settled']}{inside['skew_settled']}, "
+                f"decisions {inside['decisions']}, wraps {inside['wraps']}")
+
+
+# ---------------------------------------------------------------- helpers
+def corner_of(spec):
+    folder = Path(os.environ["FRIDTC_CORNERS"])
+    return model.Corner.load(folder / f"model_{spec['corner']}.json")
+
+
+def true_gain(plant, ratio):
+    """DTC steps in one oscillator period at the channel."""
+    lsb = (plant.dtc[511] - plant.dtc[0]) / 511
+    return 1 / (ratio * plant.corner.f_ref) / lsb
+
+
+def fastest_order(corner):
+    """Bands from the fastest to the slowest at mid-rail."""
+    mid = corner.vdd / 2
+    return sorted(corner.tuning, key=lambda band: -corner.frequency(band, mid)[0])
+
+
+async def start(h, spec, ratio, gain=None, ctrl=None, band=None, trim=None):
+    await h.run(3)
+    await h.writable()
+    h.dut.rst_n.value = 1
+    await h.run(3)
+    h.write(CHANNEL, channel_word(ratio))
+    if gain is not None:
+        h.write(DTC_GAIN, gain_word(gain))
+    if band is not None:
+        h.write(BAND, band | 1 << 8)
+    if trim is not None:
+        h.write(TRIM, trim[0] | trim[1] << 8 | 1 << 16)
+    h.write(CTRL, ctrl_word(**(ctrl or {})))
+
+
+async def lock(h, limit=LOCK_LIMIT):
+    enabled = h.ref_edges
+    await h.run(limit, lambda h: h.word["locked"] or h.failed())
+    await h.poll()
+    if not h.word["locked"]:
+        raise Miss(f"no LOCKED after {h.ref_edges - enabled} cycles: {h.describe()}")
+    return h.ref_edges - enabled
+
+
+async def hold(h, cycles=HOLD_CYCLES):
+    lost = await h.run(cycles, lambda h: not h.word["locked"])
+    await h.poll()
+    if lost or h.status["lock_lost"]:
+        raise Miss(f"LOCKED did not last {cycles} cycles: {h.describe()}")
+
+
+def check_gain(found, expected, tolerance=GAIN_TOL):
+    if abs(found - expected) > tolerance * expected:
+        raise Miss(f"G {found:.2f} against {expected:.2f} at LOCKED ({(found / expected - 1) * 100:+.1f}%)")
+
+
+# ---------------------------------------------------------------- cases
+async def case_cold(h, spec):
+    await start(h, spec, spec["ratio"])
+    cycles = await lock(h)
+    found = await h.gain()
+    if channel(spec["ratio"])[1]:
+        check_gain(found, true_gain(h.plant, spec["ratio"]))
+    await hold(h)
+    return f"LOCKED after {cycles} cycles, G {found:.2f}, {h.describe()}"
+
+
+async def case_gain(h, spec):
+    expected = true_gain(h.plant, spec["ratio"])
+    await start(h, spec, spec["ratio"], gain=expected * spec["gain_start"],
+                ctrl={"mu": spec.get("mu", 2)})
+    cycles = await lock(h, spec.get("limit", LOCK_LIMIT))
+    found = await h.gain()
+    check_gain(found, expected)
+    return f"LOCKED after {cycles} cycles, G {found:.2f} against {expected:.2f}"
+
+
+async def case_band(h, spec):
+    corner = h.plant.corner
+    order = fastest_order(corner)
+    mid = corner.vdd / 2
+    choices = []
+    for faster, band in zip(order, order[1:]):
+        low = corner.frequency(band, mid)[0]
+        high = corner.frequency(faster, mid)[0]
+        target = low + spec["offset"] * (high - low)
+        if 29.6e8 <= target <= 31.0e8:
+            choices.append((abs(target - 30.3e8), target, band, faster))
+    if not choices:
+        raise Miss("no band pair puts the channel within 29.6 to 31.0")
+    _, target, band, faster = min(choices)
+    ratio = round(target / corner.f_ref * 65536) / 65536
+    await start(h, spec, ratio)
+    cycles = await lock(h)
+    if h.word["band"] != faster:
+        raise Miss(f"band {h.word['band']} kept where band {faster} is nearest (R = {ratio:.5f})")
+    await hold(h)
+    return f"R = {ratio:.5f}: band {faster} LOCKED after {cycles} cycles"
+
+
+async def case_change(h, spec):
+    await start(h, spec, spec["ratio"])
+    await lock(h)
+    await h.run(500)
+    before = h.word["band"]
+    h.write(CHANNEL, channel_word(spec["ratio_to"]))
+    left = await h.run(200, lambda h: not h.word["locked"])
+    if not left:
+        raise Miss("LOCKED stayed after the channel write")
+    cycles = await lock(h)
+    await hold(h)
+    if h.word["band"] == before:
+        raise Miss(f"band {before} kept after a move of over two band steps")
+    return f"band {before} to {h.word['band']}, LOCKED again after {cycles} cycles"
+
+
+async def case_keep_band(h, spec):
+    await start(h, spec, spec["ratio"], ctrl={"keep_band": 1})
+    await lock(h)
+    await h.run(2000)
+    h.errors = []
+    await h.run(300)
+    baseline = statistics.fmean(h.errors)
+    band = h.word["band"]
+    h.errors = []
+    h.write(CHANNEL, channel_word(spec["ratio_to"]))
+    await h.run(4000)
+    peak = max(abs(error - baseline) for error in h.errors) * 1e12
+    h.errors = None
+    if h.word["band"] != band:
+        raise Miss(f"band moved from {band} to {h.word['band']} with keep_band")
+    if peak > spec["limit_ps"]:
+        raise Miss(f"phase error peaked at {peak:.1f} ps after the step (limit {spec['limit_ps']:.0f} ps)")
+    cycles = await lock(h)
+    if h.status["lock_lost"]:
+        raise Miss("lock_lost raised by the step")
+    return f"peak phase error {peak:.1f} ps, LOCKED again after {cycles} cycles"
+
+
+async def case_railed(h, spec):
+    await start(h, spec, spec["ratio"], trim=(8, 16))
+    await h.run(LOCK_LIMIT, lambda h: h.status["acquire_fail"] or h.failed())
+    await h.poll()
+    held = await h.run(0)
+    if not h.status["acquire_fail"]:
+        raise Miss(f"no acquire_fail: {h.describe()}")
+    if h.word["locked"]:
+        raise Miss("LOCKED at the end of a railed run")
+    return f"acquire_fail after {h.ref_edges} cycles, LOCKED seen {h.locked_seen}"
+
+
+async def case_dtc_short(h, spec):
+    await start(h, spec, spec["ratio"])
+    await h.run(LOCK_LIMIT, lambda h: h.failed() or h.word["locked"])
+    await h.poll()
+    if h.locked_seen:
+        raise Miss("LOCKED with a DTC short of one period")
+    if not h.status["cal_fail"]:
+        raise Miss(f"no cal_fail: {h.describe()}")
+    return f"cal_fail after {h.ref_edges} cycles, never LOCKED"
+
+
+async def case_slip(h, spec):
+    await start(h, spec, spec["ratio"])
+    await lock(h)
+    await h.run(9000)
+    h.plant.slip()
+    await h.run(400)
+    await h.poll()
+    if not h.status["lock_lost"]:
+        raise Miss(f"no lock_lost within 400 cycles of the slip: {h.describe()}")
+    cycles = await lock(h)
+    await hold(h)
+    return f"lock_lost, LOCKED again after {cycles} cycles"
+
+
+KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case_change,
+         "keep_band": case_keep_band, "railed": case_railed, "dtc_short": case_dtc_short,
+         "slip": case_slip}
+
+
+def plant_for(spec, corner):
+    clamp = None
+    if spec["kind"] == "railed":
+        # a narrow control window leaves a gap between bands; the channel sits
+        # short_hz above the top of one band's window
+        mid = corner.vdd / 2
+        clamp = (mid - 0.05, mid + 0.05)
+    plant = model.Plant(corner, seed=1, vctrl_clamp=clamp, dtc_scale=spec.get("dtc_scale", 1.0))
+    return plant
+
+
+def railed_ratio(spec, corner):
+    mid = corner.vdd / 2
+    order = fastest_order(corner)
+    best = None
+    for band in order:
+        top = corner.frequency(band, mid + 0.05)[0] - spec["short_hz"]
+        top += 2 * spec["short_hz"]
+        ratio = (corner.frequency(band, mid + 0.05)[0] + spec["short_hz"]) / corner.f_ref
+        if 29.6 <= ratio <= 31.0 and (best is None or abs(ratio - spec["ratio"]) < abs(best - spec["ratio"])):
+            best = ratio
+    return best
+
+
+@cocotb.test()
+async def logic_case(dut):
+    spec = dict(find(os.environ["FRIDTC_CASE"]))
+    record = {"name": spec["name"], "passed": False, "detail": ""}
+    h = None
+    try:
+        corner = corner_of(spec)
+        if spec["kind"] == "railed":
+            ratio = railed_ratio(spec, corner)
+            if ratio is None:
+                raise Miss("no band puts a railed channel within 29.6 to 31.0")
+            spec["ratio"] = ratio
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        h = Harness(dut, plant_for(spec, corner))
+        h.trace.append(f"R = {spec.get('ratio')}")
+        record["detail"] = await KINDS[spec["kind"]](h, spec)
+        record["passed"] = True
+        record["cycles"] = h.ref_edges
+    except Miss as miss:
+        record["detail"] = str(miss)
+    except model.ModelError as error:
+        record["detail"] = f"model error: {error}"
+    except Exception as error:
+        record["detail"] = f"bench error: {type(error).__name__}: {error}"
+        Path(os.environ["FRIDTC_RESULT"]).write_text(json.dumps(record))
+        raise
+    if h is not None:
+        record["trace"] = h.trace
+    Path(os.environ["FRIDTC_RESULT"]).write_text(json.dumps(record))

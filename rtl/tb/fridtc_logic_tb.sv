@@ -1,0 +1,57 @@
+// ----------------------------------------------------------------------------
+// fridtc_logic_tb.sv : cocotb top of the loop logic against the model
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module fridtc_logic_tb;
+
+  localparam real REF_HIGH = 5.0;
+  localparam real DIV_HIGH = 3.0;
+  localparam real RISE     = 0.0;
+
+  // driven by the testbench
+  logic        ref_kick = 1'b0;
+  logic        div_kick = 1'b0;
+  logic        rst_n;
+  logic        bb_early = 1'b0;
+  logic        psel     = 1'b0;
+  logic        penable  = 1'b0;
+  logic        pwrite   = 1'b0;
+  logic [4:0]  paddr    = '0;
+  logic [31:0] pwdata   = '0;
+
+  logic        clk_ref  = 1'b0;
+  logic        clk_div  = 1'b0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [8:0]  dtc_code;
+  logic [3:0]  div_p;
+  logic [2:0]  band;
+  logic [3:0]  icp_trim;
+  logic [4:0]  bb_trim;
+  logic        preset_en;
+  logic [3:0]  preset_sel;
+  logic        cp_en;
+  logic        vco_en;
+  logic        locked;
+  logic [39:0] outputs;
+
+  fridtc_ctrl dut (.*);
+
+  // Each kick toggles and gives one rising edge 1 ps later, so bb_early and
+  // the APB inputs written with the kick are settled at the edge.
+  always @(ref_kick) begin
+    clk_ref <= #(RISE) 1'b1;
+    clk_ref <= #(REF_HIGH) 1'b0;
+  end
+
+  always @(div_kick) begin
+    clk_div <= #(RISE) 1'b1;
+    clk_div <= #(DIV_HIGH) 1'b0;
+  end
+
+  assign outputs = {3'd0, locked, vco_en, cp_en, preset_en, preset_sel, bb_trim,
+                    icp_trim, band, div_p, dtc_code};
+
+endmodule
