@@ -6,7 +6,7 @@
 module fridtc_tracking #(
   parameter int          BB_TRIM_BITS = 5,
   parameter logic [14:0] GAIN_RESET   = 15'd19968,   // 312.0, 330 ps over a 1.06 ps step
-  parameter int          NEAR_LIMIT   = 1024,        // fraction within this of an integer wraps rarely
+  parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
   parameter int          WINDOW       = 32,          // LMS edges taken either side of a wrap
   parameter int          SKEW_BLOCK   = 256,
   parameter int          SKEW_LIMIT   = 32           // early count off half the block by more than this
@@ -65,6 +65,8 @@ module fridtc_tracking #(
 
   logic [8:0]        skew_edges;
   logic [8:0]        skew_ones;
+  logic [6:0]        since_wrap;
+  logic              skew_skip;
 
   // ------------------------------------------------------------ operands
   // bb_early read at divider edge k+1 is the sign of edge k, and the residue
@@ -169,7 +171,9 @@ module fridtc_tracking #(
 
   // ------------------------------------------------------------ settling test
   // Counted in decisions, not edges, so a channel that wraps once in 65536
-  // edges is not declared settled between wraps.
+  // edges is not declared settled between wraps. Near an integer one wrap
+  // gives all 64 decisions at once, so G must also hold still over the last
+  // settle_wraps wraps.
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       decisions <= '0;
@@ -182,12 +186,14 @@ module fridtc_tracking #(
     end else if (step_valid) begin
       if (gain_drift >= 17'sd64 || gain_drift <= -17'sd64) begin
         decisions <= '0;
+        wraps     <= '0;
         gain_mark <= 15'(gain_next);
-      end else if (decisions < 16'hff00) begin
-        decisions <= decisions + 16'(step_count);
+      end else begin
+        if (decisions < 16'hff00)
+          decisions <= decisions + 16'(step_count);
+        if (near_integer && wraps != '1)
+          wraps <= wraps + 4'd1;
       end
-      if (near_integer && wraps != '1)
-        wraps <= wraps + 4'd1;
     end
   end
 
@@ -196,6 +202,20 @@ module fridtc_tracking #(
                          (!near_integer || wraps >= settle_wraps));
 
   // ------------------------------------------------------------ skew loop
+  // Near an integer a wrong G leaves a phase transient and its overshoot
+  // after every wrap, which would drag the mean of the sign and the trim with
+  // it. Three windows of edges after each wrap are left out of the mean.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n)
+      since_wrap <= 7'(3 * WINDOW);
+    else if (wrap)
+      since_wrap <= '0;
+    else if (since_wrap != 7'(3 * WINDOW))
+      since_wrap <= since_wrap + 7'd1;
+  end
+
+  assign skew_skip = near_integer && (wrap || since_wrap != 7'(3 * WINDOW));
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       bb_trim      <= BB_TRIM_BITS'(1 << (BB_TRIM_BITS - 1));
@@ -213,6 +233,8 @@ module fridtc_tracking #(
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b0;
+    end else if (skew_skip) begin
+      skew_edges   <= skew_edges;
     end else if (skew_edges == 9'(SKEW_BLOCK - 1)) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
