@@ -591,7 +591,8 @@ module fridtc_ctrl #(
           BAND_SEARCH: begin
             if (phase == RELEASE) begin
               band_count <= count_chosen;
-              if (error_best > 16'd16) begin
+              // a retried neighbour is one band from the nearest by choice
+              if (error_best > 16'd16 && !retried) begin
                 set_band_fail <= 1'b1;
                 state         <= RESET;
               end else begin

@@ -67,6 +67,8 @@ module fridtc_tracking #(
   logic [8:0]        skew_ones;
   logic [6:0]        since_wrap;
   logic              skew_skip;
+  logic              skew_last_up;
+  logic              skew_stepped;
 
   // ------------------------------------------------------------ operands
   // bb_early read at divider edge k+1 is the sign of edge k, and the residue
@@ -140,6 +142,10 @@ module fridtc_tracking #(
         step_valid     = 1'b1;
         step_decisions = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
         step_count     = 7'(2 * WINDOW);
+        // A wrap that leaves most of the window on one side steps four times
+        // further, because wraps can be 65536 edges apart.
+        if (step_decisions >= 9'sd24 || step_decisions <= -9'sd24)
+          step_decisions = step_decisions <<< 2;
       end
     end
   end
@@ -222,9 +228,13 @@ module fridtc_tracking #(
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b0;
+      skew_last_up <= 1'b0;
+      skew_stepped <= 1'b0;
       trim_limit   <= 1'b0;
     end else if (trim_load) begin
       bb_trim      <= trim_init;
+      skew_last_up <= 1'b0;
+      skew_stepped <= 1'b0;
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b0;
@@ -233,19 +243,25 @@ module fridtc_tracking #(
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b0;
+      skew_stepped <= 1'b0;
     end else if (skew_skip) begin
       skew_edges   <= skew_edges;
     end else if (skew_edges == 9'(SKEW_BLOCK - 1)) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b1;
-      // too many early decisions: sample sooner
+      // A step back against the last one also counts as settled: without
+      // noise on the sign the trim dithers about the threshold for ever.
       if (skew_ones + 9'(bb_early) > 9'(SKEW_HALF + SKEW_LIMIT)) begin
-        skew_settled <= 1'b0;
+        skew_settled <= skew_last_up && skew_stepped;
+        skew_last_up <= 1'b0;
+        skew_stepped <= 1'b1;
         if (bb_trim != '0) bb_trim <= bb_trim - 1'b1;
         if (bb_trim <= BB_TRIM_BITS'(1)) trim_limit <= 1'b1;
       end else if (skew_ones + 9'(bb_early) < 9'(SKEW_HALF - SKEW_LIMIT)) begin
-        skew_settled <= 1'b0;
+        skew_settled <= !skew_last_up && skew_stepped;
+        skew_last_up <= 1'b1;
+        skew_stepped <= 1'b1;
         if (bb_trim != TRIM_MAX) bb_trim <= bb_trim + 1'b1;
         if (bb_trim >= TRIM_MAX - 1'b1) trim_limit <= 1'b1;
       end

@@ -40,8 +40,11 @@ for corner in ("tt", "ss", "ff"):
 
 for label, ratio in (("30+2^-16", 30 + 2 ** -16), ("30-2^-7", 30 - 2 ** -7), ("31-2^-7", 31 - 2 ** -7)):
     for start in (1.25, 0.75):
-        mu = 4 if ratio == 30 + 2 ** -16 else 2
-        case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start, mu=mu)
+        if ratio == 30 + 2 ** -16:
+            # one wrap in 65536 edges: the largest step, and room for ten wraps
+            case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start, mu=4, limit=700000)
+        else:
+            case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start)
 
 for label, ratio in (("30.3", 30.3), ("30.5", 30.5), ("29.7", 29.7), ("30+2^-10", 30 + 2 ** -10)):
     for start in (1.2, 0.8):

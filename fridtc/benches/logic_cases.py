@@ -212,6 +212,8 @@ async def start(h, spec, ratio, gain=None, ctrl=None, band=None, trim=None):
     h.dut.rst_n.value = 1
     await h.run(3)
     h.write(CHANNEL, channel_word(ratio))
+    if spec.get("lockcfg"):
+        h.write(LOCKCFG, spec["lockcfg"])
     if gain is not None:
         h.write(DTC_GAIN, gain_word(gain))
     if band is not None:
@@ -253,10 +255,18 @@ async def case_cold(h, spec):
     return f"LOCKED after {cycles} cycles, G {found:.2f}, {h.describe()}"
 
 
+def nearest_band(corner, ratio):
+    mid = corner.vdd / 2
+    return min(corner.tuning, key=lambda band: abs(corner.frequency(band, mid)[0] - ratio * corner.f_ref))
+
+
 async def case_gain(h, spec):
+    # band and pump trim are forced, so the case starts at ACQUIRE without the
+    # 34000 cycles of search and calibration that the cold cases cover
     expected = true_gain(h.plant, spec["ratio"])
     await start(h, spec, spec["ratio"], gain=expected * spec["gain_start"],
-                ctrl={"mu": spec.get("mu", 2)})
+                ctrl={"mu": spec.get("mu", 2)}, band=nearest_band(h.plant.corner, spec["ratio"]),
+                trim=(8, 16))
     cycles = await lock(h, spec.get("limit", LOCK_LIMIT))
     found = await h.gain()
     check_gain(found, expected)
@@ -278,7 +288,9 @@ async def case_band(h, spec):
         raise Miss("no band pair puts the channel within 29.6 to 31.0")
     _, target, band, faster = min(choices)
     ratio = round(target / corner.f_ref * 65536) / 65536
-    await start(h, spec, ratio)
+    # the pump trim is forced, so gain calibration (covered by the cold
+    # cases) is skipped
+    await start(h, spec, ratio, trim=(8, 16))
     cycles = await lock(h)
     if h.word["band"] != faster:
         raise Miss(f"band {h.word['band']} kept where band {faster} is nearest (R = {ratio:.5f})")
@@ -303,7 +315,8 @@ async def case_change(h, spec):
 
 
 async def case_keep_band(h, spec):
-    await start(h, spec, spec["ratio"], ctrl={"keep_band": 1})
+    await start(h, spec, spec["ratio"], ctrl={"keep_band": 1},
+                band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
     await lock(h)
     await h.run(2000)
     h.errors = []
@@ -338,7 +351,7 @@ async def case_railed(h, spec):
 
 
 async def case_dtc_short(h, spec):
-    await start(h, spec, spec["ratio"])
+    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
     await h.run(LOCK_LIMIT, lambda h: h.failed() or h.word["locked"])
     await h.poll()
     if h.locked_seen:
@@ -349,7 +362,7 @@ async def case_dtc_short(h, spec):
 
 
 async def case_slip(h, spec):
-    await start(h, spec, spec["ratio"])
+    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
     await lock(h)
     await h.run(9000)
     h.plant.slip()
@@ -357,6 +370,7 @@ async def case_slip(h, spec):
     await h.poll()
     if not h.status["lock_lost"]:
         raise Miss(f"no lock_lost within 400 cycles of the slip: {h.describe()}")
+    h.write(STATUS, 1 << FLAGS["lock_lost"])
     cycles = await lock(h)
     await hold(h)
     return f"lock_lost, LOCKED again after {cycles} cycles"
