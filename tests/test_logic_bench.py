@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py : cases and helpers of the cocotb logic bench
+# ----------------------------------------------------------------------------
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from fridtc import model, rtl
+from fridtc.benches import logic
+from fridtc.benches import logic_cases as cases
+
+FAULT = rtl.ROOT / "tests" / "faults" / "bb_sign_late.patch"
+
+
+def write_corners(folder, lsb=1.1e-12):
+    """Synthetic corner files with band 0 fastest, as the oscillator has it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("tt", "ss", "ff"):
+        data = model.synthetic(lsb=lsb, name=name)
+        data["tuning_hz"] = {str(7 - int(band)): points for band, points in data["tuning_hz"].items()}
+        (folder / f"model_{name}.json").write_text(json.dumps(data))
+    return folder
+
+
+# ---------------------------------------------------------------- table
+def test_case_names_are_unique_and_runnable():
+    names = [item["name"] for item in logic.CASES]
+    assert len(names) == len(set(names))
+    assert {item["kind"] for item in logic.CASES} <= set(cases.KINDS)
+    for needed in ("cold_ss_31.0", "near_30+2^-16_g1.25", "sign_30.5_g0.8", "dtc_short",
+                   "railed_0.5MHz", "band_ff_0.95", "keep_band_30.30_30.32", "slip"):
+        assert logic.find(needed)
+    with pytest.raises(KeyError):
+        logic.find("cold_nokit_30.3")
+
+
+# ---------------------------------------------------------------- helpers
+def test_output_word_fields():
+    word = 1 << 32 | 1 << 31 | 5 << 25 | 17 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
+    assert cases.decode(word) == {"dtc_code": 300, "div_p": 15, "band": 3, "icp_trim": 9,
+                                  "bb_trim": 17, "preset_sel": 5, "preset_en": 0, "cp_en": 0,
+                                  "vco_en": 1, "locked": 1}
+
+
+def test_register_words():
+    assert cases.channel_word(30.3) == 30 << 16 | 19661
+    assert cases.channel_word(31.0) == 31 << 16
+    assert cases.ctrl_word(keep_band=1, mu=4) == 0b100_1111
+
+
+def test_true_gain_is_one_period_of_steps(tmp_path):
+    corner = model.Corner.load(write_corners(tmp_path, lsb=1.1e-12) / "model_tt.json")
+    plant = model.Plant(corner)
+    assert cases.true_gain(plant, 30.3) == pytest.approx(1 / 3.03e9 / 1.1e-12, rel=1e-9)
+    short = model.Plant(corner, dtc_scale=0.5)
+    assert cases.true_gain(short, 30.3) == pytest.approx(2 / 3.03e9 / 1.1e-12, rel=1e-9)
+
+
+def test_gain_check_both_ways():
+    cases.check_gain(310.0, 300.0)
+    cases.check_gain(290.0, 300.0)
+    for found in (313.0, 287.0):
+        with pytest.raises(cases.Miss):
+            cases.check_gain(found, 300.0)
+
+
+def test_bands_ordered_fastest_first(tmp_path):
+    corner = model.Corner.load(write_corners(tmp_path) / "model_tt.json")
+    order = cases.fastest_order(corner)
+    assert order == list(range(8))
+    assert cases.nearest_band(corner, 30.3) == 3
+    assert cases.nearest_band(corner, 29.7) == 4
+
+
+def test_railed_channel_sits_above_its_window(tmp_path):
+    corner = model.Corner.load(write_corners(tmp_path) / "model_tt.json")
+    ratio = cases.railed_ratio(logic.find("railed_2MHz"), corner)
+    tops = [corner.frequency(band, corner.vdd / 2 + 0.05)[0] for band in range(8)]
+    assert min(abs(ratio * corner.f_ref - top - 2e6) for top in tops) < 1.0
+
+
+# ---------------------------------------------------------------- runs
+def test_missing_corner_file_fails(tmp_path, capsys):
+    assert logic.main(["--folder", str(tmp_path), "--corners", str(tmp_path / "none"),
+                       "--case", "slip"]) == 1
+    assert "no model parameters" in capsys.readouterr().err
+
+
+def test_case_without_result_is_a_miss(tmp_path):
+    record = logic.run_case(tmp_path, "cold_nokit_30.3", tmp_path)
+    assert record["passed"] is False
+    assert "no result" in record["detail"]
+
+
+def test_short_case_passes_and_the_late_sign_fails(tmp_path):
+    corners = write_corners(tmp_path / "corners")
+    assert logic.main(["--folder", str(tmp_path / "clean"), "--corners", str(corners),
+                       "--case", "sign_30.5_g1.2"]) == 0
+    clean = json.loads((tmp_path / "clean" / "sign_30.5_g1.2" / "result.json").read_text())
+    assert clean["passed"], clean["detail"]
+
+    copy = tmp_path / "copy"
+    shutil.copytree(rtl.RTL, copy / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
+    folder = tmp_path / "fault"
+    folder.mkdir()
+    logic.build(folder, root=copy)
+    record = logic.run_case(folder, "sign_30.5_g1.2", corners)
+    assert not record["passed"]
