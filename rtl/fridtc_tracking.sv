@@ -7,9 +7,8 @@ module fridtc_tracking #(
   parameter int          BB_TRIM_BITS = 5,
   parameter logic [14:0] GAIN_RESET   = 15'd19968,   // 312.0, 330 ps over a 1.06 ps step
   parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
-  parameter int          WINDOW       = 32,          // LMS edges taken either side of a wrap
-  parameter int          SKEW_BLOCK   = 256,
-  parameter int          SKEW_LIMIT   = 32           // early count off half the block by more than this
+  parameter int          WINDOW       = 16,          // edges either side of a wrap, inside the first lobe of the loop's step response
+  parameter int          SKEW_BLOCK   = 256          // early share outside 3/8 to 5/8 moves the trim
 ) (
   input  logic                    clk_div,
   input  logic                    rst_n,
@@ -35,7 +34,6 @@ module fridtc_tracking #(
 
   localparam logic [14:0]             GAIN_MAX = 15'(511 * 64);
   localparam logic [BB_TRIM_BITS-1:0] TRIM_MAX = '1;
-  localparam int                      SKEW_HALF = SKEW_BLOCK / 2;
 
   logic [15:0]       residue;
   logic [15:0]       residue_last;
@@ -54,17 +52,28 @@ module fridtc_tracking #(
   logic [6:0]        window_ones;
 
   logic              step_valid;
-  logic signed [8:0] step_decisions;
+  logic signed [16:0] step_amount;
   logic [6:0]        step_count;
   logic [2:0]        mu_shift;
+  logic signed [8:0] window_net;
+  logic              wrap_done;
+  logic [1:0]        wrap_sign;
+  logic [1:0]        last_sign;
+  logic [3:0]        near_shift;
   logic signed [16:0] gain_next;
   logic signed [16:0] gain_drift;
   logic [15:0]       decisions;
   logic [14:0]       gain_mark;
   logic [3:0]        wraps;
 
-  logic [8:0]        skew_edges;
-  logic [8:0]        skew_ones;
+  logic [16:0]       skew_edges;
+  logic [16:0]       skew_ones;
+  logic [16:0]       edges_now;
+  logic [16:0]       ones_now;
+  logic              skew_count;
+  logic              skew_decide;
+  logic              too_early;
+  logic              too_late;
   logic [6:0]        since_wrap;
   logic              skew_skip;
   logic              skew_last_up;
@@ -129,29 +138,50 @@ module fridtc_tracking #(
   end
 
   // ------------------------------------------------------------ gain step
+  // Near an integer each wrap gives one sign, and only when the edges before
+  // it sat on the far side of the threshold. The step there starts at 32
+  // codes and halves on every reversal down to mu, because a fixed step
+  // either takes hundreds of wraps or never settles.
+  assign window_net = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
+  assign wrap_done  = near_integer && after_open && after_count == 7'(WINDOW - 1);
+  assign wrap_sign  = window_net >= 9'sd8 ? 2'b01 : window_net <= -9'sd8 ? 2'b11 : 2'b00;
+  assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
+
   always_comb begin
-    step_valid     = 1'b0;
-    step_decisions = '0;
-    step_count     = '0;
+    step_valid  = 1'b0;
+    step_amount = '0;
+    step_count  = '0;
     if (lms_run && !integer_channel) begin
       if (!near_integer) begin
-        step_valid     = 1'b1;
-        step_decisions = decision ? 9'sd1 : -9'sd1;
-        step_count     = 7'd1;
-      end else if (after_open && after_count == 7'(WINDOW - 1)) begin
-        step_valid     = 1'b1;
-        step_decisions = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
-        step_count     = 7'(2 * WINDOW);
-        // A wrap that leaves most of the window on one side steps four times
-        // further, because wraps can be 65536 edges apart.
-        if (step_decisions >= 9'sd24 || step_decisions <= -9'sd24)
-          step_decisions = step_decisions <<< 2;
+        step_valid  = 1'b1;
+        step_amount = decision ? (17'sd1 <<< mu_shift) : -(17'sd1 <<< mu_shift);
+        step_count  = 7'd1;
+      end else if (wrap_done) begin
+        step_valid  = 1'b1;
+        step_count  = 7'(2 * WINDOW);
+        if (wrap_sign == 2'b01)
+          step_amount = 17'sd1 <<< near_shift;
+        else if (wrap_sign == 2'b11)
+          step_amount = -(17'sd1 <<< near_shift);
       end
     end
   end
 
-  assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
-  assign gain_next  = $signed({2'b00, gain}) + ($signed(17'(step_decisions)) <<< mu_shift);
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      near_shift <= 4'd11;
+      last_sign  <= 2'b00;
+    end else if (!lms_run || !near_integer) begin
+      near_shift <= 4'd11;
+      last_sign  <= 2'b00;
+    end else if (wrap_done && wrap_sign != 2'b00) begin
+      last_sign <= wrap_sign;
+      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'(mu_shift))
+        near_shift <= near_shift - 4'd1;
+    end
+  end
+
+  assign gain_next  = $signed({2'b00, gain}) + step_amount;
   assign gain_drift = gain_next - $signed({2'b00, gain_mark});
 
   // ------------------------------------------------------------ gain word
@@ -222,6 +252,18 @@ module fridtc_tracking #(
 
   assign skew_skip = near_integer && (wrap || since_wrap != 7'(3 * WINDOW));
 
+  assign skew_count  = !skew_skip;
+  assign edges_now   = skew_edges + 17'(skew_count);
+  assign ones_now    = skew_ones + 17'(skew_count && bb_early);
+  assign too_early   = 21'(ones_now) * 21'd8 > 21'(edges_now) * 21'd5;
+  assign too_late    = 21'(ones_now) * 21'd8 < 21'(edges_now) * 21'd3;
+
+  // Near an integer the trim is decided once a wrap, from the edges since the
+  // last one. A settled trim then alternates between wraps, so the edges
+  // before a wrap fall on either side of the threshold in turn and every
+  // other wrap shows the sign of the gain error.
+  assign skew_decide = near_integer ? wrap && edges_now != '0 : edges_now == 17'(SKEW_BLOCK);
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       bb_trim      <= BB_TRIM_BITS'(1 << (BB_TRIM_BITS - 1));
@@ -244,30 +286,28 @@ module fridtc_tracking #(
       skew_ones    <= '0;
       skew_settled <= 1'b0;
       skew_stepped <= 1'b0;
-    end else if (skew_skip) begin
-      skew_edges   <= skew_edges;
-    end else if (skew_edges == 9'(SKEW_BLOCK - 1)) begin
+    end else if (skew_decide) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b1;
       // A step back against the last one also counts as settled: without
       // noise on the sign the trim dithers about the threshold for ever.
-      if (skew_ones + 9'(bb_early) > 9'(SKEW_HALF + SKEW_LIMIT)) begin
+      if (too_early) begin
         skew_settled <= skew_last_up && skew_stepped;
         skew_last_up <= 1'b0;
         skew_stepped <= 1'b1;
         if (bb_trim != '0) bb_trim <= bb_trim - 1'b1;
         if (bb_trim <= BB_TRIM_BITS'(1)) trim_limit <= 1'b1;
-      end else if (skew_ones + 9'(bb_early) < 9'(SKEW_HALF - SKEW_LIMIT)) begin
+      end else if (too_late) begin
         skew_settled <= !skew_last_up && skew_stepped;
         skew_last_up <= 1'b1;
         skew_stepped <= 1'b1;
         if (bb_trim != TRIM_MAX) bb_trim <= bb_trim + 1'b1;
         if (bb_trim >= TRIM_MAX - 1'b1) trim_limit <= 1'b1;
       end
-    end else begin
-      skew_edges <= skew_edges + 9'd1;
-      skew_ones  <= skew_ones + 9'(bb_early);
+    end else if (edges_now != '1) begin
+      skew_edges <= edges_now;
+      skew_ones  <= ones_now;
     end
   end
 

@@ -41,8 +41,8 @@ for corner in ("tt", "ss", "ff"):
 for label, ratio in (("30+2^-16", 30 + 2 ** -16), ("30-2^-7", 30 - 2 ** -7), ("31-2^-7", 31 - 2 ** -7)):
     for start in (1.25, 0.75):
         if ratio == 30 + 2 ** -16:
-            # one wrap in 65536 edges: the largest step, and room for ten wraps
-            case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start, mu=4, limit=700000)
+            # one wrap in 65536 edges: the largest mu, and room for 24 wraps
+            case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start, mu=4, limit=1600000)
         else:
             case(f"near_{label}_g{start:.2f}", "gain", ratio=ratio, gain_start=start)
 
