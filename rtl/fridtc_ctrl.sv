@@ -8,7 +8,7 @@ module fridtc_ctrl #(
   parameter int          PRESET_WAIT  = 256,        // filter preset settling, reference cycles
   parameter int          BAND_WAIT    = 16,         // divider settling after a band change
   parameter logic [10:0] TRIM_TARGET  = 11'd973,    // 20 * 16384-cycle count step for 0.66 mA*MHz/V
-  parameter logic [6:0]  COUNT_STEP   = 7'd21       // 64ths of a preset step per 1024-cycle count
+  parameter logic [6:0]  COUNT_STEP   = 7'd21       // preset steps per 1024-cycle count, in 64ths, at 100 MHz/V
 ) (
   input  logic                    clk_ref,
   input  logic                    clk_div,
@@ -468,7 +468,7 @@ module fridtc_ctrl #(
   assign trim_product = 16'((16'(trim_code) + 16'd12) * slope);
   assign trim_error = (16'(trim_product) >= 16'(TRIM_TARGET)) ? trim_product - 16'(TRIM_TARGET)
                                                               : 16'(TRIM_TARGET) - trim_product;
-  // preset level below the lock voltage, in 64ths of a step from 0.50 VDD
+  // preset level just below the estimated lock voltage
   assign level_offset = $signed(24'(1024)) - $signed({8'd0, count_chosen});
   assign level_steps  = (level_offset * $signed({17'd0, COUNT_STEP})) >>> 6;
   assign level_estimate = (level_steps < -24'sd5) ? 4'd0 :
@@ -765,7 +765,6 @@ module fridtc_ctrl #(
             if (!since_lock[16])
               since_lock <= since_lock + 17'd1;
 
-            // the divider-domain flags lag the run request by a few cycles
             if (count_moved) begin
               set_lock_lost  <= 1'b1;
               state          <= ACQUIRE;
@@ -784,6 +783,8 @@ module fridtc_ctrl #(
                   state            <= RESET;
                 end
               end
+            // The divider-domain flags answer a run request four to six
+            // cycles late, so they are read from the 17th cycle on.
             end else if (since_lock > 17'd16 && (flags_ref[2] || flags_ref[1])) begin
               set_cal_fail <= 1'b1;
               state        <= RESET;

@@ -82,10 +82,20 @@ def test_railed_channel_sits_above_its_window(tmp_path):
 
 
 # ---------------------------------------------------------------- runs
-def test_missing_corner_file_fails(tmp_path, capsys):
+def test_missing_corner_files_fail(tmp_path, capsys):
     assert logic.main(["--folder", str(tmp_path), "--corners", str(tmp_path / "none"),
                        "--case", "slip"]) == 1
     assert "no model parameters" in capsys.readouterr().err
+
+
+def test_case_of_a_missing_corner_is_a_miss(tmp_path, capsys):
+    corners = write_corners(tmp_path / "corners")
+    (corners / "model_ss.json").unlink()
+    assert logic.main(["--folder", str(tmp_path / "run"), "--corners", str(corners),
+                       "--case", "cold_ss_30.3", "--case", "dtc_short"]) == 0
+    out = capsys.readouterr().out
+    assert "cold_ss_30.3" in out and "no model parameters" in out
+    assert "failures = 1" in out
 
 
 def test_case_without_result_is_a_miss(tmp_path):

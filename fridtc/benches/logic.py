@@ -125,19 +125,26 @@ def main(argv=None):
 
     names = args.case or [item["name"] for item in CASES]
     try:
+        missing = {}
         for name in names:
-            item = find(name)
-            path = corners / f"model_{item['corner']}.json"
+            path = corners / f"model_{find(name)['corner']}.json"
             if not path.is_file():
-                raise FileNotFoundError(f"{path}: no model parameters for case {name}")
+                missing[name] = f"no model parameters in {path}"
+        if len(missing) == len(names):
+            raise FileNotFoundError(f"no model parameters in {corners} for any case")
         folder.mkdir(parents=True, exist_ok=True)
         build(folder)
     except Exception as failure:
         print(f"logic bench failed: {failure}", file=sys.stderr)
         return 1
 
+    def one(name):
+        if name in missing:
+            return dict(name=name, passed=False, detail=missing[name])
+        return run_case(folder, name, corners)
+
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        records = list(pool.map(lambda name: run_case(folder, name, corners), names))
+        records = list(pool.map(one, names))
 
     failures = 0
     for record in records:

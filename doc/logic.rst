@@ -1,0 +1,132 @@
+=========================
+fridtc loop logic
+=========================
+
+1. Design
+=========
+
+The loop logic ``fridtc_ctrl`` starts the synthesizer, calibrates it and keeps
+it calibrated. It has two clock domains. The reference domain (``clk_ref``)
+holds the APB registers, the sequencer, the band search, the gain calibration
+and lock detection. The divider domain (``clk_div``) holds the modulator
+(``fridtc_modulator``), the DTC gain LMS and the skew loop
+(``fridtc_tracking``). Words cross from the reference domain with a toggle and
+an acknowledge, flags through two-flop synchronisers (``fridtc_sync``), and the
+divider edge count as Gray code. Every flop has an asynchronous reset, released
+in each domain through its own two-flop synchroniser.
+
+The DTC code is ``round(G * (1 - r))`` with G an unsigned 9.6 fixed-point word.
+The look-ahead sum and its span ``2^16 - sum`` are registered one divider edge
+early, so only the multiply and rounding lie between two divider edges. The
+same addition sets the divider word and, one edge later, the accumulator, so a
+new channel word always enters the carry one edge before the residue.
+
+2. Ports
+========
+
+The logic has the ports in the next table. The skew trim width is the
+parameter ``BB_TRIM_BITS`` (5 by default).
+
+=========================  =========  =============================================
+Port                       Direction  Description
+=========================  =========  =============================================
+clk_ref                    input      buffered reference, also the APB clock
+clk_div                    input      divider output
+rst_n                      input      asynchronous reset, active low
+bb_early                   input      retimed bang-bang sign, high when the divider
+                                      edge came first
+psel, penable, pwrite      input      APB control
+paddr[4:0], pwdata[31:0]   input      APB address and write data
+prdata[31:0]               output     APB read data
+pready, pslverr            output     always 1 and 0
+dtc_code[8:0]              output     DTC code
+div_p[3:0]                 output     divider modulus minus 16
+band[2:0]                  output     oscillator band, 0 is the fastest
+icp_trim[3:0]              output     pump current, 0.6 to 1.35 times in 0.05 steps
+bb_trim[BB_TRIM_BITS-1:0]  output     flop skew trim
+preset_en, preset_sel[3:0] output     filter preset and its level, 0.25 to 0.75 VDD
+cp_en, vco_en              output     pump and oscillator enables
+locked                     output     sequencer in LOCKED
+=========================  =========  =============================================
+
+3. Sequencer
+============
+
+The sequencer runs the states in the next table. A failure flag stops it in
+RESET with the oscillator off until CTRL.restart, a new CTRL.enable or a
+CHANNEL write.
+
+============  =================================================  =====================================
+State         Action                                             Exit
+============  =================================================  =====================================
+RESET         oscillator and pump off, filter preset at 0.50 VDD  CTRL.enable set
+PRESET        oscillator on, preset held for 256 cycles          to BAND_SEARCH
+BAND_SEARCH   binary search with 256-cycle counts, then          nearest band, band_fail beyond
+              1024-cycle counts of the band and both neighbours   16 counts of 1024
+GAIN_CAL      16384-cycle counts at the two preset levels that   icp_trim set, trim_fail outside
+              bracket the estimated lock voltage                 0 to 15
+ACQUIRE       preset released, pump on                           edge-count difference constant for
+                                                                 8192 cycles; after 12000 cycles one
+                                                                 retry on the neighbour band, then
+                                                                 acquire_fail
+CALIBRATE     gain LMS and skew loop run                         G and skew settled; cal_fail at a
+                                                                 gain or trim limit
+LOCKED        gain LMS and skew loop keep tracking               a change of the count difference
+                                                                 sets lock_lost, to ACQUIRE
+============  =================================================  =====================================
+
+A lock_lost within one lock window of the lock counts as a failed acquisition.
+A CHANNEL write while enabled restarts from PRESET. With CTRL.keep_band set, a
+write in ACQUIRE, CALIBRATE or LOCKED goes to ACQUIRE with band, trims and G
+kept. BAND.force skips the search and TRIM.force skips the gain calibration.
+
+4. Calibration loops
+====================
+
+The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
+the sign of edge k and its residue taken at edge k+1. On an integer channel G
+is held. Near an integer (a residue wrap every 128 edges or fewer) only the 16
+edges before and the 16 edges after each wrap are used. Each wrap then gives
+one sign, which moves G by a step that starts at 32 codes and halves on every
+reversal down to mu. G counts as settled when it has moved by less than one
+code over the last 64 decisions, and near an integer over the last four
+wraps as well.
+
+The skew loop moves the trim one step against the share of early decisions
+when that share leaves 3/8 to 5/8, over 256 edges, or near an integer over
+the edges between wraps less the 48 after each wrap. A step back against the
+previous one counts as settled.
+
+5. Registers
+============
+
+The registers are listed in the next table. Sticky flags are cleared by
+writing 1.
+
+========  =======  ===================================================================
+Register  Address  Fields
+========  =======  ===================================================================
+CTRL      0x00     enable [0], keep_band [1], lms_en [2], skew_en [3],
+                   mu [6:4] (step 2^(mu-6) code, 0 to 4), restart [8]
+CHANNEL   0x04     frac [15:0], n_int [20:16]
+BAND      0x08     band [2:0], force [8]
+DTC_GAIN  0x0C     gain [14:0] (9.6 fixed point, start value of the LMS), force [16]
+TRIM      0x10     icp_trim [3:0], bb_trim [8 + BB_TRIM_BITS - 1:8], force [16]
+STATUS    0x14     state [2:0], locked [8], lock_lost [9], band_fail [10],
+                   trim_fail [11], acquire_fail [12], cal_fail [13]
+COUNT     0x18     chosen band 1024-cycle count [15:0], gain-calibration count step [31:16]
+LOCKCFG   0x1C     lock window log2 [3:0] (13), timeout [19:4] (12000),
+                   settling decisions [27:20] (64), settling wraps [31:28] (4)
+========  =======  ===================================================================
+
+6. Verification
+===============
+
+The reset bench (``reset``) runs the logic in Icarus through reset, 400
+reference cycles after an enable and a second reset, and counts the outputs
+that are X or Z. The logic bench (``logic``) runs the RTL in Icarus under
+cocotb against the edge-by-edge model of a corner and closes every loop of the
+logic around it. Its cases are listed in ``fridtc/benches/logic.py``. A case
+that fails stays in the list and counts in ``failures``. The logic fault
+``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
+fail the bench.
