@@ -18,6 +18,7 @@ OUTPUTS        = ("dtc_code", "div_p", "band", "icp_trim", "bb_trim", "cp_en", "
                   "preset_sel", "vco_en")
 RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=16, cp_en=0, preset_en=0,
                       preset_sel=5, vco_en=0)
+OUTPUT_SET     = frozenset(OUTPUTS)
 NEVER          = math.inf
 
 
@@ -64,6 +65,12 @@ class Corner:
         except (KeyError, TypeError) as error:
             raise ModelError(f"corner parameters incomplete: {error}") from None
         self.check()
+        self.lines = {}
+        for band, points in self.tuning.items():
+            volts = [v for v, _ in points]
+            freqs = [f for _, f in points]
+            slopes = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(points, points[1:])]
+            self.lines[band] = (volts, freqs, slopes)
 
     @classmethod
     def load(cls, path):
@@ -97,12 +104,13 @@ class Corner:
     # tuning curve
     def frequency(self, band, vctrl):
         """Frequency and slope of one band, linear between points and beyond the ends."""
-        points = self.tuning[band]
-        index = bisect.bisect_right(points, (vctrl, math.inf)) - 1
-        index = min(max(index, 0), len(points) - 2)
-        (v0, f0), (v1, f1) = points[index], points[index + 1]
-        slope = (f1 - f0) / (v1 - v0)
-        return f0 + slope * (vctrl - v0), slope
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(volts, vctrl) - 1
+        if index < 0:
+            index = 0
+        elif index > len(slopes) - 1:
+            index = len(slopes) - 1
+        return freqs[index] + slopes[index] * (vctrl - volts[index]), slopes[index]
 
     def control_for(self, band, f_target):
         """Control voltage of one band for a frequency, extrapolated beyond the table."""
@@ -241,8 +249,10 @@ class Plant:
     Units are seconds, volts and hertz.
     """
 
-    def __init__(self, corner, seed=1, vctrl_clamp=None, dtc_scale=1.0, vctrl=None, ref_phase=None):
+    def __init__(self, corner, seed=1, vctrl_clamp=None, dtc_scale=1.0, vctrl=None, ref_phase=None,
+                 pump_scale=1.0):
         self.corner = corner
+        self.pump_scale = float(pump_scale)
         self.filter = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
         self.random = random.Random(seed)
         self.clamp = tuple(vctrl_clamp) if vctrl_clamp is not None else None
@@ -252,7 +262,7 @@ class Plant:
             raise ModelError("dtc_scale must lie in (0, 1.5]")
         self.dtc = [corner.dtc[0] + (d - corner.dtc[0]) * dtc_scale for d in corner.dtc]
         self.t_ref = 1 / corner.f_ref
-        self.overlap = [corner.overlap_current(trim) for trim in range(16)]
+        self.overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
         self.thresholds = [corner.threshold(trim) for trim in range(32)]
         self.band_top = {band: corner.frequency(band, corner.vdd + 0.5)[0] for band in corner.tuning}
         self.outputs = dict(RESET_OUTPUTS)
@@ -333,8 +343,8 @@ class Plant:
         up, down = self.corner.pump(r[0] * m[0] + r[1] * m[1] + r[2] * m[2], out["icp_trim"])
         current = (up if self.up else 0.0) - (down if self.down else 0.0)
         if self.up and self.down:
-            current += self.overlap[out["icp_trim"]]
-        return current
+            current += self.overlap[out["icp_trim"]] / self.pump_scale
+        return current * self.pump_scale
 
     def _step(self, h, current):
         """Modes after h seconds of constant current, and the control node's integral."""
@@ -386,24 +396,30 @@ class Plant:
         return modes, frequency * h + slope * (integral - vctrl * h), end
 
     def _phase_time(self, need, span, current, vctrl, frequency, slope):
-        """Time within span at which the oscillator gains need cycles, or None."""
-        if need <= 0:
-            return 0.0
+        """(h, modes, phase gained) at the time within span when need cycles are gained.
+
+        When the oscillator gains fewer cycles over the whole span, h is None and
+        the state at the end of the span is returned instead.
+        """
         if frequency <= 0 or need > self.band_top[self.outputs["band"]] * span + 1e-6:
-            return None
-        _, gained, _ = self._gain(span, current, vctrl, frequency, slope)
+            modes, gained, _ = self._gain(span, current, vctrl, frequency, slope)
+            return None, modes, gained
+        modes, gained, end = self._gain(span, current, vctrl, frequency, slope)
         if gained < need:
-            return None
+            return None, modes, gained
+        if need <= 0:
+            modes, gained, _ = self._gain(0.0, current, vctrl, frequency, slope)
+            return 0.0, modes, gained
         h = need / frequency
         for _ in range(12):
             h = min(max(h, 0.0), span)
-            _, gained, end = self._gain(h, current, vctrl, frequency, slope)
+            modes, gained, end = self._gain(h, current, vctrl, frequency, slope)
             error = gained - need
-            if abs(error) < 1e-10:
+            if abs(error) < 1e-9:
                 break
             rate = frequency + slope * (end - vctrl)
             h -= error / (rate if rate > 0 else frequency)
-        return min(max(h, 0.0), span)
+        return h, modes, gained
 
     def _pfd(self, up):
         if self.reset_at < NEVER:
@@ -424,10 +440,9 @@ class Plant:
     # ------------------------------------------------------------ edges
     def next_edge(self, outputs):
         """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
-        for name in OUTPUTS:
-            if name not in outputs:
-                raise ModelError(f"output {name} missing")
-        self.outputs = {name: int(outputs[name]) for name in OUTPUTS}
+        if not OUTPUT_SET.issubset(outputs):
+            raise ModelError(f"outputs {sorted(OUTPUT_SET - set(outputs))} missing")
+        self.outputs = dict(outputs)
         if not 0 <= self.outputs["div_p"] <= 15:
             raise ModelError(f"div_p {self.outputs['div_p']} is not a 4-bit word")
         if not 0 <= self.outputs["band"] <= 7:
@@ -439,10 +454,10 @@ class Plant:
             current = self._current()
             timed = min(self.next_raw, self.ref_d, self.reset_at, self.pending_div)
             span = timed - self.time
-            h = self._phase_time(self.count_end - self.phase, span, current, vctrl, frequency, slope)
+            h, modes, gained = self._phase_time(self.count_end - self.phase, span, current, vctrl,
+                                                frequency, slope)
             if h is None:
                 h = span
-            modes, gained, _ = self._gain(h, current, vctrl, frequency, slope)
             self.modes = modes
             self.time += h
             self.phase += gained
@@ -505,7 +520,7 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
     and reset pulse give alone.
     """
     volts = [0.3 + 0.15 * k for k in range(9)]
-    bands = {str(band): [[v, f_mid + (band - 4) * 0.02 * f_mid + kvco * (v - vdd / 2)] for v in volts]
+    bands = {str(band): [[v, f_mid * (1 - 0.02 * (band - 3)) + kvco * (v - vdd / 2)] for v in volts]
              for band in range(8)}
     up, down = icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)
     if lock_skew is None:

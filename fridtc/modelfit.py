@@ -19,10 +19,11 @@ CASES = ROOT / "tests" / "cases"
 F_REF = 100e6
 LOCK_RATIO = 30.3
 TUNING_STEP = "6p"
-FLOP_SWEEP = list(range(-40, 41, 2))
+FLOP_POINTS = 7
+FLOP_SPAN = 24e-12
+TRIM_RUN = [0, 4, 8, 12, 15, 16, 17, 20, 24, 28, 31]
 FLOP_EDGE = 40e-12
 FLOP_LEAD = 5.2e-12
-TRIM_CODES = list(range(32))
 PUMP_TRIMS = list(range(16))
 LF_PROBE_HZ = 1e6
 
@@ -126,40 +127,37 @@ def dtc_table(header, cells, folder, vdd):
 
 
 # ---------------------------------------------------------------- flop
-def flop_deck(header, cells, folder, vdd):
-    """Threshold sweep at trim 16 and the sampling clock delay of every trim code."""
-    stop = 9e-9
+def flop_deck(header, cells, folder, vdd, skews, trims):
+    """Flop decisions at each skew (trim 16), and the sampling clock delay of each trim code."""
     lines = ["* bang-bang flop threshold and trim",
              pfdcp.include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
              pfdcp.include(cells, folder, "cells.spice"),
              f"vvdd vdd 0 {vdd}",
-             f"vr sr 0 pwl(0 0 1n 0 {1e-9 + FLOP_EDGE:.4e} {vdd} 5n {vdd} {5e-9 + FLOP_EDGE:.4e} 0)"]
+             f"vr sr 0 pwl(0 0 1n 0 {1e-9 + FLOP_EDGE:.4e} {vdd})",
+             *[f"vt16_{bit} t16_{bit} 0 {vdd * ((16 >> bit) & 1)}" for bit in range(5)]]
     measures = []
-    for index, offset in enumerate(FLOP_SWEEP):
-        start = 1e-9 + offset * 1e-12 + FLOP_LEAD
-        lines += [f"vt{index}_{bit} t{index}_{bit} 0 {vdd * ((16 >> bit) & 1)}" for bit in range(5)]
-        trim = " ".join(f"t{index}_{bit}" for bit in range(5))
+    for index, skew in enumerate(skews):
+        start = 1e-9 + skew + FLOP_LEAD
         lines += [f"vd{index} sd{index} 0 pwl(0 0 {start:.6e} 0 {start + FLOP_EDGE:.6e} {vdd})",
                   f"xd{index}a sd{index} 0 0 vdd vdd dn{index} sky130_fd_sc_hd__inv_2",
                   f"xd{index}b dn{index} 0 0 vdd vdd div{index} sky130_fd_sc_hd__inv_2",
                   f"xr{index}a sr 0 0 vdd vdd rn{index} sky130_fd_sc_hd__inv_2",
                   f"xr{index}b rn{index} 0 0 vdd vdd ref{index} sky130_fd_sc_hd__inv_2",
-                  f"xb{index} ref{index} div{index} early{index} {trim} vdd 0 bbpd"]
+                  f"xb{index} ref{index} div{index} early{index} t16_0 t16_1 t16_2 t16_3 t16_4 vdd 0 bbpd"]
         measures += [f"meas tran tr{index} when v(ref{index})={vdd / 2} rise=1",
                      f"meas tran td{index} when v(div{index})={vdd / 2} rise=1",
-                     f"meas tran ve{index} find v(early{index}) at={stop - 0.5e-9:.4e}",
+                     f"meas tran vs{index} find v(xb{index}.sample) at=2.9n",
                      f"let skew{index} = td{index} - tr{index}",
-                     f"print skew{index}", f"print ve{index}"]
-
-    # trim delays on one more flop, one short transient a code
-    lines += [*[f"vtt{bit} tt{bit} 0 0" for bit in range(5)],
-              "xtr1 sr 0 0 vdd vdd trn sky130_fd_sc_hd__inv_2",
-              "xtr2 trn 0 0 vdd vdd tref sky130_fd_sc_hd__inv_2",
-              "vtdiv tdiv 0 0",
-              "xbt tref tdiv tearly tt0 tt1 tt2 tt3 tt4 vdd 0 bbpd"]
-    control = ["tran 2p 9n", *measures]
-    for code in TRIM_CODES:
+                     f"print skew{index}", f"print vs{index}"]
+    control = ["tran 2p 3n", *measures] if skews else []
+    if trims:
+        lines += [*[f"vtt{bit} tt{bit} 0 0" for bit in range(5)],
+                  "xtr1 sr 0 0 vdd vdd trn sky130_fd_sc_hd__inv_2",
+                  "xtr2 trn 0 0 vdd vdd tref sky130_fd_sc_hd__inv_2",
+                  "vtdiv tdiv 0 0",
+                  "xbt tref tdiv tearly tt0 tt1 tt2 tt3 tt4 vdd 0 bbpd"]
+    for code in trims:
         control += [f"alter vtt{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
         control += ["tran 1p 2.5n",
                     f"meas tran trim{code} trig v(tref) val={vdd / 2} rise=1 targ v(xbt.cks) val={vdd / 2} rise=1",
@@ -168,24 +166,43 @@ def flop_deck(header, cells, folder, vdd):
     return "\n".join(lines) + "\n"
 
 
-def flop_table(header, cells, folder, vdd):
+def flop_decisions(header, cells, folder, vdd, skews, trims=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found, _ = ngspice.run(flop_deck(header, cells, folder, vdd), folder, "flop")
-    skews, early = [], []
-    for index in range(len(FLOP_SWEEP)):
-        if f"skew{index}" not in found or f"ve{index}" not in found:
+    found, _ = ngspice.run(flop_deck(header, cells, folder, vdd, skews, trims), folder, "flop")
+    measured, early = [], []
+    for index in range(len(skews)):
+        if f"skew{index}" not in found or f"vs{index}" not in found:
             raise FitError(f"flop case {index} not measured")
-        skews.append(found[f"skew{index}"])
-        early.append(int(found[f"ve{index}"] > vdd / 2))
-    threshold = bbsign.threshold(skews, early)
-    missing = [code for code in TRIM_CODES if f"trim{code}" not in found]
+        measured.append(found[f"skew{index}"])
+        early.append(int(found[f"vs{index}"] > vdd / 2))
+    missing = [code for code in trims if f"trim{code}" not in found]
     if missing:
         raise FitError(f"flop trim codes {missing} not measured")
-    delays = [found[f"trim{code}"] for code in TRIM_CODES]
-    bbsign.trim_steps(TRIM_CODES, delays)
+    return measured, early, {code: found[f"trim{code}"] for code in trims}
+
+
+def flop_table(header, cells, folder, vdd):
+    """Threshold at trim 16 by three narrowing sweeps, and the delay of every trim code."""
+    folder = Path(folder)
+    low, high = -FLOP_SPAN, FLOP_SPAN
+    for run in range(3):
+        skews = list(np.linspace(low, high, FLOP_POINTS))
+        measured, early, _ = flop_decisions(header, cells, folder / f"sweep{run}", vdd, skews)
+        pairs = sorted(zip(measured, early))
+        flips = [k for k in range(len(pairs) - 1) if pairs[k][1] != pairs[k + 1][1]]
+        if len(flips) != 1 or pairs[flips[0]][1] != 1:
+            bbsign.threshold(measured, early)
+            raise FitError(f"flop sweep {run} does not flip once from early to late")
+        low, high = pairs[flips[0]][0], pairs[flips[0] + 1][0]
+    threshold = bbsign.threshold(measured, early)
+
+    # The trim delay is smooth in code, so every fourth code is run and the rest interpolated.
+    _, _, measured_delays = flop_decisions(header, cells, folder / "trim", vdd, [], TRIM_RUN)
+    delays = list(np.interp(range(32), TRIM_RUN, [measured_delays[code] for code in TRIM_RUN]))
+    bbsign.trim_steps(list(range(32)), delays)
     return {"threshold_s": threshold, "threshold_trim": 16, "trim_delay_s": delays,
-            "sweep_step_s": 2e-12}
+            "resolution_s": high - low}
 
 
 # ---------------------------------------------------------------- filter

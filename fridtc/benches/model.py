@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# model.py : loop model bench, bandwidth, margin and fractional spur
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+
+from fridtc import bbsign, corners, modelfit, modelsim, ngspice
+from fridtc.benches import dtc as dtc_bench
+from fridtc.benches import pfdcp
+from fridtc.model import Corner, ModelError
+
+RATIO = 30.3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + ngspice.child_cpu_seconds()
+
+
+def environment(options):
+    if "SIGNOFF_DIR" in os.environ:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    corner, vdd, header, cells, folder = modelfit.environment(options.corner, options.folder)
+    return corner, vdd, header, cells, folder.parent / f"bench_{corner}"
+
+
+def print_figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
+
+
+# ---------------------------------------------------------------- figures
+def loop_rows(corner):
+    rows = modelsim.loop_figures(corner, modelsim.channel_grid(corner))
+    for row in rows:
+        if row["bandwidth"] is None:
+            print(f"channel {row['ratio']:.5f}: band {row['band']} trim {row['icp_trim']} "
+                  f"vctrl {row['vctrl']:.3f} V, calibration failed")
+        else:
+            print(f"channel {row['ratio']:.5f}: band {row['band']} trim {row['icp_trim']:2d} "
+                  f"vctrl {row['vctrl']:.3f} V kvco {row['kvco'] / 1e6:6.1f} MHz/V "
+                  f"bandwidth {row['bandwidth'] / 1e6:.3f} MHz margin {row['margin']:.1f} deg")
+    return rows
+
+
+def spur_rows(corner, channels=None):
+    results = []
+    for ratio, offset in channels or modelsim.spur_channels():
+        result = modelsim.spur_run(corner, ratio, offset)
+        print(f"spur R = {ratio:.7f}: {result['dbc']:7.2f} dBc at {result['tone_hz'] / 1e3:9.3f} kHz, "
+              f"gain {result['start_gain']:.2f} to {result['gain']:.2f}, bb_trim {result['bb_trim']}, "
+              f"LOCKED at cycle {result['locked_at']}")
+        results.append(result)
+    return results
+
+
+def settling(corner):
+    """Lock run at R = 30.3 from a 400 ps start error, split into static offset and tail."""
+    cal = modelsim.calibrate(corner, RATIO)
+    preset = dict(band=cal["band"], icp_trim=cal["icp_trim"], vctrl=cal["vctrl"],
+                  gain=modelsim.table_gain(corner, RATIO))
+    times, errors, _ = modelsim.lock_run(corner, preset, RATIO, cycles=190)
+    _, long_errors, _ = modelsim.lock_run(corner, preset, RATIO, cycles=2000)
+    static = modelsim.end_offset(long_errors)
+    return dict(static=static, end=modelsim.end_offset(errors), tail=modelsim.end_offset(errors) - static,
+                creep=modelsim.creep_rate(times, errors))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model bench")
+    parser.add_argument("--corner", default="tt", help="corner of a design run outside signoff")
+    parser.add_argument("--folder", help="run folder of a design run outside signoff")
+    parser.add_argument("--parameters", help="fitted parameters to use in place of the block runs")
+    options = parser.parse_args(argv)
+    name, vdd, header, cells, folder = environment(options)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # block runs and fit
+    if options.parameters:
+        parameters = json.loads(Path(options.parameters).read_text())
+        print(f"parameters read from {options.parameters}, no block runs")
+    else:
+        parameters = modelfit.fit(name, vdd, header, cells, folder / "fit")
+        modelfit.write_case(parameters, folder / f"model_{name}.json", "the model bench")
+    corner = Corner(parameters)
+    print_figure("fit_cpu_s", ngspice.child_cpu_seconds(), 1)
+    print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
+    print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)
+    print_figure("flop_threshold_ps", corner.flop_threshold * 1e12, 2)
+
+    # bandwidth and margin on the worst channel
+    rows = loop_rows(corner)
+    failures = [row for row in rows if row["bandwidth"] is None]
+    judged = [row for row in rows if row["bandwidth"] is not None]
+    if not judged:
+        raise BenchError("no channel calibrated")
+    bandwidths = [row["bandwidth"] for row in judged]
+    print_figure("bandwidth_mhz", modelsim.worst_bandwidth(bandwidths) / 1e6)
+    print_figure("bandwidth_low_mhz", min(bandwidths) / 1e6)
+    print_figure("bandwidth_high_mhz", max(bandwidths) / 1e6)
+    print_figure("phase_margin_deg", min(row["margin"] for row in judged), 2)
+    print(f"calibration_failures = {len(failures)}")
+
+    # static offset and tail of the lock run
+    lock = settling(corner)
+    print_figure("lock_offset_ps", lock["static"] * 1e12, 2)
+    print_figure("lock_tail_ps", lock["tail"] * 1e12, 2)
+    print_figure("lock_creep_ps_per_us", lock["creep"] * 1e6 * 1e12, 2)
+
+    # fractional spur, estimate
+    results = spur_rows(corner)
+    worst = modelsim.worst_spur(results)
+    print_figure("frac_spur_est_dbc", worst["dbc"], 2)
+    print_figure("frac_spur_ratio", worst["ratio"], 7)
+    print_figure("flop_offset_ps", (worst["threshold"] - corner.lock_skew) * 1e12, 2)
+    print_figure("bench_cpu_s", cpu_seconds(), 1)
+    if failures:
+        print(f"model bench failed: {len(failures)} channels could not be calibrated", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ModelError, modelfit.FitError, ngspice.SimulationError, pfdcp.BenchError,
+            dtc_bench.BenchError, bbsign.MeasureError, ValueError, OSError) as error:
+        print(f"bench_cpu_s = {cpu_seconds():.1f}")
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

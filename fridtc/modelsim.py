@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------------
+# modelsim.py : closed-loop runs and loop figures of the model
+# ----------------------------------------------------------------------------
+import math
+import random
+
+import numpy as np
+from scipy import optimize
+
+from fridtc import lockmeas, logicref, modulator, spur
+from fridtc.model import F_REF, ModelError, Plant
+
+PFD_DELAY    = 0.5          # sampling of the PFD, as a delay in reference periods
+F_LOW, F_HIGH = 1e4, 5e7
+
+
+# ---------------------------------------------------------------- closed-form loop
+def loop_parameters(corner, band, icp_trim, vctrl, ratio):
+    """Pump current, oscillator gain and ratio at a lock point."""
+    up, down = corner.pump(vctrl, icp_trim)
+    _, kvco = corner.frequency(band, vctrl)
+    return (up + down) / 2, kvco, ratio
+
+
+def open_loop(corner, icp, kvco, ratio, frequency, delay=PFD_DELAY):
+    """Open-loop gain at frequency (Hz), phase taken in reference cycles."""
+    from fridtc.model import Filter
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    lf = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
+    return icp * kvco * lf.impedance(s) / (ratio * s) * np.exp(-s * delay / corner.f_ref)
+
+
+def bandwidth_margin(corner, icp, kvco, ratio, delay=PFD_DELAY):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
+    if not (icp > 0 and kvco > 0 and ratio > 0):
+        raise ModelError("pump current, oscillator gain and ratio must be positive")
+
+    def excess(log_f):
+        return math.log(abs(open_loop(corner, icp, kvco, ratio, 10 ** log_f, delay)))
+
+    low, high = math.log10(F_LOW), math.log10(F_HIGH)
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise ModelError("open-loop gain does not cross unity between 10 kHz and 50 MHz")
+    crossing = 10 ** optimize.brentq(excess, low, high, xtol=1e-10)
+    phase = math.degrees(np.angle(open_loop(corner, icp, kvco, ratio, crossing, delay)))
+    return crossing, 180 + phase
+
+
+def worst_bandwidth(values, low=0.8e6, high=1.2e6):
+    """The bandwidth farthest outside, or nearest, the limits."""
+    if len(values) == 0:
+        raise ModelError("no bandwidths to judge")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+# ---------------------------------------------------------------- calibration on counts
+class Counter:
+    """Divider edge counts from the tuning curves, with a seeded start phase."""
+
+    def __init__(self, corner, ratio, seed=1):
+        self.corner = corner
+        self.ratio = ratio
+        self.random = random.Random(seed)
+
+    def count(self, band, vctrl, window):
+        frequency, _ = self.corner.frequency(band, vctrl)
+        return int(math.floor(window * frequency / (self.ratio * self.corner.f_ref) + self.random.random()))
+
+
+def calibrate(corner, ratio, seed=1):
+    """Band search and gain calibration of the logic on counts from the tuning curves."""
+    counter = Counter(corner, ratio, seed)
+    mid = corner.preset(5)
+    band, chosen, band_fail = logicref.band_search(lambda b, window: counter.count(b, mid, window))
+    trim, low, slope, trim_fail = logicref.gain_calibration(
+        lambda sel, window: counter.count(band, corner.preset(sel), window), chosen)
+    vctrl = corner.control_for(band, ratio * corner.f_ref)
+    return dict(band=band, icp_trim=trim, preset_low=low, slope=slope, vctrl=vctrl,
+                band_fail=band_fail, trim_fail=trim_fail,
+                in_range=0.4 <= vctrl <= corner.vdd - 0.4)
+
+
+def channel_grid(corner, count=15, across=11, seed=1):
+    """Channels across the range and across the band that holds R = 30.3."""
+    channels = list(np.linspace(29.6, 31.0, count))
+    centre = calibrate(corner, 30.3, seed)["band"]
+    points = corner.tuning[centre]
+    f_low = corner.frequency(centre, 0.4)[0] / corner.f_ref
+    f_high = corner.frequency(centre, corner.vdd - 0.4)[0] / corner.f_ref
+    channels += [r for r in np.linspace(f_low, f_high, across) if 29.6 <= r <= 31.0]
+    del points
+    return sorted(set(round(float(r), 6) for r in channels))
+
+
+def loop_figures(corner, channels, seed=1):
+    """Bandwidth and margin after calibration on every channel, as rows of a table."""
+    rows = []
+    for ratio in channels:
+        cal = calibrate(corner, ratio, seed)
+        if cal["band_fail"] or cal["trim_fail"] or not cal["in_range"]:
+            rows.append(dict(ratio=ratio, **cal, bandwidth=None, margin=None))
+            continue
+        icp, kvco, _ = loop_parameters(corner, cal["band"], cal["icp_trim"], cal["vctrl"], ratio)
+        bandwidth, margin = bandwidth_margin(corner, icp, kvco, ratio)
+        rows.append(dict(ratio=ratio, **cal, icp=icp, kvco=kvco, bandwidth=bandwidth, margin=margin))
+    return rows
+
+
+# ---------------------------------------------------------------- closed-loop runs
+class Run:
+    """The plant and the divider-domain logic stepped together, edge by edge."""
+
+    def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=16, seed=1,
+                 start_error=0.0, pump_scale=1.0, mu=2, dtc_scale=1.0):
+        self.corner = corner
+        self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=0.0,
+                           pump_scale=pump_scale)
+        self.logic = logicref.DividerLogic(ratio, gain=gain, bb_trim=bb_trim, mu=mu)
+        self.lock = logicref.LockDetector()
+        div_p, code = self.logic.on_div(0)
+        self.outputs = dict(dtc_code=code, div_p=div_p, band=band, icp_trim=icp_trim, bb_trim=bb_trim,
+                            cp_en=1, preset_en=0, preset_sel=5, vco_en=1)
+        self._align(start_error)
+        self.ref_d, self.div, self.lo = [], [], []
+
+    def _align(self, start_error):
+        """Oscillator phase that puts the first divider edge start_error after the first ref_d."""
+        plant = self.plant
+        plant.count_end = float(16 + self.outputs["div_p"])
+        plant.latch_at = plant.count_end - 6
+        first = plant.next_raw + plant.dtc[self.outputs["dtc_code"]] + start_error
+        frequency, _ = self.corner.frequency(self.outputs["band"], plant.vctrl())
+        plant.phase = plant.count_end - frequency * first
+        if plant.phase < 0:
+            raise ModelError("start error puts the first divider edge before the start")
+
+    def step(self):
+        edge = self.plant.next_edge(self.outputs)
+        if edge.kind == "div":
+            self.lock.on_div()
+            self.outputs["div_p"], self.outputs["dtc_code"] = self.logic.on_div(edge.bb_early)
+            self.outputs["bb_trim"] = self.logic.bb_trim
+            self.div.append(edge.time_s)
+        else:
+            self.lock.on_ref()
+            self.ref_d.append(self.plant.ref_d)
+            self.lo.append(self.plant.lo_phase())
+        return edge
+
+    def cycles(self, count):
+        target = len(self.lo) + count
+        while len(self.lo) < target:
+            self.step()
+
+    def errors(self):
+        """Divider minus ref_d for every reference cycle whose divider edge has come."""
+        settled = [t for t in self.ref_d if self.div and t <= self.div[-1] + self.corner.f_ref ** -1 / 2]
+        return lockmeas.pair_errors(settled, self.div)
+
+    def frequencies(self):
+        """LO frequency averaged over each reference cycle."""
+        return np.diff(self.lo) * self.corner.f_ref
+
+
+def table_gain(corner, ratio, dtc_scale=1.0):
+    """Gain word (64ths) that the DTC table's end-to-end step gives for one oscillator period."""
+    lsb = corner.lsb() * dtc_scale
+    return int(round(1 / (ratio * corner.f_ref) / lsb * logicref.GAIN_ONE))
+
+
+def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_scale=1.0):
+    """Phase step from a preset state: divider-minus-ref_d error and LO frequency per cycle.
+
+    preset holds band, icp_trim, vctrl, gain (64ths) and bb_trim as the
+    transistor run starts. A negative start error is a reference that comes late.
+    """
+    run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
+              preset.get("bb_trim", 16), start_error=start_error, pump_scale=pump_scale)
+    run.cycles(cycles + 1)
+    return np.array(run.ref_d[:cycles]), run.errors()[:cycles], run.frequencies()[:cycles]
+
+
+def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70):
+    """Channel step started in lock, the new word taken at the first divider edge after step_at."""
+    run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
+              preset.get("bb_trim", 16), start_error=corner.lock_skew)
+    start = run.plant.next_raw
+    stepped = False
+    while len(run.lo) < cycles + 1:
+        edge = run.step()
+        if not stepped and edge.kind == "div" and edge.time_s >= start + step_at:
+            run.logic.set_channel(ratio_step)
+            stepped = True
+    return np.array(run.ref_d[:cycles]), run.errors()[:cycles], run.frequencies()[:cycles]
+
+
+# ---------------------------------------------------------------- comparison with transistors
+def end_offset(errors, cycles=20):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise ModelError(f"transient needs {cycles} finite cycles, {errors.size} given")
+    return float(np.mean(errors[-cycles:]))
+
+
+def creep_rate(times, errors, cycles=40):
+    """Slope of the error over the last cycles (seconds per second)."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size < cycles:
+        raise ModelError(f"transient needs {cycles} cycles of times and errors")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ModelError("transient holds NaN or infinite points")
+    return float(np.polyfit(times[-cycles:], errors[-cycles:], 1)[0])
+
+
+def step_error_pct(model, measured, step):
+    """Largest difference of two trajectories as a percentage of the step."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.ndim != 1 or measured.ndim != 1 or min(model.size, measured.size) < 10:
+        raise ModelError("trajectories need ten or more cycles each")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise ModelError("trajectory holds NaN or infinite points")
+    if step == 0 or not math.isfinite(step):
+        raise ModelError("step must be a finite non-zero size")
+    count = min(model.size, measured.size)
+    return float(np.max(np.abs(model[:count] - measured[:count])) / abs(step) * 100)
+
+
+def fit_loop_gain(corner, preset, measured, ratio=30.3, start_error=-400e-12, skip=0):
+    """Pump scale that makes the model's phase transient best match a measured one."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 20 or not np.all(np.isfinite(measured)):
+        raise ModelError("measured transient needs 20 or more finite cycles")
+
+    def misfit(log_scale):
+        _, errors, _ = lock_run(corner, preset, ratio, start_error, measured.size, 10 ** log_scale)
+        return float(np.mean((errors[skip:] - measured[skip:]) ** 2))
+
+    found = optimize.minimize_scalar(misfit, bounds=(-0.5, 0.5), method="bounded",
+                                     options={"xatol": 1e-3})
+    return float(10 ** found.x)
+
+
+# ---------------------------------------------------------------- fractional spur
+def spur_channels():
+    """R = 30 + a, 31 - a and 30 - a with a from 2^-16 to 2^-7."""
+    offsets = [2.0 ** -k for k in range(16, 6, -1)]
+    return [(round(base + sign * a, 12), a) for a in offsets for base, sign in ((30, 1), (31, -1), (30, -1))]
+
+
+def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_periods=4,
+             dtc_scale=1.0, gain=None):
+    """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
+
+    The loop starts preset at the calibrated band, trim and lock voltage. The
+    gain word is loaded from the corner's DTC table when CALIBRATE starts, as
+    the DTC_GAIN register allows, and the LMS and skew loop run from there.
+    """
+    cal = calibrate(corner, ratio, seed)
+    if cal["band_fail"] or cal["trim_fail"]:
+        raise ModelError(f"R = {ratio}: calibration failed ({cal})")
+    start_gain = table_gain(corner, ratio, dtc_scale) if gain is None else gain
+    run = Run(corner, ratio, cal["band"], cal["icp_trim"], cal["vctrl"], start_gain,
+              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale)
+    period = int(math.ceil(1 / offset))
+    limit = logicref.LOCK_WINDOW + settle_limit * period + 200000
+
+    # ACQUIRE, CALIBRATE, LOCKED
+    while not run.lock.locked:
+        run.step()
+        if len(run.lo) > limit:
+            raise ModelError(f"R = {ratio}: no lock in {limit} cycles")
+    run.logic.start(lms=True, skew=True)
+    while not (run.logic.gain_settled() and run.logic.skew_settled):
+        run.step()
+        if run.logic.gain_limit or run.logic.trim_limit:
+            raise ModelError(f"R = {ratio}: calibration failed at a limit "
+                             f"(gain {run.logic.gain / 64:.2f}, bb_trim {run.logic.bb_trim})")
+        if run.lock.lost:
+            raise ModelError(f"R = {ratio}: lock lost during calibration")
+        if len(run.lo) > limit:
+            raise ModelError(f"R = {ratio}: LMS not settled in {limit} cycles")
+    locked_at = len(run.lo)
+    record = max(record_periods * period, 2048)
+    run.cycles(record)
+    lo = np.array(run.lo[locked_at:locked_at + record])
+    deviation = lo - ratio * np.arange(lo.size)
+    rate = corner.f_ref
+    tones = [k * offset * rate for k in (1, 2, 3) if k * offset * rate < rate / 2
+             and lo.size / rate * k * offset * rate >= spur.MIN_PERIODS]
+    frequency, amplitude = spur.worst(deviation, rate, tones, detrend=True)
+    errors = run.errors()[locked_at:]
+    return dict(ratio=ratio, offset=offset, dbc=20 * math.log10(max(math.pi * amplitude, 1e-12)),
+                tone_hz=frequency, gain=run.logic.gain / 64, start_gain=start_gain / 64,
+                bb_trim=run.logic.bb_trim, locked_at=locked_at, cycles=len(run.lo),
+                mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew,
+                threshold=corner.threshold(run.logic.bb_trim))
+
+
+def worst_spur(results):
+    """The result with the highest spur level."""
+    if not results:
+        raise ModelError("no spur results")
+    return max(results, key=lambda result: result["dbc"])
