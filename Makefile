@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock model-cases model-tt
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -67,3 +67,10 @@ loop-step-29:
 
 plot-lock:
 	$(PYTHON) -m fridtc.plots lock build/work/loop/tt/lock_fitted
+
+# ---------------------------------------------------------------- loop model
+model-cases:
+	$(PYTHON) -m fridtc.modelfit tt ss ff
+
+model-tt:
+	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json

@@ -108,14 +108,18 @@ def loop_figures(corner, channels, seed=1):
 
 # ---------------------------------------------------------------- closed-loop runs
 class Run:
-    """The plant and the divider-domain logic stepped together, edge by edge."""
+    """The plant and the divider-domain logic stepped together, edge by edge.
+
+    gain is the DTC gain word in DTC steps per oscillator period.
+    """
 
     def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=16, seed=1,
                  start_error=0.0, pump_scale=1.0, mu=2, dtc_scale=1.0):
         self.corner = corner
         self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=0.0,
                            pump_scale=pump_scale)
-        self.logic = logicref.DividerLogic(ratio, gain=gain, bb_trim=bb_trim, mu=mu)
+        self.logic = logicref.DividerLogic(ratio, gain=round(gain * logicref.GAIN_ONE), bb_trim=bb_trim,
+                                           mu=mu)
         self.lock = logicref.LockDetector()
         div_p, code = self.logic.on_div(0)
         self.outputs = dict(dtc_code=code, div_p=div_p, band=band, icp_trim=icp_trim, bb_trim=bb_trim,
@@ -163,16 +167,15 @@ class Run:
 
 
 def table_gain(corner, ratio, dtc_scale=1.0):
-    """Gain word (64ths) that the DTC table's end-to-end step gives for one oscillator period."""
-    lsb = corner.lsb() * dtc_scale
-    return int(round(1 / (ratio * corner.f_ref) / lsb * logicref.GAIN_ONE))
+    """DTC steps in one oscillator period, from the table's end-to-end step."""
+    return 1 / (ratio * corner.f_ref) / (corner.lsb() * dtc_scale)
 
 
 def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_scale=1.0):
     """Phase step from a preset state: divider-minus-ref_d error and LO frequency per cycle.
 
-    preset holds band, icp_trim, vctrl, gain (64ths) and bb_trim as the
-    transistor run starts. A negative start error is a reference that comes late.
+    preset holds band, icp_trim, vctrl, gain (DTC steps per period) and
+    bb_trim as the transistor run starts. A negative start error is a reference that comes late.
     """
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
               preset.get("bb_trim", 16), start_error=start_error, pump_scale=pump_scale)
@@ -251,9 +254,9 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
              dtc_scale=1.0, gain=None):
     """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
 
-    The loop starts preset at the calibrated band, trim and lock voltage. The
-    gain word is loaded from the corner's DTC table when CALIBRATE starts, as
-    the DTC_GAIN register allows, and the LMS and skew loop run from there.
+    The loop starts preset at the calibrated band, trim and lock voltage, with
+    the gain word written (DTC_GAIN) from the end-to-end step of the corner's
+    DTC table. The LMS and skew loop run from the lock declaration on.
     """
     cal = calibrate(corner, ratio, seed)
     if cal["band_fail"] or cal["trim_fail"]:
@@ -282,18 +285,31 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
     locked_at = len(run.lo)
     record = max(record_periods * period, 2048)
     run.cycles(record)
-    lo = np.array(run.lo[locked_at:locked_at + record])
-    deviation = lo - ratio * np.arange(lo.size)
-    rate = corner.f_ref
-    tones = [k * offset * rate for k in (1, 2, 3) if k * offset * rate < rate / 2
-             and lo.size / rate * k * offset * rate >= spur.MIN_PERIODS]
-    frequency, amplitude = spur.worst(deviation, rate, tones, detrend=True)
+    frequency, level = spur_level(run.lo[locked_at:locked_at + record], ratio, offset, corner.f_ref)
     errors = run.errors()[locked_at:]
-    return dict(ratio=ratio, offset=offset, dbc=20 * math.log10(max(math.pi * amplitude, 1e-12)),
-                tone_hz=frequency, gain=run.logic.gain / 64, start_gain=start_gain / 64,
+    return dict(ratio=ratio, offset=offset, dbc=level,
+                tone_hz=frequency, gain=run.logic.gain / logicref.GAIN_ONE, start_gain=start_gain,
                 bb_trim=run.logic.bb_trim, locked_at=locked_at, cycles=len(run.lo),
                 mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew,
                 threshold=corner.threshold(run.logic.bb_trim))
+
+
+def spur_level(lo_phase, ratio, offset, f_ref=F_REF):
+    """Worst of the first three fractional tones (Hz, dBc) in LO phase samples at reference edges.
+
+    lo_phase holds the oscillator phase in cycles at successive reference
+    edges; a tone of peak amplitude A cycles is a sideband of pi * A.
+    """
+    lo = np.asarray(lo_phase, dtype=float)
+    if lo.ndim != 1 or lo.size < 16 or not np.all(np.isfinite(lo)):
+        raise ModelError("LO phase record is short or garbled")
+    deviation = lo - ratio * np.arange(lo.size)
+    tones = [k * offset * f_ref for k in (1, 2, 3)
+             if k * offset < 0.5 and lo.size * k * offset >= spur.MIN_PERIODS]
+    if not tones:
+        raise ModelError(f"record of {lo.size} cycles too short for a tone at {offset * f_ref:g} Hz")
+    frequency, amplitude = spur.worst(deviation, f_ref, tones, detrend=True)
+    return frequency, 20 * math.log10(max(math.pi * amplitude, 1e-12))
 
 
 def worst_spur(results):

@@ -177,10 +177,10 @@ def test_plant_rejects_missing_outputs_and_clamps_the_oscillator():
 def test_lms_moves_the_gain_word_toward_the_table(start):
     c = corner()
     true_gain = modelsim.table_gain(c, 30.3)
-    run = modelsim.Run(c, 30.3, 3, 8, 0.9, int(true_gain * start), start_error=0.0)
+    run = modelsim.Run(c, 30.3, 3, 8, 0.9, true_gain * start, start_error=0.0)
     run.logic.start(lms=True, skew=True)
     run.cycles(3000)
-    assert abs(run.logic.gain - true_gain) < 0.25 * abs(true_gain * (start - 1))
+    assert abs(run.logic.gain / 64 - true_gain) < 0.25 * abs(true_gain * (start - 1))
 
 
 def test_pump_mismatch_gives_the_static_offset_of_the_reset_overlap():
@@ -284,3 +284,32 @@ def test_divider_logic_pairs_codes_with_the_modulator():
     steps = modulator.sequence(30, modulator.channel(30.3)[1], 257, 12)
     assert [code for _, code in words] == [step.dtc_code for step in steps]
     assert [word for word, _ in words[:-1]] == [step.div_p for step in steps[1:]]
+
+
+def test_a_dtc_too_short_fails_calibration():
+    with pytest.raises(ModelError, match="limit"):
+        modelsim.spur_run(corner(), 30.5, 0.5, dtc_scale=0.5)
+
+
+def test_near_integer_spur_settles_and_reads_low_on_an_ideal_dtc():
+    result = modelsim.spur_run(corner(), 30 + 2 ** -8, 2 ** -8)
+    assert result["dbc"] < -60
+    assert result["locked_at"] > logicref.LOCK_WINDOW + 4 * 256
+
+
+@pytest.mark.parametrize("error", [0.05, -0.05])
+def test_gain_error_gives_the_sawtooth_spur(error):
+    c = corner()
+    offset = 2 ** -10
+    ratio = 30 + offset
+    run = modelsim.Run(c, ratio, 3, 8, 0.9, modelsim.table_gain(c, ratio) * (1 + error), start_error=0.0)
+    run.cycles(6000)
+    _, level = modelsim.spur_level(run.lo[2000:6000], ratio, offset)
+    assert level == pytest.approx(20 * math.log10(abs(error) / 2), abs=1.0)
+
+
+def test_spur_level_rejects_a_short_record():
+    with pytest.raises(ModelError):
+        modelsim.spur_level(np.arange(100) * 30.001, 30.001, 2 ** -16)
+    with pytest.raises(ModelError):
+        modelsim.spur_level([0.0, np.nan] * 20, 30.001, 2 ** -3)
