@@ -341,7 +341,9 @@ def environment(corner, folder):
 
 def write_case(parameters, path, command):
     note = {"generated": f"written by `{command}`; edit the generator, not this file",
-            "run": "schematic block runs at the corner"}
+            "run": "schematic block runs at the corner",
+            "provisional": ["divider delay: taken as one constant of zero for every modulus, not measured",
+                            "flop trim delays: every fourth code run, the rest interpolated"]}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"note": note, **parameters}, indent=1) + "\n")
