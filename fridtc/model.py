@@ -448,10 +448,37 @@ class Plant:
         if not 0 <= self.outputs["band"] <= 7:
             raise ModelError(f"band {self.outputs['band']} is not a 3-bit word")
 
+        outputs = self.outputs
+        lines = self.corner.lines[outputs["band"]]
+        fast = outputs["vco_en"] and self.clamp is None
+        pumping = outputs["cp_en"] and not outputs["preset_en"]
+        trim = outputs["icp_trim"]
+        row_out = self.row_out
         while True:
-            vctrl = self.vctrl()
-            frequency, slope = self._tuning(vctrl)
-            current = self._current()
+            m0, m1, m2 = self.modes
+            vctrl = row_out[0] * m0 + row_out[1] * m1 + row_out[2] * m2
+            if fast:
+                volts, freqs, slopes = lines
+                index = bisect.bisect_right(volts, vctrl) - 1
+                if index < 0:
+                    index = 0
+                elif index >= len(slopes):
+                    index = len(slopes) - 1
+                slope = slopes[index]
+                frequency = freqs[index] + slope * (vctrl - volts[index])
+                if frequency < 1e8:
+                    frequency, slope = 1e8, 0.0
+            else:
+                frequency, slope = self._tuning(vctrl)
+            if pumping and (self.up or self.down):
+                row = self.row_in
+                up, down = self.corner.pump(row[0] * m0 + row[1] * m1 + row[2] * m2, trim)
+                current = (up if self.up else 0.0) - (down if self.down else 0.0)
+                if self.up and self.down:
+                    current += self.overlap[trim] / self.pump_scale
+                current *= self.pump_scale
+            else:
+                current = 0.0
             timed = min(self.next_raw, self.ref_d, self.reset_at, self.pending_div)
             span = timed - self.time
             h, modes, gained = self._phase_time(self.count_end - self.phase, span, current, vctrl,
