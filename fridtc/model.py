@@ -34,6 +34,21 @@ class Edge(NamedTuple):
 
 
 # ---------------------------------------------------------------- corner parameters
+def smooth(points, step=0.005):
+    """A tuning curve on a fine grid through a monotone cubic of the measured points.
+
+    Straight lines between points 0.15 V apart would step the local gain at
+    every point, and the loop bandwidth follows that gain.
+    """
+    from scipy.interpolate import PchipInterpolator
+    volts = np.array([v for v, _ in points])
+    curve = PchipInterpolator(volts, np.array([f for _, f in points]))
+    grid = np.linspace(volts[0], volts[-1], int(round((volts[-1] - volts[0]) / step)) + 1)
+    freqs = curve(grid)
+    slopes = np.diff(freqs) / np.diff(grid)
+    return [float(v) for v in grid], [float(f) for f in freqs], [float(k) for k in slopes]
+
+
 class Corner:
     """Block parameters of one corner, as fitted from its block runs."""
 
@@ -62,15 +77,11 @@ class Corner:
             self.dtc = [float(d) for d in data["dtc_delay_s"]]
             self.divider_delay = float(data["divider"]["delay_s"])
             self.preset_levels = [float(v) for v in data["preset"]["levels_v"]]
+            self.flop_noise = float(data["flop"].get("noise_s", 0.0))
         except (KeyError, TypeError) as error:
             raise ModelError(f"corner parameters incomplete: {error}") from None
         self.check()
-        self.lines = {}
-        for band, points in self.tuning.items():
-            volts = [v for v, _ in points]
-            freqs = [f for _, f in points]
-            slopes = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(points, points[1:])]
-            self.lines[band] = (volts, freqs, slopes)
+        self.lines = {band: smooth(points) for band, points in self.tuning.items()}
 
     @classmethod
     def load(cls, path):
@@ -114,15 +125,11 @@ class Corner:
 
     def control_for(self, band, f_target):
         """Control voltage of one band for a frequency, extrapolated beyond the table."""
-        points = self.tuning[band]
-        for index in range(len(points) - 1):
-            (v0, f0), (v1, f1) = points[index], points[index + 1]
-            if f_target <= f1 or index == len(points) - 2:
-                if f_target >= f0 or index == 0:
-                    return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
-        raise ModelError("tuning curve lookup failed")
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(freqs, f_target) - 1
+        index = min(max(index, 0), len(slopes) - 1)
+        return volts[index] + (f_target - freqs[index]) / slopes[index]
 
-    # pump
     def pump(self, vout, trim):
         """Up and down currents (A, both positive) at the pump output voltage."""
         volts = self.pump_v
@@ -526,7 +533,10 @@ class Plant:
             code = min(max(self.outputs["dtc_code"], 0), 511)
             self.ref_d = self.time + self.dtc[code]
             trim = min(max(self.outputs["bb_trim"], 0), 31)
-            self.flop.append((self.ref_d + self.thresholds[trim], self.time + self.t_ref / 2 + self.dtc[0]))
+            sample = self.ref_d + self.thresholds[trim]
+            if self.corner.flop_noise > 0:
+                sample += self.random.gauss(0.0, self.corner.flop_noise)
+            self.flop.append((sample, self.time + self.t_ref / 2 + self.dtc[0]))
             self.next_raw = self.time + self.t_ref
             self.edges["ref"] += 1
             self._retime()
@@ -540,7 +550,7 @@ class Plant:
 
 
 def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, reset_pulse=200e-12,
-              lock_skew=None, threshold=0.0, trim_step=0.5e-12, vdd=1.8, name="synthetic"):
+              lock_skew=None, threshold=0.0, trim_step=0.5e-12, noise=0.0, vdd=1.8, name="synthetic"):
     """Parameters of an ideal corner: straight tuning lines, flat pump, linear DTC.
 
     With lock_skew left out, the lock point is the one that the pump mismatch
@@ -560,7 +570,7 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
                      "down_scale": [0.6 + 0.05 * k for k in range(16)],
                      "reset_pulse_s": reset_pulse, "lock_skew_s": lock_skew},
             "flop": {"threshold_s": threshold, "threshold_trim": 16,
-                     "trim_delay_s": [trim_step * k for k in range(32)]},
+                     "trim_delay_s": [trim_step * k for k in range(32)], "noise_s": noise},
             "dtc_delay_s": [100e-12 + lsb * k for k in range(512)],
             "divider": {"delay_s": 0.0, "measured": False},
             "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}

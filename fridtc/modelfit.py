@@ -27,6 +27,11 @@ FLOP_LEAD = 5.2e-12
 PUMP_TRIMS = list(range(16))
 LF_PROBE_HZ = 1e6
 
+# Timing noise at the flop's decision, from the jitter budget of the DTC,
+# reference and PFD. A noiseless model locks the sign-sign LMS into a limit
+# cycle near an integer, where every decision of a wrap window agrees.
+FLOP_NOISE = 0.3e-12
+
 # The divider's delay is taken as one constant for every modulus. A constant
 # moves the oscillator phase and nothing else, so it is left at zero until the
 # divider bench measures the difference between moduli.
@@ -202,7 +207,7 @@ def flop_table(header, cells, folder, vdd):
     delays = list(np.interp(range(32), TRIM_RUN, [measured_delays[code] for code in TRIM_RUN]))
     bbsign.trim_steps(list(range(32)), delays)
     return {"threshold_s": threshold, "threshold_trim": 16, "trim_delay_s": delays,
-            "resolution_s": high - low}
+            "resolution_s": high - low, "noise_s": FLOP_NOISE}
 
 
 # ---------------------------------------------------------------- filter
@@ -343,7 +348,8 @@ def write_case(parameters, path, command):
     note = {"generated": f"written by `{command}`; edit the generator, not this file",
             "run": "schematic block runs at the corner",
             "provisional": ["divider delay: taken as one constant of zero for every modulus, not measured",
-                            "flop trim delays: every fourth code run, the rest interpolated"]}
+                            "flop trim delays: every fourth code run, the rest interpolated",
+                            "flop noise: 0.3 ps rms from the jitter budget, not measured"]}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"note": note, **parameters}, indent=1) + "\n")

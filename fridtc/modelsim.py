@@ -84,11 +84,9 @@ def channel_grid(corner, count=15, across=11, seed=1):
     """Channels across the range and across the band that holds R = 30.3."""
     channels = list(np.linspace(29.6, 31.0, count))
     centre = calibrate(corner, 30.3, seed)["band"]
-    points = corner.tuning[centre]
     f_low = corner.frequency(centre, 0.4)[0] / corner.f_ref
     f_high = corner.frequency(centre, corner.vdd - 0.4)[0] / corner.f_ref
     channels += [r for r in np.linspace(f_low, f_high, across) if 29.6 <= r <= 31.0]
-    del points
     return sorted(set(round(float(r), 6) for r in channels))
 
 

@@ -115,7 +115,7 @@ def main(argv=None):
     lock = settling(corner)
     print_figure("lock_offset_ps", lock["static"] * 1e12, 2)
     print_figure("lock_tail_ps", lock["tail"] * 1e12, 2)
-    print_figure("lock_creep_ps_per_us", lock["creep"] * 1e6 * 1e12, 2)
+    print_figure("lock_creep_ps_per_us", lock["creep"] * 1e6, 3)
 
     # fractional spur, estimate
     results = spur_rows(corner)
