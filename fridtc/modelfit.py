@@ -194,12 +194,13 @@ def flop_table(header, cells, folder, vdd):
     for run in range(3):
         skews = list(np.linspace(low, high, FLOP_POINTS))
         measured, early, _ = flop_decisions(header, cells, folder / f"sweep{run}", vdd, skews)
-        pairs = sorted(zip(measured, early))
-        flips = [k for k in range(len(pairs) - 1) if pairs[k][1] != pairs[k + 1][1]]
-        if len(flips) != 1 or pairs[flips[0]][1] != 1:
+
+        # The next sweep narrows in source skew; the pins see it with a small offset.
+        flips = [k for k in range(len(skews) - 1) if early[k] != early[k + 1]]
+        if len(flips) != 1 or early[flips[0]] != 1:
             bbsign.threshold(measured, early)
             raise FitError(f"flop sweep {run} does not flip once from early to late")
-        low, high = pairs[flips[0]][0], pairs[flips[0] + 1][0]
+        low, high = skews[flips[0]], skews[flips[0] + 1]
     threshold = bbsign.threshold(measured, early)
 
     # The trim delay is smooth in code, so every fourth code is run and the rest interpolated.
