@@ -42,8 +42,12 @@ def bandwidth_margin(corner, icp, kvco, ratio, delay=PFD_DELAY):
     if excess(low) <= 0 or excess(high) >= 0:
         raise ModelError("open-loop gain does not cross unity between 10 kHz and 50 MHz")
     crossing = 10 ** optimize.brentq(excess, low, high, xtol=1e-10)
-    phase = math.degrees(np.angle(open_loop(corner, icp, kvco, ratio, crossing, delay)))
-    return crossing, 180 + phase
+
+    # Unwrapped from 1 kHz, where the two integrators hold the phase just above -180 degrees.
+    sweep = np.logspace(3, math.log10(crossing), 4000)
+    phase = np.unwrap(np.angle(open_loop(corner, icp, kvco, ratio, sweep, delay)))
+    phase -= 2 * math.pi * math.floor((phase[0] + 1.5 * math.pi) / (2 * math.pi))
+    return crossing, 180 + math.degrees(phase[-1])
 
 
 def worst_bandwidth(values, low=0.8e6, high=1.2e6):

@@ -313,3 +313,11 @@ def test_spur_level_rejects_a_short_record():
         modelsim.spur_level(np.arange(100) * 30.001, 30.001, 2 ** -16)
     with pytest.raises(ModelError):
         modelsim.spur_level([0.0, np.nan] * 20, 30.001, 2 ** -3)
+
+
+def test_swapped_filter_capacitors_fail_bandwidth_and_margin():
+    data = model.synthetic()
+    data["filter"]["c1_f"], data["filter"]["c2_f"] = data["filter"]["c2_f"], data["filter"]["c1_f"]
+    bandwidth, margin = modelsim.bandwidth_margin(Corner(data), 200e-6, 100e6, 30.3)
+    assert bandwidth < 0.6e6
+    assert -20 < margin < 10

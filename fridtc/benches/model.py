@@ -54,14 +54,20 @@ def loop_rows(corner):
 
 
 def spur_rows(corner, channels=None):
-    results = []
+    """Spur of every channel, and the channels whose run could not reach LOCKED."""
+    results, failures = [], []
     for ratio, offset in channels or modelsim.spur_channels():
-        result = modelsim.spur_run(corner, ratio, offset)
+        try:
+            result = modelsim.spur_run(corner, ratio, offset)
+        except ModelError as error:
+            print(f"spur R = {ratio:.7f}: no figure, {error}")
+            failures.append(ratio)
+            continue
         print(f"spur R = {ratio:.7f}: {result['dbc']:7.2f} dBc at {result['tone_hz'] / 1e3:9.3f} kHz, "
               f"gain {result['start_gain']:.2f} to {result['gain']:.2f}, bb_trim {result['bb_trim']}, "
               f"LOCKED at cycle {result['locked_at']}")
         results.append(result)
-    return results
+    return results, failures
 
 
 def settling(corner):
@@ -118,16 +124,24 @@ def main(argv=None):
     print_figure("lock_creep_ps_per_us", lock["creep"] * 1e6, 3)
 
     # fractional spur, estimate
-    results = spur_rows(corner)
-    worst = modelsim.worst_spur(results)
-    print_figure("frac_spur_est_dbc", worst["dbc"], 2)
-    print_figure("frac_spur_ratio", worst["ratio"], 7)
-    print_figure("flop_offset_ps", (worst["threshold"] - corner.lock_skew) * 1e12, 2)
+    # A channel without a figure leaves the worst unknown, so none is printed then.
+    results, spur_failures = spur_rows(corner)
+    if results and not spur_failures:
+        worst = modelsim.worst_spur(results)
+        print_figure("frac_spur_est_dbc", worst["dbc"], 2)
+        print_figure("frac_spur_ratio", worst["ratio"], 7)
+        print_figure("flop_offset_ps", (worst["threshold"] - corner.lock_skew) * 1e12, 2)
+    print(f"frac_spur_failures = {len(spur_failures)}")
     print_figure("bench_cpu_s", cpu_seconds(), 1)
+
+    failed = []
     if failures:
-        print(f"model bench failed: {len(failures)} channels could not be calibrated", file=sys.stderr)
-        return 1
-    return 0
+        failed.append(f"{len(failures)} channels could not be calibrated")
+    if spur_failures:
+        failed.append(f"{len(spur_failures)} spur channels did not reach LOCKED")
+    for reason in failed:
+        print(f"model bench failed: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

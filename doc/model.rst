@@ -1,0 +1,121 @@
+..
+   ----------------------------------------------------------------------------
+   model.rst : the edge-by-edge loop model and its bench
+   ----------------------------------------------------------------------------
+
+fridtc loop model
+=================
+
+1. Design
+---------
+
+The model steps the loop from one clock edge to the next. The reference edge is delayed by the
+DTC code-to-delay table, the oscillator phase is integrated through the measured tuning curve of
+the selected band, and the pump charges the filter with the measured up and down currents for as
+long as the PFD holds them on. The third-order filter is solved in modal form, so each interval of
+constant pump current is stepped exactly, and the oscillator phase over an interval uses the exact
+integral of the control voltage with the local tuning slope. The divider counts oscillator cycles
+and takes its word N - 6 input periods into a cycle for the next one. The flop decides at ref_d
+plus its measured threshold for the trim code, and its decision is retimed on the falling edge of
+ref_d.
+
+The parameters of a corner come from schematic block runs at that corner
+(``python3 -m fridtc.modelfit tt ss ff``), which write ``tests/cases/model_<corner>.json``. The
+parameters are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - R1, C1, C2, R3, C3
+     - AC admittance of each device of the lf subcircuit at 1 MHz, read from the netlist
+   * - Tuning curves
+     - oscillator bench, every band, 9 control voltages from 0.3 V to VDD - 0.3 V, joined by a
+       monotone cubic
+   * - Pump currents
+     - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V, and every trim code at
+       VDD / 2
+   * - Reset pulse and lock point
+     - pfdcp lock runs, skew of zero net charge per cycle
+   * - DTC table
+     - every code from 0 to 511, one reference edge each
+   * - Flop threshold and trim
+     - three narrowing sweeps of 7 skews at trim 16, and the sampling clock delay of 11 trim codes
+   * - Divider delay
+     - not measured, taken as zero for every modulus
+   * - Flop noise
+     - 0.3 ps rms from the jitter budget of the DTC, reference and PFD, not measured
+
+The pump table holds no charge injection or sharing, so the model adds a charge during the
+reset overlap that puts zero net charge at the lock point measured on transistors.
+
+2. Logic reference
+------------------
+
+``fridtc.logicref`` holds the algorithms of the logic: the band search with its neighbour
+compare, the gain calibration from 16384-cycle counts at the two preset levels that bracket the
+lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word with its wrap
+windows near an integer, the settling test counted in LMS decisions, the skew loop and the lock
+detector. The model bench runs the calibration on counts taken from the tuning curves, and the
+LMS, skew loop and lock detector edge by edge on the plant.
+
+3. Bench
+--------
+
+The command bench ``model`` runs the block runs of its corner, fits the model and prints the
+figures of the next table. ``make model-tt`` repeats the model part on the committed tt
+parameters without block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``bandwidth_mhz``
+     - open-loop unity-gain frequency after the gain calibration, on the channel farthest outside
+       or nearest the 0.8 to 1.2 MHz limits, over 15 channels across the range and 11 across the
+       band of R = 30.3
+   * - ``bandwidth_low_mhz``, ``bandwidth_high_mhz``
+     - lowest and highest bandwidth over the same channels
+   * - ``phase_margin_deg``
+     - lowest phase margin over the same channels
+   * - ``frac_spur_est_dbc``
+     - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
+       31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
+       after LOCKED is asserted (estimate)
+   * - ``lock_offset_ps``
+     - divider minus ref_d at the end of a 20 us lock run (static offset of pump and PFD)
+   * - ``lock_tail_ps``, ``lock_creep_ps_per_us``
+     - what is left of a 400 ps phase step after 1.9 us beyond the static offset, and its slope
+   * - ``flop_offset_ps``
+     - flop threshold at the trim the skew loop settled on, minus the pump's lock point
+
+The open-loop gain is Icp * Kvco * Z(s) / (N * s), with the mean of the measured up and down
+currents at the calibrated trim, the slope of the smoothed tuning curve at the lock voltage and
+the filter's transimpedance. The PFD's sampling is taken as a delay of half a reference period.
+The phase margin falls by 1.8 degrees at 1 MHz from that delay.
+
+4. Loop bench functions
+-----------------------
+
+``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
+from the same corner parameters and the preset state of the transistor run (band, icp_trim,
+vctrl, gain word in DTC steps per period, bb_trim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Result
+   * - ``lock_run(corner, preset)``
+     - ref_d times, divider minus ref_d and LO frequency averaged over each reference cycle, after
+       a phase step (R = 30.3, divider 400 ps ahead of ref_d)
+   * - ``step_run(corner, preset)``
+     - the same for a channel step from 30.3 to 30.32 started in lock, 50 ns into the run
+   * - ``fit_loop_gain(corner, preset, measured)``
+     - pump scale that best fits the model's phase transient to a measured one
+   * - ``end_offset(errors)``, ``creep_rate(times, errors)``
+     - mean of the last 20 cycles, slope over the last 40
+   * - ``step_error_pct(model, measured, step)``
+     - largest difference of two trajectories as a percentage of the step
