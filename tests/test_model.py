@@ -321,3 +321,15 @@ def test_swapped_filter_capacitors_fail_bandwidth_and_margin():
     bandwidth, margin = modelsim.bandwidth_margin(Corner(data), 200e-6, 100e6, 30.3)
     assert bandwidth < 0.6e6
     assert -20 < margin < 10
+
+
+def test_step_run_moves_the_lo_to_the_new_channel():
+    c = corner()
+    cal = modelsim.calibrate(c, 30.3)
+    preset = dict(band=cal["band"], icp_trim=cal["icp_trim"], vctrl=cal["vctrl"],
+                  gain=modelsim.table_gain(c, 30.3))
+    _, errors, frequencies = modelsim.step_run(c, preset, cycles=300)
+    assert np.max(np.abs(errors[:4])) < 1e-12
+    assert 50e-12 < np.max(np.abs(errors)) < 150e-12
+    assert np.mean(frequencies[-20:]) == pytest.approx(30.32e8, rel=2e-5)
+    assert np.mean(frequencies[:4]) == pytest.approx(30.3e8, rel=2e-5)
