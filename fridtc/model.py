@@ -408,19 +408,25 @@ class Plant:
         When the oscillator gains fewer cycles over the whole span, h is None and
         the state at the end of the span is returned instead.
         """
-        if frequency <= 0 or need > self.band_top[self.outputs["band"]] * span + 1e-6:
-            modes, gained, _ = self._gain(span, current, vctrl, frequency, slope)
-            return None, modes, gained
-        modes, gained, end = self._gain(span, current, vctrl, frequency, slope)
-        if gained < need:
+        if self.outputs["preset_en"]:
+            gain = self._gain
+        else:
+            step = self._step
+
+            def gain(h, current, vctrl, frequency, slope):
+                modes, integral, end = step(h, current)
+                return modes, frequency * h + slope * (integral - vctrl * h), end
+
+        modes, gained, end = gain(span, current, vctrl, frequency, slope)
+        if frequency <= 0 or gained < need:
             return None, modes, gained
         if need <= 0:
-            modes, gained, _ = self._gain(0.0, current, vctrl, frequency, slope)
+            modes, gained, _ = gain(0.0, current, vctrl, frequency, slope)
             return 0.0, modes, gained
         h = need / frequency
         for _ in range(12):
             h = min(max(h, 0.0), span)
-            modes, gained, end = self._gain(h, current, vctrl, frequency, slope)
+            modes, gained, end = gain(h, current, vctrl, frequency, slope)
             error = gained - need
             if abs(error) < 1e-9:
                 break

@@ -333,3 +333,15 @@ def test_step_run_moves_the_lo_to_the_new_channel():
     assert 50e-12 < np.max(np.abs(errors)) < 150e-12
     assert np.mean(frequencies[-20:]) == pytest.approx(30.32e8, rel=2e-5)
     assert np.mean(frequencies[:4]) == pytest.approx(30.3e8, rel=2e-5)
+
+
+def test_preset_pulls_every_filter_node_to_its_level_and_vco_off_stops_the_divider():
+    c = corner()
+    plant = Plant(c, vctrl=0.3)
+    outputs = dict(model.RESET_OUTPUTS, preset_en=1, preset_sel=7, vco_en=0)
+    kinds = [plant.next_edge(outputs).kind for _ in range(600)]
+    assert set(kinds) == {"ref"}
+    assert plant.node_voltages() == pytest.approx([1.08] * 3, abs=2e-3)
+    early = Plant(c, vctrl=0.3)
+    early.next_edge(outputs)
+    assert early.node_voltages()[1] < 0.5
