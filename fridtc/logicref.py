@@ -7,8 +7,9 @@ ACC           = modulator.MODULUS
 GAIN_ONE      = 64                    # the gain word holds 6 fraction bits
 GAIN_MAX      = 511 * GAIN_ONE
 GAIN_RESET    = 19968                 # 312.0
-NEAR_LIMIT    = 1024
+NEAR_LIMIT    = 512                   # a wrap every 128 edges or fewer
 WRAP_WINDOW   = 32                    # LMS edges taken either side of a wrap
+WIDE_STEP     = 24                    # a wrap window this one-sided steps four times further
 SKEW_BLOCK    = 256
 SKEW_LIMIT    = 32
 SETTLE_DECISIONS = 64
@@ -86,6 +87,8 @@ def gain_calibration(count, chosen_count):
 class DividerLogic:
     """Modulator, DTC code, sign-sign LMS of the gain word and the skew loop.
 
+    The gain and skew steps follow rtl/fridtc_tracking.sv.
+
     on_div(bb_early) runs at every clk_div rising edge and returns the words
     (div_p, dtc_code) for the outputs; bb_trim and gain are read as fields.
     """
@@ -112,6 +115,9 @@ class DividerLogic:
         self.skew_edges = 0
         self.skew_ones = 0
         self.skew_settled = False
+        self.skew_last_up = False
+        self.skew_stepped = False
+        self.since_wrap = 3 * WRAP_WINDOW
         self.gain_limit = False
         self.trim_limit = False
 
@@ -128,7 +134,9 @@ class DividerLogic:
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
         self._gain_step(decision, wrap)
-        self._skew_step(bb_early)
+        skip = self.near and (wrap or self.since_wrap != 3 * WRAP_WINDOW)
+        self._skew_step(bb_early, skip)
+        self.since_wrap = 0 if wrap else min(self.since_wrap + 1, 3 * WRAP_WINDOW)
 
         # the residue of edge k is the sum written at edge k-1
         self.residue_last, self.residue = self.residue, self.acc
@@ -152,6 +160,8 @@ class DividerLogic:
             else:
                 step, count = self._wrap_window(decision, wrap)
         if count:
+            if self.near and abs(step) >= WIDE_STEP:
+                step *= 4
             new = self.gain + step * (1 << self.mu)
             drift = new - self.mark
             if new <= 0:
@@ -161,11 +171,11 @@ class DividerLogic:
             else:
                 self.gain = new
             if abs(drift) >= GAIN_ONE:
-                self.decisions, self.mark = 0, new
+                self.decisions, self.wraps, self.mark = 0, 0, new
             else:
                 self.decisions += count
-            if self.near:
-                self.wraps += 1
+                if self.near:
+                    self.wraps = min(self.wraps + 1, 15)
 
     def _wrap_window(self, decision, wrap):
         """Sum of 2 * WRAP_WINDOW decisions around a wrap, returned when the window closes."""
@@ -183,10 +193,16 @@ class DividerLogic:
         self.history = (self.history + [decision])[-WRAP_WINDOW:]
         return result
 
-    def _skew_step(self, bb_early):
+    def _skew_step(self, bb_early, skip):
+        """Trim against the mean sign of 256 edges; a step back counts as settled.
+
+        Near an integer the edges of three windows after each wrap are left out.
+        """
         if not self.skew_run:
             self.skew_edges = self.skew_ones = 0
-            self.skew_settled = False
+            self.skew_settled = self.skew_stepped = False
+            return
+        if skip:
             return
         if self.skew_edges < SKEW_BLOCK - 1:
             self.skew_edges += 1
@@ -196,11 +212,13 @@ class DividerLogic:
         self.skew_edges = self.skew_ones = 0
         self.skew_settled = True
         if ones > SKEW_BLOCK // 2 + SKEW_LIMIT:
-            self.skew_settled = False
+            self.skew_settled = self.skew_last_up and self.skew_stepped
+            self.skew_last_up, self.skew_stepped = False, True
             self.trim_limit |= self.bb_trim <= 1
             self.bb_trim = max(self.bb_trim - 1, 0)
         elif ones < SKEW_BLOCK // 2 - SKEW_LIMIT:
-            self.skew_settled = False
+            self.skew_settled = not self.skew_last_up and self.skew_stepped
+            self.skew_last_up, self.skew_stepped = True, True
             self.trim_limit |= self.bb_trim >= 30
             self.bb_trim = min(self.bb_trim + 1, 31)
 
