@@ -87,17 +87,21 @@ def gain_calibration(count, chosen_count):
 class DividerLogic:
     """Modulator, DTC code, sign-sign LMS of the gain word and the skew loop.
 
-    The gain and skew steps follow rtl/fridtc_tracking.sv.
+    The gain and skew steps follow rtl/fridtc_tracking.sv. Its wide wrap step
+    (four times a window of 24 or more net decisions) is taken only with
+    wide_steps: in the model it holds the gain word in a limit cycle of 6 to 16
+    codes at a = 2^-14 and below.
 
     on_div(bb_early) runs at every clk_div rising edge and returns the words
     (div_p, dtc_code) for the outputs; bb_trim and gain are read as fields.
     """
 
-    def __init__(self, ratio, gain=GAIN_RESET, bb_trim=16, mu=2):
+    def __init__(self, ratio, gain=GAIN_RESET, bb_trim=16, mu=2, wide_steps=False):
         self.nint, self.frac = modulator.channel(ratio)
         self.frac_next = self.frac
         self.gain = int(gain)
         self.mu = min(int(mu), 4)
+        self.wide_steps = wide_steps
         self.bb_trim = int(bb_trim)
         self.lms_run = False
         self.skew_run = False
@@ -160,7 +164,7 @@ class DividerLogic:
             else:
                 step, count = self._wrap_window(decision, wrap)
         if count:
-            if self.near and abs(step) >= WIDE_STEP:
+            if self.wide_steps and self.near and abs(step) >= WIDE_STEP:
                 step *= 4
             new = self.gain + step * (1 << self.mu)
             drift = new - self.mark

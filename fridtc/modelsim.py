@@ -116,12 +116,12 @@ class Run:
     """
 
     def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=16, seed=1,
-                 start_error=0.0, pump_scale=1.0, mu=2, dtc_scale=1.0):
+                 start_error=0.0, pump_scale=1.0, mu=2, dtc_scale=1.0, wide_steps=False):
         self.corner = corner
         self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=0.0,
                            pump_scale=pump_scale)
         self.logic = logicref.DividerLogic(ratio, gain=round(gain * logicref.GAIN_ONE), bb_trim=bb_trim,
-                                           mu=mu)
+                                           mu=mu, wide_steps=wide_steps)
         self.lock = logicref.LockDetector()
         div_p, code = self.logic.on_div(0)
         self.outputs = dict(dtc_code=code, div_p=div_p, band=band, icp_trim=icp_trim, bb_trim=bb_trim,
@@ -253,7 +253,7 @@ def spur_channels():
 
 
 def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_periods=4,
-             dtc_scale=1.0, gain=None):
+             dtc_scale=1.0, gain=None, wide_steps=False):
     """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
 
     The loop starts preset at the calibrated band, trim and lock voltage, with
@@ -265,7 +265,7 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
         raise ModelError(f"R = {ratio}: calibration failed ({cal})")
     start_gain = table_gain(corner, ratio, dtc_scale) if gain is None else gain
     run = Run(corner, ratio, cal["band"], cal["icp_trim"], cal["vctrl"], start_gain,
-              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale)
+              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale, wide_steps=wide_steps)
     period = int(math.ceil(1 / offset))
     limit = logicref.LOCK_WINDOW + settle_limit * period + 200000
 
@@ -285,12 +285,14 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
         if len(run.lo) > limit:
             raise ModelError(f"R = {ratio}: LMS not settled in {limit} cycles")
     locked_at = len(run.lo)
+    locked_gain = run.logic.gain / logicref.GAIN_ONE
     record = max(record_periods * period, 2048)
     run.cycles(record)
     frequency, level = spur_level(run.lo[locked_at:locked_at + record], ratio, offset, corner.f_ref)
     errors = run.errors()[locked_at:]
     return dict(ratio=ratio, offset=offset, dbc=level,
                 tone_hz=frequency, gain=run.logic.gain / logicref.GAIN_ONE, start_gain=start_gain,
+                locked_gain=locked_gain,
                 bb_trim=run.logic.bb_trim, locked_at=locked_at, cycles=len(run.lo),
                 mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew,
                 threshold=corner.threshold(run.logic.bb_trim))
