@@ -58,7 +58,15 @@ compare, the gain calibration from 16384-cycle counts at the two preset levels t
 lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word with its wrap
 windows near an integer, the settling test counted in LMS decisions, the skew loop and the lock
 detector. The model bench runs the calibration on counts taken from the tuning curves, and the
-LMS, skew loop and lock detector edge by edge on the plant.
+LMS, skew loop and lock detector edge by edge on the plant. The gain and skew steps follow the
+tracking block of the RTL, apart from its wide wrap step (four times a window of 24 or more net
+decisions), which the model takes only when asked (``wide_steps``).
+
+Near an integer the gain word moves only at residue wraps, by up to 64 decisions at once. At the
+reset value of mu (2^-4 code a decision) a window on one side of the flop moves the word by 4
+codes, and in the model the settling test then waits 30 or more wraps at a = 2^-16 (about
+2.5 million reference cycles at tt). The spur runs of the bench therefore write mu = 2^-6 code,
+with which every near-integer channel settled in the four wraps that the test requires.
 
 3. Bench
 --------
@@ -83,7 +91,7 @@ parameters without block runs.
    * - ``frac_spur_est_dbc``
      - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
        31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
-       after LOCKED is asserted (estimate)
+       after LOCKED is asserted, with mu = 2^-6 code (estimate)
    * - ``lock_offset_ps``
      - divider minus ref_d at the end of a 20 us lock run (static offset of pump and PFD)
    * - ``lock_tail_ps``, ``lock_creep_ps_per_us``
