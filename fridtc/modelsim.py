@@ -11,6 +11,7 @@ from fridtc import lockmeas, logicref, modulator, spur
 from fridtc.model import F_REF, ModelError, Plant
 
 PFD_DELAY    = 0.5          # sampling of the PFD, as a delay in reference periods
+ACQUIRE_LIMIT = 4 * 8192
 F_LOW, F_HIGH = 1e4, 5e7
 
 
@@ -272,8 +273,8 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
     # ACQUIRE, CALIBRATE, LOCKED
     while not run.lock.locked:
         run.step()
-        if len(run.lo) > limit:
-            raise ModelError(f"R = {ratio}: no lock in {limit} cycles")
+        if len(run.lo) > ACQUIRE_LIMIT:
+            raise ModelError(f"R = {ratio}: no lock in {ACQUIRE_LIMIT} cycles")
     run.logic.start(lms=True, skew=True)
     while not (run.logic.gain_settled() and run.logic.skew_settled):
         run.step()
