@@ -7,10 +7,10 @@ import random
 import numpy as np
 from scipy import optimize
 
-from fridtc import lockmeas, logicref, modulator, spur
+from fridtc import lockmeas, logicref, spur
 from fridtc.model import F_REF, ModelError, Plant
 
-PFD_DELAY    = 0.5          # sampling of the PFD, as a delay in reference periods
+PFD_DELAY     = 0.5          # sampling of the PFD, as a delay in reference periods
 ACQUIRE_LIMIT = 4 * logicref.LOCK_WINDOW
 F_LOW, F_HIGH = 1e4, 5e7
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 
-from fridtc import bbsign, corners, modelfit, modelsim, ngspice
+from fridtc import bbsign, modelfit, modelsim, ngspice
 from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 from fridtc.model import Corner, ModelError
