@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock logic reset
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock logic reset model-cases model-tt
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -74,3 +74,10 @@ logic:
 
 reset:
 	$(PYTHON) -m fridtc.benches.reset --folder build/work/reset
+
+# ---------------------------------------------------------------- loop model
+model-cases:
+	$(PYTHON) -m fridtc.modelfit tt ss ff
+
+model-tt:
+	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json

@@ -18,6 +18,7 @@ OUTPUTS        = ("dtc_code", "div_p", "band", "icp_trim", "bb_trim", "cp_en", "
                   "preset_sel", "vco_en")
 RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=16, cp_en=0, preset_en=0,
                       preset_sel=5, vco_en=0)
+OUTPUT_SET     = frozenset(OUTPUTS)
 NEVER          = math.inf
 
 
@@ -33,6 +34,21 @@ class Edge(NamedTuple):
 
 
 # ---------------------------------------------------------------- corner parameters
+def smooth(points, step=0.005):
+    """A tuning curve on a fine grid through a monotone cubic of the measured points.
+
+    Straight lines between points 0.15 V apart would step the local gain at
+    every point, and the loop bandwidth follows that gain.
+    """
+    from scipy.interpolate import PchipInterpolator
+    volts = np.array([v for v, _ in points])
+    curve = PchipInterpolator(volts, np.array([f for _, f in points]))
+    grid = np.linspace(volts[0], volts[-1], int(round((volts[-1] - volts[0]) / step)) + 1)
+    freqs = curve(grid)
+    slopes = np.diff(freqs) / np.diff(grid)
+    return [float(v) for v in grid], [float(f) for f in freqs], [float(k) for k in slopes]
+
+
 class Corner:
     """Block parameters of one corner, as fitted from its block runs."""
 
@@ -61,9 +77,11 @@ class Corner:
             self.dtc = [float(d) for d in data["dtc_delay_s"]]
             self.divider_delay = float(data["divider"]["delay_s"])
             self.preset_levels = [float(v) for v in data["preset"]["levels_v"]]
+            self.flop_noise = float(data["flop"].get("noise_s", 0.0))
         except (KeyError, TypeError) as error:
             raise ModelError(f"corner parameters incomplete: {error}") from None
         self.check()
+        self.lines = {band: smooth(points) for band, points in self.tuning.items()}
 
     @classmethod
     def load(cls, path):
@@ -97,24 +115,21 @@ class Corner:
     # tuning curve
     def frequency(self, band, vctrl):
         """Frequency and slope of one band, linear between points and beyond the ends."""
-        points = self.tuning[band]
-        index = bisect.bisect_right(points, (vctrl, math.inf)) - 1
-        index = min(max(index, 0), len(points) - 2)
-        (v0, f0), (v1, f1) = points[index], points[index + 1]
-        slope = (f1 - f0) / (v1 - v0)
-        return f0 + slope * (vctrl - v0), slope
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(volts, vctrl) - 1
+        if index < 0:
+            index = 0
+        elif index > len(slopes) - 1:
+            index = len(slopes) - 1
+        return freqs[index] + slopes[index] * (vctrl - volts[index]), slopes[index]
 
     def control_for(self, band, f_target):
         """Control voltage of one band for a frequency, extrapolated beyond the table."""
-        points = self.tuning[band]
-        for index in range(len(points) - 1):
-            (v0, f0), (v1, f1) = points[index], points[index + 1]
-            if f_target <= f1 or index == len(points) - 2:
-                if f_target >= f0 or index == 0:
-                    return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
-        raise ModelError("tuning curve lookup failed")
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(freqs, f_target) - 1
+        index = min(max(index, 0), len(slopes) - 1)
+        return volts[index] + (f_target - freqs[index]) / slopes[index]
 
-    # pump
     def pump(self, vout, trim):
         """Up and down currents (A, both positive) at the pump output voltage."""
         volts = self.pump_v
@@ -241,8 +256,10 @@ class Plant:
     Units are seconds, volts and hertz.
     """
 
-    def __init__(self, corner, seed=1, vctrl_clamp=None, dtc_scale=1.0, vctrl=None, ref_phase=None):
+    def __init__(self, corner, seed=1, vctrl_clamp=None, dtc_scale=1.0, vctrl=None, ref_phase=None,
+                 pump_scale=1.0):
         self.corner = corner
+        self.pump_scale = float(pump_scale)
         self.filter = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
         self.random = random.Random(seed)
         self.clamp = tuple(vctrl_clamp) if vctrl_clamp is not None else None
@@ -252,7 +269,7 @@ class Plant:
             raise ModelError("dtc_scale must lie in (0, 1.5]")
         self.dtc = [corner.dtc[0] + (d - corner.dtc[0]) * dtc_scale for d in corner.dtc]
         self.t_ref = 1 / corner.f_ref
-        self.overlap = [corner.overlap_current(trim) for trim in range(16)]
+        self.overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
         self.thresholds = [corner.threshold(trim) for trim in range(32)]
         self.band_top = {band: corner.frequency(band, corner.vdd + 0.5)[0] for band in corner.tuning}
         self.outputs = dict(RESET_OUTPUTS)
@@ -333,8 +350,8 @@ class Plant:
         up, down = self.corner.pump(r[0] * m[0] + r[1] * m[1] + r[2] * m[2], out["icp_trim"])
         current = (up if self.up else 0.0) - (down if self.down else 0.0)
         if self.up and self.down:
-            current += self.overlap[out["icp_trim"]]
-        return current
+            current += self.overlap[out["icp_trim"]] / self.pump_scale
+        return current * self.pump_scale
 
     def _step(self, h, current):
         """Modes after h seconds of constant current, and the control node's integral."""
@@ -386,24 +403,36 @@ class Plant:
         return modes, frequency * h + slope * (integral - vctrl * h), end
 
     def _phase_time(self, need, span, current, vctrl, frequency, slope):
-        """Time within span at which the oscillator gains need cycles, or None."""
+        """(h, modes, phase gained) at the time within span when need cycles are gained.
+
+        When the oscillator gains fewer cycles over the whole span, h is None and
+        the state at the end of the span is returned instead.
+        """
+        if self.outputs["preset_en"]:
+            gain = self._gain
+        else:
+            step = self._step
+
+            def gain(h, current, vctrl, frequency, slope):
+                modes, integral, end = step(h, current)
+                return modes, frequency * h + slope * (integral - vctrl * h), end
+
+        modes, gained, end = gain(span, current, vctrl, frequency, slope)
+        if frequency <= 0 or gained < need:
+            return None, modes, gained
         if need <= 0:
-            return 0.0
-        if frequency <= 0 or need > self.band_top[self.outputs["band"]] * span + 1e-6:
-            return None
-        _, gained, _ = self._gain(span, current, vctrl, frequency, slope)
-        if gained < need:
-            return None
+            modes, gained, _ = gain(0.0, current, vctrl, frequency, slope)
+            return 0.0, modes, gained
         h = need / frequency
         for _ in range(12):
             h = min(max(h, 0.0), span)
-            _, gained, end = self._gain(h, current, vctrl, frequency, slope)
+            modes, gained, end = gain(h, current, vctrl, frequency, slope)
             error = gained - need
-            if abs(error) < 1e-10:
+            if abs(error) < 1e-9:
                 break
             rate = frequency + slope * (end - vctrl)
             h -= error / (rate if rate > 0 else frequency)
-        return min(max(h, 0.0), span)
+        return h, modes, gained
 
     def _pfd(self, up):
         if self.reset_at < NEVER:
@@ -424,25 +453,51 @@ class Plant:
     # ------------------------------------------------------------ edges
     def next_edge(self, outputs):
         """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
-        for name in OUTPUTS:
-            if name not in outputs:
-                raise ModelError(f"output {name} missing")
-        self.outputs = {name: int(outputs[name]) for name in OUTPUTS}
+        if not OUTPUT_SET.issubset(outputs):
+            raise ModelError(f"outputs {sorted(OUTPUT_SET - set(outputs))} missing")
+        self.outputs = dict(outputs)
         if not 0 <= self.outputs["div_p"] <= 15:
             raise ModelError(f"div_p {self.outputs['div_p']} is not a 4-bit word")
         if not 0 <= self.outputs["band"] <= 7:
             raise ModelError(f"band {self.outputs['band']} is not a 3-bit word")
 
+        outputs = self.outputs
+        lines = self.corner.lines[outputs["band"]]
+        fast = outputs["vco_en"] and self.clamp is None
+        pumping = outputs["cp_en"] and not outputs["preset_en"]
+        trim = outputs["icp_trim"]
+        row_out = self.row_out
         while True:
-            vctrl = self.vctrl()
-            frequency, slope = self._tuning(vctrl)
-            current = self._current()
+            m0, m1, m2 = self.modes
+            vctrl = row_out[0] * m0 + row_out[1] * m1 + row_out[2] * m2
+            if fast:
+                volts, freqs, slopes = lines
+                index = bisect.bisect_right(volts, vctrl) - 1
+                if index < 0:
+                    index = 0
+                elif index >= len(slopes):
+                    index = len(slopes) - 1
+                slope = slopes[index]
+                frequency = freqs[index] + slope * (vctrl - volts[index])
+                if frequency < 1e8:
+                    frequency, slope = 1e8, 0.0
+            else:
+                frequency, slope = self._tuning(vctrl)
+            if pumping and (self.up or self.down):
+                row = self.row_in
+                up, down = self.corner.pump(row[0] * m0 + row[1] * m1 + row[2] * m2, trim)
+                current = (up if self.up else 0.0) - (down if self.down else 0.0)
+                if self.up and self.down:
+                    current += self.overlap[trim] / self.pump_scale
+                current *= self.pump_scale
+            else:
+                current = 0.0
             timed = min(self.next_raw, self.ref_d, self.reset_at, self.pending_div)
             span = timed - self.time
-            h = self._phase_time(self.count_end - self.phase, span, current, vctrl, frequency, slope)
+            h, modes, gained = self._phase_time(self.count_end - self.phase, span, current, vctrl,
+                                                frequency, slope)
             if h is None:
                 h = span
-            modes, gained, _ = self._gain(h, current, vctrl, frequency, slope)
             self.modes = modes
             self.time += h
             self.phase += gained
@@ -484,7 +539,10 @@ class Plant:
             code = min(max(self.outputs["dtc_code"], 0), 511)
             self.ref_d = self.time + self.dtc[code]
             trim = min(max(self.outputs["bb_trim"], 0), 31)
-            self.flop.append((self.ref_d + self.thresholds[trim], self.time + self.t_ref / 2 + self.dtc[0]))
+            sample = self.ref_d + self.thresholds[trim]
+            if self.corner.flop_noise > 0:
+                sample += self.random.gauss(0.0, self.corner.flop_noise)
+            self.flop.append((sample, self.time + self.t_ref / 2 + self.dtc[0]))
             self.next_raw = self.time + self.t_ref
             self.edges["ref"] += 1
             self._retime()
@@ -498,14 +556,14 @@ class Plant:
 
 
 def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, reset_pulse=200e-12,
-              lock_skew=None, threshold=0.0, trim_step=0.5e-12, vdd=1.8, name="synthetic"):
+              lock_skew=None, threshold=0.0, trim_step=0.5e-12, noise=0.0, vdd=1.8, name="synthetic"):
     """Parameters of an ideal corner: straight tuning lines, flat pump, linear DTC.
 
     With lock_skew left out, the lock point is the one that the pump mismatch
     and reset pulse give alone.
     """
     volts = [0.3 + 0.15 * k for k in range(9)]
-    bands = {str(band): [[v, f_mid + (band - 4) * 0.02 * f_mid + kvco * (v - vdd / 2)] for v in volts]
+    bands = {str(band): [[v, f_mid * (1 - 0.02 * (band - 3)) + kvco * (v - vdd / 2)] for v in volts]
              for band in range(8)}
     up, down = icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)
     if lock_skew is None:
@@ -518,7 +576,7 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
                      "down_scale": [0.6 + 0.05 * k for k in range(16)],
                      "reset_pulse_s": reset_pulse, "lock_skew_s": lock_skew},
             "flop": {"threshold_s": threshold, "threshold_trim": 16,
-                     "trim_delay_s": [trim_step * k for k in range(32)]},
+                     "trim_delay_s": [trim_step * k for k in range(32)], "noise_s": noise},
             "dtc_delay_s": [100e-12 + lsb * k for k in range(512)],
             "divider": {"delay_s": 0.0, "measured": False},
             "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}
