@@ -227,7 +227,8 @@ module fridtc_tracking #(
       end else begin
         if (decisions < 16'hff00)
           decisions <= decisions + 16'(step_count);
-        if (near_integer && wraps != '1)
+        // a wrap seen before the skew has settled carries no sign
+        if (near_integer && wraps != '1 && (skew_settled || !skew_run))
           wraps <= wraps + 4'd1;
       end
     end
@@ -258,11 +259,12 @@ module fridtc_tracking #(
   assign too_early   = 21'(ones_now) * 21'd8 > 21'(edges_now) * 21'd5;
   assign too_late    = 21'(ones_now) * 21'd8 < 21'(edges_now) * 21'd3;
 
-  // Near an integer the trim is decided once a wrap, from the edges since the
-  // last one. A settled trim then alternates between wraps, so the edges
-  // before a wrap fall on either side of the threshold in turn and every
-  // other wrap shows the sign of the gain error.
-  assign skew_decide = near_integer ? wrap && edges_now != '0 : edges_now == 17'(SKEW_BLOCK);
+  // Near an integer a settled trim is decided once a wrap, from the edges
+  // since the last one. It then alternates between wraps, so the edges before
+  // a wrap fall on either side of the threshold in turn and every other wrap
+  // shows the sign of the gain error.
+  assign skew_decide = (near_integer && skew_settled) ? wrap && edges_now != '0
+                                                      : edges_now == 17'(SKEW_BLOCK);
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin

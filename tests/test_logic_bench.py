@@ -15,12 +15,10 @@ FAULT = rtl.ROOT / "tests" / "faults" / "bb_sign_late.patch"
 
 
 def write_corners(folder, lsb=1.1e-12):
-    """Synthetic corner files with band 0 fastest, as the oscillator has it."""
+    """Synthetic corner files: straight tuning lines, band 3 at 3.03 GHz mid-rail."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("tt", "ss", "ff"):
-        data = model.synthetic(lsb=lsb, name=name)
-        data["tuning_hz"] = {str(7 - int(band)): points for band, points in data["tuning_hz"].items()}
-        (folder / f"model_{name}.json").write_text(json.dumps(data))
+        (folder / f"model_{name}.json").write_text(json.dumps(model.synthetic(lsb=lsb, name=name)))
     return folder
 
 
