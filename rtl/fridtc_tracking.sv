@@ -140,8 +140,10 @@ module fridtc_tracking #(
   // ------------------------------------------------------------ gain step
   // Near an integer each wrap gives one sign, and only when the edges before
   // it sat on the far side of the threshold. The step there starts at 32
-  // codes and halves on every reversal down to mu, because a fixed step
-  // either takes hundreds of wraps or never settles.
+  // codes and halves on every reversal down to half a code, because a fixed
+  // step either takes hundreds of wraps or never settles. A smaller step
+  // could crawl for four wraps by less than one code and pass the settling
+  // test far from the right G.
   assign window_net = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
   assign wrap_done  = near_integer && after_open && after_count == 7'(WINDOW - 1);
   assign wrap_sign  = window_net >= 9'sd8 ? 2'b01 : window_net <= -9'sd8 ? 2'b11 : 2'b00;
@@ -176,7 +178,7 @@ module fridtc_tracking #(
       last_sign  <= 2'b00;
     end else if (wrap_done && wrap_sign != 2'b00) begin
       last_sign <= wrap_sign;
-      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'(mu_shift))
+      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'd5)
         near_shift <= near_shift - 4'd1;
     end
   end

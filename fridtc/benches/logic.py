@@ -25,8 +25,8 @@ WORKERS  = 2
 # change      LOCKED at ratio, then CHANNEL to ratio_to, LOCKED again
 # keep_band   LOCKED at ratio with keep_band, then CHANNEL to ratio_to; phase error held
 # railed      oscillator railed short of the channel: acquire_fail, no lasting LOCKED
-# dtc_short   DTC span short of one period: cal_fail, never LOCKED
-# slip        one cycle slip while LOCKED: lock_lost, then LOCKED again
+# dtc_short   DTC span 0.8 of one period: cal_fail, never LOCKED
+# slip        one reference cycle slipped while LOCKED: lock_lost, then LOCKED again
 CASES = []
 
 
@@ -54,7 +54,7 @@ case("change_29.6_31.0", "change", ratio=29.6, ratio_to=31.0)
 case("keep_band_30.30_30.32", "keep_band", ratio=30.30, ratio_to=30.32, limit_ps=150.0)
 case("railed_2MHz", "railed", ratio=30.9, short_hz=2e6)
 case("railed_0.5MHz", "railed", ratio=30.9, short_hz=0.5e6)
-case("dtc_short", "dtc_short", ratio=30.3, dtc_scale=0.5)
+case("dtc_short", "dtc_short", ratio=30.3, dtc_span=0.8)
 case("slip", "slip", ratio=30.3)
 
 for corner in ("tt", "ss", "ff"):

@@ -70,6 +70,7 @@ class Harness:
         self.ref_level = 0
         self.div_level = 0
         self.bb_early = 0
+        self.last_div = -1000000
         self.ref_edges = 0
         self.div_edges = 0
         self.word = decode(read_word(dut.outputs))
@@ -83,7 +84,13 @@ class Harness:
     async def edge(self):
         dut = self.dut
         edge = self.plant.next_edge(self.word)
-        wait = max(self.origin + round(edge.time_s * 1e12) - self.now, 1)
+        due = self.origin + round(edge.time_s * 1e12)
+        # An instant slip gives two divider edges at once; the second is
+        # kicked one nanosecond later so that the logic sees both.
+        if edge.kind == "div":
+            due = max(due, self.last_div + 1000)
+            self.last_div = due
+        wait = max(due - self.now, 1)
         await Timer(wait, "ps")
         self.now += wait
         if edge.bb_early != self.bb_early:
@@ -365,7 +372,9 @@ async def case_slip(h, spec):
     await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
     await lock(h)
     await h.run(9000)
-    h.plant.slip()
+    # one reference cycle of phase, which the count difference must see
+    for _ in range(channel(spec["ratio"])[0]):
+        h.plant.slip()
     await h.run(400)
     await h.poll()
     if not h.status["lock_lost"]:
@@ -382,13 +391,18 @@ KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case
 
 
 def plant_for(spec, corner):
+    scale = 1.0
+    if "dtc_span" in spec:
+        # the whole DTC span set to a share of one period at the channel
+        span = corner.dtc[511] - corner.dtc[0]
+        scale = spec["dtc_span"] / (spec["ratio"] * corner.f_ref) / span
     clamp = None
     if spec["kind"] == "railed":
         # a narrow control window leaves a gap between bands; the channel sits
         # short_hz above the top of one band's window
         mid = corner.vdd / 2
         clamp = (mid - 0.05, mid + 0.05)
-    plant = model.Plant(corner, seed=1, vctrl_clamp=clamp, dtc_scale=spec.get("dtc_scale", 1.0))
+    plant = model.Plant(corner, seed=1, vctrl_clamp=clamp, dtc_scale=scale)
     return plant
 
 

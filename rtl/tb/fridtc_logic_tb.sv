@@ -6,7 +6,7 @@
 module fridtc_logic_tb;
 
   localparam real REF_HIGH = 5.0;
-  localparam real DIV_HIGH = 3.0;
+  localparam real DIV_HIGH = 0.5;
   localparam real RISE     = 0.0;
 
   // driven by the testbench
