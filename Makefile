@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock logic reset model-cases model-tt
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -74,3 +74,17 @@ loop-step-29:
 
 plot-lock:
 	$(PYTHON) -m fridtc.plots lock build/work/loop/tt/lock_fitted
+
+# ---------------------------------------------------------------- loop logic
+logic:
+	$(PYTHON) -m fridtc.benches.logic --folder build/work/logic/bench
+
+reset:
+	$(PYTHON) -m fridtc.benches.reset --folder build/work/reset
+
+# ---------------------------------------------------------------- loop model
+model-cases:
+	$(PYTHON) -m fridtc.modelfit tt ss ff
+
+model-tt:
+	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json
