@@ -127,3 +127,66 @@ vctrl, gain word in DTC steps per period, bb_trim).
      - mean of the last 20 cycles, slope over the last 40
    * - ``step_error_pct(model, measured, step)``
      - largest difference of two trajectories as a percentage of the step
+
+5. Results
+----------
+
+The model figures of the three corners are given in the next table. All come from the model
+fitted to schematic block runs. The tt column is the ``signoff sim`` run of the model bench; the
+ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.json`` and
+``model_ff.json``, which ``python3 -m fridtc.modelfit ss ff`` wrote from the same block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, worst channel (MHz)
+     - 0.898
+     - 0.918, 27 of 30 channels
+     - 0.874
+   * - Bandwidth, lowest to highest (MHz)
+     - 0.898 to 1.024
+     - 0.918 to 1.033
+     - 0.874 to 1.002
+   * - Phase margin, lowest (deg)
+     - 60.07
+     - 57.25
+     - 60.32
+   * - Channels failing the gain calibration
+     - 0
+     - 3 (trim_fail)
+     - 0
+   * - Fractional spur, worst (dBc, estimate)
+     - -43.67 at R = 30 + 2^-7
+     - none, skew trim at code 31
+     - none, skew trim at code 0
+   * - Static lock offset (ps)
+     - -0.11
+     - -5.54
+     - -2.33
+   * - Tail of a 400 ps step after 1.9 us (ps)
+     - 9.70
+     - 11.92
+     - 4.03
+   * - Creep at 1.9 us (ps/us)
+     - -20.0
+     - -14.8
+     - -16.2
+   * - Block runs (CPU s)
+     - 641
+     - 729
+     - 752
+   * - Model runs (CPU s)
+     - 260
+     - 24, stopped at the failed calibrations
+     - 28, stopped at the failed calibrations
+
+At ss three channels (R = 29.755, 30.364 and 30.400) lock below 0.6 V, where the oscillator
+gain is 57 to 72 MHz/V; the count slope between the bracketing preset levels is 32 to 34 against
+the logic's floor of 35.4, so GAIN_CAL raises trim_fail. At ss the flop threshold sits 6.7 ps
+below the pump's lock point and the trim reaches 5.6 ps above code 16; at ff it sits 9.4 ps above
+and the trim reaches 8.9 ps below. The skew loop runs into the end of the trim on every spur
+channel, and the calibration fails there as it would on the chip.
