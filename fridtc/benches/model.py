@@ -110,16 +110,24 @@ def main(argv=None):
     print_figure("flop_threshold_ps", corner.flop_threshold * 1e12, 2)
 
     # bandwidth and margin on the worst channel
+    # A channel that can't calibrate or lock is a result of the design, not a failed run. Its
+    # row is left without a figure, so it fails, and the bench exits 0 so that the rest is judged.
     rows = loop_rows(corner)
     failures = [row for row in rows if row["bandwidth"] is None]
     judged = [row for row in rows if row["bandwidth"] is not None]
     if not judged:
         raise BenchError("no channel calibrated")
     bandwidths = [row["bandwidth"] for row in judged]
-    print_figure("bandwidth_mhz", modelsim.worst_bandwidth(bandwidths) / 1e6)
-    print_figure("bandwidth_low_mhz", min(bandwidths) / 1e6)
-    print_figure("bandwidth_high_mhz", max(bandwidths) / 1e6)
-    print_figure("phase_margin_deg", min(row["margin"] for row in judged), 2)
+    margin = min(row["margin"] for row in judged)
+    if failures:
+        print_figure("calibrated_bandwidth_low_mhz", min(bandwidths) / 1e6)
+        print_figure("calibrated_bandwidth_high_mhz", max(bandwidths) / 1e6)
+        print_figure("calibrated_phase_margin_deg", margin, 2)
+    else:
+        print_figure("bandwidth_mhz", modelsim.worst_bandwidth(bandwidths) / 1e6)
+        print_figure("bandwidth_low_mhz", min(bandwidths) / 1e6)
+        print_figure("bandwidth_high_mhz", max(bandwidths) / 1e6)
+        print_figure("phase_margin_deg", margin, 2)
     print(f"calibration_failures = {len(failures)}")
 
     # static offset and tail of the lock run
@@ -139,14 +147,11 @@ def main(argv=None):
     print(f"frac_spur_failures = {len(spur_failures)}")
     print_figure("bench_cpu_s", cpu_seconds(), 1)
 
-    failed = []
     if failures:
-        failed.append(f"{len(failures)} channels could not be calibrated")
+        print(f"model: {len(failures)} channels could not be calibrated, so no bandwidth or margin")
     if spur_failures:
-        failed.append(f"{len(spur_failures)} spur channels did not reach LOCKED")
-    for reason in failed:
-        print(f"model bench failed: {reason}", file=sys.stderr)
-    return 1 if failed else 0
+        print(f"model: {len(spur_failures)} spur channels did not reach LOCKED, so no spur figure")
+    return 0
 
 
 if __name__ == "__main__":
