@@ -99,6 +99,12 @@ parameters without block runs.
    * - ``flop_offset_ps``
      - flop threshold at the trim the skew loop settled on, minus the pump's lock point
 
+A channel that fails the gain calibration leaves the corner without ``bandwidth_mhz`` and
+``phase_margin_deg``, and a spur channel that never reaches LOCKED leaves it without
+``frac_spur_est_dbc``, so those rows fail there. The calibrated channels are then printed as
+``calibrated_bandwidth_low_mhz``, ``calibrated_bandwidth_high_mhz`` and
+``calibrated_phase_margin_deg``. The bench exits non-zero only when a block run or the fit fails.
+
 The open-loop gain is Icp * Kvco * Z(s) / (N * s), with the mean of the measured up and down
 currents at the calibrated trim, the slope of the smoothed tuning curve at the lock voltage and
 the filter's transimpedance. The PFD's sampling is taken as a delay of half a reference period.
