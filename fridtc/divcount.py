@@ -72,3 +72,73 @@ def worst_spread(groups):
         raise MeasureError("empty group")
     means = {key: sum(values) / len(values) for key, values in groups.items()}
     return max(means.values()) - min(means.values()), means
+
+
+# ---------------------------------------------------------------- tank-driven counts
+def cycles_between(edges, clock):
+    """Rising clock edges in each interval (first, second] of the output edges."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges")
+    if any(second <= first for first, second in zip(edges, edges[1:])):
+        raise MeasureError("output edges do not rise in time")
+    if not clock or clock[0] > edges[0] or clock[-1] < edges[-1]:
+        raise MeasureError("the clock does not cover the output edges")
+    counts = []
+    for first, second in zip(edges, edges[1:]):
+        counts.append(sum(1 for time in clock if first < time <= second))
+    return counts
+
+
+def level_at(time, value, at):
+    """Linear interpolation of a waveform at one instant inside it."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("waveform needs matching time and value of two samples or more")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4e} s is outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[high]
+    share = (at - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])
+
+
+def words_before(edges, time, bits, level, lead):
+    """Word on the bit waveforms lead seconds ahead of each edge, bit 0 first."""
+    if not bits:
+        raise MeasureError("no word bits")
+    words = []
+    for edge in edges:
+        word = 0
+        for number, value in enumerate(bits):
+            if level_at(time, value, edge - lead) > level:
+                word |= 1 << number
+        words.append(word)
+    return words
+
+
+def window_margins(events, samples):
+    """Smallest distance from a data transition back to the sample before it,
+    and forward to the sample after it.
+
+    The first is the delay that can be taken from the data path before the
+    earlier sample sees the new value, the second the delay that can be added
+    before the later sample misses it. Events outside the samples are skipped;
+    at least one must be inside.
+    """
+    samples = sorted(samples)
+    taken, added = [], []
+    for event in events:
+        before = [time for time in samples if time <= event]
+        after = [time for time in samples if time > event]
+        if before and after:
+            taken.append(event - before[-1])
+            added.append(after[0] - event)
+    if not taken:
+        raise MeasureError("no data transition between two samples")
+    return min(taken), min(added)

@@ -107,3 +107,73 @@ def test_worst_spread_in_both_orders():
     assert spread == pytest.approx(3.0)
     with pytest.raises(divcount.MeasureError):
         divcount.worst_spread({29: []})
+
+
+# ---------------------------------------------------------------- tank-driven counts
+def test_cycles_between_counts_each_interval():
+    clock = [k * PERIOD for k in range(200)]
+    edges = [10.5 * PERIOD, 39.5 * PERIOD, 69.5 * PERIOD, 100.5 * PERIOD]
+    assert divcount.cycles_between(edges, clock) == [29, 30, 31]
+
+
+def test_cycles_between_an_edge_on_a_clock_edge():
+    clock = [k * PERIOD for k in range(100)]
+    assert divcount.cycles_between([10 * PERIOD, 40 * PERIOD], clock) == [30]
+
+
+def test_cycles_between_reject_bad_input():
+    clock = [k * PERIOD for k in range(100)]
+    with pytest.raises(divcount.MeasureError):
+        divcount.cycles_between([10 * PERIOD], clock)
+    with pytest.raises(divcount.MeasureError):
+        divcount.cycles_between([40 * PERIOD, 10 * PERIOD], clock)
+    with pytest.raises(divcount.MeasureError):
+        divcount.cycles_between([10 * PERIOD, 150 * PERIOD], clock)
+    with pytest.raises(divcount.MeasureError):
+        divcount.cycles_between([10 * PERIOD, 20 * PERIOD], [])
+
+
+def test_level_at_interpolates():
+    assert divcount.level_at([0, 1, 3], [0.0, 1.0, 3.0], 2.0) == pytest.approx(2.0)
+    assert divcount.level_at([0, 1, 3], [1.8, 0.0, 0.0], 0.25) == pytest.approx(1.35)
+    with pytest.raises(divcount.MeasureError):
+        divcount.level_at([0, 1], [0.0, 1.0], 1.5)
+    with pytest.raises(divcount.MeasureError):
+        divcount.level_at([0, 1], [0.0], 0.5)
+
+
+def test_words_before_reads_bit_zero_first():
+    time = [0.0, 1.0, 1.1, 3.0]
+    bit0 = [1.8, 1.8, 0.0, 0.0]
+    bit1 = [0.0, 0.0, 1.8, 1.8]
+    words = divcount.words_before([1.5, 3.0], time, [bit0, bit1], 0.9, 1.0)
+    assert words == [1, 2]
+    with pytest.raises(divcount.MeasureError):
+        divcount.words_before([1.5], time, [], 0.9, 1.0)
+    with pytest.raises(divcount.MeasureError):
+        divcount.words_before([0.5], time, [bit0], 0.9, 1.0)
+
+
+def test_window_margins_both_directions():
+    samples = [0.0, 660e-12, 1320e-12]
+    taken, added = divcount.window_margins([200e-12, 1200e-12], samples)
+    assert taken == pytest.approx(200e-12)
+    assert added == pytest.approx(120e-12)
+    taken, added = divcount.window_margins([1200e-12, 200e-12], list(reversed(samples)))
+    assert taken == pytest.approx(200e-12)
+    assert added == pytest.approx(120e-12)
+
+
+def test_window_margins_pick_the_worst_event():
+    samples = [0.0, 1.0, 2.0]
+    assert divcount.window_margins([0.3, 1.9], samples) == pytest.approx((0.3, 0.1))
+    assert divcount.window_margins([1.9, 0.3], samples) == pytest.approx((0.3, 0.1))
+    assert divcount.window_margins([0.9, 1.2], samples) == pytest.approx((0.2, 0.1))
+
+
+def test_window_margins_skip_outside_events_and_need_one_inside():
+    assert divcount.window_margins([-1.0, 0.5, 3.0], [0.0, 1.0]) == pytest.approx((0.5, 0.5))
+    with pytest.raises(divcount.MeasureError):
+        divcount.window_margins([3.0], [0.0, 1.0])
+    with pytest.raises(divcount.MeasureError):
+        divcount.window_margins([0.5], [])
