@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -49,10 +49,16 @@ loop-behavioural:
 
 # ---------------------------------------------------------------- block design benches
 mmd:
-	$(PYTHON) -m fridtc.benches.mmd --corner tt
-	$(PYTHON) -m fridtc.benches.mmd --corner ss
-	$(PYTHON) -m fridtc.benches.mmd --corner ff
-	$(PYTHON) -m fridtc.benches.mmd --corner ss --freq 3.4e9
+	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.mmd --corner $$corner; done
+
+mmd-half:
+	$(PYTHON) -m fridtc.benches.mmd --corner $(CORNER) --tmax 3.25e-12 --folder build/work/mmd/$(CORNER)_half
+
+mmd-sine:
+	$(PYTHON) -m fridtc.benches.mmd_sine --corner tt
+	$(PYTHON) -m fridtc.benches.mmd_sine --corner ss
+	$(PYTHON) -m fridtc.benches.mmd_sine --corner ff
+	$(PYTHON) -m fridtc.benches.mmd_sine --corner ss --freq 3.4e9
 
 bbpd:
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.bbpd --corner $$corner; done

@@ -20,7 +20,7 @@ F_REF = 100e6
 RATIOS = (29.7, 30.3)
 INTERVALS = 40              # counted intervals a sequence
 T_STEP = 6.5e-12            # longest step of the loop deck on transistors
-WARMUP = 35e-9              # tank amplitude settled, logic out of reset
+WARMUP = 25e-9              # tank amplitude settled, logic out of reset
 RELEASE = 3e-9              # rst_n of the logic
 WORD_LEAD = 3e-9            # p sampled this far ahead of each output edge
 SETTLE = 3e-12              # state read this far ahead of a clock edge
@@ -242,7 +242,7 @@ def sequence_run(folder, header, cells, vdd, ratio, tmax, intervals):
     band, vctrl = lock_point(header, cells, run / "tuning", vdd, ratio * F_REF, f"{tmax * 1e12:g}p")
     nint, frac = modulator.channel(ratio)
     vvp = cosim.compile_logic(run / "logic", NINT=nint, FRAC=frac, FRAC_STEP=frac)
-    stop = WARMUP + (intervals + 4) / F_REF
+    stop = WARMUP + (intervals + 2.5) / F_REF
     # relative, because ngspice lowers the case of an absolute path in a model line
     text = deck(header, cells, vdd, os.path.relpath(vvp, run / "sequence"), band, vctrl, stop, tmax)
     ngspice.run(text, run / "sequence", "sequence", minutes=60)
