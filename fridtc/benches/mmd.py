@@ -60,6 +60,7 @@ PROBES = {
     "q": "v(xdut.qp)-v(xdut.qn)",
     "mo0": "v(xdut.xcml.mop)-v(xdut.xcml.mon)",
     "mi0": "v(xdut.mi0)",
+    "hold": "v(xdut.xcml.mn)-v(xdut.xcml.mp)",
     "en": "v(xdut.xconv.en)",
     **{f"p{bit}": f"v(div_p{bit})" for bit in range(4)},
     "l0": "v(xdut.l0)", "l0b": "v(xdut.l0b)",
@@ -216,8 +217,16 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
     if not latch_margins:
         raise BenchError("no word bit changed during the counted intervals")
 
+    # swallow: the q master must close on d = 0 while mo and p0 are high
+    swallows = [edge for edge in inside(qualified(time, probe["vd"], probe["mo0"], 0.0, 0.0))
+                if divcount.level_at(time, probe["l0"], edge) > half]
+    if not swallows:
+        raise BenchError("no swallow of the first cell during the counted intervals")
+    swallow = min(divcount.level_at(time, probe["hold"], edge) for edge in swallows)
+    steering = min(divcount.level_at(time, probe["mo0"], edge) for edge in swallows)
+
     period = (tank[-1] - tank[0]) / (len(tank) - 1)
-    return dict(counts=counts, moduli=moduli, errors=errors, period=period,
+    return dict(counts=counts, moduli=moduli, errors=errors, period=period, swallow=swallow, steering=steering,
                 return_taken=return_margins[0], return_added=return_margins[1],
                 latch_taken=min(m[0] for m in latch_margins),
                 latch_added=min(m[1] for m in latch_margins))
@@ -258,17 +267,19 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder of a design run outside signoff")
     parser.add_argument("--tmax", type=float, default=T_STEP, help="longest time step, s")
     parser.add_argument("--intervals", type=int, default=INTERVALS, help="counted intervals a sequence")
+    parser.add_argument("--ratio", type=float, action="append", help="one sequence alone (design runs)")
     options = parser.parse_args(argv)
     corner, vdd, folder, header, cells = environment(options)
 
-    with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+    ratios = options.ratio or RATIOS
+    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
         jobs = [pool.submit(sequence_run, folder, header, cells, vdd, ratio, options.tmax,
-                              options.intervals)
-                for ratio in RATIOS]
+                            options.intervals)
+                for ratio in ratios]
         results = [job.result() for job in jobs]
 
     errors = 0
-    for ratio, result in zip(RATIOS, results):
+    for ratio, result in zip(ratios, results):
         tag = f"{ratio:g}".replace(".", "p")
         errors += result["errors"]
         print(f"band_{tag} = {result['band']}")
@@ -277,6 +288,8 @@ def main(argv=None):
         print(f"counts_{tag}:", " ".join(map(str, result["counts"])))
         print(f"words_{tag}: ", " ".join(map(str, result["moduli"])))
         print(f"count_errors_{tag} = {result['errors']}")
+        print(f"swallow_mv_{tag} = {result['swallow'] * 1e3:.1f}")
+        print(f"swallow_mo_mv_{tag} = {result['steering'] * 1e3:.1f}")
         for path in ("return", "latch"):
             taken, added = result[f"{path}_taken"], result[f"{path}_added"]
             print(f"{path}_taken_ps_{tag} = {taken * 1e12:.1f}")
