@@ -52,6 +52,9 @@ xrm1a ap  vdd vss sky130_fd_pr__res_high_po_0p69 l=1.3  $ 1.1 kOhm, 0.4 V swing
 xrm1b an  vdd vss sky130_fd_pr__res_high_po_0p69 l=1.3
 
 * ---------------------------------------------------------------- mo slave
+* mo steers the q master, whose tail node sits near 0.5 V at ss, so the
+* steering devices work in triode and a 0.4 V swing left the normal path on.
+* The swing is 0.65 V, which turns the normal path off during a swallow.
 xmt4  t4  nb  vss vss sky130_fd_pr__nfet_01v8     w=2 l=0.3  m=18 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 0.36 mA
 xmk4a x4  tp  t4  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk4h h4  tn  t4  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -59,8 +62,8 @@ xmd4a mon ap  x4  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.7
 xmd4b mop an  x4  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc4a mop mon h4  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmc4b mon mop h4  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrm2a mop vdd vss sky130_fd_pr__res_high_po_0p69 l=1.3
-xrm2b mon vdd vss sky130_fd_pr__res_high_po_0p69 l=1.3
+xrm2a mop vdd vss sky130_fd_pr__res_high_po_0p69 l=2.7 $ 1.8 kOhm, 0.65 V swing
+xrm2b mon vdd vss sky130_fd_pr__res_high_po_0p69 l=2.7
 
 * ---------------------------------------------------------------- wire loads
 cw_qp  qp  vss 3f $ 30 um to cml2cmos

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_mmd.py : edge helpers of the tank-driven divider bench
 # ----------------------------------------------------------------------------
+import math
+
 import pytest
 
 from fridtc import divcount
@@ -33,3 +35,63 @@ def test_qualified_reads_the_flag_before_its_own_edge():
 def test_qualified_rejects_a_garbled_waveform():
     with pytest.raises(divcount.MeasureError):
         mmd.qualified([0.0, 1.0, 2.0], [0.0, 1.0], [0.0, 1.0, 1.0], 0.5, 0.5)
+
+
+# ---------------------------------------------------------------- counts on synthetic waveforms
+PERIOD = 330e-12
+VDD = 1.8
+
+
+def synthetic(moduli, words, step=PERIOD / 16):
+    """Tank, output and word pins of an ideal divider.
+
+    Output edges follow their tank crossing by 100 ps. Word m, the one for
+    interval m, arrives 600 ps after edge m - 1, as the logic sends it.
+    """
+    starts = [int(mmd.WARMUP / PERIOD) + 5]
+    for modulus in moduli:
+        starts.append(starts[-1] + modulus)
+    edges = [k * PERIOD + 100e-12 for k in starts]
+    stop = edges[-1] + 5e-9
+    time = [k * step for k in range(int(stop / step) + 1)]
+    probe = {"vd": [math.sin(2 * math.pi * t / PERIOD) for t in time],
+             "out": [VDD if any(0 <= t - e < 2e-9 for e in edges) else 0.0 for t in time]}
+    changes = [0.0] + [e + 600e-12 for e in edges[:-2]]
+    for bit in range(4):
+        probe[f"p{bit}"] = []
+        for t in time:
+            index = sum(1 for c in changes if c <= t) - 1
+            probe[f"p{bit}"].append(VDD * ((words[index] >> bit) & 1))
+    return time, probe
+
+
+def test_counts_of_the_29_30_sequence():
+    moduli = [30, 29, 30, 30, 29, 30]
+    words = [14, 13, 14, 14, 13, 14]
+    time, probe = synthetic(moduli, words)
+    edges, _, cycles, wanted = mmd.counts(time, probe, VDD, 29.7, intervals=4)
+    assert cycles == [29, 30, 30, 29]
+    assert wanted == [29, 30, 30, 29]
+    assert edges[1] - edges[0] == pytest.approx(30 * PERIOD, abs=1e-12)
+
+
+def test_counts_show_a_swallowed_cycle():
+    moduli = [30, 29, 31, 30, 29, 30]
+    words = [14, 13, 14, 14, 13, 14]
+    time, probe = synthetic(moduli, words)
+    _, _, cycles, wanted = mmd.counts(time, probe, VDD, 29.7, intervals=4)
+    assert divcount.count_errors(cycles, wanted) == 1
+
+
+def test_counts_reject_words_off_the_sequence():
+    moduli = [30, 29, 30, 30, 29, 30]
+    words = [14, 13, 13, 14, 13, 14]
+    time, probe = synthetic(moduli, words)
+    with pytest.raises(mmd.BenchError):
+        mmd.counts(time, probe, VDD, 29.7, intervals=4)
+
+
+def test_counts_need_enough_edges():
+    time, probe = synthetic([30, 29, 30], [14, 13, 14])
+    with pytest.raises(mmd.BenchError):
+        mmd.counts(time, probe, VDD, 29.7, intervals=4)

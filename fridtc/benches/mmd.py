@@ -172,8 +172,13 @@ def qualified(time, clock, flag, level, flag_level):
             if time[0] <= edge - SETTLE and divcount.level_at(time, flag, edge - SETTLE) > flag_level]
 
 
-def measure(time, probe, vdd, ratio, intervals=INTERVALS):
-    """Counts, words and margins of one run."""
+def counts(time, probe, vdd, ratio, intervals=INTERVALS):
+    """Output edges, tank cycles and the words on the pins for each counted interval.
+
+    Interval m runs on the word present before its first edge, since the
+    latch takes the word in the cycle before. The words must follow the
+    modulator's sequence of ratio.
+    """
     half = vdd / 2
     tank = divcount.rising_edges(time, probe["vd"], 0.0)
     edges = [edge for edge in divcount.rising_edges(time, probe["out"], half) if edge > WARMUP]
@@ -181,16 +186,22 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
         raise BenchError(f"only {len(edges)} output edges after the warm-up")
     edges = edges[:intervals + 2]
 
-    # interval m runs on the word present before its first edge
-    counts = divcount.cycles_between(edges[1:], tank)
+    cycles = divcount.cycles_between(edges[1:], tank)
     words = divcount.words_before(edges[1:-1], time, [probe[f"p{bit}"] for bit in range(4)],
                                   half, WORD_LEAD)
     moduli = [16 + word for word in words]
-    errors = divcount.count_errors(counts, moduli)
     nint, frac = modulator.channel(ratio)
     wanted = [step.modulus for step in modulator.sequence(nint, frac, 0, len(moduli) + 10)]
     if not any(moduli == wanted[shift:shift + len(moduli)] for shift in range(10)):
         raise BenchError(f"the logic's words do not follow the {ratio} sequence: {moduli}")
+    return edges, tank, cycles, moduli
+
+
+def measure(time, probe, vdd, ratio, intervals=INTERVALS):
+    """Counts, words and margins of one run."""
+    half = vdd / 2
+    edges, tank, cycles, moduli = counts(time, probe, vdd, ratio, intervals)
+    errors = divcount.count_errors(cycles, moduli)
 
     # modulus return: mi0 against the mo master's samples while q is high
     window = (edges[0], edges[-1])
@@ -226,7 +237,7 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
     steering = min(divcount.level_at(time, probe["mo0"], edge) for edge in swallows)
 
     period = (tank[-1] - tank[0]) / (len(tank) - 1)
-    return dict(counts=counts, moduli=moduli, errors=errors, period=period, swallow=swallow, steering=steering,
+    return dict(counts=cycles, moduli=moduli, errors=errors, period=period, swallow=swallow, steering=steering,
                 return_taken=return_margins[0], return_added=return_margins[1],
                 latch_taken=min(m[0] for m in latch_margins),
                 latch_added=min(m[1] for m in latch_margins))
