@@ -26,10 +26,6 @@ xmb8   vbn        t2         tr2     vss     sky130_fd_pr__nfet_01v8     w=1    
 xmb9   vbn        t3         tr3     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmb10  vbn        vbn        vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=0.5   m=2   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 20 uA at code 8
 
-* ---------------------------------------------------------------- enables
-xme0   vbp        cp_en      vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overrides the servo output
-xme1   vbn        cp_enb     vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29  as=0.29  pd=2.58  ps=2.58
-
 * ---------------------------------------------------------------- sources
 xmu0   pu         vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=8     l=0.5   m=20  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 200 uA at code 8, gate from the servo
 xmd0   pd         vbn        vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=0.5   m=20  ad=0.87  as=0.87  pd=6.58  ps=6.58
@@ -39,17 +35,32 @@ xmd0   pd         vbn        vss     vss     sky130_fd_pr__nfet_01v8     w=3    
 * sources stay in saturation between pulses. Pumping one way for many cycles
 * overloads the buffer and lets dump run to a rail, and the first pulses
 * after that carry a charge error.
-xmw0   out        upb        pu      vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35        ad=3.48  as=3.48  pd=24.58 ps=24.58 $ lvt, 110 mV drop at 270 uA
-xmw1   dump       up         pu      vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35        ad=3.48  as=3.48  pd=24.58 ps=24.58
-xmw2   out        dn         pd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmw3   dump       dnb        pd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmw0   ou         upb        pu      vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35        ad=3.48  as=3.48  pd=24.58 ps=24.58 $ lvt, 110 mV drop at 270 uA
+xmw1   du         up         pu      vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35        ad=3.48  as=3.48  pd=24.58 ps=24.58
+xmw2   od         dn         pd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmw3   dd         dnb        pd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---------------------------------------------------------------- enable switches
+* cp_en opens the output path only. While the pump is off, each source also
+* has a path into dump, so it stays in saturation whatever the PFD asks, and
+* the servo and dump buffer stay regulated. Up and down then match from the
+* first pulse after enable. The dump paths carry an always-on copy of the
+* enable switch, so pu and pd do not move when the steering changes sides.
+xmn0   out        cp_enb     ou      vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35        ad=6.96  as=6.96  pd=48.58 ps=48.58 $ half the steering switch drop, copied in the replica
+xmn1   out        cp_en      od      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmn2   dump       cp_en      pu      vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35        ad=3.48  as=3.48  pd=24.58 ps=24.58 $ same as the dump switch
+xmn3   dump       cp_enb     pd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmn4   dump       vss        du      vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35        ad=6.96  as=6.96  pd=48.58 ps=48.58 $ copies of the enable switches
+xmn5   dump       vdd        dd      vss     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15        ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------- replica branch
 * The servo moves vbp until rep sits at out. The replica then carries equal
 * up and down currents at the output voltage, and so do the main sources.
 xmr0   rpu        vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=8     l=0.5   m=4   ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one fifth of the main sources
-xmr1   rep        vss        rpu     vdd     sky130_fd_pr__pfet_01v8_lvt w=2.4   l=0.35        ad=0.696 as=0.696 pd=5.38  ps=5.38  $ switch scaled with current
-xmr2   rep        vdd        rpd     vss     sky130_fd_pr__nfet_01v8_lvt w=0.8   l=0.15        ad=0.232 as=0.232 pd=2.18  ps=2.18
+xmr1   rou        vss        rpu     vdd     sky130_fd_pr__pfet_01v8_lvt w=2.4   l=0.35        ad=0.696 as=0.696 pd=5.38  ps=5.38  $ switches scaled with current
+xmr4   rep        vss        rou     vdd     sky130_fd_pr__pfet_01v8_lvt w=4.8   l=0.35        ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmr2   rod        vdd        rpd     vss     sky130_fd_pr__nfet_01v8_lvt w=0.8   l=0.15        ad=0.232 as=0.232 pd=2.18  ps=2.18
+xmr5   rep        vdd        rod     vss     sky130_fd_pr__nfet_01v8_lvt w=0.8   l=0.15        ad=0.232 as=0.232 pd=2.18  ps=2.18
 xmr3   rpd        vbn        vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=0.5   m=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ---------------------------------------------------------------- amplifier bias
