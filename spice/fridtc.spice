@@ -7,7 +7,7 @@
 .subckt fridtc vdd vss iref ref_in lo_p lo_n clk_ref clk_div bb_early
 + dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7 dtc_code8
 + div_p0 div_p1 div_p2 div_p3 band0 band1 band2 icp_trim0 icp_trim1 icp_trim2 icp_trim3
-+ bb_trim0 bb_trim1 bb_trim2 bb_trim3 bb_trim4 preset_en preset_sel0 preset_sel1
++ bb_trim0 bb_trim1 bb_trim2 bb_trim3 bb_trim4 bb_trim5 preset_en preset_sel0 preset_sel1
 + preset_sel2 preset_sel3 cp_en vco_en
 
 * ---------------------------------------------------------------- bias
@@ -18,7 +18,8 @@ xbias   iref ib_cp ib_opa ib_vco ib_cml vpreset
 xdtc    ref_in ref_d dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4
 +       dtc_code5 dtc_code6 dtc_code7 dtc_code8 vdd vss                         dtc
 xpfd    ref_d div up upb dn dnb vdd vss                                         pfd
-xbbpd   ref_d div bb_early bb_trim0 bb_trim1 bb_trim2 bb_trim3 bb_trim4 vdd vss bbpd
+xbbpd   ref_d div bb_early bb_trim0 bb_trim1 bb_trim2 bb_trim3 bb_trim4 bb_trim5
++       vdd vss                                                                 bbpd
 
 * ---------------------------------------------------------------- pump and filter
 xcp     up upb dn dnb cp_out vpreset preset_en cp_en

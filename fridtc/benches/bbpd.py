@@ -14,15 +14,17 @@ REF_RISE = 1e-9
 REF_FALL = 5e-9
 STOP = 9e-9
 SWEEP = list(range(-40, 41, 4))
-SIGN_CASES = [(16, -5, 1), (16, 5, 0), (0, -16, 1), (0, -5, 0), (31, 0, 1), (31, 12, 0)]
+BITS = 6
+MID = 2 ** (BITS - 1)
+SIGN_CASES = [(MID, -5, 1), (MID, 5, 0), (0, -20, 1), (0, -5, 0), (63, 0, 1), (63, 20, 0)]
 # The div buffers are lighter loaded than the ref_d ones, so the sources lead
 # by this much to put the skew at the pins near the nominal offset.
 SOURCE_LEAD = 5.2e-12
-TRIM_CODES = [0, 1, 2, 4, 8, 15, 16, 17, 31]
+TRIM_CODES = [0, 1, 2, 4, 8, 15, 16, 17, 31, 32, 33, 63]
 
 
 def bits(code, vdd):
-    return [vdd * ((code >> bit) & 1) for bit in range(5)]
+    return [vdd * ((code >> bit) & 1) for bit in range(BITS)]
 
 
 # ---------------------------------------------------------------- decisions
@@ -31,7 +33,7 @@ def decision_deck(corner, cases):
     lines = []
     for index, (code, offset) in enumerate(cases):
         start = REF_RISE + offset * 1e-12 + SOURCE_LEAD
-        trim = " ".join(f"t{index}_{bit}" for bit in range(5))
+        trim = " ".join(f"t{index}_{bit}" for bit in range(BITS))
         lines += [f"vt{index}_{bit} t{index}_{bit} 0 {level}" for bit, level in enumerate(bits(code, vdd))]
         lines += [
             f"vd{index} sd{index} 0 pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {vdd})",
@@ -88,7 +90,7 @@ def trim_deck(corner):
         runs += ["tran 1p 2.5n",
                  f"meas tran d{code} trig v(ref_d) val={vdd / 2} rise=1 targ v(xb.cks) val={vdd / 2} rise=1",
                  f"print d{code}"]
-    sources = "\n".join(f"vt{bit} t{bit} 0 0" for bit in range(5))
+    sources = "\n".join(f"vt{bit} t{bit} 0 0" for bit in range(BITS))
     return f"""* bbpd trim testbench
 {corners.header(corner)}
 .include {corners.HD_SPICE}
@@ -99,7 +101,7 @@ xr1 sr 0 0 vdd vdd rn sky130_fd_sc_hd__inv_2
 xr2 rn 0 0 vdd vdd ref_d sky130_fd_sc_hd__inv_2
 vdiv div 0 0
 {sources}
-xb ref_d div early t0 t1 t2 t3 t4 vdd 0 bbpd
+xb ref_d div early t0 t1 t2 t3 t4 t5 vdd 0 bbpd
 .control
 {chr(10).join(runs)}
 .endc
@@ -122,7 +124,7 @@ xr1 sr 0 0 vdd vdd rn sky130_fd_sc_hd__inv_2
 xr2 rn 0 0 vdd vdd ref_d sky130_fd_sc_hd__inv_2
 xd1 sd 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 xd2 dn 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
-xb ref_d div early 0 0 0 0 vbb vbb 0 bbpd
+xb ref_d div early 0 0 0 0 0 vbb vbb 0 bbpd
 .tran 5p 41n
 .control
 run
@@ -141,8 +143,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder or ROOT / "build" / "work" / "bbpd" / f"bench_{args.corner}")
 
-    # sign at fixed offsets and threshold at code 16
-    cases = [(code, offset) for code, offset, _ in SIGN_CASES] + [(16, offset) for offset in SWEEP]
+    # sign at fixed offsets and threshold at mid-code
+    cases = [(code, offset) for code, offset, _ in SIGN_CASES] + [(MID, offset) for offset in SWEEP]
     result = decisions(args.corner, cases, folder / "decisions")
     errors = 0
     for (code, offset, expected), (skew, early) in zip(SIGN_CASES, result):

@@ -38,7 +38,7 @@ TOP_PORTS = ("vdda 0 iref ref_in lo_p lo_n clk_ref clk_div bb_early "
              + " ".join(f"dtc_code{bit}" for bit in range(9)) + " "
              + " ".join(f"div_p{bit}" for bit in range(4)) + " band0 band1 band2 "
              "icp_trim0 icp_trim1 icp_trim2 icp_trim3 bb_trim0 bb_trim1 bb_trim2 bb_trim3 "
-             "bb_trim4 preset_en preset_sel0 preset_sel1 preset_sel2 preset_sel3 cp_en vco_en")
+             "bb_trim4 bb_trim5 preset_en preset_sel0 preset_sel1 preset_sel2 preset_sel3 cp_en vco_en")
 
 
 class BenchError(RuntimeError):
@@ -148,6 +148,10 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "* synthesizer",
         f"xdut      {TOP_PORTS} fridtc",
         "",
+        "* flop trim bit 5 held high, so the logic's bits 0 to 4 at zero give code 32",
+        "xtie_bb5  0 0 vddd vddd bb_trim5 bb_trim5_lo sky130_fd_sc_hd__conb_1",
+        "cw_bb_trim5 bb_trim5 0 5f",
+        "",
         "* LO loads",
         "xlp       lo_p     0 0 vddd vddd lo_p_l  sky130_fd_sc_hd__inv_8",
         "xln       lo_n     0 0 vddd vddd lo_n_l  sky130_fd_sc_hd__inv_8",
@@ -255,7 +259,7 @@ def logic_params(lock, cp_on, ratio=RATIO, ratio_step=RATIO_STEP):
     if step_nint != nint:
         raise BenchError(f"a step from {ratio} to {ratio_step} changes the integer part")
     return dict(NINT=nint, FRAC=frac, FRAC_STEP=frac_step, GAIN=lock["gain"],
-                  BAND=lock["band"], ICP_TRIM=8, BB_TRIM=16, PRESET_SEL=5,
+                  BAND=lock["band"], ICP_TRIM=8, BB_TRIM=0, PRESET_SEL=5,
                   CP_EN=int(cp_on), VCO_EN=1, PRESET_EN=0)
 
 
