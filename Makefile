@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd plot-lock
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd pfdcp plot-lock
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -56,6 +56,9 @@ mmd:
 
 bbpd:
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.bbpd --corner $$corner; done
+
+pfdcp:
+	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.pfdcp --corner $$corner; done
 
 # ---------------------------------------------------------------- closed-loop runs outside CI
 loop-full:

@@ -95,3 +95,70 @@ def test_bits_order():
     assert pfdcp.bits(8, 4, 1.8) == [0.0, 0.0, 0.0, 1.8]
     assert pfdcp.bits(1, 4, 1.8) == [1.8, 0.0, 0.0, 0.0]
     assert pfdcp.bits(5, 3, 1.0) == [1.0, 0.0, 1.0]
+
+
+# ---------------------------------------------------------------- flop decisions
+def flop_trace(levels, vdd=1.8):
+    """Flop output holding each level from mid-cycle to the next mid-cycle."""
+    time = numpy.arange(0, pfdcp.FIRST_EDGE + len(levels) * pfdcp.PERIOD, 10e-12)
+    cycle = numpy.floor((time - pfdcp.FIRST_EDGE - pfdcp.PERIOD / 2) / pfdcp.PERIOD).astype(int)
+    early = numpy.where(cycle >= 0, numpy.asarray(levels)[numpy.clip(cycle, 0, len(levels) - 1)], 0)
+    return {"time": time, "early": early * vdd}
+
+
+def test_decisions_known_answer():
+    levels = [1, 1, 0, 1, 0, 0]
+    assert pfdcp.decisions(flop_trace(levels), len(levels), 1.8) == levels
+    assert pfdcp.decisions(flop_trace(levels[::-1]), len(levels), 1.8) == levels[::-1]
+
+
+def test_decisions_garbled_raises():
+    data = flop_trace([1, 0, 1])
+    data["early"] = data["early"] * 0 + 0.9
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.decisions(data, 3, 1.8)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.decisions(flop_trace([1, 0, 1]), 5, 1.8)
+    broken = flop_trace([1, 0, 1])
+    broken["early"][5] = numpy.nan
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.decisions(broken, 3, 1.8)
+
+
+# ---------------------------------------------------------------- divider source
+def test_divider_source_edges_follow_the_skews():
+    skews = [0.0, 3e-12, -6e-12]
+    line = pfdcp.divider_source(1.8, skews)
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
+    rises = times[1::4][:3]
+    assert rises - pfdcp.FIRST_EDGE - numpy.arange(3) * pfdcp.PERIOD == pytest.approx(skews, abs=1e-16)
+    assert numpy.all(numpy.diff(times) > 0)
+    assert levels.max() == 1.8
+
+
+def test_divider_source_single_skew_is_a_pulse():
+    line = pfdcp.divider_source(1.8, 2e-12)
+    assert "pulse(" in line and f"{pfdcp.FIRST_EDGE + 2e-12:.6e}" in line
+
+
+# ---------------------------------------------------------------- enable mismatch
+def test_mismatch_known_answer_and_sign():
+    assert pfdcp.mismatch_pct(210e-6, 190e-6) == pytest.approx(10.0)
+    assert pfdcp.mismatch_pct(190e-6, 210e-6) == pytest.approx(-10.0)
+
+
+def test_mismatch_rejects_bad_currents():
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mismatch_pct(float("nan"), 200e-6)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mismatch_pct(0.0, 0.0)
+
+
+# ---------------------------------------------------------------- trim inputs
+def test_trim_bits_from_the_subcircuit():
+    text = ".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n.subckt bbpd ref_d div early t0 t1 t2 vdd vss\n.ends\n"
+    assert pfdcp.trim_bits(text) == 3
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.trim_bits(".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n")
+

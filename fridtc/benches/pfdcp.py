@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pfdcp.py : reference spur of PFD, pump and filter in lock
+# pfdcp.py : PFD, pump, filter and bang-bang flop in lock
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import corners, ngspice, spur, tuning
+from fridtc import bbsign, corners, ngspice, spur, tuning
 from fridtc.lockmeas import crossings
 
 F_REF         = 100e6
@@ -20,11 +20,22 @@ PRESET_SEL    = 5             # 0.50 vdd
 LOCK_GHZ      = 3.03
 SEARCH_RUNS   = 3
 SEARCH_CYCLES = 6
+NOMINAL_ICP   = 200e-6
 FINAL_CYCLES  = 28
 SPUR_CYCLES   = 20
 SAMPLE_RATE   = 50e9
 BANDGAP_L     = 259.3         # res_high_po_1p41 length for 60 kohm at tt
-CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias")
+CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias", "bbpd")
+
+COARSE_SKEWS  = np.arange(-24, 24.1, 3) * 1e-12
+FINE_STEP     = 0.25e-12
+SETTLE_CYCLES = 1
+DECISION_AT   = 0.9           # of a period after the reference edge
+TRIM_EDGE     = 0.2e-9
+TRIM_STOP     = 0.6e-9
+ENABLE_AT     = 5e-9
+ENABLE_WAIT   = 20e-9
+ENABLE_LIMIT  = 5.0           # percent
 
 
 class BenchError(RuntimeError):
@@ -50,26 +61,43 @@ def bits(code, count, vdd):
     return [vdd if (code >> index) & 1 else 0.0 for index in range(count)]
 
 
-def bandgap_lines():
+def bandgap_lines(suffix=""):
     """iref from 1.2 V across 60 kohm; the F source stands for the chip's bandgap mirror."""
-    return ["vbg nbg 0 1.2",
-            f"xrbg nbg nsense 0 sky130_fd_pr__res_high_po_1p41 l={BANDGAP_L}",
-            "vsense nsense 0 0",
-            "firef 0 iref vsense 1"]
+    return [f"vbg{suffix} nbg{suffix} 0 1.2",
+            f"xrbg{suffix} nbg{suffix} nsense{suffix} 0 sky130_fd_pr__res_high_po_1p41 l={BANDGAP_L}",
+            f"vsense{suffix} nsense{suffix} 0 0",
+            f"firef{suffix} 0 iref{suffix} vsense{suffix} 1"]
 
 
-def bias_lines(vdd, sel, supply="vdd"):
+def bias_lines(vdd, sel, supply="vdd", suffix=""):
     levels = bits(sel, 4, vdd)
-    lines = bandgap_lines()
-    lines += [f"vps{index} ps{index} 0 {level}" for index, level in enumerate(levels)]
-    lines += [f"xbias iref ib_cp ib_opa ib_vco ib_cml vpreset ps0 ps1 ps2 ps3 {supply} 0 bias",
-              "xcmlload ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2"]
+    lines = bandgap_lines(suffix)
+    lines += [f"vps{index}{suffix} ps{index}{suffix} 0 {level}" for index, level in enumerate(levels)]
+    lines += [f"xbias{suffix} iref{suffix} ib_cp{suffix} ib_opa{suffix} ib_vco{suffix} ib_cml{suffix} "
+              f"vpreset{suffix} ps0{suffix} ps1{suffix} ps2{suffix} ps3{suffix} {supply} 0 bias",
+              f"xcmlload{suffix} ib_cml{suffix} ib_cml{suffix} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2"]
     return lines
 
 
+def netlist_text(cells):
+    text = str(cells)
+    return text if "\n" in text else Path(text).read_text()
+
+
+def trim_bits(cells):
+    """Number of skew trim inputs on the bbpd subcircuit."""
+    for line in netlist_text(cells).splitlines():
+        words = line.lower().split()
+        if len(words) > 2 and words[0] == ".subckt" and words[1] == "bbpd":
+            count = sum(1 for word in words[2:] if word[0] == "t" and word[1:].isdigit())
+            if count:
+                return count
+    raise BenchError("no bbpd subcircuit with trim inputs in the cells")
+
+
 # ---------------------------------------------------------------- pump currents
-def pump_currents(header, cells, folder, code, vout_points, vdd):
-    """Up and down pump currents (A, both positive) at each output voltage.
+def pump_iv(header, cells, folder, vdd, code, vout_points):
+    """Up and down pump currents (A, both positive) at each output voltage (V).
 
     The pump takes its ib and ibo from the bias block, fed by the bench bandgap.
     """
@@ -116,11 +144,82 @@ def pump_currents(header, cells, folder, code, vout_points, vdd):
     return currents[0], -currents[1]
 
 
+# ---------------------------------------------------------------- enable transient
+def enable_currents(header, cells, folder, vdd, vout, code=CODE, wait=ENABLE_WAIT):
+    """Up and down currents (A) into vout, wait seconds after cp_en rises.
+
+    Two equal pumps, each with its own bias block, hold one source steered to
+    the output from before the enable, so each sees its own current.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = ENABLE_AT + wait + 2e-9
+    trims = bits(code, 4, vdd)
+    steering = {"u": (vdd, 0, 0, vdd), "d": (0, vdd, vdd, 0)}
+    lines = ["* pump enable transient",
+             include(header, folder, "header.spice"),
+             f".include {corners.HD_SPICE}",
+             include(cells, folder, "cells.spice"),
+             f"vvdd vdd 0 {vdd}",
+             *[f"vtrim{index} t{index} 0 {level:g}" for index, level in enumerate(trims)],
+             f"ven ens 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})",
+             "xen0 ens 0 0 vdd vdd enn sky130_fd_sc_hd__inv_1",
+             "xen1 enn 0 0 vdd vdd cp_en sky130_fd_sc_hd__inv_2",
+             "cw_cp_en cp_en 0 10f",
+             f"vout vout 0 {vout:.4f}"]
+    for name, levels in steering.items():
+        lines += bias_lines(vdd, PRESET_SEL, suffix=name)
+        lines += [f"v{pin}{name} {pin}{name} 0 {level:g}"
+                  for pin, level in zip(("up", "upb", "dn", "dnb"), levels)]
+        lines += [f"xcp{name} up{name} upb{name} dn{name} dnb{name} out{name} vpreset{name} 0 cp_en "
+                  f"t0 t1 t2 t3 ib_cp{name} ib_opa{name} vdd 0 cp",
+                  f"vmeas{name} out{name} vout 0"]
+    lines += [".option method=trap",
+              f".tran 10p {stop:.4e}",
+              ".control",
+              "run",
+              "wrdata enable.txt i(vmeasu) i(vmeasd)",
+              ".endc", ".end"]
+    result = folder / "enable.txt"
+    if result.exists():
+        result.unlink()
+    ngspice.run("\n".join(lines) + "\n", folder, "enable")
+    columns = ngspice.read_wrdata(result)
+    if len(columns) != 4 or columns[0][-1] < stop * 0.999:
+        raise BenchError(f"{result}: incomplete enable run")
+    at = ENABLE_AT + wait
+    return float(np.interp(at, columns[0], columns[1])), float(-np.interp(at, columns[2], columns[3]))
+
+
+def mismatch_pct(up, down):
+    """Up minus down over their mean, in percent."""
+    if not (np.isfinite(up) and np.isfinite(down)) or up + down <= 0:
+        raise BenchError(f"pump currents {up:.3g} A and {down:.3g} A can't be compared")
+    return 200 * (up - down) / (up + down)
+
+
 # ---------------------------------------------------------------- lock transient
-def lock_deck(header, cells, folder, vdd, skew, cycles, vlock, band, vco):
-    """PFD, pump, filter and a stopped oscillator as the filter load, preset to vlock."""
+def divider_source(vdd, skews):
+    """Divider source, one skew for every cycle or a list with one a cycle."""
+    high = PERIOD / 2 - EDGE
+    if np.ndim(skews) == 0:
+        return f"vdiv divs 0 pulse(0 {vdd} {FIRST_EDGE + skews:.6e} {EDGE} {EDGE} {high} {PERIOD})"
+    points = ["0 0"]
+    for cycle, skew in enumerate(skews):
+        rise = FIRST_EDGE + cycle * PERIOD + skew
+        points += [f"{rise:.7e} 0", f"{rise + EDGE:.7e} {vdd}",
+                   f"{rise + EDGE + high:.7e} {vdd}", f"{rise + 2 * EDGE + high:.7e} 0"]
+    return "vdiv divs 0 pwl(" + " ".join(points) + ")"
+
+
+def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code):
+    """PFD, pump, filter, flop and a stopped oscillator as the filter load, preset to vlock."""
     stop = FIRST_EDGE + cycles * PERIOD
     high = PERIOD / 2 - EDGE
+    count = trim_bits(cells)
+    if not 0 <= bb_code < 2 ** count:
+        raise BenchError(f"flop trim code {bb_code} out of range")
+    trim = " ".join(f"bt{bit}" for bit in range(count))
     lines = ["* pfdcp lock",
              include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
@@ -129,11 +228,12 @@ def lock_deck(header, cells, folder, vdd, skew, cycles, vlock, band, vco):
              f"vpfd vdd_pfd 0 {vdd}",
              f"vcp vdd_cp 0 {vdd}",
              f"vbias vdd_bias 0 {vdd}",
+             f"vbb vdd_bb 0 {vdd}",
              *bias_lines(vdd, PRESET_SEL, "vdd_bias"),
              "",
              "* reference and divider edges through kit drivers",
              f"vref refs 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {PERIOD})",
-             f"vdiv divs 0 pulse(0 {vdd} {FIRST_EDGE + skew} {EDGE} {EDGE} {high} {PERIOD})",
+             divider_source(vdd, skews),
              "xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
              "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
              "xdiv0 divs 0 0 vdd vdd divn sky130_fd_sc_hd__inv_1",
@@ -142,11 +242,16 @@ def lock_deck(header, cells, folder, vdd, skew, cycles, vlock, band, vco):
              "cw_div div 0 5f",
              "",
              "xpfd ref div up upb dn dnb vdd_pfd 0 pfd",
-             f"vt0 t0 0 {bits(CODE, 4, vdd)[0]:g}", f"vt1 t1 0 {bits(CODE, 4, vdd)[1]:g}",
-             f"vt2 t2 0 {bits(CODE, 4, vdd)[2]:g}", f"vt3 t3 0 {bits(CODE, 4, vdd)[3]:g}",
+             *[f"vt{index} t{index} 0 {level:g}" for index, level in enumerate(bits(CODE, 4, vdd))],
              "xcp up upb dn dnb pout vpreset 0 vdd t0 t1 t2 t3 ib_cp ib_opa vdd_cp 0 cp",
              "vcharge pout lfin 0",
-             "xlf lfin vctrl 0 lf"]
+             "xlf lfin vctrl 0 lf",
+             "",
+             "* flop on the same edges, loaded by the logic's port cell",
+             *[f"vbt{bit} bt{bit} 0 {level:g}" for bit, level in enumerate(bits(bb_code, count, vdd))],
+             f"xbb ref div early {trim} vdd_bb 0 bbpd",
+             "xearly early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_4",
+             "cw_early early 0 5f"]
     if vco:
         lines += ["", "* stopped oscillator as the filter load",
                   *[f"vband{index} b{index} 0 {level:g}" for index, level in enumerate(bits(band, 3, vdd))],
@@ -159,27 +264,30 @@ def lock_deck(header, cells, folder, vdd, skew, cycles, vlock, band, vco):
               f".tran 2p {stop:.4e} 0 20p",
               ".control",
               "run",
-              "wrdata lock.txt v(vctrl) i(vcharge) v(up) v(dn) i(vpfd) i(vcp) i(vbias)",
+              "wrdata lock.txt v(vctrl) i(vcharge) v(up) v(dn) i(vpfd) i(vcp) i(vbias) v(early)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
-def lock_run(header, cells, folder, vdd, skew, cycles, vlock, band, vco):
+PROBES = ("vctrl", "charge", "up", "dn", "ipfd", "icp", "ibias", "early")
+
+
+def lock_run(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code):
     Path(folder).mkdir(parents=True, exist_ok=True)
-    deck, stop = lock_deck(header, cells, folder, vdd, skew, cycles, vlock, band, vco)
+    deck, stop = lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code)
     result = Path(folder) / "lock.txt"
     if result.exists():
         result.unlink()
     ngspice.run(deck, folder, "lock")
     columns = ngspice.read_wrdata(result)
-    if len(columns) != 14:
-        raise BenchError(f"{result}: {len(columns)} columns, 14 expected")
+    if len(columns) != 2 * len(PROBES):
+        raise BenchError(f"{result}: {len(columns)} columns, {2 * len(PROBES)} expected")
     time = columns[0]
     if time[-1] < stop * 0.999:
         raise BenchError(f"{result}: run ended at {time[-1]:.3e} s of {stop:.3e} s")
     keep = np.concatenate([[True], np.diff(time) > 0])
     trace = {"time": time[keep]}
-    for index, name in enumerate(("vctrl", "charge", "up", "dn", "ipfd", "icp", "ibias")):
+    for index, name in enumerate(PROBES):
         trace[name] = columns[2 * index + 1][keep]
     trace["stop"] = stop
     return trace
@@ -223,6 +331,109 @@ def pulse_widths(trace, name, level, cycles):
     return np.array(widths)
 
 
+def decisions(trace, cycles, vdd):
+    """Flop output (1 for divider first) read late in each reference cycle."""
+    if cycles < 1:
+        raise BenchError("no cycles to read")
+    times = FIRST_EDGE + (np.arange(cycles) + DECISION_AT) * PERIOD
+    if times[-1] > trace["time"][-1]:
+        raise BenchError(f"run too short for {cycles} decisions")
+    if not np.all(np.isfinite(trace["early"])):
+        raise BenchError("flop output trace is garbled")
+    levels = np.interp(times, trace["time"], trace["early"])
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise BenchError("flop output between the rails when read")
+    return [int(level > vdd / 2) for level in levels]
+
+
+# ---------------------------------------------------------------- block measurements
+def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=None):
+    """Divider delay behind the reference (s) at which the net pump charge is zero.
+
+    Returns the delay and the slope of the net charge per cycle against it
+    (C/s, about the pump current), at pump trim code 8. Each run holds one
+    delay. In a trial with the delay moved from cycle to cycle, the charge of
+    single cycles scattered by about 1 fC, which is 5 ps of delay.
+    """
+    folder = Path(folder)
+    bb_code = 2 ** (trim_bits(cells) - 1) if bb_code is None else bb_code
+    skews, charges = [], []
+    skew, slope = 0.0, NOMINAL_ICP
+    for run in range(SEARCH_RUNS):
+        trace = lock_run(header, cells, folder / f"search{run}", vdd, skew, SEARCH_CYCLES,
+                         vlock, band, vco, bb_code)
+        skews.append(skew)
+        charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 2))
+        if run and abs(skews[-1] - skews[-2]) > 0.1e-12:
+            slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
+        skew -= charges[-1] / slope
+    if not slope > 0 or abs(charges[-1]) > max(0.5 * abs(charges[0]), 2e-15):
+        raise BenchError(f"charge balance search diverged ({charges[-1] * 1e15:.3g} fC a cycle left)")
+    return skew, slope
+
+
+def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
+    """Divider delay behind the reference (s) at which the flop decision flips.
+
+    Two runs on the lock deck's own edges, with the divider edge moved from
+    cycle to cycle: a coarse sweep, then quarter-ps steps across its flip.
+    """
+    folder = Path(folder)
+    bb_code = 2 ** (trim_bits(cells) - 1) if bb_code is None else bb_code
+    offsets, early = [], []
+    sweeps = [list(COARSE_SKEWS)]
+    for run in range(2):
+        skews = sweeps[run]
+        padded = [skews[0]] * SETTLE_CYCLES + skews
+        trace = lock_run(header, cells, folder / f"flop{run}", vdd, padded, len(padded), vlock, 0,
+                         False, bb_code)
+        offsets += skews
+        early += decisions(trace, len(padded), vdd)[SETTLE_CYCLES:]
+        if run == 0:
+            low, high = bbsign.bracket(offsets, early)
+            count = int(round((high - low) / FINE_STEP))
+            sweeps.append(list(low + FINE_STEP * np.arange(1, count)))
+    return bbsign.threshold([value * 1e12 for value in offsets], early) * 1e-12
+
+
+def trim_delays(header, cells, folder, vdd, codes=None):
+    """Reference to sampling-clock delay (s) of the flop at each trim code."""
+    folder = Path(folder)
+    count = trim_bits(cells)
+    codes = list(range(2 ** count)) if codes is None else list(codes)
+    runs = []
+    for code in codes:
+        runs += [f"alter vt{bit} dc={level:g}" for bit, level in enumerate(bits(code, count, vdd))]
+        runs += [f"tran 2p {TRIM_STOP:.4e}",
+                 f"meas tran d{code} trig v(ref) val={vdd / 2} rise=1 targ v(xb.cks) val={vdd / 2} rise=1",
+                 f"print d{code}"]
+    lines = ["* flop trim table",
+             include(header, folder, "header.spice"),
+             f".include {corners.HD_SPICE}",
+             include(cells, folder, "cells.spice"),
+             f"vvdd vdd 0 {vdd}",
+             f"vr refs 0 pwl(0 0 {TRIM_EDGE:.4e} 0 {TRIM_EDGE + EDGE:.4e} {vdd})",
+             "xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
+             "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
+             "cw_ref ref 0 5f",
+             "vdiv div 0 0",
+             *[f"vt{bit} t{bit} 0 0" for bit in range(count)],
+             f"xb ref div early {' '.join(f't{bit}' for bit in range(count))} vdd 0 bbpd",
+             ".control", *runs, ".endc", ".end"]
+    figures, _ = ngspice.run("\n".join(lines) + "\n", folder, "trim")
+    missing = [code for code in codes if f"d{code}" not in figures]
+    if missing:
+        raise BenchError(f"trim codes {missing} not measured")
+    return np.array([figures[f"d{code}"] for code in codes])
+
+
+def reset_width(header, cells, folder, vdd, vlock, skew=0.0, cycles=8):
+    """Mean PFD reset pulse (s), the shorter of the up and down pulse widths at skew."""
+    trace = lock_run(header, cells, folder, vdd, skew, cycles, vlock, 0, False,
+                     2 ** (trim_bits(cells) - 1))
+    return min(pulse_widths(trace, name, vdd / 2, cycles - 2).mean() for name in ("up", "dn"))
+
+
 # ---------------------------------------------------------------- oscillator gain
 def oscillator(header, cells, folder, vdd, vco):
     """Gain (Hz/V), lock voltage and band from the tuning sweep of the oscillator cell."""
@@ -251,62 +462,77 @@ def environment(options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PFD, pump and filter reference spur")
+    parser = argparse.ArgumentParser(description="PFD, pump, filter and bang-bang flop")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     options = parser.parse_args(argv)
     vdd, folder, header, cells = environment(options)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = Path(cells).read_text() if isinstance(cells, Path) else cells
+    netlist = netlist_text(cells)
     vco = ".subckt vco " in netlist and ".subckt coil " in netlist
+    mid = 2 ** (trim_bits(cells) - 1)
 
     # pump currents
     points = np.linspace(0.4, vdd - 0.4, 11)
-    up, down = pump_currents(header, cells, folder / "pump", CODE, points, vdd)
+    up, down = pump_iv(header, cells, folder / "pump", vdd, CODE, points)
     mismatch = 200 * (up - down) / (up + down)
     up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
 
     # oscillator gain and lock voltage
     gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
 
-    # charge balance search
-    skews, charges = [], []
-    skew, slope = 0.0, up_mid
-    for run in range(SEARCH_RUNS):
-        trace = lock_run(header, cells, folder / f"search{run}", vdd, skew, SEARCH_CYCLES, vlock, band, vco)
-        skews.append(skew)
-        charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 2))
-        if run and abs(skews[-1] - skews[-2]) > 0.1e-12:
-            slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
-        skew -= charges[-1] / slope
-
-    # lock run
-    trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco)
+    # pump lock point, then the lock run at it
+    skew, slope = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
+    trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco, mid)
     start, end = window(trace, SPUR_CYCLES)
     grid, ripple = spur.resample(trace["time"], trace["vctrl"], SAMPLE_RATE)
     inside = (grid >= start) & (grid < end)
     amplitude = spur.tone(ripple[inside], SAMPLE_RATE, F_REF, detrend=True)
     residue = charge_per_cycle(trace, SPUR_CYCLES)
+    lock = skew - residue / slope
 
     widths = [pulse_widths(trace, name, vdd / 2, SPUR_CYCLES).mean() for name in ("up", "dn")]
     mask = (trace["time"] >= start) & (trace["time"] < end)
     supply = -(trace["ipfd"] + trace["icp"] + trace["ibias"])[mask]
     power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
 
+    # flop threshold on the same edges, and its trim
+    threshold = flop_threshold(header, cells, folder, vdd, vlock, mid)
+    delays = trim_delays(header, cells, folder / "trim", vdd)
+    codes = list(range(delays.size))
+    _, _, largest = bbsign.trim_steps(codes, list(delays * 1e12))
+    margin, trim_code = bbsign.trim_margin(threshold * 1e12, lock * 1e12, codes, list(delays * 1e12), mid)
+
+    # enable transient
+    enabled_up, enabled_down = enable_currents(header, cells, folder / "enable", vdd, vlock)
+    enable_pct = mismatch_pct(enabled_up, enabled_down)
+
     figures = {"ref_spur_est_dbc": spur.fm_sideband_dbc(gain, amplitude, F_REF),
-               "reset_pulse_ps": min(widths) * 1e12,
+               "bb_trim_margin_ps": margin,
+               "pfd_reset_ps": min(widths) * 1e12,
                "icp_up_ua": up_mid * 1e6,
                "icp_dn_ua": down_mid * 1e6,
                "mismatch_pct": float(np.max(np.abs(mismatch))),
+               "enable_up_ua": enabled_up * 1e6,
+               "enable_dn_ua": enabled_down * 1e6,
+               "enable_mismatch_pct": enable_pct,
                "kvco_mhz_per_v": gain / 1e6,
                "ripple_uv": amplitude * 1e6,
-               "lock_skew_ps": (skew - residue / slope) * 1e12,
+               "lock_skew_ps": lock * 1e12,
+               "bb_threshold_ps": threshold * 1e12,
+               "bb_trim_code": trim_code,
+               "bb_trim_range_ps": (delays.max() - delays.min()) * 1e12,
+               "bb_trim_step_max_ps": largest,
                "residual_charge_fc": residue * 1e15,
                "vlock_v": vlock,
                "power_mw": power * 1e3}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+    if abs(enable_pct) > ENABLE_LIMIT:
+        print(f"pfdcp: up and down differ by {enable_pct:.2f}% {ENABLE_WAIT * 1e9:.0f} ns after enable",
+              file=sys.stderr)
+        return 1
     return 0
 
 
