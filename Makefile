@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt pfdcp
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -69,6 +69,9 @@ mmd-sine:
 
 bbpd:
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.bbpd --corner $$corner; done
+
+pfdcp:
+	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.pfdcp --corner $$corner; done
 
 # ---------------------------------------------------------------- closed-loop runs outside CI
 loop-full:

@@ -23,6 +23,14 @@ def threshold(offsets, early):
     return (low[0] + high[0]) / 2
 
 
+def bracket(offsets, early):
+    """The two neighbouring offsets either side of the single flip."""
+    threshold(offsets, early)
+    pairs = sorted(zip(offsets, early))
+    index = next(k for k in range(len(pairs) - 1) if pairs[k][1] != pairs[k + 1][1])
+    return pairs[index][0], pairs[index + 1][0]
+
+
 def trim_steps(codes, delays):
     """Mean, smallest and largest step of a delay against code table."""
     if len(codes) != len(delays) or len(codes) < 2:
@@ -33,3 +41,30 @@ def trim_steps(codes, delays):
     steps = [(d1 - d0) / (c1 - c0) for (c0, d0), (c1, d1) in zip(table, table[1:])]
     mean = (table[-1][1] - table[0][1]) / (table[-1][0] - table[0][0])
     return mean, min(steps), max(steps)
+
+
+def trim_scale(threshold_shift, delay_shift):
+    """Threshold shift over the clock delay shift between two trim codes."""
+    if not (delay_shift > 0 and threshold_shift > 0):
+        raise MeasureError("threshold and clock delay must both grow with the trim code")
+    ratio = threshold_shift / delay_shift
+    if not 0.5 < ratio < 1.5:
+        raise MeasureError(f"threshold moves {ratio:.2f} times the clock delay, too far from one to scale by")
+    return ratio
+
+
+def trim_margin(low_ps, high_ps, lock_ps):
+    """Trim left at the nearer end once the flop is centred on the lock point.
+
+    low_ps and high_ps are the thresholds at the lowest and highest codes.
+    """
+    if not high_ps > low_ps:
+        raise MeasureError("the threshold must grow with the trim code")
+    return min(high_ps - lock_ps, lock_ps - low_ps)
+
+
+def centre_code(codes, thresholds, lock_ps):
+    """Code whose threshold lies nearest the lock point."""
+    if len(codes) != len(thresholds) or not codes:
+        raise MeasureError("need matching codes and thresholds")
+    return min(zip(codes, thresholds), key=lambda pair: abs(pair[1] - lock_ps))[0]

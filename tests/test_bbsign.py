@@ -57,3 +57,56 @@ def test_trim_steps_reject_bad_tables():
         bbsign.trim_steps([0, 0], [70.0, 71.0])
     with pytest.raises(bbsign.MeasureError):
         bbsign.trim_steps([0, 1, 2], [70.0, 71.0])
+
+
+# ---------------------------------------------------------------- bracket
+def test_bracket_around_the_flip():
+    assert bbsign.bracket([-6, -3, 0, 3, 6], [1, 1, 1, 0, 0]) == (0, 3)
+    assert bbsign.bracket([6, 3, 0, -3, -6], [0, 0, 1, 1, 1]) == (0, 3)
+
+
+def test_bracket_rejects_no_flip():
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.bracket([-3, 0, 3], [0, 0, 0])
+
+
+# ---------------------------------------------------------------- margin
+def test_margin_known_answer_and_nearer_end():
+    assert bbsign.trim_margin(-10.0, 12.0, 3.0) == pytest.approx(9.0)
+    assert bbsign.trim_margin(-10.0, 12.0, -4.0) == pytest.approx(6.0)
+
+
+def test_margin_outside_the_range_is_negative():
+    assert bbsign.trim_margin(-10.0, 12.0, 14.5) == pytest.approx(-2.5)
+    assert bbsign.trim_margin(-10.0, 12.0, -11.0) == pytest.approx(-1.0)
+
+
+def test_margin_rejects_a_reversed_trim():
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_margin(12.0, -10.0, 0.0)
+
+
+def test_centre_code_picks_the_nearest():
+    codes = [0, 1, 2, 3]
+    thresholds = [-1.0, -0.5, 0.0, 0.5]
+    assert bbsign.centre_code(codes, thresholds, 0.2) == 2
+    assert bbsign.centre_code(codes[::-1], thresholds[::-1], 0.4) == 3
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.centre_code(codes, thresholds[:-1], 0.0)
+
+
+# ---------------------------------------------------------------- scale
+def test_scale_known_answer():
+    assert bbsign.trim_scale(12.75e-12, 13.75e-12) == pytest.approx(12.75 / 13.75)
+    assert bbsign.trim_scale(13.75e-12, 12.75e-12) == pytest.approx(13.75 / 12.75)
+
+
+def test_scale_rejects_sign_and_factor_of_two():
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(-12.75e-12, 13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(12.75e-12, -13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(27.5e-12, 13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(6.0e-12, 13.75e-12)
