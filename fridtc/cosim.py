@@ -10,21 +10,17 @@ from fridtc import corners, modulator, ngspice
 
 ROOT    = Path(__file__).resolve().parent.parent
 RTL     = ROOT / "rtl"
-SOURCES = ("fridtc_modulator.sv", "fridtc_ctrl.sv", "fridtc_cosim.sv")
+SOURCES = ("fridtc_modulator.sv", "fridtc_cosim.sv")
 TOP     = "fridtc_cosim"
 SMOKE   = ROOT / "benches" / "cosim_smoke.spice"
 
 # ---------------------------------------------------------------- ports
 # din and dout, most significant bit first as d_cosim lists them
 INPUTS  = ("frac_step", "rst_n", "bb_early", "clk_ref", "clk_div")
-OUTPUTS = (("vco_en", 1), ("cp_en", 1), ("preset_en", 1), ("preset_sel", 4),
-           ("bb_trim", 5), ("icp_trim", 4), ("band", 3), ("div_p", 4),
-           ("dtc_code", 9))
+OUTPUTS = (("cp_en", 1), ("div_p", 4), ("dtc_code", 9))
 
 # name: bits
-PARAMETERS = {"NINT": 5, "FRAC": 16, "FRAC_STEP": 16, "GAIN": 9, "BAND": 3, "ICP_TRIM": 4,
-              "BB_TRIM": 5, "PRESET_SEL": 4, "CP_EN": 1, "VCO_EN": 1,
-              "PRESET_EN": 1}
+PARAMETERS = {"NINT": 5, "FRAC": 16, "FRAC_STEP": 16, "GAIN": 9, "CP_EN": 1}
 
 # ---------------------------------------------------------------- bridges
 LOGIC_DELAY = 300e-12    # clock to output of the logic, a kit flop at tt
@@ -42,7 +38,7 @@ class CosimError(RuntimeError):
 
 
 def output_nets():
-    """Net of every dout bit, dout[31] first."""
+    """Net of every dout bit, the most significant first."""
     nets = []
     for name, width in OUTPUTS:
         nets += [name] if width == 1 else [f"{name}{bit}" for bit in reversed(range(width))]
@@ -74,18 +70,19 @@ def compile_logic(folder, top=TOP, extra=(), **params):
     return vvp
 
 
-def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), level="vdd",
-               dropped=(), constants=None):
+def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), digital_in=(),
+               level="vdd", constants=None):
     """d_cosim instance, bridges, port buffers and wire loads of the logic.
 
     vvp is the compiled logic's path as the run folder sees it, best relative.
     nets maps a logic port bit (clk_div, dtc_code3) to its deck net; by
     default they have the same name. The deck includes the kit cells. Nets in
     extra_in and extra_out are bench-only bits ahead of din and dout, bridged
-    with no port buffer, and outputs named in dropped give their bits to them.
-    level names the supply parameter of the bridges. constants maps outputs
-    that the logic holds constant to their value; synthesis maps such an
-    output to a tie cell, so the tie cell drives the net in place of a buffer.
+    with no port buffer, and nets in digital_in are event nodes of the bench
+    that enter din first with no bridge. level names the supply parameter of
+    the bridges. constants maps nets that the logic holds constant to their
+    value; synthesis maps each to a tie cell, which drives the net in place of
+    a port buffer, so a logic output named there is left unconnected.
     """
     # ngspice lowers the case of the whole netlist line, model strings too
     if str(vvp) != str(vvp).lower():
@@ -95,8 +92,11 @@ def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), 
     supply = f"{vss} {vss} {vdd} {vdd}"
     wire = f"{WIRE_UM * WIRE_F_UM * 1e15:g}f"
     inputs = list(INPUTS)
-    outputs = [name for name in output_nets() if name not in dropped]
+    outputs = output_nets()
     constants = dict(constants or {})
+    sensed = [*extra_in, *(f"logic_{name}" for name in inputs)]
+    din = [*digital_in, *(f"logic_{name}_d" for name in [*extra_in, *inputs])]
+    dout = [f"logic_{name}_d" for name in [*extra_out, *outputs]]
 
     lines = ["* ---------------------------------------------------------------- loop logic",
              "* port buffers and wire loads on the inputs"]
@@ -110,21 +110,21 @@ def deck_lines(vvp, vdd="vdd", vss="vss", nets=None, extra_in=(), extra_out=(), 
             lines.append(f"cw_{net(name):<16} {net(name):<12} {vss} {wire:<6} $ {WIRE_UM} um to the logic")
 
     lines += ["", "* bridges and logic",
-              "alogic_in  [" + " ".join([*extra_in, *(f"logic_{name}" for name in inputs)]) + "]",
-              "+          [" + " ".join(f"logic_{name}_d" for name in [*extra_in, *inputs]) + "] logic_adc",
-              "alogic     [" + " ".join(f"logic_{name}_d" for name in [*extra_in, *inputs]) + "]",
-              "+          [" + " ".join(f"logic_{name}_d" for name in [*extra_out, *outputs]) + "] logic_cosim",
-              "alogic_out [" + " ".join(f"logic_{name}_d" for name in [*extra_out, *outputs]) + "]",
+              "alogic_in  [" + " ".join(sensed) + "]",
+              "+          [" + " ".join(din[len(digital_in):]) + "] logic_adc",
+              "alogic     [" + " ".join(din) + "]",
+              "+          [" + " ".join(dout) + "] logic_cosim",
+              "alogic_out [" + " ".join(dout) + "]",
               "+          [" + " ".join([*extra_out, *(f"logic_{name}" for name in outputs)]) + "] logic_dac"]
 
-    lines += ["", "* port buffers and wire loads on the outputs"]
+    lines += ["", "* port buffers, tie cells and wire loads on the outputs"]
     for name in outputs:
-        if name in constants:
-            high, low = (net(name), f"logic_{name}_lo") if constants[name] else (f"logic_{name}_hi", net(name))
-            lines.append(f"xlogic_{name:<12} {supply} {high:<12} {low:<12} {TIE_CELL}")
-        else:
+        if name not in constants:
             lines.append(f"xlogic_{name:<12} logic_{name:<12} {supply} {net(name):<12} {PORT_CELL}")
-    for name in outputs:
+    for name, value in constants.items():
+        high, low = (net(name), f"logic_{name}_lo") if value else (f"logic_{name}_hi", net(name))
+        lines.append(f"xlogic_{name:<12} {supply} {high:<12} {low:<12} {TIE_CELL}")
+    for name in [*outputs, *(name for name in constants if name not in outputs)]:
         lines.append(f"cw_{net(name):<16} {net(name):<12} {vss} {wire:<6} $ {WIRE_UM} um from the logic")
 
     lines += ["",

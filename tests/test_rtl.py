@@ -13,6 +13,7 @@ from fridtc.modulator import MODULUS, channel, code, sequence
 
 RTL   = cosim.RTL
 BENCH = RTL / "tb" / "fridtc_ctrl_tb.sv"
+CORE  = ("fridtc_modulator.sv", "fridtc_ctrl.sv")
 GAIN  = 312
 
 
@@ -34,7 +35,7 @@ def run_bench(folder, nint, frac, gain, vectors):
     command = ["iverilog", "-g2012", "-s", "fridtc_ctrl_tb", "-o", str(vvp),
                f"-Pfridtc_ctrl_tb.NINT={nint}", f"-Pfridtc_ctrl_tb.FRAC={frac}",
                f"-Pfridtc_ctrl_tb.GAIN={gain}", str(BENCH)]
-    command += [str(RTL / source) for source in cosim.SOURCES[:2]]
+    command += [str(RTL / source) for source in CORE]
     subprocess.run(command, check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(vvp), f"+vectors={vectors}"],
                           capture_output=True, text=True, cwd=folder)
@@ -191,15 +192,26 @@ def test_deck_lines_order_and_explicit_bridges(tmp_path):
     lines = cosim.deck_lines(vvp.name, nets={"clk_div": "div_out"})
     text = "\n".join(lines)
     nets = cosim.output_nets()
-    assert len(nets) == 32
-    assert nets[0] == "vco_en" and nets[-9:] == [f"dtc_code{bit}" for bit in range(8, -1, -1)]
+    assert len(nets) == 14
+    assert nets[0] == "cp_en" and nets[1:5] == [f"div_p{bit}" for bit in range(3, -1, -1)]
+    assert nets[-9:] == [f"dtc_code{bit}" for bit in range(8, -1, -1)]
     assert "[logic_frac_step_d logic_rst_n_d logic_bb_early_d logic_clk_ref_d logic_clk_div_d]" in text
     assert "xlogic_clk_div      div_out" in text and "cw_div_out" in text
     for key in ("delay=", "rise_delay=", "fall_delay=", "t_rise=", "t_fall=", "input_load="):
         assert key in text
     assert f'sim_args=["{vvp.name}"]' in text
-    assert sum(line.startswith("xlogic_") for line in lines) == 35
+    assert sum(line.startswith("xlogic_") for line in lines) == 3 + 14
     assert sum(line.startswith("rlogic_") for line in lines) == 2
+
+
+def test_deck_lines_take_event_nodes_without_a_bridge(tmp_path):
+    lines = cosim.deck_lines("loop_behav.vvp", digital_in=["osc_clk"], extra_out=["div_raw"])
+    sensed = next(line for line in lines if line.startswith("alogic_in "))
+    logic = next(line for line in lines if line.startswith("alogic "))
+    assert "osc_clk" not in sensed
+    assert logic.split("[")[1].split()[0] == "osc_clk"
+    bridged = next(line for line in lines if line.startswith("+") and "logic_dac" in line)
+    assert bridged.split("[")[1].split()[0] == "div_raw"
 
 
 def test_deck_lines_refuse_a_path_ngspice_would_lower():
@@ -207,14 +219,17 @@ def test_deck_lines_refuse_a_path_ngspice_would_lower():
         cosim.deck_lines("/tmp/Run.A1/fridtc_cosim.vvp")
 
 
-def test_deck_lines_tie_constant_outputs(tmp_path):
+def test_deck_lines_tie_constant_nets(tmp_path):
     vvp = cosim.compile_logic(tmp_path, NINT=30, FRAC=19661, GAIN=GAIN)
-    lines = cosim.deck_lines(vvp.name, constants={"band2": 1, "band1": 0})
+    lines = cosim.deck_lines(vvp.name, constants={"band2": 1, "band1": 0, "cp_en": 0})
     high = [line for line in lines if line.startswith("xlogic_band2 ")]
     low = [line for line in lines if line.startswith("xlogic_band1 ")]
+    pump = [line for line in lines if line.startswith("xlogic_cp_en ")]
     assert high and high[0].split()[5:8] == ["band2", "logic_band2_lo", cosim.TIE_CELL]
     assert low and low[0].split()[5:8] == ["logic_band1_hi", "band1", cosim.TIE_CELL]
-    assert sum(cosim.TIE_CELL in line for line in lines) == 2
+    assert len(pump) == 1 and pump[0].split()[5:8] == ["logic_cp_en_hi", "cp_en", cosim.TIE_CELL]
+    assert sum(cosim.TIE_CELL in line for line in lines) == 3
+    assert sum(line.startswith("cw_band") for line in lines) == 2
 
 
 def test_sample_codes_known_answer(tmp_path):

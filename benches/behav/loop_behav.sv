@@ -1,37 +1,29 @@
 // ----------------------------------------------------------------------------
-// loop_behav.sv : loop logic with a counting divider, for bring-up
+// loop_behav.sv : loop logic with the fitted counting divider
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// din[5] is the oscillator clock. dout[31] carries the divider output in
-// place of vco_en, because d_cosim hangs with more than 32 output bits; the
-// behavioural oscillator runs whatever its enable.
+// din[5] is the oscillator clock and dout[14] the divider output, both ahead
+// of the wrapper's own bits. Icarus runs one instance a simulation, so the
+// bench-only divider is compiled into the same top as the loop logic.
 module loop_behav #(
-  parameter int unsigned NINT       = 30,
-  parameter logic [15:0] FRAC       = 16'd19661,
-  parameter logic [15:0] FRAC_STEP  = FRAC,
-  parameter logic [8:0]  GAIN       = 9'd312,
-  parameter logic [2:0]  BAND       = 3'd4,
-  parameter logic [3:0]  ICP_TRIM   = 4'd8,
-  parameter logic [4:0]  BB_TRIM    = 5'd16,
-  parameter logic [3:0]  PRESET_SEL = 4'd5,
-  parameter logic        CP_EN      = 1'b1,
-  parameter logic        VCO_EN     = 1'b1,
-  parameter logic        PRESET_EN  = 1'b0
+  parameter int unsigned NINT      = 30,
+  parameter logic [15:0] FRAC      = 16'd19661,
+  parameter logic [15:0] FRAC_STEP = FRAC,
+  parameter logic [8:0]  GAIN      = 9'd312,
+  parameter logic        CP_EN     = 1'b1
 ) (
   input  logic [5:0]  din,
-  output logic [31:0] dout
+  output logic [14:0] dout
 );
 
-  logic [31:0] core;
-  logic [4:0] count = 5'd0;
-  logic [4:0] load  = 5'd29;
-  logic       divided = 1'b0;
+  logic [13:0] core;
+  logic [4:0]  count   = 5'd0;
+  logic [4:0]  load    = 5'd29;
+  logic        divided = 1'b0;
 
   fridtc_cosim #(
-    .NINT (NINT), .FRAC (FRAC), .FRAC_STEP (FRAC_STEP), .GAIN (GAIN), .BAND (BAND),
-    .ICP_TRIM (ICP_TRIM), .BB_TRIM (BB_TRIM), .PRESET_SEL (PRESET_SEL),
-    .CP_EN (CP_EN), .VCO_EN (VCO_EN), .PRESET_EN (PRESET_EN)
+    .NINT (NINT), .FRAC (FRAC), .FRAC_STEP (FRAC_STEP), .GAIN (GAIN), .CP_EN (CP_EN)
   ) logic_core (
     .din  (din[4:0]),
     .dout (core)
@@ -51,6 +43,6 @@ module loop_behav #(
     end
   end
 
-  assign dout = {divided, core[30:0]};
+  assign dout = {divided, core};
 
 endmodule
