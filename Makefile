@@ -41,8 +41,10 @@ cosim:
 loop-tt:
 	$(PYTHON) -m fridtc.benches.loop --corner tt --folder build/work/loop/tt
 
+# Open loop: must fail the lock rows at every corner (CORNER=ss, ff)
 loop-cp-off:
-	$(PYTHON) -m fridtc.benches.loop --corner tt --cp-off --no-step --folder build/work/loop/tt_cp_off
+	$(PYTHON) -m fridtc.benches.loop --corner $(CORNER) --cp-off --no-step --jobs 2 \
+	    --folder build/work/loop/$(CORNER)_cp_off
 
 loop-behavioural:
 	$(PYTHON) -m fridtc.benches.loop --corner tt --behavioural all --folder build/work/loop/behavioural

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # lockmeas.py : LO edge error against an ideal fractional-N clock
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 
@@ -74,3 +76,55 @@ def start_error(ref_edges, div_edges, cycles=3):
     """Largest reference-to-divider error over the first cycles of a run."""
     errors = pair_errors(np.asarray(ref_edges, dtype=float)[:cycles], div_edges)
     return float(np.max(np.abs(errors)))
+
+
+# ---------------------------------------------------------------- event edges
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def vcd_rises(path, signal):
+    """Times of the 0 to 1 changes of one single-bit signal in a VCD file (eprvcd)."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    header, marker, body = text.partition("$enddefinitions")
+    if not marker:
+        raise MeasurementError(f"{path}: no $enddefinitions, not a VCD file")
+
+    scale = re.search(r"\$timescale\s+(\d+)\s*([munpf]?s)\s+\$end", header)
+    if not scale:
+        raise MeasurementError(f"{path}: no readable $timescale")
+    unit = int(scale.group(1)) * TIME_UNITS[scale.group(2)]
+    codes = [code for code, name in
+             re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)(?:\s+\[[^\]]*\])?\s+\$end", header)
+             if name.lower() == signal.lower()]
+    if len(codes) != 1:
+        raise MeasurementError(f"{path}: {len(codes)} single-bit signals named {signal}")
+    code = codes[0]
+
+    now, value, rises = None, None, []
+    words = iter(body.split()[1:])
+    for word in words:
+        if word.startswith("#"):
+            try:
+                later = int(word[1:])
+            except ValueError:
+                raise MeasurementError(f"{path}: bad time stamp {word}") from None
+            if now is not None and later < now:
+                raise MeasurementError(f"{path}: time runs backwards at {word}")
+            now = later
+        elif word in ("$dumpvars", "$dumpall", "$dumpon", "$dumpoff", "$end"):
+            continue
+        elif word[0] in "bBrR":
+            next(words, None)
+        elif word[0] in "01xzXZ":
+            if word[1:] == code:
+                if word[0] == "1" and value == "0" and now is not None:
+                    rises.append(now * unit)
+                value = word[0]
+        else:
+            raise MeasurementError(f"{path}: unreadable value change {word}")
+    if not rises:
+        raise MeasurementError(f"{path}: {signal} never rises")
+    return np.array(rises)

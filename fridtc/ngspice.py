@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # ngspice.py : batch ngspice runs and their printed figures
 # ----------------------------------------------------------------------------
+import os
 import re
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -16,24 +18,38 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", minutes=30):
-    """Run one deck in its own folder, one thread, and return (figures, log text)."""
+def run(deck, folder, name="run", minutes=30, usage=None):
+    """Run one deck in its own folder, one thread, and return (figures, log text).
+
+    usage, a dict, receives the run's own CPU seconds under cpu_s, which
+    holds apart from other runs going on at the same time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.spice"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path}: no result within {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with open(log, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT, text=True)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, spent = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                child.kill()
+                child.wait()
+                raise SimulationError(f"{path}: no result within {minutes} minutes")
+            time.sleep(0.2)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = spent.ru_utime + spent.ru_stime
+    text = log.read_text(errors="replace")
     bad = failure(text)
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: ngspice failed ({bad or 'exit %d' % done.returncode}); see {log}")
+    if child.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed ({bad or 'exit %d' % child.returncode}); see {log}")
     return figures(text), text
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from fridtc.lockmeas import MeasurementError, crossings, lock_error, start_error
+from fridtc.lockmeas import MeasurementError, crossings, lock_error, start_error, vcd_rises
 
 REF = 10e-9
 RATIO = 30.3
@@ -76,3 +76,48 @@ def test_repeated_time_points_are_merged():
 def test_too_few_edges_fail():
     with pytest.raises(MeasurementError):
         lock_error(lo_edges(cycles=20), REF, RATIO, window_end=110 * REF)
+
+
+# ---------------------------------------------------------------- event edges
+def write_vcd(path, changes, timescale="1 fs", name="fitted_clock"):
+    lines = ["$date today $end", "$version ngspice $end", f"$timescale {timescale} $end",
+             f"$var wire 1 ! {name} $end", "$var wire 1 \" other $end", "$enddefinitions $end",
+             "$dumpvars", "0!", "0\"", "$end"]
+    for stamp, value in changes:
+        lines += [f"#{stamp}", value]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_vcd_rises_known_answer(tmp_path):
+    changes = [(165016, "1!"), (200000, "1\""), (330033, "0!"), (495049, "1!"), (660066, "0!")]
+    rises = vcd_rises(write_vcd(tmp_path / "a.vcd", changes), "fitted_clock")
+    assert rises == pytest.approx([165.016e-12, 495.049e-12], abs=1e-18)
+
+
+def test_vcd_rises_follow_the_timescale_and_skip_falls(tmp_path):
+    changes = [(10, "1!"), (20, "0!"), (30, "1!")]
+    rises = vcd_rises(write_vcd(tmp_path / "b.vcd", changes, timescale="1 ps"), "fitted_clock")
+    assert rises == pytest.approx([10e-12, 30e-12])
+    falls_first = [(10, "0!"), (20, "1!")]
+    assert vcd_rises(write_vcd(tmp_path / "c.vcd", falls_first), "fitted_clock") == \
+        pytest.approx([20e-15])
+
+
+@pytest.mark.parametrize("changes, name", [
+    ([(10, "1!"), (5, "0!"), (30, "1!")], "fitted_clock"),   # time runs backwards
+    ([(10, "1!"), (20, "?!")], "fitted_clock"),               # unreadable change
+    ([(10, "0!")], "fitted_clock"),                           # never rises
+    ([(10, "1!")], "missing"),                                # no such signal
+])
+def test_garbled_vcd_fails(tmp_path, changes, name):
+    with pytest.raises(MeasurementError):
+        vcd_rises(write_vcd(tmp_path / "d.vcd", changes), name)
+
+
+def test_missing_or_truncated_vcd_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        vcd_rises(tmp_path / "none.vcd", "fitted_clock")
+    (tmp_path / "cut.vcd").write_text("$timescale 1 fs $end\n$var wire 1 ! fitted_clock $end\n")
+    with pytest.raises(MeasurementError):
+        vcd_rises(tmp_path / "cut.vcd", "fitted_clock")

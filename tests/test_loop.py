@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 from fridtc import modulator
-from fridtc.benches.loop import BenchError, count_errors, fitted_vco, moduli
-from fridtc.ngspice import failure, figures
+from fridtc.benches.loop import (BenchError, count_errors, cycle_frequency, fitted_cells, moduli,
+                                 tie_values, top_ports)
+from fridtc.lockmeas import MeasurementError
+from fridtc.ngspice import SimulationError, failure, figures, run
 
 FRAC = 19661
 GAIN = 255
@@ -53,11 +55,70 @@ def test_moduli_counts_tank_edges_between_divider_edges():
 
 def test_fitted_oscillator_follows_the_table():
     table = {3: [(0.4, 2.99e9), (0.9, 3.03e9), (1.4, 3.08e9)]}
-    text = fitted_vco(table, 3, 1.8)
+    text = fitted_cells(table, 3, 1.8)
     assert "cntl_array=[0.0000 0.4000 0.9000 1.4000 1.8000]" in text
     assert "3.030000e+09" in text
+    assert "dac_bridge" not in text and "adc_bridge" not in text
+    assert text.count(".subckt") == 3
     with pytest.raises(KeyError):
-        fitted_vco(table, 2, 1.8)
+        fitted_cells(table, 2, 1.8)
+
+
+TOP = """* top
+.subckt fridtc vdd vss iref ref_in lo_p lo_n clk_ref clk_div bb_early
++ dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7 dtc_code8
++ div_p0 div_p1 div_p2 div_p3 band0 band1 band2 icp_trim0 icp_trim1 icp_trim2 icp_trim3
++ bb_trim0 bb_trim1 bb_trim2 bb_trim3 bb_trim4 {extra}preset_en preset_sel0 preset_sel1
++ preset_sel2 preset_sel3 cp_en vco_en
+xbias iref a b c d e vdd vss bias
+.ends fridtc
+"""
+
+
+def test_top_ports_follow_the_subckt_line():
+    ports = top_ports(TOP.format(extra=""))
+    assert len(ports) == 41 and ports[:2] == ["vdd", "vss"] and ports[-1] == "vco_en"
+    wider = top_ports(TOP.format(extra="bb_trim5 "))
+    assert len(wider) == 42 and wider[wider.index("bb_trim4") + 1] == "bb_trim5"
+    with pytest.raises(BenchError):
+        top_ports("* no top here\n.subckt other a b\n.ends\n")
+
+
+def test_tie_values_set_buses_from_their_width():
+    values = tie_values(top_ports(TOP.format(extra="")), band=5)
+    assert [values[f"band{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert [values[f"icp_trim{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+    assert [values[f"bb_trim{bit}"] for bit in range(5)] == [0, 0, 0, 0, 1]
+    assert values["vco_en"] == 1 and values["preset_en"] == 0
+    assert "cp_en" not in values and "div_p0" not in values and "iref" not in values
+
+    wider = tie_values(top_ports(TOP.format(extra="bb_trim5 ")), band=2)
+    assert [wider[f"bb_trim{bit}"] for bit in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert [wider[f"band{bit}"] for bit in range(3)] == [0, 1, 0]
+    assert tie_values(top_ports(TOP.format(extra="")), band=5, cp_on=False)["cp_en"] == 0
+
+
+def test_tie_values_refuse_an_unknown_port_or_a_band_too_wide():
+    with pytest.raises(BenchError):
+        tie_values(top_ports(TOP.format(extra="mystery ")), band=5)
+    with pytest.raises(BenchError):
+        tie_values(top_ports(TOP.format(extra="")), band=8)
+
+
+def test_cycle_frequency_known_answer():
+    ref = np.arange(4) * 10e-9 + 1e-9
+    slow, fast = 3.0e9, 3.1e9
+    first = np.arange(1e-9, 21e-9, 1 / slow)
+    second = np.arange(21e-9, 41e-9, 1 / fast)
+    rows = cycle_frequency(np.concatenate([first, second]), ref)
+    assert rows[:, 0] == pytest.approx(ref[:-1])
+    assert rows[:, 1] == pytest.approx([slow, slow, fast], rel=1e-9)
+
+
+def test_cycle_frequency_needs_edges_in_every_cycle():
+    ref = np.arange(3) * 10e-9
+    with pytest.raises(MeasurementError):
+        cycle_frequency(np.arange(0, 10e-9, 1 / 3e9), ref)
 
 
 def test_log_figures_and_failures():
@@ -66,3 +127,13 @@ def test_log_figures_and_failures():
     assert failure("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n") is None
     assert failure("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n")
     assert failure("Error: no such vector lo_p\n")
+
+
+def test_run_reports_its_own_cpu_time(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho mid = $&v(b)\n.endc\n.end\n"
+    usage = {}
+    found, _ = run(deck, tmp_path / "good", usage=usage)
+    assert found["mid"] == pytest.approx(0.75)
+    assert 0 <= usage["cpu_s"] < 30
+    with pytest.raises(SimulationError):
+        run(deck.replace("v(b)", "v(missing)"), tmp_path / "bad", usage={})

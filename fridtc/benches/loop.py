@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# loop.py : closed-loop lock and step runs of the whole synthesizer
+# loop.py : closed-loop lock, step and transistor runs
 # ----------------------------------------------------------------------------
 import argparse
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,35 +18,41 @@ ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
 BEHAVIOURAL = ROOT / "benches" / "behav"
 
-F_REF = 100e6
-T_REF = 1 / F_REF
-RATIO = 30.3
-RATIO_STEP = 30.32
-START_ERROR = 400e-12
+F_REF           = 100e6
+T_REF           = 1 / F_REF
+RATIO           = 30.3
+RATIO_STEP      = 30.32
+CYCLE_RATIOS    = (30.3, 29.7)     # 29.7 toggles two divider bits
+START_ERROR     = 400e-12
 START_ERROR_MIN = 300e-12
-T_STEP = 6.5e-12            # longest step on transistors, 50 points an oscillator cycle
-T_STEP_FITTED = 20e-12      # longest step with the fitted oscillator and divider
-LOCK_RUN = 1.9e-6
-STEP_RUN = 0.7e-6
-STEP_AT = 50e-9
-PRE_RUN = 30e-9
-CYCLES_RUN = 10             # reference cycles of the transistor run started in lock
-CYCLES_OFFSET = 60e-12      # phase error that run starts with
-FITTED = ("vco", "coil", "mmd")
+FINAL_SHARE_MAX = 0.15             # mean error over the last 20 cycles, share of the start error
+T_STEP          = 6.5e-12          # longest step on transistors, 50 points an oscillator cycle
+T_STEP_FITTED   = 20e-12           # longest step with the fitted oscillator and divider
+LOCK_RUN        = 1.9e-6
+STEP_RUN        = 0.7e-6
+STEP_AT         = 50e-9
+PRE_RUN         = 30e-9
+CYCLES_RUN      = 10               # reference cycles of the transistor runs started in lock
+CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
+JOBS            = 3                # ngspice runs side by side, one thread each
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
 
-TOP_PORTS = ("vdda 0 iref ref_in lo_p lo_n clk_ref clk_div bb_early "
-             + " ".join(f"dtc_code{bit}" for bit in range(9)) + " "
-             + " ".join(f"div_p{bit}" for bit in range(4)) + " band0 band1 band2 "
-             "icp_trim0 icp_trim1 icp_trim2 icp_trim3 bb_trim0 bb_trim1 bb_trim2 bb_trim3 "
-             "bb_trim4 preset_en preset_sel0 preset_sel1 preset_sel2 preset_sel3 cp_en vco_en")
+# ports of the analog top that the bench wires itself, by deck net
+BENCH_NETS = {"vdd": "vdda", "vss": "0", "iref": "iref", "ref_in": "ref_in", "lo_p": "lo_p",
+              "lo_n": "lo_n", "clk_ref": "clk_ref", "clk_div": "clk_div", "bb_early": "bb_early"}
+ICP_TRIM_CODE   = 8                # 200 uA
+PRESET_SEL_CODE = 5                # 0.50 VDD, unused with the preset off
+
+FITTED_CLOCK = "fitted_clock"      # event node of the fitted oscillator
+FITTED_DIV   = "fitted_div"        # counting divider output from the logic
 
 
 class BenchError(RuntimeError):
     pass
 
 
+# ---------------------------------------------------------------- netlists
 def drop_subckts(text, names):
     """The netlist without the named subcircuits, so behavioural ones can stand in."""
     pattern = r"(?ims)^\s*\.subckt\s+({})\b.*?^\s*\.ends\b[^\n]*\n?"
@@ -60,39 +68,115 @@ def cell_text(netlist, behavioural):
     return text
 
 
+def top_ports(text=None):
+    """Ports of the analog top, in order, from the .subckt line of spice/fridtc.spice."""
+    text = (SPICE / "fridtc.spice").read_text() if text is None else text
+    words = None
+    for line in text.splitlines():
+        fields = line.split()
+        if words is None:
+            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == "fridtc":
+                words = fields[2:]
+        elif fields and fields[0] == "+":
+            words += fields[1:]
+        elif fields and fields[0].startswith("+"):
+            words += [fields[0][1:]] + fields[1:]
+        else:
+            break
+    if not words:
+        raise BenchError("no .subckt fridtc line found")
+    return [word.lower() for word in words if "=" not in word]
+
+
+def split_bit(name):
+    """(bus, bit) of a port such as bb_trim4, or (name, None) for a single net."""
+    match = re.fullmatch(r"([a-z_]+?)(\d+)", name)
+    return (match.group(1), int(match.group(2))) if match else (name, None)
+
+
+def tie_values(ports, band, cp_on=True):
+    """Value of every top port that is constant in a run started in lock.
+
+    Buses take their width from the port list, and the flop's skew trim sits
+    at its middle code. A port that is neither wired by the bench, driven by
+    the logic nor known here is an error.
+    """
+    widths = {}
+    for port in ports:
+        bus, bit = split_bit(port)
+        if bit is not None:
+            widths[bus] = max(widths.get(bus, 0), bit + 1)
+    buses = {"band": band, "icp_trim": ICP_TRIM_CODE, "preset_sel": PRESET_SEL_CODE}
+    if "bb_trim" in widths:
+        buses["bb_trim"] = 1 << (widths["bb_trim"] - 1)
+    singles = {"preset_en": 0, "vco_en": 1}
+    if not cp_on:
+        singles["cp_en"] = 0
+
+    driven = set(cosim.output_nets())
+    values = {}
+    for port in ports:
+        bus, bit = split_bit(port)
+        if port in singles:
+            values[port] = singles[port]
+        elif port in BENCH_NETS or port in driven:
+            continue
+        elif bit is not None and bus in buses:
+            if buses[bus] >> widths[bus]:
+                raise BenchError(f"{bus} = {buses[bus]} does not fit its {widths[bus]} bits")
+            values[port] = (buses[bus] >> bit) & 1
+        else:
+            raise BenchError(f"top port {port} is neither wired by the bench, driven by the logic "
+                             "nor tied")
+    return values
+
+
 # ---------------------------------------------------------------- block measurements
-def lock_values(header, cells, folder, vdd, behavioural, ratio=RATIO):
-    """Band, control voltage, oscillator gain and DTC gain word at this corner."""
+def measure_blocks(header, cells, folder, vdd, behavioural, pool):
+    """Tuning table and DTC step at this corner, run side by side."""
+    result = dict(table=None, lsb=1.1e-12)
+    tasks = {}
+    if "vco" not in behavioural:
+        from fridtc import tuning
+        points = list(np.round(np.linspace(0.4, vdd - 0.4, 5), 3))
+        tasks["table"] = pool.submit(tuning.sweep, header, cells, folder / "tuning", range(8),
+                                     points, vdd, step=f"{T_STEP * 1e12:g}p")
+    if "dtc" not in behavioural:
+        from fridtc.benches import dtc as dtc_bench
+        tasks["delays"] = pool.submit(dtc_bench.delays, folder / "header.spice",
+                                      folder / "cells.spice", folder / "dtc", [0, 511], vdd)
+    if "table" in tasks:
+        result["table"] = tasks["table"].result()
+    if "delays" in tasks:
+        delays = tasks["delays"].result()
+        result["lsb"] = (delays[1] - delays[0]) / 511
+    return result
+
+
+def lock_values(blocks, ratio):
+    """Band, control voltage, oscillator gain and DTC gain word for one channel."""
     f_target = ratio * F_REF
-    table = None
-    if "vco" in behavioural:
+    table = blocks["table"]
+    if table is None:
         band, vctrl, kvco = 4, 0.9, 100e6
     else:
         from fridtc import tuning
-        points = list(np.round(np.linspace(0.4, vdd - 0.4, 5), 3))
-        table = tuning.sweep(header, cells, folder / "tuning", range(8), points, vdd,
-                             step=f"{T_STEP * 1e12:g}p")
         band, vctrl = tuning.lock_point(table, f_target)
         kvco = tuning.gain(table, band, vctrl)
-    if "dtc" in behavioural:
-        lsb = 1.1e-12
-    else:
-        from fridtc.benches import dtc as dtc_bench
-        delays = dtc_bench.delays(folder / "header.spice", folder / "cells.spice", folder / "dtc",
-                                  [0, 511], vdd)
-        lsb = (delays[1] - delays[0]) / 511
+    lsb = blocks["lsb"]
     gain = int(round(1 / f_target / lsb))
     if not 0 < gain <= 511:
         raise BenchError(f"DTC step {lsb * 1e12:.3f} ps gives a gain word of {gain}, outside 1..511")
-    return dict(band=band, vctrl=vctrl, kvco=kvco, lsb=lsb, gain=gain, table=table)
+    return dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, lsb=lsb, gain=gain, table=table)
 
 
-def fitted_vco(table, band, vdd):
-    """Oscillator cell whose frequency follows the measured tuning curve of one band.
+def fitted_cells(table, band, vdd):
+    """Oscillator, divider and buffer cells of the settling run.
 
-    The tank swing is taken as 0.6 V either side of mid-supply, near the
-    oscillator bench's smallest amplitude; the buffer and divider see square
-    edges of 40 ps.
+    The oscillator follows the measured tuning curve of one band and drives
+    the logic's counting divider as an event node. The tank stays at rest and
+    the buffer is left out, because a 3 GHz square wave on analog nodes sets
+    the time step of the whole run.
     """
     points = sorted(table[band])
     (v0, f0), (v1, f1) = points[0], points[1]
@@ -101,25 +185,37 @@ def fitted_vco(table, band, vdd):
     frequency = ([f0 - (f1 - f0) / (v1 - v0) * v0] + [f for _, f in points]
                  + [fb + (fb - fa) / (vb - va) * (vdd - vb)])
     return "\n".join([
+        f".global {FITTED_CLOCK} {FITTED_DIV}",
+        "",
         ".subckt vco tp tn vctrl b0 b1 b2 en ib vdd vss",
-        "aosc   vctrl dclk fitted_osc",
-        "ainv   dclk dclkn fitted_inv",
-        "abr    [dclk dclkn] [tp tn] fitted_tank",
+        f"aosc   vctrl {FITTED_CLOCK} fitted_osc",
         "rib    ib vdd 100k",
         ".model fitted_osc  d_osc(cntl_array=[" + " ".join(f"{v:.4f}" for v in control) + "]",
         "+                  freq_array=[" + " ".join(f"{f:.6e}" for f in frequency) + "]",
         "+                  duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-        ".model fitted_inv  d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-        f".model fitted_tank dac_bridge(out_low={vdd / 2 - 0.6:.3f} out_high={vdd / 2 + 0.6:.3f} "
-        "t_rise=40e-12 t_fall=40e-12)",
-        ".ends vco", ""])
+        ".ends vco",
+        "",
+        ".subckt mmd tp tn p0 p1 p2 p3 out ib vdd vss",
+        f"rout   {FITTED_DIV} out 10",
+        "rib    ib vdd 100k",
+        ".ends mmd",
+        "",
+        ".subckt outbuf tp tn lo_p lo_n vdd vss",
+        "rp     lo_p vss 1meg",
+        "rn     lo_n vss 1meg",
+        ".ends outbuf", ""])
 
 
 # ---------------------------------------------------------------- deck
 def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, tmax=T_STEP,
-         **extra):
+         fitted=False, **extra):
     step = (f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {{vdd}})" if step_at is not None else "0")
     reset = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})" if release < stop else "0"
+    ports = top_ports()
+    driven = set(cosim.output_nets()) | set(extra.get("constants", {}))
+    missing = [port for port in ports if port not in BENCH_NETS and port not in driven]
+    if missing:
+        raise BenchError(f"top ports without a driver: {' '.join(missing)}")
     lines = [
         "* fridtc closed loop",
         header,
@@ -146,7 +242,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "rstep     step_src frac_step 1k",
         "",
         "* synthesizer",
-        f"xdut      {TOP_PORTS} fridtc",
+        "xdut      " + " ".join(BENCH_NETS.get(port, port) for port in ports) + " fridtc",
         "",
         "* LO loads",
         "xlp       lo_p     0 0 vddd vddd lo_p_l  sky130_fd_sc_hd__inv_8",
@@ -157,19 +253,21 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
     ]
     lines += cosim.deck_lines(vvp, vdd="vddd", vss="0", level="vdd", **extra)
     vctrl = lock["vctrl"]
+    saved = ([f"eprvcd {FITTED_CLOCK} > oscillator.vcd"] if fitted
+             else ["wrdata lo_p.txt v(lo_p)"])
     lines += [
         "",
         "* lock values",
         f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.cp_out)={vctrl:.4f}",
         *[f".ic v(xdut.xlf.{node})={vctrl:.4f}" for node in filter_nodes()],
         "",
-        ".options method=trap reltol=1e-3 bypass=1",
+        ".options method=trap reltol=1e-3 bypass=1 klu",
         f".tran 2p {stop:.6e} 0 {tmax:.3e}",
         ".control",
         "set xtrtol=7",
         "set numdgt=12",
         "run",
-        "wrdata lo_p.txt v(lo_p)",
+        *saved,
         "wrdata edges.txt v(ref_src) v(xdut.ref_d) v(xdut.div) v(cp_en) v(xdut.tp)-v(xdut.tn)",
         "wrdata supply.txt i(vdda)",
         "wrdata vctrl.txt v(xdut.vctrl)",
@@ -223,6 +321,17 @@ def count_errors(measured, nint, frac, gain):
     return best
 
 
+def cycle_frequency(osc_edges, ref_edges):
+    """Mean oscillator frequency inside each reference cycle, from its own edges."""
+    rows = []
+    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = osc_edges[(osc_edges >= start) & (osc_edges < stop)]
+        if inside.size < 3:
+            raise lockmeas.MeasurementError(f"fewer than three oscillator edges from {start:.4e} s")
+        rows.append((start, (inside.size - 1) / (inside[-1] - inside[0])))
+    return np.array(rows)
+
+
 def environment(options):
     """Corner, supply and run folder from signoff, or made here for a design run."""
     if "SIGNOFF_DIR" in os.environ:
@@ -237,84 +346,104 @@ def environment(options):
     return corner, corners.corners()[corner]["vdd"], folder, corners.header(corner), netlist
 
 
-def constant_outputs(params):
-    """Logic outputs that the RTL holds at a preset in these runs, with their values."""
-    fields = {"band": (params["BAND"], 3), "icp_trim": (params["ICP_TRIM"], 4),
-              "bb_trim": (params["BB_TRIM"], 5), "preset_sel": (params["PRESET_SEL"], 4)}
-    values = {f"{name}{bit}": (value >> bit) & 1 for name, (value, width) in fields.items()
-              for bit in range(width)}
-    values.update(preset_en=params["PRESET_EN"], vco_en=params["VCO_EN"])
-    if not params["CP_EN"]:
-        values["cp_en"] = 0
-    return values
-
-
-def logic_params(lock, cp_on, ratio=RATIO, ratio_step=RATIO_STEP):
-    nint, frac = modulator.channel(ratio)
-    step_nint, frac_step = modulator.channel(ratio_step)
+def logic_params(lock, cp_on, ratio_step=None):
+    nint, frac = modulator.channel(lock["ratio"])
+    step_nint, frac_step = modulator.channel(lock["ratio"] if ratio_step is None else ratio_step)
     if step_nint != nint:
-        raise BenchError(f"a step from {ratio} to {ratio_step} changes the integer part")
-    return dict(NINT=nint, FRAC=frac, FRAC_STEP=frac_step, GAIN=lock["gain"],
-                  BAND=lock["band"], ICP_TRIM=8, BB_TRIM=16, PRESET_SEL=5,
-                  CP_EN=int(cp_on), VCO_EN=1, PRESET_EN=0)
+        raise BenchError(f"a step from {lock['ratio']} to {ratio_step} changes the integer part")
+    return dict(NINT=nint, FRAC=frac, FRAC_STEP=frac_step, GAIN=lock["gain"], CP_EN=int(cp_on))
 
 
-def logic(folder, params, behavioural):
-    if "mmd" in behavioural:
-        return cosim.compile_logic(folder / "logic", top="loop_behav",
-                                   extra=[BEHAVIOURAL / "loop_behav.sv"], **params)
-    return cosim.compile_logic(folder / "logic", **params)
+# ---------------------------------------------------------------- runs
+class Runs:
+    """CPU seconds of every ngspice run of the bench, in the order they were started."""
 
+    def __init__(self):
+        self.cpu = {}
 
-def simulate(name, folder, text, minutes):
-    started = ngspice.child_cpu_seconds()
-    ngspice.run(text, folder / name, name, minutes=minutes)
-    spent = ngspice.child_cpu_seconds() - started
-    print(f"{name}_cpu_s = {spent:.1f}")
-    return folder / name
+    def simulate(self, name, folder, text, minutes):
+        self.cpu[name] = None
+        usage = {}
+        ngspice.run(text, folder / name, name, minutes=minutes, usage=usage)
+        self.cpu[name] = usage["cpu_s"]
+        return folder / name
+
+    def report(self):
+        for name, seconds in self.cpu.items():
+            if seconds is not None:
+                print(f"{name}_cpu_s = {seconds:.1f}")
 
 
 class Setup:
-    """Cells, logic and time step of one kind of closed-loop run."""
+    """Cells, logic, lock values and time step of one kind of closed-loop run.
 
-    def __init__(self, name, netlist, folder, lock, params, vdd, behavioural=(), fitted=False):
-        replaced = list(behavioural) + (["coil", "mmd"] if fitted else [])
-        self.name = name
-        self.cells = cell_text(netlist, replaced)
-        if fitted:
-            self.cells = drop_subckts(self.cells, ["vco"]) + fitted_vco(lock["table"], lock["band"], vdd)
-        self.tmax = T_STEP_FITTED if fitted else T_STEP
-        self.extra = dict(constants=constant_outputs(params))
-        bring_up = "mmd" in replaced
-        self.vvp = logic(folder / f"logic_{name}", params, ["mmd"] if bring_up else [])
-        if bring_up:
-            self.cells += "\n.global behav_vco_clk behav_div\nrvco_en vco_en 0 1meg\n"
-            self.extra.update(extra_in=["behav_vco_clk"], extra_out=["behav_div"], dropped=["vco_en"])
+    kind is fitted (the settling run's oscillator and divider), transistor, or
+    bringup (the cells named in behavioural replaced by bench-only ones).
+    """
 
-    def run(self, label, folder, header, vdd, lock, ref_delay, release, stop, minutes, step_at=None):
+    def __init__(self, name, kind, netlist, folder, lock, vdd, runs, ratio_step=None,
+                 behavioural=(), cp_on=True):
+        self.name, self.kind, self.lock, self.runs = name, kind, lock, runs
+        self.params = logic_params(lock, cp_on, ratio_step)
+        ties = tie_values(top_ports(), lock["band"], cp_on)
+        self.extra = dict(constants=ties)
+        logic_folder = folder / f"logic_{name}"
+        if kind == "fitted":
+            self.cells = drop_subckts(cell_text(netlist, ["coil"]), ["vco", "mmd", "outbuf"])
+            self.cells += "\n" + fitted_cells(lock["table"], lock["band"], vdd)
+            self.vvp = cosim.compile_logic(logic_folder, top="loop_behav",
+                                           extra=[BEHAVIOURAL / "loop_behav.sv"], **self.params)
+            self.extra.update(digital_in=[FITTED_CLOCK], extra_out=[FITTED_DIV])
+            self.tmax = T_STEP_FITTED
+        elif kind == "bringup":
+            self.cells = cell_text(netlist, behavioural)
+            if "mmd" in behavioural:
+                self.cells += "\n.global behav_vco_clk behav_div\n"
+                self.vvp = cosim.compile_logic(logic_folder, top="loop_behav",
+                                               extra=[BEHAVIOURAL / "loop_behav.sv"], **self.params)
+                self.extra.update(extra_in=["behav_vco_clk"], extra_out=["behav_div"])
+            else:
+                self.vvp = cosim.compile_logic(logic_folder, **self.params)
+            self.tmax = T_STEP
+        else:
+            self.cells = cell_text(netlist, [])
+            self.vvp = cosim.compile_logic(logic_folder, **self.params)
+            self.tmax = T_STEP
+        self.paired = None
+
+    def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None):
         name = f"{label}_{self.name}"
         # relative, because ngspice lowers the case of an absolute path in a model line
         vvp = os.path.relpath(self.vvp, folder / name)
-        text = deck(header, self.cells, vdd, vvp, lock, ref_delay, release, stop,
-                    step_at=step_at, tmax=self.tmax, **self.extra)
-        return simulate(name, folder, text, minutes)
+        text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
+                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **self.extra)
+        return self.runs.simulate(name, folder, text, minutes)
 
-    def pairing(self, folder, header, vdd, lock):
+    def pairing(self, folder, header, vdd):
         """Divider phase and DTC path delay from a short run with the logic in reset."""
-        run = self.run("pre", folder, header, vdd, lock, 3e-9, 1.0, PRE_RUN, 10)
-        source, ref_d, div, _, _ = edges(run, vdd)
-        delay = ref_d[0] - source[0]
-        usable = div[div + START_ERROR - delay > 2.5e-9]
-        if usable.size == 0:
-            raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
-        return usable[0], delay
+        if self.paired is None:
+            run = self.run("pre", folder, header, vdd, 3e-9, 1.0, PRE_RUN, 10)
+            source, ref_d, div, _, _ = edges(run, vdd)
+            delay = ref_d[0] - source[0]
+            usable = div[div + START_ERROR - delay > 2.5e-9]
+            if usable.size == 0:
+                raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
+            self.paired = (usable[0], delay)
+        return self.paired
+
+    def oscillator_edges(self, run, vdd):
+        """Rising edges of the fitted oscillator's event node, or of lo_p on transistors."""
+        if self.kind == "fitted":
+            return lockmeas.vcd_rises(run / "oscillator.vcd", FITTED_CLOCK)
+        lo = ngspice.read_wrdata(run / "lo_p.txt")
+        return lockmeas.crossings(lo[0], lo[1], vdd / 2)
 
 
-def settle(setup, folder, header, vdd, lock, stop, ratio=RATIO):
-    """Lock run from the start error; returns start error, lock error and the run folder."""
-    div0, delay = setup.pairing(folder, header, vdd, lock)
+def settle(setup, folder, header, vdd, stop):
+    """Lock run from the start error: start error, lock error, final mean error, run folder."""
+    div0, delay = setup.pairing(folder, header, vdd)
     ref_delay = div0 + START_ERROR - delay
-    run = setup.run("lock", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, stop, 80)
+    run = setup.run("lock", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 80)
     source, ref_d, div, pump_on, _ = edges(run, vdd)
     # with the pump held off, the error is taken where the pump would have started
     on = pump_on[0] if pump_on.size else ref_delay + 1e-9 + 3 * T_REF
@@ -322,47 +451,48 @@ def settle(setup, folder, header, vdd, lock, stop, ratio=RATIO):
     if first + 3 > ref_d.size:
         raise BenchError("the lock run ended before the pump could act")
     start = lockmeas.start_error(ref_d[first:], div, cycles=3)
-    lo = ngspice.read_wrdata(run / "lo_p.txt")
-    lo_edges = lockmeas.crossings(lo[0], lo[1], vdd / 2)
-    error = lockmeas.lock_error(lo_edges, T_REF, ratio, source[-1] + delay)
+    error = lockmeas.lock_error(setup.oscillator_edges(run, vdd), T_REF, setup.lock["ratio"],
+                                source[-1] + delay)
     errors = lockmeas.pair_errors(ref_d, div)
     np.savetxt(run / "phase_error.txt", np.column_stack([ref_d, errors]),
                header="ref_d edge (s), divider minus reference (s)")
     return start, error, float(np.mean(errors[-20:])), run
 
 
-def step(setup, folder, header, vdd, lock):
+def step(setup, folder, header, vdd):
     """Channel step from 30.3 to 30.32, started in lock."""
-    div0, delay = setup.pairing(folder, header, vdd, lock)
+    div0, delay = setup.pairing(folder, header, vdd)
     ref_delay = div0 - delay
-    run = setup.run("step", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, STEP_RUN, 60,
+    run = setup.run("step", folder, header, vdd, ref_delay, ref_delay + 1e-9, STEP_RUN, 60,
                     step_at=ref_delay + STEP_AT)
     source, ref_d, div, _, _ = edges(run, vdd)
     errors = lockmeas.pair_errors(ref_d, div)
     np.savetxt(run / "phase_error.txt", np.column_stack([ref_d, errors]),
                header="ref_d edge (s), divider minus reference (s)")
-    lo = ngspice.read_wrdata(run / "lo_p.txt")
-    lo_edges = lockmeas.crossings(lo[0], lo[1], vdd / 2)
-    tail = lo_edges[lo_edges > lo_edges[-1] - 100e-9]
+    osc = setup.oscillator_edges(run, vdd)
+    frequency = cycle_frequency(osc, ref_d)
+    np.savetxt(run / "frequency.txt", frequency,
+               header="ref_d edge (s), mean oscillator frequency in the cycle (Hz)")
+    tail = osc[osc > osc[-1] - 100e-9]
     ratio = (tail.size - 1) / (tail[-1] - tail[0]) / F_REF
     return ratio, float(np.max(np.abs(errors[3:])))
 
 
-def cycles(setup, folder, header, vdd, lock, params):
-    """Ten reference cycles on transistors, started in lock with a small phase error.
+def cycles(setup, folder, header, vdd, offset, label):
+    """Reference cycles on transistors, started in lock with the reference late or early.
 
     Returns the divider count errors, the change of the control voltage over
-    the cycles (negative is the right sign for a reference that comes late)
-    and the analog supply power over the last five cycles.
+    the cycles and the analog supply power over the last five cycles.
     """
-    div0, delay = setup.pairing(folder, header, vdd, lock)
-    ref_delay = div0 + CYCLES_OFFSET - delay
+    div0, delay = setup.pairing(folder, header, vdd)
+    ref_delay = div0 + offset - delay
     stop = ref_delay + (CYCLES_RUN + 4) * T_REF
-    run = setup.run("cycles", folder, header, vdd, lock, ref_delay, ref_delay + 1e-9, stop, 30)
+    run = setup.run(f"cycles_{label}", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 30)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
-        raise BenchError("the pump never turned on in the transistor cycles")
+        raise BenchError(f"the pump never turned on in the transistor cycles {label}")
     active = div[div > pump_on[0]]
+    params = setup.params
     errors = count_errors(moduli(active, tank), params["NINT"], params["FRAC"], params["GAIN"])
     control = ngspice.read_wrdata(run / "vctrl.txt")
     first = (control[0] > pump_on[0]) & (control[0] < pump_on[0] + T_REF)
@@ -374,6 +504,10 @@ def cycles(setup, folder, header, vdd, lock, params):
     return errors, change, power
 
 
+def ratio_label(ratio):
+    return f"{ratio:.2f}".replace(".", "p")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock, step and transistor runs")
     parser.add_argument("--corner", default="tt", help="corner of a design run outside signoff")
@@ -382,79 +516,142 @@ def main(argv=None):
                         help="lock run with every block as transistors, in place of the fitted run")
     parser.add_argument("--behavioural", default="", help="bring-up: cells to replace, or all")
     parser.add_argument("--no-step", action="store_true", help="leave out the step run")
+    parser.add_argument("--no-cycles", action="store_true", help="leave out the transistor cycles")
     parser.add_argument("--cp-off", action="store_true", help="hold the pump off (open loop)")
     parser.add_argument("--lock-run", type=float, default=LOCK_RUN, help="lock run length, s")
     parser.add_argument("--ratio", type=float, default=RATIO, help="channel of the lock run")
     parser.add_argument("--ratio-step", type=float, default=RATIO_STEP, help="channel after the step")
     parser.add_argument("--step-only", action="store_true", help="the step run alone")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs side by side")
     options = parser.parse_args(argv)
     behavioural = [name for name in options.behavioural.split(",") if name]
     if behavioural == ["all"]:
         behavioural = [path.stem for path in BEHAVIOURAL.glob("*.spice")]
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     corner, vdd, folder, header, netlist = environment(options)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
+    runs = Runs()
+    started = time.monotonic()
+    failed = []
+    pool = ThreadPoolExecutor(max_workers=options.jobs)
+    try:
+        failed = closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+        runs.report()
+        print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+        print(f"bench_wall_s = {time.monotonic() - started:.1f}")
+    for reason in failed:
+        print(f"loop bench failed: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
-    lock = lock_values(header, netlist, folder, vdd, behavioural, options.ratio)
+
+def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
+    """Every run of the bench at one corner; returns the reasons it failed."""
+    blocks = measure_blocks(header, netlist, folder, vdd, behavioural, pool)
+    lock = lock_values(blocks, options.ratio)
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
     print(f"dtc_lsb_ps = {lock['lsb'] * 1e12:.4f}")
     print(f"gain_word = {lock['gain']}")
-    params = logic_params(lock, not options.cp_off, options.ratio, options.ratio_step)
 
-    # lock run: fitted oscillator and divider, unless asked for on transistors
+    # set-ups: the settling run's, then the transistor cycles' at each channel
+    cp_on = not options.cp_off
     if behavioural:
-        settling = Setup("bringup", netlist, folder, lock, params, vdd, behavioural=behavioural)
+        settling = Setup("bringup", "bringup", netlist, folder, lock, vdd, runs,
+                         options.ratio_step, behavioural=behavioural, cp_on=cp_on)
     elif options.full:
-        settling = Setup("transistor", netlist, folder, lock, params, vdd)
+        settling = Setup("transistor", "transistor", netlist, folder, lock, vdd, runs,
+                         options.ratio_step, cp_on=cp_on)
     else:
-        settling = Setup("fitted", netlist, folder, lock, params, vdd, fitted=True)
+        settling = Setup("fitted", "fitted", netlist, folder, lock, vdd, runs, options.ratio_step,
+                         cp_on=cp_on)
+    transistor_cycles = not (behavioural or options.cp_off or options.no_cycles or options.step_only)
+    per_ratio = []
+    if transistor_cycles:
+        for ratio in CYCLE_RATIOS:
+            values = lock if ratio == lock["ratio"] else lock_values(blocks, ratio)
+            label = ratio_label(ratio)
+            per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
+                                   vdd, runs))
+
+    # pre-runs, then every run side by side, the longest first
+    for paired in [pool.submit(setup.pairing, folder, header, vdd)
+                   for setup in [settling, *per_ratio]]:
+        paired.result()
     if options.step_only:
-        ratio, peak = step(settling, folder, header, vdd, lock)
+        ratio, peak = step(settling, folder, header, vdd)
         print(f"step run on the {settling.name} set-up")
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
-        print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
-        return 0
-    start, error, final, _ = settle(settling, folder, header, vdd, lock, options.lock_run, options.ratio)
-    print(f"lock run on the {settling.name} set-up")
+        return []
+    locking = pool.submit(settle, settling, folder, header, vdd, options.lock_run)
+    stepping = None if options.no_step else pool.submit(step, settling, folder, header, vdd)
+    checks = []
+    for setup in per_ratio:
+        for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
+            label = f"{ratio_label(setup.lock['ratio'])}_{sense}"
+            checks.append((setup, sense, label,
+                           pool.submit(cycles, setup, folder, header, vdd, offset, label)))
+
+    # lock run
+    failed = []
+    start, error, final, lock_run = locking.result()
+    share = abs(final) / start
+    where = "the fitted oscillator's event edges" if settling.kind == "fitted" else "lo_p"
+    print(f"lock run on the {settling.name} set-up, lock error read at {where}")
     print(f"start_error_ps = {start * 1e12:.2f}")
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"final_phase_error_ps = {final * 1e12:.2f}")
+    print(f"final_error_share_pct = {share * 100:.1f}")
     print(f"lock_run_us = {options.lock_run * 1e6:.2f}")
-    failed = []
     if start < START_ERROR_MIN:
         failed.append(f"start error {start * 1e12:.1f} ps is below {START_ERROR_MIN * 1e12:.0f} ps")
+    if share > FINAL_SHARE_MAX:
+        failed.append(f"mean divider error over the last 20 cycles, {final * 1e12:.1f} ps, is "
+                      f"{share * 100:.0f}% of the start error (at most {FINAL_SHARE_MAX * 100:.0f}%)")
 
-    if not options.no_step:
-        ratio, peak = step(settling, folder, header, vdd, lock)
+    # step run
+    step_run = None
+    if stepping is not None:
+        ratio, peak = stepping.result()
+        step_run = folder / f"step_{settling.name}"
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
 
-    # ten transistor cycles started in lock: count, correction sign, power
-    if not behavioural and not options.cp_off:
-        transistors = Setup("transistor", netlist, folder, lock, params, vdd)
-        errors, change, power = cycles(transistors, folder, header, vdd, lock, params)
-        print(f"cycles_count_errors = {errors}")
-        print(f"cycles_vctrl_change_mv = {change * 1e3:.4f}")
-        print(f"power_mw = {power * 1e3:.3f}")
+    # transistor cycles: count, sign of the correction, power
+    total = 0
+    for setup, sense, label, future in checks:
+        errors, change, power = future.result()
+        total += errors
+        print(f"cycles_{label}_count_errors = {errors}")
+        print(f"cycles_{label}_vctrl_change_mv = {change * 1e3:.4f}")
         if errors:
-            failed.append(f"{errors} divider intervals counted wrong in the transistor cycles")
-        if change >= 0:
-            failed.append("the control voltage did not fall for a reference that came late")
+            failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
+        if sense == "late" and change >= 0:
+            failed.append(f"the control voltage did not fall for a late reference ({label})")
+        if sense == "early" and change <= 0:
+            failed.append(f"the control voltage did not rise for an early reference ({label})")
+        if label == f"{ratio_label(RATIO)}_late":
+            print(f"power_mw = {power * 1e3:.3f}")
+    if checks:
+        print(f"cycles_count_errors = {total}")
+        print("transistor cycles with every block on transistors, lo_p through the output buffer")
 
-    print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
-    for reason in failed:
-        print(f"loop bench failed: {reason}", file=sys.stderr)
-    return 1 if failed else 0
+    # model comparison: the transistor trajectories it is held against
+    print(f"lock run phase error per cycle: {lock_run / 'phase_error.txt'}")
+    if step_run is not None:
+        print(f"step run frequency per cycle: {step_run / 'frequency.txt'}")
+    return failed
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, lockmeas.MeasurementError, ngspice.SimulationError, cosim.CosimError) as error:
-        print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
