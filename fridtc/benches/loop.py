@@ -478,7 +478,7 @@ def step(setup, folder, header, vdd):
     return ratio, float(np.max(np.abs(errors[3:])))
 
 
-def cycles(setup, folder, header, vdd, offset, label):
+def cycles(setup, folder, header, vdd, offset, sense):
     """Reference cycles on transistors, started in lock with the reference late or early.
 
     Returns the divider count errors, the change of the control voltage over
@@ -487,10 +487,10 @@ def cycles(setup, folder, header, vdd, offset, label):
     div0, delay = setup.pairing(folder, header, vdd)
     ref_delay = div0 + offset - delay
     stop = ref_delay + (CYCLES_RUN + 4) * T_REF
-    run = setup.run(f"cycles_{label}", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 30)
+    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 30)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
-        raise BenchError(f"the pump never turned on in the transistor cycles {label}")
+        raise BenchError(f"the pump never turned on in the transistor cycles ({run.name})")
     active = div[div > pump_on[0]]
     params = setup.params
     errors = count_errors(moduli(active, tank), params["NINT"], params["FRAC"], params["GAIN"])
@@ -576,6 +576,10 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
         for ratio in CYCLE_RATIOS:
             values = lock if ratio == lock["ratio"] else lock_values(blocks, ratio)
             label = ratio_label(ratio)
+            if values is not lock:
+                print(f"lock_band_{label} = {values['band']}")
+                print(f"lock_vctrl_{label}_v = {values['vctrl']:.4f}")
+                print(f"gain_word_{label} = {values['gain']}")
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
@@ -596,7 +600,7 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
         for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
             label = f"{ratio_label(setup.lock['ratio'])}_{sense}"
             checks.append((setup, sense, label,
-                           pool.submit(cycles, setup, folder, header, vdd, offset, label)))
+                           pool.submit(cycles, setup, folder, header, vdd, offset, sense)))
 
     # lock run
     failed = []
