@@ -41,7 +41,7 @@ cosim:
 loop-tt:
 	$(PYTHON) -m fridtc.benches.loop --corner tt --folder build/work/loop/tt
 
-# Open loop: must fail the lock rows at every corner (CORNER=ss, ff)
+# open loop, which must fail the lock rows (CORNER=ss or ff for the others)
 loop-cp-off:
 	$(PYTHON) -m fridtc.benches.loop --corner $(CORNER) --cp-off --no-step --jobs 2 \
 	    --folder build/work/loop/$(CORNER)_cp_off

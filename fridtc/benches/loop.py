@@ -35,6 +35,7 @@ PRE_RUN         = 30e-9
 CYCLES_RUN      = 10               # reference cycles of the transistor runs started in lock
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
 JOBS            = 3                # ngspice runs side by side, one thread each
+OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
 
@@ -261,7 +262,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.cp_out)={vctrl:.4f}",
         *[f".ic v(xdut.xlf.{node})={vctrl:.4f}" for node in filter_nodes()],
         "",
-        ".options method=trap reltol=1e-3 bypass=1 klu",
+        f".options {OPTIONS}",
         f".tran 2p {stop:.6e} 0 {tmax:.3e}",
         ".control",
         "set xtrtol=7",
