@@ -483,7 +483,9 @@ def cycles(setup, folder, header, vdd, offset, sense):
     """Reference cycles on transistors, started in lock with the reference late or early.
 
     Returns the divider count errors, the change of the control voltage over
-    the cycles and the analog supply power over the last five cycles.
+    the cycles, the analog supply power over the last five cycles, and the
+    divider-minus-reference error at the first and last comparison with the
+    pump on.
     """
     div0, delay = setup.pairing(folder, header, vdd)
     ref_delay = div0 + offset - delay
@@ -502,7 +504,11 @@ def cycles(setup, folder, header, vdd, offset, sense):
     supply = ngspice.read_wrdata(run / "supply.txt")
     settled = supply[0] > stop - 5 * T_REF
     power = float(-np.mean(supply[1][settled]) * vdd)
-    return errors, change, power
+    compared = ref_d[ref_d > pump_on[0]]
+    phase = lockmeas.pair_errors(compared, div)
+    np.savetxt(run / "phase_error.txt", np.column_stack([compared, phase]),
+               header="ref_d edge (s), divider minus reference (s)")
+    return errors, change, power, float(phase[0]), float(phase[-1])
 
 
 def ratio_label(ratio):
@@ -630,11 +636,15 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
 
     # transistor cycles: count, sign of the correction, power
     total = 0
+    changes = {}
     for setup, sense, label, future in checks:
-        errors, change, power = future.result()
+        errors, change, power, first, last = future.result()
         total += errors
+        changes.setdefault(ratio_label(setup.lock["ratio"]), {})[sense] = change
         print(f"cycles_{label}_count_errors = {errors}")
         print(f"cycles_{label}_vctrl_change_mv = {change * 1e3:.4f}")
+        print(f"cycles_{label}_first_error_ps = {first * 1e12:.1f}")
+        print(f"cycles_{label}_last_error_ps = {last * 1e12:.1f}")
         if errors:
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
         if sense == "late" and change >= 0:
@@ -643,6 +653,12 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
             failed.append(f"the control voltage did not rise for an early reference ({label})")
         if label == f"{ratio_label(RATIO)}_late":
             print(f"power_mw = {power * 1e3:.3f}")
+    # A drift common to both runs (enable transient, preset off the lock
+    # frequency) moves both the same way; their difference is the loop's own
+    # answer to a 120 ps shift of the reference and is printed beside them.
+    for label, pair in changes.items():
+        if {"late", "early"} <= pair.keys():
+            print(f"cycles_{label}_late_minus_early_mv = {(pair['late'] - pair['early']) * 1e3:.4f}")
     if checks:
         print(f"cycles_count_errors = {total}")
         print("transistor cycles with every block on transistors, lo_p through the output buffer")
