@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from fridtc import modulator
-from fridtc.benches.loop import (BenchError, count_errors, cycle_frequency, fitted_cells, moduli,
+from fridtc.benches.loop import (BenchError, code_at, count_errors, cycle_frequency, fitted_cells, moduli,
                                  tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
 from fridtc.ngspice import SimulationError, failure, figures, run
@@ -137,3 +137,19 @@ def test_run_reports_its_own_cpu_time(tmp_path):
     assert 0 <= usage["cpu_s"] < 30
     with pytest.raises(SimulationError):
         run(deck.replace("v(b)", "v(missing)"), tmp_path / "bad", usage={})
+
+
+def test_code_at_reads_the_word_on_the_pins(tmp_path):
+    time_axis = np.array([0, 1e-9, 2e-9, 3e-9])
+    words = [0, 255, 218, 511]
+    columns = []
+    for bit in reversed(range(9)):
+        columns += [time_axis, np.array([1.8 * ((word >> bit) & 1) for word in words])]
+    np.savetxt(tmp_path / "codes.txt", np.column_stack(columns))
+    assert code_at(tmp_path, 1e-9, 1.8) == 255
+    assert code_at(tmp_path, 2e-9, 1.8) == 218
+    assert code_at(tmp_path, 3e-9, 1.8) == 511
+    with pytest.raises(BenchError):
+        code_at(tmp_path, 4e-9, 1.8)
+    with pytest.raises(OSError):
+        code_at(tmp_path / "missing", 1e-9, 1.8)

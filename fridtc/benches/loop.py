@@ -271,6 +271,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         *saved,
         "wrdata edges.txt v(ref_src) v(xdut.ref_d) v(xdut.div) v(cp_en) v(xdut.tp)-v(xdut.tn)",
         "wrdata supply.txt i(vdda)",
+        "wrdata codes.txt " + " ".join(f"v(dtc_code{bit})" for bit in reversed(range(9))),
         "wrdata vctrl.txt v(xdut.vctrl)",
         ".endc",
         ".end",
@@ -295,6 +296,17 @@ def edges(folder, vdd):
     time_axis = columns[0]
     found = [lockmeas.crossings(time_axis, columns[index], vdd / 2) for index in (1, 3, 5, 7)]
     return (*found, lockmeas.crossings(time_axis, columns[9], 0.0))
+
+
+def code_at(folder, moment, vdd):
+    """DTC code word on the top's pins at one moment of a run."""
+    columns = ngspice.read_wrdata(folder / "codes.txt")
+    time_axis = columns[0]
+    if not time_axis[0] <= moment <= time_axis[-1]:
+        raise BenchError(f"{folder.name}: no code sample at {moment:.4e} s")
+    index = min(np.searchsorted(time_axis, moment), time_axis.size - 1)
+    bits = [int(column[index] > vdd / 2) for column in columns[1::2]]
+    return int("".join(map(str, bits)), 2)
 
 
 def moduli(div_edges, tank_edges):
@@ -411,13 +423,16 @@ class Setup:
             self.vvp = cosim.compile_logic(logic_folder, **self.params)
             self.tmax = T_STEP
         self.paired = None
+        self.locked = None
 
-    def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None):
+    def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
+            ties=None):
         name = f"{label}_{self.name}"
         # relative, because ngspice lowers the case of an absolute path in a model line
         vvp = os.path.relpath(self.vvp, folder / name)
+        extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
-                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **self.extra)
+                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
         return self.runs.simulate(name, folder, text, minutes)
 
     def pairing(self, folder, header, vdd):
@@ -429,8 +444,39 @@ class Setup:
             usable = div[div + START_ERROR - delay > 2.5e-9]
             if usable.size == 0:
                 raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
-            self.paired = (usable[0], delay)
-        return self.paired
+            self.paired = (usable[0], delay, code_at(run, ref_d[0], vdd))
+        return self.paired[:2]
+
+    def in_lock(self, folder, header, vdd):
+        """Reference shift and reset release that start the pump in lock.
+
+        The logic is released as in the cycle runs with the pump tied off, so
+        the divider runs its reset word and then the modulator's moduli exactly
+        as it will there. The reference is then placed against the divider
+        edge of the pump's first comparison, with the DTC delay of the code
+        that edge will latch. Returns (ref_delay, release) for no offset; a
+        run adds its offset to ref_delay and keeps release.
+        """
+        if self.locked is None:
+            div0, delay = self.pairing(folder, header, vdd)
+            code_pre = self.paired[2]
+            ref_delay = div0 - delay
+            release = ref_delay + 1e-9
+            run = self.run("check", folder, header, vdd, ref_delay, release,
+                           ref_delay + 3 * T_REF + 2e-9, 10, ties={"cp_en": 0})
+            source, ref_d, div, _, _ = edges(run, vdd)
+            # the pump turns on at the falling edge after the first rising one past release
+            compared = source[source > release]
+            if compared.size < 2:
+                raise BenchError(f"{self.name}: the check run ended before the first comparison")
+            source_edge = compared[1]
+            div_edge = div[np.argmin(np.abs(div - (source_edge + delay)))]
+            code = code_at(run, div_edge - 0.1e-9, vdd)
+            dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
+            self.locked = (ref_delay + div_edge - source_edge - dtc_delay, release)
+            print(f"check_{self.name}_code = {code}")
+            print(f"check_{self.name}_shift_ps = {(self.locked[0] - ref_delay) * 1e12:.1f}")
+        return self.locked
 
     def oscillator_edges(self, run, vdd):
         """Rising edges of the fitted oscillator's event node, or of lo_p on transistors."""
@@ -487,10 +533,10 @@ def cycles(setup, folder, header, vdd, offset, sense):
     divider-minus-reference error at the first and last comparison with the
     pump on.
     """
-    div0, delay = setup.pairing(folder, header, vdd)
-    ref_delay = div0 + offset - delay
+    ref_delay, release = setup.in_lock(folder, header, vdd)
+    ref_delay += offset
     stop = ref_delay + (CYCLES_RUN + 4) * T_REF
-    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 30)
+    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop, 30)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
         raise BenchError(f"the pump never turned on in the transistor cycles ({run.name})")
