@@ -557,6 +557,39 @@ def cycles(setup, folder, header, vdd, offset, sense):
     return errors, change, power, float(phase[0]), float(phase[-1])
 
 
+def cycle_checks(checks):
+    """Print the transistor cycles' count, correction and power; returns the failures."""
+    failed = []
+    total = 0
+    changes = {}
+    for setup, sense, label, future in checks:
+        errors, change, power, first, last = future.result()
+        total += errors
+        changes.setdefault(ratio_label(setup.lock["ratio"]), {})[sense] = change
+        print(f"cycles_{label}_count_errors = {errors}")
+        print(f"cycles_{label}_vctrl_change_mv = {change * 1e3:.4f}")
+        print(f"cycles_{label}_first_error_ps = {first * 1e12:.1f}")
+        print(f"cycles_{label}_last_error_ps = {last * 1e12:.1f}")
+        if errors:
+            failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
+        if sense == "late" and change >= 0:
+            failed.append(f"the control voltage did not fall for a late reference ({label})")
+        if sense == "early" and change <= 0:
+            failed.append(f"the control voltage did not rise for an early reference ({label})")
+        if label == f"{ratio_label(RATIO)}_late":
+            print(f"power_mw = {power * 1e3:.3f}")
+    # A drift common to both runs (enable transient, preset off the lock
+    # frequency) moves both the same way; their difference is the loop's own
+    # answer to a 120 ps shift of the reference and is printed beside them.
+    for label, pair in changes.items():
+        if {"late", "early"} <= pair.keys():
+            print(f"cycles_{label}_late_minus_early_mv = {(pair['late'] - pair['early']) * 1e3:.4f}")
+    if checks:
+        print(f"cycles_count_errors = {total}")
+        print("transistor cycles with every block on transistors, lo_p through the output buffer")
+    return failed
+
+
 def ratio_label(ratio):
     return f"{ratio:.2f}".replace(".", "p")
 
@@ -575,6 +608,7 @@ def main(argv=None):
     parser.add_argument("--ratio", type=float, default=RATIO, help="channel of the lock run")
     parser.add_argument("--ratio-step", type=float, default=RATIO_STEP, help="channel after the step")
     parser.add_argument("--step-only", action="store_true", help="the step run alone")
+    parser.add_argument("--cycles-only", action="store_true", help="the transistor cycles alone")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs side by side")
     options = parser.parse_args(argv)
     behavioural = [name for name in options.behavioural.split(",") if name]
@@ -637,17 +671,20 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
                                    vdd, runs))
 
     # pre-runs, then every run side by side, the longest first
-    for paired in [pool.submit(setup.pairing, folder, header, vdd)
-                   for setup in [settling, *per_ratio]]:
-        paired.result()
+    prepared = [] if options.cycles_only else [pool.submit(settling.pairing, folder, header, vdd)]
+    prepared += [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
+    for future in prepared:
+        future.result()
     if options.step_only:
         ratio, peak = step(settling, folder, header, vdd)
         print(f"step run on the {settling.name} set-up")
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
         return []
-    locking = pool.submit(settle, settling, folder, header, vdd, options.lock_run)
-    stepping = None if options.no_step else pool.submit(step, settling, folder, header, vdd)
+    locking = None if options.cycles_only else pool.submit(settle, settling, folder, header, vdd,
+                                                           options.lock_run)
+    stepping = (None if options.no_step or options.cycles_only
+                else pool.submit(step, settling, folder, header, vdd))
     checks = []
     for setup in per_ratio:
         for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
@@ -657,6 +694,8 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
 
     # lock run
     failed = []
+    if locking is None:
+        return failed + cycle_checks(checks)
     start, error, final, lock_run = locking.result()
     share = abs(final) / start
     where = "the fitted oscillator's event edges" if settling.kind == "fitted" else "lo_p"
@@ -680,34 +719,7 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
 
-    # transistor cycles: count, sign of the correction, power
-    total = 0
-    changes = {}
-    for setup, sense, label, future in checks:
-        errors, change, power, first, last = future.result()
-        total += errors
-        changes.setdefault(ratio_label(setup.lock["ratio"]), {})[sense] = change
-        print(f"cycles_{label}_count_errors = {errors}")
-        print(f"cycles_{label}_vctrl_change_mv = {change * 1e3:.4f}")
-        print(f"cycles_{label}_first_error_ps = {first * 1e12:.1f}")
-        print(f"cycles_{label}_last_error_ps = {last * 1e12:.1f}")
-        if errors:
-            failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
-        if sense == "late" and change >= 0:
-            failed.append(f"the control voltage did not fall for a late reference ({label})")
-        if sense == "early" and change <= 0:
-            failed.append(f"the control voltage did not rise for an early reference ({label})")
-        if label == f"{ratio_label(RATIO)}_late":
-            print(f"power_mw = {power * 1e3:.3f}")
-    # A drift common to both runs (enable transient, preset off the lock
-    # frequency) moves both the same way; their difference is the loop's own
-    # answer to a 120 ps shift of the reference and is printed beside them.
-    for label, pair in changes.items():
-        if {"late", "early"} <= pair.keys():
-            print(f"cycles_{label}_late_minus_early_mv = {(pair['late'] - pair['early']) * 1e3:.4f}")
-    if checks:
-        print(f"cycles_count_errors = {total}")
-        print("transistor cycles with every block on transistors, lo_p through the output buffer")
+    failed += cycle_checks(checks)
 
     # model comparison: the transistor trajectories it is held against
     print(f"lock run phase error per cycle: {lock_run / 'phase_error.txt'}")
@@ -719,6 +731,6 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, lockmeas.MeasurementError, ngspice.SimulationError, cosim.CosimError) as error:
+    except (BenchError, ValueError, ngspice.SimulationError, cosim.CosimError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
