@@ -12,6 +12,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 RTL     = ROOT / "rtl"
 SOURCES = ("fridtc_modulator.sv", "fridtc_cosim.sv")
 TOP     = "fridtc_cosim"
+RESET_WORD = (14, 0)    # div_p and dtc_code of fridtc_modulator in reset
 SMOKE   = ROOT / "benches" / "cosim_smoke.spice"
 
 # ---------------------------------------------------------------- ports
@@ -181,11 +182,11 @@ def smoke(folder, ratio=30.3, gain=312, cycles=20, corner="tt"):
 
     vdd = corners.corners()[corner]["vdd"]
     samples = sample_codes(folder / "smoke.dat", vdd)
-    expected = modulator.trace(nint, frac, gain, [0] * (cycles + modulator.RESET_LATENCY))
+    rows = modulator.registers(nint, frac, [modulator.gain_word(gain)] * cycles)
+    expected = [RESET_WORD] * modulator.RESET_LATENCY + [(row.div_p, row.dtc_code) for row in rows]
     if len(samples) < len(expected):
         raise CosimError(f"only {len(samples)} divider cycles after reset, {len(expected)} needed")
-    mismatches = sum((row.div_p, row.dtc_code) != sample
-                     for row, sample in zip(expected, samples))
+    mismatches = sum(word != sample for word, sample in zip(expected, samples))
     return mismatches, len(expected)
 
 

@@ -73,13 +73,12 @@ module fridtc_cosim #(
 
   assign rst_div_n = reset_sync[1];
 
-  fridtc_modulator #(
-    .GAIN (GAIN)
-  ) modulator (
+  fridtc_modulator modulator (
     .clk_div  (clk_div),
     .rst_n    (rst_div_n),
     .nint     (5'(NINT)),
     .frac     (frac),
+    .gain     ({GAIN, 6'd0}),
     .acc      (acc),
     .div_p    (div_p),
     .dtc_code (dtc_code)
