@@ -36,9 +36,8 @@ xrq2a qp  vdd vss sky130_fd_pr__res_high_po_0p69 l=1.9  $ 1.4 kOhm, 0.8 V swing 
 xrq2b qn  vdd vss sky130_fd_pr__res_high_po_0p69 l=1.976 $ 4% long, starts the toggle loop
 
 * ---------------------------------------------------------------- mo master, d = mi and q
-* mi is sampled while q is high and a swallow holds q low. Its return delay
-* from q through cml2cmos and the first TSPC cell is 1.4 to 2.1 input periods
-* over the corners, clear of the periods (1 and 3) where both samples miss.
+* mi is sampled while q is high and a swallow holds q low. On the tank, mi
+* changes at least 149 ps from both samples that bound it, at every corner.
 xmt3  t3 nb  vss vss sky130_fd_pr__nfet_01v8     w=2 l=0.3  m=18 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 0.36 mA
 xmk3a x3 tn  t3  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk3h h3 tp  t3  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15      ad=1.74 as=1.74 pd=12.58 ps=12.58
