@@ -212,7 +212,7 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
 
     # word latch: p against the closing of the latch, each latched bit against its cell's samples
     latch_margins = []
-    closing = [t for t in divcount.rising_edges(time, [-v for v in probe["en"]], -half)]
+    closing = divcount.rising_edges(time, [-value for value in probe["en"]], -half)
     for bit in range(4):
         events = inside(transitions(time, probe[f"p{bit}"], half))
         if events:
@@ -237,7 +237,8 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
     steering = min(divcount.level_at(time, probe["mo0"], edge) for edge in swallows)
 
     period = (tank[-1] - tank[0]) / (len(tank) - 1)
-    return dict(counts=cycles, moduli=moduli, errors=errors, period=period, swallow=swallow, steering=steering,
+    return dict(counts=cycles, moduli=moduli, errors=errors, period=period,
+                swallow=swallow, steering=steering,
                 return_taken=return_margins[0], return_added=return_margins[1],
                 latch_taken=min(m[0] for m in latch_margins),
                 latch_added=min(m[1] for m in latch_margins))
