@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from fridtc import modulator
+from fridtc import cosim, modulator
 from fridtc.benches.loop import (BenchError, code_at, count_errors, cycle_frequency, fitted_cells, moduli,
                                  tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
@@ -35,7 +35,7 @@ def test_integer_counts_on_a_fractional_channel_are_errors():
 
 def test_channel_below_30_uses_its_own_integer_part():
     nint, frac = modulator.channel(29.7)
-    measured = [29] + reference(15, nint, frac)
+    measured = [16 + cosim.RESET_WORD[0]] + reference(15, nint, frac)
     assert count_errors(measured, nint, frac, GAIN) == 0
     assert count_errors(measured, 30, FRAC, GAIN) > 0
 

@@ -34,6 +34,8 @@ STEP_AT         = 50e-9
 PRE_RUN         = 30e-9
 CYCLES_RUN      = 10               # reference cycles of the transistor runs started in lock
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
+PRESET_TOLERANCE = 2e-4            # oscillator frequency error left at the first comparison
+PRESET_PASSES   = 3                # check runs of a transistor set-up, two preset corrections
 JOBS            = 3                # ngspice runs side by side, one thread each
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
@@ -318,16 +320,17 @@ def moduli(div_edges, tank_edges):
 def count_errors(measured, nint, frac, gain):
     """Divider intervals that differ from the modulator's moduli, at the best alignment.
 
-    The first intervals after reset run on the reset word (modulus N_int), so up
+    The first intervals after reset run on the modulator's reset word, so up
     to four of them may lead the list, and the rest is matched against the
     reference sequence at every shift within one pattern.
     """
     if len(measured) < 4:
         raise BenchError(f"only {len(measured)} divider intervals to count")
     expected = [step.modulus for step in modulator.sequence(nint, frac, gain, len(measured) + 12)]
+    reset_modulus = 16 + cosim.RESET_WORD[0]
     best = len(measured)
     for reset_cycles in range(5):
-        head = sum(count != nint for count in measured[:reset_cycles])
+        head = sum(count != reset_modulus for count in measured[:reset_cycles])
         for shift in range(10):
             tail = sum(m != e for m, e in zip(measured[reset_cycles:], expected[shift:]))
             best = min(best, head + tail)
@@ -450,26 +453,45 @@ class Setup:
     def in_lock(self, folder, header, vdd):
         """Reference shift and reset release that start the pump in lock.
 
-        The logic is released as in the cycle runs with the pump tied off, so
-        the divider runs its reset word and then the modulator's moduli exactly
-        as it will there. The reference is then placed against the divider
-        edge of the pump's first comparison, with the DTC delay of the code
-        that edge will latch. Returns (ref_delay, release) for no offset; a
-        run adds its offset to ref_delay and keeps release.
+        The logic is released as in the runs that follow with the pump tied
+        off, so the divider runs its reset word and then the modulator's moduli
+        exactly as it will there. The reference is then placed against the
+        divider edge of the pump's first comparison, with the DTC delay of the
+        code that edge will latch. Returns (ref_delay, release) for no offset;
+        a run adds its offset to ref_delay and keeps release.
+
+        On transistors the oscillator in the loop deck runs off the tuning
+        table's frequency at the preset (its loads and start-up differ from the
+        oscillator bench), so the preset is moved by the measured error over
+        the table's gain and the check repeated, at most PRESET_PASSES times.
         """
         if self.locked is None:
             div0, delay = self.pairing(folder, header, vdd)
             code_pre = self.paired[2]
             ref_delay = div0 - delay
             release = ref_delay + 1e-9
-            run = self.run("check", folder, header, vdd, ref_delay, release,
-                           ref_delay + 3 * T_REF + 2e-9, 10, ties={"cp_en": 0})
-            source, ref_d, div, _, _ = edges(run, vdd)
-            # the pump turns on at the falling edge after the first rising one past release
-            compared = source[source > release]
-            if compared.size < 2:
-                raise BenchError(f"{self.name}: the check run ended before the first comparison")
-            source_edge = compared[1]
+            target = self.lock["ratio"] * F_REF
+            for attempt in range(PRESET_PASSES):
+                run = self.run(f"check{attempt}", folder, header, vdd, ref_delay, release,
+                               ref_delay + 3 * T_REF + 2e-9, 10, ties={"cp_en": 0})
+                source, ref_d, div, _, tank = edges(run, vdd)
+                # the pump turns on at the falling edge after the first rising one past release
+                compared = source[source > release]
+                if compared.size < 2:
+                    raise BenchError(f"{self.name}: the check run ended before the first comparison")
+                source_edge = compared[1]
+                if self.kind != "transistor":
+                    break
+                window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
+                if window.size < 3:
+                    raise BenchError(f"{self.name}: no oscillator edges before the first comparison")
+                miss = (window.size - 1) / (window[-1] - window[0]) / target - 1
+                print(f"check{attempt}_{self.name}_frequency_error_ppm = {miss * 1e6:.1f}")
+                if abs(miss) <= PRESET_TOLERANCE or attempt + 1 == PRESET_PASSES:
+                    break
+                vctrl = self.lock["vctrl"] - miss * target / self.lock["kvco"]
+                self.lock = dict(self.lock, vctrl=vctrl)
+                print(f"check{attempt}_{self.name}_preset_v = {vctrl:.4f}")
             div_edge = div[np.argmin(np.abs(div - (source_edge + delay)))]
             code = code_at(run, div_edge - 0.1e-9, vdd)
             dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
@@ -488,18 +510,18 @@ class Setup:
 
 def settle(setup, folder, header, vdd, stop):
     """Lock run from the start error: start error, lock error, final mean error, run folder."""
-    div0, delay = setup.pairing(folder, header, vdd)
-    ref_delay = div0 + START_ERROR - delay
-    run = setup.run("lock", folder, header, vdd, ref_delay, ref_delay + 1e-9, stop, 80)
+    ref_delay, release = setup.in_lock(folder, header, vdd)
+    ref_delay += START_ERROR
+    run = setup.run("lock", folder, header, vdd, ref_delay, release, stop, 80)
     source, ref_d, div, pump_on, _ = edges(run, vdd)
     # with the pump held off, the error is taken where the pump would have started
-    on = pump_on[0] if pump_on.size else ref_delay + 1e-9 + 3 * T_REF
+    on = pump_on[0] if pump_on.size else release + 3 * T_REF
     first = np.searchsorted(ref_d, on)
     if first + 3 > ref_d.size:
         raise BenchError("the lock run ended before the pump could act")
     start = lockmeas.start_error(ref_d[first:], div, cycles=3)
     error = lockmeas.lock_error(setup.oscillator_edges(run, vdd), T_REF, setup.lock["ratio"],
-                                source[-1] + delay)
+                                source[-1] + setup.paired[1])
     errors = lockmeas.pair_errors(ref_d, div)
     np.savetxt(run / "phase_error.txt", np.column_stack([ref_d, errors]),
                header="ref_d edge (s), divider minus reference (s)")
@@ -508,9 +530,8 @@ def settle(setup, folder, header, vdd, stop):
 
 def step(setup, folder, header, vdd):
     """Channel step from 30.3 to 30.32, started in lock."""
-    div0, delay = setup.pairing(folder, header, vdd)
-    ref_delay = div0 - delay
-    run = setup.run("step", folder, header, vdd, ref_delay, ref_delay + 1e-9, STEP_RUN, 60,
+    ref_delay, release = setup.in_lock(folder, header, vdd)
+    run = setup.run("step", folder, header, vdd, ref_delay, release, STEP_RUN, 60,
                     step_at=ref_delay + STEP_AT)
     source, ref_d, div, _, _ = edges(run, vdd)
     errors = lockmeas.pair_errors(ref_d, div)
@@ -671,7 +692,7 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
                                    vdd, runs))
 
     # pre-runs, then every run side by side, the longest first
-    prepared = [] if options.cycles_only else [pool.submit(settling.pairing, folder, header, vdd)]
+    prepared = [] if options.cycles_only else [pool.submit(settling.in_lock, folder, header, vdd)]
     prepared += [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
     for future in prepared:
         future.result()
