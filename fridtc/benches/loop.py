@@ -13,6 +13,7 @@ import numpy as np
 
 from fridtc import corners, cosim, lockmeas, modulator, ngspice
 from fridtc.benches import pfdcp
+from fridtc.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
@@ -36,6 +37,9 @@ CYCLES_RUN      = 10               # reference cycles of the transistor runs sta
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
 PRESET_TOLERANCE = 2e-4            # oscillator frequency error left at the first comparison
 PRESET_PASSES   = 3                # check runs of a transistor set-up, two preset corrections
+ENABLE_MISMATCH = 0.05             # up and down currents 20 ns after the pump's enable
+GAIN_RATIO      = (0.9, 1.1)       # transistor loop gain over the model's, from the lock run
+BB_TRIM_CENTRE  = 32
 JOBS            = 3                # ngspice runs side by side, one thread each
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
@@ -646,7 +650,7 @@ def main(argv=None):
     failed = []
     pool = ThreadPoolExecutor(max_workers=options.jobs)
     try:
-        failed = closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool)
+        failed = closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs, pool)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
         runs.report()
@@ -657,7 +661,76 @@ def main(argv=None):
     return 1 if failed else 0
 
 
-def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
+# ---------------------------------------------------------------- model comparison
+def model_corner(name, vdd, folder):
+    """The edge-by-edge model of this corner, from its own block runs."""
+    from fridtc import modelfit
+    from fridtc.model import Corner
+    parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
+                              folder / "fit", log=lambda line: None)
+    return Corner(parameters)
+
+
+def model_preset(lock):
+    return dict(band=lock["band"], icp_trim=ICP_TRIM_CODE, vctrl=lock["vctrl"],
+                gain=float(lock["gain"]), bb_trim=BB_TRIM_CENTRE)
+
+
+def from_first_comparison(run, rows, vdd):
+    """Rows of a per-cycle file from the pump's first comparison on."""
+    _, _, _, pump_on, _ = edges(run, vdd)
+    if not pump_on.size:
+        raise BenchError(f"the pump never turned on in {run.name}")
+    return rows[rows[:, 0] > pump_on[0]]
+
+
+def compare_lock(corner, lock, lock_run, vdd):
+    """Phase-step figures: model against the settling run from the same state."""
+    from fridtc import modelsim
+    rows = from_first_comparison(lock_run, np.loadtxt(lock_run / "phase_error.txt"), vdd)
+    times, measured = rows[:, 0] - rows[0, 0], rows[:, 1]
+    preset = model_preset(lock)
+    model_times, model, _ = modelsim.lock_run(corner, preset, lock["ratio"], start_error=measured[0],
+                                              cycles=measured.size)
+    scale = modelsim.fit_loop_gain(corner, preset, measured, lock["ratio"], start_error=measured[0])
+    print(f"model_start_error_ps = {model[0] * 1e12:.2f}")
+    print(f"phase_step_error_pct = {modelsim.step_error_pct(model, measured, measured[0]):.2f}")
+    print(f"loop_gain_ratio = {scale:.4f}")
+    print(f"lock_end_offset_ps = {modelsim.end_offset(measured) * 1e12:.2f}")
+    print(f"model_end_offset_ps = {modelsim.end_offset(model) * 1e12:.2f}")
+    print(f"lock_creep_ps_per_us = {modelsim.creep_rate(times, measured) * 1e6:.3f}")
+    print(f"model_creep_ps_per_us = "
+          f"{modelsim.creep_rate(np.asarray(model_times) - model_times[0], model) * 1e6:.3f}")
+    return scale
+
+
+def compare_step(corner, lock, step_run, ratio_step, step_at, vdd):
+    """Frequency-step figure: model against the step run from the same state."""
+    from fridtc import modelsim
+    rows = from_first_comparison(step_run, np.loadtxt(step_run / "frequency.txt"), vdd)
+    measured = rows[:, 1]
+    _, _, model = modelsim.step_run(corner, model_preset(lock), lock["ratio"], ratio_step,
+                                    step_at=step_at - rows[0, 0], cycles=measured.size)
+    size = (ratio_step - lock["ratio"]) * F_REF
+    print(f"freq_step_error_pct = {modelsim.step_error_pct(model, measured, size):.2f}")
+
+
+def compare_cycles(corner, setup, label, first, last):
+    """The model's run of a transistor cycle run, from the same state, beside it."""
+    from fridtc import modelsim
+    _, model, _ = modelsim.lock_run(corner, model_preset(setup.lock), setup.lock["ratio"],
+                                    start_error=first, cycles=CYCLES_RUN)
+    print(f"cycles_{label}_model_last_error_ps = {model[-1] * 1e12:.1f}")
+
+
+def enable_check(folder, vdd):
+    """Up and down pump currents 20 ns after cp_en rises, at the lock voltage."""
+    up, down = pfdcp.enable_currents(folder / "header.spice", folder / "cells.spice",
+                                     folder / "enable", vdd, vdd / 2)
+    return (up - down) / ((up + down) / 2)
+
+
+def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs, pool):
     """Every run of the bench at one corner; returns the reasons it failed."""
     blocks = measure_blocks(header, netlist, folder, vdd, behavioural, pool)
     lock = lock_values(blocks, options.ratio)
@@ -691,6 +764,11 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
+    # model of the corner and the pump's enable, beside the runs
+    comparing = not (behavioural or options.cp_off or options.cycles_only or options.step_only)
+    modelling = pool.submit(model_corner, corner, vdd, folder) if comparing else None
+    enabling = pool.submit(enable_check, folder, vdd) if not behavioural else None
+
     # pre-runs, then every run side by side, the longest first
     prepared = [] if options.cycles_only else [pool.submit(settling.in_lock, folder, header, vdd)]
     prepared += [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
@@ -716,7 +794,7 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
     # lock run
     failed = []
     if locking is None:
-        return failed + cycle_checks(checks)
+        return failed + cycle_checks(checks) + enable_gate(enabling)
     start, error, final, lock_run = locking.result()
     share = abs(final) / start
     where = "the fitted oscillator's event edges" if settling.kind == "fitted" else "lo_p"
@@ -741,12 +819,34 @@ def closed_loop(options, behavioural, vdd, folder, header, netlist, runs, pool):
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
 
     failed += cycle_checks(checks)
+    failed += enable_gate(enabling)
 
-    # model comparison: the transistor trajectories it is held against
-    print(f"lock run phase error per cycle: {lock_run / 'phase_error.txt'}")
-    if step_run is not None:
-        print(f"step run frequency per cycle: {step_run / 'frequency.txt'}")
+    # model against the transistor runs from the same states
+    # A comparison that can't run leaves its rows without a figure, so they fail.
+    try:
+        model = modelling.result()
+        scale = compare_lock(model, lock, lock_run, vdd)
+        if not GAIN_RATIO[0] <= scale <= GAIN_RATIO[1]:
+            failed.append(f"transistor loop gain is {scale:.3f} of the model's "
+                          f"(own check {GAIN_RATIO[0]} to {GAIN_RATIO[1]})")
+        if step_run is not None:
+            compare_step(model, lock, step_run, options.ratio_step, settling.locked[0] + STEP_AT, vdd)
+        for setup, sense, label, future in checks:
+            compare_cycles(model, setup, label, future.result()[3])
+    except (ModelError, lockmeas.MeasurementError, BenchError, ValueError) as error:
+        print(f"model comparison did not run: {error}", file=sys.stderr)
     return failed
+
+
+def enable_gate(enabling):
+    if enabling is None:
+        return []
+    mismatch = enabling.result()
+    print(f"enable_mismatch_pct = {mismatch * 100:.2f}")
+    if abs(mismatch) > ENABLE_MISMATCH:
+        return [f"up and down currents differ by {mismatch * 100:.1f}% 20 ns after the pump's "
+                f"enable (at most {ENABLE_MISMATCH * 100:.0f}%)"]
+    return []
 
 
 if __name__ == "__main__":
