@@ -4,12 +4,12 @@
 .subckt bbpd ref_d div early t0 t1 t2 t3 t4 t5 vdd vss
 
 * ---------------------------------------------------------------- input branches
-xma1 ckb  ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ sets the trim step, 0.46 ps at most at ff
-xma2 ckb  ref_d vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xma1 ckb  ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=14   l=0.15  ad=4.06  as=4.06  pd=28.58 ps=28.58 $ sets the trim step, below 0.5 ps at ff
+xma2 ckb  ref_d vss vss sky130_fd_pr__nfet_01v8 w=7    l=0.15  ad=2.03  as=2.03  pd=14.58 ps=14.58
 xmb1 cks  ckb   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ restores the edge after the trim
 xmb2 cks  ckb   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmd1 divb div   vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ copy of the reference branch
-xmd2 divb div   vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmd1 divb div   vdd vdd sky130_fd_pr__pfet_01v8 w=14   l=0.15  ad=4.06  as=4.06  pd=28.58 ps=28.58 $ copy of the reference branch
+xmd2 divb div   vss vss sky130_fd_pr__nfet_01v8 w=7    l=0.15  ad=2.03  as=2.03  pd=14.58 ps=14.58
 xmd3 dd   divb  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmd4 dd   divb  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmr1 ckr  ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ retiming clock, ref_d falling
@@ -34,7 +34,7 @@ xmc5 vss  c5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.1
 * ---------------------------------------------------------------- trim replica on the divider branch
 * The divider branch carries a copy of the trim array fixed at code 22, so the
 * branches track over corners. Ten codes short of mid-range put the flip at
-* mid-range near the pump's lock point, which sits 2 to 6 ps late.
+* mid-range near the pump's lock point, which sits 0 to 3 ps late.
 xns0 divb vss e0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc0 vss  e0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
 xns1 divb vdd e1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2  ad=0.122 as=0.122 pd=1.42 ps=1.42
