@@ -43,21 +43,28 @@ def trim_steps(codes, delays):
     return mean, min(steps), max(steps)
 
 
-def trim_margin(threshold_ps, lock_ps, codes, delays, mid):
+def trim_scale(threshold_shift, delay_shift):
+    """Threshold shift over the clock delay shift between two trim codes."""
+    if not (delay_shift > 0 and threshold_shift > 0):
+        raise MeasureError("threshold and clock delay must both grow with the trim code")
+    ratio = threshold_shift / delay_shift
+    if not 0.5 < ratio < 1.5:
+        raise MeasureError(f"threshold moves {ratio:.2f} times the clock delay, too far from one to scale by")
+    return ratio
+
+
+def trim_margin(low_ps, high_ps, lock_ps):
     """Trim left at the nearer end once the flop is centred on the lock point.
 
-    threshold_ps is the flip at code mid. More delay on the sampling clock
-    moves the flip later by the same amount. Returns the margin in ps and the
-    code nearest the lock point.
+    low_ps and high_ps are the thresholds at the lowest and highest codes.
     """
-    mean, _, _ = trim_steps(codes, delays)
-    if mean <= 0:
-        raise MeasureError("trim delay does not grow with the code")
-    table = dict(zip(codes, delays))
-    if mid not in table:
-        raise MeasureError(f"code {mid} missing from the trim table")
-    shift = lock_ps - threshold_ps
-    reach = {code: delay - table[mid] for code, delay in table.items()}
-    margin = min(max(reach.values()) - shift, shift - min(reach.values()))
-    code = min(reach, key=lambda key: abs(reach[key] - shift))
-    return margin, code
+    if not high_ps > low_ps:
+        raise MeasureError("the threshold must grow with the trim code")
+    return min(high_ps - lock_ps, lock_ps - low_ps)
+
+
+def centre_code(codes, thresholds, lock_ps):
+    """Code whose threshold lies nearest the lock point."""
+    if len(codes) != len(thresholds) or not codes:
+        raise MeasureError("need matching codes and thresholds")
+    return min(zip(codes, thresholds), key=lambda pair: abs(pair[1] - lock_ps))[0]

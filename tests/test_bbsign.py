@@ -71,38 +71,42 @@ def test_bracket_rejects_no_flip():
 
 
 # ---------------------------------------------------------------- margin
-TABLE_CODES = list(range(8))
-TABLE_DELAYS = [70.0 + 0.5 * code for code in TABLE_CODES]
-
-
-def test_margin_known_answer():
-    # code 4 flips at -1 ps and the pump locks at +0.5 ps: 1.5 ps of 2.0 up, 2.0 down
-    margin, code = bbsign.trim_margin(-1.0, 0.5, TABLE_CODES, TABLE_DELAYS, 4)
-    assert margin == pytest.approx(0.0)
-    assert code == 7
-    margin, code = bbsign.trim_margin(0.0, 0.5, TABLE_CODES, TABLE_DELAYS, 4)
-    assert margin == pytest.approx(1.0)
-    assert code == 5
-
-
-def test_margin_sign_and_nearer_end():
-    late = bbsign.trim_margin(0.0, 1.0, TABLE_CODES, TABLE_DELAYS, 4)
-    early = bbsign.trim_margin(0.0, -1.0, TABLE_CODES, TABLE_DELAYS, 4)
-    assert late == (pytest.approx(0.5), 6)
-    assert early == (pytest.approx(1.0), 2)
-    assert bbsign.trim_margin(1.0, 0.0, TABLE_CODES, TABLE_DELAYS, 4) == early
+def test_margin_known_answer_and_nearer_end():
+    assert bbsign.trim_margin(-10.0, 12.0, 3.0) == pytest.approx(9.0)
+    assert bbsign.trim_margin(-10.0, 12.0, -4.0) == pytest.approx(6.0)
 
 
 def test_margin_outside_the_range_is_negative():
-    margin, code = bbsign.trim_margin(0.0, 5.0, TABLE_CODES, TABLE_DELAYS, 4)
-    assert margin == pytest.approx(-3.5)
-    assert code == 7
+    assert bbsign.trim_margin(-10.0, 12.0, 14.5) == pytest.approx(-2.5)
+    assert bbsign.trim_margin(-10.0, 12.0, -11.0) == pytest.approx(-1.0)
 
 
-def test_margin_rejects_bad_tables():
+def test_margin_rejects_a_reversed_trim():
     with pytest.raises(bbsign.MeasureError):
-        bbsign.trim_margin(0.0, 0.0, TABLE_CODES, TABLE_DELAYS[::-1], 4)
+        bbsign.trim_margin(12.0, -10.0, 0.0)
+
+
+def test_centre_code_picks_the_nearest():
+    codes = [0, 1, 2, 3]
+    thresholds = [-1.0, -0.5, 0.0, 0.5]
+    assert bbsign.centre_code(codes, thresholds, 0.2) == 2
+    assert bbsign.centre_code(codes[::-1], thresholds[::-1], 0.4) == 3
     with pytest.raises(bbsign.MeasureError):
-        bbsign.trim_margin(0.0, 0.0, TABLE_CODES, TABLE_DELAYS, 9)
+        bbsign.centre_code(codes, thresholds[:-1], 0.0)
+
+
+# ---------------------------------------------------------------- scale
+def test_scale_known_answer():
+    assert bbsign.trim_scale(12.75e-12, 13.75e-12) == pytest.approx(12.75 / 13.75)
+    assert bbsign.trim_scale(13.75e-12, 12.75e-12) == pytest.approx(13.75 / 12.75)
+
+
+def test_scale_rejects_sign_and_factor_of_two():
     with pytest.raises(bbsign.MeasureError):
-        bbsign.trim_margin(0.0, 0.0, TABLE_CODES, TABLE_DELAYS[:-1], 4)
+        bbsign.trim_scale(-12.75e-12, 13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(12.75e-12, -13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(27.5e-12, 13.75e-12)
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.trim_scale(6.0e-12, 13.75e-12)

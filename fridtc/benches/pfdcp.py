@@ -21,6 +21,7 @@ LOCK_GHZ      = 3.03
 SEARCH_RUNS   = 3
 SEARCH_CYCLES = 6
 NOMINAL_ICP   = 200e-6
+SLOPE_SPAN    = 1e-12
 FINAL_CYCLES  = 28
 SPUR_CYCLES   = 20
 SAMPLE_RATE   = 50e9
@@ -364,7 +365,8 @@ def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=Non
                          vlock, band, vco, bb_code)
         skews.append(skew)
         charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 2))
-        if run and abs(skews[-1] - skews[-2]) > 0.1e-12:
+        # Runs less than 1 ps apart give a slope made of charge noise, so the last good one stays.
+        if run and abs(skews[-1] - skews[-2]) > SLOPE_SPAN:
             slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
         skew -= charges[-1] / slope
     if not slope > 0 or abs(charges[-1]) > max(0.5 * abs(charges[0]), 2e-15):
@@ -397,7 +399,13 @@ def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
 
 
 def trim_delays(header, cells, folder, vdd, codes=None):
-    """Reference to sampling-clock delay (s) of the flop at each trim code."""
+    """Reference to sampling-clock delay (s) of the flop at each trim code.
+
+    The threshold does not move by exactly this delay (0.93 to 1.28 times
+    from code 32 to code 0 over corners, in trials), so the bench scales the
+    table between thresholds measured at the two ends. The delay to the
+    capture flop's output was no closer (1.31 times at tt).
+    """
     folder = Path(folder)
     count = trim_bits(cells)
     codes = list(range(2 ** count)) if codes is None else list(codes)
@@ -496,12 +504,17 @@ def main(argv=None):
     supply = -(trace["ipfd"] + trace["icp"] + trace["ibias"])[mask]
     power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
 
-    # flop threshold on the same edges, and its trim
-    threshold = flop_threshold(header, cells, folder, vdd, vlock, mid)
+    # flop thresholds at the ends of the trim, on the same edges, and the trim table
+    top = 2 * mid - 1
+    low_end = flop_threshold(header, cells, folder / "code0", vdd, vlock, 0)
+    high_end = flop_threshold(header, cells, folder / f"code{top}", vdd, vlock, top)
     delays = trim_delays(header, cells, folder / "trim", vdd)
+    scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
+    thresholds = list((low_end + (delays - delays[0]) * scale) * 1e12)
     codes = list(range(delays.size))
-    _, _, largest = bbsign.trim_steps(codes, list(delays * 1e12))
-    margin, trim_code = bbsign.trim_margin(threshold * 1e12, lock * 1e12, codes, list(delays * 1e12), mid)
+    _, _, largest = bbsign.trim_steps(codes, thresholds)
+    margin = bbsign.trim_margin(low_end * 1e12, high_end * 1e12, lock * 1e12)
+    trim_code = bbsign.centre_code(codes, thresholds, lock * 1e12)
 
     # enable transient
     enabled_up, enabled_down = enable_currents(header, cells, folder / "enable", vdd, vlock)
@@ -519,9 +532,12 @@ def main(argv=None):
                "kvco_mhz_per_v": gain / 1e6,
                "ripple_uv": amplitude * 1e6,
                "lock_skew_ps": lock * 1e12,
-               "bb_threshold_ps": threshold * 1e12,
+               "bb_threshold_ps": thresholds[mid],
+               "bb_threshold_low_ps": low_end * 1e12,
+               "bb_threshold_high_ps": high_end * 1e12,
                "bb_trim_code": trim_code,
-               "bb_trim_range_ps": (delays.max() - delays.min()) * 1e12,
+               "bb_trim_scale": scale,
+               "bb_trim_range_ps": (high_end - low_end) * 1e12,
                "bb_trim_step_max_ps": largest,
                "residual_charge_fc": residue * 1e15,
                "vlock_v": vlock,
