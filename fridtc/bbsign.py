@@ -23,12 +23,25 @@ def threshold(offsets, early):
     return (low[0] + high[0]) / 2
 
 
-def bracket(offsets, early):
-    """The two neighbouring offsets either side of the single flip."""
-    threshold(offsets, early)
+def flip_region(offsets, early, widest=6.0):
+    """Smallest late and largest early offset, in rising order.
+
+    Close to its threshold a flop can give a decision against the run of its
+    neighbours. The region between the first late and the last early decision
+    holds every such one; it is refused when wider than widest.
+    """
+    if len(offsets) != len(early) or len(offsets) < 2:
+        raise MeasureError("need matching offsets and decisions, two or more")
+    if any(value not in (0, 1) for value in early):
+        raise MeasureError("decisions must be 0 or 1")
     pairs = sorted(zip(offsets, early))
-    index = next(k for k in range(len(pairs) - 1) if pairs[k][1] != pairs[k + 1][1])
-    return pairs[index][0], pairs[index + 1][0]
+    if pairs[0][1] != 1 or pairs[-1][1] != 0:
+        raise MeasureError("no flip from early to late inside the sweep, or the sign is reversed")
+    first_late = min(offset for offset, value in pairs if value == 0)
+    last_early = max(offset for offset, value in pairs if value == 1)
+    if last_early - first_late > widest:
+        raise MeasureError(f"decisions mixed over {last_early - first_late:.2f}, wider than {widest}")
+    return min(first_late, last_early), max(first_late, last_early)
 
 
 def trim_steps(codes, delays):

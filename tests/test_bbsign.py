@@ -59,15 +59,26 @@ def test_trim_steps_reject_bad_tables():
         bbsign.trim_steps([0, 1, 2], [70.0, 71.0])
 
 
-# ---------------------------------------------------------------- bracket
-def test_bracket_around_the_flip():
-    assert bbsign.bracket([-6, -3, 0, 3, 6], [1, 1, 1, 0, 0]) == (0, 3)
-    assert bbsign.bracket([6, 3, 0, -3, -6], [0, 0, 1, 1, 1]) == (0, 3)
+# ---------------------------------------------------------------- flip region
+def test_flip_region_of_a_clean_flip():
+    assert bbsign.flip_region([-6, -3, 0, 3, 6], [1, 1, 1, 0, 0]) == (0, 3)
+    assert bbsign.flip_region([6, 3, 0, -3, -6], [0, 0, 1, 1, 1]) == (0, 3)
 
 
-def test_bracket_rejects_no_flip():
+def test_flip_region_holds_mixed_decisions():
+    assert bbsign.flip_region([-15, -12, -9, -6, -3], [1, 0, 1, 0, 0]) == (-12, -9)
+    assert bbsign.flip_region([-3, -6, -9, -12, -15], [0, 0, 1, 0, 1]) == (-12, -9)
+
+
+def test_flip_region_rejects_reversed_missing_or_wide():
     with pytest.raises(bbsign.MeasureError):
-        bbsign.bracket([-3, 0, 3], [0, 0, 0])
+        bbsign.flip_region([-3, 0, 3], [0, 0, 1])
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.flip_region([-3, 0, 3], [1, 1, 1])
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.flip_region([-12, -9, -3, 0, 3], [1, 0, 0, 1, 0])
+    with pytest.raises(bbsign.MeasureError):
+        bbsign.flip_region([-3, 0], [1, 2])
 
 
 # ---------------------------------------------------------------- margin

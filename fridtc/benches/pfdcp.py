@@ -392,10 +392,12 @@ def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
         offsets += skews
         early += decisions(trace, len(padded), vdd)[SETTLE_CYCLES:]
         if run == 0:
-            low, high = bbsign.bracket(offsets, early)
+            low, high = bbsign.flip_region([value * 1e12 for value in offsets], early)
+            low, high = low * 1e-12, high * 1e-12
             count = int(round((high - low) / FINE_STEP))
             sweeps.append(list(low + FINE_STEP * np.arange(1, count)))
-    return bbsign.threshold([value * 1e12 for value in offsets], early) * 1e-12
+    low, high = bbsign.flip_region([value * 1e12 for value in offsets], early)
+    return (low + high) / 2 * 1e-12
 
 
 def trim_delays(header, cells, folder, vdd, codes=None):
