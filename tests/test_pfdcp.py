@@ -112,6 +112,15 @@ def test_decisions_known_answer():
     assert pfdcp.decisions(flop_trace(levels[::-1]), len(levels), 1.8) == levels[::-1]
 
 
+def test_decisions_at_another_period():
+    levels = [0, 1, 1, 0]
+    data = flop_trace(levels)
+    data["time"] = pfdcp.FIRST_EDGE + (data["time"] - pfdcp.FIRST_EDGE) / 2
+    assert pfdcp.decisions(data, len(levels), 1.8, pfdcp.PERIOD / 2) == levels
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.decisions(data, len(levels), 1.8)
+
+
 def test_decisions_garbled_raises():
     data = flop_trace([1, 0, 1])
     data["early"] = data["early"] * 0 + 0.9
@@ -123,6 +132,59 @@ def test_decisions_garbled_raises():
     broken["early"][5] = numpy.nan
     with pytest.raises(pfdcp.BenchError):
         pfdcp.decisions(broken, 3, 1.8)
+
+
+# ---------------------------------------------------------------- flip refinement
+def test_finer_skews_known_answer():
+    assert pfdcp.finer_skews(-12.0, -6.0, 1.5) == pytest.approx([-10.5e-12, -9e-12, -7.5e-12])
+    assert pfdcp.finer_skews(3.0, 4.5, 0.25) == pytest.approx([3.25e-12, 3.5e-12, 3.75e-12, 4e-12, 4.25e-12])
+    assert pfdcp.finer_skews(3.0, 3.25, 0.25) == []
+
+
+def test_finer_skews_rejects_bad_region():
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.finer_skews(-6.0, -12.0, 1.5)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.finer_skews(-12.0, -6.0, 0.0)
+
+
+# ---------------------------------------------------------------- lock point search
+BBPD = ".subckt bbpd ref div early t0 t1 t2 t3 t4 t5 vdd vss\n.ends\n"
+
+
+def search(monkeypatch, pump):
+    """lock_point on a stand-in pump whose net charge a cycle is pump(skew)."""
+    monkeypatch.setattr(pfdcp, "lock_run", lambda *args, **kwargs: {"skew": args[4]})
+    monkeypatch.setattr(pfdcp, "charge_per_cycle", lambda trace, cycles: pump(trace["skew"]))
+    return pfdcp.lock_point("header", BBPD, "unused", 1.8, 0.9)
+
+
+def test_lock_point_finds_a_balanced_pump(monkeypatch):
+    skew, slope, balanced = search(monkeypatch, lambda skew: 400e-6 * (skew - 3e-12))
+    assert balanced
+    assert skew == pytest.approx(3e-12, abs=0.01e-12)
+    assert slope == pytest.approx(400e-6, rel=1e-6)
+
+    skew, _, balanced = search(monkeypatch, lambda skew: 400e-6 * (skew + 5e-12))
+    assert balanced and skew == pytest.approx(-5e-12, abs=0.01e-12)
+
+
+def test_lock_point_keeps_the_least_charge_of_a_dead_pump(monkeypatch):
+    skew, _, balanced = search(monkeypatch, lambda skew: -150e-15 + 1e-6 * skew)
+    assert not balanced
+    assert skew == pytest.approx(pfdcp.SEARCH_SPAN)
+
+    skew, _, balanced = search(monkeypatch, lambda skew: 100e-15 - 50e-6 * skew)
+    assert not balanced
+    assert skew == 0.0
+
+
+def test_lock_point_passes_a_failed_run_on(monkeypatch):
+    def failed(*args, **kwargs):
+        raise pfdcp.BenchError("run ended early")
+    monkeypatch.setattr(pfdcp, "lock_run", failed)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.lock_point("header", BBPD, "unused", 1.8, 0.9)
 
 
 # ---------------------------------------------------------------- divider source
