@@ -19,12 +19,12 @@ CODE          = 8
 PRESET_SEL    = 5             # 0.50 vdd
 LOCK_GHZ      = 3.03
 SEARCH_RUNS   = 3
-SEARCH_CYCLES = 4
+SEARCH_CYCLES = 3
 NOMINAL_ICP   = 200e-6
 SLOPE_SPAN    = 1e-12
 SEARCH_SPAN   = 1.5e-9        # the divider edge stays after the run start
-FINAL_CYCLES  = 10
-SPUR_CYCLES   = 8
+FINAL_CYCLES  = 8
+SPUR_CYCLES   = 6
 SAMPLE_RATE   = 50e9
 LOCK_STEP     = 20e-12        # longest step of the lock runs
 FLOP_STEP     = 20e-12        # longest step of the flop threshold runs
@@ -33,11 +33,12 @@ CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias", "bbpd")
 
 COARSE_SKEWS  = np.arange(-24, 24.1, 6) * 1e-12
 FLIP_STEPS    = (6.0, 1.5, 0.25)  # ps, coarse sweep then refinements
-FLOP_PERIOD   = 5e-9
+FLOP_PERIOD   = 10e-9
 SETTLE_CYCLES = 1
 DECISION_AT   = 0.9           # of a period after the reference edge
 TRIM_EDGE     = 0.05e-9
 TRIM_STOP     = 0.45e-9
+TRIM_STEP     = 4e-12
 ENABLE_AT     = 5e-9
 ENABLE_WAIT   = 20e-9
 ENABLE_LIMIT  = 5.0           # percent, gated by the loop bench
@@ -434,7 +435,7 @@ def trim_delays(header, cells, folder, vdd, codes=None):
     runs = []
     for code in codes:
         runs += [f"alter vt{bit} dc={level:g}" for bit, level in enumerate(bits(code, count, vdd))]
-        runs += [f"tran 2p {TRIM_STOP:.4e}",
+        runs += [f"tran 2p {TRIM_STOP:.4e} 0 {TRIM_STEP:.3g}",
                  f"meas tran d{code} trig v(ref) val={vdd / 2} rise=1 targ v(xb.cks) val={vdd / 2} rise=1",
                  f"print d{code}"]
     lines = ["* flop trim table",
