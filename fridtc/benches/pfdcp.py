@@ -19,7 +19,7 @@ CODE          = 8
 PRESET_SEL    = 5             # 0.50 vdd
 LOCK_GHZ      = 3.03
 SEARCH_RUNS   = 3
-SEARCH_CYCLES = 3
+SEARCH_CYCLES = 2
 NOMINAL_ICP   = 200e-6
 SLOPE_SPAN    = 1e-12
 SEARCH_SPAN   = 1.5e-9        # the divider edge stays after the run start
@@ -374,7 +374,7 @@ def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=Non
         trace = lock_run(header, cells, folder / f"search{run}", vdd, skew, SEARCH_CYCLES,
                          vlock, band, vco, bb_code)
         skews.append(skew)
-        charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 2))
+        charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 1))
 
         # Runs less than 1 ps apart give a slope made of charge noise, so the last good one stays.
         if run and abs(skews[-1] - skews[-2]) > SLOPE_SPAN:
