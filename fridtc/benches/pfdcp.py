@@ -26,14 +26,17 @@ SEARCH_SPAN   = 1.5e-9        # the divider edge stays after the run start
 FINAL_CYCLES  = 8
 SPUR_CYCLES   = 6
 SAMPLE_RATE   = 50e9
-LOCK_STEP     = 20e-12        # longest step of the lock runs
-FLOP_STEP     = 20e-12        # longest step of the flop threshold runs
 BANDGAP_L     = 259.3         # res_high_po_1p41 length for 60 kohm at tt
 CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias", "bbpd")
 
+# Longer steps are not safe here. At 50 ps the tt ripple came out four times
+# larger, and at 100 ps the code 0 flop threshold moved by about 2.5 ps.
+LOCK_STEP     = 20e-12
+FLOP_STEP     = 20e-12
+
 COARSE_SKEWS  = np.arange(-24, 24.1, 6) * 1e-12
 FLIP_STEPS    = (6.0, 1.5, 0.25)  # ps, coarse sweep then refinements
-FLOP_PERIOD   = 10e-9
+FLOP_PERIOD   = 10e-9         # 5 ns runs moved the code 63 threshold by 0.25 ps at tt
 SETTLE_CYCLES = 1
 DECISION_AT   = 0.9           # of a period after the reference edge
 TRIM_EDGE     = 0.05e-9
