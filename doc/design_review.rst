@@ -132,7 +132,99 @@ The four cases of the second review are listed in the next table.
      - Not built yet (the DTC is not drawn). The configuration is on the
        pending list.
 
-3. Runs outside CI
+3. Reviews of the first closed loop and of the calibrated-loop plan
+-------------------------------------------------------------------
+
+The first closed loop and the plan for the calibrated loop were reviewed in
+the same way. Their findings are listed in the next table, all judged
+serious (R-12 to R-14 concern the DTC layout and come with it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Fault
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - The divider counted 30 for 29 in 22 of 65 intervals in the closed loop
+       (R = 29.70 to 29.72, tt) and 30 for 31 at ss.
+     - The cause was the CML cell's swallow decision on the real tank
+       (doc/failures.rst 5.12); wider mo swing, and the modulus return
+       delayed to the CML cell alone (5.13).
+     - mmd bench at every corner (row divider_count), 40 intervals of each
+       sequence at 6.5 ps, margins printed; a 3.25 ps design run at tt
+       (``make mmd-half``); the loop bench's transistor cycles at 29.7 and
+       30.3.
+   * - R-2
+     - The flop's threshold sat outside the +/- 8 ps skew trim at ss and ff.
+     - Arbiter on two equal capture flops, a trim replica on the divider
+       branch and a 6-bit trim (5.8).
+     - pfdcp bench at every corner (row bb_trim_margin, with the largest trim
+       step printed); the model's calibration at every corner.
+   * - R-3
+     - The lock run ended on the filter's slow tail, and its +41 ps was not
+       split into offset and tail.
+     - The model gives the static offset apart from the tail; CALIBRATE starts
+       only after the lock count.
+     - model bench (lock_offset_ps, lock_tail_ps, creep); loop bench (end
+       offset and creep of model and transistors).
+   * - R-4
+     - The PFD reset pulse is 294 ps at tt and 381 ps at ss against 150 to
+       250 ps.
+     - Not shortened: the kit flip-flop's reset-to-output delay sets most of
+       it. The measured width is carried into the model's pump charge.
+     - pfdcp bench prints pfd_reset_ps at every corner; the model reads the
+       width from its own block run. Listed as pfd_reset_pulse.
+   * - R-5
+     - A 1024-cycle lock window passes a loop slipping every 1515 cycles.
+     - Lock window of 8192 cycles, ACQUIRE timeout above it, a lock_lost
+       within one window counting toward the retry.
+     - logic bench cases with the oscillator railed 2 MHz and 0.5 MHz short
+       (acquire_fail).
+   * - R-6
+     - CALIBRATE ended before the first residue wrap near an integer.
+     - Settling counted in LMS decisions, with four consecutive wraps near an
+       integer (doc/failures.rst 8.4, 8.8).
+     - logic bench cases at 30 + 2^-16, 30 - 2^-7 and 31 - 2^-7 with G started
+       25% high and low, checked when LOCKED is asserted; the model's spur
+       taken from that moment.
+   * - R-7
+     - The model comparison could not see a wrong loop gain.
+     - The loop gain is fitted to the transistor lock transient and compared
+       with the model's (own check 0.9 to 1.1); end offset and creep of both;
+       the model's run of each transistor cycle run beside it.
+     - loop bench at every corner (loop_gain_ratio and the figures beside it).
+   * - R-8
+     - The lock rows passed an open loop once the preset was exact.
+     - The loop bench fails when the mean divider-to-ref_d error over the last
+       20 cycles is above 15% of the start error.
+     - loop bench; ``make loop-cp-off`` (section 4).
+   * - R-9
+     - A keep_band channel write could put the divider one count off the
+       residue.
+     - The channel word is pipelined one stage in the modulator.
+     - logic bench case 30.30 to 30.32 with keep_band; tests/test_rtl.py.
+   * - R-10
+     - The pump's up source was off for over 100 ns after enable.
+     - Servo and dump buffer biased while disabled; cp_en gates the output
+       path only (doc/failures.rst 4.8).
+     - pfdcp bench prints enable_mismatch_pct at every corner; the loop bench
+       fails above 5%; transistor cycles with the reference late and early.
+   * - R-11
+     - CI took 107 minutes on a slower machine.
+     - Settling run off the analog tank, KLU, a corner's runs side by side.
+     - fridtc.cputime in CI's log and the README's total.
+   * - R-15
+     - The DTC code's multiply could not close in one divider cycle at the
+       slow corner once G is a register.
+     - The span 2^16 - lead is registered one edge early, so only the multiply
+       and rounding stay in the cycle.
+     - rtl/fridtc_modulator.sv and tests/test_rtl.py; its timing is closed by
+       the flow, which is not built yet.
+
+4. Runs outside CI
 ------------------
 
 The runs in the next table were made once outside CI, at tt on the schematic.
@@ -160,7 +252,7 @@ The runs in the next table were made once outside CI, at tt on the schematic.
      - the divider counted 30 for 29 in 22 of 65 intervals (mean modulus 29.81), so the case
        stays open; the divider bench counts the same word sequence right with a sine source
 
-4. Logic bridges in the loop deck
+5. Logic bridges in the loop deck
 ---------------------------------
 
 Every bridge between the logic's cosimulation and the analog blocks is listed

@@ -118,6 +118,38 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    mismatch at code 15 with the output at 1.4 V, and an lvt up source latched
    the servo. Fix: one lvt input pair with lvt loads and a push-pull output.
 
+4.8 Up source off for over 100 ns after enable
+   cp_en forced the servo output to the rail, so after enable the servo
+   slewed the up source on over more than 100 ns at ss while the idle down
+   current pulled dump to ground. 20 ns after enable the up current was 3.0 uA
+   against 201 uA down at tt, and -0.1 uA against 170 uA at ss. The first lock
+   transient at ss undershot the control voltage by 280 mV. Fix: the servo and
+   the dump buffer stay biased while the pump is disabled, and cp_en opens
+   series switches in the output path only. Up and down are now within 1.1% of
+   each other 20 ns after enable at every corner.
+
+4.9 Enable switches moved the pump's lock point
+   The series enable switches added a drop in the output path that the
+   replica did not see, and a lock-point search without the oscillator gave
+   +20 ps at tt. Fix: always-on copies of the enable switches in the dump
+   paths and scaled copies in the replica (+6.4 ps by the same search).
+
+4.10 No model bin for an lvt pfet switch at l = 0.15
+   ngspice found no valid model for the first lvt enable switch. Fix: w = 24,
+   l = 0.35.
+
+4.11 Up source in triode while disabled
+   With only the series switches open, the up source fell into triode while
+   disabled and came back 2.0% low 20 ns after enable at tt (195.5 against
+   199.5 uA). Fix: each source has a path into dump while the pump is
+   disabled.
+
+4.12 Lock-point search scattered by charge noise
+   A search that moved the divider edge within one run scattered the charge
+   of single cycles by about 1 fC, and at ff two points less than 1 ps apart
+   gave the slope the wrong sign. Fix: each search run holds one skew, and the
+   search keeps its last slope unless two runs are more than 1 ps apart.
+
 5. Divider and bang-bang flop
 ----------------------------
 
@@ -156,19 +188,57 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    CML master outputs moved the output edge. Fix: separate modulus copies and
    narrow word switches away from the master outputs; the spread is about 1 ps.
 
-5.8 Bang-bang threshold outside the skew trim at ss and ff (open)
-   The kit flip-flop's setup time and the MOS-capacitor trim both move with the
-   corner, so the decision threshold sits at -11 ps at ss and +6.2 ps at ff,
-   beyond the +/- 8 ps trim. A replica data load made it worse (about -30 ps at
-   ss). Not fixed; a symmetric sampler or a wider trim is the next attempt.
+5.8 Bang-bang threshold outside the skew trim at ss and ff
+   The kit flip-flop's setup time moves with the corner, and only the clock
+   branch carried the trim load, so the decision threshold sat at -11 ps at ss
+   and +6.2 ps at ff, beyond the +/- 8 ps trim. A replica data load made it
+   worse (about -30 ps at ss). Fix: two equal capture flops, one clocked by
+   each edge, feed a cross-coupled NAND2 arbiter, the divider branch carries a
+   copy of the trim array fixed at code 22, and the trim grows to 6 bits. 9.3,
+   9.2 and 8.9 ps of trim are left at tt, ss and ff once the flop is centred on
+   the pump's lock point (pfdcp bench, schematic).
+
+5.9 Arbiter read before it had settled
+   Read three gates after both edges, an arbiter that had not resolved close
+   edges kept its rest state, which reads as "reference first", and the
+   threshold sat at -4.1 ps at tt. Fix: the arbiter is read nine inverters
+   after both edges (-1.1 ps at tt, -1.6 ps at ss).
+
+5.10 Trim delay did not predict the threshold
+   The threshold moved 0.93 to 1.30 times the sampling clock's delay,
+   depending on the corner. Fix: the thresholds are measured at codes 0 and
+   63, and the trim's delay table is scaled between them.
+
+5.11 Trim step 0.553 ps at ff
+   With 12/6 um input inverters one trim step moved the threshold 0.553 ps at
+   ff. Fix: 14/7 um, which gives at most 0.46 ps at every corner.
+
+5.12 Swallow of the first cell lost at ss on the oscillator's tank
+   Driven by the oscillator's own tank (1.17 V differential at ss), the CML
+   cell lost every swallow at ss, so 29 was counted as 28 and 31 as 30 (24 of
+   80 intervals, 6.5 ps step). The tail node of the q master sat near 0.5 V,
+   so the devices that mo steers worked in triode, and the 0.4 V swing of mo,
+   which sagged to about 0.27 V as the mo slave entered hold, left the normal
+   path on. The master closed only 16 mV towards the swallow. Fix: the mo
+   slave loads are about 1.8 kOhm (l = 2.7, 0.65 V swing), and the master now
+   closes at least 274 mV towards the swallow at every corner.
+
+5.13 Modulus return 69 ps after its sample at ff
+   Once the swallow held, mi0 reached the CML cell only 69 ps after the sample
+   before it at ff, short of the 80 ps target. Fix: two inverters of 0.35 um
+   devices delay the return to the CML cell alone, and out is driven from the
+   node ahead of them. On the tank the return margin is at least 149 ps at
+   every corner.
 
 6. Loop logic in the simulator
 ------------------------------
 
 6.1 d_cosim hangs with more than 32 output bits
    A d_cosim instance with 33 output bits never left the first time point.
-   The logic wrapper keeps exactly 32 output bits, and the bring-up divider
-   (bench only) borrows the vco_en bit.
+   Band, trims, preset and oscillator enable are constant in the loop runs and
+   are tied off in the deck by the kit tie cell, so the wrapper drives only
+   cp_en, div_p and dtc_code (14 bits), plus the fitted divider's output in
+   the settling run.
 
 6.2 One Icarus instance a run
    A second d_cosim instance on Icarus reports that the VVP simulation has
@@ -203,15 +273,15 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    driven by the tie cell (conb_1) that synthesis maps constants to, the two
    bench-driven inputs go through 1 kOhm, and the run uses device bypass.
 
-7.4 Divider count in the loop deck depends on the time step (open)
+7.4 Divider count in the loop deck depended on the time step
    In the closed loop on transistors a 31 was counted as 32 at R = 30.3 with a
    10 ps longest step, and at 6.5 ps in a 0.7 us step run at R = 29.7 about a
-   third of the 29s were counted as 30. The same run at 5 ps counted right,
-   and the divider bench counts the same word sequences right with a sine
-   source at 8.4 ps. The ten transistor cycles of the loop bench count right at
-   tt, but at ss they counted every interval as 30, losing both 31s. Not fixed: whether the divider has too little timing margin with the
-   oscillator's own tank waveform, or the count is a numerical artefact of the
-   step, is not settled yet.
+   third of the 29s were counted as 30; at ss the ten transistor cycles lost
+   both 31s. The cause was the marginal swallow decision of the CML cell
+   (5.12), which the tank-driven mmd bench showed at ss; at tt a decision that
+   close is the likely reason the count moved with the step. The mmd bench now
+   counts both sequences right at every corner, at 6.5 ps and at 3.25 ps (tt),
+   and the loop bench's transistor cycles count right at 29.7 and 30.3.
 
 7.5 Fitted divider applied the word one cycle early
    The bench-only counting divider raised its output in the middle of the
@@ -227,3 +297,122 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    was not found and the cosimulation ran with no inputs or outputs. Fix: the
    loop deck names the compiled logic by a lower-case path relative to its run
    folder, and the deck generator refuses a path that ngspice would change.
+
+7.7 Fitted settling run stepped at the tank's rate
+   The fitted oscillator drove the analog tank through a dac_bridge, and the
+   divider read it back through a B-source and an adc_bridge, so its 3 GHz
+   square wave set a 9.6 ps mean step for the whole settling run. Fix: the
+   oscillator's event output feeds the counting divider directly, the tank is
+   at rest, the output buffer is left out of the settling run, and its lock
+   error is read at the oscillator's events. The tt lock run fell from 198 596
+   to 99 192 time points, and KLU saved a further 29% in a 0.1 us trial.
+
+7.8 Transistor cycles did not start in lock
+   The cycle runs paired the reference with a divider edge from a pre-run held
+   in reset. After release the divider keeps its reset word for two or three
+   intervals, each 0.3 (R = 30.3) or 0.7 (R = 29.7) of an oscillator period
+   short of the channel, so the pump's first comparison saw the reference 241
+   to 644 ps late in every run. Fix: a check run with the logic released and
+   the pump off finds the divider edge of the first comparison and the code it
+   latches, and the reference is placed on that edge.
+
+7.9 Preset oscillator runs fast in the transistor cycles
+   At the preset control voltage the oscillator in the loop deck ran at 3.0366
+   to 3.0388 GHz against 3.030 GHz at tt, because its loads and start-up differ
+   from the oscillator bench whose table sets the preset. The divider drifted
+   25 to 40 ps a cycle, so a run started 60 ps early turned late within two
+   cycles and the control voltage fell in the early runs too. Fix: the check
+   run measures the oscillator's frequency before the first comparison, and
+   the preset moves by that error over the table's gain until the error is
+   below 200 ppm (at most two corrections).
+
+7.10 Modulator reset word changed the run placement
+   The rewritten modulator resets div_p to 14 (divide by 30) and the code to
+   0, where the first one reset to N_int and the gain word. The settling and
+   step runs took the DTC delay from a pre-run held in reset, so their start
+   error moved by up to the code's whole span. Fix: every run is placed by the
+   check run of 7.8, and the count check takes the reset word's modulus.
+
+
+8. Loop logic
+-------------
+
+Every run named here is the logic in Icarus against the edge-by-edge model.
+
+8.1 Channel and gain words lost while the divider clock was stopped
+   Words written before enable crossed to the divider domain as a toggle, and
+   toggled twice (the write, then the start) while the oscillator was off. The
+   toggles cancelled, so the modulator ran at 30 + 0 and G never loaded, and
+   the band search counted 1036 where 1024 was right. Fix: a request and
+   acknowledge handshake, in which a held request carries the newest word.
+
+8.2 Count windows one cycle short
+   The window counter was loaded with N - 1, so every 256-, 1024- and
+   16384-cycle count ran one reference cycle short and read low. Fix: windows
+   of exactly N cycles.
+
+8.3 Near-integer LMS stalled 9.7% off
+   At 30 - 2^-7 the transients after each residue wrap dragged the 256-edge
+   skew mean, so the flop sat saturated on the same side before and after each
+   wrap. Fix: the 48 edges after each wrap are left out of the skew mean, and
+   once settled the skew is decided once a wrap.
+
+8.4 LOCKED declared 9.3% off at 30 + 2^-10
+   64 LMS decisions equalled one wrap, so one quiet wrap passed the settling
+   test. Fix: G must also hold within one code over four consecutive wraps,
+   counted only once the skew has settled.
+
+8.5 Integer channels never left CALIBRATE
+   With no noise on the flop's sign, the skew trim dithered between two codes
+   for ever. Fix: a step back against the last one counts as settled.
+
+8.6 Railed oscillator ended in band_fail, not acquire_fail
+   The retried neighbour band is 1.8% off at mid-rail, beyond the band check.
+   Fix: the retry skips the band check.
+
+8.7 Near-integer gain limit-cycled about 60 codes at 2^-16
+   32-edge windows took in the loop's overshoot lobe after a wrap, and a fixed
+   wide step swung G past its target. Fix: 16-edge windows and one step a wrap
+   that starts at 32 codes and halves on each reversal, down to half a code.
+
+8.8 LOCKED with G unchanged at 30 + 2^-16
+   Wraps seen while the skew was still moving counted toward settling, so a
+   gain word started 25% high was declared settled. Fix: those wraps no longer
+   count (the change of 8.4).
+
+8.9 Bench cases that tested the wrong event
+   A slip of one oscillator cycle is not a count slip, so the slip case now
+   slips one reference cycle, and coincident divider edges are kicked 1 ns
+   apart. A DTC scaled to 0.5 still spans a period at tt, so the short-DTC case
+   scales it to 0.8 of one period.
+
+9. Loop model
+-------------
+
+9.1 Flop threshold deck took 7 CPU-minutes
+   Trim transients at a 1 ps step ran in a deck that also held nine flops.
+   Fix: the trim runs have their own single-flop deck with three narrowing
+   sweeps of seven points.
+
+9.2 Flop sweep found no flip at ss
+   Each sweep was narrowed on the skew measured at the pins, which is offset
+   from the source skew. Fix: the sweeps narrow in source skew.
+
+9.3 Near-integer LMS never settled in a noiseless model
+   Every decision in a wrap window agreed, so the gain word sat in a limit
+   cycle. Fix: 0.3 ps rms of decision noise on the flop, taken from the
+   jitter budget (not measured).
+
+9.4 Bandwidth at R = 29.6 read 0.816 MHz
+   Straight lines between tuning points 0.15 V apart stepped the local gain.
+   Fix: a monotone cubic (PCHIP) fit of each band, which gives 0.898 MHz.
+
+9.5 Phase margin read +358 degrees
+   The phase of the swapped-filter fault wrapped. Fix: the phase is unwrapped
+   from 1 kHz.
+
+9.6 A failed channel voided every figure of the bench
+   A channel that could not calibrate made the bench exit 1, and sign-off
+   discarded all its figures. Fix: such a channel leaves its row without a
+   figure, so the row fails, and the bench exits non-zero only when a block run
+   or the fit fails.
