@@ -88,14 +88,16 @@ the sign of edge k and its residue taken at edge k+1. On an integer channel G
 is held. Near an integer (a residue wrap every 128 edges or fewer) only the 16
 edges before and the 16 edges after each wrap are used. Each wrap then gives
 one sign, which moves G by a step that starts at 32 codes and halves on every
-reversal down to mu. G counts as settled when it has moved by less than one
-code over the last 64 decisions, and near an integer over the last four
-wraps as well.
+reversal down to half a code. G counts as settled when it has moved by less
+than one code over the last 64 decisions, and near an integer over the last
+four wraps seen with the skew settled as well.
 
 The skew loop moves the trim one step against the share of early decisions
-when that share leaves 3/8 to 5/8, over 256 edges, or near an integer over
-the edges between wraps less the 48 after each wrap. A step back against the
-previous one counts as settled.
+when that share leaves 3/8 to 5/8 over 256 edges. Near an integer the 48
+edges after each wrap are left out, and once the trim has settled it is
+decided once a wrap, so that it alternates between wraps. A step back against
+the previous one counts as settled, because the sign in the model carries
+little noise.
 
 5. Registers
 ============
