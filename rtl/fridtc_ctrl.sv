@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module fridtc_ctrl #(
-  parameter int          BB_TRIM_BITS = 5,
+  parameter int          BB_TRIM_BITS = 6,
   parameter int          PRESET_WAIT  = 256,        // filter preset settling, reference cycles
   parameter int          BAND_WAIT    = 16,         // divider settling after a band change
   parameter logic [10:0] TRIM_TARGET  = 11'd973,    // 20 * 16384-cycle count step for 0.66 mA*MHz/V

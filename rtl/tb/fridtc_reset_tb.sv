@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module fridtc_reset_tb;
+module fridtc_reset_tb #(
+  parameter int BB_TRIM_BITS = 6
+);
 
   localparam real REF_PERIOD = 10.0;
   localparam real DIV_PERIOD = 9.9;
@@ -26,7 +28,7 @@ module fridtc_reset_tb;
   logic [3:0]  div_p;
   logic [2:0]  band;
   logic [3:0]  icp_trim;
-  logic [4:0]  bb_trim;
+  logic [BB_TRIM_BITS-1:0] bb_trim;
   logic        preset_en;
   logic [3:0]  preset_sel;
   logic        cp_en;
@@ -37,7 +39,7 @@ module fridtc_reset_tb;
   int          checks;
   int          cycles;
 
-  fridtc_ctrl dut (.*);
+  fridtc_ctrl #(.BB_TRIM_BITS(BB_TRIM_BITS)) dut (.*);
 
   // ------------------------------------------------------------ clocks
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
