@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module fridtc_tracking #(
-  parameter int          BB_TRIM_BITS = 5,
+  parameter int          BB_TRIM_BITS = 6,
   parameter logic [14:0] GAIN_RESET   = 15'd19968,   // 312.0, 330 ps over a 1.06 ps step
   parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
   parameter int          WINDOW       = 16,          // edges either side of a wrap, inside the first lobe of the loop's step response
@@ -58,6 +58,8 @@ module fridtc_tracking #(
   logic signed [8:0] window_net;
   logic              wrap_done;
   logic [1:0]        wrap_sign;
+  logic              wrap_flat;
+  logic              flat_early;
   logic [1:0]        last_sign;
   logic [3:0]        near_shift;
   logic signed [16:0] gain_next;
@@ -78,6 +80,9 @@ module fridtc_tracking #(
   logic              skew_skip;
   logic              skew_last_up;
   logic              skew_stepped;
+  logic              skew_flat;
+  logic              step_down;
+  logic              step_up;
 
   // ------------------------------------------------------------ operands
   // bb_early read at divider edge k+1 is the sign of edge k, and the residue
@@ -148,6 +153,14 @@ module fridtc_tracking #(
   assign wrap_done  = near_integer && after_open && after_count == 7'(WINDOW - 1);
   assign wrap_sign  = window_net >= 9'sd8 ? 2'b01 : window_net <= -9'sd8 ? 2'b11 : 2'b00;
   assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
+
+  // The residue sign flips at the wrap, so a flop that reads the same on
+  // every edge of both windows gives a net of zero. Such a wrap shows a phase
+  // offset beyond the flop's reach, not a right G, and restarts the settling
+  // count.
+  assign wrap_flat  = (before_ones == '0 && after_ones + 7'(decision) == 7'(WINDOW)) ||
+                      (before_ones == 7'(WINDOW) && after_ones + 7'(decision) == '0);
+  assign flat_early = (before_ones == 7'(WINDOW)) ? !residue[15] : residue[15];
 
   always_comb begin
     step_valid  = 1'b0;
@@ -222,7 +235,11 @@ module fridtc_tracking #(
       gain_mark <= gain;
       wraps     <= '0;
     end else if (step_valid) begin
-      if (gain_drift >= 17'sd64 || gain_drift <= -17'sd64) begin
+      if (near_integer && wrap_flat) begin
+        decisions <= '0;
+        wraps     <= '0;
+        gain_mark <= 15'(gain_next);
+      end else if (gain_drift >= 17'sd64 || gain_drift <= -17'sd64) begin
         decisions <= '0;
         wraps     <= '0;
         gain_mark <= 15'(gain_next);
@@ -268,6 +285,12 @@ module fridtc_tracking #(
   assign skew_decide = (near_integer && skew_settled) ? wrap && edges_now != '0
                                                       : edges_now == 17'(SKEW_BLOCK);
 
+  // A flat wrap moves the trim one step against the flop's reading, so the
+  // threshold comes back inside the phase excursion of the wraps.
+  assign skew_flat   = wrap_done && wrap_flat && !skew_decide;
+  assign step_down   = skew_decide ? too_early : skew_flat && flat_early;
+  assign step_up     = skew_decide ? too_late  : skew_flat && !flat_early;
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       bb_trim      <= BB_TRIM_BITS'(1 << (BB_TRIM_BITS - 1));
@@ -290,19 +313,19 @@ module fridtc_tracking #(
       skew_ones    <= '0;
       skew_settled <= 1'b0;
       skew_stepped <= 1'b0;
-    end else if (skew_decide) begin
+    end else if (skew_decide || skew_flat) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b1;
       // A step back against the last one also counts as settled: without
       // noise on the sign the trim dithers about the threshold for ever.
-      if (too_early) begin
+      if (step_down) begin
         skew_settled <= skew_last_up && skew_stepped;
         skew_last_up <= 1'b0;
         skew_stepped <= 1'b1;
         if (bb_trim != '0) bb_trim <= bb_trim - 1'b1;
         if (bb_trim <= BB_TRIM_BITS'(1)) trim_limit <= 1'b1;
-      end else if (too_late) begin
+      end else if (step_up) begin
         skew_settled <= !skew_last_up && skew_stepped;
         skew_last_up <= 1'b1;
         skew_stepped <= 1'b1;
