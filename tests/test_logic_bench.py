@@ -36,9 +36,9 @@ def test_case_names_are_unique_and_runnable():
 
 # ---------------------------------------------------------------- helpers
 def test_output_word_fields():
-    word = 1 << 32 | 1 << 31 | 5 << 25 | 17 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
+    word = 45 << 28 | 1 << 27 | 1 << 26 | 5 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
     assert cases.decode(word) == {"dtc_code": 300, "div_p": 15, "band": 3, "icp_trim": 9,
-                                  "bb_trim": 17, "preset_sel": 5, "preset_en": 0, "cp_en": 0,
+                                  "bb_trim": 45, "preset_sel": 5, "preset_en": 0, "cp_en": 0,
                                   "vco_en": 1, "locked": 1}
 
 
@@ -97,7 +97,7 @@ def test_case_of_a_missing_corner_is_a_miss(tmp_path, capsys):
 
 
 def test_case_without_result_is_a_miss(tmp_path):
-    record = logic.run_case(tmp_path, "cold_nokit_30.3", tmp_path)
+    record = logic.run_case(tmp_path, "cold_nokit_30.3", tmp_path, 6)
     assert record["passed"] is False
     assert "no result" in record["detail"]
 
@@ -114,6 +114,8 @@ def test_short_case_passes_and_the_late_sign_fails(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
     folder = tmp_path / "fault"
     folder.mkdir()
-    logic.build(folder, root=copy)
-    record = logic.run_case(folder, "sign_30.5_g1.2", corners)
+    loaded, _ = logic.load_corners(["sign_30.5_g1.2"], corners, folder / "corners")
+    bits = logic.trim_bits(loaded)
+    logic.build(folder, bits, root=copy)
+    record = logic.run_case(folder, "sign_30.5_g1.2", folder / "corners", bits)
     assert not record["passed"]

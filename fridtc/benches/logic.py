@@ -4,13 +4,14 @@
 import argparse
 import json
 import os
+import pickle
 import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fridtc import rtl
+from fridtc import model, rtl
 
 BENCH    = rtl.RTL / "tb" / "fridtc_logic_tb.sv"
 TOP      = "fridtc_logic_tb"
@@ -70,22 +71,60 @@ def find(name):
 
 
 # ---------------------------------------------------------------- runs
-def build(folder, root=rtl.ROOT):
+def trim_bits(corners):
+    """Skew trim width of the model's flop, which must agree across corners."""
+    widths = set()
+    for name, corner in corners.items():
+        codes = len(corner.trim_delay)
+        if codes < 2 or codes & (codes - 1):
+            raise ValueError(f"corner {name}: a flop trim table of {codes} codes")
+        widths.add(codes.bit_length() - 1)
+    if len(widths) != 1:
+        raise ValueError(f"flop trim widths {sorted(widths)} differ between corners")
+    return widths.pop()
+
+
+def load_corners(names, source, folder):
+    """Corner parameters of the cases, loaded once and stored for the case processes.
+
+    Loading fits the tuning curves with scipy, whose import alone costs a case
+    process several seconds, so each case unpickles the fitted corner instead.
+    Returns (loaded corners, misses by case name).
+    """
+    loaded, missing = {}, {}
+    for name in names:
+        corner = find(name)["corner"]
+        path = source / f"model_{corner}.json"
+        if corner not in loaded and path.is_file():
+            loaded[corner] = model.Corner.load(path)
+        if corner not in loaded:
+            missing[name] = f"no model parameters in {path}"
+    if not loaded:
+        raise FileNotFoundError(f"no model parameters in {source} for any case")
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner, parameters in loaded.items():
+        with open(folder / f"model_{corner}.pickle", "wb") as stored:
+            pickle.dump(parameters, stored)
+    return loaded, missing
+
+
+def build(folder, bits, root=rtl.ROOT):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     runner.build(sources=[*rtl.sources(root), BENCH], hdl_toplevel=TOP,
+                 parameters={"BB_TRIM_BITS": bits},
                  build_dir=folder / "build", always=True, log_file=folder / "build.log")
     return runner
 
 
-def run_case(folder, name, corners):
+def run_case(folder, name, corners, bits):
     """One case in its own process; returns its result record."""
     out = folder / name
     out.mkdir(parents=True, exist_ok=True)
     result = out / "result.json"
     result.unlink(missing_ok=True)
     command = [sys.executable, "-m", "fridtc.benches.logic", "--child", name,
-               "--folder", str(folder), "--corners", str(corners)]
+               "--folder", str(folder), "--corners", str(corners), "--trim-bits", str(bits)]
     with open(out / "case.log", "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=rtl.ROOT)
     try:
@@ -97,14 +136,15 @@ def run_case(folder, name, corners):
     return record
 
 
-def child(name, folder, corners):
+def child(name, folder, corners, bits):
     from cocotb_tools.runner import get_runner
     out = folder / name
     runner = get_runner("icarus")
     runner.test(test_module="fridtc.benches.logic_cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                 build_dir=folder / "build", test_dir=out, results_xml=str(out / "results.xml"),
                 extra_env={"FRIDTC_CASE": name, "FRIDTC_RESULT": str(out / "result.json"),
-                           "FRIDTC_CORNERS": str(corners), "PYTHONPATH": str(rtl.ROOT),
+                           "FRIDTC_CORNERS": str(corners), "FRIDTC_TRIM_BITS": str(bits),
+                           "PYTHONPATH": str(rtl.ROOT),
                            "COCOTB_TRUST_INERTIAL_WRITES": "1"},
                 log_file=out / "sim.log")
     return 0
@@ -117,23 +157,19 @@ def main(argv=None):
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--child", help=argparse.SUPPRESS)
+    parser.add_argument("--trim-bits", type=int, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     corners = Path(args.corners).resolve()
     if args.child:
-        return child(args.child, folder, corners)
+        return child(args.child, folder, corners, args.trim_bits)
 
     names = args.case or [item["name"] for item in CASES]
+    stored = folder / "corners"
     try:
-        missing = {}
-        for name in names:
-            path = corners / f"model_{find(name)['corner']}.json"
-            if not path.is_file():
-                missing[name] = f"no model parameters in {path}"
-        if len(missing) == len(names):
-            raise FileNotFoundError(f"no model parameters in {corners} for any case")
-        folder.mkdir(parents=True, exist_ok=True)
-        build(folder)
+        loaded, missing = load_corners(names, corners, stored)
+        bits = trim_bits(loaded)
+        build(folder, bits)
     except Exception as failure:
         print(f"logic bench failed: {failure}", file=sys.stderr)
         return 1
@@ -141,7 +177,7 @@ def main(argv=None):
     def one(name):
         if name in missing:
             return dict(name=name, passed=False, detail=missing[name])
-        return run_case(folder, name, corners)
+        return run_case(folder, name, stored, bits)
 
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         records = list(pool.map(one, names))
@@ -152,6 +188,7 @@ def main(argv=None):
         verdict = "pass" if record["passed"] else "MISS"
         print(f"case {record['name']:<24} {verdict}  {record.get('detail', '')}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bb_trim_bits = {bits}")
     print(f"cases = {len(records)}")
     print(f"failures = {failures}")
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

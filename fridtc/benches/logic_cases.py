@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 import json
 import os
+import pickle
 import statistics
 from collections import deque
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ReadOnly, Timer
-from cocotb.utils import get_sim_time
+from cocotb import simulator
+from cocotb.triggers import ReadOnly, Timer, ValueChange
+from cocotb.utils import get_sim_steps, get_sim_time
 
 from fridtc import model
 from fridtc.benches.logic import find
@@ -38,9 +40,9 @@ def read_word(handle):
 
 def decode(word):
     return {"dtc_code": word & 0x1FF, "div_p": (word >> 9) & 0xF, "band": (word >> 13) & 0x7,
-            "icp_trim": (word >> 16) & 0xF, "bb_trim": (word >> 20) & 0x1F,
-            "preset_sel": (word >> 25) & 0xF, "preset_en": (word >> 29) & 1,
-            "cp_en": (word >> 30) & 1, "vco_en": (word >> 31) & 1, "locked": (word >> 32) & 1}
+            "icp_trim": (word >> 16) & 0xF, "preset_sel": (word >> 20) & 0xF,
+            "preset_en": (word >> 24) & 1, "cp_en": (word >> 25) & 1, "vco_en": (word >> 26) & 1,
+            "locked": (word >> 27) & 1, "bb_trim": (word >> 28) & 0xFF}
 
 
 def ctrl_word(enable=1, keep_band=0, lms_en=1, skew_en=1, mu=2, restart=0):
@@ -63,7 +65,7 @@ class Harness:
     def __init__(self, dut, plant):
         self.dut = dut
         self.plant = plant
-        self.origin = get_sim_time("ps")
+        self.origin = round(get_sim_time("ps"))
         self.now = self.origin
         self.writes = deque()
         self.apb_phase = 0
@@ -80,9 +82,26 @@ class Harness:
         self.locked_seen = False
         self.trace = []
         self.status = {"state": "RESET", **{name: 0 for name in FLAGS}}
+        self.pins = {name: getattr(dut, name)._handle.set_signal_val_int for name in
+                     ("bb_early", "ref_kick", "div_kick", "psel", "penable", "pwrite", "paddr", "wake")}
+        self.outputs = dut.outputs._handle.get_signal_val_binstr
+        self.prdata = dut.prdata._handle.get_signal_val_binstr
+        self.decoded = {}
+        self.steps = int(get_sim_steps(1, "ps"))
+        self.wake = 0
+        self.wait = 0
 
     async def edge(self):
-        dut = self.dut
+        edge = self._schedule()
+        await Timer(self.wait, "ps")
+        self._kick(edge)
+        await ReadOnly()
+        self._sample()
+        return edge
+
+    # ------------------------------------------------------------ one edge
+    def _schedule(self):
+        """The plant's next edge for the outputs now held; sets the wait to it in ps."""
         edge = self.plant.next_edge(self.word)
         due = self.origin + round(edge.time_s * 1e12)
         # An instant slip gives two divider edges at once; the second is
@@ -90,47 +109,57 @@ class Harness:
         if edge.kind == "div":
             due = max(due, self.last_div + 1000)
             self.last_div = due
-        wait = max(due - self.now, 1)
-        await Timer(wait, "ps")
-        self.now += wait
+        self.wait = max(due - self.now, 1)
+        self.now += self.wait
+        return edge
+
+    def _kick(self, edge):
         if edge.bb_early != self.bb_early:
             self.bb_early = edge.bb_early
-            dut.bb_early.value = edge.bb_early
+            self.pins["bb_early"](0, edge.bb_early)
         if edge.kind == "ref":
             self.apb()
             self.ref_level ^= 1
-            dut.ref_kick.value = self.ref_level
+            self.pins["ref_kick"](0, self.ref_level)
             self.ref_edges += 1
             self.last_ref = edge.time_s + self.plant.dtc[self.word["dtc_code"]]
         else:
             self.div_level ^= 1
-            dut.div_kick.value = self.div_level
+            self.pins["div_kick"](0, self.div_level)
             self.div_edges += 1
             if self.last_ref is not None:
                 self.error = edge.time_s - self.last_ref
                 if self.errors is not None:
                     self.errors.append(self.error)
-        await ReadOnly()
-        self.word = decode(read_word(dut.outputs))
-        self.locked_seen |= bool(self.word["locked"])
-        return edge
+
+    def _sample(self):
+        bits = self.outputs()
+        word = self.decoded.get(bits)
+        if word is None:
+            try:
+                word = decode(int(bits, 2))
+            except ValueError:
+                raise Miss(f"unknown logic output {bits}") from None
+            self.decoded[bits] = word
+        self.word = word
+        self.locked_seen |= bool(word["locked"])
 
     def apb(self):
-        dut = self.dut
+        pins = self.pins
         if self.apb_phase == 0 and self.writes:
             address, data = self.writes.popleft()
-            dut.psel.value = 1
-            dut.pwrite.value = 1
-            dut.paddr.value = address
-            dut.pwdata.value = data
+            pins["psel"](0, 1)
+            pins["pwrite"](0, 1)
+            pins["paddr"](0, address)
+            self.dut.pwdata.value = data
             self.apb_phase = 1
         elif self.apb_phase == 1:
-            dut.penable.value = 1
+            pins["penable"](0, 1)
             self.apb_phase = 2
         elif self.apb_phase == 2:
-            dut.psel.value = 0
-            dut.penable.value = 0
-            dut.pwrite.value = 0
+            pins["psel"](0, 0)
+            pins["penable"](0, 0)
+            pins["pwrite"](0, 0)
             self.apb_phase = 0
 
     def write(self, address, data):
@@ -154,28 +183,109 @@ class Harness:
         if self.apb_phase != 0:
             return self.status
         word = await self.read(STATUS)
-        state = STATES[word & 7] if (word & 7) < len(STATES) else f"state {word & 7}"
-        if state != self.status["state"]:
-            count = await self.read(COUNT)
-            self.trace.append(f"{self.ref_edges} {state} band {self.word['band']} "
-                              f"icp_trim {self.word['icp_trim']} preset_sel {self.word['preset_sel']} "
-                              f"counts {count & 0xFFFF} {count >> 16}")
-        self.status = {"state": state, **{name: (word >> bit) & 1 for name, bit in FLAGS.items()}}
+        if self._status_state(word) != self.status["state"]:
+            self._trace_state(word, await self.read(COUNT))
+        self._set_status(word)
         return self.status
+
+    @staticmethod
+    def _status_state(word):
+        return STATES[word & 7] if (word & 7) < len(STATES) else f"state {word & 7}"
+
+    def _trace_state(self, word, count):
+        self.trace.append(f"{self.ref_edges} {self._status_state(word)} band {self.word['band']} "
+                          f"icp_trim {self.word['icp_trim']} preset_sel {self.word['preset_sel']} "
+                          f"counts {count & 0xFFFF} {count >> 16}")
+
+    def _set_status(self, word):
+        self.status = {"state": self._status_state(word),
+                       **{name: (word >> bit) & 1 for name, bit in FLAGS.items()}}
 
     def failed(self):
         return [name for name in FAILS if self.status[name]]
 
     async def run(self, cycles, until=None):
-        """Edges for up to cycles reference cycles, or until until(self) holds."""
-        end = self.ref_edges + cycles
-        while self.ref_edges < end:
-            edge = await self.edge()
-            if edge.kind == "ref" and self.ref_edges % POLL == 0:
-                await self.poll()
-            if until is not None and until(self):
-                return True
-        return False
+        """Edges for up to cycles reference cycles, or until until(self) holds.
+
+        The edges run on bare simulator callbacks rather than awaited triggers,
+        because the task switch of every trigger costs more than the edge. The
+        task sleeps on the wake pin until the run ends.
+        """
+        if cycles <= 0:
+            return False
+        self.end = self.ref_edges + cycles
+        self.until = until
+        self.found = False
+        self.failure = None
+        self._next()
+        await ValueChange(self.dut.wake)
+        if self.failure is not None:
+            raise self.failure
+        return self.found
+
+    def _guard(self, step, *args):
+        try:
+            step(*args)
+        except BaseException as failure:
+            self.failure = failure
+            self._finish(False)
+
+    def _next(self):
+        edge = self._schedule()
+        simulator.register_timed_callback(self.wait * self.steps, self._guard, self._fire, edge)
+
+    def _fire(self, edge):
+        self._kick(edge)
+        simulator.register_readonly_callback(self._guard, self._settled, edge)
+
+    def _settled(self, edge):
+        self._sample()
+        if edge.kind == "ref" and self.ref_edges % POLL == 0 and self.apb_phase == 0:
+            self._address(STATUS)
+        else:
+            self._after_edge()
+
+    def _after_edge(self):
+        if self.until is not None and self.until(self):
+            self._finish(True)
+        elif self.ref_edges >= self.end:
+            self._finish(False)
+        else:
+            self._next()
+
+    # The STATUS read of a poll lies 1 ps after the edge, as an awaited read does.
+    def _address(self, address, status=None):
+        self.now += 1
+        simulator.register_timed_callback(self.steps, self._guard, self._set_address, address, status)
+
+    def _set_address(self, address, status):
+        self.pins["paddr"](0, address)
+        simulator.register_readonly_callback(self._guard, self._polled, address, status)
+
+    def _polled(self, address, status):
+        bits = self.prdata()
+        try:
+            word = int(bits, 2)
+        except ValueError:
+            raise Miss(f"unknown logic output {bits}") from None
+        if address == STATUS:
+            if self._status_state(word) != self.status["state"]:
+                self._address(COUNT, word)
+                return
+            self._set_status(word)
+        else:
+            self._trace_state(status, word)
+            self._set_status(status)
+        self._after_edge()
+
+    def _finish(self, found):
+        self.found = found
+        self.now += 1
+        simulator.register_timed_callback(self.steps, self._wake)
+
+    def _wake(self):
+        self.wake ^= 1
+        self.pins["wake"](0, self.wake)
 
     async def settle_writes(self):
         while self.writes or self.apb_phase:
@@ -198,13 +308,18 @@ class Harness:
 # ---------------------------------------------------------------- helpers
 def corner_of(spec):
     folder = Path(os.environ["FRIDTC_CORNERS"])
-    return model.Corner.load(folder / f"model_{spec['corner']}.json")
+    with open(folder / f"model_{spec['corner']}.pickle", "rb") as stored:
+        return pickle.load(stored)
 
 
 def true_gain(plant, ratio):
     """DTC steps in one oscillator period at the channel."""
     lsb = (plant.dtc[511] - plant.dtc[0]) / 511
     return 1 / (ratio * plant.corner.f_ref) / lsb
+
+
+def trim_centre():
+    return 1 << (int(os.environ["FRIDTC_TRIM_BITS"]) - 1)
 
 
 def fastest_order(corner):
@@ -273,7 +388,7 @@ async def case_gain(h, spec):
     expected = true_gain(h.plant, spec["ratio"])
     await start(h, spec, spec["ratio"], gain=expected * spec["gain_start"],
                 ctrl={"mu": spec.get("mu", 2)}, band=nearest_band(h.plant.corner, spec["ratio"]),
-                trim=(8, 16))
+                trim=(8, trim_centre()))
     cycles = await lock(h, spec.get("limit", LOCK_LIMIT))
     found = await h.gain()
     check_gain(found, expected)
@@ -297,7 +412,7 @@ async def case_band(h, spec):
     ratio = round(target / corner.f_ref * 65536) / 65536
     # the pump trim is forced, so gain calibration (covered by the cold
     # cases) is skipped
-    await start(h, spec, ratio, trim=(8, 16))
+    await start(h, spec, ratio, trim=(8, trim_centre()))
     cycles = await lock(h)
     if h.word["band"] != faster:
         raise Miss(f"band {h.word['band']} kept where band {faster} is nearest (R = {ratio:.5f})")
@@ -323,7 +438,7 @@ async def case_change(h, spec):
 
 async def case_keep_band(h, spec):
     await start(h, spec, spec["ratio"], ctrl={"keep_band": 1},
-                band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
+                band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
     await lock(h)
     await h.run(2000)
     h.errors = []
@@ -346,7 +461,7 @@ async def case_keep_band(h, spec):
 
 
 async def case_railed(h, spec):
-    await start(h, spec, spec["ratio"], trim=(8, 16))
+    await start(h, spec, spec["ratio"], trim=(8, trim_centre()))
     await h.run(LOCK_LIMIT, lambda h: h.status["acquire_fail"] or h.failed())
     await h.poll()
     held = await h.run(0)
@@ -358,7 +473,7 @@ async def case_railed(h, spec):
 
 
 async def case_dtc_short(h, spec):
-    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
+    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
     await h.run(LOCK_LIMIT, lambda h: h.failed() or h.word["locked"])
     await h.poll()
     if h.locked_seen:
@@ -369,7 +484,7 @@ async def case_dtc_short(h, spec):
 
 
 async def case_slip(h, spec):
-    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, 16))
+    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
     await lock(h)
     await h.run(9000)
     # one reference cycle of phase, which the count difference must see

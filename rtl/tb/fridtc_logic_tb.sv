@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module fridtc_logic_tb;
+module fridtc_logic_tb #(
+  parameter int BB_TRIM_BITS = 6
+);
 
   localparam real REF_HIGH = 5.0;
   localparam real DIV_HIGH = 0.5;
@@ -19,6 +21,7 @@ module fridtc_logic_tb;
   logic        pwrite   = 1'b0;
   logic [4:0]  paddr    = '0;
   logic [31:0] pwdata   = '0;
+  logic        wake     = 1'b0;   // toggled by the testbench when a run of edges ends
 
   logic        clk_ref  = 1'b0;
   logic        clk_div  = 1'b0;
@@ -29,15 +32,15 @@ module fridtc_logic_tb;
   logic [3:0]  div_p;
   logic [2:0]  band;
   logic [3:0]  icp_trim;
-  logic [4:0]  bb_trim;
+  logic [BB_TRIM_BITS-1:0] bb_trim;
   logic        preset_en;
   logic [3:0]  preset_sel;
   logic        cp_en;
   logic        vco_en;
   logic        locked;
-  logic [39:0] outputs;
+  logic [35:0] outputs;
 
-  fridtc_ctrl dut (.*);
+  fridtc_ctrl #(.BB_TRIM_BITS(BB_TRIM_BITS)) dut (.*);
 
   // Each kick toggles and gives one rising edge 1 ps later, so bb_early and
   // the APB inputs written with the kick are settled at the edge.
@@ -51,7 +54,8 @@ module fridtc_logic_tb;
     clk_div <= #(DIV_HIGH) 1'b0;
   end
 
-  assign outputs = {3'd0, locked, vco_en, cp_en, preset_en, preset_sel, bb_trim,
+  // the trim sits on top, so its width moves no other field
+  assign outputs = {8'(bb_trim), locked, vco_en, cp_en, preset_en, preset_sel,
                     icp_trim, band, div_p, dtc_code};
 
 endmodule
