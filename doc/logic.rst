@@ -25,7 +25,8 @@ new channel word always enters the carry one edge before the residue.
 ========
 
 The logic has the ports in the next table. The skew trim width is the
-parameter ``BB_TRIM_BITS`` (5 by default).
+parameter ``BB_TRIM_BITS`` (6 by default, to match the flop's trim ports
+t0 to t5). The trim leaves reset at its centre code, 32 for 6 bits.
 
 =========================  =========  =============================================
 Port                       Direction  Description
@@ -92,6 +93,13 @@ reversal down to half a code. G counts as settled when it has moved by less
 than one code over the last 64 decisions, and near an integer over the last
 four wraps seen with the skew settled as well.
 
+A wrap whose windows show the flop reading the same on every edge, before and
+after the wrap, is flat. Because the residue sign flips at the wrap, a flat
+wrap sums to zero and would pass for a settled G, although it only shows that
+the phase sits beyond the flop's reach. A flat wrap therefore restarts the
+settling count and moves the skew trim one step against the flop's reading,
+so that the threshold comes back inside the phase excursion of the wraps.
+
 The skew loop moves the trim one step against the share of early decisions
 when that share leaves 3/8 to 5/8 over 256 edges. Near an integer the 48
 edges after each wrap are left out, and once the trim has settled it is
@@ -128,7 +136,11 @@ The reset bench (``reset``) runs the logic in Icarus through reset, 400
 reference cycles after an enable and a second reset, and counts the outputs
 that are X or Z. The logic bench (``logic``) runs the RTL in Icarus under
 cocotb against the edge-by-edge model of a corner and closes every loop of the
-logic around it. Its cases are listed in ``fridtc/benches/logic.py``. A case
+logic around it. Its cases are listed in ``fridtc/benches/logic.py``. The
+bench builds the logic with the trim width of the model's flop table, which
+must be the same in every corner, and prints it as ``bb_trim_bits``. Each case
+runs in its own process, two at a time, and ``bench_cpu_s`` sums the CPU time
+of all of them. A case
 that fails stays in the list and counts in ``failures``. The logic fault
 ``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
 fail the bench.
