@@ -86,6 +86,10 @@ class Harness:
                      ("bb_early", "ref_kick", "div_kick", "psel", "penable", "pwrite", "paddr", "wake")}
         self.outputs = dut.outputs._handle.get_signal_val_binstr
         self.prdata = dut.prdata._handle.get_signal_val_binstr
+        # Written straight to the simulator: inside a bare callback cocotb
+        # still takes the phase of the last awaited trigger, which may be
+        # read-only, and refuses the write.
+        self.pwdata = dut.pwdata._handle.set_signal_val_binstr
         self.decoded = {}
         self.steps = int(get_sim_steps(1, "ps"))
         self.wake = 0
@@ -151,7 +155,7 @@ class Harness:
             pins["psel"](0, 1)
             pins["pwrite"](0, 1)
             pins["paddr"](0, address)
-            self.dut.pwdata.value = data
+            self.pwdata(0, f"{data:032b}")
             self.apb_phase = 1
         elif self.apb_phase == 1:
             pins["penable"](0, 1)
