@@ -11,7 +11,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fridtc import model, rtl
+from fridtc import rtl
+
+# One BLAS thread: the pool that numpy starts spins on every core it finds and
+# burns more CPU than the fits it serves. The case processes inherit this.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 BENCH    = rtl.RTL / "tb" / "fridtc_logic_tb.sv"
 TOP      = "fridtc_logic_tb"
@@ -91,6 +96,7 @@ def load_corners(names, source, folder):
     process several seconds, so each case unpickles the fitted corner instead.
     Returns (loaded corners, misses by case name).
     """
+    from fridtc import model
     loaded, missing = {}, {}
     for name in names:
         corner = find(name)["corner"]
