@@ -79,6 +79,28 @@ def test_railed_channel_sits_above_its_window(tmp_path):
     assert min(abs(ratio * corner.f_ref - top - 2e6) for top in tops) < 1.0
 
 
+def test_trim_width_follows_the_flop_table(tmp_path):
+    corners = write_corners(tmp_path)
+    loaded = {name: model.Corner.load(corners / f"model_{name}.json") for name in ("tt", "ss")}
+    assert logic.trim_bits(loaded) == 5
+    loaded["ss"].trim_delay = loaded["ss"].trim_delay * 2
+    with pytest.raises(ValueError, match="differ"):
+        logic.trim_bits(loaded)
+    loaded["tt"].trim_delay = loaded["tt"].trim_delay + loaded["tt"].trim_delay[:16]
+    with pytest.raises(ValueError, match="48 codes"):
+        logic.trim_bits(loaded)
+
+
+def test_corners_are_stored_once_and_a_garbled_file_fails(tmp_path):
+    corners = write_corners(tmp_path / "corners")
+    loaded, missing = logic.load_corners(["slip", "cold_ss_30.3"], corners, tmp_path / "stored")
+    assert sorted(loaded) == ["ss", "tt"] and not missing
+    assert sorted(path.name for path in (tmp_path / "stored").iterdir()) == ["model_ss.pickle", "model_tt.pickle"]
+    (corners / "model_tt.json").write_text("{")
+    with pytest.raises(ValueError):
+        logic.load_corners(["slip"], corners, tmp_path / "again")
+
+
 # ---------------------------------------------------------------- runs
 def test_missing_corner_files_fail(tmp_path, capsys):
     assert logic.main(["--folder", str(tmp_path), "--corners", str(tmp_path / "none"),
