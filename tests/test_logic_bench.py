@@ -36,9 +36,9 @@ def test_case_names_are_unique_and_runnable():
 
 # ---------------------------------------------------------------- helpers
 def test_output_word_fields():
-    word = 1 << 32 | 1 << 31 | 5 << 25 | 17 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
+    word = 45 << 28 | 1 << 27 | 1 << 26 | 5 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
     assert cases.decode(word) == {"dtc_code": 300, "div_p": 15, "band": 3, "icp_trim": 9,
-                                  "bb_trim": 17, "preset_sel": 5, "preset_en": 0, "cp_en": 0,
+                                  "bb_trim": 45, "preset_sel": 5, "preset_en": 0, "cp_en": 0,
                                   "vco_en": 1, "locked": 1}
 
 
@@ -79,6 +79,28 @@ def test_railed_channel_sits_above_its_window(tmp_path):
     assert min(abs(ratio * corner.f_ref - top - 2e6) for top in tops) < 1.0
 
 
+def test_trim_width_follows_the_flop_table(tmp_path):
+    corners = write_corners(tmp_path)
+    loaded = {name: model.Corner.load(corners / f"model_{name}.json") for name in ("tt", "ss")}
+    assert logic.trim_bits(loaded) == 5
+    loaded["ss"].trim_delay = loaded["ss"].trim_delay * 2
+    with pytest.raises(ValueError, match="differ"):
+        logic.trim_bits(loaded)
+    loaded["tt"].trim_delay = loaded["tt"].trim_delay + loaded["tt"].trim_delay[:16]
+    with pytest.raises(ValueError, match="48 codes"):
+        logic.trim_bits(loaded)
+
+
+def test_corners_are_stored_once_and_a_garbled_file_fails(tmp_path):
+    corners = write_corners(tmp_path / "corners")
+    loaded, missing = logic.load_corners(["slip", "cold_ss_30.3"], corners, tmp_path / "stored")
+    assert sorted(loaded) == ["ss", "tt"] and not missing
+    assert sorted(path.name for path in (tmp_path / "stored").iterdir()) == ["model_ss.pickle", "model_tt.pickle"]
+    (corners / "model_tt.json").write_text("{")
+    with pytest.raises(ValueError):
+        logic.load_corners(["slip"], corners, tmp_path / "again")
+
+
 # ---------------------------------------------------------------- runs
 def test_missing_corner_files_fail(tmp_path, capsys):
     assert logic.main(["--folder", str(tmp_path), "--corners", str(tmp_path / "none"),
@@ -97,7 +119,7 @@ def test_case_of_a_missing_corner_is_a_miss(tmp_path, capsys):
 
 
 def test_case_without_result_is_a_miss(tmp_path):
-    record = logic.run_case(tmp_path, "cold_nokit_30.3", tmp_path)
+    record = logic.run_case(tmp_path, "cold_nokit_30.3", tmp_path, 6)
     assert record["passed"] is False
     assert "no result" in record["detail"]
 
@@ -114,6 +136,8 @@ def test_short_case_passes_and_the_late_sign_fails(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
     folder = tmp_path / "fault"
     folder.mkdir()
-    logic.build(folder, root=copy)
-    record = logic.run_case(folder, "sign_30.5_g1.2", corners)
+    loaded, _ = logic.load_corners(["sign_30.5_g1.2"], corners, folder / "corners")
+    bits = logic.trim_bits(loaded)
+    logic.build(folder, bits, root=copy)
+    record = logic.run_case(folder, "sign_30.5_g1.2", folder / "corners", bits)
     assert not record["passed"]
