@@ -429,14 +429,23 @@ class Setup:
             self.cells = cell_text(netlist, [])
             self.vvp = cosim.compile_logic(logic_folder, **self.params)
             self.tmax = T_STEP
+        # The check run holds the pump off inside the logic, so its netlist equals the runs
+        # it places: a tie cell in place of the cp_en port cell changed the numerics enough
+        # for the divider to come out of start-up one oscillator period apart.
+        held = dict(self.params, CP_EN=0)
+        if kind == "fitted" or (kind == "bringup" and "mmd" in behavioural):
+            self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", top="loop_behav",
+                                                extra=[BEHAVIOURAL / "loop_behav.sv"], **held)
+        else:
+            self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", **held)
         self.paired = None
         self.locked = None
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
-            ties=None):
+            ties=None, held=False):
         name = f"{label}_{self.name}"
         # relative, because ngspice lowers the case of an absolute path in a model line
-        vvp = os.path.relpath(self.vvp, folder / name)
+        vvp = os.path.relpath(self.vvp_held if held else self.vvp, folder / name)
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
@@ -457,7 +466,7 @@ class Setup:
     def in_lock(self, folder, header, vdd):
         """Reference shift and reset release that start the pump in lock.
 
-        The logic is released as in the runs that follow with the pump tied
+        The logic is released as in the runs that follow with the pump held
         off, so the divider runs its reset word and then the modulator's moduli
         exactly as it will there. The reference is then placed against the
         divider edge of the pump's first comparison, with the DTC delay of the
@@ -477,7 +486,7 @@ class Setup:
             target = self.lock["ratio"] * F_REF
             for attempt in range(PRESET_PASSES):
                 run = self.run(f"check{attempt}", folder, header, vdd, ref_delay, release,
-                               ref_delay + 3 * T_REF + 2e-9, 10, ties={"cp_en": 0})
+                               ref_delay + 3 * T_REF + 2e-9, 10, held=True)
                 source, ref_d, div, _, tank = edges(run, vdd)
                 # the pump turns on at the falling edge after the first rising one past release
                 compared = source[source > release]
