@@ -138,9 +138,9 @@ vctrl, gain word in DTC steps per period, bb_trim).
 ----------
 
 The model figures of the three corners are given in the next table. All come from the model
-fitted to schematic block runs. The tt column is the ``signoff sim`` run of the model bench; the
-ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.json`` and
-``model_ff.json``, which ``python3 -m fridtc.modelfit ss ff`` wrote from the same block runs.
+fitted to schematic block runs. The tt and ss columns are ``signoff sim`` runs of the model
+bench. The ff column is the model part of the bench run on ``tests/cases/model_ff.json``, which
+``python3 -m fridtc.modelfit ss ff`` wrote from the same block runs.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +151,15 @@ ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.
      - ff
    * - Bandwidth, worst channel (MHz)
      - 0.898
-     - 0.918, 27 of 30 channels
+     - none, 3 of 30 channels fail the calibration
      - 0.874
    * - Bandwidth, lowest to highest (MHz)
      - 0.898 to 1.024
-     - 0.918 to 1.033
+     - 0.918 to 1.033 on the calibrated channels
      - 0.874 to 1.002
    * - Phase margin, lowest (deg)
      - 60.07
-     - 57.25
+     - 57.25 on the calibrated channels
      - 60.32
    * - Channels failing the gain calibration
      - 0
@@ -183,11 +183,11 @@ ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.
      - -16.2
    * - Block runs (CPU s)
      - 641
-     - 729
+     - 788
      - 752
    * - Model runs (CPU s)
      - 260
-     - 24, stopped at the failed calibrations
+     - 35, stopped at the failed calibrations
      - 28, stopped at the failed calibrations
 
 At ss three channels (R = 29.755, 30.364 and 30.400) lock below 0.6 V, where the oscillator
@@ -196,3 +196,7 @@ the logic's floor of 35.4, so GAIN_CAL raises trim_fail. At ss the flop threshol
 below the pump's lock point and the trim reaches 5.6 ps above code 16; at ff it sits 9.4 ps above
 and the trim reaches 8.9 ps below. The skew loop runs into the end of the trim on every spur
 channel, and the calibration fails there as it would on the chip.
+
+The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
+``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97
+degrees, and 14 of the 30 spur channels lost lock during calibration.
