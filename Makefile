@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd pfdcp plot-lock model-cases model-tt
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd pfdcp plot-lock logic reset model-cases model-tt
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -70,6 +70,13 @@ loop-step-29:
 
 plot-lock:
 	$(PYTHON) -m fridtc.plots lock build/work/loop/tt/lock_fitted
+
+# ---------------------------------------------------------------- loop logic
+logic:
+	$(PYTHON) -m fridtc.benches.logic --folder build/work/logic/bench
+
+reset:
+	$(PYTHON) -m fridtc.benches.reset --folder build/work/reset
 
 # ---------------------------------------------------------------- loop model
 model-cases:
