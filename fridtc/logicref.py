@@ -8,10 +8,12 @@ GAIN_ONE      = 64                    # the gain word holds 6 fraction bits
 GAIN_MAX      = 511 * GAIN_ONE
 GAIN_RESET    = 19968                 # 312.0
 NEAR_LIMIT    = 512                   # a wrap every 128 edges or fewer
-WRAP_WINDOW   = 32                    # LMS edges taken either side of a wrap
-WIDE_STEP     = 24                    # a wrap window this one-sided steps four times further
+WRAP_WINDOW   = 16                    # LMS edges taken either side of a wrap
+NEAR_SHIFT_START = 11                 # first near-integer step, 32 codes
+NEAR_SHIFT_END   = 5                  # last near-integer step, half a code
+MU_RESET      = 2
+TRIM_BITS     = 6
 SKEW_BLOCK    = 256
-SKEW_LIMIT    = 32
 SETTLE_DECISIONS = 64
 SETTLE_WRAPS  = 4
 LOCK_WINDOW   = 8192
@@ -87,22 +89,20 @@ def gain_calibration(count, chosen_count):
 class DividerLogic:
     """Modulator, DTC code, sign-sign LMS of the gain word and the skew loop.
 
-    The gain and skew steps follow rtl/fridtc_tracking.sv. Its wide wrap step
-    (four times a window of 24 or more net decisions) is taken only with
-    wide_steps: in the model it holds the gain word in a limit cycle of 6 to 16
-    codes at a = 2^-14 and below.
+    The gain and skew steps follow rtl/fridtc_tracking.sv edge for edge, with
+    its register reset values (mu = 2, trim at the centre code).
 
     on_div(bb_early) runs at every clk_div rising edge and returns the words
     (div_p, dtc_code) for the outputs; bb_trim and gain are read as fields.
     """
 
-    def __init__(self, ratio, gain=GAIN_RESET, bb_trim=16, mu=2, wide_steps=False):
+    def __init__(self, ratio, gain=GAIN_RESET, bb_trim=None, mu=MU_RESET, trim_bits=TRIM_BITS):
         self.nint, self.frac = modulator.channel(ratio)
         self.frac_next = self.frac
         self.gain = int(gain)
         self.mu = min(int(mu), 4)
-        self.wide_steps = wide_steps
-        self.bb_trim = int(bb_trim)
+        self.trim_max = 2 ** trim_bits - 1
+        self.bb_trim = 2 ** (trim_bits - 1) if bb_trim is None else int(bb_trim)
         self.lms_run = False
         self.skew_run = False
         self.acc = 0
@@ -110,11 +110,16 @@ class DividerLogic:
         self.residue_last = 0
         self.integer = self.frac == 0
         self.near = not self.integer and (self.frac <= NEAR_LIMIT or ACC - self.frac <= NEAR_LIMIT)
-        self.history = []
-        self.after = None
+        self.history = [0] * WRAP_WINDOW
+        self.filled = 0
         self.before_ones = 0
+        self.after_ones = 0
+        self.after_count = 0
+        self.after_open = False
+        self.near_shift = NEAR_SHIFT_START
+        self.last_sign = 0
         self.decisions = 0
-        self.mark = self.gain
+        self.mark = GAIN_RESET
         self.wraps = 0
         self.skew_edges = 0
         self.skew_ones = 0
@@ -129,17 +134,55 @@ class DividerLogic:
         return min(511, (self.gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
 
     def start(self, lms=True, skew=True):
+        """Run bits raised after a stop: counts restart from the present gain word."""
         self.lms_run, self.skew_run = lms, skew
         self.decisions, self.mark, self.wraps = 0, self.gain, 0
-        self.history, self.after = [], None
+        self.filled, self.after_open, self.after_count = 0, False, 0
+        self.near_shift, self.last_sign = NEAR_SHIFT_START, 0
 
     def on_div(self, bb_early):
         decision = int(bb_early == (self.residue >> 15))
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
-        self._gain_step(decision, wrap)
+
+        # wrap window, from the registers before this edge
+        near_run = self.lms_run and self.near
+        wrap_done = near_run and self.after_open and self.after_count == WRAP_WINDOW - 1
+        after_all = self.after_ones + decision
+        window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
+        wrap_sign = 1 if window_net >= 8 else -1 if window_net <= -8 else 0
+        wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
+                    (self.before_ones == WRAP_WINDOW and after_all == 0)
+        flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)
+
+        # gain step
+        step, count = 0, 0
+        if self.lms_run and not self.integer:
+            if not self.near:
+                step, count = (1 << self.mu) * (1 if decision else -1), 1
+            elif wrap_done:
+                step, count = wrap_sign * (1 << self.near_shift), 2 * WRAP_WINDOW
+
+        # skew decision
         skip = self.near and (wrap or self.since_wrap != 3 * WRAP_WINDOW)
-        self._skew_step(bb_early, skip)
+        edges_now = self.skew_edges + (not skip)
+        ones_now = self.skew_ones + int(not skip and bb_early)
+        too_early = ones_now * 8 > edges_now * 5
+        too_late = ones_now * 8 < edges_now * 3
+        if self.near and self.skew_settled:
+            decide = wrap and edges_now != 0
+        else:
+            decide = edges_now == SKEW_BLOCK
+        skew_flat = wrap_done and wrap_flat and not decide
+        step_down = too_early if decide else skew_flat and flat_early
+        step_up = too_late if decide else skew_flat and not flat_early
+
+        settled_before = self.skew_settled
+        self._window_update(decision, wrap, near_run)
+        self._shift_update(wrap_done, wrap_sign, near_run)
+        if count:
+            self._gain_update(step, count, wrap_flat, settled_before)
+        self._skew_update(decide or skew_flat, step_down, step_up, edges_now, ones_now)
         self.since_wrap = 0 if wrap else min(self.since_wrap + 1, 3 * WRAP_WINDOW)
 
         # the residue of edge k is the sum written at edge k-1
@@ -156,80 +199,76 @@ class DividerLogic:
             raise ValueError(f"a step to {ratio} changes the integer part")
         self.frac_next = frac
 
-    def _gain_step(self, decision, wrap):
-        step, count = 0, 0
-        if self.lms_run and not self.integer:
-            if not self.near:
-                step, count = (1 if decision else -1), 1
-            else:
-                step, count = self._wrap_window(decision, wrap)
-        if count:
-            if self.wide_steps and self.near and abs(step) >= WIDE_STEP:
-                step *= 4
-            new = self.gain + step * (1 << self.mu)
-            drift = new - self.mark
-            if new <= 0:
-                self.gain, self.gain_limit = 0, True
-            elif new >= GAIN_MAX:
-                self.gain, self.gain_limit = GAIN_MAX, True
-            else:
-                self.gain = new
-            if abs(drift) >= GAIN_ONE:
-                self.decisions, self.wraps, self.mark = 0, 0, new
-            else:
-                self.decisions += count
-                if self.near:
-                    self.wraps = min(self.wraps + 1, 15)
-
-    def _wrap_window(self, decision, wrap):
-        """Sum of 2 * WRAP_WINDOW decisions around a wrap, returned when the window closes."""
-        result = (0, 0)
-        if self.after is not None:
-            self.after[0] += decision
-            self.after[1] += 1
-            if self.after[1] == WRAP_WINDOW:
-                ones = self.before_ones + self.after[0]
-                result = (2 * ones - 2 * WRAP_WINDOW, 2 * WRAP_WINDOW)
-                self.after = None
-        elif wrap and len(self.history) == WRAP_WINDOW:
+    def _window_update(self, decision, wrap, near_run):
+        if not near_run:
+            self.filled, self.after_open, self.after_count = 0, False, 0
+            return
+        if self.after_open:
+            self.after_ones += decision
+            self.after_count += 1
+            if self.after_count == WRAP_WINDOW:
+                self.after_open = False
+        elif wrap and self.filled == WRAP_WINDOW:
             self.before_ones = sum(self.history)
-            self.after = [decision, 1]
-        self.history = (self.history + [decision])[-WRAP_WINDOW:]
-        return result
+            self.after_ones, self.after_count, self.after_open = decision, 1, True
+        self.history = self.history[1:] + [decision]
+        self.filled = min(self.filled + 1, WRAP_WINDOW)
 
-    def _skew_step(self, bb_early, skip):
-        """Trim against the mean sign of 256 edges; a step back counts as settled.
+    def _shift_update(self, wrap_done, wrap_sign, near_run):
+        """Near-integer step: halved on each reversal of the wrap sign, down to half a code."""
+        if not near_run:
+            self.near_shift, self.last_sign = NEAR_SHIFT_START, 0
+        elif wrap_done and wrap_sign:
+            if self.last_sign and self.last_sign != wrap_sign and self.near_shift > NEAR_SHIFT_END:
+                self.near_shift -= 1
+            self.last_sign = wrap_sign
 
-        Near an integer the edges of three windows after each wrap are left out.
-        """
+    def _gain_update(self, step, count, wrap_flat, skew_settled):
+        new = self.gain + step
+        drift = new - self.mark
+        if new <= 0:
+            self.gain, self.gain_limit = 0, True
+        elif new >= GAIN_MAX:
+            self.gain, self.gain_limit = GAIN_MAX, True
+        else:
+            self.gain = new
+        if (self.near and wrap_flat) or abs(drift) >= GAIN_ONE:
+            self.decisions, self.wraps, self.mark = 0, 0, new
+        else:
+            if self.decisions < 0xFF00:
+                self.decisions += count
+            if self.near and self.wraps != 15 and (skew_settled or not self.skew_run):
+                self.wraps += 1
+
+    def _skew_update(self, decide, step_down, step_up, edges_now, ones_now):
+        """Trim against the early share of 256 edges, or once a wrap when settled near an integer."""
         if not self.skew_run:
             self.skew_edges = self.skew_ones = 0
             self.skew_settled = self.skew_stepped = False
             return
-        if skip:
+        if not decide:
+            if edges_now != 0x1FFFF:
+                self.skew_edges, self.skew_ones = edges_now, ones_now
             return
-        if self.skew_edges < SKEW_BLOCK - 1:
-            self.skew_edges += 1
-            self.skew_ones += bb_early
-            return
-        ones = self.skew_ones + bb_early
         self.skew_edges = self.skew_ones = 0
         self.skew_settled = True
-        if ones > SKEW_BLOCK // 2 + SKEW_LIMIT:
+
+        # A step back against the last one counts as settled, as the trim would dither for ever.
+        if step_down:
             self.skew_settled = self.skew_last_up and self.skew_stepped
             self.skew_last_up, self.skew_stepped = False, True
             self.trim_limit |= self.bb_trim <= 1
             self.bb_trim = max(self.bb_trim - 1, 0)
-        elif ones < SKEW_BLOCK // 2 - SKEW_LIMIT:
+        elif step_up:
             self.skew_settled = not self.skew_last_up and self.skew_stepped
             self.skew_last_up, self.skew_stepped = True, True
-            self.trim_limit |= self.bb_trim >= 30
-            self.bb_trim = min(self.bb_trim + 1, 31)
+            self.trim_limit |= self.bb_trim >= self.trim_max - 1
+            self.bb_trim = min(self.bb_trim + 1, self.trim_max)
 
-    def gain_settled(self):
+    def gain_settled(self, settle_decisions=SETTLE_DECISIONS, settle_wraps=SETTLE_WRAPS):
         if not self.lms_run or self.integer:
             return True
-        return self.decisions >= SETTLE_DECISIONS and (not self.near or self.wraps >= SETTLE_WRAPS)
+        return self.decisions >= settle_decisions and (not self.near or self.wraps >= settle_wraps)
 
 
 # ---------------------------------------------------------------- reference domain

@@ -16,7 +16,7 @@ LATCH_BEFORE   = 6          # the divider latches its word N - 6 input periods i
 DIV_HIGH       = T_REF / 2  # divider output high time seen by the flop
 OUTPUTS        = ("dtc_code", "div_p", "band", "icp_trim", "bb_trim", "cp_en", "preset_en",
                   "preset_sel", "vco_en")
-RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=16, cp_en=0, preset_en=0,
+RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=32, cp_en=0, preset_en=0,
                       preset_sel=5, vco_en=0)
 OUTPUT_SET     = frozenset(OUTPUTS)
 NEVER          = math.inf
@@ -101,8 +101,8 @@ class Corner:
             raise ModelError(f"DTC table holds {len(self.dtc)} codes, 512 expected")
         if len(self.up_scale) != 16 or len(self.down_scale) != 16:
             raise ModelError("pump trim table must hold 16 codes")
-        if len(self.trim_delay) != 32:
-            raise ModelError("flop trim table must hold 32 codes")
+        if len(self.trim_delay) not in (32, 64):
+            raise ModelError(f"flop trim table holds {len(self.trim_delay)} codes, 32 or 64 expected")
         if len(self.pump_v) < 2 or len(self.pump_v) != len(self.pump_up) != len(self.pump_down):
             raise ModelError("pump table is garbled")
         if sorted(self.tuning) != list(range(8)):
@@ -270,7 +270,7 @@ class Plant:
         self.dtc = [corner.dtc[0] + (d - corner.dtc[0]) * dtc_scale for d in corner.dtc]
         self.t_ref = 1 / corner.f_ref
         self.overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
-        self.thresholds = [corner.threshold(trim) for trim in range(32)]
+        self.thresholds = [corner.threshold(trim) for trim in range(len(corner.trim_delay))]
         self.band_top = {band: corner.frequency(band, corner.vdd + 0.5)[0] for band in corner.tuning}
         self.outputs = dict(RESET_OUTPUTS)
 
@@ -538,7 +538,7 @@ class Plant:
             # raw reference edge: the DTC latch closes on the code now held
             code = min(max(self.outputs["dtc_code"], 0), 511)
             self.ref_d = self.time + self.dtc[code]
-            trim = min(max(self.outputs["bb_trim"], 0), 31)
+            trim = min(max(self.outputs["bb_trim"], 0), len(self.thresholds) - 1)
             sample = self.ref_d + self.thresholds[trim]
             if self.corner.flop_noise > 0:
                 sample += self.random.gauss(0.0, self.corner.flop_noise)
@@ -575,8 +575,8 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
                      "up_scale": [0.6 + 0.05 * k for k in range(16)],
                      "down_scale": [0.6 + 0.05 * k for k in range(16)],
                      "reset_pulse_s": reset_pulse, "lock_skew_s": lock_skew},
-            "flop": {"threshold_s": threshold, "threshold_trim": 16,
-                     "trim_delay_s": [trim_step * k for k in range(32)], "noise_s": noise},
+            "flop": {"threshold_s": threshold, "threshold_trim": 32,
+                     "trim_delay_s": [trim_step * k for k in range(64)], "noise_s": noise},
             "dtc_delay_s": [100e-12 + lsb * k for k in range(512)],
             "divider": {"delay_s": 0.0, "measured": False},
             "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}

@@ -116,13 +116,15 @@ class Run:
     gain is the DTC gain word in DTC steps per oscillator period.
     """
 
-    def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=16, seed=1,
-                 start_error=0.0, pump_scale=1.0, mu=2, dtc_scale=1.0, wide_steps=False):
+    def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=None, seed=1,
+                 start_error=0.0, pump_scale=1.0, mu=logicref.MU_RESET, dtc_scale=1.0):
         self.corner = corner
         self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=0.0,
                            pump_scale=pump_scale)
+        trim_bits = len(corner.trim_delay).bit_length() - 1
         self.logic = logicref.DividerLogic(ratio, gain=round(gain * logicref.GAIN_ONE), bb_trim=bb_trim,
-                                           mu=mu, wide_steps=wide_steps)
+                                           mu=mu, trim_bits=trim_bits)
+        bb_trim = self.logic.bb_trim
         self.lock = logicref.LockDetector()
         div_p, code = self.logic.on_div(0)
         self.outputs = dict(dtc_code=code, div_p=div_p, band=band, icp_trim=icp_trim, bb_trim=bb_trim,
@@ -181,7 +183,7 @@ def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_
     bb_trim as the transistor run starts. A negative start error is a reference that comes late.
     """
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
-              preset.get("bb_trim", 16), start_error=start_error, pump_scale=pump_scale)
+              preset.get("bb_trim"), start_error=start_error, pump_scale=pump_scale)
     run.cycles(cycles + 1)
     return np.array(run.ref_d[:cycles]), run.errors()[:cycles], run.frequencies()[:cycles]
 
@@ -189,7 +191,7 @@ def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_
 def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70):
     """Channel step started in lock, the new word taken at the first divider edge after step_at."""
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
-              preset.get("bb_trim", 16), start_error=corner.lock_skew)
+              preset.get("bb_trim"), start_error=corner.lock_skew)
     start = run.plant.next_raw
     stepped = False
     while len(run.lo) < cycles + 1:
@@ -253,8 +255,8 @@ def spur_channels():
     return [(round(base + sign * a, 12), a) for a in offsets for base, sign in ((30, 1), (31, -1), (30, -1))]
 
 
-def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_periods=4,
-             dtc_scale=1.0, gain=None, wide_steps=False):
+def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, settle_limit=40, record_periods=4,
+             dtc_scale=1.0, gain=None):
     """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
 
     The loop starts preset at the calibrated band, trim and lock voltage, with
@@ -266,7 +268,7 @@ def spur_run(corner, ratio, offset, seed=1, mu=2, settle_limit=40, record_period
         raise ModelError(f"R = {ratio}: calibration failed ({cal})")
     start_gain = table_gain(corner, ratio, dtc_scale) if gain is None else gain
     run = Run(corner, ratio, cal["band"], cal["icp_trim"], cal["vctrl"], start_gain,
-              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale, wide_steps=wide_steps)
+              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale)
     period = int(math.ceil(1 / offset))
     limit = logicref.LOCK_WINDOW + settle_limit * period + 200000
 

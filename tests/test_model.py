@@ -197,7 +197,7 @@ def test_skew_loop_centres_a_flop_off_the_lock_point():
     run = modelsim.Run(c, 30.3, 3, 8, 0.9, modelsim.table_gain(c, 30.3), start_error=0.0)
     run.logic.start(lms=False, skew=True)
     run.cycles(6000)
-    assert run.logic.bb_trim < 16
+    assert run.logic.bb_trim < 32
     assert abs(c.threshold(run.logic.bb_trim)) <= 1e-12
 
 

@@ -16,10 +16,6 @@ from fridtc.model import Corner, ModelError
 
 RATIO = 30.3
 
-# The spur runs write CTRL.mu = 0 (2^-6 code a decision). At the reset value
-# (2^-4) the gain word dithers by up to 4 codes a wrap near an integer, and
-# the settling test then takes 30 or more wraps at a = 2^-16.
-SPUR_MU = 0
 
 
 class BenchError(RuntimeError):
@@ -63,7 +59,7 @@ def spur_rows(corner, channels=None):
     results, failures = [], []
     for ratio, offset in channels or modelsim.spur_channels():
         try:
-            result = modelsim.spur_run(corner, ratio, offset, mu=SPUR_MU)
+            result = modelsim.spur_run(corner, ratio, offset)
         except ModelError as error:
             print(f"spur R = {ratio:.7f}: no figure, {error}")
             failures.append(ratio)
