@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/fridtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd pfdcp plot-lock logic reset model-cases model-tt
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd bbpd pfdcp plot-lock logic reset model-cases model-tt model-dtc-check
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -84,3 +84,6 @@ model-cases:
 
 model-tt:
 	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json
+
+model-dtc-check:
+	$(PYTHON) -m fridtc.dtccheck

@@ -19,13 +19,10 @@ CASES = ROOT / "tests" / "cases"
 F_REF = 100e6
 LOCK_RATIO = 30.3
 TUNING_STEP = "6p"
-FLOP_POINTS = 7
-FLOP_SPAN = 24e-12
-TRIM_RUN = [0, 4, 8, 12, 15, 16, 17, 20, 24, 28, 31]
-FLOP_EDGE = 40e-12
-FLOP_LEAD = 5.2e-12
 PUMP_TRIMS = list(range(16))
 LF_PROBE_HZ = 1e6
+DTC_BOW_POWERS = (2, 3)
+DTC_FIT_LIMIT = 1.0e-12
 
 # Timing noise at the flop's decision, from the jitter budget of the DTC,
 # reference and PFD. A noiseless model locks the sign-sign LMS into a limit
@@ -82,7 +79,7 @@ def pump_trim_deck(header, cells, folder, vdd):
 def pump_table(header, cells, folder, vdd):
     folder = Path(folder)
     volts = np.round(np.arange(0.2, vdd - 0.2 + 1e-6, 0.05), 4)
-    up, down = pfdcp.pump_currents(header, cells, folder / "sweep", pfdcp.CODE, volts, vdd)
+    up, down = pfdcp.pump_iv(header, cells, folder / "sweep", vdd, pfdcp.CODE, volts)
     trim_folder = folder / "trim"
     trim_folder.mkdir(parents=True, exist_ok=True)
     found, _ = ngspice.run(pump_trim_deck(header, cells, trim_folder, vdd), trim_folder, "trim")
@@ -99,116 +96,82 @@ def pump_table(header, cells, folder, vdd):
             "down_scale": (down_trim / down_trim[pfdcp.CODE]).tolist()}
 
 
-def pump_lock_point(header, cells, folder, vdd, table, up_mid):
+def pump_lock_point(header, cells, folder, vdd, table):
     """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
-    f_target = LOCK_RATIO * F_REF
-    band, vlock = tuning.lock_point({int(b): [tuple(p) for p in v] for b, v in table.items()}, f_target)
-    skews, charges = [], []
-    skew, slope = 0.0, up_mid
-    for run in range(pfdcp.SEARCH_RUNS):
-        trace = pfdcp.lock_run(header, cells, Path(folder) / f"search{run}", vdd, skew,
-                               pfdcp.SEARCH_CYCLES, vlock, band, True)
-        skews.append(skew)
-        charges.append(pfdcp.charge_per_cycle(trace, pfdcp.SEARCH_CYCLES - 2))
-        if run and abs(skews[-1] - skews[-2]) > 0.1e-12:
-            slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
-        skew -= charges[-1] / slope
-    widths = [pfdcp.pulse_widths(trace, name, vdd / 2, pfdcp.SEARCH_CYCLES - 2).mean()
-              for name in ("up", "dn")]
-    lock = skews[-1] - charges[-1] / slope
-    return {"lock_skew_s": float(lock), "reset_pulse_s": float(min(widths)),
+    folder = Path(folder)
+    band, vlock = tuning.lock_point({int(b): [tuple(p) for p in v] for b, v in table.items()},
+                                    LOCK_RATIO * F_REF)
+    skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band)
+    if not balanced:
+        raise FitError("the pump finds no balance within the searched skews")
+    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew)
+    return {"lock_skew_s": float(skew), "reset_pulse_s": float(reset),
             "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock)}
 
 
 # ---------------------------------------------------------------- DTC
-def dtc_table(header, cells, folder, vdd):
+def dtc_fit_codes():
+    """Codes that pin every bit weight and the bow: both sides of each carry, on a coarse grid."""
+    codes = set(range(0, 512, 32)) | {511}
+    for bit in range(9):
+        for base in (0, 256) if bit < 8 else (0,):
+            codes |= {base + 2 ** bit - 1, base + 2 ** bit}
+    return np.array(sorted(codes))
+
+
+def dtc_basis(codes):
+    """Constant, nine bit weights and a cubic bow about mid-code."""
+    codes = np.asarray(codes, dtype=int)
+    span = (codes - 255.5) / 255.5
+    columns = [np.ones(codes.size)] + [((codes >> bit) & 1).astype(float) for bit in range(9)]
+    columns += [span ** power for power in DTC_BOW_POWERS]
+    return np.column_stack(columns)
+
+
+def dtc_fit(codes, delays):
+    """Table of all 512 codes from the bit weights and bow fitted to the measured codes."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise FitError("DTC codes and delays do not match")
+    basis = dtc_basis(codes)
+    if codes.size < basis.shape[1] or np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise FitError("the DTC codes do not pin every bit weight and the bow")
+    weights, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    residual = np.max(np.abs(basis @ weights - delays))
+    return dtc_basis(np.arange(512)) @ weights, float(residual)
+
+
+def dtc_table(header, cells, folder, vdd, codes=None):
     folder = Path(folder)
     header_path = Path(pfdcp.include(header, folder, "header.spice").split(None, 1)[1])
     cells_path = Path(pfdcp.include(cells, folder, "cells.spice").split(None, 1)[1])
-    delays = dtc_bench.delays(header_path, cells_path, folder, np.arange(512), vdd)
-    if np.any(np.diff(delays) <= -0.5e-12):
+    codes = dtc_fit_codes() if codes is None else np.asarray(codes, dtype=int)
+    measured = dtc_bench.delays(header_path, cells_path, folder, codes, vdd)
+    if codes.size == 512:
+        table, residual = measured, 0.0
+    else:
+        table, residual = dtc_fit(codes, measured)
+    if residual > DTC_FIT_LIMIT:
+        raise FitError(f"DTC fit misses a measured code by {residual * 1e12:.2f} ps")
+    if np.any(np.diff(table) <= -0.5e-12):
         raise FitError("DTC delay falls by more than 0.5 ps between neighbouring codes")
-    return delays.tolist()
+    return list(np.asarray(table, dtype=float)), residual
 
 
 # ---------------------------------------------------------------- flop
-def flop_deck(header, cells, folder, vdd, skews, trims):
-    """Flop decisions at each skew (trim 16), and the sampling clock delay of each trim code."""
-    lines = ["* bang-bang flop threshold and trim",
-             pfdcp.include(header, folder, "header.spice"),
-             f".include {corners.HD_SPICE}",
-             pfdcp.include(cells, folder, "cells.spice"),
-             f"vvdd vdd 0 {vdd}",
-             f"vr sr 0 pwl(0 0 1n 0 {1e-9 + FLOP_EDGE:.4e} {vdd})",
-             *[f"vt16_{bit} t16_{bit} 0 {vdd * ((16 >> bit) & 1)}" for bit in range(5)]]
-    measures = []
-    for index, skew in enumerate(skews):
-        start = 1e-9 + skew + FLOP_LEAD
-        lines += [f"vd{index} sd{index} 0 pwl(0 0 {start:.6e} 0 {start + FLOP_EDGE:.6e} {vdd})",
-                  f"xd{index}a sd{index} 0 0 vdd vdd dn{index} sky130_fd_sc_hd__inv_2",
-                  f"xd{index}b dn{index} 0 0 vdd vdd div{index} sky130_fd_sc_hd__inv_2",
-                  f"xr{index}a sr 0 0 vdd vdd rn{index} sky130_fd_sc_hd__inv_2",
-                  f"xr{index}b rn{index} 0 0 vdd vdd ref{index} sky130_fd_sc_hd__inv_2",
-                  f"xb{index} ref{index} div{index} early{index} t16_0 t16_1 t16_2 t16_3 t16_4 vdd 0 bbpd"]
-        measures += [f"meas tran tr{index} when v(ref{index})={vdd / 2} rise=1",
-                     f"meas tran td{index} when v(div{index})={vdd / 2} rise=1",
-                     f"meas tran vs{index} find v(xb{index}.sample) at=2.9n",
-                     f"let skew{index} = td{index} - tr{index}",
-                     f"print skew{index}", f"print vs{index}"]
-    control = ["tran 2p 3n", *measures] if skews else []
-    if trims:
-        lines += [*[f"vtt{bit} tt{bit} 0 0" for bit in range(5)],
-                  "xtr1 sr 0 0 vdd vdd trn sky130_fd_sc_hd__inv_2",
-                  "xtr2 trn 0 0 vdd vdd tref sky130_fd_sc_hd__inv_2",
-                  "vtdiv tdiv 0 0",
-                  "xbt tref tdiv tearly tt0 tt1 tt2 tt3 tt4 vdd 0 bbpd"]
-    for code in trims:
-        control += [f"alter vtt{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        control += ["tran 1p 2.5n",
-                    f"meas tran trim{code} trig v(tref) val={vdd / 2} rise=1 targ v(xbt.cks) val={vdd / 2} rise=1",
-                    f"print trim{code}"]
-    lines += [".control", *control, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def flop_decisions(header, cells, folder, vdd, skews, trims=()):
+def flop_table(header, cells, folder, vdd, vlock):
+    """Thresholds at both ends of the trim, and the clock delay of every code scaled between them."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    found, _ = ngspice.run(flop_deck(header, cells, folder, vdd, skews, trims), folder, "flop")
-    measured, early = [], []
-    for index in range(len(skews)):
-        if f"skew{index}" not in found or f"vs{index}" not in found:
-            raise FitError(f"flop case {index} not measured")
-        measured.append(found[f"skew{index}"])
-        early.append(int(found[f"vs{index}"] > vdd / 2))
-    missing = [code for code in trims if f"trim{code}" not in found]
-    if missing:
-        raise FitError(f"flop trim codes {missing} not measured")
-    return measured, early, {code: found[f"trim{code}"] for code in trims}
-
-
-def flop_table(header, cells, folder, vdd):
-    """Threshold at trim 16 by three narrowing sweeps, and the delay of every trim code."""
-    folder = Path(folder)
-    low, high = -FLOP_SPAN, FLOP_SPAN
-    for run in range(3):
-        skews = list(np.linspace(low, high, FLOP_POINTS))
-        measured, early, _ = flop_decisions(header, cells, folder / f"sweep{run}", vdd, skews)
-
-        # The next sweep narrows in source skew; the pins see it with a small offset.
-        flips = [k for k in range(len(skews) - 1) if early[k] != early[k + 1]]
-        if len(flips) != 1 or early[flips[0]] != 1:
-            bbsign.threshold(measured, early)
-            raise FitError(f"flop sweep {run} does not flip once from early to late")
-        low, high = skews[flips[0]], skews[flips[0] + 1]
-    threshold = bbsign.threshold(measured, early)
-
-    # The trim delay is smooth in code, so every fourth code is run and the rest interpolated.
-    _, _, measured_delays = flop_decisions(header, cells, folder / "trim", vdd, [], TRIM_RUN)
-    delays = list(np.interp(range(32), TRIM_RUN, [measured_delays[code] for code in TRIM_RUN]))
-    bbsign.trim_steps(list(range(32)), delays)
-    return {"threshold_s": threshold, "threshold_trim": 16, "trim_delay_s": delays,
-            "resolution_s": high - low, "noise_s": FLOP_NOISE}
+    top = 2 ** pfdcp.trim_bits(cells) - 1
+    low_end = pfdcp.flop_threshold(header, cells, folder / "code0", vdd, vlock, 0)
+    high_end = pfdcp.flop_threshold(header, cells, folder / f"code{top}", vdd, vlock, top)
+    delays = pfdcp.trim_delays(header, cells, folder / "trim", vdd)
+    scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
+    shifts = (delays - delays[0]) * scale
+    bbsign.trim_steps(list(range(delays.size)), list(shifts))
+    return {"threshold_s": float(low_end), "threshold_trim": 0, "trim_delay_s": shifts.tolist(),
+            "trim_scale": float(scale), "noise_s": FLOP_NOISE}
 
 
 # ---------------------------------------------------------------- filter
@@ -318,12 +281,12 @@ def fit(corner, vdd, header, cells, folder, log=print):
     spent("tuning")
     pump = pump_table(header, cells, folder / "pump", vdd)
     spent("pump")
-    up_mid = float(np.interp(vdd / 2, pump["vout_v"], pump["up_a"]))
-    pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table, up_mid))
+    pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
     spent("lock")
-    flop = flop_table(header, cells, folder / "flop", vdd)
+    flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
     spent("flop")
-    delays = dtc_table(header, cells, folder / "dtc", vdd)
+    delays, residual = dtc_table(header, cells, folder / "dtc", vdd)
+    log(f"fit_dtc_residual_ps = {residual * 1e12:.3f}")
     spent("dtc")
     return {"corner": corner, "vdd": vdd, "f_ref_hz": F_REF,
             "filter": filter_part, "tuning_hz": table, "pump": pump, "flop": flop,
@@ -349,7 +312,8 @@ def write_case(parameters, path, command):
     note = {"generated": f"written by `{command}`; edit the generator, not this file",
             "run": "schematic block runs at the corner",
             "provisional": ["divider delay: taken as one constant of zero for every modulus, not measured",
-                            "flop trim delays: every fourth code run, the rest interpolated",
+                            "DTC table: bit weights and a cubic bow fitted to "
+                            f"{dtc_fit_codes().size} measured codes",
                             "flop noise: 0.3 ps rms from the jitter budget, not measured"]}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -103,7 +103,7 @@ def main(argv=None):
     print_figure("fit_cpu_s", ngspice.child_cpu_seconds(), 1)
     print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
     print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)
-    print_figure("flop_threshold_ps", corner.flop_threshold * 1e12, 2)
+    print_figure("flop_threshold_ps", corner.threshold(len(corner.trim_delay) // 2) * 1e12, 2)
 
     # bandwidth and margin on the worst channel
     # A channel that can't calibrate or lock is a result of the design, not a failed run. Its
