@@ -23,6 +23,7 @@ PUMP_TRIMS = list(range(16))
 LF_PROBE_HZ = 1e6
 DTC_BOW_POWERS = (2, 3)
 DTC_FIT_LIMIT = 1.0e-12
+RESET_CYCLES = 4
 
 # Timing noise at the flop's decision, from the jitter budget of the DTC,
 # reference and PFD. A noiseless model locks the sign-sign LMS into a limit
@@ -104,7 +105,7 @@ def pump_lock_point(header, cells, folder, vdd, table):
     skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band)
     if not balanced:
         raise FitError("the pump finds no balance within the searched skews")
-    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew)
+    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew, RESET_CYCLES)
     return {"lock_skew_s": float(skew), "reset_pulse_s": float(reset),
             "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock)}
 
