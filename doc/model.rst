@@ -34,14 +34,17 @@ parameters are listed in the next table.
      - oscillator bench, every band, 9 control voltages from 0.3 V to VDD - 0.3 V, joined by a
        monotone cubic
    * - Pump currents
-     - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V, and every trim code at
-       VDD / 2
-   * - Reset pulse and lock point
-     - pfdcp lock runs, skew of zero net charge per cycle
+     - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V
+       (``pfdcp.pump_iv``), and every trim code at VDD / 2
+   * - Lock point and reset pulse
+     - ``pfdcp.lock_point`` at the lock voltage of R = 30.3, and ``pfdcp.reset_width`` over four
+       cycles at that skew
    * - DTC table
-     - every code from 0 to 511, one reference edge each
+     - bit weights and a cubic bow fitted to 40 codes (both sides of every carry and every 32nd
+       code), measured in one transient with the code changed each reference cycle
    * - Flop threshold and trim
-     - three narrowing sweeps of 7 skews at trim 16, and the sampling clock delay of 11 trim codes
+     - ``pfdcp.flop_threshold`` at trim codes 0 and 63, and the sampling clock delay of all 64
+       codes (``pfdcp.trim_delays``) scaled between the two thresholds (``bbsign.trim_scale``)
    * - Divider delay
      - not measured, taken as zero for every modulus
    * - Flop noise
@@ -55,25 +58,25 @@ reset overlap that puts zero net charge at the lock point measured on transistor
 
 ``fridtc.logicref`` holds the algorithms of the logic: the band search with its neighbour
 compare, the gain calibration from 16384-cycle counts at the two preset levels that bracket the
-lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word with its wrap
-windows near an integer, the settling test counted in LMS decisions, the skew loop and the lock
-detector. The model bench runs the calibration on counts taken from the tuning curves, and the
-LMS, skew loop and lock detector edge by edge on the plant. The gain and skew steps follow the
-tracking block of the RTL, apart from its wide wrap step (four times a window of 24 or more net
-decisions), which the model takes only when asked (``wide_steps``).
+lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word, the settling
+test, the skew loop and the lock detector. The LMS and skew loop follow ``rtl/fridtc_tracking.sv``
+edge for edge, and the model runs them with the register reset values (mu = 2, trim code 32,
+64 settling decisions, 4 settling wraps).
 
-Near an integer the gain word moves only at residue wraps, by up to 64 decisions at once. At the
-reset value of mu (2^-4 code a decision) a window on one side of the flop moves the word by 4
-codes, and in the model the settling test then waits 30 or more wraps at a = 2^-16 (about
-2.5 million reference cycles at tt). The spur runs of the bench therefore write mu = 2^-6 code,
-with which every near-integer channel settled in the four wraps that the test requires.
+Near an integer the gain word moves once a residue wrap, from 16 decisions either side of it.
+The step starts at 32 codes and is halved after each reversal of the wrap sign, down to half a
+code. A wrap whose decisions all read the same side of the flop restarts the settling count and
+moves the trim one code toward the flop's reading. The skew trim is decided every 256 edges
+until it has settled, then once a wrap.
 
 3. Bench
 --------
 
 The command bench ``model`` runs the block runs of its corner, fits the model and prints the
 figures of the next table. ``make model-tt`` repeats the model part on the committed tt
-parameters without block runs.
+parameters without block runs. ``make model-dtc-check`` measures the DTC at tt on every code and
+on the 40 fitted codes, and prints the largest difference of the two tables and the spur
+estimate from each.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +94,7 @@ parameters without block runs.
    * - ``frac_spur_est_dbc``
      - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
        31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
-       after LOCKED is asserted, with mu = 2^-6 code (estimate)
+       after LOCKED is asserted (estimate)
    * - ``lock_offset_ps``
      - divider minus ref_d at the end of a 20 us lock run (static offset of pump and PFD)
    * - ``lock_tail_ps``, ``lock_creep_ps_per_us``
