@@ -26,10 +26,12 @@ def compare(full, fitted):
     return float(difference[code]), code
 
 
-def worst_spur(parameters, table, log=print):
+def worst_spur(parameters, table, smallest, log=print):
     corner = Corner({**parameters, "dtc_delay_s": list(table)})
     results = []
     for ratio, offset in modelsim.spur_channels():
+        if offset < smallest:
+            continue
         result = modelsim.spur_run(corner, ratio, offset)
         log(f"  R = {ratio:.7f}: {result['dbc']:7.2f} dBc")
         results.append(result)
@@ -40,6 +42,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fitted DTC table against the full table at tt")
     parser.add_argument("--parameters", default=str(modelfit.CASES / "model_tt.json"))
     parser.add_argument("--folder", default=str(modelfit.ROOT / "build" / "work" / "model" / "dtccheck"))
+    parser.add_argument("--smallest-offset", type=int, default=16, metavar="K",
+                        help="spur channels with a from 2^-K up (16 for all)")
     options = parser.parse_args(argv)
     parameters = json.loads(Path(options.parameters).read_text())
     corner, vdd, header, cells, folder = modelfit.environment("tt", options.folder)
@@ -58,7 +62,7 @@ def main(argv=None):
     # spur estimate from each table
     for name, table in (("full", full), ("fitted", fitted)):
         print(f"spur runs on the {name} table")
-        worst = worst_spur(parameters, table)
+        worst = worst_spur(parameters, table, 2.0 ** -options.smallest_offset)
         print(f"{name}_spur_est_dbc = {worst['dbc']:.2f} at R = {worst['ratio']:.7f}")
     return 0
 
