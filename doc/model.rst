@@ -193,12 +193,13 @@ bench. The ff column is the model part of the bench run on ``tests/cases/model_f
      - 35, stopped at the failed calibrations
      - 28, stopped at the failed calibrations
 
-At ss three channels (R = 29.755, 30.364 and 30.400) lock below 0.6 V, where the oscillator
-gain is 57 to 72 MHz/V; the count slope between the bracketing preset levels is 32 to 34 against
-the logic's floor of 35.4, so GAIN_CAL raises trim_fail. At ss the flop threshold sits 6.7 ps
-below the pump's lock point and the trim reaches 5.6 ps above code 16; at ff it sits 9.4 ps above
-and the trim reaches 8.9 ps below. The skew loop runs into the end of the trim on every spur
-channel, and the calibration fails there as it would on the chip.
+At ss three channels (R = 29.755, 30.364 and 30.400) lock at 0.55 to 0.59 V in the band that the
+search chose, where the oscillator gain is 68 to 81 MHz/V. The preset pair brackets the lock
+voltage there, and its count slope of 32 to 34 lies below the calibration's floor of 35.4, so
+GAIN_CAL raises trim_fail. The floor asks for the target product within half a code of trim 15,
+and trim 15 would give these channels 0.86 to 0.98 MHz and 58 to 59.5 degrees in the model. The
+next slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V and would calibrate too. The
+model and the logic reference keep the RTL's floor and band rule.
 
 The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
 ``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97
