@@ -201,6 +201,13 @@ and trim 15 would give these channels 0.86 to 0.98 MHz and 58 to 59.5 degrees in
 next slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V and would calibrate too. The
 model and the logic reference keep the RTL's floor and band rule.
 
+At tt the LMS settles 8 and 16 codes below the DTC's table gain on R = 31 - 2^-14 and
+31 - 2^-13, which gives the worst spur of the corner. A separate run at R = 31 - 2^-13 was traced
+wrap by wrap, and it settled 32 codes low after a single step. The flop sits 0.4 ps off the pump's lock point with 0.3 ps of noise, so the 16 edges before
+a wrap read nearly all on one side, and the gain error's phase step fills the 16 after it. The
+window net is then 6, inside the dead band of 8, and such a wrap counts toward settling. The
+tracking block of the RTL does the same, so the model keeps it.
+
 The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
 ``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97
 degrees, and 14 of the 30 spur channels lost lock during calibration.
