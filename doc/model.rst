@@ -193,6 +193,13 @@ bench. The ff column is the model part of the bench run on ``tests/cases/model_f
      - 35, stopped at the failed calibrations
      - 28, stopped at the failed calibrations
 
+The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
+``python3 -m fridtc.dtccheck --smallest-offset 10``. Both tables come from schematic runs at tt.
+The fit misses its 40 measured codes by at most 0.128 ps and the full 512-code table by at most
+0.186 ps (code 322). Over the spur channels with a from 2^-10 to 2^-7, the worst spur estimate
+is -47.27 dBc on the full table and -45.08 dBc on the fitted one, both at R = 30 + 2^-7, and
+single channels differ by up to 3.6 dB.
+
 At ss three channels (R = 29.755, 30.364 and 30.400) lock at 0.55 to 0.59 V in the band that the
 search chose, where the oscillator gain is 68 to 81 MHz/V. The preset pair brackets the lock
 voltage there, and its count slope of 32 to 34 lies below the calibration's floor of 35.4, so
