@@ -140,10 +140,9 @@ vctrl, gain word in DTC steps per period, bb_trim).
 5. Results
 ----------
 
-The model figures of the three corners are given in the next table. All come from the model
-fitted to schematic block runs. The tt and ss columns are ``signoff sim`` runs of the model
-bench. The ff column is the model part of the bench run on ``tests/cases/model_ff.json``, which
-``python3 -m fridtc.modelfit ss ff`` wrote from the same block runs.
+The model figures of the three corners are given in the next table. Each column is one
+``signoff sim`` run of the model bench at its corner, with the model fitted to schematic block
+runs. The spur runs use the logic's own near-integer algorithm with the RTL's reset values.
 
 .. list-table::
    :header-rows: 1
@@ -153,45 +152,49 @@ bench. The ff column is the model part of the bench run on ``tests/cases/model_f
      - ss
      - ff
    * - Bandwidth, worst channel (MHz)
-     - 0.898
-     - none, 3 of 30 channels fail the calibration
-     - 0.874
+     - 0.892
+     - none, 3 of 26 channels fail the calibration
+     - 0.869
    * - Bandwidth, lowest to highest (MHz)
-     - 0.898 to 1.024
-     - 0.918 to 1.033 on the calibrated channels
-     - 0.874 to 1.002
+     - 0.892 to 1.015
+     - 0.909 to 1.022 on the calibrated channels
+     - 0.869 to 0.995
    * - Phase margin, lowest (deg)
-     - 60.07
-     - 57.25 on the calibrated channels
-     - 60.32
-   * - Channels failing the gain calibration
-     - 0
-     - 3 (trim_fail)
-     - 0
+     - 60.14
+     - 57.40 on the calibrated channels
+     - 60.30
    * - Fractional spur, worst (dBc, estimate)
-     - -43.67 at R = 30 + 2^-7
-     - none, skew trim at code 31
-     - none, skew trim at code 0
+     - -28.06 at R = 31 - 2^-13
+     - none, 2 of 30 channels not settled; -13.65 at R = 31 - 2^-15 on the others
+     - FF_SPUR
    * - Static lock offset (ps)
-     - -0.11
-     - -5.54
-     - -2.33
+     - 2.48
+     - 2.17
+     - 1.08
    * - Tail of a 400 ps step after 1.9 us (ps)
-     - 9.70
-     - 11.92
-     - 4.03
+     - 9.87
+     - 12.38
+     - 4.08
    * - Creep at 1.9 us (ps/us)
-     - -20.0
-     - -14.8
-     - -16.2
+     - -20.2
+     - -15.5
+     - -16.6
+   * - Flop threshold at trim 32 minus lock point (ps)
+     - 0.40
+     - 0.32
+     - 0.88
    * - Block runs (CPU s)
-     - 641
-     - 788
-     - 752
-   * - Model runs (CPU s)
-     - 260
-     - 35, stopped at the failed calibrations
-     - 28, stopped at the failed calibrations
+     - 409
+     - 396
+     - 424
+   * - Whole bench (CPU s)
+     - 1027
+     - 1182
+     - FF_CPU
+
+The block runs take 400 to 425 CPU-s a corner, of which the two flop thresholds take 230 to
+255 and the DTC 37 to 51. The spur runs take the rest, because near an integer the LMS needs
+8 to 23 wraps to settle with the halving wrap step.
 
 The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
 ``python3 -m fridtc.dtccheck --smallest-offset 10``. Both tables come from schematic runs at tt.
