@@ -166,7 +166,7 @@ runs. The spur runs use the logic's own near-integer algorithm with the RTL's re
    * - Fractional spur, worst (dBc, estimate)
      - -28.06 at R = 31 - 2^-13
      - none, 2 of 30 channels not settled; -13.65 at R = 31 - 2^-15 on the others
-     - FF_SPUR
+     - -33.60 at R = 30 + 2^-8
    * - Static lock offset (ps)
      - 2.48
      - 2.17
@@ -190,7 +190,7 @@ runs. The spur runs use the logic's own near-integer algorithm with the RTL's re
    * - Whole bench (CPU s)
      - 1027
      - 1182
-     - FF_CPU
+     - 1119
 
 The block runs take 400 to 425 CPU-s a corner, of which the two flop thresholds take 230 to
 255 and the DTC 37 to 51. The spur runs take the rest, because near an integer the LMS needs
