@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt pfdcp
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt pfdcp model-dtc-check
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -99,3 +99,6 @@ model-cases:
 
 model-tt:
 	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json
+
+model-dtc-check:
+	$(PYTHON) -m fridtc.dtccheck

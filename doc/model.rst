@@ -34,14 +34,17 @@ parameters are listed in the next table.
      - oscillator bench, every band, 9 control voltages from 0.3 V to VDD - 0.3 V, joined by a
        monotone cubic
    * - Pump currents
-     - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V, and every trim code at
-       VDD / 2
-   * - Reset pulse and lock point
-     - pfdcp lock runs, skew of zero net charge per cycle
+     - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V
+       (``pfdcp.pump_iv``), and every trim code at VDD / 2
+   * - Lock point and reset pulse
+     - ``pfdcp.lock_point`` at the lock voltage of R = 30.3, and ``pfdcp.reset_width`` over four
+       cycles at that skew
    * - DTC table
-     - every code from 0 to 511, one reference edge each
+     - bit weights and a cubic bow fitted to 40 codes (both sides of every carry and every 32nd
+       code), measured in one transient with the code changed each reference cycle
    * - Flop threshold and trim
-     - three narrowing sweeps of 7 skews at trim 16, and the sampling clock delay of 11 trim codes
+     - ``pfdcp.flop_threshold`` at trim codes 0 and 63, and the sampling clock delay of all 64
+       codes (``pfdcp.trim_delays``) scaled between the two thresholds (``bbsign.trim_scale``)
    * - Divider delay
      - not measured, taken as zero for every modulus
    * - Flop noise
@@ -55,25 +58,25 @@ reset overlap that puts zero net charge at the lock point measured on transistor
 
 ``fridtc.logicref`` holds the algorithms of the logic: the band search with its neighbour
 compare, the gain calibration from 16384-cycle counts at the two preset levels that bracket the
-lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word with its wrap
-windows near an integer, the settling test counted in LMS decisions, the skew loop and the lock
-detector. The model bench runs the calibration on counts taken from the tuning curves, and the
-LMS, skew loop and lock detector edge by edge on the plant. The gain and skew steps follow the
-tracking block of the RTL, apart from its wide wrap step (four times a window of 24 or more net
-decisions), which the model takes only when asked (``wide_steps``).
+lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word, the settling
+test, the skew loop and the lock detector. The LMS and skew loop follow ``rtl/fridtc_tracking.sv``
+edge for edge, and the model runs them with the register reset values (mu = 2, trim code 32,
+64 settling decisions, 4 settling wraps).
 
-Near an integer the gain word moves only at residue wraps, by up to 64 decisions at once. At the
-reset value of mu (2^-4 code a decision) a window on one side of the flop moves the word by 4
-codes, and in the model the settling test then waits 30 or more wraps at a = 2^-16 (about
-2.5 million reference cycles at tt). The spur runs of the bench therefore write mu = 2^-6 code,
-with which every near-integer channel settled in the four wraps that the test requires.
+Near an integer the gain word moves once a residue wrap, from 16 decisions either side of it.
+The step starts at 32 codes and is halved after each reversal of the wrap sign, down to half a
+code. A wrap whose decisions all read the same side of the flop restarts the settling count and
+moves the trim one code toward the flop's reading. The skew trim is decided every 256 edges
+until it has settled, then once a wrap.
 
 3. Bench
 --------
 
 The command bench ``model`` runs the block runs of its corner, fits the model and prints the
 figures of the next table. ``make model-tt`` repeats the model part on the committed tt
-parameters without block runs.
+parameters without block runs. ``make model-dtc-check`` measures the DTC at tt on every code and
+on the 40 fitted codes, and prints the largest difference of the two tables and the spur
+estimate from each.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +94,7 @@ parameters without block runs.
    * - ``frac_spur_est_dbc``
      - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
        31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
-       after LOCKED is asserted, with mu = 2^-6 code (estimate)
+       after LOCKED is asserted (estimate)
    * - ``lock_offset_ps``
      - divider minus ref_d at the end of a 20 us lock run (static offset of pump and PFD)
    * - ``lock_tail_ps``, ``lock_creep_ps_per_us``
@@ -137,10 +140,9 @@ vctrl, gain word in DTC steps per period, bb_trim).
 5. Results
 ----------
 
-The model figures of the three corners are given in the next table. All come from the model
-fitted to schematic block runs. The tt column is the ``signoff sim`` run of the model bench; the
-ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.json`` and
-``model_ff.json``, which ``python3 -m fridtc.modelfit ss ff`` wrote from the same block runs.
+The model figures of the three corners are given in the next table. Each column is one
+``signoff sim`` run of the model bench at its corner, with the model fitted to schematic block
+runs. The spur runs use the logic's own near-integer algorithm with the RTL's reset values.
 
 .. list-table::
    :header-rows: 1
@@ -150,49 +152,72 @@ ss and ff columns are the model part of the bench run on ``tests/cases/model_ss.
      - ss
      - ff
    * - Bandwidth, worst channel (MHz)
-     - 0.898
-     - 0.918, 27 of 30 channels
-     - 0.874
+     - 0.892
+     - none, 3 of 26 channels fail the calibration
+     - 0.869
    * - Bandwidth, lowest to highest (MHz)
-     - 0.898 to 1.024
-     - 0.918 to 1.033
-     - 0.874 to 1.002
+     - 0.892 to 1.015
+     - 0.909 to 1.022 on the calibrated channels
+     - 0.869 to 0.995
    * - Phase margin, lowest (deg)
-     - 60.07
-     - 57.25
-     - 60.32
-   * - Channels failing the gain calibration
-     - 0
-     - 3 (trim_fail)
-     - 0
+     - 60.14
+     - 57.40 on the calibrated channels
+     - 60.30
    * - Fractional spur, worst (dBc, estimate)
-     - -43.67 at R = 30 + 2^-7
-     - none, skew trim at code 31
-     - none, skew trim at code 0
+     - -28.06 at R = 31 - 2^-13
+     - none, 2 of 30 channels not settled; -13.65 at R = 31 - 2^-15 on the others
+     - -33.60 at R = 30 + 2^-8
    * - Static lock offset (ps)
-     - -0.11
-     - -5.54
-     - -2.33
+     - 2.48
+     - 2.17
+     - 1.08
    * - Tail of a 400 ps step after 1.9 us (ps)
-     - 9.70
-     - 11.92
-     - 4.03
+     - 9.87
+     - 12.38
+     - 4.08
    * - Creep at 1.9 us (ps/us)
-     - -20.0
-     - -14.8
-     - -16.2
+     - -20.2
+     - -15.5
+     - -16.6
+   * - Flop threshold at trim 32 minus lock point (ps)
+     - 0.40
+     - 0.32
+     - 0.88
    * - Block runs (CPU s)
-     - 641
-     - 729
-     - 752
-   * - Model runs (CPU s)
-     - 260
-     - 24, stopped at the failed calibrations
-     - 28, stopped at the failed calibrations
+     - 409
+     - 396
+     - 424
+   * - Whole bench (CPU s)
+     - 1027
+     - 1182
+     - 1119
 
-At ss three channels (R = 29.755, 30.364 and 30.400) lock below 0.6 V, where the oscillator
-gain is 57 to 72 MHz/V; the count slope between the bracketing preset levels is 32 to 34 against
-the logic's floor of 35.4, so GAIN_CAL raises trim_fail. At ss the flop threshold sits 6.7 ps
-below the pump's lock point and the trim reaches 5.6 ps above code 16; at ff it sits 9.4 ps above
-and the trim reaches 8.9 ps below. The skew loop runs into the end of the trim on every spur
-channel, and the calibration fails there as it would on the chip.
+The block runs take 400 to 425 CPU-s a corner, of which the two flop thresholds take 230 to
+255 and the DTC 37 to 51. The spur runs take the rest, because near an integer the LMS needs
+8 to 23 wraps to settle with the halving wrap step.
+
+The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
+``python3 -m fridtc.dtccheck --smallest-offset 10``. Both tables come from schematic runs at tt.
+The fit misses its 40 measured codes by at most 0.128 ps and the full 512-code table by at most
+0.186 ps (code 322). Over the spur channels with a from 2^-10 to 2^-7, the worst spur estimate
+is -47.27 dBc on the full table and -45.08 dBc on the fitted one, both at R = 30 + 2^-7, and
+single channels differ by up to 3.6 dB.
+
+At ss three channels (R = 29.755, 30.364 and 30.400) lock at 0.55 to 0.59 V in the band that the
+search chose, where the oscillator gain is 68 to 81 MHz/V. The preset pair brackets the lock
+voltage there, and its count slope of 32 to 34 lies below the calibration's floor of 35.4, so
+GAIN_CAL raises trim_fail. The floor asks for the target product within half a code of trim 15,
+and trim 15 would give these channels 0.86 to 0.98 MHz and 58 to 59.5 degrees in the model. The
+next slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V and would calibrate too. The
+model and the logic reference keep the RTL's floor and band rule.
+
+At tt the LMS settles 8 and 16 codes below the DTC's table gain on R = 31 - 2^-14 and
+31 - 2^-13, which gives the worst spur of the corner. A separate run at R = 31 - 2^-13 was traced
+wrap by wrap, and it settled 32 codes low after a single step. The flop sits 0.4 ps off the pump's lock point with 0.3 ps of noise, so the 16 edges before
+a wrap read nearly all on one side, and the gain error's phase step fills the 16 after it. The
+window net is then 6, inside the dead band of 8, and such a wrap counts toward settling. The
+tracking block of the RTL does the same, so the model keeps it.
+
+The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
+``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97
+degrees, and 14 of the 30 spur channels lost lock during calibration.
