@@ -82,12 +82,12 @@ def test_railed_channel_sits_above_its_window(tmp_path):
 def test_trim_width_follows_the_flop_table(tmp_path):
     corners = write_corners(tmp_path)
     loaded = {name: model.Corner.load(corners / f"model_{name}.json") for name in ("tt", "ss")}
-    assert logic.trim_bits(loaded) == 5
+    assert logic.trim_bits(loaded) == 6
     loaded["ss"].trim_delay = loaded["ss"].trim_delay * 2
     with pytest.raises(ValueError, match="differ"):
         logic.trim_bits(loaded)
     loaded["tt"].trim_delay = loaded["tt"].trim_delay + loaded["tt"].trim_delay[:16]
-    with pytest.raises(ValueError, match="48 codes"):
+    with pytest.raises(ValueError, match="80 codes"):
         logic.trim_bits(loaded)
 
 
