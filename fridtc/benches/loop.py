@@ -608,9 +608,9 @@ def cycle_checks(checks):
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
         if sense == "late" and change >= 0:
             failed.append(f"the control voltage did not fall for a late reference ({label})")
-        # The transistor oscillator is still settling from its start-up over these cycles
-        # (about 0.1% in 100 ns at tt), which can outweigh the answer to a 60 ps early
-        # reference; the early direction is printed and the late-minus-early change gates.
+        # The transistor oscillator is still settling from its start-up over these cycles,
+        # and its drift can outweigh the answer to a 60 ps early reference, so the early
+        # direction is printed and the late-minus-early change gates.
         if sense == "early":
             print(f"cycles_{label}_direction = {'right' if change > 0 else 'wrong'}")
         if label == f"{ratio_label(RATIO)}_late":
