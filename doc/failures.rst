@@ -416,3 +416,48 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    discarded all its figures. Fix: such a channel leaves its row without a
    figure, so the row fails, and the bench exits non-zero only when a block run
    or the fit fails.
+
+9.7 Near-integer gain LMS settles on a wrong gain word (open)
+   The flop sits a fraction of a picosecond off the pump's lock point with
+   0.3 ps of decision noise, so the 16 edges before a wrap read nearly all one
+   side, while the gain error's phase step fills the 16 edges after it. At
+   R = 31 - 2^-13 (tt) the two windows read 3 of 16 and 16 of 16, a net of 6
+   that falls inside the tracking block's dead band of 8, and a wrap with no
+   sign still counts toward settling, so G settles from 248.85 to 232.84 and
+   the spur estimate is -28.06 dBc. The same cause is likely behind the two ss
+   channels that did not settle (R = 31 - 2^-16 after 2 829 632 cycles, 30 -
+   2^-15 after 1 518 912). Proposed fix, not made: a wrap counts toward
+   settling only when neither window is one-sided, or a smaller dead band.
+
+9.8 Gain calibration fails on three ss channels (open)
+   R = 29.755, 30.364 and 30.400 lock at 0.55 to 0.59 V at ss, where the
+   oscillator gain is 68 to 81 MHz/V. Their count slope of 32 to 34 is below
+   the calibration's floor of 35.4, because the pump trim ends about 3 codes
+   short of the target Icp * Kvco / N, and trim_fail is raised. The model gives
+   0.86 to 0.98 MHz and 58 to 59.5 degrees for them at trim 15, and the next
+   slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V, so either a
+   lower floor at the trim's end or a band rule that prefers the higher lock
+   voltage would mend it in the logic and the model together.
+
+8.10 Near-integer G settled 12% low from a low start
+   At 30 - 2^-7 and 31 - 2^-7 with G started 25% low, one wrong-sign wrap
+   step was followed by wraps on which the flop read the same on every edge
+   before and after the wrap. The residue's sign flips at the wrap, so such a
+   window sums to zero, and four of them passed the settling test (G 224.91
+   against 257.22). Fix: a flat wrap restarts the settling count and steps the
+   skew trim one code against the flop's reading; both cases now lock within
+   0.5% of the true G.
+
+4.13 Pump servo fault leaves the reference spur inside its limit (open)
+   With its servo inputs swapped (tests/faults/cp_servo_swap.patch) the
+   pump's up source is off above 0.55 V and gives 1.2 mA below it, so no skew
+   within 1.5 ns balances the pump at the 0.90 V lock voltage (about -158 fC a
+   cycle). At the skew of least charge the control line falls about 13 mV a
+   cycle, and after the straight-line fit is removed the 100 MHz ripple is
+   2.5 mV (-56.9 dBc), inside the -42 dBc limit. The pfdcp bench shows the
+   fault in lock_residual_fc and lock_balanced, which no row reads.
+
+5.14 Flop threshold moved with the time step and the period
+   A 100 ps longest step moved the code-0 threshold by about 2.5 ps, and a
+   5 ns reference period moved code 63 by 0.25 ps. Fix: the flop runs keep
+   20 ps steps and the 10 ns reference period.
