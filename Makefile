@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt pfdcp model-dtc-check
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -99,6 +99,11 @@ model-cases:
 
 model-tt:
 	$(PYTHON) -m fridtc.benches.model --corner tt --parameters tests/cases/model_tt.json
+	$(PYTHON) -m fridtc.plots model tt
+
+# the settling run of a loop bench at tt beside the model: LOCK=its lock-run folder, LOG=its output
+plot-model-lock:
+	$(PYTHON) -m fridtc.plots model-lock $(LOCK) $(LOG)
 
 model-dtc-check:
 	$(PYTHON) -m fridtc.dtccheck

@@ -13,10 +13,18 @@ passes through a 9-bit variable-slope DTC before the PFD. A first-order modulato
 chooses the divider modulus each reference cycle (29 or 30 below R = 30, 30 or 31 above it), and
 the DTC delays the reference by (1 - r) oscillator periods for the residue r, so the divider
 edge and the delayed reference edge arrive together. A bang-bang flop compares the same two
-edges for the gain calibration that follows in later work. In the runs below the band, the pump
-trim, the flop trim and the DTC gain word are preset from block runs at the corner.
+edges. Its sign, correlated with the residue, drives a sign-sign LMS loop that trims the DTC gain
+word, and its mean drives a skew loop that centres the flop on the pump's lock point.
 
-All figures in this datasheet are schematic figures. No block is drawn yet.
+Start-up is digital. The sequencer presets the control voltage, picks the nearest oscillator band
+by counting divider edges, sets the pump current from counts at two preset levels so that
+Icp * Kvco / N is the same on every channel, releases the pump, and calibrates the gain word and
+the flop skew once the edge counts show lock. The logic, its states and its registers are
+described in doc/logic.rst, and the edge-by-edge model that judges the loop rows in
+doc/model.rst.
+
+The analog figures in this datasheet are schematic figures (no block is drawn yet), and the loop
+figures are from the model fitted to schematic block runs; each table names its run.
 
 2. Ports
 --------
@@ -50,9 +58,9 @@ The analog top ``fridtc`` has the ports in the next table. Digital levels are 0 
    * - dtc_code0..8, div_p0..3
      - input
      - DTC code, divider modulus minus 16
-   * - band0..2, icp_trim0..3, bb_trim0..4
+   * - band0..2, icp_trim0..3, bb_trim0..5
      - input
-     - oscillator band (band 0 is the highest), pump current, flop skew
+     - oscillator band (band 0 is the highest), pump current, flop skew (code 32 centred)
    * - preset_en, preset_sel0..3, cp_en, vco_en
      - input
      - filter preset, preset level (0.25 + 0.05 sel) vdd, pump and oscillator enables
@@ -86,6 +94,9 @@ loop deck. The events of one cycle are given in the next table.
    * - bb_early for edge k
      - ref_d falling edge k
      - retiming flop
+   * - LMS and skew update with sign k and r[k]
+     - clk_div rising edge k+1
+     - r[k] held one extra stage
    * - pump enable
      - clk_ref falling edge
      - after two rising edges of clk_ref out of reset, so the first charge is a whole comparison
@@ -94,7 +105,9 @@ loop deck. The events of one cycle are given in the next table.
 ---------
 
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
-cells counted by their transistors) and the first-cut figures at tt from the block benches.
+cells counted by their transistors) and the figures at tt from the block benches (schematic).
+The pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release; the other
+cells are unchanged since the first cut, and their rows come from its runs.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +132,14 @@ cells counted by their transistors) and the first-cut figures at tt from the blo
      - dtc
    * - pfd
      - 88
-     - reset pulse 294 ps
+     - reset pulse 292 ps (not shortened: the kit flip-flop's reset-to-output delay sets most of
+       it, and the model carries the measured width of each corner)
      - pfdcp
    * - cp
-     - 46
-     - 201.2 uA up, 201.4 uA down at code 8, mismatch 0.29% from 0.4 to 1.4 V
+     - 52
+     - 199.1 uA up, 199.5 uA down at code 8 and the lock voltage; up and down within 1.1% of
+       each other 20 ns after cp_en rises, because the servo and the dump buffer stay biased
+       while the pump is disabled
      - pfdcp
    * - lf
      - 0
@@ -134,13 +150,16 @@ cells counted by their transistors) and the first-cut figures at tt from the blo
      - mirrors 20.06 uA, preset within 1.9 mV of (0.25 + 0.05 sel) vdd
      - pfdcp
    * - mmd (div23_cml, cml2cmos, 3 x div23_tspc)
-     - 186
-     - moduli 16 to 31 counted right, output delay spread 1.06 ps over the moduli, 3.6 mW
-     - mmd (make target)
+     - 190
+     - counts 40 intervals of the 29/30 and 30/31 sequences right when driven by the
+       oscillator's tank; modulus return margin 301.7 ps, word latch margin 1.8 ns or more
+     - mmd
    * - bbpd
-     - 68
-     - decision threshold +2.1 ps at code 16, trim step 0.53 ps, range 16.4 ps
-     - bbpd (make target)
+     - 176
+     - arbiter on two equal kit capture flops, 6-bit skew trim, largest threshold step 0.43 ps,
+       threshold -9.9 to +12.9 ps over the trim, 9.1 ps of trim left once centred on the pump's
+       lock point
+     - pfdcp
 
 5. Results over corners
 -----------------------

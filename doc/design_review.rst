@@ -29,16 +29,18 @@ judged serious.
        band cannot reach (R = 30.25 between mid-rails 3.080 and 3.013 GHz).
      - Both neighbours counted over 1024 cycles and the nearest kept; bands
        reach 0.6 step either side of mid-rail; ACQUIRE retries the neighbour.
-     - Band reach only: the vco bench prints reach_steps_min (0.74 step at tt,
-       0.62 at ss, 0.80 at ff, schematic). The band search is not built, so its
-       logic-bench cases are not yet run.
+     - vco bench prints reach_steps_min (0.74 step at tt, 0.62 at ss, 0.80 at
+       ff, schematic); logic bench cases band_{tt,ss,ff}_{0.6,0.8,0.95} lock on
+       the nearest band (all pass, model of each corner).
    * - DR-2
      - Gain measured at mid-rail leaves the bandwidth at 0.63 to 0.72 MHz on a
        tapered tuning curve.
      - Slope measured between the two preset levels that bracket the lock
        voltage, with 16384-cycle counts and a 4-bit pump trim.
-     - Not yet run (calibration and model not built). The pump trim and the
-       preset ladder are built and measured by the pfdcp bench.
+     - model bench on a grid of channels across the range and across one band
+       at every corner, with the logic's calibration (bandwidth 0.892 to 1.015
+       MHz at tt, 0.869 to 0.995 at ff); at ss three channels raise trim_fail
+       (doc/failures.rst 9.8, listed).
    * - DR-3
      - Band overlap falls to 7 to 14% at ss.
      - Each band at least 1.6 steps wide at tt, tuning 2.82 to 3.26 GHz.
@@ -54,7 +56,8 @@ judged serious.
      - 256-cycle lock windows pass a loop that slips one cycle in 1024.
      - Lock on a constant edge-count difference over 1024 cycles, loss on any
        change, ACQUIRE timeout with one neighbour retry.
-     - Not yet run (lock detection not built).
+     - Superseded by R-5 (8192-cycle window); logic bench cases with the
+       oscillator railed short and a slip while locked.
    * - DR-6
      - The loop run could not settle, and a 20-cycle fit passed an open loop.
      - Preset to the lock values, 400 ps start, 40-cycle phase fit, peak over
@@ -74,9 +77,9 @@ judged serious.
      - Sign retimed on the falling edge of ref_d, read at divider edge k+1 with
        r[k] held one stage; one latency table.
      - The retiming flop is in the bbpd cell; tests/test_rtl.py checks the
-       sign and residue pairing of the RTL against the Python reference and
-       fails on a sign one cycle late. The LMS cases of the logic bench are not
-       yet run.
+       pairing of the RTL; logic bench cases sign_{30.3,30.5,29.7,30+2^-10}
+       with G started 20% high and low pass, and the logic fault (sign one cycle
+       late) is a [[fault]] of the logic bench.
    * - DR-9
      - Ideal, unloaded bridges between the logic and the blocks.
      - Kit cells at every logic port, explicit bridge delays and edges.
@@ -84,7 +87,8 @@ judged serious.
    * - DR-10
      - Coherent spur terms were summed in quadrature.
      - Tone-by-tone linear budget with the loop peaking.
-     - Not yet run (model not built).
+     - model spur runs over the near-integer channels at every corner; the
+       synthetic INL bow of the review is not injected (not run).
 
 2. Second review
 ----------------
@@ -105,15 +109,16 @@ The four cases of the second review are listed in the next table.
        in cal_fail.
      - Hold the gain word and skip its settling test when F = 0; near
        integers, update only on equal numbers of cycles either side of a wrap.
-     - Not built yet. The rule is part of the LMS description and the case is
-       on the pending list.
+     - Built: the gain word is held on an integer channel (cold starts at 30.0
+       and 31.0 keep G), and near an integer the windows either side of each wrap
+       are equal (logic bench).
    * - 2
      - A channel change while LOCKED never repeats the band search and can end
        in acquire_fail (29.6 to 31.0 is 2.3 band steps).
      - A CHANNEL write while enabled restarts from PRESET, with a control bit
        that keeps the band for small steps.
-     - Not built yet. The rule is part of the sequencer description and the
-       case is on the pending list.
+     - Built: logic bench case change_29.6_31.0 moves from band 4 to band 2 and
+       locks.
    * - 3
      - Toggling 29/30 changes two divider bits, and a word arriving between
        the two cells' sampling moments divides by 28 or 31.
@@ -121,16 +126,15 @@ The four cases of the second review are listed in the next table.
        N - 4 input periods), so a word that changes up to N - 9 periods after
        an output edge sets the next full cycle; the logic sends the word one
        accumulation ahead.
-     - Still open, and listed. The divider bench (fridtc/benches/mmd.py) counts
-       29,30,29,30,30,29 and 30,31,30 with words changing 0.7 ns after each edge
-       at tt, ss and ff without error (schematic), but the transistor step case
-       from R = 29.70 to 29.72 in the closed loop miscounts (section 3).
+     - Closed with R-1: the tank-driven mmd bench counts both sequences right at
+       every corner, and the loop bench's transistor cycles at 29.7 count right.
+       The transistor step run 29.70 to 29.72 (make loop-step-29) was not rerun.
    * - 4
      - The drawn DTC has no configuration that requires DRC and LVS.
      - A second configuration of kind analog for the dtc cell, with layout,
        schematic and extracted benches.
-     - Not built yet (the DTC is not drawn). The configuration is on the
-       pending list.
+     - signoff/dtc.toml of kind analog lists the DTC with no layout yet; its
+       drawn row is pending until the DTC is drawn.
 
 3. Reviews of the first closed loop and of the calibrated-loop plan
 -------------------------------------------------------------------
@@ -236,11 +240,11 @@ The runs in the next table were made once outside CI, at tt on the schematic.
      - Covers
      - Result
    * - ``make loop-cp-off``
-     - DR-6, an open loop must fail the lock row
-     - lock error 23.5 ps, over the 20 ps limit, so the row fails as it must; the mean
-       divider-minus-reference error of the last 20 cycles had drifted to -785 ps (fitted
-       settling run, schematic, iref 18.7 uA). The margin over the limit is small because the
-       preset frequency is close to the channel and the phase is fitted over 40 cycles
+     - DR-6 and R-8, an open loop must fail the lock rows
+     - at tt the bench fails as it must: the mean divider-minus-reference error of the last
+       20 cycles drifted to -779.2 ps, 121% of the 645.6 ps start error against at most 15%,
+       and the lock error was 23.26 ps (fitted settling run, schematic, before the pump's
+       enable repair; 1068 CPU-s). The run was not repeated at ss and ff
    * - ``make loop-full``
      - DR-7, lock run with every block as transistors
      - lock error 17.4 ps (limit 20), start error 752 ps, 185 divider intervals counted right;
@@ -273,10 +277,10 @@ in the next table (fridtc/cosim.py).
      - d_cosim output (300 ps clock-to-output), dac_bridge with 80 ps edges,
        sky130_fd_sc_hd__buf_4 port cell, 10 fF of wire
      - the DTC code latch, the divider word latch, the pump enable
-   * - band, icp_trim, bb_trim, preset_sel, preset_en, vco_en
-     - held constant by the logic in these runs, so driven by the tie cell
-       sky130_fd_sc_hd__conb_1 (the cell synthesis maps constants to), 10 fF of
-       wire
+   * - band, icp_trim, bb_trim (6 bits), preset_sel, preset_en, vco_en
+     - constant in the runs started in lock, so tied off in the deck by the kit
+       tie cell sky130_fd_sc_hd__conb_1 outside the logic wrapper (the wrapper
+       carries only cp_en, div_p and dtc_code), 10 fF of wire
      - the oscillator bank, pump trim, flop trim, preset ladder, enables
    * - rst_n, frac_step
      - bench sources through 1 kOhm

@@ -150,6 +150,15 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    gave the slope the wrong sign. Fix: each search run holds one skew, and the
    search keeps its last slope unless two runs are more than 1 ps apart.
 
+4.13 Pump servo fault leaves the reference spur inside its limit (open)
+   With its servo inputs swapped (tests/faults/cp_servo_swap.patch) the
+   pump's up source is off above 0.55 V and gives 1.2 mA below it, so no skew
+   within 1.5 ns balances the pump at the 0.90 V lock voltage (about -158 fC a
+   cycle). At the skew of least charge the control line falls about 13 mV a
+   cycle, and after the straight-line fit is removed the 100 MHz ripple is
+   2.5 mV (-56.9 dBc), inside the -42 dBc limit. The pfdcp bench shows the
+   fault in lock_residual_fc and lock_balanced, which no row reads.
+
 5. Divider and bang-bang flop
 ----------------------------
 
@@ -229,6 +238,11 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    devices delay the return to the CML cell alone, and out is driven from the
    node ahead of them. On the tank the return margin is at least 149 ps at
    every corner.
+
+5.14 Flop threshold moved with the time step and the period
+   A 100 ps longest step moved the code-0 threshold by about 2.5 ps, and a
+   5 ns reference period moved code 63 by 0.25 ps. Fix: the flop runs keep
+   20 ps steps and the 10 ns reference period.
 
 6. Loop logic in the simulator
 ------------------------------
@@ -331,8 +345,25 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    0, where the first one reset to N_int and the gain word. The settling and
    step runs took the DTC delay from a pre-run held in reset, so their start
    error moved by up to the code's whole span. Fix: every run is placed by the
-   check run of 7.8, and the count check takes the reset word's modulus.
+   check run of 7.8, and the count check takes the reset word's modulus. The
+   mmd bench's check that the words follow the modulator's sequence stopped
+   the bench at tt and ss in the first clean-clone sign-off run, because its
+   first counted interval ran on the reset word; it now allows up to four
+   intervals on the reset word ahead of the sequence.
 
+
+7.11 Control voltage falls in the early-reference cycle runs (open)
+   With the preset corrected to within 66 ppm at the first comparison (7.9)
+   and the first error placed at -60.1 and +59.8 ps, the control voltage
+   still fell in both 30.3 runs at tt (-101.5 mV late, -85.5 mV early), and
+   the early run's error ran from +59.8 to -413.6 ps in ten cycles. The
+   transistor oscillator is still settling from its start-up over these
+   cycles, and its drift outweighs the loop's answer to a 60 ps early
+   reference. The late run falls 16.0 mV more than the early one, which is
+   the loop's own answer with the drift common to both, so the bench gates on
+   the late run's direction and on that difference and prints the early
+   run's direction. A longer settling before release would remove the drift
+   at about twice the cycle runs' CPU time; it was not tried.
 
 8. Loop logic
 -------------
@@ -386,6 +417,15 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    apart. A DTC scaled to 0.5 still spans a period at tt, so the short-DTC case
    scales it to 0.8 of one period.
 
+8.10 Near-integer G settled 12% low from a low start
+   At 30 - 2^-7 and 31 - 2^-7 with G started 25% low, one wrong-sign wrap
+   step was followed by wraps on which the flop read the same on every edge
+   before and after the wrap. The residue's sign flips at the wrap, so such a
+   window sums to zero, and four of them passed the settling test (G 224.91
+   against 257.22). Fix: a flat wrap restarts the settling count and steps the
+   skew trim one code against the flop's reading; both cases now lock within
+   0.5% of the true G.
+
 9. Loop model
 -------------
 
@@ -438,26 +478,3 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V, so either a
    lower floor at the trim's end or a band rule that prefers the higher lock
    voltage would mend it in the logic and the model together.
-
-8.10 Near-integer G settled 12% low from a low start
-   At 30 - 2^-7 and 31 - 2^-7 with G started 25% low, one wrong-sign wrap
-   step was followed by wraps on which the flop read the same on every edge
-   before and after the wrap. The residue's sign flips at the wrap, so such a
-   window sums to zero, and four of them passed the settling test (G 224.91
-   against 257.22). Fix: a flat wrap restarts the settling count and steps the
-   skew trim one code against the flop's reading; both cases now lock within
-   0.5% of the true G.
-
-4.13 Pump servo fault leaves the reference spur inside its limit (open)
-   With its servo inputs swapped (tests/faults/cp_servo_swap.patch) the
-   pump's up source is off above 0.55 V and gives 1.2 mA below it, so no skew
-   within 1.5 ns balances the pump at the 0.90 V lock voltage (about -158 fC a
-   cycle). At the skew of least charge the control line falls about 13 mV a
-   cycle, and after the straight-line fit is removed the 100 MHz ripple is
-   2.5 mV (-56.9 dBc), inside the -42 dBc limit. The pfdcp bench shows the
-   fault in lock_residual_fc and lock_balanced, which no row reads.
-
-5.14 Flop threshold moved with the time step and the period
-   A 100 ps longest step moved the code-0 threshold by about 2.5 ps, and a
-   5 ns reference period moved code 63 by 0.25 ps. Fix: the flop runs keep
-   20 ps steps and the 10 ns reference period.

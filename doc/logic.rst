@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst : loop logic of the fridtc synthesizer
+.. ----------------------------------------------------------------------------
+
 =========================
 fridtc loop logic
 =========================

@@ -57,6 +57,55 @@ def lock_transient(run, path, title="lock run, tt, fitted oscillator and divider
     pyplot.close(figure)
 
 
+# ---------------------------------------------------------------- model against transistors
+def model_lock(run, log, parameters, path, title="lock run, tt: model and transistors"):
+    """Settling run of the loop bench beside the model's run from the same preset state.
+
+    run is the bench's lock-run folder and log its printed figures, which give
+    the preset (band, control voltage, gain word) that both runs start from.
+    """
+    import json
+    import numpy
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from fridtc import modelsim, ngspice
+    from fridtc.benches import loop
+    from fridtc.model import Corner
+
+    printed = ngspice.figures(Path(log).read_text())
+    corner = Corner(json.loads(Path(parameters).read_text()))
+    lock = dict(ratio=loop.RATIO, band=int(printed["lock_band"]), vctrl=printed["lock_vctrl_v"],
+                gain=printed["gain_word"])
+    rows = loop.from_first_comparison(Path(run), numpy.loadtxt(Path(run) / "phase_error.txt"), corner.vdd)
+    measured = rows[:, 1]
+    _, model, _ = modelsim.lock_run(corner, loop.model_preset(lock), lock["ratio"],
+                                    start_error=measured[0], cycles=measured.size)
+    cycles = numpy.arange(measured.size)
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(cycles, measured * 1e12, marker=".", markersize=3, linewidth=0.6,
+              label="transistors, fitted oscillator and divider")
+    axes.plot(cycles, numpy.asarray(model) * 1e12, linewidth=1.0, label="edge-by-edge model")
+    axes.set_xlabel("reference cycle from the pump's first comparison")
+    axes.set_ylabel("div - ref_d (ps)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def model_tuning(parameters, path, title):
+    """Tuning points of the model's block run, from its parameter file."""
+    import json
+    from fridtc.model import Corner
+
+    corner = Corner(json.loads(Path(parameters).read_text()))
+    vco_tuning(corner.tuning, path, title)
+
+
 def main(corner="tt"):
     from fridtc import corners, tuning
 
@@ -70,5 +119,12 @@ def main(corner="tt"):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["lock"]:
         lock_transient(sys.argv[2], PLOTS / "lock_tt.png")
+    elif sys.argv[1:2] == ["model-lock"]:
+        model_lock(sys.argv[2], sys.argv[3], ROOT / "tests" / "cases" / "model_tt.json",
+                   PLOTS / "lock_model_tt.png")
+    elif sys.argv[1:2] == ["model"]:
+        name = sys.argv[2] if len(sys.argv) > 2 else "tt"
+        model_tuning(ROOT / "tests" / "cases" / f"model_{name}.json",
+                     PLOTS / f"model_tuning_{name}.png", f"vco tuning, model block run, {name}")
     else:
         main(*sys.argv[1:])

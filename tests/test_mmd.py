@@ -95,3 +95,16 @@ def test_counts_need_enough_edges():
     time, probe = synthetic([30, 29, 30], [14, 13, 14])
     with pytest.raises(mmd.BenchError):
         mmd.counts(time, probe, VDD, 29.7, intervals=4)
+
+
+def test_counts_accept_the_reset_word_ahead_of_the_sequence():
+    from fridtc import cosim, modulator
+    nint, frac = modulator.channel(29.7)
+    sequence = [step.modulus for step in modulator.sequence(nint, frac, 0, 14)]
+    reset = 16 + cosim.RESET_WORD[0]
+    moduli = [30, reset] + sequence[:12]
+    words = [modulus - 16 for modulus in moduli]
+    time, probe = synthetic(moduli, words)
+    _, _, cycles, found = mmd.counts(time, probe, VDD, 29.7, intervals=12)
+    assert found == [reset] + sequence[:11]
+    assert divcount.count_errors(cycles, found) == 0

@@ -177,7 +177,8 @@ def counts(time, probe, vdd, ratio, intervals=INTERVALS):
 
     Interval m runs on the word present before its first edge, since the
     latch takes the word in the cycle before. The words must follow the
-    modulator's sequence of ratio.
+    modulator's sequence of ratio, after up to four intervals on the
+    modulator's reset word.
     """
     half = vdd / 2
     tank = divcount.rising_edges(time, probe["vd"], 0.0)
@@ -192,7 +193,14 @@ def counts(time, probe, vdd, ratio, intervals=INTERVALS):
     moduli = [16 + word for word in words]
     nint, frac = modulator.channel(ratio)
     wanted = [step.modulus for step in modulator.sequence(nint, frac, 0, len(moduli) + 10)]
-    if not any(moduli == wanted[shift:shift + len(moduli)] for shift in range(10)):
+    reset = 16 + cosim.RESET_WORD[0]
+
+    def follows(head):
+        rest = moduli[head:]
+        return (all(modulus == reset for modulus in moduli[:head])
+                and any(rest == wanted[shift:shift + len(rest)] for shift in range(10)))
+
+    if not any(follows(head) for head in range(5)):
         raise BenchError(f"the logic's words do not follow the {ratio} sequence: {moduli}")
     return edges, tank, cycles, moduli
 
