@@ -780,16 +780,9 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
-    # model of the corner and the pump's enable, beside the runs
-    comparing = not (behavioural or options.cp_off or options.cycles_only or options.step_only)
-    modelling = pool.submit(model_corner, corner, vdd, folder) if comparing else None
-    enabling = pool.submit(enable_check, folder, vdd) if not behavioural else None
-
-    # pre-runs, then every run side by side, the longest first
-    prepared = [] if options.cycles_only else [pool.submit(settling.in_lock, folder, header, vdd)]
-    prepared += [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
-    for future in prepared:
-        future.result()
+    # the settling run's placement first, so the longest run starts early
+    if not options.cycles_only:
+        pool.submit(settling.in_lock, folder, header, vdd).result()
     if options.step_only:
         ratio, peak = step(settling, folder, header, vdd)
         print(f"step run on the {settling.name} set-up")
@@ -800,6 +793,14 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
                                                            options.lock_run)
     stepping = (None if options.no_step or options.cycles_only
                 else pool.submit(step, settling, folder, header, vdd))
+
+    # transistor placements, the model of the corner and the pump's enable beside them
+    placed = [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
+    comparing = not (behavioural or options.cp_off or options.cycles_only)
+    modelling = pool.submit(model_corner, corner, vdd, folder) if comparing else None
+    enabling = pool.submit(enable_check, folder, vdd) if not behavioural else None
+    for future in placed:
+        future.result()
     checks = []
     for setup in per_ratio:
         for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
