@@ -700,10 +700,25 @@ def from_first_comparison(run, rows, vdd):
     return rows[rows[:, 0] > pump_on[0]]
 
 
+def live_comparisons(run, rows, vdd):
+    """Rows from the first comparison whose DTC code is the modulator's own.
+
+    The pump's first comparison can still take the modulator's reset code,
+    whose delay differs from the running code's by up to one oscillator
+    period, so the transient that the model is held against starts after it.
+    """
+    keep = 0
+    while (keep < min(len(rows), modulator.RESET_LATENCY)
+           and code_at(run, rows[keep, 0] - 1e-9, vdd) == cosim.RESET_WORD[1]):
+        keep += 1
+    return rows[keep:]
+
+
 def compare_lock(corner, lock, lock_run, vdd):
     """Phase-step figures: model against the settling run from the same state."""
     from fridtc import modelsim
     rows = from_first_comparison(lock_run, np.loadtxt(lock_run / "phase_error.txt"), vdd)
+    rows = live_comparisons(lock_run, rows, vdd)
     times, measured = rows[:, 0] - rows[0, 0], rows[:, 1]
     preset = model_preset(lock)
     model_times, model, _ = modelsim.lock_run(corner, preset, lock["ratio"], start_error=measured[0],
@@ -731,7 +746,7 @@ def compare_step(corner, lock, step_run, ratio_step, step_at, vdd):
     print(f"freq_step_error_pct = {modelsim.step_error_pct(model, measured, size):.2f}")
 
 
-def compare_cycles(corner, setup, label, first, last):
+def compare_cycles(corner, setup, label, first):
     """The model's run of a transistor cycle run, from the same state, beside it."""
     from fridtc import modelsim
     _, model, _ = modelsim.lock_run(corner, model_preset(setup.lock), setup.lock["ratio"],
