@@ -161,4 +161,338 @@ cells are unchanged since the first cut, and their rows come from its runs.
        lock point
      - pfdcp
 
-@@REST@@
+5. Results over corners
+-----------------------
+
+The rows of the specification are given in the next table at every corner, from the clean-clone
+sign-off run of this release (``make check``) unless the last column says otherwise. Block and
+loop rows are schematic figures; the model rows are model figures with parameters fitted to
+schematic block runs at the same corner, and the fractional spur is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Lowest frequency (GHz)
+     - at most 2.96
+     - 2.798
+     - 2.666
+     - 2.943
+     - vco bench
+   * - Highest frequency (GHz)
+     - at least 3.10
+     - 3.271
+     - 3.120
+     - 3.431
+     - vco bench
+   * - Band overlap (% of a step)
+     - at least 20
+     - 63.6
+     - 39.8
+     - 87.4
+     - vco bench
+   * - Divider count errors, 40 intervals of 29/30 and 30/31
+     - 0
+     - 0 (design run)
+     - 0 (design run)
+     - 0
+     - mmd bench; the tt and ss columns are design runs of the bench (``signoff sim``), because
+       the clean-clone run stopped those corners on the reset word (doc/failures.rst 7.10)
+   * - Reference spur (dBc)
+     - at most -42
+     - -97.75
+     - -95.12
+     - -95.21
+     - pfdcp bench
+   * - Skew trim left once centred (ps)
+     - at least 4
+     - 9.12
+     - 8.40
+     - 12.98
+     - pfdcp bench
+   * - DTC range (ps)
+     - at least 360
+     - 662.5
+     - 1094.9
+     - 396.7
+     - dtc bench
+   * - DTC INL, 8 mismatch samples (ps)
+     - at most 1.5
+     - 1.01 to 1.22
+     -
+     -
+     - dtc bench
+   * - Duty cycle, 8 mismatch samples (%)
+     - 45 to 55
+     - 50.36 to 50.97
+     - 50.47 to 51.29
+     - 48.73 to 49.09
+     - outbuf bench
+   * - Loop bandwidth, worst channel (MHz)
+     - 0.8 to 1.2
+     - 0.892
+     - none (3 channels in trim_fail)
+     - 0.869
+     - model bench
+   * - Phase margin, worst channel (degrees)
+     - at least 55
+     - 60.14
+     - none (57.4 on the calibrated channels)
+     - 60.30
+     - model bench
+   * - Fractional spur, worst near-integer channel (dBc, estimate)
+     - at most -36
+     - -28.06
+     - none (2 channels not settled)
+     - -28.69
+     - model bench
+   * - Integrated jitter (ps, estimate)
+     - at most 1.5
+     - not built
+     -
+     -
+     -
+   * - Lock error, settling run (ps)
+     - at most 20
+     - 6.04
+     - 4.70
+     - 3.64
+     - loop bench, fitted oscillator and divider
+   * - Power, transistor cycles (mW)
+     - at most 90
+     - 13.67
+     - 11.45
+     - 16.45
+     - loop bench, every block on transistors
+   * - Model against transistors, phase step (%)
+     - at most 20
+     - 8.49
+     - 9.80
+     - 6.86
+     - loop bench against the model; computed from the clean-clone run's lock runs with the
+       bench's comparison as committed (doc/failures.rst 7.10)
+   * - Model against transistors, frequency step (%)
+     - at most 20
+     - 366.7
+     - 403.1
+     - 361.8
+     - loop bench against the model, not met (signoff/pending)
+   * - Logic bench failures
+     - 0
+     - 0 of 41
+     -
+     -
+     - logic bench (Icarus and cocotb against the model of each corner)
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - reset bench (Icarus)
+
+6. Closed loop
+--------------
+
+The loop bench (fridtc/benches/loop.py) first runs the model's block measurements at the corner,
+then the transistor runs, and compares the two. Every run is preset to the lock values of the
+corner: the band and control voltage from the oscillator's tuning sweep at the bench's own time
+step, and the DTC gain word from a two-code DTC run. A short check run with the logic released
+and the pump held off finds the divider edge of the pump's first comparison and the code that
+edge latches, and every run places its reference against that edge.
+
+A lock run with every block as transistors does not fit in 30 CPU-minutes (``make loop-full``
+took 52 CPU-minutes at tt), so the two-run form of the specification serves. The settling run
+(1.9 us) and the step run (30.3 to 30.32, 0.7 us) use an oscillator and a divider fitted to
+their benches at the corner: a digital oscillator whose frequency follows the measured tuning
+curve of the lock band drives the logic's counting divider directly, with the transistor
+divider's one-cycle word latency, and every other block is transistors. The tank is at rest and
+the output buffer is left out of these runs, so the lock error is read at the fitted
+oscillator's edges. Ten reference cycles with every block as transistors, lo_p through the
+output buffer, run at R = 30.3 and at R = 29.7 (where the 29/30 toggle changes two divider
+bits), each with the reference 60 ps late and again 60 ps early. Before them the preset is
+moved until the oscillator in the loop deck runs within 200 ppm of the channel at the first
+comparison, because its loads and start-up differ from the oscillator bench (doc/failures.rst
+7.9). The bench fails when a run can't be read, when the start error is below 300 ps, when the
+mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the
+divider miscounts, when the control voltage does not fall for the late reference or does not
+fall further for the late reference than for the early one, and when up and down pump currents
+differ by more than 5% 20 ns after cp_en rises. The results are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - start error at the pump's first live comparison (ps)
+     - 835.6
+     - 833.5
+     - 841.2
+   * - lock error, last 20 cycles, phase fitted over 40 (ps)
+     - 6.04
+     - 4.70
+     - 3.64
+   * - mean divider error over the last 20 cycles, share of the start error (%)
+     - 7.3
+     - 10.5
+     - 3.5
+   * - divider count errors in the eight cycle runs
+     - 0
+     - 0
+     - 0
+   * - control voltage change, 30.3 late and early (mV)
+     - -101.5, -85.5
+     - -94.8, -80.6
+     - -86.9, -74.8
+   * - control voltage change, 29.7 late and early (mV)
+     - -69.7, -54.4
+     - -68.3, -53.5
+     - -50.0, -33.1
+   * - up and down mismatch 20 ns after enable (%)
+     - 1.08
+     - 0.66
+     - 0.66
+   * - power over the last five cycles (mW)
+     - 13.67
+     - 11.45
+     - 16.45
+   * - loop gain fitted to the lock run, share of the model's
+     - 0.908
+     - 1.017
+     - 0.881
+   * - end offset, transistors and model (ps)
+     - 60.9, 18.0
+     - 87.1, 20.3
+     - 29.3, 11.4
+   * - bench CPU and wall time (min)
+     - 85.8, 38.4
+     - 79.2, 35.7
+     - 87.0, 38.7
+
+The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
+still takes the modulator's reset code and the running code then moves the reference by one
+oscillator period; the comparison with the model starts at the first live comparison, and the
+loop gain and end offsets above are computed that way from the clean-clone run's lock runs.
+
+The transistor oscillator is still settling from its start-up over the ten cycles, and at tt
+its drift outweighs the loop's answer to a 60 ps early reference, so the control voltage falls
+in the early runs too (doc/failures.rst 7.11). The early run's direction is printed and listed
+as unmet in signoff/pending; the late-minus-early change, in which the drift is common, shows
+the loop's correction of the right sign.
+
+The lock run is the phase step of the comparison with the model, and the step run its
+frequency step. The model starts from the transistor run's preset state and measured start
+error at the pump's first comparison. The loop gain is fitted to the transistor lock transient
+as a scale on the model's pump current (own check 0.9 to 1.1), and the end offset and creep of
+both are printed. Of the +41 ps at the end of the first cut's lock run, the model attributes
+2.5 ps at tt to static offset (pump mismatch and flop) and the rest to the tail of the filter's
+slow pole-zero doublet (9.9 ps left after 1.9 us in the model, creeping at -20 ps/us); the
+transistor run ends higher than the model, as the table shows. The settling run of the
+clean-clone run at tt is plotted beside the model in doc/plots/lock_model_tt.png.
+
+The runs outside CI are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make loop-full`` (first cut, lock run with every block as transistors)
+     - lock error 17.4 ps, start error 752 ps, 185 divider intervals counted right; 52.0
+       CPU-minutes for 295 061 time points with 762 MOS instances (schematic, iref 18.7 uA).
+       Not repeated with this release's blocks
+   * - ``make loop-cp-off`` at tt (pump held off)
+     - fails as it must: the mean divider-minus-reference error of the last 20 cycles drifted to
+       -779.2 ps, 121% of the 645.6 ps start error, and the lock error was 23.26 ps (before the
+       pump's enable repair). Not run at ss and ff
+   * - ``make mmd-half CORNER=tt`` (divider bench at a 3.25 ps step)
+     - 0 count errors, return margins 325.2 and 307.6 ps, agreeing with the 6.5 ps step within
+       6 ps (schematic)
+
+7. Model and logic
+------------------
+
+The model (doc/model.rst) steps the loop edge by edge from parameters fitted to block runs at
+the corner: the tuning curves of all eight bands, pump currents against output voltage and
+trim, the PFD reset pulse and the pump's lock point, the DTC table (bit weights and a bow
+fitted to 40 measured codes, within 0.19 ps of all 512 codes at tt), the flop's thresholds over
+its trim, and R and C read from the netlist. It runs the logic's own calibration and tracking
+algorithms (fridtc/logicref.py follows rtl/fridtc_tracking.sv). The measured PFD reset pulse is
+carried into the pump charge rather than shortened.
+
+The logic (doc/logic.rst) passes its reset test with no unknown output, and its self-checking
+cocotb bench closes every loop of the logic around the model of tt, ss and ff in 41 cases with
+no failure: cold starts at R = 29.6, 30.0, 30.3 and 31.0 at every corner, the band cases of the
+first review, the near-integer channels with the gain word started 25% high and low, the sign
+cases of the first review, a channel change from 29.6 to 31.0, a keep_band step from 30.30 to
+30.32 (83.7 ps peak phase error), the oscillator railed 2 MHz and 0.5 MHz short (acquire_fail),
+a DTC too short for one period (cal_fail) and a cycle slip while locked (lock_lost, then
+relock).
+
+8. Run time
+-----------
+
+The CPU time of each bench in the clean-clone sign-off run is given in the next table. Command
+benches report the CPU time of their ngspice runs and child processes; decks report the elapsed
+time of their single-thread run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - loop
+     - 3 corners
+     - 252 (79 to 87 a corner, 36 to 39 minutes of wall time with three runs side by side)
+   * - mmd
+     - 3 corners
+     - 70 (23 to 24 a corner, two runs side by side)
+   * - model
+     - 3 corners
+     - 19.4 at tt and 20.2 at ff; ss stopped at the bench's 30-minute limit in that run, which
+       is now 90 minutes
+   * - logic
+     - 41 cases
+     - 15.4
+   * - dtc
+     - 3 corners and 8 samples
+     - 3 to 4 a run
+   * - pfdcp
+     - 3 corners
+     - 7 a corner
+   * - outbuf, vco, reset
+     - 24, 3, 1
+     - under 1 a run
+
+
+9. Open items
+-------------
+
+Rows and parts not met or not built are kept in signoff/pending with their reasons. The
+first-cut targets that the blocks still miss are listed in the next table; none of them is a
+row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Target
+     - Figure
+   * - pfd
+     - reset pulse 150 to 250 ps at every corner
+     - 239 ps at ff, 292 ps at tt, 383 ps at ss; the kit flip-flop's reset-to-output delay alone
+       spreads by 1.86 from ff to ss, more than the window allows
+   * - dtc
+     - design INL 0.8 ps, edge jitter below 0.5 ps rms, 0.7 mW
+     - 1.05 ps, 754 fs (estimate), 1.3 to 1.7 mW
+   * - vco
+     - 7 mW, gain within 15% over 0.6 step of mid-rail
+     - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V, which leaves three ss
+       channels short of the pump trim's range (doc/failures.rst 9.8)

@@ -27,7 +27,37 @@ compared with the transistor runs.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from the clean-clone run of CI's test command (`make check`) unless the
+last column says otherwise. Block and loop rows are schematic figures, the loop rows model
+figures fitted to schematic block runs at the same corner, and the fractional spur an estimate.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 2.96 | 2.798 | 2.666 | 2.943 | vco bench, schematic |
+| Highest frequency (GHz) | at least 3.10 | 3.271 | 3.120 | 3.431 | vco bench, schematic |
+| Band overlap (% of a step) | at least 20 | 63.6 | 39.8 | 87.4 | vco bench, schematic |
+| Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic (tt and ss from design runs, doc/failures.rst 7.10) |
+| Reference spur (dBc) | at most -42 | -97.75 | -95.12 | -95.21 | pfdcp bench, schematic |
+| Skew trim left once centred (ps) | at least 4 | 9.12 | 8.40 | 12.98 | pfdcp bench, schematic |
+| DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
+| DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
+| Duty cycle (%, 8 samples) | 45 to 55 | 50.36 to 50.97 | 50.47 to 51.29 | 48.73 to 49.09 | outbuf bench, schematic |
+| Lock error (ps) | at most 20 | 6.04 | 4.70 | 3.64 | loop bench settling run, schematic |
+| Power (mW) | at most 90 | 13.67 | | | loop bench transistor cycles, schematic |
+| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.892 | not met | 0.869 | model bench, model |
+| Phase margin (degrees) | at least 55 | 60.14 | not met | 60.30 | model bench, model |
+| Fractional spur (dBc) | at most -36 | -28.06, not met | not met | -28.69, not met | model bench, estimate |
+| Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
+| Model against transistors, phase step (%) | at most 20 | 8.49 | 9.80 | 6.86 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 366.7, not met | 403.1, not met | 361.8, not met | loop bench, model and schematic |
+| Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
+| Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
+| Flow violations and slack | | not built | | | |
+
+The phase-step figures were computed from the clean-clone run's lock runs with the comparison as
+committed, which starts at the pump's first comparison on the modulator's running code. That
+run took about 90 minutes on 8 cores, over the 60-minute target (signoff/pending); the loop
+bench alone took 79 to 87 CPU-minutes a corner.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
