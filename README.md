@@ -28,8 +28,9 @@ compared with the transistor runs.
 ## 1. Results
 
 The figures below come from the clean-clone run of CI's test command (`make check`) unless the
-last column says otherwise. Block and loop rows are schematic figures, the loop rows model
-figures fitted to schematic block runs at the same corner, and the fractional spur an estimate.
+last column says otherwise. Block and closed-loop rows are schematic figures; bandwidth, margin
+and spur come from the model fitted to schematic block runs at the same corner, and the
+fractional spur is an estimate.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
