@@ -6,6 +6,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 
@@ -15,6 +16,7 @@ from fridtc.benches import pfdcp
 from fridtc.model import Corner, ModelError
 
 RATIO = 30.3
+SPUR_JOBS = 2     # spur channels side by side, one process each
 
 
 
@@ -54,13 +56,23 @@ def loop_rows(corner):
     return rows
 
 
+def spur_channel(corner, ratio, offset):
+    """One channel's spur run, or the reason it has no figure."""
+    try:
+        return ratio, modelsim.spur_run(corner, ratio, offset), None
+    except ModelError as error:
+        return ratio, None, str(error)
+
+
 def spur_rows(corner, channels=None):
     """Spur of every channel, and the channels whose run could not reach LOCKED."""
+    channels = list(channels or modelsim.spur_channels())
+    ratios, offsets = zip(*channels)
+    with ProcessPoolExecutor(SPUR_JOBS) as pool:
+        outcomes = list(pool.map(spur_channel, [corner] * len(channels), ratios, offsets))
     results, failures = [], []
-    for ratio, offset in channels or modelsim.spur_channels():
-        try:
-            result = modelsim.spur_run(corner, ratio, offset)
-        except ModelError as error:
+    for ratio, result, error in outcomes:
+        if result is None:
             print(f"spur R = {ratio:.7f}: no figure, {error}")
             failures.append(ratio)
             continue
