@@ -57,8 +57,8 @@ fractional spur is an estimate.
 
 The phase-step figures were computed from the clean-clone run's lock runs with the comparison as
 committed, which starts at the pump's first comparison on the modulator's running code. That
-run took about 90 minutes on 8 cores, over the 60-minute target (signoff/pending); the loop
-bench alone took 79 to 87 CPU-minutes a corner.
+run was past 70 minutes on 8 cores when its fault checks began, over the 60-minute target
+(signoff/pending); the loop bench alone took 79 to 87 CPU-minutes a corner.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
