@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -107,3 +107,8 @@ plot-model-lock:
 
 model-dtc-check:
 	$(PYTHON) -m fridtc.dtccheck
+
+# band search and gain calibration over 141 channels on the committed corner cases
+model-cal-sweep:
+	$(PYTHON) -m fridtc.calsweep
+	$(PYTHON) -m fridtc.calsweep --level 5 ss

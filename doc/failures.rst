@@ -457,24 +457,34 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    figure, so the row fails, and the bench exits non-zero only when a block run
    or the fit fails.
 
-9.7 Near-integer gain LMS settles on a wrong gain word (open)
+9.7 Near-integer gain LMS settles on a wrong gain word
    The flop sits a fraction of a picosecond off the pump's lock point with
    0.3 ps of decision noise, so the 16 edges before a wrap read nearly all one
    side, while the gain error's phase step fills the 16 edges after it. At
    R = 31 - 2^-13 (tt) the two windows read 3 of 16 and 16 of 16, a net of 6
-   that falls inside the tracking block's dead band of 8, and a wrap with no
-   sign still counts toward settling, so G settles from 248.85 to 232.84 and
-   the spur estimate is -28.06 dBc. The same cause is likely behind the two ss
-   channels that did not settle (R = 31 - 2^-16 after 2 829 632 cycles, 30 -
-   2^-15 after 1 518 912). Proposed fix, not made: a wrap counts toward
-   settling only when neither window is one-sided, or a smaller dead band.
+   that fell inside the tracking block's dead band of 8, so G settled from
+   248.85 to 232.84 and the spur estimate was -28.06 dBc (-28.69 dBc at ff,
+   R = 31 - 2^-16). Fix: a wrap takes the sign of any net other than zero
+   (WRAP_DEAD = 2, RTL and logic reference). Spur runs of the 30 channels on
+   the committed corner cases (``fridtc.modelsim.spur_run``, two processes a
+   corner) gave a worst of -46.52 dBc at tt and -48.73 dBc at ff with every
+   channel settled, against -47.40 and -48.83 dBc with a dead band of 4. At ss
+   R = 30 - 2^-15 still does not settle: its first wrap after lock reads both
+   windows saturated (net -30), G steps 32 codes low, and every later wrap is
+   flat (the flop reads late on all 32 edges), so G never moves again while
+   the skew trim dithers between 30 and 31. A likely cause, not yet checked:
+   the edges beside a wrap take codes near 0 and near G, whose DTC error
+   differs from that of the bulk of the edges that centre the trim. Open;
+   listed under frac_spur at ss.
 
-9.8 Gain calibration fails on three ss channels (open)
-   R = 29.755, 30.364 and 30.400 lock at 0.55 to 0.59 V at ss, where the
-   oscillator gain is 68 to 81 MHz/V. Their count slope of 32 to 34 is below
-   the calibration's floor of 35.4, because the pump trim ends about 3 codes
-   short of the target Icp * Kvco / N, and trim_fail is raised. The model gives
-   0.86 to 0.98 MHz and 58 to 59.5 degrees for them at trim 15, and the next
-   slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V, so either a
-   lower floor at the trim's end or a band rule that prefers the higher lock
-   voltage would mend it in the logic and the model together.
+9.8 Gain calibration failed on three ss channels
+   R = 29.755, 30.364 and 30.400 locked at 0.55 to 0.59 V at ss, where the
+   oscillator gain is 68 to 81 MHz/V. Their count slope of 32 to 34 was below
+   the calibration's floor of 35.4, because the pump trim ended about 3 codes
+   short of the target Icp * Kvco / N, and trim_fail was raised. Cause: the
+   band search counted at mid-rail (0.50 VDD), while the tuning curves are
+   steepest near 1.0 to 1.1 V, so the nearest band at mid-rail could lock in
+   the flat foot of a curve. Fix: the search counts at 0.55 VDD
+   (SEARCH_LEVEL, RTL and logic reference). ``make model-cal-sweep`` over
+   141 channels calibrates every one at tt, ss and ff, where the search at
+   0.50 VDD failed ten ss channels.

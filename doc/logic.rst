@@ -64,7 +64,7 @@ CHANNEL write.
 ============  =================================================  =====================================
 State         Action                                             Exit
 ============  =================================================  =====================================
-RESET         oscillator and pump off, filter preset at 0.50 VDD  CTRL.enable set
+RESET         oscillator and pump off, filter preset 0.55 VDD    CTRL.enable set
 PRESET        oscillator on, preset held for 256 cycles          to BAND_SEARCH
 BAND_SEARCH   binary search with 256-cycle counts, then          nearest band, band_fail beyond
               1024-cycle counts of the band and both neighbours   16 counts of 1024
@@ -80,6 +80,12 @@ LOCKED        gain LMS and skew loop keep tracking               a change of the
                                                                  sets lock_lost, to ACQUIRE
 ============  =================================================  =====================================
 
+The band search counts at the preset 0.55 VDD (SEARCH_LEVEL), not at mid-rail:
+the tuning curves are steepest near 1.0 to 1.1 V, so the band nearest at that
+level locks where the oscillator gain is high. Searched at 0.50 VDD, three ss
+channels chose a band that locks them at 0.53 to 0.59 V, where the gain (68 to
+81 MHz/V) is beyond the pump trim (doc/failures.rst 9.8).
+
 A lock_lost within one lock window of the lock counts as a failed acquisition.
 A CHANNEL write while enabled restarts from PRESET. With CTRL.keep_band set, a
 write in ACQUIRE, CALIBRATE or LOCKED goes to ACQUIRE with band, trims and G
@@ -92,8 +98,10 @@ The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
 the sign of edge k and its residue taken at edge k+1. On an integer channel G
 is held. Near an integer (a residue wrap every 128 edges or fewer) only the 16
 edges before and the 16 edges after each wrap are used. Each wrap then gives
-one sign, which moves G by a step that starts at 32 codes and halves on every
-reversal down to half a code. G counts as settled when it has moved by less
+one sign, that of the two windows' net (zero only when they balance), which
+moves G by a step that starts at 32 codes and halves on every reversal down
+to half a code. A dead band on the net hid the gain error whenever the flop's
+offset filled one window (doc/failures.rst 9.7). G counts as settled when it has moved by less
 than one code over the last 64 decisions, and near an integer over the last
 four wraps seen with the skew settled as well.
 

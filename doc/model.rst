@@ -203,20 +203,23 @@ The fit misses its 40 measured codes by at most 0.128 ps and the full 512-code t
 is -47.27 dBc on the full table and -45.08 dBc on the fitted one, both at R = 30 + 2^-7, and
 single channels differ by up to 3.6 dB.
 
-At ss three channels (R = 29.755, 30.364 and 30.400) lock at 0.55 to 0.59 V in the band that the
-search chose, where the oscillator gain is 68 to 81 MHz/V. The preset pair brackets the lock
-voltage there, and its count slope of 32 to 34 lies below the calibration's floor of 35.4, so
-GAIN_CAL raises trim_fail. The floor asks for the target product within half a code of trim 15,
-and trim 15 would give these channels 0.86 to 0.98 MHz and 58 to 59.5 degrees in the model. The
-next slower band locks them at 1.12 to 1.16 V with 105 to 108 MHz/V and would calibrate too. The
-model and the logic reference keep the RTL's floor and band rule.
+In the first sign-off run the search counted at mid-rail, and at ss three channels (R = 29.755,
+30.364 and 30.400) chose a band that locks them at 0.53 to 0.59 V, where the oscillator gain is
+68 to 81 MHz/V. Their count slope of 32 to 34 lay below the calibration's floor of 35.4, so
+GAIN_CAL raised trim_fail (doc/failures.rst 9.8). The logic now searches at 0.55 VDD, near the
+steepest part of the tuning curves, in the RTL and the logic reference alike. In
+``make model-cal-sweep`` (141 channels, 29.60 to 31.00 in 0.01 steps, on the committed corner
+cases) the search at 0.55 VDD calibrated every channel at tt, ss and ff, with 0.892 to 1.029,
+0.909 to 1.068 and 0.881 to 1.012 MHz and at least 60.0, 56.7 and 60.4 degrees; searched at
+0.50 VDD the same sweep failed ten ss channels (R = 29.73 to 29.77 and 30.36 to 30.40).
 
-At tt the LMS settles 8 and 16 codes below the DTC's table gain on R = 31 - 2^-14 and
-31 - 2^-13, which gives the worst spur of the corner. A separate run at R = 31 - 2^-13 was traced
-wrap by wrap, and it settled 32 codes low after a single step. The flop sits 0.4 ps off the pump's lock point with 0.3 ps of noise, so the 16 edges before
-a wrap read nearly all on one side, and the gain error's phase step fills the 16 after it. The
-window net is then 6, inside the dead band of 8, and such a wrap counts toward settling. The
-tracking block of the RTL does the same, so the model keeps it.
+In the first sign-off run the near-integer LMS settled 8 and 16 codes below the DTC's table gain
+at tt on R = 31 - 2^-14 and 31 - 2^-13, which gave the worst spur of the corner (-28.06 dBc). A
+run at R = 31 - 2^-13 traced wrap by wrap showed the flop 0.4 ps off the pump's lock point with
+0.3 ps of noise, so the 16 edges before a wrap read nearly all on one side while the gain error's
+phase step fills the 16 after it. The window net was then 6, inside the dead band of 8, so G never
+stepped back. The wrap sign now takes any net other than zero (WRAP_DEAD = 2 in the RTL and the
+logic reference; doc/failures.rst 9.7).
 
 The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
 ``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97

@@ -9,6 +9,7 @@ GAIN_MAX      = 511 * GAIN_ONE
 GAIN_RESET    = 19968                 # 312.0
 NEAR_LIMIT    = 512                   # a wrap every 128 edges or fewer
 WRAP_WINDOW   = 16                    # LMS edges taken either side of a wrap
+WRAP_DEAD     = 2                     # a net of 0 gives no sign; any excess one does
 NEAR_SHIFT_START = 11                 # first near-integer step, 32 codes
 NEAR_SHIFT_END   = 5                  # last near-integer step, half a code
 MU_RESET      = 2
@@ -23,11 +24,12 @@ LEVEL_WINDOW  = 16384
 COUNT_STEP    = 21                    # 64ths of a preset step per 1024-cycle count
 TRIM_TARGET   = 973                   # (12 + icp_trim) * slope for 0.66 mA*MHz/V
 BAND_ERROR    = 16
+SEARCH_LEVEL  = 6                     # preset 0.55 VDD: bands chosen about the steepest tuning
 
 
 # ---------------------------------------------------------------- start-up
 def band_search(count):
-    """Band chosen from divider edge counts at the mid-rail preset, and its 1024-cycle count.
+    """Band chosen from divider edge counts at the search preset, and its 1024-cycle count.
 
     count(band, window) is the number of divider edges over window reference
     cycles with the modulator on the channel, so the count equals the window
@@ -56,7 +58,7 @@ def band_search(count):
 def level_estimate(chosen_count):
     """Preset level just below the lock voltage, from the band's 1024-cycle count."""
     steps = ((CHOOSE_WINDOW - chosen_count) * COUNT_STEP) >> 6
-    return 0 if steps < -5 else 9 if steps > 4 else steps + 5
+    return 0 if steps < -SEARCH_LEVEL else 9 if steps > 9 - SEARCH_LEVEL else steps + SEARCH_LEVEL
 
 
 def gain_calibration(count, chosen_count):
@@ -150,7 +152,7 @@ class DividerLogic:
         wrap_done = near_run and self.after_open and self.after_count == WRAP_WINDOW - 1
         after_all = self.after_ones + decision
         window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
-        wrap_sign = 1 if window_net >= 8 else -1 if window_net <= -8 else 0
+        wrap_sign = 1 if window_net >= WRAP_DEAD else -1 if window_net <= -WRAP_DEAD else 0
         wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
                     (self.before_ones == WRAP_WINDOW and after_all == 0)
         flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)

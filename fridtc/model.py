@@ -17,7 +17,7 @@ DIV_HIGH       = T_REF / 2  # divider output high time seen by the flop
 OUTPUTS        = ("dtc_code", "div_p", "band", "icp_trim", "bb_trim", "cp_en", "preset_en",
                   "preset_sel", "vco_en")
 RESET_OUTPUTS  = dict(dtc_code=0, div_p=14, band=4, icp_trim=8, bb_trim=32, cp_en=0, preset_en=0,
-                      preset_sel=5, vco_en=0)
+                      preset_sel=6, vco_en=0)
 OUTPUT_SET     = frozenset(OUTPUTS)
 NEVER          = math.inf
 

@@ -75,8 +75,8 @@ class Counter:
 def calibrate(corner, ratio, seed=1):
     """Band search and gain calibration of the logic on counts from the tuning curves."""
     counter = Counter(corner, ratio, seed)
-    mid = corner.preset(5)
-    band, chosen, band_fail = logicref.band_search(lambda b, window: counter.count(b, mid, window))
+    search = corner.preset(logicref.SEARCH_LEVEL)
+    band, chosen, band_fail = logicref.band_search(lambda b, window: counter.count(b, search, window))
     trim, low, slope, trim_fail = logicref.gain_calibration(
         lambda sel, window: counter.count(band, corner.preset(sel), window), chosen)
     vctrl = corner.control_for(band, ratio * corner.f_ref)
@@ -188,10 +188,12 @@ def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_
     return np.array(run.ref_d[:cycles]), run.errors()[:cycles], run.frequencies()[:cycles]
 
 
-def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70):
-    """Channel step started in lock, the new word taken at the first divider edge after step_at."""
+def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70, start_error=None):
+    """Channel step started in lock (or start_error off it), the new word taken at the first
+    divider edge after step_at."""
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
-              preset.get("bb_trim"), start_error=corner.lock_skew)
+              preset.get("bb_trim"),
+              start_error=corner.lock_skew if start_error is None else start_error)
     start = run.plant.next_raw
     stepped = False
     while len(run.lo) < cycles + 1:

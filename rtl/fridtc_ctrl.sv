@@ -8,7 +8,8 @@ module fridtc_ctrl #(
   parameter int          PRESET_WAIT  = 256,        // filter preset settling, reference cycles
   parameter int          BAND_WAIT    = 16,         // divider settling after a band change
   parameter logic [10:0] TRIM_TARGET  = 11'd973,    // 20 * 16384-cycle count step for 0.66 mA*MHz/V
-  parameter logic [6:0]  COUNT_STEP   = 7'd21       // preset steps per 1024-cycle count, in 64ths, at 100 MHz/V
+  parameter logic [6:0]  COUNT_STEP   = 7'd21,      // preset steps per 1024-cycle count, in 64ths, at 100 MHz/V
+  parameter logic [3:0]  SEARCH_LEVEL = 4'd6        // band search preset 0.55 VDD, about the steepest tuning
 ) (
   input  logic                    clk_ref,
   input  logic                    clk_div,
@@ -459,6 +460,7 @@ module fridtc_ctrl #(
   logic [15:0] slope;
   logic signed [23:0] level_offset;
   logic signed [23:0] level_steps;
+  localparam logic signed [23:0] LEVEL_SEARCH = $signed({20'd0, SEARCH_LEVEL});
   logic [3:0]  level_estimate;
   logic [15:0] trim_product;
 
@@ -471,8 +473,9 @@ module fridtc_ctrl #(
   // preset level just below the estimated lock voltage
   assign level_offset = $signed(24'(1024)) - $signed({8'd0, count_chosen});
   assign level_steps  = (level_offset * $signed({17'd0, COUNT_STEP})) >>> 6;
-  assign level_estimate = (level_steps < -24'sd5) ? 4'd0 :
-                          (level_steps > 24'sd4)  ? 4'd9 : 4'(level_steps + 24'sd5);
+  assign level_estimate = (level_steps < -LEVEL_SEARCH) ? 4'd0 :
+                          (level_steps > 24'sd9 - LEVEL_SEARCH) ? 4'd9 :
+                          4'(level_steps + LEVEL_SEARCH);
   assign low_now  = measure_high ? count_low : measured;
   assign high_now = measure_high ? measured : count_high;
 
@@ -491,7 +494,7 @@ module fridtc_ctrl #(
       band             <= 3'd3;
       icp_trim         <= 4'd8;
       preset_en        <= 1'b1;
-      preset_sel       <= 4'd5;
+      preset_sel       <= SEARCH_LEVEL;
       vco_en           <= 1'b0;
       wait_count       <= '0;
       window_count     <= '0;
@@ -504,7 +507,7 @@ module fridtc_ctrl #(
       have_high        <= 1'b0;
       error_best       <= '1;
       count_chosen     <= 16'd1024;
-      level_low        <= 4'd5;
+      level_low        <= SEARCH_LEVEL;
       count_low        <= '0;
       count_high       <= '0;
       measure_high     <= 1'b0;
@@ -544,7 +547,7 @@ module fridtc_ctrl #(
       end else if (channel_write && state != RESET && !(keep_band && state >= ACQUIRE)) begin
         state      <= PRESET;
         preset_en  <= 1'b1;
-        preset_sel <= 4'd5;
+        preset_sel <= SEARCH_LEVEL;
         retried    <= 1'b0;
         counting   <= 1'b0;
         wait_count <= 17'(PRESET_WAIT);
@@ -561,7 +564,7 @@ module fridtc_ctrl #(
             if (start) begin
               state      <= PRESET;
               vco_en     <= 1'b1;
-              preset_sel <= 4'd5;
+              preset_sel <= SEARCH_LEVEL;
               retried    <= 1'b0;
               band       <= band_word;
               wait_count <= 17'(PRESET_WAIT);
@@ -750,7 +753,7 @@ module fridtc_ctrl #(
                 retried    <= 1'b1;
                 state      <= PRESET;
                 preset_en  <= 1'b1;
-                preset_sel <= 4'd5;
+                preset_sel <= SEARCH_LEVEL;
                 band       <= (count_chosen < 16'd1024) ? ((band != 3'd0) ? band - 3'd1 : band)
                                                         : ((band != 3'd7) ? band + 3'd1 : band);
                 wait_count <= 17'(PRESET_WAIT);
@@ -774,7 +777,7 @@ module fridtc_ctrl #(
                   retried    <= 1'b1;
                   state      <= PRESET;
                   preset_en  <= 1'b1;
-                  preset_sel <= 4'd5;
+                  preset_sel <= SEARCH_LEVEL;
                   band       <= (count_chosen < 16'd1024) ? ((band != 3'd0) ? band - 3'd1 : band)
                                                           : ((band != 3'd7) ? band + 3'd1 : band);
                   wait_count <= 17'(PRESET_WAIT);

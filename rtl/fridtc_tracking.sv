@@ -8,7 +8,8 @@ module fridtc_tracking #(
   parameter logic [14:0] GAIN_RESET   = 15'd19968,   // 312.0, 330 ps over a 1.06 ps step
   parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
   parameter int          WINDOW       = 16,          // edges either side of a wrap, inside the first lobe of the loop's step response
-  parameter int          SKEW_BLOCK   = 256          // early share outside 3/8 to 5/8 moves the trim
+  parameter int          SKEW_BLOCK   = 256,         // early share outside 3/8 to 5/8 moves the trim
+  parameter int          WRAP_DEAD    = 2            // a net of 0 gives no sign: a dead band hid saturated windows
 ) (
   input  logic                    clk_div,
   input  logic                    rst_n,
@@ -151,7 +152,8 @@ module fridtc_tracking #(
   // test far from the right G.
   assign window_net = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
   assign wrap_done  = near_integer && after_open && after_count == 7'(WINDOW - 1);
-  assign wrap_sign  = window_net >= 9'sd8 ? 2'b01 : window_net <= -9'sd8 ? 2'b11 : 2'b00;
+  assign wrap_sign  = window_net >= $signed(9'(WRAP_DEAD))  ? 2'b01 :
+                      window_net <= -$signed(9'(WRAP_DEAD)) ? 2'b11 : 2'b00;
   assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
 
   // The residue sign flips at the wrap, so a flop that reads the same on

@@ -265,16 +265,17 @@ def test_band_search_keeps_the_nearest_band():
     c = corner()
     for ratio in (29.7, 30.3, 30.9):
         cal = modelsim.calibrate(c, ratio)
-        frequencies = {b: c.frequency(b, c.preset(5))[0] for b in range(8)}
+        frequencies = {b: c.frequency(b, c.preset(logicref.SEARCH_LEVEL))[0] for b in range(8)}
         nearest = min(frequencies, key=lambda b: abs(frequencies[b] - ratio * 1e8))
         assert cal["band"] == nearest and not cal["band_fail"]
 
 
 def test_level_estimate_in_both_directions():
-    assert logicref.level_estimate(1024) == 5
-    assert logicref.level_estimate(1024 - 7) == 7
-    assert logicref.level_estimate(1024 + 7) == 2
+    assert logicref.level_estimate(1024) == logicref.SEARCH_LEVEL
+    assert logicref.level_estimate(1024 - 7) == logicref.SEARCH_LEVEL + 2
+    assert logicref.level_estimate(1024 + 7) == logicref.SEARCH_LEVEL - 3
     assert logicref.level_estimate(0) == 9
+    assert logicref.level_estimate(2047) == 0
 
 
 def test_divider_logic_pairs_codes_with_the_modulator():

@@ -23,7 +23,7 @@ def test_clean_logic_has_no_unknown_output(tmp_path):
 def test_output_without_reset_is_counted(tmp_path):
     source = copy_logic(tmp_path / "copy")
     text = source.read_text()
-    old = "      preset_sel       <= 4'd5;\n      vco_en           <= 1'b0;\n"
+    old = "      preset_sel       <= SEARCH_LEVEL;\n      vco_en           <= 1'b0;\n"
     assert text.count(old) == 1
     source.write_text(text.replace(old, "      vco_en           <= 1'b0;\n"))
     found = reset.run(tmp_path / "run", root=tmp_path / "copy")

@@ -13,7 +13,7 @@ from cocotb import simulator
 from cocotb.triggers import ReadOnly, Timer, ValueChange
 from cocotb.utils import get_sim_steps, get_sim_time
 
-from fridtc import model
+from fridtc import logicref, model
 from fridtc.benches.logic import find
 from fridtc.modulator import channel, gain_word
 
@@ -382,8 +382,8 @@ async def case_cold(h, spec):
 
 
 def nearest_band(corner, ratio):
-    mid = corner.vdd / 2
-    return min(corner.tuning, key=lambda band: abs(corner.frequency(band, mid)[0] - ratio * corner.f_ref))
+    search = corner.preset(logicref.SEARCH_LEVEL)
+    return min(corner.tuning, key=lambda band: abs(corner.frequency(band, search)[0] - ratio * corner.f_ref))
 
 
 async def case_gain(h, spec):
@@ -402,11 +402,11 @@ async def case_gain(h, spec):
 async def case_band(h, spec):
     corner = h.plant.corner
     order = fastest_order(corner)
-    mid = corner.vdd / 2
+    search = corner.preset(logicref.SEARCH_LEVEL)
     choices = []
     for faster, band in zip(order, order[1:]):
-        low = corner.frequency(band, mid)[0]
-        high = corner.frequency(faster, mid)[0]
+        low = corner.frequency(band, search)[0]
+        high = corner.frequency(faster, search)[0]
         target = low + spec["offset"] * (high - low)
         if 29.6e8 <= target <= 31.0e8:
             choices.append((abs(target - 30.3e8), target, band, faster))
