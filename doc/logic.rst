@@ -115,9 +115,12 @@ so that the threshold comes back inside the phase excursion of the wraps.
 The skew loop moves the trim one step against the share of early decisions
 when that share leaves 3/8 to 5/8 over 256 edges. Near an integer the 48
 edges after each wrap are left out, and once the trim has settled it is
-decided once a wrap, so that it alternates between wraps. A step back against
-the previous one counts as settled, because the sign in the model carries
-little noise.
+decided once a wrap, from the early share of the 16 edges before the wrap
+(outside 6 to 10 of 16). Those edges take codes near zero, and the DTC table
+can put them picoseconds off the mean of the other edges; centred on the mean,
+the flop read them all one way and the wraps lost the sign of the gain error
+(doc/failures.rst 9.7). A step back against the previous one counts as
+settled, because the sign in the model carries little noise.
 
 5. Registers
 ============

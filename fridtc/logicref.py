@@ -172,7 +172,12 @@ class DividerLogic:
         too_early = ones_now * 8 > edges_now * 5
         too_late = ones_now * 8 < edges_now * 3
         if self.near and self.skew_settled:
-            decide = wrap and edges_now != 0
+            # near an integer the flop is centred on the edges just before a wrap, whose code
+            # is near zero and which the wrap's sign is taken against
+            decide = wrap_done
+            before_early = WRAP_WINDOW - self.before_ones if self.residue >> 15 else self.before_ones
+            too_early = before_early * 8 > WRAP_WINDOW * 5
+            too_late = before_early * 8 < WRAP_WINDOW * 3
         else:
             decide = edges_now == SKEW_BLOCK
         skew_flat = wrap_done and wrap_flat and not decide

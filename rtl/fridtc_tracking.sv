@@ -61,6 +61,8 @@ module fridtc_tracking #(
   logic [1:0]        wrap_sign;
   logic              wrap_flat;
   logic              flat_early;
+  logic [6:0]        before_early;
+  logic              wrap_centred;
   logic [1:0]        last_sign;
   logic [3:0]        near_shift;
   logic signed [16:0] gain_next;
@@ -277,15 +279,19 @@ module fridtc_tracking #(
   assign skew_count  = !skew_skip;
   assign edges_now   = skew_edges + 17'(skew_count);
   assign ones_now    = skew_ones + 17'(skew_count && bb_early);
-  assign too_early   = 21'(ones_now) * 21'd8 > 21'(edges_now) * 21'd5;
-  assign too_late    = 21'(ones_now) * 21'd8 < 21'(edges_now) * 21'd3;
 
-  // Near an integer a settled trim is decided once a wrap, from the edges
-  // since the last one. It then alternates between wraps, so the edges before
-  // a wrap fall on either side of the threshold in turn and every other wrap
-  // shows the sign of the gain error.
-  assign skew_decide = (near_integer && skew_settled) ? wrap && edges_now != '0
-                                                      : edges_now == 17'(SKEW_BLOCK);
+  // Near an integer a settled trim is decided once a wrap, from the early
+  // share of the edges just before it. Their code is near zero, and the DTC's
+  // curve can put them picoseconds off the mean of the other edges: centred on
+  // the mean, the flop read those edges all one way and the wraps lost the
+  // sign of the gain error (doc/failures.rst 9.7).
+  assign before_early = residue[15] ? 7'(WINDOW) - before_ones : before_ones;
+  assign wrap_centred = near_integer && skew_settled;
+  assign too_early   = wrap_centred ? 11'(before_early) * 11'd8 > 11'(WINDOW) * 11'd5
+                                    : 21'(ones_now) * 21'd8 > 21'(edges_now) * 21'd5;
+  assign too_late    = wrap_centred ? 11'(before_early) * 11'd8 < 11'(WINDOW) * 11'd3
+                                    : 21'(ones_now) * 21'd8 < 21'(edges_now) * 21'd3;
+  assign skew_decide = wrap_centred ? wrap_done : edges_now == 17'(SKEW_BLOCK);
 
   // A flat wrap moves the trim one step against the flop's reading, so the
   // threshold comes back inside the phase excursion of the wraps.

@@ -72,3 +72,24 @@ def test_trim_resets_to_the_centre_and_stops_at_six_bits():
     for _ in range(256 * 40):
         logic.on_div(1)
     assert logic.bb_trim == 0 and logic.trim_limit
+
+
+def test_settled_trim_near_an_integer_follows_the_edges_before_a_wrap():
+    # The flop reads early on the 16 edges before each wrap and late on all
+    # others: centred on the mean the trim would only step up. Centred on the
+    # edges before a wrap it steps down at each wrap; the 256-edge blocks that
+    # run while it is unsettled step it back up once every other wrap.
+    # the wrap windows are kept while the gain LMS runs
+    logic = logicref.DividerLogic(30 + 2 ** -9, gain=300 * 64)
+    logic.start(lms=True, skew=True)
+    logic.skew_settled = True
+    period = 2 ** 9
+    trims = []
+    for edge in range(8 * period):
+        before = (edge % period) >= period - logicref.WRAP_WINDOW - 2
+        logic.on_div(int(before))
+        trims.append(logic.bb_trim)
+    assert trims[-1] <= 30
+    downs = sum(later < earlier for earlier, later in zip(trims, trims[1:]))
+    ups = sum(later > earlier for earlier, later in zip(trims, trims[1:]))
+    assert downs > ups
