@@ -235,22 +235,24 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - outbuf bench
    * - Loop bandwidth, worst channel (MHz)
      - 0.8 to 1.2
-     - 0.892
-     - none (3 channels in trim_fail)
-     - 0.869
-     - model bench
+     - 0.910
+     - 0.909
+     - 0.884
+     - model bench, design runs (``signoff sim``) after the band search moved to 0.55 VDD
+       (doc/failures.rst 9.8)
    * - Phase margin, worst channel (degrees)
      - at least 55
      - 60.14
-     - none (57.4 on the calibrated channels)
-     - 60.30
-     - model bench
+     - 56.96
+     - 60.37
+     - model bench, the same design runs
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -28.06
-     - none (2 channels not settled)
-     - -28.69
-     - model bench
+     - none (1 of 30 channels not settled; -46.52 on the others)
+     - -41.28
+     - -49.27
+     - model bench, the same design runs, after the near-integer tracking changed
+       (doc/failures.rst 9.7); not met at tt (signoff/pending)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built
@@ -271,17 +273,19 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 8.49
-     - 9.80
-     - 6.86
+     - 6.58
+     - 8.04
+     - 9.08
      - loop bench against the model; computed from the clean-clone run's lock runs with the
        bench's comparison as committed (doc/failures.rst 7.10)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 366.7
-     - 403.1
-     - 361.8
-     - loop bench against the model, not met (signoff/pending)
+     - 30.5
+     - 57.7
+     - 18.3
+     - loop bench against the model, ``--step-only`` design runs with the step run started on the
+       running code, compared offline with the committed corner cases on the bench's tuning
+       table (doc/failures.rst 7.12); not met at tt and ss (signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 41
@@ -363,13 +367,13 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
      - 11.45
      - 16.45
    * - loop gain fitted to the lock run, share of the model's
-     - 0.908
-     - 1.017
-     - 0.881
+     - 0.874
+     - 0.964
+     - 0.863
    * - end offset, transistors and model (ps)
-     - 60.9, 18.0
-     - 87.1, 20.3
-     - 29.3, 11.4
+     - 60.9, 20.9
+     - 87.1, 25.2
+     - 29.3, 12.6
    * - bench CPU and wall time (min)
      - 85.8, 38.4
      - 79.2, 35.7
@@ -378,13 +382,16 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
 The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
 still takes the modulator's reset code and the running code then moves the reference by one
 oscillator period; the comparison with the model starts at the first live comparison, and the
-loop gain and end offsets above are computed that way from the clean-clone run's lock runs.
+loop gain and end offsets above are computed that way from the clean-clone run's lock runs,
+with the model on the bench's own five-point tuning table (doc/failures.rst 7.12).
 
-The transistor oscillator is still settling from its start-up over the ten cycles, and at tt
-its drift outweighs the loop's answer to a 60 ps early reference, so the control voltage falls
-in the early runs too (doc/failures.rst 7.11). The early run's direction is printed and listed
-as unmet in signoff/pending; the late-minus-early change, in which the drift is common, shows
-the loop's correction of the right sign.
+In the transistor cycles the pump's first comparison takes the modulator's reset code and the
+next one the running code, whose DTC delay moves the reference about 440 ps late, so the control
+voltage falls in the early runs too (doc/failures.rst 7.11). The early run's direction is
+printed and listed as unmet in signoff/pending; the late-minus-early change, in which that step
+is common, shows the loop's correction of the right sign. The step run now starts on the
+running code: the bench's logic wrapper turns the pump on only after the PFD has paired the
+first comparison on the running code, which is placed in lock (doc/failures.rst 7.12).
 
 The lock run is the phase step of the comparison with the model, and the step run its
 frequency step. The model starts from the transistor run's preset state and measured start
@@ -407,10 +414,14 @@ The runs outside CI are given in the next table.
      - lock error 17.4 ps, start error 752 ps, 185 divider intervals counted right; 52.0
        CPU-minutes for 295 061 time points with 762 MOS instances (schematic, iref 18.7 uA).
        Not repeated with this release's blocks
-   * - ``make loop-cp-off`` at tt (pump held off)
-     - fails as it must: the mean divider-minus-reference error of the last 20 cycles drifted to
-       -779.2 ps, 121% of the 645.6 ps start error, and the lock error was 23.26 ps (before the
-       pump's enable repair). Not run at ss and ff
+   * - ``make loop-cp-off`` at tt, ss and ff (pump held off), after the pump's enable repair
+     - fails the R-8 check as it must: the mean divider-minus-reference error of the last 20
+       cycles stays at -836.4, -836.2 and -853.9 ps, 99.7, 99.9 and 101.2% of the 839.2, 837.4
+       and 844.1 ps start errors (at most 15%). With the pump off the fitted settling run holds
+       its phase, and the lock error reads 0.16, 0.45 and 1.65 ps, inside the lock rows: the R-8
+       check is what fails an open loop. These runs then crashed in the model comparison, which
+       has no lock transient to compare with the pump off; the bench now skips it there (not
+       rerun after the fix). 1520 to 1600 CPU-s for the lock run a corner
    * - ``make mmd-half CORNER=tt`` (divider bench at a 3.25 ps step)
      - 0 count errors, return margins 325.2 and 307.6 ps, agreeing with the 6.5 ps step within
        6 ps (schematic)
@@ -494,5 +505,6 @@ row of the specification.
      - 1.05 ps, 754 fs (estimate), 1.3 to 1.7 mW
    * - vco
      - 7 mW, gain within 15% over 0.6 step of mid-rail
-     - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V, which leaves three ss
-       channels short of the pump trim's range (doc/failures.rst 9.8)
+     - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V, so the band search
+       counts at 0.55 VDD, which keeps every ss channel's lock voltage at 0.66 V or above
+       (``make model-cal-sweep``; doc/failures.rst 9.8)

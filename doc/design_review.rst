@@ -38,9 +38,10 @@ judged serious.
      - Slope measured between the two preset levels that bracket the lock
        voltage, with 16384-cycle counts and a 4-bit pump trim.
      - model bench on a grid of channels across the range and across one band
-       at every corner, with the logic's calibration (bandwidth 0.892 to 1.015
-       MHz at tt, 0.869 to 0.995 at ff); at ss three channels raise trim_fail
-       (doc/failures.rst 9.8, listed).
+       at every corner, with the logic's calibration; after the band search
+       moved to 0.55 VDD (doc/failures.rst 9.8) the design runs give a worst
+       channel of 0.910, 0.909 and 0.884 MHz at tt, ss and ff, and
+       ``make model-cal-sweep`` calibrates all 141 channels of a 0.01 grid.
    * - DR-3
      - Band overlap falls to 7 to 14% at ss.
      - Each band at least 1.6 steps wide at tt, tuning 2.82 to 3.26 GHz.
@@ -241,10 +242,12 @@ The runs in the next table were made once outside CI, at tt on the schematic.
      - Result
    * - ``make loop-cp-off``
      - DR-6 and R-8, an open loop must fail the lock rows
-     - at tt the bench fails as it must: the mean divider-minus-reference error of the last
-       20 cycles drifted to -779.2 ps, 121% of the 645.6 ps start error against at most 15%,
-       and the lock error was 23.26 ps (fitted settling run, schematic, before the pump's
-       enable repair; 1068 CPU-s). The run was not repeated at ss and ff
+     - after the pump's enable repair, at tt, ss and ff, the R-8 check fails as it must: the
+       mean divider-minus-reference error of the last 20 cycles stays at 99.7, 99.9 and 101.2%
+       of the 839 to 844 ps start errors against at most 15%, while the lock error reads 0.16,
+       0.45 and 1.65 ps (fitted settling run, schematic; 1520 to 1600 CPU-s a lock run). The
+       runs crashed after these figures in the model comparison, which the bench now skips
+       with the pump held off; not rerun after that fix (datasheet, section 6)
    * - ``make loop-full``
      - DR-7, lock run with every block as transistors
      - lock error 17.4 ps (limit 20), start error 752 ps, 185 divider intervals counted right;

@@ -357,13 +357,56 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    and the first error placed at -60.1 and +59.8 ps, the control voltage
    still fell in both 30.3 runs at tt (-101.5 mV late, -85.5 mV early), and
    the early run's error ran from +59.8 to -413.6 ps in ten cycles. The
-   transistor oscillator is still settling from its start-up over these
-   cycles, and its drift outweighs the loop's answer to a 60 ps early
-   reference. The late run falls 16.0 mV more than the early one, which is
-   the loop's own answer with the drift common to both, so the bench gates on
-   the late run's direction and on that difference and prints the early
-   run's direction. A longer settling before release would remove the drift
-   at about twice the cycle runs' CPU time; it was not tried.
+   first explanation, an oscillator still settling from its start-up, was
+   wrong: the pump's first comparison takes the modulator's reset code and
+   the next one the running code, whose DTC delay moves the reference about
+   440 ps late (7.12), so both runs see a late reference from the second
+   comparison on. The late run falls 15 to 17 mV more than the early one, so
+   the bench gates on the late run's direction and on that difference and
+   prints the early run's direction.
+   Attempt with the cycle runs started on the running code (the step run's
+   placement of 7.12, design runs): at 30.3 the first errors were -70.4 and
+   +49.1 ps at tt and -70.4 and +48.9 ps at ff, and the control voltage moved
+   -32.4 and -14.9 mV at tt, -23.0 and -3.9 mV at ff, so the early run still
+   fell, by much less. At 29.7 at ff the comparison taken as the first on the
+   running code still latched code 0, and the runs started at -312.0 and
+   -191.2 ps. The cycle runs were put back on the first placement, which the
+   sign-off runs have passed at every corner; the placement on the running
+   code needs the index of that comparison read from the check run's codes.
+   Counts stayed right (0 errors) and power unchanged (13.69 mW at tt).
+
+7.12 Frequency-step comparison took the reset code's kick (open)
+   The step run's pump first compared on the modulator's reset code, whose
+   DTC delay differs from the running code's by about one oscillator period,
+   so the transistor step started with a kick of about -440 ps that the
+   model, started in lock, did not have: 366.7, 403.1 and 361.8% at tt, ss
+   and ff in the first clean-clone sign-off run. A 440 ps kick moves the LO
+   by about 7 MHz against a 2 MHz step, so a model that misses the kick's
+   answer by a tenth already fails the 20% limit.
+   Second attempt: the comparison starts at the first comparison on the
+   running code, with the model started from the phase error measured there,
+   as the phase-step comparison does. Recomputed with
+   ``fridtc.benches.loop.compare_step`` on that run's step runs and the
+   committed corner cases: 56.5, 86.7 and 48.1%.
+   Third attempt: the bench's logic wrapper waited one more reference cycle
+   (PUMP_WAIT = 2) before the pump's first comparison, which then took the
+   running code, and the reference was placed on it. The tt and ss step runs
+   (``--step-only`` design runs) started at -9.7 and -7.7 ps with no kick but
+   gave 57.2 and 83.7%. At ff the divider lagged the reference by 430 ps at
+   the comparison before the pump's (the reset code's), the PFD's reset
+   pulse (236 ps) ended before that late edge, which set DN again, and the
+   pump turned on into a DN held for 6 ns: the control voltage fell 220 mV.
+   Fix kept: the pump waits until the PFD has paired the first comparison on
+   the running code, which is placed in lock (PUMP_WAIT = 3, the step run
+   only; the lock run keeps its reset-code start and its R-8 check), and
+   the model in the bench's comparisons follows the five-point tuning table
+   that drives the fitted oscillator, where its own nine-point table ran
+   0.5 MHz fast at the preset voltage. The step runs of that state (design
+   runs at tt, ss and ff) start at -6.1, -5.9 and -10.8 ps and give 30.5,
+   57.7 and 18.3%. What is left is a slow fall of the transistor frequency
+   over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
+   does not show, the same sign as the transistor loop's larger end offset
+   (R-3). Listed as model_freq_step.
 
 8. Loop logic
 -------------
@@ -457,25 +500,36 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    figure, so the row fails, and the bench exits non-zero only when a block run
    or the fit fails.
 
-9.7 Near-integer gain LMS settles on a wrong gain word
+9.7 Near-integer gain LMS settled on a wrong gain word
    The flop sits a fraction of a picosecond off the pump's lock point with
    0.3 ps of decision noise, so the 16 edges before a wrap read nearly all one
    side, while the gain error's phase step fills the 16 edges after it. At
    R = 31 - 2^-13 (tt) the two windows read 3 of 16 and 16 of 16, a net of 6
    that fell inside the tracking block's dead band of 8, so G settled from
    248.85 to 232.84 and the spur estimate was -28.06 dBc (-28.69 dBc at ff,
-   R = 31 - 2^-16). Fix: a wrap takes the sign of any net other than zero
-   (WRAP_DEAD = 2, RTL and logic reference). Spur runs of the 30 channels on
-   the committed corner cases (``fridtc.modelsim.spur_run``, two processes a
-   corner) gave a worst of -46.52 dBc at tt and -48.73 dBc at ff with every
-   channel settled, against -47.40 and -48.83 dBc with a dead band of 4. At ss
-   R = 30 - 2^-15 still does not settle: its first wrap after lock reads both
-   windows saturated (net -30), G steps 32 codes low, and every later wrap is
-   flat (the flop reads late on all 32 edges), so G never moves again while
-   the skew trim dithers between 30 and 31. A likely cause, not yet checked:
-   the edges beside a wrap take codes near 0 and near G, whose DTC error
-   differs from that of the bulk of the edges that centre the trim. Open;
-   listed under frac_spur at ss.
+   R = 31 - 2^-16). Spur runs of the bench's 30 channels on the committed
+   corner cases (``fridtc.modelsim.spur_run``, two processes a corner) with a
+   dead band of 4 gave -47.40 dBc at tt and -48.83 dBc at ff, every channel
+   settled; with none (any net but zero) -46.52 and -48.73 dBc. At ss
+   R = 30 - 2^-15 settled with neither. Traced wrap by wrap, its 16 edges
+   before a wrap sat 1.6 ps earlier than the mean of the other edges, on
+   which the skew loop centred the flop. Their codes are near 0 while the
+   others spread over the range, so the DTC table's bow is the likely cause
+   (not separated further). The before window read late on every edge; the
+   first wrap (G right, the after window 3.5 ps late) gave a net of -30 and a
+   32-code step, after which every wrap was flat and G never moved.
+   Fix: a dead band of 4 (WRAP_DEAD), and near an integer a settled skew trim
+   decided once a wrap from the early share of the 16 edges before it (RTL
+   and logic reference). With no dead band the same runs settled every
+   channel at every corner too (-46.52, -41.51 and -49.55 dBc), but on the
+   unit test's ideal DTC a single excess decision stepped G half a code off
+   and the spur rose from -80.3 to -59.7 dBc, so the dead band stays at 4.
+   The model bench's design runs (``signoff sim``, its own block fits) with
+   both parts of the fix: -41.28 dBc at ss (R = 31 - 2^-15) and -49.27 dBc at
+   ff (R = 30 + 2^-7), every channel settled; at tt R = 30 + 2^-16 did not
+   settle in 2 829 632 cycles, so the corner has no figure (the other 29
+   channels reach -46.52 dBc at worst), and the logic bench passed its 41
+   cases. Open at tt; listed under frac_spur.
 
 9.8 Gain calibration failed on three ss channels
    R = 29.755, 30.364 and 30.400 locked at 0.55 to 0.59 V at ss, where the

@@ -98,10 +98,11 @@ The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
 the sign of edge k and its residue taken at edge k+1. On an integer channel G
 is held. Near an integer (a residue wrap every 128 edges or fewer) only the 16
 edges before and the 16 edges after each wrap are used. Each wrap then gives
-one sign, that of the two windows' net (zero only when they balance), which
-moves G by a step that starts at 32 codes and halves on every reversal down
-to half a code. A dead band on the net hid the gain error whenever the flop's
-offset filled one window (doc/failures.rst 9.7). G counts as settled when it has moved by less
+one sign, that of the two windows' net when it is at least 4 (two more ones
+than balance, of 32), which moves G by a step that starts at 32 codes and
+halves on every reversal down to half a code. The first dead band of 8 hid
+the gain error whenever the flop's offset filled one window, and none at all
+let single decisions step G on an ideal DTC (doc/failures.rst 9.7). G counts as settled when it has moved by less
 than one code over the last 64 decisions, and near an integer over the last
 four wraps seen with the skew settled as well.
 

@@ -142,7 +142,9 @@ vctrl, gain word in DTC steps per period, bb_trim).
 
 The model figures of the three corners are given in the next table. Each column is one
 ``signoff sim`` run of the model bench at its corner, with the model fitted to schematic block
-runs. The spur runs use the logic's own near-integer algorithm with the RTL's reset values.
+runs, after the band search moved to 0.55 VDD and the near-integer tracking changed
+(doc/failures.rst 9.7 and 9.8). The spur runs use the logic's own near-integer algorithm with
+the RTL's reset values.
 
 .. list-table::
    :header-rows: 1
@@ -152,48 +154,56 @@ runs. The spur runs use the logic's own near-integer algorithm with the RTL's re
      - ss
      - ff
    * - Bandwidth, worst channel (MHz)
-     - 0.892
-     - none, 3 of 26 channels fail the calibration
-     - 0.869
+     - 0.910
+     - 0.909
+     - 0.884
    * - Bandwidth, lowest to highest (MHz)
-     - 0.892 to 1.015
-     - 0.909 to 1.022 on the calibrated channels
-     - 0.869 to 0.995
+     - 0.910 to 1.015
+     - 0.909 to 1.053
+     - 0.884 to 0.984
    * - Phase margin, lowest (deg)
      - 60.14
-     - 57.40 on the calibrated channels
-     - 60.30
+     - 56.96
+     - 60.37
+   * - Channels that fail the calibration
+     - 0
+     - 0
+     - 0
    * - Fractional spur, worst (dBc, estimate)
-     - -28.06 at R = 31 - 2^-13
-     - none, 2 of 30 channels not settled; -13.65 at R = 31 - 2^-15 on the others
-     - -33.60 at R = 30 + 2^-8
+     - none; -46.52 at R = 30 + 2^-8 on the 29 settled channels
+     - -41.28 at R = 31 - 2^-15
+     - -49.27 at R = 30 + 2^-7
+   * - Spur channels that did not settle
+     - 1 of 30 (R = 30 + 2^-16)
+     - 0 of 30
+     - 0 of 30
    * - Static lock offset (ps)
-     - 2.48
-     - 2.17
-     - 1.08
+     - 2.49
+     - 2.10
+     - 3.13
    * - Tail of a 400 ps step after 1.9 us (ps)
      - 9.87
      - 12.38
-     - 4.08
+     - 4.10
    * - Creep at 1.9 us (ps/us)
      - -20.2
      - -15.5
      - -16.6
-   * - Flop threshold at trim 32 minus lock point (ps)
+   * - Flop threshold at the worst spur channel's trim minus lock point (ps)
+     - none
      - 0.40
-     - 0.32
-     - 0.88
+     - 0.39
    * - Block runs (CPU s)
-     - 409
-     - 396
-     - 424
+     - 462
+     - 438
+     - 477
    * - Whole bench (CPU s)
-     - 1027
-     - 1182
-     - 1119
+     - 1386
+     - 1217
+     - 1358
 
-The block runs take 400 to 425 CPU-s a corner, of which the two flop thresholds take 230 to
-255 and the DTC 37 to 51. The spur runs take the rest, because near an integer the LMS needs
+The block runs take 438 to 477 CPU-s a corner (on a loaded machine), of which the two flop
+thresholds take 255 to 272. The spur runs take the rest, because near an integer the LMS needs
 8 to 23 wraps to settle with the halving wrap step.
 
 The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
@@ -218,8 +228,8 @@ at tt on R = 31 - 2^-14 and 31 - 2^-13, which gave the worst spur of the corner 
 run at R = 31 - 2^-13 traced wrap by wrap showed the flop 0.4 ps off the pump's lock point with
 0.3 ps of noise, so the 16 edges before a wrap read nearly all on one side while the gain error's
 phase step fills the 16 after it. The window net was then 6, inside the dead band of 8, so G never
-stepped back. The wrap sign now takes any net other than zero (WRAP_DEAD = 2 in the RTL and the
-logic reference; doc/failures.rst 9.7).
+stepped back. The dead band is now 4 (WRAP_DEAD in the RTL and the logic reference), and near an
+integer the settled skew trim centres the flop on the edges before a wrap (doc/failures.rst 9.7).
 
 The fault ``tests/faults/lf_c1_c2_swap.patch`` was run once at tt on a patched copy with
 ``signoff sim``. The model bench printed a bandwidth of 0.425 MHz and a phase margin of -1.97

@@ -18,7 +18,8 @@ module fridtc_cosim #(
   parameter logic [15:0] FRAC      = 16'd19661,
   parameter logic [15:0] FRAC_STEP = FRAC,
   parameter logic [8:0]  GAIN      = 9'd312,
-  parameter logic        CP_EN     = 1'b1
+  parameter logic        CP_EN     = 1'b1,
+  parameter logic [1:0]  PUMP_WAIT = 2'd1       // 3: pump on after the first comparison on the running code
 ) (
   input  logic [4:0]  din,
   output logic [13:0] dout
@@ -29,7 +30,7 @@ module fridtc_cosim #(
   logic        rst_n;
   logic [1:0]  reset_sync;
   logic        rst_div_n;
-  logic        ref_sync;
+  logic [1:0]  ref_seen;
   logic        pump_on;
   logic        cp_en;
   logic [15:0] frac;
@@ -52,14 +53,17 @@ module fridtc_cosim #(
   // ------------------------------------------------------------ pump release
   // The pump turns on at a falling reference edge, half a cycle away from any
   // PFD pulse, so the first charge reaching the filter is a whole comparison.
+  // It waits PUMP_WAIT rising reference edges after reset release: with 1 its
+  // first comparison takes the modulator's reset code, with 3 the second one
+  // on the running code, after the PFD has paired the first.
   always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) ref_sync <= 1'b0;
-    else        ref_sync <= 1'b1;
+    if (!rst_n)                     ref_seen <= 2'd0;
+    else if (ref_seen != PUMP_WAIT) ref_seen <= ref_seen + 2'd1;
   end
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) pump_on <= 1'b0;
-    else        pump_on <= ref_sync;
+    else        pump_on <= (ref_seen == PUMP_WAIT);
   end
 
   assign cp_en = CP_EN & pump_on;

@@ -9,7 +9,7 @@ module fridtc_tracking #(
   parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
   parameter int          WINDOW       = 16,          // edges either side of a wrap, inside the first lobe of the loop's step response
   parameter int          SKEW_BLOCK   = 256,         // early share outside 3/8 to 5/8 moves the trim
-  parameter int          WRAP_DEAD    = 2            // a net of 0 gives no sign: a dead band hid saturated windows
+  parameter int          WRAP_DEAD    = 4            // nets of 0 and 2 give no sign; 8 hid saturated windows
 ) (
   input  logic                    clk_div,
   input  logic                    rst_n,

@@ -11,7 +11,8 @@ module loop_behav #(
   parameter logic [15:0] FRAC      = 16'd19661,
   parameter logic [15:0] FRAC_STEP = FRAC,
   parameter logic [8:0]  GAIN      = 9'd312,
-  parameter logic        CP_EN     = 1'b1
+  parameter logic        CP_EN     = 1'b1,
+  parameter logic [1:0]  PUMP_WAIT = 2'd1
 ) (
   input  logic [5:0]  din,
   output logic [14:0] dout
@@ -23,7 +24,8 @@ module loop_behav #(
   logic        divided = 1'b0;
 
   fridtc_cosim #(
-    .NINT (NINT), .FRAC (FRAC), .FRAC_STEP (FRAC_STEP), .GAIN (GAIN), .CP_EN (CP_EN)
+    .NINT (NINT), .FRAC (FRAC), .FRAC_STEP (FRAC_STEP), .GAIN (GAIN), .CP_EN (CP_EN),
+    .PUMP_WAIT (PUMP_WAIT)
   ) logic_core (
     .din  (din[4:0]),
     .dout (core)

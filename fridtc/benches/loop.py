@@ -432,20 +432,27 @@ class Setup:
         # The check run holds the pump off inside the logic, so its netlist equals the runs
         # it places: a tie cell in place of the cp_en port cell changed the numerics enough
         # for the divider to come out of start-up one oscillator period apart.
+        # The live variant turns the pump on after the first comparison on the modulator's
+        # running code, so that the PFD has paired that in-lock comparison before the pump acts
+        # (the step run). The reset code's comparisons before it lag by up to 630 ps, and at ff
+        # the last one left DN set again after the PFD's reset (doc/failures.rst 7.12).
         held = dict(self.params, CP_EN=0)
+        live = dict(self.params, PUMP_WAIT=3)
         if kind == "fitted" or (kind == "bringup" and "mmd" in behavioural):
-            self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", top="loop_behav",
-                                                extra=[BEHAVIOURAL / "loop_behav.sv"], **held)
+            own = dict(top="loop_behav", extra=[BEHAVIOURAL / "loop_behav.sv"])
         else:
-            self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", **held)
+            own = {}
+        self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", **own, **held)
+        self.vvp_live = cosim.compile_logic(folder / f"logic_{name}_live", **own, **live)
         self.paired = None
-        self.locked = None
+        self.placed = {}
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
-            ties=None, held=False):
+            ties=None, held=False, live=False):
         name = f"{label}_{self.name}"
+        logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
-        vvp = os.path.relpath(self.vvp_held if held else self.vvp, folder / name)
+        vvp = os.path.relpath(logic, folder / name)
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
@@ -463,7 +470,7 @@ class Setup:
             self.paired = (usable[0], delay, code_at(run, ref_d[0], vdd))
         return self.paired[:2]
 
-    def in_lock(self, folder, header, vdd):
+    def in_lock(self, folder, header, vdd, later=0):
         """Reference shift and reset release that start the pump in lock.
 
         The logic is released as in the runs that follow with the pump held
@@ -477,22 +484,28 @@ class Setup:
         table's frequency at the preset (its loads and start-up differ from the
         oscillator bench), so the preset is moved by the measured error over
         the table's gain and the check repeated, at most PRESET_PASSES times.
+
+        later places the reference against that many comparisons after the
+        first: with 1 the first comparison on the modulator's running code is
+        in lock at R = 30.3, which the live logic pairs before its pump turns
+        on (the step run). The reset release is the same for both.
         """
-        if self.locked is None:
+        if later not in self.placed:
             div0, delay = self.pairing(folder, header, vdd)
             code_pre = self.paired[2]
             ref_delay = div0 - delay
             release = ref_delay + 1e-9
             target = self.lock["ratio"] * F_REF
+            tag = f"_later{later}" if later else ""
             for attempt in range(PRESET_PASSES):
-                run = self.run(f"check{attempt}", folder, header, vdd, ref_delay, release,
-                               ref_delay + 3 * T_REF + 2e-9, 10, held=True)
+                run = self.run(f"check{attempt}{tag}", folder, header, vdd, ref_delay, release,
+                               release + (3 + later) * T_REF + 1e-9, 20, held=True)
                 source, ref_d, div, _, tank = edges(run, vdd)
                 # the pump turns on at the falling edge after the first rising one past release
                 compared = source[source > release]
-                if compared.size < 2:
+                if compared.size < 2 + later:
                     raise BenchError(f"{self.name}: the check run ended before the first comparison")
-                source_edge = compared[1]
+                source_edge = compared[1 + later]
                 if self.kind != "transistor":
                     break
                 window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
@@ -508,10 +521,10 @@ class Setup:
             div_edge = div[np.argmin(np.abs(div - (source_edge + delay)))]
             code = code_at(run, div_edge - 0.1e-9, vdd)
             dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
-            self.locked = (ref_delay + div_edge - source_edge - dtc_delay, release)
-            print(f"check_{self.name}_code = {code}")
-            print(f"check_{self.name}_shift_ps = {(self.locked[0] - ref_delay) * 1e12:.1f}")
-        return self.locked
+            self.placed[later] = (ref_delay + div_edge - source_edge - dtc_delay, release)
+            print(f"check_{self.name}{tag}_code = {code}")
+            print(f"check_{self.name}{tag}_shift_ps = {(self.placed[later][0] - ref_delay) * 1e12:.1f}")
+        return self.placed[later]
 
     def oscillator_edges(self, run, vdd):
         """Rising edges of the fitted oscillator's event node, or of lo_p on transistors."""
@@ -542,10 +555,14 @@ def settle(setup, folder, header, vdd, stop):
 
 
 def step(setup, folder, header, vdd):
-    """Channel step from 30.3 to 30.32, started in lock."""
-    ref_delay, release = setup.in_lock(folder, header, vdd)
+    """Channel step from 30.3 to 30.32, started in lock on the modulator's running code.
+
+    Returns the final ratio, the peak phase error and the moment of the step.
+    """
+    ref_delay, release = setup.in_lock(folder, header, vdd, later=1)
+    step_at = ref_delay + STEP_AT
     run = setup.run("step", folder, header, vdd, ref_delay, release, STEP_RUN, 60,
-                    step_at=ref_delay + STEP_AT)
+                    step_at=step_at, live=True)
     source, ref_d, div, _, _ = edges(run, vdd)
     errors = lockmeas.pair_errors(ref_d, div)
     np.savetxt(run / "phase_error.txt", np.column_stack([ref_d, errors]),
@@ -556,7 +573,7 @@ def step(setup, folder, header, vdd):
                header="ref_d edge (s), mean oscillator frequency in the cycle (Hz)")
     tail = osc[osc > osc[-1] - 100e-9]
     ratio = (tail.size - 1) / (tail[-1] - tail[0]) / F_REF
-    return ratio, float(np.max(np.abs(errors[3:])))
+    return ratio, float(np.max(np.abs(errors[3:]))), step_at
 
 
 def cycles(setup, folder, header, vdd, offset, sense):
@@ -678,12 +695,22 @@ def main(argv=None):
 
 
 # ---------------------------------------------------------------- model comparison
-def model_corner(name, vdd, folder):
-    """The edge-by-edge model of this corner, from its own block runs."""
+def model_corner(name, vdd, folder, table=None):
+    """The edge-by-edge model of this corner, from its own block runs.
+
+    With table, the model's oscillator follows the tuning table that drives
+    the fitted oscillator of the settling and step runs, so that the
+    comparison holds the loop against the same oscillator: the model's own
+    nine-point table and the bench's five-point one differ by about 0.5 MHz
+    at the preset voltage (doc/failures.rst 7.12).
+    """
     from fridtc import modelfit
     from fridtc.model import Corner
     parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
                               folder / "fit", log=lambda line: None)
+    if table is not None:
+        parameters = dict(parameters, tuning_hz={str(band): [[float(v), float(f)] for v, f in points]
+                                                 for band, points in table.items()})
     return Corner(parameters)
 
 
@@ -736,12 +763,21 @@ def compare_lock(corner, lock, lock_run, vdd):
 
 
 def compare_step(corner, lock, step_run, ratio_step, step_at, vdd):
-    """Frequency-step figure: model against the step run from the same state."""
+    """Frequency-step figure: model against the step run from the same state.
+
+    Both start at the pump's first comparison on the modulator's running code,
+    the model with the phase error measured there, as in compare_lock.
+    """
     from fridtc import modelsim
-    rows = from_first_comparison(step_run, np.loadtxt(step_run / "frequency.txt"), vdd)
+    phases = from_first_comparison(step_run, np.loadtxt(step_run / "phase_error.txt"), vdd)
+    phases = live_comparisons(step_run, phases, vdd)
+    rows = np.loadtxt(step_run / "frequency.txt")
+    rows = rows[rows[:, 0] >= phases[0, 0] - T_REF / 4]
     measured = rows[:, 1]
+    print(f"step_start_error_ps = {phases[0, 1] * 1e12:.2f}")
     _, _, model = modelsim.step_run(corner, model_preset(lock), lock["ratio"], ratio_step,
-                                    step_at=step_at - rows[0, 0], cycles=measured.size)
+                                    step_at=step_at - rows[0, 0], cycles=measured.size,
+                                    start_error=phases[0, 1])
     size = (ratio_step - lock["ratio"]) * F_REF
     print(f"freq_step_error_pct = {modelsim.step_error_pct(model, measured, size):.2f}")
 
@@ -799,7 +835,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     if not options.cycles_only:
         pool.submit(settling.in_lock, folder, header, vdd).result()
     if options.step_only:
-        ratio, peak = step(settling, folder, header, vdd)
+        ratio, peak, _ = step(settling, folder, header, vdd)
         print(f"step run on the {settling.name} set-up")
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
@@ -812,7 +848,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     # transistor placements, the model of the corner and the pump's enable beside them
     placed = [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
     comparing = not (behavioural or options.cp_off or options.cycles_only)
-    modelling = pool.submit(model_corner, corner, vdd, folder) if comparing else None
+    modelling = pool.submit(model_corner, corner, vdd, folder, lock["table"]) if comparing else None
     enabling = pool.submit(enable_check, folder, vdd) if not behavioural else None
     for future in placed:
         future.result()
@@ -845,7 +881,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     # step run
     step_run = None
     if stepping is not None:
-        ratio, peak = stepping.result()
+        ratio, peak, step_at = stepping.result()
         step_run = folder / f"step_{settling.name}"
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
@@ -853,8 +889,10 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     failed += cycle_checks(checks)
     failed += enable_gate(enabling)
 
-    # model against the transistor runs from the same states
+    # model against the transistor runs from the same states (none with the pump held off)
     # A comparison that can't run leaves its rows without a figure, so they fail.
+    if modelling is None:
+        return failed
     try:
         model = modelling.result()
         scale = compare_lock(model, lock, lock_run, vdd)
@@ -862,7 +900,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
         print(f"loop_gain_check = {'met' if inside else 'unmet'} "
               f"(own check {GAIN_RATIO[0]} to {GAIN_RATIO[1]}, listed in signoff/pending when unmet)")
         if step_run is not None:
-            compare_step(model, lock, step_run, options.ratio_step, settling.locked[0] + STEP_AT, vdd)
+            compare_step(model, lock, step_run, options.ratio_step, step_at, vdd)
         for setup, sense, label, future in checks:
             compare_cycles(model, setup, label, future.result()[3])
     except (ModelError, lockmeas.MeasurementError, BenchError, ValueError) as error:

@@ -45,20 +45,21 @@ fractional spur is an estimate.
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.36 to 50.97 | 50.47 to 51.29 | 48.73 to 49.09 | outbuf bench, schematic |
 | Lock error (ps) | at most 20 | 6.04 | 4.70 | 3.64 | loop bench settling run, schematic |
 | Power (mW) | at most 90 | 13.67 | | | loop bench transistor cycles, schematic |
-| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.892 | not met | 0.869 | model bench, model |
-| Phase margin (degrees) | at least 55 | 60.14 | not met | 60.30 | model bench, model |
-| Fractional spur (dBc) | at most -36 | -28.06, not met | not met | -28.69, not met | model bench, estimate |
+| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.910 | 0.909 | 0.884 | model bench, model (design runs, `signoff sim`) |
+| Phase margin (degrees) | at least 55 | 60.14 | 56.96 | 60.37 | model bench, model (design runs, `signoff sim`) |
+| Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate (design runs, `signoff sim`) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 8.49 | 9.80 | 6.86 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 366.7, not met | 403.1, not met | 361.8, not met | loop bench, model and schematic |
+| Model against transistors, phase step (%) | at most 20 | 6.58 | 8.04 | 9.08 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 30.5, not met | 57.7, not met | 18.3 | loop bench design runs against the model (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The phase-step figures were computed from the clean-clone run's lock runs with the comparison as
-committed, which starts at the pump's first comparison on the modulator's running code. That
-run was past 70 minutes on 8 cores when its fault checks began, over the 60-minute target
-(signoff/pending); the loop bench alone took 79 to 87 CPU-minutes a corner.
+The phase-step figures were computed from the first clean-clone run's lock runs with the
+comparison as committed, which starts at the pump's first comparison on the modulator's running
+code and holds the model on the bench's own tuning table. The last CI run on record took 79
+minutes on 8 cores, over the 60-minute target (signoff/pending); the loop bench alone took 79 to
+87 CPU-minutes a corner.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
@@ -89,8 +90,9 @@ CPU-minutes), `plot-model-lock` (its settling run beside the model), `model-case
 that rewrite the model's parameters in tests/cases), `logic` and `reset` (the logic's benches),
 `mmd`, `mmd-half` and `mmd-sine` (divider benches), `pfdcp` and `bbpd` (pump and flop),
 `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
-block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes), `sizing`
-and `cosim`.
+block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes),
+`model-cal-sweep` (band search and gain calibration over 141 channels at every corner),
+`sizing` and `cosim`.
 
 ## 4. Contents
 
