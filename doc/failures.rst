@@ -401,9 +401,10 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    only; the lock run keeps its reset-code start and its R-8 check), and
    the model in the bench's comparisons follows the five-point tuning table
    that drives the fitted oscillator, where its own nine-point table ran
-   0.5 MHz fast at the preset voltage. The step runs of that state (design
-   runs at tt, ss and ff) start at -6.1, -5.9 and -10.8 ps and give 30.5,
-   57.7 and 18.3%. What is left is a slow fall of the transistor frequency
+   0.5 MHz fast at the preset voltage. The step runs of that state
+   (``--step-only`` design runs at tt, ss and ff, compared offline with the
+   committed corner cases on the bench's table) start at -6.1, -5.9 and
+   -10.8 ps and give 30.5, 57.7 and 18.3%. What is left is a slow fall of the transistor frequency
    over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
    does not show, the same sign as the transistor loop's larger end offset
    (R-3). Listed as model_freq_step.
