@@ -273,19 +273,18 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 6.58
+     - 6.57
      - 8.04
-     - 9.08
+     - 9.07
      - loop bench against the model; computed from the clean-clone run's lock runs with the
        bench's comparison as committed (doc/failures.rst 7.10)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 30.5
-     - 57.7
-     - 18.3
-     - loop bench against the model, ``--step-only`` design runs with the step run started on the
-       running code, compared offline with the committed corner cases on the bench's tuning
-       table (doc/failures.rst 7.12); not met at tt and ss (signoff/pending)
+     - 30.32
+     - 57.82
+     - 18.17
+     - loop bench against the model, clean-clone sign-off run of commit 8e6d880, step run started
+       on the running code (doc/failures.rst 7.12); not met at tt and ss (signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 41
@@ -367,12 +366,12 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
      - 11.45
      - 16.45
    * - loop gain fitted to the lock run, share of the model's
-     - 0.874
+     - 0.873
      - 0.964
-     - 0.863
+     - 0.864
    * - end offset, transistors and model (ps)
-     - 60.9, 20.9
-     - 87.1, 25.2
+     - 60.9, 21.0
+     - 87.1, 25.1
      - 29.3, 12.6
    * - bench CPU and wall time (min)
      - 85.8, 38.4
@@ -382,8 +381,9 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
 The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
 still takes the modulator's reset code and the running code then moves the reference by one
 oscillator period; the comparison with the model starts at the first live comparison, and the
-loop gain and end offsets above are computed that way from the clean-clone run's lock runs,
-with the model on the bench's own five-point tuning table (doc/failures.rst 7.12).
+loop gain and end offsets above come from the clean-clone sign-off run of commit 8e6d880, with
+the model on the bench's own five-point tuning table (doc/failures.rst 7.12); its lock runs
+repeat the first clean-clone run's start and lock errors to the printed digits.
 
 In the transistor cycles the pump's first comparison takes the modulator's reset code and the
 next one the running code, whose DTC delay moves the reference about 440 ps late, so the control

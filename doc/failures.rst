@@ -402,9 +402,11 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    the model in the bench's comparisons follows the five-point tuning table
    that drives the fitted oscillator, where its own nine-point table ran
    0.5 MHz fast at the preset voltage. The step runs of that state
-   (``--step-only`` design runs at tt, ss and ff, compared offline with the
-   committed corner cases on the bench's table) start at -6.1, -5.9 and
-   -10.8 ps and give 30.5, 57.7 and 18.3%. What is left is a slow fall of the transistor frequency
+   (``--step-only`` design runs at tt, ss and ff, compared by a script
+   outside the project with ``compare_step`` and the committed corner cases
+   on the bench's table) start at -6.1, -5.9 and -10.8 ps and give 30.5,
+   57.7 and 18.3%; the clean-clone sign-off run of commit 8e6d880 gave 30.32,
+   57.82 and 18.17% with the bench's own fits. What is left is a slow fall of the transistor frequency
    over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
    does not show, the same sign as the transistor loop's larger end offset
    (R-3). Listed as model_freq_step.
@@ -509,7 +511,8 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    that fell inside the tracking block's dead band of 8, so G settled from
    248.85 to 232.84 and the spur estimate was -28.06 dBc (-28.69 dBc at ff,
    R = 31 - 2^-16). Spur runs of the bench's 30 channels on the committed
-   corner cases (``fridtc.modelsim.spur_run``, two processes a corner) with a
+   corner cases (``fridtc.modelsim.spur_run`` called by a short script
+   outside the project, not committed; two processes a corner) with a
    dead band of 4 gave -47.40 dBc at tt and -48.83 dBc at ff, every channel
    settled; with none (any net but zero) -46.52 and -48.73 dBc. At ss
    R = 30 - 2^-15 settled with neither. Traced wrap by wrap, its 16 edges

@@ -19,7 +19,7 @@ module fridtc_cosim #(
   parameter logic [15:0] FRAC_STEP = FRAC,
   parameter logic [8:0]  GAIN      = 9'd312,
   parameter logic        CP_EN     = 1'b1,
-  parameter logic [1:0]  PUMP_WAIT = 2'd1       // 3: pump on after the first comparison on the running code
+  parameter logic [1:0]  PUMP_WAIT = 2'd1       // 3: pump on after the first running-code comparison at R = 30.3
 ) (
   input  logic [4:0]  din,
   output logic [13:0] dout
@@ -54,8 +54,9 @@ module fridtc_cosim #(
   // The pump turns on at a falling reference edge, half a cycle away from any
   // PFD pulse, so the first charge reaching the filter is a whole comparison.
   // It waits PUMP_WAIT rising reference edges after reset release: with 1 its
-  // first comparison takes the modulator's reset code, with 3 the second one
-  // on the running code, after the PFD has paired the first.
+  // first comparison takes the modulator's reset code; with 3, at R = 30.3,
+  // the second one on the running code, after the PFD has paired the first
+  // (at R = 29.7 the third comparison can still take the reset code).
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)                     ref_seen <= 2'd0;
     else if (ref_seen != PUMP_WAIT) ref_seen <= ref_seen + 2'd1;

@@ -294,7 +294,8 @@ module fridtc_tracking #(
   assign skew_decide = wrap_centred ? wrap_done : edges_now == 17'(SKEW_BLOCK);
 
   // A flat wrap moves the trim one step against the flop's reading, so the
-  // threshold comes back inside the phase excursion of the wraps.
+  // threshold comes back inside the phase excursion of the wraps. Once the
+  // trim is settled near an integer, the wrap decision above takes its place.
   assign skew_flat   = wrap_done && wrap_flat && !skew_decide;
   assign step_down   = skew_decide ? too_early : skew_flat && flat_early;
   assign step_up     = skew_decide ? too_late  : skew_flat && !flat_early;

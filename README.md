@@ -49,8 +49,8 @@ fractional spur is an estimate.
 | Phase margin (degrees) | at least 55 | 60.14 | 56.96 | 60.37 | model bench, model (design runs, `signoff sim`) |
 | Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate (design runs, `signoff sim`) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 6.58 | 8.04 | 9.08 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 30.5, not met | 57.7, not met | 18.3 | loop bench design runs against the model (doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 6.57 | 8.04 | 9.07 | loop bench, model and schematic (clean-clone run of 8e6d880) |
+| Model against transistors, frequency step (%) | at most 20 | 30.32, not met | 57.82, not met | 18.17 | loop bench, model and schematic (clean-clone run of 8e6d880; doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
