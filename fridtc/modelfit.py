@@ -175,6 +175,12 @@ def flop_table(header, cells, folder, vdd, vlock):
             "trim_scale": float(scale), "noise_s": FLOP_NOISE}
 
 
+# A flop whose decisions nothing reads: for model runs with the LMS and skew
+# loops off (the loop bench's comparisons), in place of the flop runs.
+IDLE_FLOP = {"threshold_s": 0.0, "threshold_trim": 0, "trim_delay_s": [0.0] * 64,
+             "trim_scale": 1.0, "noise_s": 0.0}
+
+
 # ---------------------------------------------------------------- filter
 LF_ELEMENT = re.compile(r"^\s*(x\S+)\s+(.*)$", re.I)
 
@@ -265,8 +271,13 @@ def filter_values(header, cells, folder):
 
 
 # ---------------------------------------------------------------- all blocks
-def fit(corner, vdd, header, cells, folder, log=print):
-    """Every block run of one corner, as the parameter dictionary of the model."""
+def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
+    """Every block run of one corner, as the parameter dictionary of the model.
+
+    A tuning table or flop entry given by the caller stands in for its block
+    runs: the loop bench passes its own tuning table, and runs with the LMS and
+    skew loops off read no flop decision (IDLE_FLOP).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = ngspice.child_cpu_seconds()
@@ -278,14 +289,16 @@ def fit(corner, vdd, header, cells, folder, log=print):
 
     filter_part = filter_values(header, cells, folder / "filter")
     spent("filter")
-    table = tuning_table(header, cells, folder / "tuning", vdd)
-    spent("tuning")
+    if table is None:
+        table = tuning_table(header, cells, folder / "tuning", vdd)
+        spent("tuning")
     pump = pump_table(header, cells, folder / "pump", vdd)
     spent("pump")
     pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
     spent("lock")
-    flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
-    spent("flop")
+    if flop is None:
+        flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
+        spent("flop")
     delays, residual = dtc_table(header, cells, folder / "dtc", vdd)
     log(f"fit_dtc_residual_ps = {residual * 1e12:.3f}")
     spent("dtc")

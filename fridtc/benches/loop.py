@@ -698,6 +698,9 @@ def main(argv=None):
 def model_corner(name, vdd, folder, table=None):
     """The edge-by-edge model of this corner, from its own block runs.
 
+    The comparisons run with the LMS and skew loops off, so no flop decision
+    is read and the flop runs are left out (modelfit.IDLE_FLOP).
+
     With table, the model's oscillator follows the tuning table that drives
     the fitted oscillator of the settling and step runs, so that the
     comparison holds the loop against the same oscillator: the model's own
@@ -706,11 +709,12 @@ def model_corner(name, vdd, folder, table=None):
     """
     from fridtc import modelfit
     from fridtc.model import Corner
-    parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
-                              folder / "fit", log=lambda line: None)
     if table is not None:
-        parameters = dict(parameters, tuning_hz={str(band): [[float(v), float(f)] for v, f in points]
-                                                 for band, points in table.items()})
+        table = {str(band): [[float(v), float(f)] for v, f in sorted(points)]
+                 for band, points in table.items()}
+    parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
+                              folder / "fit", log=lambda line: None, table=table,
+                              flop=modelfit.IDLE_FLOP)
     return Corner(parameters)
 
 
