@@ -298,6 +298,27 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
      - reset bench (Icarus)
 
+The reference spur is read on the pump at its lock point, the skew of zero net charge per cycle.
+When no skew within 1.5 ns balances the pump, the loop has no lock point and the pfdcp bench
+prints no spur, so the row fails. The three planted faults of the next table are applied by
+sign-off to a copy of the project, and each must make its row fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it breaks
+     - Row that must fail
+   * - lf_c1_c2_swap
+     - C1 and C2 of the loop filter swapped
+     - loop_bandwidth
+   * - cp_servo_swap
+     - inputs of the pump's servo amplifier swapped
+     - ref_spur
+   * - bb_sign_late
+     - bang-bang sign taken one divider cycle late in the logic
+     - logic_bench
+
 6. Closed loop
 --------------
 

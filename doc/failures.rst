@@ -150,14 +150,18 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    gave the slope the wrong sign. Fix: each search run holds one skew, and the
    search keeps its last slope unless two runs are more than 1 ps apart.
 
-4.13 Pump servo fault leaves the reference spur inside its limit (open)
+4.13 Pump servo fault leaves the reference spur inside its limit
    With its servo inputs swapped (tests/faults/cp_servo_swap.patch) the
    pump's up source is off above 0.55 V and gives 1.2 mA below it, so no skew
    within 1.5 ns balances the pump at the 0.90 V lock voltage (about -158 fC a
    cycle). At the skew of least charge the control line falls about 13 mV a
    cycle, and after the straight-line fit is removed the 100 MHz ripple is
-   2.5 mV (-56.9 dBc), inside the -42 dBc limit. The pfdcp bench shows the
-   fault in lock_residual_fc and lock_balanced, which no row reads.
+   2.5 mV (-56.9 dBc), inside the -42 dBc limit. The bench had read a spur
+   from a state that no loop can hold. Fix: with no balance in the search
+   span the pfdcp bench prints no ref_spur_est_dbc and says why, so the row
+   fails. Under the fault, tt gives no figure (-158.0 fC a cycle) and ss
+   balances at a skew of about 1.1 ns (-63.9 dBc); design runs of the
+   patched copy with `signoff sim`.
 
 5. Divider and bang-bang flop
 ----------------------------

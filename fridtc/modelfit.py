@@ -165,9 +165,7 @@ def flop_table(header, cells, folder, vdd, vlock):
     """Thresholds at both ends of the trim, and the clock delay of every code scaled between them."""
     folder = Path(folder)
     top = 2 ** pfdcp.trim_bits(cells) - 1
-    low_end = pfdcp.flop_threshold(header, cells, folder / "code0", vdd, vlock, 0)
-    high_end = pfdcp.flop_threshold(header, cells, folder / f"code{top}", vdd, vlock, top)
-    delays = pfdcp.trim_delays(header, cells, folder / "trim", vdd)
+    low_end, high_end, delays = pfdcp.flop_ends(header, cells, folder, vdd, vlock, top)
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
     shifts = (delays - delays[0]) * scale
     bbsign.trim_steps(list(range(delays.size)), list(shifts))

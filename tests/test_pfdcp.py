@@ -224,3 +224,10 @@ def test_trim_bits_from_the_subcircuit():
     with pytest.raises(pfdcp.BenchError):
         pfdcp.trim_bits(".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n")
 
+
+
+def test_spur_left_out_without_a_lock_point():
+    figures = {"ref_spur_est_dbc": -97.7, "lock_residual_fc": -158.0, "lock_balanced": 0}
+    assert pfdcp.in_lock(figures, True) == figures
+    assert pfdcp.in_lock(figures, False) == {"lock_residual_fc": -158.0, "lock_balanced": 0}
+    assert "ref_spur_est_dbc" in figures

@@ -21,7 +21,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 BENCH    = rtl.RTL / "tb" / "fridtc_logic_tb.sv"
 TOP      = "fridtc_logic_tb"
 CASES_IN = rtl.ROOT / "tests" / "cases"
-WORKERS  = 2
+WORKERS  = 4
 
 # ---------------------------------------------------------------- cases
 # kind        what is run and judged

@@ -29,6 +29,8 @@ START_ERROR_MIN = 300e-12
 FINAL_SHARE_MAX = 0.15             # mean error over the last 20 cycles, share of the start error
 T_STEP          = 6.5e-12          # longest step on transistors, 50 points an oscillator cycle
 T_STEP_FITTED   = 20e-12           # longest step with the fitted oscillator and divider
+# A 40 ps step halved the time points of the tt step run, but moved ref_d edges by up to
+# 4.7 ps and the per-cycle oscillator frequency by up to 277 kHz, 14% of the step.
 LOCK_RUN        = 1.9e-6
 STEP_RUN        = 0.7e-6
 STEP_AT         = 50e-9
@@ -586,7 +588,9 @@ def cycles(setup, folder, header, vdd, offset, sense):
     """
     ref_delay, release = setup.in_lock(folder, header, vdd)
     ref_delay += offset
-    stop = ref_delay + (CYCLES_RUN + 4) * T_REF
+    # the pump turns on at the falling edge after the first reference edge past
+    # release, so CYCLES_RUN comparisons and one last cycle fit before stop
+    stop = ref_delay + (CYCLES_RUN + 2) * T_REF
     run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop, 30)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:

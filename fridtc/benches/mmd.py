@@ -134,7 +134,7 @@ def deck(header, cells, vdd, vvp, band, vctrl, stop, tmax):
         "",
         ".ic v(tp)=1.0 v(tn)=0.8",
         f".ic v(vctrl)={vctrl:.4f}",
-        ".options method=trap reltol=1e-3 bypass=1",
+        ".options method=trap reltol=1e-3 bypass=1 klu",   # as the loop deck
         f".tran 2p {stop:.6e} 0 {tmax:.3e}",
         ".control",
         "set xtrtol=7",

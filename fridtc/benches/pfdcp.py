@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -416,6 +417,16 @@ def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
     return (low + high) / 2 * 1e-12
 
 
+def flop_ends(header, cells, folder, vdd, vlock, top):
+    """Thresholds at trim codes 0 and top and the trim delay table, run side by side."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(3) as pool:
+        low = pool.submit(flop_threshold, header, cells, folder / "code0", vdd, vlock, 0)
+        high = pool.submit(flop_threshold, header, cells, folder / f"code{top}", vdd, vlock, top)
+        delays = pool.submit(trim_delays, header, cells, folder / "trim", vdd)
+        return low.result(), high.result(), delays.result()
+
+
 def finer_skews(low, high, step):
     """Skews (s) at step (ps) strictly inside the flip region from low to high (ps)."""
     if not (step > 0 and high >= low):
@@ -482,6 +493,16 @@ def oscillator(header, cells, folder, vdd, vco):
 
 
 # ---------------------------------------------------------------- bench
+def in_lock(figures, balanced):
+    """The bench's figures, without the spur when the pump has no lock point.
+
+    A pump with no skew of zero net charge gives the loop no lock point, so a
+    ripple read at the skew of least charge belongs to no locked state.
+    """
+    return dict(figures) if balanced else {name: value for name, value in figures.items()
+                                           if name != "ref_spur_est_dbc"}
+
+
 def environment(options):
     if "SIGNOFF_DIR" in os.environ:
         return (float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
@@ -506,14 +527,19 @@ def main(argv=None):
     vco = ".subckt vco " in netlist and ".subckt coil " in netlist
     mid = 2 ** (trim_bits(cells) - 1)
 
-    # pump currents
+    # pump currents, oscillator gain and lock voltage
+    pool = ThreadPoolExecutor(1)
     points = np.linspace(0.4, vdd - 0.4, 11)
-    up, down = pump_iv(header, cells, folder / "pump", vdd, CODE, points)
+    sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
+    gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
+    up, down = sweeping.result()
     mismatch = 200 * (up - down) / (up + down)
     up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
 
-    # oscillator gain and lock voltage
-    gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
+    # flop thresholds at the ends of the trim, beside the lock runs
+    top = 2 * mid - 1
+    ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top)
+    pool.shutdown(wait=False)
 
     # pump lock point, then the lock run at it
     skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
@@ -530,11 +556,8 @@ def main(argv=None):
     supply = -(trace["ipfd"] + trace["icp"] + trace["ibias"])[mask]
     power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
 
-    # flop thresholds at the ends of the trim, on the same edges, and the trim table
-    top = 2 * mid - 1
-    low_end = flop_threshold(header, cells, folder / "code0", vdd, vlock, 0)
-    high_end = flop_threshold(header, cells, folder / f"code{top}", vdd, vlock, top)
-    delays = trim_delays(header, cells, folder / "trim", vdd)
+    # trim table between the flop thresholds, on the same edges
+    low_end, high_end, delays = ends.result()
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
     thresholds = list((low_end + (delays - delays[0]) * scale) * 1e12)
     codes = list(range(delays.size))
@@ -569,7 +592,10 @@ def main(argv=None):
                "lock_balanced": int(balanced),
                "vlock_v": vlock,
                "power_mw": power * 1e3}
-    for name, value in figures.items():
+    if not balanced:
+        print(f"ref_spur: no figure, the pump leaves {residue * 1e15:.1f} fC a cycle at the skew of "
+              f"least charge within {SEARCH_SPAN * 1e9:.1f} ns, so the loop has no lock point")
+    for name, value in in_lock(figures, balanced).items():
         print(f"{name} = {value:.6g}")
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
     return 0
