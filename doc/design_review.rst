@@ -219,7 +219,10 @@ serious (R-12 to R-14 concern the DTC layout and come with it).
        fails above 5%; transistor cycles with the reference late and early.
    * - R-11
      - CI took 107 minutes on a slower machine.
-     - Settling run off the analog tank, KLU, a corner's runs side by side.
+     - Settling run off the analog tank, KLU, a corner's runs side by side;
+       the loop's model fitted without flop runs, transistor cycles ending
+       after ten comparisons, block runs side by side in the pump and model
+       benches (doc/failures.rst 10.1). Still over 60 minutes (pending).
      - fridtc.cputime in CI's log and the README's total.
    * - R-15
      - The DTC code's multiply could not close in one divider cycle at the

@@ -539,6 +539,16 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    channels reach -46.52 dBc at worst), and the logic bench passed its 41
    cases. Open at tt; listed under frac_spur.
 
+   A trace of that channel, wrap by wrap, on the parameters that the
+   clean-clone run's model bench fitted at tt (model, ``modelsim.spur_run``)
+   showed the step halve down to half a code by the 15th wrap, after which G
+   walked between 255.14 and 256.64 codes. Every walk to a full code from the
+   settling mark restarted the count, flat wraps restarted it too, and the
+   settled skew trim moved between 31 and 32 on nearly every wrap, so four
+   quiet wraps in a row never came. On tests/cases/model_tt.json, whose lock
+   skew differs by 0.014 ps, the same channel settled after 1 048 592 cycles
+   (-56.10 dBc).
+
 9.8 Gain calibration failed on three ss channels
    R = 29.755, 30.364 and 30.400 locked at 0.55 to 0.59 V at ss, where the
    oscillator gain is 68 to 81 MHz/V. Their count slope of 32 to 34 was below
@@ -550,3 +560,28 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    (SEARCH_LEVEL, RTL and logic reference). ``make model-cal-sweep`` over
    141 channels calibrates every one at tt, ss and ff, where the search at
    0.50 VDD failed ten ss channels.
+
+10. Sign-off run time
+---------------------
+
+10.1 Clean-clone CI took 107 minutes (open)
+   The landed stop 9 ran for 6461 s against the hard limit of 120 minutes
+   and the 60-minute target. Sign-off starts the benches in the order of the
+   limit rows with eight at a time, so the loop bench began only after the
+   model, divider, pump, DTC and buffer benches had used about 240
+   CPU-minutes, 33 minutes in, and ran for 57 minutes. The fault checks then
+   added 16 minutes, two rounds of the model bench and the pump bench at
+   about 8 minutes each. Fix, in part: the loop bench's model is fitted on
+   the bench's own tuning table without the flop runs, which its
+   comparisons never read (390 CPU-s a corner); the transistor cycle runs
+   end after their ten comparisons (14% shorter); the divider bench solves
+   with KLU as the loop deck does (1206 CPU-s at tt, counts and margins
+   unchanged to 0.4 ps); the flop thresholds at both ends of the trim and
+   the trim table run side by side in the pump and model benches, and the
+   model's DTC and pump tables beside its tuning, lock and flop chain (model
+   fit 228 s of wall time at tt against about 540 s); the logic bench runs
+   four cases at a time (7.5 minutes, 18 CPU-minutes). A 40 ps longest step
+   in the settling run halved its time points, but moved ref_d edges by up
+   to 4.7 ps and the per-cycle frequency by up to 277 kHz, so it stays at
+   20 ps.
+

@@ -6,6 +6,8 @@ import json
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -278,28 +280,34 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = ngspice.child_cpu_seconds()
+    began = time.monotonic()
 
     def spent(name):
-        log(f"fit_{name}_cpu_s = {ngspice.child_cpu_seconds() - spent.mark:.1f}")
-        spent.mark = ngspice.child_cpu_seconds()
-    spent.mark = started
+        log(f"fit_{name}_s = {time.monotonic() - spent.mark:.1f}")
+        spent.mark = time.monotonic()
+    spent.mark = began
 
-    filter_part = filter_values(header, cells, folder / "filter")
-    spent("filter")
-    if table is None:
-        table = tuning_table(header, cells, folder / "tuning", vdd)
-        spent("tuning")
-    pump = pump_table(header, cells, folder / "pump", vdd)
-    spent("pump")
-    pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
-    spent("lock")
-    if flop is None:
-        flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
-        spent("flop")
-    delays, residual = dtc_table(header, cells, folder / "dtc", vdd)
+    # The DTC table and the pump table need nothing else, so they run beside
+    # the chain of tuning, lock point and flop; the log gives wall seconds.
+    with ThreadPoolExecutor(2) as pool:
+        dtc = pool.submit(dtc_table, header, cells, folder / "dtc", vdd)
+        pumping = pool.submit(pump_table, header, cells, folder / "pump", vdd)
+        filter_part = filter_values(header, cells, folder / "filter")
+        spent("filter")
+        if table is None:
+            table = tuning_table(header, cells, folder / "tuning", vdd)
+            spent("tuning")
+        pump = pumping.result()
+        spent("pump")
+        pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
+        spent("lock")
+        if flop is None:
+            flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
+            spent("flop")
+        delays, residual = dtc.result()
+        spent("dtc")
     log(f"fit_dtc_residual_ps = {residual * 1e12:.3f}")
-    spent("dtc")
+    log(f"fit_wall_s = {time.monotonic() - began:.1f}")
     return {"corner": corner, "vdd": vdd, "f_ref_hz": F_REF,
             "filter": filter_part, "tuning_hz": table, "pump": pump, "flop": flop,
             "dtc_delay_s": delays,
