@@ -269,10 +269,18 @@ class Plant:
             raise ModelError("dtc_scale must lie in (0, 1.5]")
         self.dtc = [corner.dtc[0] + (d - corner.dtc[0]) * dtc_scale for d in corner.dtc]
         self.t_ref = 1 / corner.f_ref
-        self.overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
+        self.half_ref = self.t_ref / 2
         self.thresholds = [corner.threshold(trim) for trim in range(len(corner.trim_delay))]
-        self.band_top = {band: corner.frequency(band, corner.vdd + 0.5)[0] for band in corner.tuning}
-        self.outputs = dict(RESET_OUTPUTS)
+
+        # pump table and its steps
+        volts = corner.pump_v
+        self.pump_steps = [b - a for a, b in zip(volts, volts[1:])]
+        self.up_steps = [b - a for a, b in zip(corner.pump_up, corner.pump_up[1:])]
+        self.down_steps = [b - a for a, b in zip(corner.pump_down, corner.pump_down[1:])]
+        # The overlap charge is scaled and then unscaled before the pump scale is applied to the
+        # whole current, so the rounding of the runs in the results tables is kept.
+        overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
+        self.overlap = [charge / self.pump_scale for charge in overlap]
 
         # filter in modal form
         f = self.filter
@@ -280,6 +288,8 @@ class Plant:
         self.drive = f.drive
         self.row_in = f.to_node[0]
         self.row_out = f.to_node[2]
+        self.tau1 = corner.r1 * corner.c1
+        self.tau3 = corner.r3 * corner.c3
         start = corner.vdd / 2 if vctrl is None else vctrl
         self.modes = f.modes([start, start, start])
 
@@ -288,7 +298,7 @@ class Plant:
         self.phase = self.random.random()
         self.lo_cycles = 0.0
         self.latched = None
-        self.count_end = float(16 + self.outputs["div_p"])
+        self.count_end = float(16 + RESET_OUTPUTS["div_p"])
         self.latch_at = self.count_end - LATCH_BEFORE
         self.pending_div = NEVER
         self.div_times = [-NEVER, -NEVER, -NEVER]
@@ -304,7 +314,7 @@ class Plant:
         self.up = False
         self.down = False
         self.reset_at = NEVER
-        self.edges = {"ref": 0, "div": 0}
+        self.preset_level = None
 
     # ------------------------------------------------------------ read-out
     def node_voltages(self):
@@ -327,10 +337,9 @@ class Plant:
         self.modes = self.filter.modes([volts, volts, volts])
 
     # ------------------------------------------------------------ blocks
-    def _tuning(self, vctrl):
-        if not self.outputs["vco_en"]:
+    def _tuning(self, band, vco_en, vctrl):
+        if not vco_en:
             return 0.0, 0.0
-        band = self.outputs["band"]
         if self.clamp is not None:
             if vctrl <= self.clamp[0]:
                 return self.corner.frequency(band, self.clamp[0])[0], 0.0
@@ -341,21 +350,8 @@ class Plant:
             return 1e8, 0.0
         return frequency, slope
 
-    def _current(self):
-        out = self.outputs
-        if not (self.up or self.down) or not out["cp_en"] or out["preset_en"]:
-            return 0.0
-        m = self.modes
-        r = self.row_in
-        up, down = self.corner.pump(r[0] * m[0] + r[1] * m[1] + r[2] * m[2], out["icp_trim"])
-        current = (up if self.up else 0.0) - (down if self.down else 0.0)
-        if self.up and self.down:
-            current += self.overlap[out["icp_trim"]] / self.pump_scale
-        return current * self.pump_scale
-
-    def _step(self, h, current):
-        """Modes after h seconds of constant current, and the control node's integral."""
-        m0, m1, m2 = self.modes
+    def _step(self, m0, m1, m2, h, current):
+        """Modes after h seconds of constant current, the control node's integral and end value."""
         p0, p1, p2 = self.poles
         d0, d1, d2 = self.drive
         r0, r1, r2 = self.row_out
@@ -363,76 +359,60 @@ class Plant:
         d1 *= current
         d2 *= current
         if p0 == 0.0:
-            n0, i0 = m0 + d0 * h, m0 * h + d0 * h * h / 2
+            n0, i0 = m0 + d0 * h, m0 * h + d0 * h * h / 2.0
         else:
             e = math.exp(p0 * h)
-            q = (e - 1) / p0
+            q = (e - 1.0) / p0
             n0, i0 = e * m0 + d0 * q, m0 * q + d0 * (q - h) / p0
         if p1 == 0.0:
-            n1, i1 = m1 + d1 * h, m1 * h + d1 * h * h / 2
+            n1, i1 = m1 + d1 * h, m1 * h + d1 * h * h / 2.0
         else:
             e = math.exp(p1 * h)
-            q = (e - 1) / p1
+            q = (e - 1.0) / p1
             n1, i1 = e * m1 + d1 * q, m1 * q + d1 * (q - h) / p1
         if p2 == 0.0:
-            n2, i2 = m2 + d2 * h, m2 * h + d2 * h * h / 2
+            n2, i2 = m2 + d2 * h, m2 * h + d2 * h * h / 2.0
         else:
             e = math.exp(p2 * h)
-            q = (e - 1) / p2
+            q = (e - 1.0) / p2
             n2, i2 = e * m2 + d2 * q, m2 * q + d2 * (q - h) / p2
-        return (n0, n1, n2), r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
+        return n0, n1, n2, r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
 
-    def _preset_step(self, h):
-        """The pump node held at the preset level, the zero and control nodes relaxing to it."""
-        level = self.corner.preset(self.outputs["preset_sel"])
-        _, mid, out = self.filter.nodes(self.modes)
-        tau1 = self.corner.r1 * self.corner.c1
-        tau3 = self.corner.r3 * self.corner.c3
-        mid = level + (mid - level) * math.exp(-h / tau1)
-        decay = math.exp(-h / tau3)
-        integral = level * h + (out - level) * tau3 * (1 - decay)
-        out = level + (out - level) * decay
-        return tuple(self.filter.modes([level, mid, out])), integral, out
+    def _preset_step(self, m0, m1, m2, h, current):
+        """The pump node held at the preset level, the zero and control nodes relaxing to it.
 
-    def _gain(self, h, current, vctrl, frequency, slope):
-        """New modes, phase gained and control voltage after h seconds."""
-        if self.outputs["preset_en"]:
-            modes, integral, end = self._preset_step(h)
-        else:
-            modes, integral, end = self._step(h, current)
-        return modes, frequency * h + slope * (integral - vctrl * h), end
-
-    def _phase_time(self, need, span, current, vctrl, frequency, slope):
-        """(h, modes, phase gained) at the time within span when need cycles are gained.
-
-        When the oscillator gains fewer cycles over the whole span, h is None and
-        the state at the end of the span is returned instead.
+        The pump is off while the preset holds, so current is not used.
         """
-        if self.outputs["preset_en"]:
-            gain = self._gain
-        else:
-            step = self._step
+        level = self.preset_level
+        _, mid, out = self.filter.nodes([m0, m1, m2])
+        mid = level + (mid - level) * math.exp(-h / self.tau1)
+        decay = math.exp(-h / self.tau3)
+        integral = level * h + (out - level) * self.tau3 * (1 - decay)
+        out = level + (out - level) * decay
+        n0, n1, n2 = self.filter.modes([level, mid, out])
+        return n0, n1, n2, integral, out
 
-            def gain(h, current, vctrl, frequency, slope):
-                modes, integral, end = step(h, current)
-                return modes, frequency * h + slope * (integral - vctrl * h), end
+    def _count_time(self, step, m0, m1, m2, need, span, current, vctrl, frequency, slope):
+        """Time within span at which need cycles are gained, with the modes and phase there."""
+        if need <= 0.0:
+            n0, n1, n2, integral, _ = step(m0, m1, m2, 0.0, current)
+            return 0.0, n0, n1, n2, frequency * 0.0 + slope * (integral - vctrl * 0.0)
 
-        modes, gained, end = gain(span, current, vctrl, frequency, slope)
-        if frequency <= 0 or gained < need:
-            return None, modes, gained
-        if need <= 0:
-            modes, gained, _ = gain(0.0, current, vctrl, frequency, slope)
-            return 0.0, modes, gained
+        # Newton steps on the phase, h kept within the span
         h = need / frequency
         for _ in range(12):
-            h = min(max(h, 0.0), span)
-            modes, gained, end = gain(h, current, vctrl, frequency, slope)
+            if h < 0.0:
+                h = 0.0
+            if h > span:
+                h = span
+            n0, n1, n2, integral, end = step(m0, m1, m2, h, current)
+            gained = frequency * h + slope * (integral - vctrl * h)
             error = gained - need
-            if abs(error) < 1e-9:
+            if -1e-9 < error < 1e-9:
                 break
             rate = frequency + slope * (end - vctrl)
-            h -= error / (rate if rate > 0 else frequency)
-        return h, modes, gained
+            h -= error / (rate if rate > 0.0 else frequency)
+        return h, n0, n1, n2, gained
 
     def _pfd(self, up):
         if self.reset_at < NEVER:
@@ -446,68 +426,107 @@ class Plant:
 
     def _retime(self):
         """bb_early after every ref_d falling edge up to now."""
-        while self.flop and self.flop[0][1] <= self.time:
-            sample, _ = self.flop.pop(0)
-            self.bb_early = int(any(sample - DIV_HIGH < t <= sample for t in self.div_times))
+        flop = self.flop
+        while flop and flop[0][1] <= self.time:
+            sample, _ = flop.pop(0)
+            low = sample - DIV_HIGH
+            first, second, third = self.div_times
+            self.bb_early = int(low < first <= sample or low < second <= sample or low < third <= sample)
 
     # ------------------------------------------------------------ edges
     def next_edge(self, outputs):
         """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
-        if not OUTPUT_SET.issubset(outputs):
-            raise ModelError(f"outputs {sorted(OUTPUT_SET - set(outputs))} missing")
-        self.outputs = dict(outputs)
-        if not 0 <= self.outputs["div_p"] <= 15:
-            raise ModelError(f"div_p {self.outputs['div_p']} is not a 4-bit word")
-        if not 0 <= self.outputs["band"] <= 7:
-            raise ModelError(f"band {self.outputs['band']} is not a 3-bit word")
+        try:
+            dtc_code, div_p, band = outputs["dtc_code"], outputs["div_p"], outputs["band"]
+            icp_trim, bb_trim, cp_en = outputs["icp_trim"], outputs["bb_trim"], outputs["cp_en"]
+            preset_en, preset_sel, vco_en = outputs["preset_en"], outputs["preset_sel"], outputs["vco_en"]
+        except KeyError:
+            raise ModelError(f"outputs {sorted(OUTPUT_SET - set(outputs))} missing") from None
+        if not 0 <= div_p <= 15:
+            raise ModelError(f"div_p {div_p} is not a 4-bit word")
+        if not 0 <= band <= 7:
+            raise ModelError(f"band {band} is not a 3-bit word")
 
-        outputs = self.outputs
-        lines = self.corner.lines[outputs["band"]]
-        fast = outputs["vco_en"] and self.clamp is None
-        pumping = outputs["cp_en"] and not outputs["preset_en"]
-        trim = outputs["icp_trim"]
-        row_out = self.row_out
+        # blocks as the outputs set them
+        volts, freqs, slopes = self.corner.lines[band]
+        last = len(slopes) - 1
+        fast = vco_en and self.clamp is None
+        pumping = cp_en and not preset_en
+        if preset_en:
+            self.preset_level = self.corner.preset(preset_sel)
+            step = self._preset_step
+        else:
+            step = self._step
+        pump_v, pump_steps = self.corner.pump_v, self.pump_steps
+        r0, r1, r2 = self.row_out
+        m0, m1, m2 = self.modes
+
         while True:
-            m0, m1, m2 = self.modes
-            vctrl = row_out[0] * m0 + row_out[1] * m1 + row_out[2] * m2
+            # oscillator
+            vctrl = r0 * m0 + r1 * m1 + r2 * m2
             if fast:
-                volts, freqs, slopes = lines
                 index = bisect.bisect_right(volts, vctrl) - 1
                 if index < 0:
                     index = 0
-                elif index >= len(slopes):
-                    index = len(slopes) - 1
+                elif index > last:
+                    index = last
                 slope = slopes[index]
                 frequency = freqs[index] + slope * (vctrl - volts[index])
                 if frequency < 1e8:
                     frequency, slope = 1e8, 0.0
             else:
-                frequency, slope = self._tuning(vctrl)
+                frequency, slope = self._tuning(band, vco_en, vctrl)
+
+            # pump, interpolated in its table at the pump node
             if pumping and (self.up or self.down):
                 row = self.row_in
-                up, down = self.corner.pump(row[0] * m0 + row[1] * m1 + row[2] * m2, trim)
+                vout = row[0] * m0 + row[1] * m1 + row[2] * m2
+                index = bisect.bisect_right(pump_v, vout) - 1
+                if index < 0:
+                    index = 0
+                elif index > len(pump_steps) - 1:
+                    index = len(pump_steps) - 1
+                share = (vout - pump_v[index]) / pump_steps[index]
+                if share < 0.0:
+                    share = 0.0
+                if share > 1.0:
+                    share = 1.0
+                corner = self.corner
+                up = (corner.pump_up[index] + share * self.up_steps[index]) * corner.up_scale[icp_trim]
+                down = (corner.pump_down[index] + share * self.down_steps[index]) * corner.down_scale[icp_trim]
                 current = (up if self.up else 0.0) - (down if self.down else 0.0)
                 if self.up and self.down:
-                    current += self.overlap[trim] / self.pump_scale
+                    current += self.overlap[icp_trim]
                 current *= self.pump_scale
             else:
                 current = 0.0
-            timed = min(self.next_raw, self.ref_d, self.reset_at, self.pending_div)
+
+            # filter and phase up to the next timed edge, or to the count end before it
+            timed = self.next_raw
+            if self.ref_d < timed:
+                timed = self.ref_d
+            if self.reset_at < timed:
+                timed = self.reset_at
+            if self.pending_div < timed:
+                timed = self.pending_div
             span = timed - self.time
-            h, modes, gained = self._phase_time(self.count_end - self.phase, span, current, vctrl,
-                                                frequency, slope)
-            if h is None:
-                h = span
-            self.modes = modes
+            need = self.count_end - self.phase
+            n0, n1, n2, integral, _ = step(m0, m1, m2, span, current)
+            gained = frequency * span + slope * (integral - vctrl * span)
+            h = span
+            if not (frequency <= 0.0 or gained < need):
+                h, n0, n1, n2, gained = self._count_time(step, m0, m1, m2, need, span, current, vctrl,
+                                                         frequency, slope)
+            m0, m1, m2 = n0, n1, n2
             self.time += h
             self.phase += gained
 
             # divider: word latch and count end
             if self.latched is None and self.phase >= self.latch_at:
-                self.latched = 16 + self.outputs["div_p"]
+                self.latched = 16 + div_p
             if h < span:
                 if self.latched is None:
-                    self.latched = 16 + self.outputs["div_p"]
+                    self.latched = 16 + div_p
                 self.lo_cycles += self.count_end
                 self.phase -= self.count_end
                 self.count_end = float(self.latched)
@@ -521,11 +540,12 @@ class Plant:
 
             if timed == self.pending_div:
                 self.pending_div = NEVER
-                self.div_times = self.div_times[1:] + [self.time]
+                times = self.div_times
+                times[0], times[1], times[2] = times[1], times[2], timed
                 self._pfd(up=False)
-                self.edges["div"] += 1
                 self._retime()
-                return Edge("div", self.time, self.bb_early, self._seen_vctrl())
+                self.modes = (m0, m1, m2)
+                return Edge("div", timed, self.bb_early, self._seen_vctrl())
             if timed == self.reset_at:
                 self.up = self.down = False
                 self.reset_at = NEVER
@@ -536,17 +556,16 @@ class Plant:
                 continue
 
             # raw reference edge: the DTC latch closes on the code now held
-            code = min(max(self.outputs["dtc_code"], 0), 511)
-            self.ref_d = self.time + self.dtc[code]
-            trim = min(max(self.outputs["bb_trim"], 0), len(self.thresholds) - 1)
-            sample = self.ref_d + self.thresholds[trim]
+            self.ref_d = timed + self.dtc[0 if dtc_code < 0 else 511 if dtc_code > 511 else dtc_code]
+            top = len(self.thresholds) - 1
+            sample = self.ref_d + self.thresholds[0 if bb_trim < 0 else top if bb_trim > top else bb_trim]
             if self.corner.flop_noise > 0:
                 sample += self.random.gauss(0.0, self.corner.flop_noise)
-            self.flop.append((sample, self.time + self.t_ref / 2 + self.dtc[0]))
-            self.next_raw = self.time + self.t_ref
-            self.edges["ref"] += 1
+            self.flop.append((sample, timed + self.half_ref + self.dtc[0]))
+            self.next_raw = timed + self.t_ref
             self._retime()
-            return Edge("ref", self.time, self.bb_early, self._seen_vctrl())
+            self.modes = (m0, m1, m2)
+            return Edge("ref", timed, self.bb_early, self._seen_vctrl())
 
     def _seen_vctrl(self):
         vctrl = self.vctrl()
