@@ -315,6 +315,7 @@ class Plant:
         self.down = False
         self.reset_at = NEVER
         self.preset_level = None
+        self.line_index = [0] * 8
 
     # ------------------------------------------------------------ read-out
     def node_voltages(self):
@@ -376,6 +377,30 @@ class Plant:
             e = math.exp(p2 * h)
             q = (e - 1.0) / p2
             n2, i2 = e * m2 + d2 * q, m2 * q + d2 * (q - h) / p2
+        return n0, n1, n2, r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
+
+    def _decay(self, m0, m1, m2, h, current):
+        """Modes after h seconds with the pump off, the control node's integral and end value.
+
+        The terms of a zero current are left out of the sums, which leaves them unchanged.
+        """
+        p0, p1, p2 = self.poles
+        r0, r1, r2 = self.row_out
+        if p0 == 0.0:
+            n0, i0 = m0, m0 * h
+        else:
+            e = math.exp(p0 * h)
+            n0, i0 = e * m0, m0 * ((e - 1.0) / p0)
+        if p1 == 0.0:
+            n1, i1 = m1, m1 * h
+        else:
+            e = math.exp(p1 * h)
+            n1, i1 = e * m1, m1 * ((e - 1.0) / p1)
+        if p2 == 0.0:
+            n2, i2 = m2, m2 * h
+        else:
+            e = math.exp(p2 * h)
+            n2, i2 = e * m2, m2 * ((e - 1.0) / p2)
         return n0, n1, n2, r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
 
     def _preset_step(self, m0, m1, m2, h, current):
@@ -450,26 +475,29 @@ class Plant:
         # blocks as the outputs set them
         volts, freqs, slopes = self.corner.lines[band]
         last = len(slopes) - 1
+        index = self.line_index[band]
         fast = vco_en and self.clamp is None
         pumping = cp_en and not preset_en
         if preset_en:
             self.preset_level = self.corner.preset(preset_sel)
-            step = self._preset_step
+            pumped_step = free_step = self._preset_step
         else:
-            step = self._step
+            pumped_step, free_step = self._step, self._decay
         pump_v, pump_steps = self.corner.pump_v, self.pump_steps
         r0, r1, r2 = self.row_out
         m0, m1, m2 = self.modes
+        time, phase = self.time, self.phase
 
         while True:
-            # oscillator
+            # oscillator, from the tuning segment of the last edge while vctrl stays in it
             vctrl = r0 * m0 + r1 * m1 + r2 * m2
             if fast:
-                index = bisect.bisect_right(volts, vctrl) - 1
-                if index < 0:
-                    index = 0
-                elif index > last:
-                    index = last
+                if not volts[index] <= vctrl < volts[index + 1]:
+                    index = bisect.bisect_right(volts, vctrl) - 1
+                    if index < 0:
+                        index = 0
+                    elif index > last:
+                        index = last
                 slope = slopes[index]
                 frequency = freqs[index] + slope * (vctrl - volts[index])
                 if frequency < 1e8:
@@ -481,25 +509,27 @@ class Plant:
             if pumping and (self.up or self.down):
                 row = self.row_in
                 vout = row[0] * m0 + row[1] * m1 + row[2] * m2
-                index = bisect.bisect_right(pump_v, vout) - 1
-                if index < 0:
-                    index = 0
-                elif index > len(pump_steps) - 1:
-                    index = len(pump_steps) - 1
-                share = (vout - pump_v[index]) / pump_steps[index]
+                segment = bisect.bisect_right(pump_v, vout) - 1
+                if segment < 0:
+                    segment = 0
+                elif segment > len(pump_steps) - 1:
+                    segment = len(pump_steps) - 1
+                share = (vout - pump_v[segment]) / pump_steps[segment]
                 if share < 0.0:
                     share = 0.0
                 if share > 1.0:
                     share = 1.0
                 corner = self.corner
-                up = (corner.pump_up[index] + share * self.up_steps[index]) * corner.up_scale[icp_trim]
-                down = (corner.pump_down[index] + share * self.down_steps[index]) * corner.down_scale[icp_trim]
+                up = (corner.pump_up[segment] + share * self.up_steps[segment]) * corner.up_scale[icp_trim]
+                down = (corner.pump_down[segment] + share * self.down_steps[segment]) * corner.down_scale[icp_trim]
                 current = (up if self.up else 0.0) - (down if self.down else 0.0)
                 if self.up and self.down:
                     current += self.overlap[icp_trim]
                 current *= self.pump_scale
+                step = pumped_step
             else:
                 current = 0.0
+                step = free_step
 
             # filter and phase up to the next timed edge, or to the count end before it
             timed = self.next_raw
@@ -509,8 +539,8 @@ class Plant:
                 timed = self.reset_at
             if self.pending_div < timed:
                 timed = self.pending_div
-            span = timed - self.time
-            need = self.count_end - self.phase
+            span = timed - time
+            need = self.count_end - phase
             n0, n1, n2, integral, _ = step(m0, m1, m2, span, current)
             gained = frequency * span + slope * (integral - vctrl * span)
             h = span
@@ -518,44 +548,48 @@ class Plant:
                 h, n0, n1, n2, gained = self._count_time(step, m0, m1, m2, need, span, current, vctrl,
                                                          frequency, slope)
             m0, m1, m2 = n0, n1, n2
-            self.time += h
-            self.phase += gained
+            time += h
+            phase += gained
 
             # divider: word latch and count end
-            if self.latched is None and self.phase >= self.latch_at:
+            if self.latched is None and phase >= self.latch_at:
                 self.latched = 16 + div_p
             if h < span:
                 if self.latched is None:
                     self.latched = 16 + div_p
                 self.lo_cycles += self.count_end
-                self.phase -= self.count_end
+                phase -= self.count_end
                 self.count_end = float(self.latched)
                 self.latch_at = self.count_end - LATCH_BEFORE
                 self.latched = None
-                self.pending_div = self.time + self.corner.divider_delay
+                self.pending_div = time + self.corner.divider_delay
                 if self.corner.divider_delay > 0:
                     continue
                 timed = self.pending_div
-            self.time = timed
+            time = timed
 
             if timed == self.pending_div:
+                self.time, self.phase, self.modes = time, phase, (m0, m1, m2)
+                self.line_index[band] = index
                 self.pending_div = NEVER
                 times = self.div_times
                 times[0], times[1], times[2] = times[1], times[2], timed
                 self._pfd(up=False)
                 self._retime()
-                self.modes = (m0, m1, m2)
                 return Edge("div", timed, self.bb_early, self._seen_vctrl())
             if timed == self.reset_at:
                 self.up = self.down = False
                 self.reset_at = NEVER
                 continue
             if timed == self.ref_d:
+                self.time = time
                 self._pfd(up=True)
                 self.ref_d = NEVER
                 continue
 
             # raw reference edge: the DTC latch closes on the code now held
+            self.time, self.phase, self.modes = time, phase, (m0, m1, m2)
+            self.line_index[band] = index
             self.ref_d = timed + self.dtc[0 if dtc_code < 0 else 511 if dtc_code > 511 else dtc_code]
             top = len(self.thresholds) - 1
             sample = self.ref_d + self.thresholds[0 if bb_trim < 0 else top if bb_trim > top else bb_trim]
@@ -564,7 +598,6 @@ class Plant:
             self.flop.append((sample, timed + self.half_ref + self.dtc[0]))
             self.next_raw = timed + self.t_ref
             self._retime()
-            self.modes = (m0, m1, m2)
             return Edge("ref", timed, self.bb_early, self._seen_vctrl())
 
     def _seen_vctrl(self):
