@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # logicref.py : reference algorithms of the loop logic
 # ----------------------------------------------------------------------------
+from collections import deque
+
 from fridtc import modulator
 
 ACC           = modulator.MODULUS
@@ -112,7 +114,7 @@ class DividerLogic:
         self.residue_last = 0
         self.integer = self.frac == 0
         self.near = not self.integer and (self.frac <= NEAR_LIMIT or ACC - self.frac <= NEAR_LIMIT)
-        self.history = [0] * WRAP_WINDOW
+        self.history = deque([0] * WRAP_WINDOW, maxlen=WRAP_WINDOW)
         self.filled = 0
         self.before_ones = 0
         self.after_ones = 0
@@ -190,7 +192,10 @@ class DividerLogic:
         if count:
             self._gain_update(step, count, wrap_flat, settled_before)
         self._skew_update(decide or skew_flat, step_down, step_up, edges_now, ones_now)
-        self.since_wrap = 0 if wrap else min(self.since_wrap + 1, 3 * WRAP_WINDOW)
+        if wrap:
+            self.since_wrap = 0
+        elif self.since_wrap < 3 * WRAP_WINDOW:
+            self.since_wrap += 1
 
         # the residue of edge k is the sum written at edge k-1
         self.residue_last, self.residue = self.residue, self.acc
@@ -218,8 +223,9 @@ class DividerLogic:
         elif wrap and self.filled == WRAP_WINDOW:
             self.before_ones = sum(self.history)
             self.after_ones, self.after_count, self.after_open = decision, 1, True
-        self.history = self.history[1:] + [decision]
-        self.filled = min(self.filled + 1, WRAP_WINDOW)
+        self.history.append(decision)
+        if self.filled < WRAP_WINDOW:
+            self.filled += 1
 
     def _shift_update(self, wrap_done, wrap_sign, near_run):
         """Near-integer step: halved on each reversal of the wrap sign, down to half a code."""

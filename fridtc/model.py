@@ -474,7 +474,6 @@ class Plant:
 
         # blocks as the outputs set them
         volts, freqs, slopes = self.corner.lines[band]
-        last = len(slopes) - 1
         index = self.line_index[band]
         fast = vco_en and self.clamp is None
         pumping = cp_en and not preset_en
@@ -483,7 +482,6 @@ class Plant:
             pumped_step = free_step = self._preset_step
         else:
             pumped_step, free_step = self._step, self._decay
-        pump_v, pump_steps = self.corner.pump_v, self.pump_steps
         r0, r1, r2 = self.row_out
         m0, m1, m2 = self.modes
         time, phase = self.time, self.phase
@@ -496,8 +494,8 @@ class Plant:
                     index = bisect.bisect_right(volts, vctrl) - 1
                     if index < 0:
                         index = 0
-                    elif index > last:
-                        index = last
+                    elif index > len(slopes) - 1:
+                        index = len(slopes) - 1
                 slope = slopes[index]
                 frequency = freqs[index] + slope * (vctrl - volts[index])
                 if frequency < 1e8:
@@ -506,9 +504,11 @@ class Plant:
                 frequency, slope = self._tuning(band, vco_en, vctrl)
 
             # pump, interpolated in its table at the pump node
-            if pumping and (self.up or self.down):
+            up_on, down_on = self.up, self.down
+            if pumping and (up_on or down_on):
                 row = self.row_in
                 vout = row[0] * m0 + row[1] * m1 + row[2] * m2
+                pump_v, pump_steps = self.corner.pump_v, self.pump_steps
                 segment = bisect.bisect_right(pump_v, vout) - 1
                 if segment < 0:
                     segment = 0
@@ -522,8 +522,8 @@ class Plant:
                 corner = self.corner
                 up = (corner.pump_up[segment] + share * self.up_steps[segment]) * corner.up_scale[icp_trim]
                 down = (corner.pump_down[segment] + share * self.down_steps[segment]) * corner.down_scale[icp_trim]
-                current = (up if self.up else 0.0) - (down if self.down else 0.0)
-                if self.up and self.down:
+                current = (up if up_on else 0.0) - (down if down_on else 0.0)
+                if up_on and down_on:
                     current += self.overlap[icp_trim]
                 current *= self.pump_scale
                 step = pumped_step
@@ -576,7 +576,7 @@ class Plant:
                 times[0], times[1], times[2] = times[1], times[2], timed
                 self._pfd(up=False)
                 self._retime()
-                return Edge("div", timed, self.bb_early, self._seen_vctrl())
+                return Edge("div", timed, self.bb_early, self._seen_vctrl(r0 * m0 + r1 * m1 + r2 * m2))
             if timed == self.reset_at:
                 self.up = self.down = False
                 self.reset_at = NEVER
@@ -598,10 +598,9 @@ class Plant:
             self.flop.append((sample, timed + self.half_ref + self.dtc[0]))
             self.next_raw = timed + self.t_ref
             self._retime()
-            return Edge("ref", timed, self.bb_early, self._seen_vctrl())
+            return Edge("ref", timed, self.bb_early, self._seen_vctrl(r0 * m0 + r1 * m1 + r2 * m2))
 
-    def _seen_vctrl(self):
-        vctrl = self.vctrl()
+    def _seen_vctrl(self, vctrl):
         if self.clamp is not None:
             vctrl = min(max(vctrl, self.clamp[0]), self.clamp[1])
         return vctrl

@@ -163,7 +163,8 @@ class Run:
 
     def errors(self):
         """Divider minus ref_d for every reference cycle whose divider edge has come."""
-        settled = [t for t in self.ref_d if self.div and t <= self.div[-1] + self.corner.f_ref ** -1 / 2]
+        last = self.div[-1] + self.corner.f_ref ** -1 / 2 if self.div else -math.inf
+        settled = [t for t in self.ref_d if t <= last]
         return lockmeas.pair_errors(settled, self.div)
 
     def frequencies(self):
