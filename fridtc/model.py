@@ -439,25 +439,6 @@ class Plant:
             h -= error / (rate if rate > 0.0 else frequency)
         return h, n0, n1, n2, gained
 
-    def _pfd(self, up):
-        if self.reset_at < NEVER:
-            return
-        if up:
-            self.up = True
-        else:
-            self.down = True
-        if self.up and self.down:
-            self.reset_at = self.time + self.corner.reset_pulse
-
-    def _retime(self):
-        """bb_early after every ref_d falling edge up to now."""
-        flop = self.flop
-        while flop and flop[0][1] <= self.time:
-            sample, _ = flop.pop(0)
-            low = sample - DIV_HIGH
-            first, second, third = self.div_times
-            self.bb_early = int(low < first <= sample or low < second <= sample or low < third <= sample)
-
     # ------------------------------------------------------------ edges
     def next_edge(self, outputs):
         """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
@@ -568,28 +549,30 @@ class Plant:
                 timed = self.pending_div
             time = timed
 
+            # PFD and reference path at the edge reached
             if timed == self.pending_div:
-                self.time, self.phase, self.modes = time, phase, (m0, m1, m2)
-                self.line_index[band] = index
                 self.pending_div = NEVER
                 times = self.div_times
                 times[0], times[1], times[2] = times[1], times[2], timed
-                self._pfd(up=False)
-                self._retime()
-                return Edge("div", timed, self.bb_early, self._seen_vctrl(r0 * m0 + r1 * m1 + r2 * m2))
+                if self.reset_at == NEVER:
+                    self.down = True
+                    if self.up:
+                        self.reset_at = timed + self.corner.reset_pulse
+                kind = "div"
+                break
             if timed == self.reset_at:
                 self.up = self.down = False
                 self.reset_at = NEVER
                 continue
             if timed == self.ref_d:
-                self.time = time
-                self._pfd(up=True)
+                if self.reset_at == NEVER:
+                    self.up = True
+                    if self.down:
+                        self.reset_at = timed + self.corner.reset_pulse
                 self.ref_d = NEVER
                 continue
 
             # raw reference edge: the DTC latch closes on the code now held
-            self.time, self.phase, self.modes = time, phase, (m0, m1, m2)
-            self.line_index[band] = index
             self.ref_d = timed + self.dtc[0 if dtc_code < 0 else 511 if dtc_code > 511 else dtc_code]
             top = len(self.thresholds) - 1
             sample = self.ref_d + self.thresholds[0 if bb_trim < 0 else top if bb_trim > top else bb_trim]
@@ -597,13 +580,24 @@ class Plant:
                 sample += self.random.gauss(0.0, self.corner.flop_noise)
             self.flop.append((sample, timed + self.half_ref + self.dtc[0]))
             self.next_raw = timed + self.t_ref
-            self._retime()
-            return Edge("ref", timed, self.bb_early, self._seen_vctrl(r0 * m0 + r1 * m1 + r2 * m2))
+            kind = "ref"
+            break
 
-    def _seen_vctrl(self, vctrl):
+        self.time, self.phase, self.modes = time, phase, (m0, m1, m2)
+        self.line_index[band] = index
+
+        # flop decisions retimed on every ref_d falling edge up to now
+        flop = self.flop
+        while flop and flop[0][1] <= time:
+            sample, _ = flop.pop(0)
+            low = sample - DIV_HIGH
+            first, second, third = self.div_times
+            self.bb_early = int(low < first <= sample or low < second <= sample or low < third <= sample)
+
+        vctrl = r0 * m0 + r1 * m1 + r2 * m2
         if self.clamp is not None:
             vctrl = min(max(vctrl, self.clamp[0]), self.clamp[1])
-        return vctrl
+        return Edge(kind, time, self.bb_early, vctrl)
 
 
 def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, reset_pulse=200e-12,
