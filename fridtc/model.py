@@ -277,8 +277,8 @@ class Plant:
         self.pump_steps = [b - a for a, b in zip(volts, volts[1:])]
         self.up_steps = [b - a for a, b in zip(corner.pump_up, corner.pump_up[1:])]
         self.down_steps = [b - a for a, b in zip(corner.pump_down, corner.pump_down[1:])]
-        # The overlap charge is scaled and then unscaled before the pump scale is applied to the
-        # whole current, so the rounding of the runs in the results tables is kept.
+        # The overlap current is multiplied and divided by the pump scale before the scale is
+        # applied to the whole current, which keeps the rounding of earlier model runs exactly.
         overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
         self.overlap = [charge / self.pump_scale for charge in overlap]
 
@@ -382,7 +382,7 @@ class Plant:
     def _decay(self, m0, m1, m2, h, current):
         """Modes after h seconds with the pump off, the control node's integral and end value.
 
-        The terms of a zero current are left out of the sums, which leaves them unchanged.
+        The pump terms are zero with the pump off, so they are left out of the sums.
         """
         p0, p1, p2 = self.poles
         r0, r1, r2 = self.row_out
