@@ -149,15 +149,17 @@ class DividerLogic:
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
 
-        # wrap window, from the registers before this edge
+        # wrap window, from the registers before this edge, judged on its last edge
         near_run = self.lms_run and self.near
         wrap_done = near_run and self.after_open and self.after_count == WRAP_WINDOW - 1
-        after_all = self.after_ones + decision
-        window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
-        wrap_sign = 1 if window_net >= WRAP_DEAD else -1 if window_net <= -WRAP_DEAD else 0
-        wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
-                    (self.before_ones == WRAP_WINDOW and after_all == 0)
-        flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)
+        wrap_sign, wrap_flat, flat_early = 0, False, False
+        if wrap_done:
+            after_all = self.after_ones + decision
+            window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
+            wrap_sign = 1 if window_net >= WRAP_DEAD else -1 if window_net <= -WRAP_DEAD else 0
+            wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
+                        (self.before_ones == WRAP_WINDOW and after_all == 0)
+            flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)
 
         # gain step
         step, count = 0, 0
