@@ -163,8 +163,8 @@ class Run:
 
     def errors(self):
         """Divider minus ref_d for every reference cycle whose divider edge has come."""
-        last = self.div[-1] + self.corner.f_ref ** -1 / 2 if self.div else -math.inf
-        settled = [t for t in self.ref_d if t <= last]
+        latest = self.div[-1] + self.corner.f_ref ** -1 / 2 if self.div else -math.inf
+        settled = [t for t in self.ref_d if t <= latest]
         return lockmeas.pair_errors(settled, self.div)
 
     def frequencies(self):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import copy
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -165,7 +166,7 @@ def test_divider_counts_the_word_latched_a_cycle_before():
 
 
 def test_free_decay_is_the_pumped_step_at_zero_current_bit_for_bit():
-    plant = Plant(Corner.load("tests/cases/model_tt.json"), vctrl=0.9)
+    plant = Plant(Corner.load(Path(__file__).parent / "cases" / "model_tt.json"), vctrl=0.9)
     started = plant.modes
     pumped = plant._step(*started, 3e-9, 150e-6)[:3]
     for modes in (started, pumped):
