@@ -292,8 +292,10 @@ class Plant:
         self.tau3 = corner.r3 * corner.c3
         start = corner.vdd / 2 if vctrl is None else vctrl
         self.modes = f.modes([start, start, start])
+        self.preset_level = None
 
         # oscillator and divider
+        self.line_index = [0] * 8   # tuning segment of each band at its last edge
         self.time = 0.0
         self.phase = self.random.random()
         self.lo_cycles = 0.0
@@ -314,8 +316,6 @@ class Plant:
         self.up = False
         self.down = False
         self.reset_at = NEVER
-        self.preset_level = None
-        self.line_index = [0] * 8
 
     # ------------------------------------------------------------ read-out
     def node_voltages(self):
