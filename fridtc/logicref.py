@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # logicref.py : reference algorithms of the loop logic
 # ----------------------------------------------------------------------------
+from collections import deque
+
 from fridtc import modulator
 
 ACC           = modulator.MODULUS
@@ -112,7 +114,7 @@ class DividerLogic:
         self.residue_last = 0
         self.integer = self.frac == 0
         self.near = not self.integer and (self.frac <= NEAR_LIMIT or ACC - self.frac <= NEAR_LIMIT)
-        self.history = [0] * WRAP_WINDOW
+        self.history = deque([0] * WRAP_WINDOW, maxlen=WRAP_WINDOW)
         self.filled = 0
         self.before_ones = 0
         self.after_ones = 0
@@ -147,15 +149,17 @@ class DividerLogic:
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
 
-        # wrap window, from the registers before this edge
+        # wrap window, from the registers before this edge, judged on its last edge
         near_run = self.lms_run and self.near
         wrap_done = near_run and self.after_open and self.after_count == WRAP_WINDOW - 1
-        after_all = self.after_ones + decision
-        window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
-        wrap_sign = 1 if window_net >= WRAP_DEAD else -1 if window_net <= -WRAP_DEAD else 0
-        wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
-                    (self.before_ones == WRAP_WINDOW and after_all == 0)
-        flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)
+        wrap_sign, wrap_flat, flat_early = 0, False, False
+        if wrap_done:
+            after_all = self.after_ones + decision
+            window_net = 2 * (self.before_ones + after_all) - 2 * WRAP_WINDOW
+            wrap_sign = 1 if window_net >= WRAP_DEAD else -1 if window_net <= -WRAP_DEAD else 0
+            wrap_flat = (self.before_ones == 0 and after_all == WRAP_WINDOW) or \
+                        (self.before_ones == WRAP_WINDOW and after_all == 0)
+            flat_early = (not (self.residue >> 15)) if self.before_ones == WRAP_WINDOW else bool(self.residue >> 15)
 
         # gain step
         step, count = 0, 0
@@ -190,7 +194,10 @@ class DividerLogic:
         if count:
             self._gain_update(step, count, wrap_flat, settled_before)
         self._skew_update(decide or skew_flat, step_down, step_up, edges_now, ones_now)
-        self.since_wrap = 0 if wrap else min(self.since_wrap + 1, 3 * WRAP_WINDOW)
+        if wrap:
+            self.since_wrap = 0
+        elif self.since_wrap < 3 * WRAP_WINDOW:
+            self.since_wrap += 1
 
         # the residue of edge k is the sum written at edge k-1
         self.residue_last, self.residue = self.residue, self.acc
@@ -218,8 +225,9 @@ class DividerLogic:
         elif wrap and self.filled == WRAP_WINDOW:
             self.before_ones = sum(self.history)
             self.after_ones, self.after_count, self.after_open = decision, 1, True
-        self.history = self.history[1:] + [decision]
-        self.filled = min(self.filled + 1, WRAP_WINDOW)
+        self.history.append(decision)
+        if self.filled < WRAP_WINDOW:
+            self.filled += 1
 
     def _shift_update(self, wrap_done, wrap_sign, near_run):
         """Near-integer step: halved on each reversal of the wrap sign, down to half a code."""
