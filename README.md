@@ -75,7 +75,7 @@ OPEN means that everything that failed is on the pending list.
 ## 3. Commands
 
 Set-up and the main design job, the edge-by-edge model at tt from its committed block
-parameters (about 10 CPU-minutes, with the tuning curves plotted to doc/plots):
+parameters (about 8 CPU-minutes, with the tuning curves plotted to doc/plots):
 
     make setup
     make model-tt
@@ -85,7 +85,7 @@ list and the time of every bench):
 
     make check
 
-Other design runs are make targets: `loop-tt` (the closed-loop bench at tt, about 60
+Other design runs are make targets: `loop-tt` (the closed-loop bench at tt, about 100
 CPU-minutes), `plot-model-lock` (its settling run beside the model), `model-cases` (block runs
 that rewrite the model's parameters in tests/cases), `logic` and `reset` (the logic's benches),
 `mmd`, `mmd-half` and `mmd-sine` (divider benches), `pfdcp` and `bbpd` (pump and flop),
