@@ -580,7 +580,9 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    the trim table run side by side in the pump and model benches, and the
    model's DTC and pump tables beside its tuning, lock and flop chain (model
    fit 228 s of wall time at tt against about 540 s); the logic bench runs
-   four cases at a time (7.5 minutes, 18 CPU-minutes). A 40 ps longest step
+   four cases at a time (7.5 minutes, 18 CPU-minutes); the model's plant
+   takes 1.6 times fewer instructions a reference cycle, with every result
+   unchanged bit for bit. A 40 ps longest step
    in the settling run halved its time points, but moved ref_d edges by up
    to 4.7 ps and the per-cycle frequency by up to 277 kHz, so it stays at
    20 ps.
