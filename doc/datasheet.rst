@@ -165,8 +165,8 @@ cells are unchanged since the first cut, and their rows come from its runs.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check``) unless the last column says otherwise. Block and
-loop rows are schematic figures; the model rows are model figures with parameters fitted to
+sign-off run of this release (``make check`` at commit 54a2b61) unless the last column says
+otherwise. Block and loop rows are schematic figures; the model rows are model figures with parameters fitted to
 schematic block runs at the same corner, and the fractional spur is an estimate.
 
 .. list-table::
@@ -198,11 +198,10 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - vco bench
    * - Divider count errors, 40 intervals of 29/30 and 30/31
      - 0
-     - 0 (design run)
-     - 0 (design run)
      - 0
-     - mmd bench; the tt and ss columns are design runs of the bench (``signoff sim``), because
-       the clean-clone run stopped those corners on the reset word (doc/failures.rst 7.10)
+     - 0
+     - 0
+     - mmd bench
    * - Reference spur (dBc)
      - at most -42
      - -97.75
@@ -238,21 +237,20 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - 0.910
      - 0.909
      - 0.884
-     - model bench, design runs (``signoff sim``) after the band search moved to 0.55 VDD
-       (doc/failures.rst 9.8)
+     - model bench, band search at 0.55 VDD (doc/failures.rst 9.8)
    * - Phase margin, worst channel (degrees)
      - at least 55
      - 60.14
      - 56.96
      - 60.37
-     - model bench, the same design runs
+     - model bench
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
      - none (1 of 30 channels not settled; -46.52 on the others)
      - -41.28
      - -49.27
-     - model bench, the same design runs, after the near-integer tracking changed
-       (doc/failures.rst 9.7); not met at tt (signoff/pending)
+     - model bench, with the near-integer tracking of doc/failures.rst 9.7; not met at tt
+       (signoff/pending)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built
@@ -267,24 +265,23 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
      - at most 90
-     - 13.67
-     - 11.45
-     - 16.45
+     - 13.66
+     - 11.41
+     - 16.40
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
      - 6.57
-     - 8.04
-     - 9.07
-     - loop bench against the model; computed from the clean-clone run's lock runs with the
-       bench's comparison as committed (doc/failures.rst 7.10)
+     - 8.05
+     - 8.81
+     - loop bench against the model (doc/failures.rst 7.10)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 30.32
-     - 57.82
-     - 18.17
-     - loop bench against the model, clean-clone sign-off run of commit 8e6d880, step run started
-       on the running code (doc/failures.rst 7.12); not met at tt and ss (signoff/pending)
+     - 30.33
+     - 57.87
+     - 17.05
+     - loop bench against the model, step run started on the running code (doc/failures.rst
+       7.12); not met at tt and ss (signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 41
@@ -371,40 +368,40 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
      - 0
      - 0
    * - control voltage change, 30.3 late and early (mV)
-     - -101.5, -85.5
-     - -94.8, -80.6
-     - -86.9, -74.8
+     - -93.8, -77.7
+     - -81.4, -67.2
+     - -85.6, -73.5
    * - control voltage change, 29.7 late and early (mV)
-     - -69.7, -54.4
-     - -68.3, -53.5
-     - -50.0, -33.1
+     - -67.1, -51.2
+     - -58.1, -44.0
+     - -48.2, -30.1
    * - up and down mismatch 20 ns after enable (%)
      - 1.08
      - 0.66
      - 0.66
    * - power over the last five cycles (mW)
-     - 13.67
-     - 11.45
-     - 16.45
+     - 13.66
+     - 11.41
+     - 16.40
    * - loop gain fitted to the lock run, share of the model's
      - 0.873
      - 0.964
-     - 0.864
+     - 0.862
    * - end offset, transistors and model (ps)
      - 60.9, 21.0
-     - 87.1, 25.1
-     - 29.3, 12.6
+     - 87.1, 25.0
+     - 29.3, 9.7
    * - bench CPU and wall time (min)
-     - 85.8, 38.4
-     - 79.2, 35.7
-     - 87.0, 38.7
+     - 106.2, 48.2
+     - 96.3, 41.4
+     - 106.1, 48.0
 
 The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
 still takes the modulator's reset code and the running code then moves the reference by one
 oscillator period; the comparison with the model starts at the first live comparison, and the
-loop gain and end offsets above come from the clean-clone sign-off run of commit 8e6d880, with
-the model on the bench's own five-point tuning table (doc/failures.rst 7.12); its lock runs
-repeat the first clean-clone run's start and lock errors to the printed digits.
+model is fitted at the corner on the bench's own five-point tuning table (doc/failures.rst
+7.12). The transistor cycles end after their ten comparisons, so their control voltage changes
+are smaller than those of earlier runs, which went on for about two cycles more.
 
 In the transistor cycles the pump's first comparison takes the modulator's reset code and the
 next one the running code, whose DTC delay moves the reference about 440 ps late, so the control
@@ -470,9 +467,11 @@ relock).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run is given in the next table. Command
-benches report the CPU time of their ngspice runs and child processes; decks report the elapsed
-time of their single-thread run.
+The CPU time of each bench in the clean-clone sign-off run of commit 54a2b61 is given in the
+next table, with the wall time of a run while eight ran at once. Command benches report the CPU
+time of their ngspice runs and child processes; decks report the elapsed time of their
+single-thread run. The whole run took 85 minutes (5084 s): 74 minutes of specification checks,
+in which the loop bench started 26 minutes in, and 10 minutes of fault checks.
 
 .. list-table::
    :header-rows: 1
@@ -482,23 +481,22 @@ time of their single-thread run.
      - CPU minutes
    * - loop
      - 3 corners
-     - 252 (79 to 87 a corner, 36 to 39 minutes of wall time with three runs side by side)
+     - 309 (96 to 106 a corner, 41 to 48 minutes of wall time with three runs side by side)
    * - mmd
      - 3 corners
-     - 70 (23 to 24 a corner, two runs side by side)
+     - 63 (20 to 22 a corner, two runs side by side, 21 to 22 minutes of wall time)
    * - model
      - 3 corners
-     - 19.4 at tt and 20.2 at ff; ss stopped at the bench's 30-minute limit in that run, which
-       is now 90 minutes
+     - 52 (16 to 18 a corner, 18 to 20 minutes of wall time)
    * - logic
      - 41 cases
-     - 15.4
+     - 16.5 (four cases side by side, 7 minutes of wall time)
    * - dtc
      - 3 corners and 8 samples
-     - 3 to 4 a run
+     - 40 (3.4 to 5.0 a run)
    * - pfdcp
      - 3 corners
-     - 7 a corner
+     - 25 (8 a corner, 6 to 8 minutes of wall time)
    * - outbuf, vco, reset
      - 24, 3, 1
      - under 1 a run

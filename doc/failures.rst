@@ -409,9 +409,10 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    (``--step-only`` design runs at tt, ss and ff, compared by a script
    outside the project with ``compare_step`` and the committed corner cases
    on the bench's table) start at -6.1, -5.9 and -10.8 ps and give 30.5,
-   57.7 and 18.3%; the clean-clone sign-off run of commit 8e6d880 gave 30.32,
-   57.82 and 18.17% with the bench's own fits. What is left is a slow fall of the transistor frequency
-   over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
+   57.7 and 18.3%; the clean-clone sign-off run of commit 8e6d880 gave
+   30.32, 57.82 and 18.17% with the bench's own fits, and that of commit
+   54a2b61 30.33, 57.87 and 17.05%. What is left is a slow fall of the
+   transistor frequency over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
    does not show, the same sign as the transistor loop's larger end offset
    (R-3). Listed as model_freq_step.
 
@@ -585,5 +586,8 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    unchanged bit for bit. A 40 ps longest step
    in the settling run halved its time points, but moved ref_d edges by up
    to 4.7 ps and the per-cycle frequency by up to 277 kHz, so it stays at
-   20 ps.
+   20 ps. The clean-clone run of commit 54a2b61 on this machine took 85
+   minutes (5084 s): the loop bench began 26 minutes in and ran 41 to 48
+   minutes, the fault checks took 10, and the benches used 515 CPU-minutes
+   against 605. Still over 60 minutes, so ci_time stays pending.
 

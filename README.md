@@ -37,29 +37,30 @@ fractional spur is an estimate.
 | Lowest frequency (GHz) | at most 2.96 | 2.798 | 2.666 | 2.943 | vco bench, schematic |
 | Highest frequency (GHz) | at least 3.10 | 3.271 | 3.120 | 3.431 | vco bench, schematic |
 | Band overlap (% of a step) | at least 20 | 63.6 | 39.8 | 87.4 | vco bench, schematic |
-| Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic (tt and ss from design runs, doc/failures.rst 7.10) |
+| Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
 | Reference spur (dBc) | at most -42 | -97.75 | -95.12 | -95.21 | pfdcp bench, schematic |
 | Skew trim left once centred (ps) | at least 4 | 9.12 | 8.40 | 12.98 | pfdcp bench, schematic |
 | DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
 | DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.36 to 50.97 | 50.47 to 51.29 | 48.73 to 49.09 | outbuf bench, schematic |
 | Lock error (ps) | at most 20 | 6.04 | 4.70 | 3.64 | loop bench settling run, schematic |
-| Power (mW) | at most 90 | 13.67 | | | loop bench transistor cycles, schematic |
-| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.910 | 0.909 | 0.884 | model bench, model (design runs, `signoff sim`) |
-| Phase margin (degrees) | at least 55 | 60.14 | 56.96 | 60.37 | model bench, model (design runs, `signoff sim`) |
-| Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate (design runs, `signoff sim`) |
+| Power (mW) | at most 90 | 13.66 | | | loop bench transistor cycles, schematic |
+| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.910 | 0.909 | 0.884 | model bench, model |
+| Phase margin (degrees) | at least 55 | 60.14 | 56.96 | 60.37 | model bench, model |
+| Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 6.57 | 8.04 | 9.07 | loop bench, model and schematic (clean-clone run of 8e6d880) |
-| Model against transistors, frequency step (%) | at most 20 | 30.32, not met | 57.82, not met | 18.17 | loop bench, model and schematic (clean-clone run of 8e6d880; doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 6.57 | 8.05 | 8.81 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 30.33, not met | 57.87, not met | 17.05 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The phase-step figures were computed from the first clean-clone run's lock runs with the
-comparison as committed, which starts at the pump's first comparison on the modulator's running
-code and holds the model on the bench's own tuning table. The last CI run on record took 79
-minutes on 8 cores, over the 60-minute target (signoff/pending); the loop bench alone took 79 to
-87 CPU-minutes a corner.
+The clean-clone run is that of commit 54a2b61 on this machine (8 cores, empty HOME). It ended
+SIGNOFF OPEN on both configurations, with every failure on the pending list and the three
+planted faults caught. It took 85 minutes (5084 s), over the 60-minute target (signoff/pending):
+sign-off's specification checks took 74 minutes, of which the loop bench ran 41 to 48 minutes
+from 26 minutes in, and its fault checks 10 minutes. The benches used 515 CPU-minutes, the loop
+bench 309 of them (96 to 106 a corner).
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
