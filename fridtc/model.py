@@ -272,11 +272,7 @@ class Plant:
         self.half_ref = self.t_ref / 2
         self.thresholds = [corner.threshold(trim) for trim in range(len(corner.trim_delay))]
 
-        # pump table and its steps
-        volts = corner.pump_v
-        self.pump_steps = [b - a for a, b in zip(volts, volts[1:])]
-        self.up_steps = [b - a for a, b in zip(corner.pump_up, corner.pump_up[1:])]
-        self.down_steps = [b - a for a, b in zip(corner.pump_down, corner.pump_down[1:])]
+        # pump overlap
         # The overlap current is multiplied and divided by the pump scale before the scale is
         # applied to the whole current, which keeps the rounding of earlier model runs exactly.
         overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
@@ -379,30 +375,6 @@ class Plant:
             n2, i2 = e * m2 + d2 * q, m2 * q + d2 * (q - h) / p2
         return n0, n1, n2, r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
 
-    def _decay(self, m0, m1, m2, h, current):
-        """Modes after h seconds with the pump off, the control node's integral and end value.
-
-        The pump terms are zero with the pump off, so they are left out of the sums.
-        """
-        p0, p1, p2 = self.poles
-        r0, r1, r2 = self.row_out
-        if p0 == 0.0:
-            n0, i0 = m0, m0 * h
-        else:
-            e = math.exp(p0 * h)
-            n0, i0 = e * m0, m0 * ((e - 1.0) / p0)
-        if p1 == 0.0:
-            n1, i1 = m1, m1 * h
-        else:
-            e = math.exp(p1 * h)
-            n1, i1 = e * m1, m1 * ((e - 1.0) / p1)
-        if p2 == 0.0:
-            n2, i2 = m2, m2 * h
-        else:
-            e = math.exp(p2 * h)
-            n2, i2 = e * m2, m2 * ((e - 1.0) / p2)
-        return n0, n1, n2, r0 * i0 + r1 * i1 + r2 * i2, r0 * n0 + r1 * n1 + r2 * n2
-
     def _preset_step(self, m0, m1, m2, h, current):
         """The pump node held at the preset level, the zero and control nodes relaxing to it.
 
@@ -439,6 +411,17 @@ class Plant:
             h -= error / (rate if rate > 0.0 else frequency)
         return h, n0, n1, n2, gained
 
+    def _pfd(self, up, time):
+        """An edge on one PFD input; both set start the reset pulse, which masks new edges."""
+        if self.reset_at < NEVER:
+            return
+        if up:
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down:
+            self.reset_at = time + self.corner.reset_pulse
+
     # ------------------------------------------------------------ edges
     def next_edge(self, outputs):
         """Advance to the next rising edge of clk_ref or clk_div, with outputs held."""
@@ -460,9 +443,9 @@ class Plant:
         pumping = cp_en and not preset_en
         if preset_en:
             self.preset_level = self.corner.preset(preset_sel)
-            pumped_step = free_step = self._preset_step
+            step = self._preset_step
         else:
-            pumped_step, free_step = self._step, self._decay
+            step = self._step
         r0, r1, r2 = self.row_out
         m0, m1, m2 = self.modes
         time, phase = self.time, self.phase
@@ -488,29 +471,13 @@ class Plant:
             up_on, down_on = self.up, self.down
             if pumping and (up_on or down_on):
                 row = self.row_in
-                vout = row[0] * m0 + row[1] * m1 + row[2] * m2
-                pump_v, pump_steps = self.corner.pump_v, self.pump_steps
-                segment = bisect.bisect_right(pump_v, vout) - 1
-                if segment < 0:
-                    segment = 0
-                elif segment > len(pump_steps) - 1:
-                    segment = len(pump_steps) - 1
-                share = (vout - pump_v[segment]) / pump_steps[segment]
-                if share < 0.0:
-                    share = 0.0
-                if share > 1.0:
-                    share = 1.0
-                corner = self.corner
-                up = (corner.pump_up[segment] + share * self.up_steps[segment]) * corner.up_scale[icp_trim]
-                down = (corner.pump_down[segment] + share * self.down_steps[segment]) * corner.down_scale[icp_trim]
+                up, down = self.corner.pump(row[0] * m0 + row[1] * m1 + row[2] * m2, icp_trim)
                 current = (up if up_on else 0.0) - (down if down_on else 0.0)
                 if up_on and down_on:
                     current += self.overlap[icp_trim]
                 current *= self.pump_scale
-                step = pumped_step
             else:
                 current = 0.0
-                step = free_step
 
             # filter and phase up to the next timed edge, or to the count end before it
             timed = self.next_raw
@@ -554,10 +521,7 @@ class Plant:
                 self.pending_div = NEVER
                 times = self.div_times
                 times[0], times[1], times[2] = times[1], times[2], timed
-                if self.reset_at == NEVER:
-                    self.down = True
-                    if self.up:
-                        self.reset_at = timed + self.corner.reset_pulse
+                self._pfd(False, timed)
                 kind = "div"
                 break
             if timed == self.reset_at:
@@ -565,10 +529,7 @@ class Plant:
                 self.reset_at = NEVER
                 continue
             if timed == self.ref_d:
-                if self.reset_at == NEVER:
-                    self.up = True
-                    if self.down:
-                        self.reset_at = timed + self.corner.reset_pulse
+                self._pfd(True, timed)
                 self.ref_d = NEVER
                 continue
 

@@ -288,7 +288,8 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     spent.mark = began
 
     # The DTC table and the pump table need nothing else, so they run beside
-    # the chain of tuning, lock point and flop; the log gives wall seconds.
+    # the chain of tuning, lock point and flop; the log gives the wall seconds
+    # of each step of that chain.
     with ThreadPoolExecutor(2) as pool:
         dtc = pool.submit(dtc_table, header, cells, folder / "dtc", vdd)
         pumping = pool.submit(pump_table, header, cells, folder / "pump", vdd)
@@ -298,14 +299,12 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
         pump = pumping.result()
-        spent("pump")
         pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
         spent("lock")
         if flop is None:
             flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
             spent("flop")
         delays, residual = dtc.result()
-        spent("dtc")
     log(f"fit_dtc_residual_ps = {residual * 1e12:.3f}")
     log(f"fit_wall_s = {time.monotonic() - began:.1f}")
     return {"corner": corner, "vdd": vdd, "f_ref_hz": F_REF,

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import copy
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -163,16 +162,6 @@ def test_divider_counts_the_word_latched_a_cycle_before():
             outputs["div_p"] = 15 if len(times) == 3 else 14
     periods = np.diff(times) * c.frequency(3, 0.9)[0]
     assert periods == pytest.approx([30, 30, 30, 31, 30], abs=0.01)
-
-
-def test_free_decay_is_the_pumped_step_at_zero_current_bit_for_bit():
-    plant = Plant(Corner.load(Path(__file__).parent / "cases" / "model_tt.json"), vctrl=0.9)
-    started = plant.modes
-    pumped = plant._step(*started, 3e-9, 150e-6)[:3]
-    for modes in (started, pumped):
-        for h in (0.0, 1e-12, 290e-12, 9.7e-9):
-            assert plant._decay(*modes, h, 0.0) == plant._step(*modes, h, 0.0)
-    assert plant._decay(*pumped, 1e-9, 0.0) != plant._step(*pumped, 1e-9, 1e-6)
 
 
 def test_plant_rejects_missing_outputs_and_clamps_the_oscillator():

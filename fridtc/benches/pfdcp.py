@@ -528,36 +528,36 @@ def main(argv=None):
     mid = 2 ** (trim_bits(cells) - 1)
 
     # pump currents, oscillator gain and lock voltage
-    pool = ThreadPoolExecutor(1)
-    points = np.linspace(0.4, vdd - 0.4, 11)
-    sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
-    gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
-    up, down = sweeping.result()
-    mismatch = 200 * (up - down) / (up + down)
-    up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
+    # The pump sweep, and then the flop runs at the ends of the trim, need
+    # nothing of the lock runs, so they run beside them.
+    with ThreadPoolExecutor(1) as pool:
+        points = np.linspace(0.4, vdd - 0.4, 11)
+        sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
+        gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
+        up, down = sweeping.result()
+        mismatch = 200 * (up - down) / (up + down)
+        up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
+        top = 2 * mid - 1
+        ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top)
 
-    # flop thresholds at the ends of the trim, beside the lock runs
-    top = 2 * mid - 1
-    ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top)
-    pool.shutdown(wait=False)
+        # pump lock point, then the lock run at it
+        skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
+        trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco, mid)
+        start, end = window(trace, SPUR_CYCLES)
+        grid, ripple = spur.resample(trace["time"], trace["vctrl"], SAMPLE_RATE)
+        inside = (grid >= start) & (grid < end)
+        amplitude = spur.tone(ripple[inside], SAMPLE_RATE, F_REF, detrend=True)
+        residue = charge_per_cycle(trace, SPUR_CYCLES)
+        lock = skew - residue / slope if balanced else skew
 
-    # pump lock point, then the lock run at it
-    skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
-    trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco, mid)
-    start, end = window(trace, SPUR_CYCLES)
-    grid, ripple = spur.resample(trace["time"], trace["vctrl"], SAMPLE_RATE)
-    inside = (grid >= start) & (grid < end)
-    amplitude = spur.tone(ripple[inside], SAMPLE_RATE, F_REF, detrend=True)
-    residue = charge_per_cycle(trace, SPUR_CYCLES)
-    lock = skew - residue / slope if balanced else skew
+        widths = [pulse_widths(trace, name, vdd / 2, SPUR_CYCLES).mean() for name in ("up", "dn")]
+        mask = (trace["time"] >= start) & (trace["time"] < end)
+        supply = -(trace["ipfd"] + trace["icp"] + trace["ibias"])[mask]
+        power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
 
-    widths = [pulse_widths(trace, name, vdd / 2, SPUR_CYCLES).mean() for name in ("up", "dn")]
-    mask = (trace["time"] >= start) & (trace["time"] < end)
-    supply = -(trace["ipfd"] + trace["icp"] + trace["ibias"])[mask]
-    power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
+        low_end, high_end, delays = ends.result()
 
     # trim table between the flop thresholds, on the same edges
-    low_end, high_end, delays = ends.result()
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
     thresholds = list((low_end + (delays - delays[0]) * scale) * 1e12)
     codes = list(range(delays.size))
