@@ -582,12 +582,14 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    model's DTC and pump tables beside its tuning, lock and flop chain (model
    fit 228 s of wall time at tt against about 540 s); the logic bench runs
    four cases at a time (7.5 minutes, 18 CPU-minutes); the model's plant
-   takes 1.6 times fewer instructions a reference cycle, with every result
-   unchanged bit for bit. A 40 ps longest step
+   was reworked for speed with every result unchanged bit for bit (a spur
+   run at tt, R = 30 + 2^-9, 17 424 cycles: 62 us a cycle against 75 to 87
+   before). A 40 ps longest step
    in the settling run halved its time points, but moved ref_d edges by up
    to 4.7 ps and the per-cycle frequency by up to 277 kHz, so it stays at
    20 ps. The clean-clone run of commit 54a2b61 on this machine took 85
    minutes (5084 s): the loop bench began 26 minutes in and ran 41 to 48
    minutes, the fault checks took 10, and the benches used 515 CPU-minutes
-   against 605. Still over 60 minutes, so ci_time stays pending.
+   against 605; that of commit 13df65c took 81 minutes (4858 s). Still over
+   60 minutes, so ci_time stays pending.
 

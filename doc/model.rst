@@ -206,9 +206,9 @@ The block runs take 438 to 477 CPU-s a corner (on a loaded machine), of which th
 thresholds take 255 to 272. The spur runs take the rest, because near an integer the LMS needs
 8 to 23 wraps to settle with the halving wrap step. Since these runs the flop thresholds and
 the DTC and pump tables run side by side (model fit in 228 s of wall time at tt), and the
-model's own part of the bench, run on tests/cases/model_tt.json, takes 480 CPU-s against 753
-CPU-s before the plant was reworked for speed, with every printed figure unchanged to the last
-digit.
+model's plant was reworked for speed: a spur run at tt (R = 30 + 2^-9, 17 424 cycles, on
+tests/cases/model_tt.json) takes 62 us a cycle against 75 to 87 before, with every printed
+figure unchanged to the last digit.
 
 The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
 ``python3 -m fridtc.dtccheck --smallest-offset 10``. Both tables come from schematic runs at tt.

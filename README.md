@@ -60,7 +60,8 @@ SIGNOFF OPEN on both configurations, with every failure on the pending list and 
 planted faults caught. It took 85 minutes (5084 s), over the 60-minute target (signoff/pending):
 sign-off's specification checks took 74 minutes, of which the loop bench ran 41 to 48 minutes
 from 26 minutes in, and its fault checks 10 minutes. The benches used 515 CPU-minutes, the loop
-bench 309 of them (96 to 106 a corner).
+bench 309 of them (96 to 106 a corner). A second clean-clone run, at commit 13df65c after the review mends,
+also passed, in 81 minutes (4858 s, bench CPU 459 minutes), with the same row figures.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
