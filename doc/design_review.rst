@@ -222,7 +222,11 @@ serious (R-12 to R-14 concern the DTC layout and come with it).
      - Settling run off the analog tank, KLU, a corner's runs side by side;
        the loop's model fitted without flop runs, transistor cycles ending
        after ten comparisons, block runs side by side in the pump and model
-       benches (doc/failures.rst 10.1). Still over 60 minutes (pending).
+       benches; then the loop bench's runs four at a time in the order of
+       their chains, check runs ending after their comparison, the model's
+       lock point beside its flop runs and the DTC's own configuration on
+       its range alone (doc/failures.rst 10.1). Still over 60 minutes
+       (pending).
      - fridtc.cputime in CI's log and the README's total.
    * - R-15
      - The DTC code's multiply could not close in one divider cycle at the

@@ -593,3 +593,33 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    against 605; that of commit 13df65c took 81 minutes (4858 s). Still over
    60 minutes, so ci_time stays pending.
 
+
+   Second attempt. The landed stop 10 took 4357 s (73 minutes) in CI. In
+   the clean-clone run of commit 13df65c the loop bench started 23 minutes
+   in and each corner then ran for 45 minutes, though its runs needed about
+   30 with no core left idle: with three runs side by side, the R = 29.7
+   placement waited for the step run, so the last cycle runs ended 14
+   minutes after the settling run. In the fault checks sign-off ran two
+   corners of a fault's bench at a time, so the model bench's third corner
+   started 7.5 minutes in. Changes, each held against that run:
+
+   - the loop bench runs four at a time: the settling run first, at normal
+     priority, and every other run at nice 5, so the longest run keeps its
+     core; both transistor placements and the step run beside it; a
+     channel's cycle runs as soon as its placement is done. A check run ends
+     2 ns past the divider edge it pairs (17% shorter). A design run at tt
+     printed every figure of that run unchanged, in 31 minutes of wall time;
+   - the model fit runs the pump's lock point beside the flop runs (184 s
+     of wall time at tt against 228), the pump bench its enable transient
+     beside its flop runs, and the logic bench its two cases of over a
+     million cycles first; the model's fitted values and the pump bench's
+     figures at tt are unchanged to the last digit;
+   - the DTC's own configuration measures its one row, the range, on codes
+     0 and 511 alone (8 s a corner against 4 to 6 minutes).
+
+   Tried and dropped: a longest step of 100 or 200 ps in the settling run
+   with the truncation tolerance at 1 (6520 and 6071 time points for 150 ns
+   against 7869) moved ref_d edges by 4.8 to 5.2 ps from a 5 ps reference
+   run, against 1.2 ps at 20 ps. Gear integration and no device bypass left
+   the divider bench's 3.7 Newton iterations a time point unchanged and ran
+   longer.

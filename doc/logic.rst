@@ -155,8 +155,9 @@ cocotb against the edge-by-edge model of a corner and closes every loop of the
 logic around it. Its cases are listed in ``fridtc/benches/logic.py``. The
 bench builds the logic with the trim width of the model's flop table, which
 must be the same in every corner, and prints it as ``bb_trim_bits``. Each case
-runs in its own process, two at a time, and ``bench_cpu_s`` sums the CPU time
-of all of them. A case
+runs in its own process, four at a time with the two cases of a cycle limit
+of their own (the 2^-16 channel, over a million cycles each) started first,
+and ``bench_cpu_s`` sums the CPU time of all of them. A case
 that fails stays in the list and counts in ``failures``. The logic fault
 ``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
 fail the bench.

@@ -204,11 +204,19 @@ the RTL's reset values.
 
 The block runs take 438 to 477 CPU-s a corner (on a loaded machine), of which the two flop
 thresholds take 255 to 272. The spur runs take the rest, because near an integer the LMS needs
-8 to 23 wraps to settle with the halving wrap step. Since these runs the flop thresholds and
-the DTC and pump tables run side by side (model fit in 228 s of wall time at tt), and the
-model's plant was reworked for speed: a spur run at tt (R = 30 + 2^-9, 17 424 cycles, on
-tests/cases/model_tt.json) takes 62 us a cycle against 75 to 87 before, with every printed
-figure unchanged to the last digit.
+8 to 23 wraps to settle with the halving wrap step.
+
+Since these runs the fit and the plant were made faster:
+
+- the flop thresholds and the DTC and pump tables run side by side (model fit in 228 s of
+  wall time at tt);
+- the pump's lock point runs beside the flop runs, since both need only the lock voltage of
+  the tuning table (184 s at tt, with a loop bench running beside it); the fitted values at
+  tt, the one corner compared, equal those of the clean-clone run of commit 13df65c to the
+  last digit;
+- the plant was reworked: a spur run at tt (R = 30 + 2^-9, 17 424 cycles, on
+  tests/cases/model_tt.json) takes 62 us a cycle against 75 to 87 before, with every figure
+  of a recorded set of runs at tt, ss and ff unchanged to the last digit.
 
 The fitted DTC table was checked at tt with ``make model-dtc-check`` run as
 ``python3 -m fridtc.dtccheck --smallest-offset 10``. Both tables come from schematic runs at tt.

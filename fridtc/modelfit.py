@@ -99,11 +99,16 @@ def pump_table(header, cells, folder, vdd):
             "down_scale": (down_trim / down_trim[pfdcp.CODE]).tolist()}
 
 
+def lock_band(table):
+    """Band and control voltage of the fitted channel (LOCK_RATIO) in a tuning table."""
+    return tuning.lock_point({int(b): [tuple(p) for p in v] for b, v in table.items()},
+                             LOCK_RATIO * F_REF)
+
+
 def pump_lock_point(header, cells, folder, vdd, table):
     """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
     folder = Path(folder)
-    band, vlock = tuning.lock_point({int(b): [tuple(p) for p in v] for b, v in table.items()},
-                                    LOCK_RATIO * F_REF)
+    band, vlock = lock_band(table)
     skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band)
     if not balanced:
         raise FitError("the pump finds no balance within the searched skews")
@@ -288,9 +293,11 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     spent.mark = began
 
     # The DTC table and the pump table need nothing else, so they run beside
-    # the chain of tuning, lock point and flop; the log gives the wall seconds
-    # of each step of that chain.
-    with ThreadPoolExecutor(2) as pool:
+    # the tuning runs. The pump's lock point and the flop runs both need only
+    # the lock voltage of the tuning table, so they run beside each other.
+    # The log gives the wall seconds of each step of the chain: tuning, the
+    # flop, then what is left of the lock point.
+    with ThreadPoolExecutor(3) as pool:
         dtc = pool.submit(dtc_table, header, cells, folder / "dtc", vdd)
         pumping = pool.submit(pump_table, header, cells, folder / "pump", vdd)
         filter_part = filter_values(header, cells, folder / "filter")
@@ -298,12 +305,13 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
         if table is None:
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
-        pump = pumping.result()
-        pump.update(pump_lock_point(header, cells, folder / "lock", vdd, table))
-        spent("lock")
+        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table)
         if flop is None:
-            flop = flop_table(header, cells, folder / "flop", vdd, pump["vctrl_v"])
+            flop = flop_table(header, cells, folder / "flop", vdd, lock_band(table)[1])
             spent("flop")
+        pump = pumping.result()
+        pump.update(locking.result())
+        spent("lock")
         delays, residual = dtc.result()
     log(f"fit_dtc_residual_ps = {residual * 1e12:.3f}")
     log(f"fit_wall_s = {time.monotonic() - began:.1f}")

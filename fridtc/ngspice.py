@@ -18,11 +18,13 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", minutes=30, usage=None):
+def run(deck, folder, name="run", minutes=30, usage=None, nice=0):
     """Run one deck in its own folder, one thread, and return (figures, log text).
 
     usage, a dict, receives the run's own CPU seconds under cpu_s, which
-    holds apart from other runs going on at the same time.
+    holds apart from other runs going on at the same time. nice above 0
+    lowers the run's scheduling priority, so that a longer run beside it
+    keeps its core.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -31,7 +33,10 @@ def run(deck, folder, name="run", minutes=30, usage=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+        command = ["ngspice", "-b", path.name]
+        if nice:
+            command = ["nice", "-n", str(nice), *command]
+        child = subprocess.Popen(command, cwd=folder, stdout=output,
                                  stderr=subprocess.STDOUT, text=True)
         deadline = time.monotonic() + minutes * 60
         while True:

@@ -137,6 +137,10 @@ def test_run_reports_its_own_cpu_time(tmp_path):
     assert 0 <= usage["cpu_s"] < 30
     with pytest.raises(SimulationError):
         run(deck.replace("v(b)", "v(missing)"), tmp_path / "bad", usage={})
+    lowered = {}
+    found, _ = run(deck, tmp_path / "nice", usage=lowered, nice=5)
+    assert found["mid"] == pytest.approx(0.75)
+    assert 0 <= lowered["cpu_s"] < 30
 
 
 def test_code_at_reads_the_word_on_the_pins(tmp_path):

@@ -192,11 +192,25 @@ def plot(table, picture):
 
 
 # ---------------------------------------------------------------- signoff entry
-def main():
+def range_only(header, netlist, folder, vdd):
+    """The delay span from code 0 to 511 alone, for the DTC's own configuration."""
+    measured = delays(header, netlist, folder / "range", [0, 511], vdd)
+    span = measured[-1] - measured[0]
+    print(f"range_ps = {span * 1e12:.3f}")
+    print(f"lsb_ps = {span / 511 * 1e12:.4f}")
+    print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
+    return 0
+
+
+def main(argv):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if argv == ["--range"]:
+        return range_only(header, netlist, folder, vdd)
+    if argv:
+        raise BenchError(f"unknown arguments {' '.join(argv)}")
 
     # The loop can ask for any code, so INL is taken over the full span 0..511, on every
     # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
@@ -221,7 +235,7 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["plot"]:
             sys.exit(plot(*sys.argv[2:4]))
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, MeasurementError, ngspice.SimulationError, inl.InlError, KeyError, OSError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -185,8 +185,12 @@ def main(argv=None):
             return dict(name=name, passed=False, detail=missing[name])
         return run_case(folder, name, stored, bits)
 
+    # The cases with a cycle limit of their own are the longest (the 2^-16 channel runs over
+    # a million cycles), so they start first; the records are printed in the list's order.
+    first = sorted(names, key=lambda name: "limit" not in find(name))
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        records = list(pool.map(one, names))
+        done = dict(zip(first, pool.map(one, first)))
+    records = [done[name] for name in names]
 
     failures = 0
     for record in records:

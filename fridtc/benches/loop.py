@@ -5,8 +5,9 @@ import argparse
 import os
 import re
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -39,10 +40,12 @@ CYCLES_RUN      = 10               # reference cycles of the transistor runs sta
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
 PRESET_TOLERANCE = 2e-4            # oscillator frequency error left at the first comparison
 PRESET_PASSES   = 3                # check runs of a transistor set-up, two preset corrections
+CHECK_TAIL      = 2e-9             # a check run goes on this far past the divider edge it pairs
 ENABLE_MISMATCH = 0.05             # up and down currents 20 ns after the pump's enable
 GAIN_RATIO      = (0.9, 1.1)       # transistor loop gain over the model's, from the lock run
 BB_TRIM_CENTRE  = 32
-JOBS            = 3                # ngspice runs side by side, one thread each
+JOBS            = 4                # ngspice runs side by side, one thread each
+SIDE_NICE       = 5                # priority of every run but the settling run, the longest
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
@@ -383,10 +386,10 @@ class Runs:
     def __init__(self):
         self.cpu = {}
 
-    def simulate(self, name, folder, text, minutes):
+    def simulate(self, name, folder, text, minutes, nice=0):
         self.cpu[name] = None
         usage = {}
-        ngspice.run(text, folder / name, name, minutes=minutes, usage=usage)
+        ngspice.run(text, folder / name, name, minutes=minutes, usage=usage, nice=nice)
         self.cpu[name] = usage["cpu_s"]
         return folder / name
 
@@ -447,10 +450,12 @@ class Setup:
         self.vvp_held = cosim.compile_logic(folder / f"logic_{name}_held", **own, **held)
         self.vvp_live = cosim.compile_logic(folder / f"logic_{name}_live", **own, **live)
         self.paired = None
+        self.pairing_lock = threading.Lock()
         self.placed = {}
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
-            ties=None, held=False, live=False):
+            ties=None, held=False, live=False, nice=SIDE_NICE):
+        """One run of this set-up, below the settling run's priority unless nice is 0."""
         name = f"{label}_{self.name}"
         logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
@@ -458,21 +463,29 @@ class Setup:
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
-        return self.runs.simulate(name, folder, text, minutes)
+        return self.runs.simulate(name, folder, text, minutes, nice)
 
-    def pairing(self, folder, header, vdd):
-        """Divider phase and DTC path delay from a short run with the logic in reset."""
-        if self.paired is None:
-            run = self.run("pre", folder, header, vdd, 3e-9, 1.0, PRE_RUN, 10)
-            source, ref_d, div, _, _ = edges(run, vdd)
-            delay = ref_d[0] - source[0]
-            usable = div[div + START_ERROR - delay > 2.5e-9]
-            if usable.size == 0:
-                raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
-            self.paired = (usable[0], delay, code_at(run, ref_d[0], vdd))
+    def pairing(self, folder, header, vdd, nice=SIDE_NICE):
+        """Divider phase and DTC path delay from a short run with the logic in reset.
+
+        The settling and step runs' placements share one pre-run, so the
+        second to ask waits for it.
+        """
+        with self.pairing_lock:
+            if self.paired is None:
+                self.paired = self._pairing(folder, header, vdd, nice)
         return self.paired[:2]
 
-    def in_lock(self, folder, header, vdd, later=0):
+    def _pairing(self, folder, header, vdd, nice):
+        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, PRE_RUN, 10, nice=nice)
+        source, ref_d, div, _, _ = edges(run, vdd)
+        delay = ref_d[0] - source[0]
+        usable = div[div + START_ERROR - delay > 2.5e-9]
+        if usable.size == 0:
+            raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
+        return usable[0], delay, code_at(run, ref_d[0], vdd)
+
+    def in_lock(self, folder, header, vdd, later=0, nice=SIDE_NICE):
         """Reference shift and reset release that start the pump in lock.
 
         The logic is released as in the runs that follow with the pump held
@@ -493,15 +506,18 @@ class Setup:
         on (the step run). The reset release is the same for both.
         """
         if later not in self.placed:
-            div0, delay = self.pairing(folder, header, vdd)
+            div0, delay = self.pairing(folder, header, vdd, nice)
             code_pre = self.paired[2]
             ref_delay = div0 - delay
             release = ref_delay + 1e-9
             target = self.lock["ratio"] * F_REF
             tag = f"_later{later}" if later else ""
+            # The check pairs the reference edge 2 + later cycles after ref_delay with the
+            # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
+            stop = ref_delay + (2 + later) * T_REF + delay + CHECK_TAIL
             for attempt in range(PRESET_PASSES):
                 run = self.run(f"check{attempt}{tag}", folder, header, vdd, ref_delay, release,
-                               release + (3 + later) * T_REF + 1e-9, 20, held=True)
+                               stop, 20, held=True, nice=nice)
                 source, ref_d, div, _, tank = edges(run, vdd)
                 # the pump turns on at the falling edge after the first rising one past release
                 compared = source[source > release]
@@ -520,7 +536,11 @@ class Setup:
                 vctrl = self.lock["vctrl"] - miss * target / self.lock["kvco"]
                 self.lock = dict(self.lock, vctrl=vctrl)
                 print(f"check{attempt}_{self.name}_preset_v = {vctrl:.4f}")
-            div_edge = div[np.argmin(np.abs(div - (source_edge + delay)))]
+            due = source_edge + delay
+            div_edge = div[np.argmin(np.abs(div - due))] if div.size else np.inf
+            if abs(div_edge - due) > CHECK_TAIL:
+                raise BenchError(f"{self.name}: no divider edge within {CHECK_TAIL * 1e9:g} ns of "
+                                 f"the comparison at {due * 1e9:.3f} ns in the check run")
             code = code_at(run, div_edge - 0.1e-9, vdd)
             dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
             self.placed[later] = (ref_delay + div_edge - source_edge - dtc_delay, release)
@@ -538,9 +558,9 @@ class Setup:
 
 def settle(setup, folder, header, vdd, stop):
     """Lock run from the start error: start error, lock error, final mean error, run folder."""
-    ref_delay, release = setup.in_lock(folder, header, vdd)
+    ref_delay, release = setup.in_lock(folder, header, vdd, nice=0)
     ref_delay += START_ERROR
-    run = setup.run("lock", folder, header, vdd, ref_delay, release, stop, 80)
+    run = setup.run("lock", folder, header, vdd, ref_delay, release, stop, 80, nice=0)
     source, ref_d, div, pump_on, _ = edges(run, vdd)
     # with the pump held off, the error is taken where the pump would have started
     on = pump_on[0] if pump_on.size else release + 3 * T_REF
@@ -839,33 +859,36 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
-    # the settling run's placement first, so the longest run starts early
-    if not options.cycles_only:
-        pool.submit(settling.in_lock, folder, header, vdd).result()
     if options.step_only:
         ratio, peak, _ = step(settling, folder, header, vdd)
         print(f"step run on the {settling.name} set-up")
         print(f"step_final_ratio = {ratio:.5f}")
         print(f"step_peak_phase_error_ps = {peak * 1e12:.2f}")
         return []
+    # The pool starts runs in the order given. The settling run is the longest, so it goes
+    # first, then both transistor placements (chains of three or four runs) and the step run;
+    # a channel's cycle runs follow as soon as its placement is done.
     locking = None if options.cycles_only else pool.submit(settle, settling, folder, header, vdd,
                                                            options.lock_run)
+    placed = {pool.submit(setup.in_lock, folder, header, vdd): setup for setup in per_ratio}
     stepping = (None if options.no_step or options.cycles_only
                 else pool.submit(step, settling, folder, header, vdd))
 
-    # transistor placements, the model of the corner and the pump's enable beside them
-    placed = [pool.submit(setup.in_lock, folder, header, vdd) for setup in per_ratio]
+    # the model of the corner and the pump's enable beside them
     comparing = not (behavioural or options.cp_off or options.cycles_only)
     modelling = pool.submit(model_corner, corner, vdd, folder, lock["table"]) if comparing else None
     enabling = pool.submit(enable_check, folder, vdd) if not behavioural else None
-    for future in placed:
+    started = {}
+    for future in as_completed(placed):
         future.result()
-    checks = []
-    for setup in per_ratio:
+        setup = placed[future]
         for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
             label = f"{ratio_label(setup.lock['ratio'])}_{sense}"
-            checks.append((setup, sense, label,
-                           pool.submit(cycles, setup, folder, header, vdd, offset, sense)))
+            started[label] = (setup, sense, label,
+                              pool.submit(cycles, setup, folder, header, vdd, offset, sense))
+    # printed in the order of CYCLE_RATIOS, late before early, whichever placement ended first
+    checks = [started[f"{ratio_label(setup.lock['ratio'])}_{sense}"]
+              for setup in per_ratio for sense in ("late", "early")]
 
     # lock run
     failed = []

@@ -528,9 +528,9 @@ def main(argv=None):
     mid = 2 ** (trim_bits(cells) - 1)
 
     # pump currents, oscillator gain and lock voltage
-    # The pump sweep, and then the flop runs at the ends of the trim, need
-    # nothing of the lock runs, so they run beside them.
-    with ThreadPoolExecutor(1) as pool:
+    # The pump sweep, and then the flop runs at the ends of the trim and the
+    # enable transient, need nothing of the lock runs, so they run beside them.
+    with ThreadPoolExecutor(2) as pool:
         points = np.linspace(0.4, vdd - 0.4, 11)
         sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
         gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
@@ -539,6 +539,7 @@ def main(argv=None):
         up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
         top = 2 * mid - 1
         ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top)
+        enabling = pool.submit(enable_currents, header, cells, folder / "enable", vdd, vlock)
 
         # pump lock point, then the lock run at it
         skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
@@ -556,6 +557,7 @@ def main(argv=None):
         power = np.trapezoid(supply, trace["time"][mask]) / (end - start) * vdd
 
         low_end, high_end, delays = ends.result()
+        enabled_up, enabled_down = enabling.result()
 
     # trim table between the flop thresholds, on the same edges
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
@@ -566,7 +568,6 @@ def main(argv=None):
     trim_code = bbsign.centre_code(codes, thresholds, lock * 1e12)
 
     # enable transient
-    enabled_up, enabled_down = enable_currents(header, cells, folder / "enable", vdd, vlock)
     enable_pct = mismatch_pct(enabled_up, enabled_down)
 
     figures = {"ref_spur_est_dbc": spur.fm_sideband_dbc(gain, amplitude, F_REF),
