@@ -467,11 +467,12 @@ relock).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit 54a2b61 is given in the
+The CPU time of each bench in the clean-clone sign-off run of commit 1491b5e is given in the
 next table, with the wall time of a run while eight ran at once. Command benches report the CPU
 time of their ngspice runs and child processes; decks report the elapsed time of their
-single-thread run. The whole run took 85 minutes (5084 s): 74 minutes of specification checks,
-in which the loop bench started 26 minutes in, and 10 minutes of fault checks.
+single-thread run. The whole run took 71 minutes (4271 s): 62 minutes of specification checks,
+in which the loop bench started 24 minutes in, and 8 minutes of fault checks. The DTC's own
+configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
 
 .. list-table::
    :header-rows: 1
@@ -481,22 +482,22 @@ in which the loop bench started 26 minutes in, and 10 minutes of fault checks.
      - CPU minutes
    * - loop
      - 3 corners
-     - 309 (96 to 106 a corner, 41 to 48 minutes of wall time with three runs side by side)
+     - 273 (85 to 94 a corner, 37 to 39 minutes of wall time with four runs side by side)
    * - mmd
      - 3 corners
-     - 63 (20 to 22 a corner, two runs side by side, 21 to 22 minutes of wall time)
+     - 63 (21 a corner, two runs side by side, 20 to 21 minutes of wall time)
    * - model
      - 3 corners
-     - 52 (16 to 18 a corner, 18 to 20 minutes of wall time)
-   * - logic
-     - 41 cases
-     - 16.5 (four cases side by side, 7 minutes of wall time)
+     - 54 (17 to 19 a corner, 16 to 17 minutes of wall time)
    * - dtc
      - 3 corners and 8 samples
-     - 40 (3.4 to 5.0 a run)
+     - 39 (2.9 to 5.1 a run)
    * - pfdcp
      - 3 corners
-     - 25 (8 a corner, 6 to 8 minutes of wall time)
+     - 24 (8 a corner, 6 to 7 minutes of wall time)
+   * - logic
+     - 41 cases
+     - 11.8 (four cases side by side, the two longest first, 4 minutes of wall time)
    * - outbuf, vco, reset
      - 24, 3, 1
      - under 1 a run

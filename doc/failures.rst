@@ -596,10 +596,11 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
 
    Second attempt. The landed stop 10 took 4357 s (73 minutes) in CI. In
    the clean-clone run of commit 13df65c the loop bench started 23 minutes
-   in and each corner then ran for 45 minutes, though its runs needed about
-   30 with no core left idle: with three runs side by side, the R = 29.7
-   placement waited for the step run, so the last cycle runs ended 14
-   minutes after the settling run. In the fault checks sign-off ran two
+   in and its corners then ran for 38 to 45 minutes, though its 275
+   CPU-minutes would fit in about 35 on eight cores: with three runs side
+   by side, the R = 29.7 placement waited for the step run, so at tt the
+   last cycle run ended 14 minutes after the settling run. In the fault
+   checks sign-off ran two
    corners of a fault's bench at a time, so the model bench's third corner
    started 7.5 minutes in. Changes, each held against that run:
 
@@ -607,8 +608,10 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
      priority, and every other run at nice 5, so the longest run keeps its
      core; both transistor placements and the step run beside it; a
      channel's cycle runs as soon as its placement is done. A check run ends
-     2 ns past the divider edge it pairs (17% shorter). A design run at tt
-     printed every figure of that run unchanged, in 31 minutes of wall time;
+     2 ns past the divider edge it pairs (17% shorter). Two design runs at
+     tt, before and after the priorities were set, printed every figure of
+     that run unchanged; the second took 29 minutes of wall time, with the
+     settling run (1549 CPU-s) the longest chain;
    - the model fit runs the pump's lock point beside the flop runs (184 s
      of wall time at tt against 228), the pump bench its enable transient
      beside its flop runs, and the logic bench its two cases of over a
@@ -623,3 +626,19 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    run, against 1.2 ps at 20 ps. Gear integration and no device bypass left
    the divider bench's 3.7 Newton iterations a time point unchanged and ran
    longer.
+
+   The clean-clone run of commit 1491b5e took 71 minutes (4271 s) against
+   81, with every row figure unchanged: 62 minutes of specification checks
+   and 8 of fault checks (488 s against 763). The loop bench began 24
+   minutes in, a minute later than in the run of 13df65c, and ran 37 to 39
+   minutes against 38 to 45. Its
+   settling runs took 25 to 27 minutes of wall time at full priority, but
+   the runs at nice 5 got about a third of a core while they shared the
+   machine with them (the pre-runs took about 320 s of wall time for 105
+   to 116 CPU-s), and each corner's fourth cycle run found no free slot
+   until its settling run ended, 51 to 53 minutes into CI, so the bench
+   ended 10 to 11 minutes after its settling runs. A fifth slot, and
+   priority for the transistor chains until their cycle runs have started,
+   are the next step; the benches before the loop bench (about 170
+   CPU-minutes) set its start. Still over 60 minutes, so ci_time stays
+   pending.

@@ -55,13 +55,13 @@ fractional spur is an estimate.
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit 54a2b61 on this machine (8 cores, empty HOME). It ended
-SIGNOFF OPEN on both configurations, with every failure on the pending list and the three
-planted faults caught. It took 85 minutes (5084 s), over the 60-minute target (signoff/pending):
-sign-off's specification checks took 74 minutes, of which the loop bench ran 41 to 48 minutes
-from 26 minutes in, and its fault checks 10 minutes. The benches used 515 CPU-minutes, the loop
-bench 309 of them (96 to 106 a corner). A second clean-clone run, at commit 13df65c after the review mends,
-also passed, in 81 minutes (4858 s, bench CPU 459 minutes), with the same row figures.
+The clean-clone run is that of commit 1491b5e on this machine (8 cores, empty HOME); the runs
+of commits 54a2b61 and 13df65c gave the same figure on every row. It ended SIGNOFF OPEN on both
+configurations, with every failure on the pending list and the three planted faults caught. It
+took 71 minutes (4271 s), over the 60-minute target (signoff/pending): sign-off's specification
+checks took 62 minutes, of which the loop bench ran 37 to 39 minutes from 24 minutes in, and
+its fault checks 8 minutes. The benches used 473 CPU-minutes, the loop bench 273 of them (85 to
+94 a corner). The runs of commits 54a2b61 and 13df65c took 85 and 81 minutes.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
