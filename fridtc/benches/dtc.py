@@ -192,41 +192,31 @@ def plot(table, picture):
 
 
 # ---------------------------------------------------------------- signoff entry
-def range_only(header, netlist, folder, vdd):
-    """The delay span from code 0 to 511 alone, for the DTC's own configuration."""
-    measured = delays(header, netlist, folder / "range", [0, 511], vdd)
-    span = measured[-1] - measured[0]
-    print(f"range_ps = {span * 1e12:.3f}")
-    print(f"lsb_ps = {span / 511 * 1e12:.4f}")
-    print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
-    return 0
-
-
 def main(argv):
+    """The bench; with --range, for the DTC's own configuration, codes 0 and 511 alone."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if argv == ["--range"]:
-        return range_only(header, netlist, folder, vdd)
-    if argv:
+    if argv not in ([], ["--range"]):
         raise BenchError(f"unknown arguments {' '.join(argv)}")
+    whole = not argv
 
     # The loop can ask for any code, so INL is taken over the full span 0..511, on every
     # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
     # neighbour in bits 0 and 1 alone, and the run takes a quarter of the time.
-    codes = measured_codes()
+    codes = measured_codes() if whole else np.array([0, 511])
     measured = delays(header, netlist, folder / "sweep", codes, vdd)
     span = measured[-1] - measured[0]
     lsb = span / 511
-    rms = jitter(header, netlist, folder / "noise", vdd)
-
-    np.savetxt(folder / "dtc_delays.txt", np.column_stack([codes, measured]), fmt="%d %.6e")
     print(f"range_ps = {span * 1e12:.3f}")
-    print(f"inl_ps = {inl.peak_inl(codes, measured) * 1e12:.4f}")
     print(f"lsb_ps = {lsb * 1e12:.4f}")
-    print(f"codes_per_period = {SLOWEST_LO / lsb:.2f}")
-    print(f"jitter_fs = {rms * 1e15:.1f}")
+    if whole:
+        rms = jitter(header, netlist, folder / "noise", vdd)
+        np.savetxt(folder / "dtc_delays.txt", np.column_stack([codes, measured]), fmt="%d %.6e")
+        print(f"inl_ps = {inl.peak_inl(codes, measured) * 1e12:.4f}")
+        print(f"codes_per_period = {SLOWEST_LO / lsb:.2f}")
+        print(f"jitter_fs = {rms * 1e15:.1f}")
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
     return 0
 

@@ -882,13 +882,11 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     for future in as_completed(placed):
         future.result()
         setup = placed[future]
-        for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET)):
-            label = f"{ratio_label(setup.lock['ratio'])}_{sense}"
-            started[label] = (setup, sense, label,
-                              pool.submit(cycles, setup, folder, header, vdd, offset, sense))
-    # printed in the order of CYCLE_RATIOS, late before early, whichever placement ended first
-    checks = [started[f"{ratio_label(setup.lock['ratio'])}_{sense}"]
-              for setup in per_ratio for sense in ("late", "early")]
+        started[setup] = [(setup, sense, f"{ratio_label(setup.lock['ratio'])}_{sense}",
+                           pool.submit(cycles, setup, folder, header, vdd, offset, sense))
+                          for sense, offset in (("late", CYCLES_OFFSET), ("early", -CYCLES_OFFSET))]
+    # printed in the order of CYCLE_RATIOS, whichever placement ended first
+    checks = [entry for setup in per_ratio for entry in started[setup]]
 
     # lock run
     failed = []
