@@ -60,6 +60,10 @@ class Corner:
             lf = data["filter"]
             self.r1, self.c1, self.c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
             self.r3, self.c3 = lf["r3_ohm"], lf["c3_f"]
+            load = lf["load"]
+            self.load_volts = [float(v) for v in load["vctrl_v"]]
+            self.pump_loads = [float(c) for c in load["pump_f"]]
+            self.control_loads = [float(c) for c in load["control_f"]]
             self.tuning = {int(band): sorted((float(v), float(f)) for v, f in points)
                            for band, points in data["tuning_hz"].items()}
             pump = data["pump"]
@@ -97,6 +101,13 @@ class Corner:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} is {value}, a positive number expected")
+        loads = (self.pump_loads, self.control_loads)
+        if len(self.load_volts) < 1 or any(len(table) != len(self.load_volts) for table in loads):
+            raise ModelError("filter load table is garbled")
+        if any(b <= a for a, b in zip(self.load_volts, self.load_volts[1:])):
+            raise ModelError("filter load table must rise in control voltage")
+        if not all(math.isfinite(c) and c >= 0 for table in loads for c in table):
+            raise ModelError("filter loads must be finite and not negative")
         if len(self.dtc) != 512:
             raise ModelError(f"DTC table holds {len(self.dtc)} codes, 512 expected")
         if len(self.up_scale) != 16 or len(self.down_scale) != 16:
@@ -111,6 +122,18 @@ class Corner:
             for (v0, f0), (v1, f1) in zip(points, points[1:]):
                 if not (v1 > v0 and f1 > f0 and f0 > 0):
                     raise ModelError(f"band {band} tuning curve does not rise at {v0} V")
+
+    # filter
+    def loads(self, vctrl):
+        """Pump node and control node loads (F) at a control voltage, held at the table's ends."""
+        pump = float(np.interp(vctrl, self.load_volts, self.pump_loads))
+        control = float(np.interp(vctrl, self.load_volts, self.control_loads))
+        return pump, control
+
+    def filter(self, vctrl):
+        """The lf cell with the pump and the oscillator loading its two ports at vctrl."""
+        pump, control = self.loads(vctrl)
+        return Filter(self.r1, self.c1, self.c2, self.r3, self.c3, pump, control)
 
     # tuning curve
     def frequency(self, band, vctrl):
@@ -169,9 +192,13 @@ class Filter:
     """Third-order passive filter in modal form, stepped exactly over constant current.
 
     Node order: pump node (C2), zero node (C1 behind R1), control node (C3 behind R3).
+    The pump's output and the oscillator's control input load the two ports,
+    so their capacitance adds to C2 and C3.
     """
 
-    def __init__(self, r1, c1, c2, r3, c3):
+    def __init__(self, r1, c1, c2, r3, c3, pump_load=0.0, control_load=0.0):
+        c2 = c2 + pump_load
+        c3 = c3 + control_load
         self.values = (r1, c1, c2, r3, c3)
         a = np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
                       [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
@@ -260,7 +287,8 @@ class Plant:
                  pump_scale=1.0):
         self.corner = corner
         self.pump_scale = float(pump_scale)
-        self.filter = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
+        start = corner.vdd / 2 if vctrl is None else vctrl
+        self.filter = corner.filter(start)
         self.random = random.Random(seed)
         self.clamp = tuple(vctrl_clamp) if vctrl_clamp is not None else None
         if self.clamp is not None and not self.clamp[0] < self.clamp[1]:
@@ -284,9 +312,9 @@ class Plant:
         self.drive = f.drive
         self.row_in = f.to_node[0]
         self.row_out = f.to_node[2]
-        self.tau1 = corner.r1 * corner.c1
-        self.tau3 = corner.r3 * corner.c3
-        start = corner.vdd / 2 if vctrl is None else vctrl
+        r1, c1, _, r3, c3 = f.values
+        self.tau1 = r1 * c1
+        self.tau3 = r3 * c3
         self.modes = f.modes([start, start, start])
         self.preset_level = None
 
@@ -562,7 +590,8 @@ class Plant:
 
 
 def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, reset_pulse=200e-12,
-              lock_skew=None, threshold=0.0, trim_step=0.5e-12, noise=0.0, vdd=1.8, name="synthetic"):
+              lock_skew=None, threshold=0.0, trim_step=0.5e-12, noise=0.0, vdd=1.8, name="synthetic",
+              pump_load=0.0, control_load=0.0):
     """Parameters of an ideal corner: straight tuning lines, flat pump, linear DTC.
 
     With lock_skew left out, the lock point is the one that the pump mismatch
@@ -575,7 +604,8 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
     if lock_skew is None:
         lock_skew = reset_pulse * (down - up) / up if down >= up else reset_pulse * (down - up) / down
     return {"corner": name, "vdd": vdd, "f_ref_hz": F_REF,
-            "filter": {"r1_ohm": 9.8e3, "c1_f": 81e-12, "c2_f": 2.8e-12, "r3_ohm": 5.7e3, "c3_f": 1.4e-12},
+            "filter": {"r1_ohm": 9.8e3, "c1_f": 81e-12, "c2_f": 2.8e-12, "r3_ohm": 5.7e3, "c3_f": 1.4e-12,
+                       "load": {"vctrl_v": [vdd / 2], "pump_f": [pump_load], "control_f": [control_load]}},
             "tuning_hz": bands,
             "pump": {"vout_v": [0.2, vdd - 0.2], "up_a": [up, up], "down_a": [down, down],
                      "up_scale": [0.6 + 0.05 * k for k in range(16)],

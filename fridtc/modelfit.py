@@ -275,6 +275,92 @@ def filter_values(header, cells, folder):
     return {key + ("_ohm" if key.startswith("r") else "_f"): float(value) for key, value in values.items()}
 
 
+# ---------------------------------------------------------------- filter node loads
+TOP = ROOT / "spice" / "fridtc.spice"
+TOP_WIRES = {"pump": "cw_cp_out", "control": "cw_vctrl"}
+
+
+def load_deck(header, cells, folder, vdd, band, volts):
+    """AC admittance of the pump's output and the oscillator's control input at each voltage.
+
+    The pump is enabled and idle, so its output switches are off and hang on
+    the pump node with the preset switch. The oscillator runs at its operating
+    point on the band given.
+    """
+    lines = ["* filter node loads",
+             pfdcp.include(header, folder, "header.spice"),
+             f".include {corners.HD_SPICE}",
+             pfdcp.include(cells, folder, "cells.spice"),
+             f"vvdd vdd 0 {vdd}",
+             *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
+             "",
+             "* pump enabled, both sources steered into dump",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+             *[f"vtrim{bit} t{bit} 0 {vdd * ((pfdcp.CODE >> bit) & 1)}" for bit in range(4)],
+             "xcp up upb dn dnb pnode vpreset 0 vdd t0 t1 t2 t3 ib_cp ib_opa vdd 0 cp",
+             f"vpump pnode 0 dc {volts[0]} ac 1",
+             "",
+             "* oscillator on the band",
+             *[f"vband{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)],
+             "xvco tp tn cnode b0 b1 b2 vdd ib_vco vdd 0 vco",
+             "xcoil tp tn 0 coil",
+             f"vcontrol cnode 0 dc {volts[0]} ac 1",
+             ".control"]
+    for index, volt in enumerate(volts):
+        lines += [f"alter vpump dc={volt}", f"alter vcontrol dc={volt}",
+                  f"ac lin 1 {LF_PROBE_HZ:g} {LF_PROBE_HZ:g}",
+                  f"let pump{index} = imag(i(vpump))", f"let control{index} = imag(i(vcontrol))",
+                  f"print pump{index}", f"print control{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def top_wire(name):
+    """Capacitance of one wire load of the analog top, from its netlist line."""
+    for line in TOP.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) == 4 and words[0].lower() == name:
+            value = words[3].lower()
+            units = {"f": 1e-15, "p": 1e-12}
+            return float(value[:-1]) * units[value[-1]] if value[-1] in units else float(value)
+    raise FitError(f"no wire load {name} in the analog top")
+
+
+def node_loads(header, cells, folder, vdd, band, volts):
+    """Capacitance of the pump cell on the pump node and of the oscillator cell on the control node.
+
+    Both come from the AC current at LF_PROBE_HZ, so they hold the junction
+    and gate capacitance at each DC voltage and leave out the top's wires.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    volts = [float(v) for v in volts]
+    found, _ = ngspice.run(load_deck(header, cells, folder, vdd, band, volts), folder, "loads")
+    omega = 2 * np.pi * LF_PROBE_HZ
+    loads = {"pump": [], "control": []}
+    for index in range(len(volts)):
+        for node, values in loads.items():
+            key = f"{node}{index}"
+            if key not in found:
+                raise FitError(f"{node} node load not measured at {volts[index]} V")
+            # the source's current flows out of the node, so a capacitor reads negative
+            values.append(-found[key] / omega)
+    for node, values in loads.items():
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise FitError(f"{node} node load is not a positive capacitance: {values}")
+    return loads
+
+
+def filter_loads(header, cells, folder, vdd, table):
+    """The filter's node loads over the tuning table's control voltages, top wires included."""
+    band, _ = lock_band(table)
+    volts = sorted(v for v, _ in table[str(band)])
+    cell = node_loads(header, cells, folder, vdd, band, volts)
+    return {"vctrl_v": volts, "band": band,
+            "pump_f": [value + top_wire(TOP_WIRES["pump"]) for value in cell["pump"]],
+            "control_f": [value + top_wire(TOP_WIRES["control"]) for value in cell["control"]]}
+
+
 # ---------------------------------------------------------------- all blocks
 def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     """Every block run of one corner, as the parameter dictionary of the model.
@@ -306,6 +392,8 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
         locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table)
+        filter_part["load"] = filter_loads(header, cells, folder / "loads", vdd, table)
+        spent("loads")
         if flop is None:
             flop = flop_table(header, cells, folder / "flop", vdd, lock_band(table)[1])
             spent("flop")

@@ -23,21 +23,20 @@ def loop_parameters(corner, band, icp_trim, vctrl, ratio):
     return (up + down) / 2, kvco, ratio
 
 
-def open_loop(corner, icp, kvco, ratio, frequency, delay=PFD_DELAY):
-    """Open-loop gain at frequency (Hz), phase taken in reference cycles."""
-    from fridtc.model import Filter
+def open_loop(corner, icp, kvco, ratio, frequency, delay=PFD_DELAY, vctrl=None):
+    """Open-loop gain at frequency (Hz), with the filter loaded as at vctrl (mid-rail if None)."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    lf = Filter(corner.r1, corner.c1, corner.c2, corner.r3, corner.c3)
+    lf = corner.filter(corner.vdd / 2 if vctrl is None else vctrl)
     return icp * kvco * lf.impedance(s) / (ratio * s) * np.exp(-s * delay / corner.f_ref)
 
 
-def bandwidth_margin(corner, icp, kvco, ratio, delay=PFD_DELAY):
+def bandwidth_margin(corner, icp, kvco, ratio, delay=PFD_DELAY, vctrl=None):
     """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
     if not (icp > 0 and kvco > 0 and ratio > 0):
         raise ModelError("pump current, oscillator gain and ratio must be positive")
 
     def excess(log_f):
-        return math.log(abs(open_loop(corner, icp, kvco, ratio, 10 ** log_f, delay)))
+        return math.log(abs(open_loop(corner, icp, kvco, ratio, 10 ** log_f, delay, vctrl)))
 
     low, high = math.log10(F_LOW), math.log10(F_HIGH)
     if excess(low) <= 0 or excess(high) >= 0:
@@ -46,7 +45,7 @@ def bandwidth_margin(corner, icp, kvco, ratio, delay=PFD_DELAY):
 
     # Unwrapped from 1 kHz, where the two integrators hold the phase just above -180 degrees.
     sweep = np.logspace(3, math.log10(crossing), 4000)
-    phase = np.unwrap(np.angle(open_loop(corner, icp, kvco, ratio, sweep, delay)))
+    phase = np.unwrap(np.angle(open_loop(corner, icp, kvco, ratio, sweep, delay, vctrl)))
     phase -= 2 * math.pi * math.floor((phase[0] + 1.5 * math.pi) / (2 * math.pi))
     return crossing, 180 + math.degrees(phase[-1])
 
@@ -104,7 +103,7 @@ def loop_figures(corner, channels, seed=1):
             rows.append(dict(ratio=ratio, **cal, bandwidth=None, margin=None))
             continue
         icp, kvco, _ = loop_parameters(corner, cal["band"], cal["icp_trim"], cal["vctrl"], ratio)
-        bandwidth, margin = bandwidth_margin(corner, icp, kvco, ratio)
+        bandwidth, margin = bandwidth_margin(corner, icp, kvco, ratio, vctrl=cal["vctrl"])
         rows.append(dict(ratio=ratio, **cal, icp=icp, kvco=kvco, bandwidth=bandwidth, margin=margin))
     return rows
 

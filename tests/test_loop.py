@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from fridtc import cosim, modulator
-from fridtc.benches.loop import (BenchError, code_at, count_errors, cycle_frequency, fitted_cells, moduli,
-                                 tie_values, top_ports)
+from fridtc.benches.loop import (FITTED_DIV, OUTPUT_STAGE, ROOT, BenchError, code_at, count_errors,
+                                 cycle_frequency, fitted_cells, moduli, output_stage, tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
 from fridtc.ngspice import SimulationError, failure, figures, run
 
@@ -53,15 +53,37 @@ def test_moduli_counts_tank_edges_between_divider_edges():
     assert moduli(div, tank) == counts
 
 
+CML2CMOS = (ROOT / "spice" / "cml2cmos.spice").read_text()
+
+
 def test_fitted_oscillator_follows_the_table():
     table = {3: [(0.4, 2.99e9), (0.9, 3.03e9), (1.4, 3.08e9)]}
-    text = fitted_cells(table, 3, 1.8)
-    assert "cntl_array=[0.0000 0.4000 0.9000 1.4000 1.8000]" in text
-    assert "3.030000e+09" in text
+    text = fitted_cells(table, 3, 1.8, CML2CMOS, 0.63e-12)
+    model = text[text.index("d_osc("):text.index("duty_cycle")].replace("\n+", " ")
+    control = [float(word) for word in model[model.index("[") + 1:model.index("]")].split()]
+    frequency = [float(word) for word in model[model.rindex("[") + 1:model.rindex("]")].split()]
+    assert control[:3] == pytest.approx([0.0, 0.4, 0.42]) and control[-2:] == pytest.approx([1.4, 1.8])
+    assert len(control) == len(frequency) == 53
+    assert np.interp(0.9, control, frequency) == pytest.approx(3.03e9, rel=1e-9)
+    assert frequency[0] == pytest.approx(2.99e9 - 0.08e9 * 0.4)
+    assert np.all(np.diff(frequency) > 0)
+    assert "cload  vctrl vss 6.3000e-13" in text
     assert "dac_bridge" not in text and "adc_bridge" not in text
     assert text.count(".subckt") == 3
     with pytest.raises(KeyError):
-        fitted_cells(table, 2, 1.8)
+        fitted_cells(table, 2, 1.8, CML2CMOS)
+
+
+def test_fitted_divider_drives_div_through_the_dividers_output_stage():
+    lines = output_stage(CML2CMOS)
+    assert [line.split()[0] for line in lines] == list(OUTPUT_STAGE)
+    assert lines[0].split()[:3] == ["xmm1", "mibe", FITTED_DIV]
+    assert lines[4].split()[:3] == ["xmo1", "out", "mibe"]
+    assert not any(" mo1 " in f" {line} " for line in lines)
+    with pytest.raises(BenchError):
+        output_stage(CML2CMOS.replace("xmo2", "xmo9"))
+    with pytest.raises(BenchError):
+        output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"))
 
 
 TOP = """* top

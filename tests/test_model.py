@@ -55,6 +55,45 @@ def test_filter_conserves_charge_and_splits_steps_exactly():
     assert added == pytest.approx(200e-6 * 3e-9, rel=1e-9)
 
 
+def test_port_loads_add_to_the_filter_capacitors():
+    loaded = Filter(R1, C1, C2, R3, C3, pump_load=0.1e-12, control_load=0.65e-12)
+    plain = Filter(R1, C1, C2 + 0.1e-12, R3, C3 + 0.65e-12)
+    for frequency in (1e5, 1e6, 2e7):
+        s = 2j * math.pi * frequency
+        assert loaded.impedance(s) == pytest.approx(plain.impedance(s), rel=1e-12)
+    assert loaded.poles == pytest.approx(plain.poles, rel=1e-9)
+    assert min(loaded.poles) > min(Filter(R1, C1, C2, R3, C3).poles)
+
+
+def test_corner_loads_follow_the_control_voltage_and_hold_at_the_ends():
+    data = model.synthetic()
+    data["filter"]["load"] = {"vctrl_v": [0.5, 0.9, 1.3], "pump_f": [60e-15, 120e-15, 130e-15],
+                              "control_f": [0.85e-12, 0.65e-12, 0.2e-12]}
+    c = Corner(data)
+    assert c.loads(0.7) == pytest.approx((90e-15, 0.75e-12))
+    assert c.loads(0.2) == pytest.approx((60e-15, 0.85e-12))
+    assert c.loads(1.7) == pytest.approx((130e-15, 0.2e-12))
+    assert c.filter(0.9).values[2] == pytest.approx(C2 + 120e-15)
+    assert c.filter(0.9).values[4] == pytest.approx(C3 + 0.65e-12)
+
+
+def test_corner_without_a_filter_load_table_fails():
+    data = model.synthetic()
+    del data["filter"]["load"]
+    with pytest.raises(ModelError):
+        Corner(data)
+    data = model.synthetic()
+    data["filter"]["load"]["control_f"] = [-1e-15]
+    with pytest.raises(ModelError):
+        Corner(data)
+
+
+def test_plant_steps_the_loaded_filter_at_its_start_voltage():
+    plant = Plant(corner(pump_load=0.1e-12, control_load=0.65e-12), vctrl=0.9)
+    assert plant.filter.values[4] == pytest.approx(C3 + 0.65e-12)
+    assert plant.tau3 == pytest.approx(R3 * (C3 + 0.65e-12))
+
+
 # ---------------------------------------------------------------- loop figures
 def closed_form_gain(frequency, icp, kvco, ratio):
     s = 2j * math.pi * frequency
@@ -68,6 +107,12 @@ def test_bandwidth_and_margin_match_the_closed_form_gain():
     phase = math.degrees(np.angle(closed_form_gain(bandwidth, 200e-6, 100e6, 30.3)))
     assert margin == pytest.approx(180 + phase, abs=1e-6)
     assert 0.9e6 < bandwidth < 1.05e6 and 55 < margin < 65
+
+
+def test_control_node_load_lowers_the_margin():
+    _, plain = modelsim.bandwidth_margin(corner(), 200e-6, 100e6, 30.3)
+    _, loaded = modelsim.bandwidth_margin(corner(control_load=0.7e-12), 200e-6, 100e6, 30.3)
+    assert 1.0 < plain - loaded < 5.0
 
 
 def test_bandwidth_follows_the_pump_current():
@@ -247,6 +292,20 @@ xr3  in   out  vss sky130_fd_pr__res_high_po_1p41 l=23.54
 xc3  out  vss      sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35
 .ends lf
 """
+
+
+def test_top_wire_loads_read_from_the_analog_top():
+    assert modelfit.top_wire("cw_vctrl") == pytest.approx(10e-15)
+    assert modelfit.top_wire("cw_cp_out") == pytest.approx(5e-15)
+    with pytest.raises(modelfit.FitError):
+        modelfit.top_wire("cw_nokit")
+
+
+def test_load_deck_probes_both_filter_ports_at_every_voltage(tmp_path):
+    text = modelfit.load_deck("* header\n", "* cells\n", tmp_path, 1.8, 3, [0.5, 0.9])
+    assert text.count("ac lin 1 1e+06 1e+06") == 2
+    assert "alter vcontrol dc=0.9" in text and "alter vpump dc=0.5" in text
+    assert "vband0 b0 0 1.8" in text and "vband1 b1 0 1.8" in text and "vband2 b2 0 0" in text
 
 
 def test_filter_devices_found_by_their_nodes():

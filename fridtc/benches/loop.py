@@ -58,6 +58,11 @@ PRESET_SEL_CODE = 5                # 0.50 VDD, unused with the preset off
 
 FITTED_CLOCK = "fitted_clock"      # event node of the fitted oscillator
 FITTED_DIV   = "fitted_div"        # counting divider output from the logic
+# Straight lines between the five tuning points put a kink in the oscillator gain at every
+# point, and the lock voltage at tt sits 10 mV above one: the fitted loop then ran on 105 and
+# 114 MHz/V where the model's smooth curve gives about 110. The fitted oscillator follows the
+# model's curve on this grid instead.
+FITTED_GRID  = 0.02                # V
 
 
 class BenchError(RuntimeError):
@@ -165,6 +170,14 @@ def measure_blocks(header, cells, folder, vdd, behavioural, pool):
     return result
 
 
+def control_load(folder, vdd, lock):
+    """Capacitance of the oscillator cell on its control input at the lock voltage."""
+    from fridtc import modelfit
+    loads = modelfit.node_loads(folder / "header.spice", folder / "cells.spice", folder / "loads", vdd,
+                                lock["band"], [lock["vctrl"]])
+    return loads["control"][0]
+
+
 def lock_values(blocks, ratio):
     """Band, control voltage, oscillator gain and DTC gain word for one channel."""
     f_target = ratio * F_REF
@@ -182,33 +195,65 @@ def lock_values(blocks, ratio):
     return dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, lsb=lsb, gain=gain, table=table)
 
 
-def fitted_cells(table, band, vdd):
+# The divider's output stage in cml2cmos, by device name. The fitted divider drives div
+# through a copy of it, because the PFD's flops switch well away from mid-rail on the
+# slow edge of this stage, and an ideal ramp in its place moved the loop's lock point.
+OUTPUT_STAGE = ("xmm1", "xmm2", "xmd1", "xmd2", "xmo1", "xmo2", "cw_out")
+STAGE_INPUT  = "mo1"
+
+
+def output_stage(netlist):
+    """Lines of the divider's output stage, its input renamed to the fitted divider's node."""
+    match = re.search(r"(?ims)^\s*\.subckt\s+cml2cmos\b.*?\n(.*?)^\s*\.ends", netlist)
+    if not match:
+        raise BenchError("no cml2cmos subcircuit to copy the divider's output stage from")
+    lines = {}
+    for line in match.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in OUTPUT_STAGE:
+            lines[words[0].lower()] = " ".join(FITTED_DIV if word.lower() == STAGE_INPUT else word
+                                               for word in words)
+    missing = [name for name in OUTPUT_STAGE if name not in lines]
+    if missing:
+        raise BenchError(f"cml2cmos holds no {' '.join(missing)} for the divider's output stage")
+    return [lines[name] for name in OUTPUT_STAGE]
+
+
+def fitted_cells(table, band, vdd, netlist, load=0.0):
     """Oscillator, divider and buffer cells of the settling run.
 
-    The oscillator follows the measured tuning curve of one band and drives
-    the logic's counting divider as an event node. The tank stays at rest and
-    the buffer is left out, because a 3 GHz square wave on analog nodes sets
-    the time step of the whole run.
+    The oscillator follows the model's smooth curve through the measured
+    tuning points of one band, in FITTED_GRID steps and straight beyond the
+    end points, and drives the logic's counting divider as an event node. The
+    tank stays at rest and the buffer is left out, because a 3 GHz square wave
+    on analog nodes sets the time step of the whole run. The control input
+    carries load, the capacitance of the oscillator cell on it at the lock
+    voltage, and the divider drives div through its own output stage.
     """
+    from fridtc.model import smooth
     points = sorted(table[band])
+    volts, freqs, _ = smooth(points, FITTED_GRID)
     (v0, f0), (v1, f1) = points[0], points[1]
     (va, fa), (vb, fb) = points[-2], points[-1]
-    control = [0.0] + [v for v, _ in points] + [vdd]
-    frequency = ([f0 - (f1 - f0) / (v1 - v0) * v0] + [f for _, f in points]
+    control = [0.0] + volts + [vdd]
+    frequency = ([f0 - (f1 - f0) / (v1 - v0) * v0] + freqs
                  + [fb + (fb - fa) / (vb - va) * (vdd - vb)])
+    wrap = lambda values, form: "\n+   ".join(" ".join(form.format(x) for x in values[k:k + 8])
+                                            for k in range(0, len(values), 8))
     return "\n".join([
         f".global {FITTED_CLOCK} {FITTED_DIV}",
         "",
         ".subckt vco tp tn vctrl b0 b1 b2 en ib vdd vss",
         f"aosc   vctrl {FITTED_CLOCK} fitted_osc",
+        f"cload  vctrl vss {load:.4e}",
         "rib    ib vdd 100k",
-        ".model fitted_osc  d_osc(cntl_array=[" + " ".join(f"{v:.4f}" for v in control) + "]",
-        "+                  freq_array=[" + " ".join(f"{f:.6e}" for f in frequency) + "]",
-        "+                  duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model fitted_osc  d_osc(cntl_array=[" + wrap(control, "{:.4f}") + "]",
+        "+   freq_array=[" + wrap(frequency, "{:.6e}") + "]",
+        "+   duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
         ".ends vco",
         "",
         ".subckt mmd tp tn p0 p1 p2 p3 out ib vdd vss",
-        f"rout   {FITTED_DIV} out 10",
+        *output_stage(netlist),
         "rib    ib vdd 100k",
         ".ends mmd",
         "",
@@ -415,7 +460,8 @@ class Setup:
         logic_folder = folder / f"logic_{name}"
         if kind == "fitted":
             self.cells = drop_subckts(cell_text(netlist, ["coil"]), ["vco", "mmd", "outbuf"])
-            self.cells += "\n" + fitted_cells(lock["table"], lock["band"], vdd)
+            self.cells += "\n" + fitted_cells(lock["table"], lock["band"], vdd, netlist,
+                                              lock["vctrl_load"])
             self.vvp = cosim.compile_logic(logic_folder, top="loop_behav",
                                            extra=[BEHAVIOURAL / "loop_behav.sv"], **self.params)
             self.extra.update(digital_in=[FITTED_CLOCK], extra_out=[FITTED_DIV])
@@ -829,11 +875,13 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     """Every run of the bench at one corner; returns the reasons it failed."""
     blocks = measure_blocks(header, netlist, folder, vdd, behavioural, pool)
     lock = lock_values(blocks, options.ratio)
+    lock["vctrl_load"] = control_load(folder, vdd, lock) if blocks["table"] is not None else 0.0
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
     print(f"dtc_lsb_ps = {lock['lsb'] * 1e12:.4f}")
     print(f"gain_word = {lock['gain']}")
+    print(f"vctrl_load_ff = {lock['vctrl_load'] * 1e15:.1f}")
 
     # set-ups: the settling run's, then the transistor cycles' at each channel
     cp_on = not options.cp_off

@@ -100,6 +100,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner of a design run outside signoff")
     parser.add_argument("--folder", help="run folder of a design run outside signoff")
     parser.add_argument("--parameters", help="fitted parameters to use in place of the block runs")
+    parser.add_argument("--loop-only", action="store_true",
+                        help="bandwidth and margin alone, without the lock and spur runs")
     options = parser.parse_args(argv)
     name, vdd, header, cells, folder = environment(options)
     folder.mkdir(parents=True, exist_ok=True)
@@ -116,6 +118,9 @@ def main(argv=None):
     print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
     print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)
     print_figure("flop_threshold_ps", corner.threshold(len(corner.trim_delay) // 2) * 1e12, 2)
+    pump_load, control_load = corner.loads(modelsim.calibrate(corner, RATIO)["vctrl"])
+    print_figure("vctrl_load_ff", control_load * 1e15, 1)
+    print_figure("pump_node_load_ff", pump_load * 1e15, 1)
 
     # bandwidth and margin on the worst channel
     # A channel that can't calibrate or lock is a result of the design, not a failed run. Its
@@ -137,6 +142,9 @@ def main(argv=None):
         print_figure("bandwidth_high_mhz", max(bandwidths) / 1e6)
         print_figure("phase_margin_deg", margin, 2)
     print(f"calibration_failures = {len(failures)}")
+    if options.loop_only:
+        print_figure("bench_cpu_s", cpu_seconds(), 1)
+        return 0
 
     # static offset and tail of the lock run
     lock = settling(corner)
