@@ -4,6 +4,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from fridtc import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +13,43 @@ BENCH = ROOT / "benches" / "vco.spice"
 
 
 # ---------------------------------------------------------------- simulation
+# One transient a band walks the control voltage up a staircase. The first
+# point waits for the start-up and the tail bias, each later one for the
+# varactor gates after its step, and the frequency is read over the end of
+# each hold.
+SETTLE = 40e-9
+HOLD   = 30e-9
+WINDOW = 8e-9
+RAMP   = 0.1e-9
+
+
+def staircase(vctrl_points, settle=SETTLE, hold=HOLD):
+    """PWL corners of the control staircase and the end time of each point's hold."""
+    corners = [(0.0, vctrl_points[0])]
+    ends = []
+    moment = settle
+    for index, vctrl in enumerate(vctrl_points):
+        if index:
+            corners.append((moment + RAMP, vctrl))
+            moment += hold
+        corners.append((moment, vctrl))
+        ends.append(moment)
+    return corners, ends
+
+
+def band_lines(band, vctrl_points, vdd, step, data):
+    """Control lines of one band's staircase run, which writes its tank and supply to data."""
+    corners, ends = staircase(vctrl_points)
+    pwl = " ".join(f"{moment:.4e} {volts:.5f}" for moment, volts in corners)
+    return [f"alterparam bit0 = {band & 1}",
+            f"alterparam bit1 = {(band >> 1) & 1}",
+            f"alterparam bit2 = {(band >> 2) & 1}",
+            "reset",
+            f"alter @vctl[pwl] = [ {pwl} ]",
+            f"tran {step} {ends[-1]:.4e} 0 {step}",
+            f"wrdata {data} v(tp)-v(tn) i(vsup)"]
+
+
 def deck(header, cells, bands, vctrl_points, vdd, step="6p"):
     """The oscillator bench netlist with a control block for the given points.
 
@@ -18,54 +57,78 @@ def deck(header, cells, bands, vctrl_points, vdd, step="6p"):
     a sweep at its own step, because trapezoidal integration lowers the
     frequency a little as the step grows (0.2% at 10 ps).
     """
-    text = BENCH.read_text()
-    title, body = text.split("\n", 1)
-    netlist = body.split(".control")[0]
+    title, netlist = BENCH.read_text().split("\n", 1)
     lines = [".control"]
     for band in bands:
-        for vctrl in vctrl_points:
-            frac = (vctrl - 0.4) / (vdd - 0.8)
-            lines += [f"alterparam bit0 = {band & 1}",
-                      f"alterparam bit1 = {(band >> 1) & 1}",
-                      f"alterparam bit2 = {(band >> 2) & 1}",
-                      f"alterparam frac = {frac:.6f}",
-                      "reset",
-                      f"tran {step} 10n 0 {step}",
-                      "let vd = v(tp) - v(tn)",
-                      "meas tran ta when vd=0 rise=1 td=5n",
-                      "meas tran tb when vd=0 rise=11 td=5n",
-                      "meas tran vcon avg v(vctrl) from=5n to=10n",
-                      "let freq = 10/(tb - ta)",
-                      f"echo point {band} $&vcon $&freq"]
+        lines += band_lines(band, vctrl_points, vdd, step, f"tuning_band{band}.txt")
     lines += [".endc", ".end"]
     return "\n".join([title, header, cells, netlist] + lines) + "\n"
 
 
-def parse(text, bands, count):
-    """Collect 'point band vctrl f' lines into a table; every point must be there."""
-    table = {band: [] for band in bands}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) != 4 or words[0] != "point":
-            continue
-        band, vctrl, freq = int(words[1]), float(words[2]), float(words[3])
-        if band not in table or not (math.isfinite(freq) and freq > 0):
-            raise ValueError(f"bad tuning point: {line.strip()}")
-        table[band].append((vctrl, freq))
-    for band, points in table.items():
-        if len(points) != count:
-            raise ValueError(f"band {band}: {len(points)} of {count} points measured")
-    return table
+def crossings(time, value):
+    """Rising zero crossings of a waveform, linearly interpolated."""
+    below = value < 0
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p"):
-    """Frequency of every band at every control voltage, as {band: [(vctrl, f_hz), ...]}."""
+def frequency(rises, start, stop):
+    """Frequency from a straight-line fit of the rising crossings inside a window."""
+    inside = rises[(rises >= start) & (rises < stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} oscillator cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return 1 / np.polyfit(np.arange(inside.size), inside, 1)[0]
+
+
+def swing(time, value, rises, start, stop, cycles=3):
+    """Differential peak at the start and at the end of a window, each over a few cycles."""
+    inside = rises[(rises >= start) & (rises < stop)]
+    if inside.size < 2 * cycles + 1:
+        raise ValueError(f"too few cycles for the swing from {start * 1e9:.1f} ns")
+
+    def peak(first, last):
+        mask = (time >= first) & (time < last)
+        return float(np.max(value[mask]) - np.min(value[mask])) / 2
+
+    return peak(inside[0], inside[cycles]), peak(inside[-1 - cycles], inside[-1])
+
+
+def read_band(path, vctrl_points, window=WINDOW):
+    """Frequency, swing at the window's start and end, and supply current of every point."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10:
+        raise ValueError(f"{path}: no waveform")
+    time, value, current = data[:, 0], data[:, 1], data[:, 3]
+    rises = crossings(time, value)
+    _, ends = staircase(vctrl_points)
+    points = []
+    for vctrl, end in zip(vctrl_points, ends):
+        start = end - window
+        first, last = swing(time, value, rises, start, end)
+        mask = (time >= start) & (time <= end)
+        supply = float(np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+        points.append(dict(vctrl=float(vctrl), frequency=float(frequency(rises, start, end)),
+                           swing_start=first, swing_end=last, supply=supply))
+    return points
+
+
+def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=None):
+    """Every point of every band as read_band gives it, as {band: [point, ...]}."""
     bands = list(bands)
     vctrl_points = list(vctrl_points)
     if not bands or not vctrl_points:
         raise ValueError("no bands or no control points to sweep")
-    _, text = ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step), folder, name="tuning")
-    return parse(text, bands, len(vctrl_points))
+    folder = Path(folder)
+    ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step), folder, name="tuning",
+                usage=usage)
+    return {band: read_band(folder / f"tuning_band{band}.txt", vctrl_points) for band in bands}
+
+
+def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p"):
+    """Frequency of every band at every control voltage, as {band: [(vctrl, f_hz), ...]}."""
+    points = measure(header, cells, folder, bands, vctrl_points, vdd, step)
+    return {band: [(point["vctrl"], point["frequency"]) for point in rows]
+            for band, rows in points.items()}
 
 
 # ---------------------------------------------------------------- table look-ups

@@ -9,9 +9,9 @@
 * ---------------------------------------------------------------- tail bias
 xmpd  ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16   $ diode for the 20 uA sink
 xmen  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ en low pulls the mirror off
-xmpm  nb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16   $ 1:1 copy into the nmos diode
-xmnd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmt   s    nb   vss  vss  sky130_fd_pr__nfet_01v8     w=300  l=0.5  nf=75 ad=42.9  as=45.2  pd=317   ps=335    $ x150, 3 mA tail
+xmpm  nb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=16   l=1    nf=8  ad=2.32  as=2.90  pd=18.3  ps=22.9   $ 80 uA into the nmos diode, so nb settles in about 3 ns
+xmnd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.7
+xmt   s    nb   vss  vss  sky130_fd_pr__nfet_01v8     w=300  l=0.5  nf=75 ad=42.9  as=45.2  pd=317   ps=335    $ x37.5 of the diode, 3 mA tail
 xcnb  nb   vss  sky130_fd_pr__cap_mim_m3_1            w=20   l=20                                               $ holds nb against tank ripple through the tail Cgd
 
 * ---------------------------------------------------------------- cross-coupled pairs
@@ -27,14 +27,19 @@ cw_tp tp   vss  10f                                                             
 cw_tn tn   vss  10f                                                                                             $ 100 um tank bus
 
 * ---------------------------------------------------------------- varactors
-* The gates are AC coupled and biased near 0.9 vdd, so the C-V step of the
+* The gates are AC coupled and biased near 0.94 vdd, so the C-V step of the
 * inversion-mode varactor lands at mid-rail vctrl instead of near 0.4 V.
+* The tank's swing through the varactor moves each gate's mean, and a control
+* step first divides across the coupling capacitor, so every gate settles
+* through rg and the divider's source resistance (about 2.2 pF each). These
+* are kept low enough for that to end within one reference cycle.
 xcc1  tp   g1   sky130_fd_pr__cap_mim_m3_1            w=30   l=30
 xcc2  tn   g2   sky130_fd_pr__cap_mim_m3_1            w=30   l=30
-xrg1  g1   vb   vss  sky130_fd_pr__res_high_po_0p35   l=30                                                      $ 28 kOhm, far above the tank Rp
-xrg2  g2   vb   vss  sky130_fd_pr__res_high_po_0p35   l=30
-xrt   vdd  vb   vss  sky130_fd_pr__res_high_po_0p35   l=12
-xrb   vb   vss  vss  sky130_fd_pr__res_high_po_0p35   l=200                                                     $ 9 uA divider
+xrg1  g1   vb   vss  sky130_fd_pr__res_high_po_0p35   l=1.08                                                    $ 1 kOhm, 3.3 ns with the gate; 28 kOhm left 1 MHz of drift after 200 ns
+xrg2  g2   vb   vss  sky130_fd_pr__res_high_po_0p35   l=1.08
+xrt   vdd  vb   vss  sky130_fd_pr__res_high_po_1p41   l=1.39 m=2                                                $ 0.28 kOhm source with xrb, 0.33 mA
+xrb   vb   vss  vss  sky130_fd_pr__res_high_po_1p41   l=21
+xcvb  vb   vss  sky130_fd_pr__cap_mim_m3_1            w=40   l=40                                               $ 3.2 pF, filters vdd and takes both gates' common-mode kick
 xmv1  vctrl g1  vctrl vss sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=20 ad=11.6  as=12.8  pd=85.8  ps=94.4   $ about 110 MHz/V at mid-rail
 xmv2  vctrl g2  vctrl vss sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=20 ad=11.6  as=12.8  pd=85.8  ps=94.4
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from fridtc import tuning
@@ -76,17 +77,45 @@ def test_missing_or_garbled_tables_raise():
         tuning.gain({0: [(0.9, 3.0e9)]}, 0, 0.9)
 
 
-def test_parse_requires_every_point():
-    text = "point 0 0.4 2.9e9\npoint 0 0.9 3.0e9\nnoise line\n"
-    assert tuning.parse(text, [0], 2) == {0: [(0.4, 2.9e9), (0.9, 3.0e9)]}
-    with pytest.raises(ValueError):
-        tuning.parse(text, [0], 3)
-    with pytest.raises(ValueError):
-        tuning.parse(text, [0, 1], 2)
-    with pytest.raises(ValueError):
-        tuning.parse("point 0 0.4 -1\n", [0], 1)
+def test_staircase_holds_each_point():
+    corners, ends = tuning.staircase([0.4, 0.9, 1.4])
+    assert ends == pytest.approx([tuning.SETTLE, tuning.SETTLE + tuning.HOLD,
+                                  tuning.SETTLE + 2 * tuning.HOLD])
+    assert corners[0] == (0.0, 0.4)
+    for moment, volts in corners:
+        index = sum(moment > end + 1e-15 for end in ends)
+        assert volts == [0.4, 0.9, 1.4][min(index, 2)]
 
 
-def test_sweep_without_points_raises(tmp_path):
-    with pytest.raises(ValueError):
-        tuning.sweep("", "", tmp_path, [], [0.9], 1.8)
+def synthetic_band(tmp_path, volts, frequencies, amplitude):
+    """A wrdata file of a tank that jumps to each frequency at the start of its hold."""
+    _, ends = tuning.staircase(volts)
+    time = np.arange(0, ends[-1], 2e-12)
+    phase = np.zeros_like(time)
+    starts = [0.0] + ends[:-1]
+    for start, end, freq in zip(starts, ends, frequencies):
+        inside = (time >= start) & (time < end)
+        phase[inside] = 2 * np.pi * freq * (time[inside] - start)
+    value = amplitude(time) * np.sin(phase)
+    path = tmp_path / "band.txt"
+    np.savetxt(path, np.column_stack([time, value, time, np.full_like(time, -3e-3)]))
+    return path
+
+
+def test_read_band_frequency_swing_and_supply(tmp_path):
+    volts = [0.4, 0.9, 1.4]
+    frequencies = [2.95e9, 3.0e9, 3.05e9]
+    path = synthetic_band(tmp_path, volts, frequencies, lambda time: np.full_like(time, 1.2))
+    points = tuning.read_band(path, volts)
+    assert [point["frequency"] for point in points] == pytest.approx(frequencies, rel=1e-6)
+    for point in points:
+        assert point["swing_start"] == pytest.approx(1.2, rel=1e-3)
+        assert point["swing_end"] == pytest.approx(1.2, rel=1e-3)
+        assert point["supply"] == pytest.approx(-3e-3)
+
+
+def test_read_band_sees_a_dying_swing(tmp_path):
+    volts = [0.4, 0.9]
+    path = synthetic_band(tmp_path, volts, [3.0e9, 3.1e9], lambda time: 1.2 * np.exp(-time / 5e-9))
+    for point in tuning.read_band(path, volts):
+        assert point["swing_end"] < 0.5 * point["swing_start"]

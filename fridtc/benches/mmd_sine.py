@@ -37,7 +37,7 @@ def word_sources(vdd, words, times):
     return "\n".join(lines)
 
 
-def deck(corner, freq, words, times, stop):
+def deck(corner, freq, words, times, stop, amplitude=TANK_AMPLITUDE):
     vdd = corners.corners()[corner]["vdd"]
     period = 1 / freq
     includes = "\n".join(f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in CELLS)
@@ -53,8 +53,8 @@ vddl vddl 0 pwl(0 0 {RAMP} {vdd})
 iib  ib   0 20u
 
 * ---------------------------------------------------------------- tank drive
-vtp stp 0 sin({vdd / 2} {TANK_AMPLITUDE} {freq})
-vtn stn 0 sin({vdd / 2} {-TANK_AMPLITUDE} {freq})
+vtp stp 0 sin({vdd / 2} {amplitude} {freq})
+vtn stn 0 sin({vdd / 2} {-amplitude} {freq})
 rtp stp tp {SOURCE_OHMS}
 rtn stn tn {SOURCE_OHMS}
 
@@ -64,7 +64,7 @@ rtn stn tn {SOURCE_OHMS}
 * ---------------------------------------------------------------- divider and its loads
 xdut tp tn p0 p1 p2 p3 out ib vddm 0 mmd
 xpfd out vddl vddl 0 0 vddl vddl qpfd sky130_fd_sc_hd__dfrtp_1
-xbb  0 out early 0 0 0 0 0 vddl 0 bbpd
+xbb  0 out early 0 0 0 0 0 0 vddl 0 bbpd
 xclk out 0 0 vddl vddl clk_div sky130_fd_sc_hd__buf_2
 cw_div out 0 10f $ 100 um to the pfd, bbpd and clock buffer
 
@@ -79,8 +79,8 @@ wrdata out.txt v(out) v(tp)-v(tn) v(xdut.qp)-v(xdut.qn) v(xdut.c1)
 """
 
 
-def simulate(corner, freq, words, times, stop, folder):
-    figures, _ = ngspice.run(deck(corner, freq, words, times, stop), folder)
+def simulate(corner, freq, words, times, stop, folder, amplitude=TANK_AMPLITUDE):
+    figures, _ = ngspice.run(deck(corner, freq, words, times, stop, amplitude), folder)
     data = numpy.loadtxt(Path(folder) / "out.txt", ndmin=2)
     if data.shape[0] < 10 or data.shape[1] < 8:
         raise divcount.MeasureError(f"{folder}/out.txt holds no waveform")
@@ -99,6 +99,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--freq", type=float, default=3.03e9)
     parser.add_argument("--change-ns", type=float, default=0.7, help="word change after each output edge")
+    parser.add_argument("--amplitude", type=float, default=TANK_AMPLITUDE,
+                        help="peak drive of each tank node, V (differential peak is twice this)")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
 
@@ -109,7 +111,8 @@ def main(argv=None):
 
     # first edges with the warm-up word
     warmup_stop = RAMP * 4 + (ANCHOR_EDGE + 3) * 16 * period
-    edges, _, _ = simulate(args.corner, args.freq, [WARMUP_WORD], [], warmup_stop, folder / "warmup")
+    edges, _, _ = simulate(args.corner, args.freq, [WARMUP_WORD], [], warmup_stop, folder / "warmup",
+                            args.amplitude)
     if len(edges) <= ANCHOR_EDGE:
         raise divcount.MeasureError(f"only {len(edges)} output edges in the warm-up run")
     anchor = edges[ANCHOR_EDGE]
@@ -123,7 +126,8 @@ def main(argv=None):
     times = [edge + args.change_ns * 1e-9 for edge in predicted[:len(SEQUENCE)]]
     stop = predicted[-1] + 2e-9
 
-    edges, stages, current = simulate(args.corner, args.freq, words, times, stop, folder / "sequence")
+    edges, stages, current = simulate(args.corner, args.freq, words, times, stop, folder / "sequence",
+                                      args.amplitude)
     start = min(range(len(edges)), key=lambda k: abs(edges[k] - anchor))
     if abs(edges[start] - anchor) > period / 4:
         raise divcount.MeasureError("anchor edge moved between the runs")
