@@ -419,7 +419,7 @@ def environment(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice = ROOT / "spice"
     cells = "\n".join((spice / f"{cell}.spice").read_text() for cell in
-                      ("pfd", "cp", "lf", "vco", "coil", "dtc", "bbpd", "bias"))
+                      ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "outbuf", "dtc", "bbpd", "bias"))
     return corner, corners.corners()[corner]["vdd"], corners.header(corner), cells, folder
 
 
