@@ -118,7 +118,9 @@ def main(argv=None):
     print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
     print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)
     print_figure("flop_threshold_ps", corner.threshold(len(corner.trim_delay) // 2) * 1e12, 2)
-    pump_load, control_load = corner.loads(modelsim.calibrate(corner, RATIO)["vctrl"])
+    lock_vctrl = modelsim.calibrate(corner, RATIO)["vctrl"]
+    pump_load, control_load = corner.loads(lock_vctrl)
+    print_figure("lock_vctrl_v", lock_vctrl, 3)
     print_figure("vctrl_load_ff", control_load * 1e15, 1)
     print_figure("pump_node_load_ff", pump_load * 1e15, 1)
 
