@@ -105,16 +105,26 @@ def lock_band(table):
                              LOCK_RATIO * F_REF)
 
 
-def pump_lock_point(header, cells, folder, vdd, table):
-    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
+def pump_lock_point(header, cells, folder, vdd, table, drivers=None):
+    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width.
+
+    With drivers, the PFD inputs are driven by those lines in place of the
+    pump bench's inverters, and the skew is the one at the PFD pins.
+    """
     folder = Path(folder)
     band, vlock = lock_band(table)
-    skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band)
+    delay = 0.0
+    if drivers is not None:
+        delay = -pfdcp.pin_skew(header, cells, folder / "pins", vdd, vlock, drivers)
+    skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band,
+                                             drivers=drivers, delay=delay)
     if not balanced:
         raise FitError("the pump finds no balance within the searched skews")
-    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew, RESET_CYCLES)
+    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew, RESET_CYCLES,
+                              drivers=drivers, delay=delay)
     return {"lock_skew_s": float(skew), "reset_pulse_s": float(reset),
-            "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock)}
+            "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock),
+            "drivers": "bench" if drivers is None else "given"}
 
 
 # ---------------------------------------------------------------- DTC
@@ -362,12 +372,14 @@ def filter_loads(header, cells, folder, vdd, table):
 
 
 # ---------------------------------------------------------------- all blocks
-def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
+def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None, drivers=None):
     """Every block run of one corner, as the parameter dictionary of the model.
 
     A tuning table or flop entry given by the caller stands in for its block
     runs: the loop bench passes its own tuning table, and runs with the LMS and
-    skew loops off read no flop decision (IDLE_FLOP).
+    skew loops off read no flop decision (IDLE_FLOP). drivers, deck lines that
+    drive the PFD inputs, replace the pump bench's inverters in the lock point
+    search.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -391,7 +403,7 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
         if table is None:
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
-        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table)
+        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table, drivers)
         filter_part["load"] = filter_loads(header, cells, folder / "loads", vdd, table)
         spent("loads")
         if flop is None:

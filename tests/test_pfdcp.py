@@ -199,6 +199,17 @@ def test_divider_source_edges_follow_the_skews():
     assert levels.max() == 1.8
 
 
+def test_lock_deck_takes_other_drivers_and_a_divider_delay(tmp_path):
+    drivers = ["xmine refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4", "rdiv divs div 10"]
+    plain, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
+    other, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
+                               drivers=drivers, delay=50e-12)
+    assert "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2" in plain
+    assert "xref1" not in other and all(line in other for line in drivers)
+    assert pfdcp.divider_source(1.8, 50e-12) in other
+    assert "wrdata pins.txt v(ref) v(div)" in other
+
+
 def test_divider_source_single_skew_is_a_pulse():
     line = pfdcp.divider_source(1.8, 2e-12)
     assert "pulse(" in line and f"{pfdcp.FIRST_EDGE + 2e-12:.6e}" in line

@@ -219,6 +219,27 @@ def output_stage(netlist):
     return [lines[name] for name in OUTPUT_STAGE]
 
 
+def pfd_drivers(netlist):
+    """Deck lines that drive the pump bench's PFD inputs as the settling run drives them.
+
+    The reference passes the loop deck's two inverters and the DTC at code 0, and the
+    divider source the divider's output stage, each with the analog top's wire
+    and clock buffer on its net.
+    """
+    from fridtc import modelfit
+    nodes = {FITTED_DIV: "divs", "out": "div", "vss": "0"}
+    stage = [" ".join(nodes.get(word, word) for word in line.split()) for line in output_stage(netlist)]
+    return ["xref0 refs 0 0 vdd vdd refb sky130_fd_sc_hd__inv_2",
+            "xref1 refb 0 0 vdd vdd refi sky130_fd_sc_hd__inv_4",
+            "xbref refi 0 0 vdd vdd clkref sky130_fd_sc_hd__buf_2",
+            "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc",
+            f"cw_ref ref 0 {modelfit.top_wire('cw_ref_d'):.4e}",
+            *stage,
+            "xbdiv div 0 0 vdd vdd clkdiv sky130_fd_sc_hd__buf_2",
+            f"cw_div div 0 {modelfit.top_wire('cw_div'):.4e}",
+            f"cw_clkdiv clkdiv 0 {cosim.WIRE_UM * cosim.WIRE_F_UM:.4e}"]
+
+
 def fitted_cells(table, band, vdd, netlist, load=0.0):
     """Oscillator, divider and buffer cells of the settling run.
 
@@ -771,6 +792,10 @@ def model_corner(name, vdd, folder, table=None):
     The comparisons run with the LMS and skew loops off, so no flop decision
     is read and the flop runs are left out (modelfit.IDLE_FLOP).
 
+    The pump's lock point is searched with the PFD driven as in the settling
+    run, by the DTC and the divider's output stage, whose edges move it by up
+    to 25 ps from the pump bench's (doc/failures.rst 4.14).
+
     With table, the model's oscillator follows the tuning table that drives
     the fitted oscillator of the settling and step runs, so that the
     comparison holds the loop against the same oscillator: the model's own
@@ -784,7 +809,8 @@ def model_corner(name, vdd, folder, table=None):
                  for band, points in table.items()}
     parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
                               folder / "fit", log=lambda line: None, table=table,
-                              flop=modelfit.IDLE_FLOP)
+                              flop=modelfit.IDLE_FLOP,
+                              drivers=pfd_drivers((folder / "cells.spice").read_text()))
     return Corner(parameters)
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from fridtc import bbsign, corners, ngspice, spur, tuning
-from fridtc.lockmeas import crossings
+from fridtc.lockmeas import crossings, pair_errors
 
 F_REF         = 100e6
 PERIOD        = 1 / F_REF
@@ -222,9 +222,22 @@ def divider_source(vdd, skews, period=PERIOD):
     return "vdiv divs 0 pwl(" + " ".join(points) + ")"
 
 
+# The PFD inputs of the pump bench, each through two kit inverters from its source
+DRIVERS = ["xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
+           "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
+           "xdiv0 divs 0 0 vdd vdd divn sky130_fd_sc_hd__inv_1",
+           "xdiv1 divn 0 0 vdd vdd div sky130_fd_sc_hd__inv_2",
+           "cw_ref ref 0 5f",
+           "cw_div div 0 5f"]
+
+
 def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step=LOCK_STEP,
-              period=PERIOD):
-    """PFD, pump, filter, flop and a stopped oscillator as the filter load, preset to vlock."""
+              period=PERIOD, drivers=None, delay=0.0):
+    """PFD, pump, filter, flop and a stopped oscillator as the filter load, preset to vlock.
+
+    drivers replaces the lines that drive ref and div from their sources refs
+    and divs, and delay moves the divider source against the skews.
+    """
     stop = FIRST_EDGE + cycles * period
     high = period / 2 - EDGE
     count = trim_bits(cells)
@@ -242,15 +255,10 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
              f"vbb vdd_bb 0 {vdd}",
              *bias_lines(vdd, PRESET_SEL, "vdd_bias"),
              "",
-             "* reference and divider edges through kit drivers",
+             "* reference and divider edges through their drivers",
              f"vref refs 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {period})",
-             divider_source(vdd, skews, period),
-             "xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
-             "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
-             "xdiv0 divs 0 0 vdd vdd divn sky130_fd_sc_hd__inv_1",
-             "xdiv1 divn 0 0 vdd vdd div sky130_fd_sc_hd__inv_2",
-             "cw_ref ref 0 5f",
-             "cw_div div 0 5f",
+             divider_source(vdd, np.asarray(skews, dtype=float) + delay, period),
+             *(DRIVERS if drivers is None else drivers),
              "",
              "xpfd ref div up upb dn dnb vdd_pfd 0 pfd",
              *[f"vt{index} t{index} 0 {level:g}" for index, level in enumerate(bits(CODE, 4, vdd))],
@@ -276,6 +284,7 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
               ".control",
               "run",
               "wrdata lock.txt v(vctrl) i(vcharge) v(up) v(dn) i(vpfd) i(vcp) i(vbias) v(early)",
+              "wrdata pins.txt v(ref) v(div)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -284,10 +293,10 @@ PROBES = ("vctrl", "charge", "up", "dn", "ipfd", "icp", "ibias", "early")
 
 
 def lock_run(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step=LOCK_STEP,
-             period=PERIOD):
+             period=PERIOD, drivers=None, delay=0.0):
     Path(folder).mkdir(parents=True, exist_ok=True)
     deck, stop = lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step,
-                           period)
+                           period, drivers, delay)
     result = Path(folder) / "lock.txt"
     if result.exists():
         result.unlink()
@@ -359,8 +368,21 @@ def decisions(trace, cycles, vdd, period=PERIOD):
     return [int(level > vdd / 2) for level in levels]
 
 
+def pin_skew(header, cells, folder, vdd, vlock, drivers, cycles=3):
+    """Divider minus reference at the PFD pins (s) with both sources at zero skew."""
+    lock_run(header, cells, folder, vdd, 0.0, cycles, vlock, 0, False, 2 ** (trim_bits(cells) - 1),
+             drivers=drivers)
+    columns = ngspice.read_wrdata(Path(folder) / "pins.txt")
+    ref = crossings(columns[0], columns[1], vdd / 2)
+    div = crossings(columns[0], columns[3], vdd / 2)
+    if ref.size < 2 or div.size < 2:
+        raise BenchError(f"{folder}: {ref.size} reference and {div.size} divider edges at the pins")
+    return float(np.median(pair_errors(ref[-2:], div)))
+
+
 # ---------------------------------------------------------------- block measurements
-def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=None):
+def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=None, drivers=None,
+               delay=0.0):
     """Divider delay behind the reference (s) at which the net pump charge is zero.
 
     Returns the delay, the slope of the net charge per cycle against it (C/s,
@@ -376,7 +398,7 @@ def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=Non
     skew, slope = 0.0, NOMINAL_ICP
     for run in range(SEARCH_RUNS):
         trace = lock_run(header, cells, folder / f"search{run}", vdd, skew, SEARCH_CYCLES,
-                         vlock, band, vco, bb_code)
+                         vlock, band, vco, bb_code, drivers=drivers, delay=delay)
         skews.append(skew)
         charges.append(charge_per_cycle(trace, SEARCH_CYCLES - 1))
 
@@ -472,10 +494,10 @@ def trim_delays(header, cells, folder, vdd, codes=None):
     return np.array([figures[f"d{code}"] for code in codes])
 
 
-def reset_width(header, cells, folder, vdd, vlock, skew=0.0, cycles=8):
+def reset_width(header, cells, folder, vdd, vlock, skew=0.0, cycles=8, drivers=None, delay=0.0):
     """Mean PFD reset pulse (s), the shorter of the up and down pulse widths at skew."""
     trace = lock_run(header, cells, folder, vdd, skew, cycles, vlock, 0, False,
-                     2 ** (trim_bits(cells) - 1))
+                     2 ** (trim_bits(cells) - 1), drivers=drivers, delay=delay)
     return min(pulse_widths(trace, name, vdd / 2, cycles - 2).mean() for name in ("up", "dn"))
 
 
