@@ -143,7 +143,8 @@ cells are unchanged since the first cut, and their rows come from its runs.
      - pfdcp
    * - lf
      - 0
-     - C1 81 pF, R1 9.8 kOhm, C2 2.8 pF, R3 5.7 kOhm, C3 1.4 pF (kit MIM and res_high_po)
+     - C1 81 pF, R1 9.8 kOhm, C2 2.8 pF, R3 5.7 kOhm, C3 0.7 pF (kit MIM and res_high_po);
+       the varactors add about 0.6 pF to C3 at the lock voltage (section 5)
      - pfdcp
    * - bias
      - 21
@@ -234,16 +235,17 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - outbuf bench
    * - Loop bandwidth, worst channel (MHz)
      - 0.8 to 1.2
-     - 0.910
-     - 0.909
-     - 0.884
-     - model bench, band search at 0.55 VDD (doc/failures.rst 9.8)
+     - 0.926
+     - 1.076
+     - 0.883
+     - model bench ``--loop-only`` on the corner cases of commit 4b3b4d9, with the filter's
+       node loads and C3 = 0.7 pF (design runs; doc/failures.rst 9.8, 9.9)
    * - Phase margin, worst channel (degrees)
      - at least 55
-     - 60.14
-     - 56.96
-     - 60.37
-     - model bench
+     - 59.88
+     - 56.66
+     - 59.38
+     - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
      - none (1 of 30 channels not settled; -46.52 on the others)
@@ -259,10 +261,10 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
    * - Lock error, settling run (ps)
      - at most 20
-     - 6.04
-     - 4.70
-     - 3.64
-     - loop bench, fitted oscillator and divider
+     - 7.78
+     - 4.01
+     - 4.23
+     - loop bench, fitted oscillator and divider, design runs as the phase step
    * - Power, transistor cycles (mW)
      - at most 90
      - 13.66
@@ -271,17 +273,18 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 6.57
-     - 8.05
-     - 8.81
-     - loop bench against the model (doc/failures.rst 7.10)
+     - 3.63
+     - 4.76
+     - 5.90
+     - loop bench against the model, design runs without the transistor cycles after the
+       fitted-cell repairs (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 30.33
-     - 57.87
-     - 17.05
-     - loop bench against the model, step run started on the running code (doc/failures.rst
-       7.12); not met at tt and ss (signoff/pending)
+     - 14.12
+     - 26.65
+     - 14.38
+     - as the phase step, step run started on the running code (doc/failures.rst 7.12); not
+       met at ss (signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 41
@@ -294,6 +297,42 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
      -
      - reset bench (Icarus)
+
+The bandwidth and margin are judged with the pump's output and the oscillator's control input
+loading the filter's two nodes. Their capacitance comes from an AC run at 1 MHz in the model's
+block runs (``modelfit.filter_loads``, schematic, on the lock band at the nine control voltages
+of the tuning table), and the loads of the next table are those at the lock voltage of R = 30.3,
+top wires included, from ``make model-cases`` at commit 4b3b4d9. C3 is 0.7 pF, so that C3 and
+the varactors together stay near the 1.4 pF of the design at the lock voltage; with C3 at 1.4 pF
+and the loads, the worst margin at ss is 52.74 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock band and voltage of R = 30.3 (V)
+     - 3, 0.714
+     - 1, 0.884
+     - 6, 0.856
+   * - control node load at the lock voltage (pF)
+     - 0.78
+     - 0.57
+     - 0.68
+   * - control node load from 0.3 V to VDD - 0.3 V (pF)
+     - 0.91 to 0.17
+     - 0.92 to 0.19
+     - 0.90 to 0.16
+   * - pump node load at the lock voltage (fF)
+     - 99
+     - 127
+     - 116
+   * - C3 at the corner (pF)
+     - 0.70
+     - 0.79
+     - 0.62
 
 The reference spur is read on the pump at its lock point, the skew of zero net charge per cycle.
 When no skew within 1.5 ns balances the pump, the loop has no lock point and the pfdcp bench
@@ -329,9 +368,13 @@ edge latches, and every run places its reference against that edge.
 A lock run with every block as transistors does not fit in 30 CPU-minutes (``make loop-full``
 took 52 CPU-minutes at tt), so the two-run form of the specification serves. The settling run
 (1.9 us) and the step run (30.3 to 30.32, 0.7 us) use an oscillator and a divider fitted to
-their benches at the corner: a digital oscillator whose frequency follows the measured tuning
-curve of the lock band drives the logic's counting divider directly, with the transistor
-divider's one-cycle word latency, and every other block is transistors. The tank is at rest and
+their benches at the corner: a digital oscillator whose frequency follows the model's smooth
+curve through the measured tuning points of the lock band drives the logic's counting divider
+directly, with the transistor divider's one-cycle word latency, and every other block is
+transistors. The fitted oscillator's control input carries the capacitance that the oscillator
+cell puts there at the lock voltage (an AC run of the bench), and the fitted divider drives div
+through a copy of the transistor divider's output stage, so that the PFD and the flop see the
+divider's own edge (doc/failures.rst 7.13 and 7.14). The tank is at rest and
 the output buffer is left out of these runs, so the lock error is read at the fitted
 oscillator's edges. Ten reference cycles with every block as transistors, lo_p through the
 output buffer, run at R = 30.3 and at R = 29.7 (where the 29/30 toggle changes two divider
@@ -395,6 +438,68 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
      - 106.2, 48.2
      - 96.3, 41.4
      - 106.1, 48.0
+
+The last three rows of that table come from the clean-clone run of commit 54a2b61, before the
+fitted cells were repaired: the fitted divider drove div with an ideal ramp, which moved the
+PFD's lock point by 21 to 66 ps, and the fitted oscillator ran on straight lines between five
+tuning points (doc/failures.rst 7.13, 7.14). The settling and step runs after the repairs, on the
+merged oscillator with C3 = 0.7 pF (design runs with ``--no-cycles``, the model's lock point
+searched with the settling run's PFD drivers, doc/failures.rst 7.15), are given in the next
+table; their ss and ff figures were compared again on the same runs after that last change, and
+the tt run was repeated on the final code with the same transistor figures. The ss and ff benches
+ran side by side on three cores, which their wall times show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - control node load of the fitted oscillator at the lock voltage (fF)
+     - 777.5
+     - 550.4
+     - 698.3
+   * - start error at the pump's first live comparison (ps)
+     - 833.5
+     - 832.5
+     - 840.1
+   * - lock error, last 20 cycles (ps)
+     - 7.78
+     - 4.01
+     - 4.23
+   * - mean divider error over the last 20 cycles, share of the start error (%)
+     - 6.1
+     - 6.0
+     - 2.5
+   * - model's lock point, PFD driven as in the settling run (ps)
+     - 24.05
+     - 31.76
+     - 11.72
+   * - loop gain fitted to the lock run, share of the model's
+     - 0.9639
+     - 0.9774
+     - 0.9355
+   * - end offset, transistors and model (ps)
+     - 50.49, 52.64
+     - 49.84, 52.11
+     - 20.79, 21.90
+   * - creep at the end, transistors and model (ps/us)
+     - -45.1, -53.7
+     - -19.7, -22.9
+     - -26.7, -38.2
+   * - model against transistors, phase step (%)
+     - 3.63
+     - 4.76
+     - 5.90
+   * - model against transistors, frequency step (%)
+     - 14.12
+     - 26.65
+     - 14.38
+   * - bench CPU and wall time without the transistor cycles (min)
+     - 23.3, 17.2
+     - 27.4, 19.8
+     - 29.2, 21.0
 
 The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
 still takes the modulator's reset code and the running code then moves the reference by one

@@ -142,7 +142,8 @@ The four cases of the second review are listed in the next table.
 
 The first closed loop and the plan for the calibrated loop were reviewed in
 the same way. Their findings are listed in the next table, all judged
-serious (R-12 to R-14 concern the DTC layout and come with it).
+serious (R-12 to R-14 concern the DTC layout and come with it). R-18 and R-25
+came from a later review of the model against the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +236,30 @@ serious (R-12 to R-14 concern the DTC layout and come with it).
        and rounding stay in the cycle.
      - rtl/fridtc_modulator.sv and tests/test_rtl.py; its timing is closed by
        the flow, which is not built yet.
+   * - R-18
+     - The model's filter left out the 0.6 to 0.9 pF that the varactors put on
+       the control node; with it the worst ss margin fell to 53.5 degrees.
+     - The model's filter carries the measured loads of the pump and the
+       oscillator on its two nodes at each channel's lock voltage, C3 is
+       halved to 0.7 pF, and the fitted oscillator of the settling and step
+       runs carries its measured load (doc/failures.rst 9.9).
+     - model bench at every corner (loop_bandwidth, phase_margin and
+       vctrl_load_ff); the loop bench's vctrl_load_ff; tests/test_model.py
+       (the loads add to C2 and C3, the margin falls with the load).
+   * - R-25
+     - The transistor lock runs ended 40 to 60 ps further from lock than the
+       model, with 0.86 to 0.96 of its loop gain.
+     - Two causes in the bench, both removed: the fitted divider's ideal
+       edge moved the PFD's lock point by 21 to 66 ps (doc/failures.rst
+       7.13), and the fitted oscillator's straight segments gave the loop
+       105 and 114 MHz/V where the model's curve gives 110 (7.14). The
+       chip's own drivers of the PFD inputs move its lock point from the
+       pump bench's by up to 25 ps; the loop bench's model now takes the
+       lock point on those drivers (7.15). The flop's threshold moves by
+       less, which the flop rows do not see yet (4.14, open).
+     - loop bench at every corner (loop_gain_ratio, lock_end_offset_ps
+       against model_end_offset_ps); tests/test_loop.py; pfd_input_edges in
+       signoff/pending.
 
 4. Runs outside CI
 ------------------
@@ -295,3 +320,7 @@ in the next table (fridtc/cosim.py).
    * - rst_n, frac_step
      - bench sources through 1 kOhm
      - adc_bridge (bench controls, not block signals)
+   * - div in the settling and step runs
+     - the fitted divider inside the logic's cosimulation, dac_bridge with
+       80 ps edges, then a copy of the divider's output stage (cml2cmos)
+     - the PFD, the flop and the clk_div buffer

@@ -163,6 +163,27 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    balances at a skew of about 1.1 ns (-63.9 dBc); design runs of the
    patched copy with `signoff sim`.
 
+4.14 Pump bench's lock point taken on edges unlike the chip's (open)
+   The pump bench drives both PFD inputs through equal kit inverters, whose
+   edges rise in about 200 ps (20 to 80%) under the PFD and flop loads. In
+   the chip ref_d comes from the DTC's output inverter and div from the
+   divider's output stage (about 100 ps). Lock-point searches with the
+   pump bench's deck and those drivers in its place (design runs at DTC
+   code 100, edges read at the PFD pins) put the skew of zero net charge at
+   +26.5, +27.6 and +5.3 ps at tt, ss and ff, against +2.2, +2.1 and +3.1 ps
+   on the bench's inverters, and the flop's threshold at trim 32 at +14.9,
+   +20.4 and +6.1 ps against +2.6, +1.9 and +3.6 ps. The lock point then
+   sits 11.6 and 7.2 ps above the flop's mid-trim threshold at tt and ss,
+   where the trim reaches 10.0 and 9.1 ps above it on the bench, so at tt
+   the skew loop could not centre the flop and at ss about 2 ps of trim
+   would be left against the 4 ps of bb_trim_margin. A DTC output inverter of the divider's size (w = 2 and 4 against 1
+   and 2) gave +7.8 ps for the lock point and +2.4 ps for the threshold at
+   tt (design runs). The loop bench's model now takes its lock point with
+   the settling run's drivers (7.15). The DTC is not changed, and the pump
+   bench's rows, the model bench's lock point and the flop's thresholds
+   still come from the bench's inverters (signoff/pending,
+   pfd_input_edges).
+
 5. Divider and bang-bang flop
 ----------------------------
 
@@ -415,6 +436,69 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    transistor frequency over the first six cycles (0.7 MHz at tt, 1.2 MHz at ss) that the model
    does not show, the same sign as the transistor loop's larger end offset
    (R-3). Listed as model_freq_step.
+   After the fitted-cell repairs (7.13, 7.14), the runs of 7.14 gave 10.26,
+   32.27 and 6.86%, and with the model's lock point of 7.15 14.12, 26.65
+   and 14.38%. At ss the transistor frequency at the first live comparison
+   is already 0.59 MHz below the channel where the model's is 0.28 MHz
+   below, and both fall for about four cycles, because the run is placed at
+   zero error, about 30 ps short of the lock point of both. The largest
+   difference, 0.53 MHz, comes 17 cycles in. Open at ss.
+
+7.13 Fitted divider's ideal edge moved the loop's lock point
+   The fitted divider drove div from the logic's bridge, an 80 ps ramp
+   through 10 ohm, where the transistor divider has its output stage. The
+   PFD's flops switch well away from mid-rail on these edges, and the pump
+   bench's lock search with that ramp in place of its divider inverters put
+   the skew of zero net charge 43.4, 66.1 and 21.2 ps late at tt, ss and ff
+   against 2.2, 2.1 and 3.1 ps (design runs). This was most of the lock
+   run's end offset beyond the model's (60.9 against 21.0 ps at tt, 87.1
+   against 25.0 at ss, 29.3 against 9.7 at ff, R-25). Fix: the fitted
+   divider drives div through a copy of the divider's output stage, taken
+   from cml2cmos by device name.
+
+7.14 Fitted loop gain 0.87 of the model's at tt
+   The lock run's fitted loop gain was 0.873, 0.964 and 0.862 of the
+   model's at tt, ss and ff. Short lock runs at tt (0.6 us, ``--no-cycles
+   --no-step --lock-run 6e-7``, design runs) were compared with the model
+   cycle by cycle. As found: 0.9414, end offsets 151.1 and 122.9 ps. With
+   the control-node load on both sides, C3 at 0.7 pF and the divider's
+   output stage (7.13): 0.9086, end offsets 145.3 and 141.2 ps. The model
+   run on straight lines between the bench's five tuning points, as the
+   fitted oscillator has them, fitted the same transient at 0.9749. Cause:
+   the lock voltage at tt lies 10 mV above a tuning point, so the fitted
+   oscillator ran on 105 MHz/V below it and 114 MHz/V above it, where the
+   model's smooth curve gives about 110. Fix: the fitted oscillator follows
+   the model's smooth curve in 20 mV steps. Then 0.9847 at tt (end offsets
+   130.9 and 123.1 ps, phase step 2.44%) and 1.0092 at ss (118.6 and 108.6
+   ps, 3.07%), both on the oscillator before the merge.
+   The pump's dump node was the first suspect. The pump bench's lock deck
+   driven with the tt lock run's error sequence (design run) held dump
+   within 0.89 to 0.93 V, 0.1 V or less from the pump output, and gave a
+   charge per cycle of 186, 193 and 196 uA times the skew from lock at
+   -837, -400 and +157 ps, against 198 uA in the model's table. The pump
+   delivers up to 6% less than its table early in the step, which is left
+   in the fitted gain.
+   The loop bench's settling and step runs on the merged branch (commit
+   d5fd355 with the oscillator of tag vco-settled, ``--no-cycles``, design
+   runs) fitted 0.9342, 0.9667 and 0.9253 at tt, ss and ff, with end
+   offsets of 50.5 against 32.7, 49.8 against 21.2 and 20.8 against 11.4 ps.
+   A fit with a static offset beside the gain put the tt run at 0.943 and
+   12.8 ps (3.9 ps rms against 13.3 without the offset), the part left by
+   the chip's own PFD edges (4.14, 7.15).
+
+7.15 Model's lock point taken on the pump bench's edges
+   With the fitted divider's edge repaired (7.13), the lock runs still
+   ended 17.8, 28.6 and 9.4 ps further from lock than the model at tt, ss
+   and ff, near the lock point that the settling run's drivers give on the
+   pump bench (4.14). Fix: the loop bench's model searches the pump's lock
+   point with the PFD driven as in the settling run, the reference through
+   the DTC at code 0 and div through the divider's output stage, with the
+   top's wires and clock buffers, and the skew read at the PFD pins. On the
+   runs of 7.14 (compared again with the bench's own functions and the new
+   fit) the model's lock point is 24.1, 31.8 and 11.7 ps, the end offsets
+   50.5 against 52.6, 49.8 against 52.1 and 20.8 against 21.9 ps, the
+   fitted loop gain 0.9639, 0.9774 and 0.9355, and the phase step 3.63,
+   4.76 and 5.90%.
 
 8. Loop logic
 -------------
@@ -561,6 +645,31 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    (SEARCH_LEVEL, RTL and logic reference). ``make model-cal-sweep`` over
    141 channels calibrates every one at tt, ss and ff, where the search at
    0.50 VDD failed ten ss channels.
+
+9.9 Phase margin 52.7 degrees at ss with the control node's load
+   The model's filter was the lf cell alone. AC runs of the oscillator's
+   control input at 1 MHz give 0.57 to 0.78 pF at the lock voltage of
+   R = 30.3 and 0.16 to 0.92 pF over the control range, beside C3 = 1.4 pF,
+   and the idle pump puts 43 to 139 fF on the pump node beside C2 = 2.8 pF.
+   On the corner cases of the earlier oscillator, both loads in the model
+   gave a worst margin of 56.69, 53.54 and 57.21 degrees at tt, ss and ff;
+   on the regenerated cases of the merged oscillator 56.80, 52.74 and 57.14.
+   Fix: the model's filter carries both loads, measured at each corner over
+   the tuning table's control voltages and taken at each channel's lock
+   voltage, and C3 is halved to 0.7 pF, so that C3 and the varactors
+   together stay near the 1.4 pF of the design at the lock voltage. With
+   the new C3: 59.80, 57.32 and 59.49 degrees on the earlier cases, and
+   59.88, 56.66 and 59.38 degrees on the regenerated ones (model bench,
+   ``--loop-only``). The pump bench at tt with the new C3 and the merged
+   oscillator (design run) gave a reference spur of -94.36 dBc and 7.96 ps
+   of trim left.
+
+9.10 Model fit's design run failed on the oscillator's new bench
+   The oscillator bench now loads the tank with the first divider cell and
+   the output buffer, and ``make model-cases`` stopped at ngspice's unknown
+   div23_cml. Fix: the design runs of the model fit and the pump bench take
+   div23_cml and outbuf with their cells (sign-off's netlist holds them
+   already).
 
 10. Sign-off run time
 ---------------------

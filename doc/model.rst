@@ -14,7 +14,10 @@ DTC code-to-delay table, the oscillator phase is integrated through the measured
 the selected band, and the pump charges the filter with the measured up and down currents for as
 long as the PFD holds them on. The third-order filter is solved in modal form, so each interval of
 constant pump current is stepped exactly, and the oscillator phase over an interval uses the exact
-integral of the control voltage with the local tuning slope. The divider counts oscillator cycles
+integral of the control voltage with the local tuning slope. The pump's output loads the filter's
+input node and the oscillator's control input loads its output node, so the node capacitances are
+C2 plus the pump's load and C3 plus the oscillator's, both taken at the control voltage where a run
+starts. The divider counts oscillator cycles
 and takes its word N - 6 input periods into a cycle for the next one. The flop decides at ref_d
 plus its measured threshold for the trim code, and its decision is retimed on the falling edge of
 ref_d.
@@ -30,6 +33,10 @@ parameters are listed in the next table.
      - Block run
    * - R1, C1, C2, R3, C3
      - AC admittance of each device of the lf subcircuit at 1 MHz, read from the netlist
+   * - Filter node loads
+     - AC current at 1 MHz into the idle, enabled pump's output and into the oscillator's control
+       input on the lock band, at the nine control voltages of the tuning table
+       (``modelfit.filter_loads``), plus the top's wire loads on both nodes (cw_cp_out, cw_vctrl)
    * - Tuning curves
      - oscillator bench, every band, 9 control voltages from 0.3 V to VDD - 0.3 V, joined by a
        monotone cubic
@@ -74,7 +81,7 @@ until it has settled, then once a wrap.
 
 The command bench ``model`` runs the block runs of its corner, fits the model and prints the
 figures of the next table. ``make model-tt`` repeats the model part on the committed tt
-parameters without block runs. ``make model-dtc-check`` measures the DTC at tt on every code and
+parameters without block runs, and ``--loop-only`` stops after the bandwidth and margin rows. ``make model-dtc-check`` measures the DTC at tt on every code and
 on the 40 fitted codes, and prints the largest difference of the two tables and the spur
 estimate from each.
 
@@ -91,6 +98,9 @@ estimate from each.
      - lowest and highest bandwidth over the same channels
    * - ``phase_margin_deg``
      - lowest phase margin over the same channels
+   * - ``lock_vctrl_v``, ``vctrl_load_ff``, ``pump_node_load_ff``
+     - lock voltage of R = 30.3 after the calibration, and the loads on the control node and on
+       the pump node there, top wires included
    * - ``frac_spur_est_dbc``
      - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
        31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
@@ -110,7 +120,7 @@ A channel that fails the gain calibration leaves the corner without ``bandwidth_
 
 The open-loop gain is Icp * Kvco * Z(s) / (N * s), with the mean of the measured up and down
 currents at the calibrated trim, the slope of the smoothed tuning curve at the lock voltage and
-the filter's transimpedance. The PFD's sampling is taken as a delay of half a reference period.
+the transimpedance of the filter with both node loads at that voltage. The PFD's sampling is taken as a delay of half a reference period.
 The phase margin falls by 1.8 degrees at 1 MHz from that delay.
 
 4. Loop bench functions
@@ -118,7 +128,10 @@ The phase margin falls by 1.8 degrees at 1 MHz from that delay.
 
 ``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
 from the same corner parameters and the preset state of the transistor run (band, icp_trim,
-vctrl, gain word in DTC steps per period, bb_trim).
+vctrl, gain word in DTC steps per period, bb_trim). The loop bench fits those parameters on its
+own five-point tuning table, and searches the pump's lock point with the PFD driven as in its
+settling run (the DTC on the reference, the divider's output stage on div), because those edges
+move the lock point by up to 25 ps from the pump bench's inverters (doc/failures.rst 4.14).
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +153,10 @@ vctrl, gain word in DTC steps per period, bb_trim).
 5. Results
 ----------
 
-The model figures of the three corners are given in the next table. Each column is one
-``signoff sim`` run of the model bench at its corner, with the model fitted to schematic block
-runs, after the band search moved to 0.55 VDD and the near-integer tracking changed
-(doc/failures.rst 9.7 and 9.8). The spur runs use the logic's own near-integer algorithm with
-the RTL's reset values.
+The bandwidth and margin with the filter's node loads and C3 = 0.7 pF are given in the next
+table, from the model bench with ``--loop-only`` on the corner cases of commit 4b3b4d9 (block
+runs on the merged oscillator). With C3 at 1.4 pF and the loads the same cases give 56.80, 52.74
+and 57.14 degrees, and without the loads 60.12, 56.64 and 60.42 (doc/failures.rst 9.9).
 
 .. list-table::
    :header-rows: 1
@@ -154,17 +166,44 @@ the RTL's reset values.
      - ss
      - ff
    * - Bandwidth, worst channel (MHz)
-     - 0.910
-     - 0.909
-     - 0.884
+     - 0.926
+     - 1.076
+     - 0.883
    * - Bandwidth, lowest to highest (MHz)
-     - 0.910 to 1.015
-     - 0.909 to 1.053
-     - 0.884 to 0.984
+     - 0.926 to 1.032
+     - 0.945 to 1.076
+     - 0.883 to 1.017
    * - Phase margin, lowest (deg)
-     - 60.14
-     - 56.96
-     - 60.37
+     - 59.88
+     - 56.66
+     - 59.38
+   * - Lock voltage of R = 30.3 after calibration (V)
+     - 1.160
+     - 0.885
+     - 0.857
+   * - Control node load there (fF)
+     - 239.2
+     - 565.0
+     - 681.9
+   * - Pump node load there (fF)
+     - 130.7
+     - 127.1
+     - 115.7
+
+The other model figures of the three corners are given in the next table. Each column is one
+``signoff sim`` run of the model bench at its corner, with the model fitted to schematic block
+runs, after the band search moved to 0.55 VDD and the near-integer tracking changed
+(doc/failures.rst 9.7 and 9.8), on the earlier oscillator with C3 = 1.4 pF and no node loads;
+they were not run again after the loads. The spur runs use the logic's own near-integer
+algorithm with the RTL's reset values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
    * - Channels that fail the calibration
      - 0
      - 0

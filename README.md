@@ -43,14 +43,14 @@ fractional spur is an estimate.
 | DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
 | DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.36 to 50.97 | 50.47 to 51.29 | 48.73 to 49.09 | outbuf bench, schematic |
-| Lock error (ps) | at most 20 | 6.04 | 4.70 | 3.64 | loop bench settling run, schematic |
+| Lock error (ps) | at most 20 | 7.78 | 4.01 | 4.23 | loop bench settling run, design runs as the phase step, schematic |
 | Power (mW) | at most 90 | 13.66 | | | loop bench transistor cycles, schematic |
-| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.910 | 0.909 | 0.884 | model bench, model |
-| Phase margin (degrees) | at least 55 | 60.14 | 56.96 | 60.37 | model bench, model |
+| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.926 | 1.076 | 0.883 | model bench `--loop-only` on the cases of commit 4b3b4d9, model (design run) |
+| Phase margin (degrees) | at least 55 | 59.88 | 56.66 | 59.38 | as the bandwidth |
 | Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 6.57 | 8.05 | 8.81 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 30.33, not met | 57.87, not met | 17.05 | loop bench, model and schematic (doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 3.63 | 4.76 | 5.90 | loop bench design runs without the transistor cycles, model and schematic (doc/failures.rst 7.13 to 7.15) |
+| Model against transistors, frequency step (%) | at most 20 | 14.12 | 26.65, not met | 14.38 | as the phase step (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
