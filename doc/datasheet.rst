@@ -439,10 +439,10 @@ differ by more than 5% 20 ns after cp_en rises. The results are given in the nex
      - 96.3, 41.4
      - 106.1, 48.0
 
-The last three rows of that table come from the clean-clone run of commit 54a2b61, before the
-fitted cells were repaired: the fitted divider drove div with an ideal ramp, which moved the
-PFD's lock point by 21 to 66 ps, and the fitted oscillator ran on straight lines between five
-tuning points (doc/failures.rst 7.13, 7.14). The settling and step runs after the repairs, on the
+That table comes from the clean-clone run of commit 54a2b61, before the fitted cells were
+repaired, and its loop gain and end offsets carry two faults of the bench: the fitted divider
+drove div with an ideal ramp, which moved the PFD's lock point by 21 to 66 ps, and the fitted
+oscillator ran on straight lines between five tuning points (doc/failures.rst 7.13, 7.14). The settling and step runs after the repairs, on the
 merged oscillator with C3 = 0.7 pF (design runs with ``--no-cycles``, the model's lock point
 searched with the settling run's PFD drivers, doc/failures.rst 7.15), are given in the next
 table; their ss and ff figures were compared again on the same runs after that last change, and
