@@ -241,6 +241,12 @@ algorithm with the RTL's reset values.
      - 1217
      - 1358
 
+The whole model bench was run again at ss and ff on the regenerated cases (``--parameters``,
+design runs, merged oscillator, node loads and C3 = 0.7 pF), but not at tt. Every spur channel
+settled, with a worst spur of -42.82 dBc at ss (R = 30 - 2^-15) and -49.35 dBc at ff
+(R = 30 + 2^-7), static lock offsets of 1.53 and 1.05 ps, tails of 12.93 and 4.15 ps, creep of
+-16.1 and -17.8 ps/us, and flop offsets of -0.78 and 0.36 ps.
+
 The block runs take 438 to 477 CPU-s a corner (on a loaded machine), of which the two flop
 thresholds take 255 to 272. The spur runs take the rest, because near an integer the LMS needs
 8 to 23 wraps to settle with the halving wrap step.
