@@ -21,7 +21,7 @@ INPUTS  = ("frac_step", "rst_n", "bb_early", "clk_ref", "clk_div")
 OUTPUTS = (("cp_en", 1), ("div_p", 4), ("dtc_code", 9))
 
 # name: bits
-PARAMETERS = {"NINT": 5, "FRAC": 16, "FRAC_STEP": 16, "GAIN": 9, "CP_EN": 1, "PUMP_WAIT": 2}
+PARAMETERS = {"NINT": 5, "FRAC": 16, "FRAC_STEP": 16, "GAIN": 9, "CP_EN": 1, "PUMP_WAIT": 3}
 
 # ---------------------------------------------------------------- bridges
 LOGIC_DELAY = 300e-12    # clock to output of the logic, a kit flop at tt

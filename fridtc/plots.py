@@ -110,7 +110,7 @@ def main(corner="tt"):
     from fridtc import corners, tuning
 
     vdd = corners.corners()[corner]["vdd"]
-    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("vco", "coil"))
+    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in tuning.CELLS)
     points = [0.4 + step * (vdd - 0.8) / 8 for step in range(9)]
     table = tuning.sweep(corners.header(corner), cells, ROOT / "build" / "work" / "plots", range(8), points, vdd)
     vco_tuning(table, PLOTS / f"vco_tuning_{corner}.png", f"vco tuning, {corner}")

@@ -10,6 +10,7 @@ from fridtc import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "vco.spice"
+CELLS = ("vco", "coil", "div23_cml", "outbuf", "bias")    # the bench netlist's cells
 
 
 # ---------------------------------------------------------------- simulation

@@ -19,7 +19,7 @@ module fridtc_cosim #(
   parameter logic [15:0] FRAC_STEP = FRAC,
   parameter logic [8:0]  GAIN      = 9'd312,
   parameter logic        CP_EN     = 1'b1,
-  parameter logic [1:0]  PUMP_WAIT = 2'd1       // 3: pump on after the first running-code comparison at R = 30.3
+  parameter logic [2:0]  PUMP_WAIT = 3'd1       // 3: pump on after the first running-code comparison at R = 30.3
 ) (
   input  logic [4:0]  din,
   output logic [13:0] dout
@@ -30,7 +30,7 @@ module fridtc_cosim #(
   logic        rst_n;
   logic [1:0]  reset_sync;
   logic        rst_div_n;
-  logic [1:0]  ref_seen;
+  logic [2:0]  ref_seen;
   logic        pump_on;
   logic        cp_en;
   logic [15:0] frac;
@@ -58,8 +58,8 @@ module fridtc_cosim #(
   // the second one on the running code, after the PFD has paired the first
   // (at R = 29.7 the third comparison can still take the reset code).
   always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n)                     ref_seen <= 2'd0;
-    else if (ref_seen != PUMP_WAIT) ref_seen <= ref_seen + 2'd1;
+    if (!rst_n)                     ref_seen <= 3'd0;
+    else if (ref_seen != PUMP_WAIT) ref_seen <= ref_seen + 3'd1;
   end
 
   always_ff @(negedge clk_ref or negedge rst_n) begin

@@ -47,29 +47,32 @@ xmv2  vctrl g2  vctrl vss sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=20 ad=11.
 * Switches use l=0.25 because at l=0.15, ff and -40 C, a wide nfet with
 * vgs=vdd and vds=0 defeats the first Newton pass of the operating point.
 * Off switches are held at vdd through the resistors to keep them off
-* under the full tank swing.
+* under the full tank swing. The swing moves the mean of each switch node
+* through its junctions, which then settles through its resistor, so the
+* resistors are 20 kOhm: 93 kOhm left a 60 kHz drift with a 50 ns time
+* constant after start-up at tt.
 xcb0p tp   a0   sky130_fd_pr__cap_mim_m3_1            w=7.6   l=7.6                                               $ about 2 % step
 xcb0n tn   c0   sky130_fd_pr__cap_mim_m3_1            w=7.6   l=7.6
 xms0  a0   b0   c0   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=3
 xmi0n k0   b0   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi0p k0   b0   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xra0  a0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=100
-xrc0  c0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=100
+xra0  a0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
+xrc0  c0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 
 xcb1p tp   a1   sky130_fd_pr__cap_mim_m3_1            w=10.75 l=10.75
 xcb1n tn   c1   sky130_fd_pr__cap_mim_m3_1            w=10.75 l=10.75
 xms1  a1   b1   c1   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=6
 xmi1n k1   b1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi1p k1   b1   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xra1  a1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=100
-xrc1  c1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=100
+xra1  a1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
+xrc1  c1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 
 xcb2p tp   a2   sky130_fd_pr__cap_mim_m3_1            w=15.2  l=15.2
 xcb2n tn   c2   sky130_fd_pr__cap_mim_m3_1            w=15.2  l=15.2
 xms2  a2   b2   c2   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=12
 xmi2n k2   b2   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi2p k2   b2   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xra2  a2   k2   vss  sky130_fd_pr__res_high_po_0p35   l=100
-xrc2  c2   k2   vss  sky130_fd_pr__res_high_po_0p35   l=100
+xra2  a2   k2   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
+xrc2  c2   k2   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 
 .ends vco

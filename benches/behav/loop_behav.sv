@@ -12,7 +12,7 @@ module loop_behav #(
   parameter logic [15:0] FRAC_STEP = FRAC,
   parameter logic [8:0]  GAIN      = 9'd312,
   parameter logic        CP_EN     = 1'b1,
-  parameter logic [1:0]  PUMP_WAIT = 2'd1
+  parameter logic [2:0]  PUMP_WAIT = 3'd1
 ) (
   input  logic [5:0]  din,
   output logic [14:0] dout

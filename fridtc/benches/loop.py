@@ -38,9 +38,14 @@ STEP_AT         = 50e-9
 PRE_RUN         = 30e-9
 CYCLES_RUN      = 10               # reference cycles of the transistor runs started in lock
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
-PRESET_TOLERANCE = 2e-4            # oscillator frequency error left at the first comparison
-PRESET_PASSES   = 3                # check runs of a transistor set-up, two preset corrections
+FREQUENCY_MATCH = 2e-4             # own check: loop deck's oscillator against the table at the preset
 CHECK_TAIL      = 2e-9             # a check run goes on this far past the divider edge it pairs
+RUNNING_LOOKAHEAD = 4              # comparisons a check run looks past the first for the running code
+FINE_STEP       = 0.05             # control points of the transistor runs' fine sweep, about the lock
+# The transistor runs release the reference and the logic only once the oscillator has
+# settled: the vco bench's held run comes within 20 kHz of its final frequency in at most
+# OSC_SETTLE at tt, ss and ff, and until then the frequency still moves by up to 1.5 MHz.
+OSC_SETTLE      = 45e-9
 ENABLE_MISMATCH = 0.05             # up and down currents 20 ns after the pump's enable
 GAIN_RATIO      = (0.9, 1.1)       # transistor loop gain over the model's, from the lock run
 BB_TRIM_CENTRE  = 32
@@ -180,6 +185,28 @@ def lock_values(blocks, ratio):
     if not 0 < gain <= 511:
         raise BenchError(f"DTC step {lsb * 1e12:.3f} ps gives a gain word of {gain}, outside 1..511")
     return dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, lsb=lsb, gain=gain, table=table)
+
+
+def fine_lock(header, cells, folder, values, vdd):
+    """Lock values of a transistor set-up, the control voltage read from a fine sweep.
+
+    The table is linear between points 0.25 V apart where the band bends, which
+    put the transistor runs' preset 250 to 410 ppm off the channel at tt, so the
+    lock band is swept again at three points FINE_STEP apart about its lock point.
+    The fitted runs keep the table's voltage, which their oscillator follows.
+    """
+    from fridtc import tuning
+    band = values["band"]
+    points = [round(min(max(values["vctrl"] + shift * FINE_STEP, 0.05), vdd - 0.05), 4)
+              for shift in (-1, 0, 1)]
+    table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p")
+    curve = tuning.curve(table, band)
+    target = values["ratio"] * F_REF
+    vctrl = tuning.control_for(curve, target)
+    if vctrl is None:
+        (v0, f0), (v1, f1) = curve[0], curve[-1]
+        vctrl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    return dict(values, vctrl=vctrl)
 
 
 def fitted_cells(table, band, vdd):
@@ -451,13 +478,17 @@ class Setup:
         self.vvp_live = cosim.compile_logic(folder / f"logic_{name}_live", **own, **live)
         self.paired = None
         self.pairing_lock = threading.Lock()
+        self.running_lock = threading.Lock()
         self.placed = {}
+        self.running = None
+        self.waiting = {}
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
-            ties=None, held=False, live=False, nice=SIDE_NICE):
+            ties=None, held=False, live=False, nice=SIDE_NICE, logic=None):
         """One run of this set-up, below the settling run's priority unless nice is 0."""
         name = f"{label}_{self.name}"
-        logic = self.vvp_held if held else self.vvp_live if live else self.vvp
+        if logic is None:
+            logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
         vvp = os.path.relpath(logic, folder / name)
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
@@ -477,10 +508,11 @@ class Setup:
         return self.paired[:2]
 
     def _pairing(self, folder, header, vdd, nice):
-        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, PRE_RUN, 10, nice=nice)
+        settle = OSC_SETTLE if self.kind == "transistor" else 0.0
+        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, 10, nice=nice)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
-        usable = div[div + START_ERROR - delay > 2.5e-9]
+        usable = div[div + START_ERROR - delay > settle + 2.5e-9]
         if usable.size == 0:
             raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
         return usable[0], delay, code_at(run, ref_d[0], vdd)
@@ -495,58 +527,96 @@ class Setup:
         code that edge will latch. Returns (ref_delay, release) for no offset;
         a run adds its offset to ref_delay and keeps release.
 
-        On transistors the oscillator in the loop deck runs off the tuning
-        table's frequency at the preset (its loads and start-up differ from the
-        oscillator bench), so the preset is moved by the measured error over
-        the table's gain and the check repeated, at most PRESET_PASSES times.
-
         later places the reference against that many comparisons after the
         first: with 1 the first comparison on the modulator's running code is
         in lock at R = 30.3, which the live logic pairs before its pump turns
         on (the step run). The reset release is the same for both.
         """
-        if later not in self.placed:
-            div0, delay = self.pairing(folder, header, vdd, nice)
-            code_pre = self.paired[2]
-            ref_delay = div0 - delay
-            release = ref_delay + 1e-9
-            target = self.lock["ratio"] * F_REF
-            tag = f"_later{later}" if later else ""
-            # The check pairs the reference edge 2 + later cycles after ref_delay with the
-            # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
-            stop = ref_delay + (2 + later) * T_REF + delay + CHECK_TAIL
-            for attempt in range(PRESET_PASSES):
-                run = self.run(f"check{attempt}{tag}", folder, header, vdd, ref_delay, release,
-                               stop, 20, held=True, nice=nice)
-                source, ref_d, div, _, tank = edges(run, vdd)
-                # the pump turns on at the falling edge after the first rising one past release
-                compared = source[source > release]
-                if compared.size < 2 + later:
-                    raise BenchError(f"{self.name}: the check run ended before the first comparison")
-                source_edge = compared[1 + later]
-                if self.kind != "transistor":
-                    break
-                window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
-                if window.size < 3:
-                    raise BenchError(f"{self.name}: no oscillator edges before the first comparison")
-                miss = (window.size - 1) / (window[-1] - window[0]) / target - 1
-                print(f"check{attempt}_{self.name}_frequency_error_ppm = {miss * 1e6:.1f}")
-                if abs(miss) <= PRESET_TOLERANCE or attempt + 1 == PRESET_PASSES:
-                    break
-                vctrl = self.lock["vctrl"] - miss * target / self.lock["kvco"]
-                self.lock = dict(self.lock, vctrl=vctrl)
-                print(f"check{attempt}_{self.name}_preset_v = {vctrl:.4f}")
-            due = source_edge + delay
+        with self.pairing_lock:
+            known = self.placed.get(later)
+        if known is None:
+            known = self.check(folder, header, vdd, later, later, nice)[1]
+        return known
+
+    def running_code(self, folder, header, vdd, nice=SIDE_NICE):
+        """Placement on the first comparison that takes the modulator's running code.
+
+        One check run looks up to RUNNING_LOOKAHEAD comparisons past the pump's
+        first and reads the code each one latches. Returns (later, (ref_delay,
+        release)), later counted as in in_lock.
+        """
+        with self.running_lock:
+            if self.running is None:
+                self.running = self.check(folder, header, vdd, RUNNING_LOOKAHEAD, None, nice)
+        return self.running
+
+    def check(self, folder, header, vdd, span, later, nice):
+        """One check run with the pump held off, placing comparison later (None: the first
+        on the running code) within span comparisons after the pump's first."""
+        div0, delay = self.pairing(folder, header, vdd, nice)
+        code_pre = self.paired[2]
+        ref_delay = div0 - delay
+        release = ref_delay + 1e-9
+        tag = "_running" if later is None else f"_later{later}" if later else ""
+        # The check pairs the reference edge 2 + span cycles after ref_delay with the
+        # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
+        stop = ref_delay + (2 + span) * T_REF + delay + CHECK_TAIL
+        run = self.run(f"check{tag}", folder, header, vdd, ref_delay, release, stop, 20,
+                       held=True, nice=nice)
+        source, ref_d, div, _, tank = edges(run, vdd)
+        # the pump turns on at the falling edge after the first rising one past release
+        compared = source[source > release]
+        if compared.size < 2 + span:
+            raise BenchError(f"{self.name}: the check run ended before the first comparison")
+        if self.kind == "transistor":
+            self.frequency_error(tank, compared[1], tag)
+        index, code, div_edge = None, None, None
+        for shift in ([later] if later is not None else range(span + 1)):
+            due = compared[1 + shift] + delay
             div_edge = div[np.argmin(np.abs(div - due))] if div.size else np.inf
             if abs(div_edge - due) > CHECK_TAIL:
                 raise BenchError(f"{self.name}: no divider edge within {CHECK_TAIL * 1e9:g} ns of "
                                  f"the comparison at {due * 1e9:.3f} ns in the check run")
             code = code_at(run, div_edge - 0.1e-9, vdd)
-            dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
-            self.placed[later] = (ref_delay + div_edge - source_edge - dtc_delay, release)
-            print(f"check_{self.name}{tag}_code = {code}")
-            print(f"check_{self.name}{tag}_shift_ps = {(self.placed[later][0] - ref_delay) * 1e12:.1f}")
-        return self.placed[later]
+            index = shift
+            if later is not None or code != cosim.RESET_WORD[1]:
+                break
+        else:
+            raise BenchError(f"{self.name}: every comparison of the check run took the reset code")
+        source_edge = compared[1 + index]
+        dtc_delay = delay - (code_pre - code) * self.lock["lsb"]
+        placed = (ref_delay + div_edge - source_edge - dtc_delay, release)
+        with self.pairing_lock:
+            self.placed[index] = placed
+        print(f"check_{self.name}{tag}_code = {code}")
+        print(f"check_{self.name}{tag}_later = {index}")
+        print(f"check_{self.name}{tag}_shift_ps = {(placed[0] - ref_delay) * 1e12:.1f}")
+        return index, placed
+
+    def frequency_error(self, tank, source_edge, tag):
+        """Loop deck's oscillator against the tuning table, over the cycle before the pump's
+        first comparison, printed with its own check."""
+        target = self.lock["ratio"] * F_REF
+        window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
+        if window.size < 3:
+            raise BenchError(f"{self.name}: no oscillator edges before the first comparison")
+        miss = (window.size - 1) / (window[-1] - window[0]) / target - 1
+        inside = abs(miss) <= FREQUENCY_MATCH
+        print(f"check_{self.name}{tag}_frequency_error_ppm = {miss * 1e6:.1f}")
+        print(f"check_{self.name}{tag}_frequency_check = {'met' if inside else 'unmet'} "
+              f"(own check within {FREQUENCY_MATCH * 1e6:.0f} ppm, listed in signoff/pending "
+              f"when unmet)")
+
+    def waiting_logic(self, folder, pump_wait):
+        """Logic whose pump waits pump_wait reference edges after release, compiled once."""
+        with self.pairing_lock:
+            if pump_wait not in self.waiting:
+                own = (dict(top="loop_behav", extra=[BEHAVIOURAL / "loop_behav.sv"])
+                       if self.kind == "fitted" else {})
+                self.waiting[pump_wait] = cosim.compile_logic(
+                    folder / f"logic_{self.name}_wait{pump_wait}", **own,
+                    **dict(self.params, PUMP_WAIT=pump_wait))
+            return self.waiting[pump_wait]
 
     def oscillator_edges(self, run, vdd):
         """Rising edges of the fitted oscillator's event node, or of lo_p on transistors."""
@@ -606,12 +676,18 @@ def cycles(setup, folder, header, vdd, offset, sense):
     divider-minus-reference error at the first and last comparison with the
     pump on.
     """
-    ref_delay, release = setup.in_lock(folder, header, vdd)
+    # The reference is placed on the first comparison that takes the modulator's running
+    # code, and the pump waits one comparison more, so that the PFD has paired that one
+    # before it acts: the reset code's comparisons before it see the reference about
+    # 440 ps off the other way (doc/failures.rst 7.11 and 7.12).
+    later, (ref_delay, release) = setup.running_code(folder, header, vdd)
+    logic = setup.waiting_logic(folder, later + 2)
     ref_delay += offset
-    # the pump turns on at the falling edge after the first reference edge past
-    # release, so CYCLES_RUN comparisons and one last cycle fit before stop
-    stop = ref_delay + (CYCLES_RUN + 2) * T_REF
-    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop, 30)
+    # the pump turns on at the falling edge after the comparison it waits for,
+    # so CYCLES_RUN comparisons and one last cycle fit before stop
+    stop = ref_delay + (CYCLES_RUN + 3 + later) * T_REF
+    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop, 30,
+                    logic=logic)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
         raise BenchError(f"the pump never turned on in the transistor cycles ({run.name})")
@@ -649,9 +725,9 @@ def cycle_checks(checks):
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
         if sense == "late" and change >= 0:
             failed.append(f"the control voltage did not fall for a late reference ({label})")
-        # The transistor oscillator is still settling from its start-up over these cycles,
-        # and its drift can outweigh the answer to a 60 ps early reference, so the early
-        # direction is printed and the late-minus-early change gates.
+        # The early run's direction is an own check: an oscillator off the channel by its
+        # residual table error drifts against the 60 ps offset, so the late-minus-early
+        # change gates and the early direction is printed.
         if sense == "early":
             print(f"cycles_{label}_direction = {'right' if change > 0 else 'wrong'}")
         if label == f"{ratio_label(RATIO)}_late":
@@ -849,6 +925,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     transistor_cycles = not (behavioural or options.cp_off or options.no_cycles or options.step_only)
     per_ratio = []
     if transistor_cycles:
+        fine = {}
         for ratio in CYCLE_RATIOS:
             values = lock if ratio == lock["ratio"] else lock_values(blocks, ratio)
             label = ratio_label(ratio)
@@ -856,6 +933,11 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
                 print(f"lock_band_{label} = {values['band']}")
                 print(f"lock_vctrl_{label}_v = {values['vctrl']:.4f}")
                 print(f"gain_word_{label} = {values['gain']}")
+            fine[ratio] = pool.submit(fine_lock, header, netlist, folder / f"fine_{label}", values, vdd)
+        for ratio in CYCLE_RATIOS:
+            values = fine[ratio].result()
+            label = ratio_label(ratio)
+            print(f"transistor_vctrl_{label}_v = {values['vctrl']:.4f}")
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
@@ -870,7 +952,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     # a channel's cycle runs follow as soon as its placement is done.
     locking = None if options.cycles_only else pool.submit(settle, settling, folder, header, vdd,
                                                            options.lock_run)
-    placed = {pool.submit(setup.in_lock, folder, header, vdd): setup for setup in per_ratio}
+    placed = {pool.submit(setup.running_code, folder, header, vdd): setup for setup in per_ratio}
     stepping = (None if options.no_step or options.cycles_only
                 else pool.submit(step, settling, folder, header, vdd))
 

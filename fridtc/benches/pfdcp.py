@@ -28,7 +28,7 @@ FINAL_CYCLES  = 8
 SPUR_CYCLES   = 6
 SAMPLE_RATE   = 50e9
 BANDGAP_L     = 259.3         # res_high_po_1p41 length for 60 kohm at tt
-CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias", "bbpd")
+CELLS         = ("pfd", "cp", "lf", "vco", "coil", "bias", "bbpd", "div23_cml", "outbuf")
 
 # Longer steps are not safe here. At 50 ps the tt ripple came out four times
 # larger, and at 100 ps the code 0 flop threshold moved by about 2.5 ps.

@@ -12,7 +12,7 @@ import numpy as np
 from fridtc import corners, ngspice, tuning
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ("vco", "coil", "div23_cml", "outbuf", "bias")
+CELLS = tuning.CELLS
 
 BANDS           = range(8)
 POINTS          = 5                # control voltages a band, 0.4 V to vdd - 0.4 V
