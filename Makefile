@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
+.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -68,6 +68,12 @@ mmd-sine:
 	$(PYTHON) -m fridtc.benches.mmd_sine --corner ss
 	$(PYTHON) -m fridtc.benches.mmd_sine --corner ff
 	$(PYTHON) -m fridtc.benches.mmd_sine --corner ss --freq 3.4e9
+
+mmd-drive:
+	$(PYTHON) -m fridtc.benches.mmd_sine --corner ss --freq 2.69e9 --amplitude 0.15 --folder build/work/mmd/drive_ss
+
+vco:
+	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.vco --corner $$corner --jobs 4; done
 
 bbpd:
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.bbpd --corner $$corner; done

@@ -27,7 +27,16 @@ ven    en     0      {vdd}
 vb0    b0     0      {bit0*vdd}
 vb1    b1     0      {bit1*vdd}
 vb2    b2     0      {bit2*vdd}
-vctl   vctrl  0      pwl(0 {vdd/2} 1 {vdd/2})
+vctl   vset   0      pwl(0 {vdd/2} 1 {vdd/2})
+
+* ---------------------------------------------------------------- control node
+* The loop filter hangs on vctrl as in the top level, because its C3 sets the
+* node's impedance at the tank's second harmonic, which the varactors drive:
+* an ideal control source read the loop deck's oscillator 100 ppm slow. The
+* 200 Ohm source path lets a control step settle in 0.4 ns, not through R3.
+xlf    vset   vctrl  0       lf
+rset   vset   vctrl  200
+cw_vctrl vctrl 0     10f      $ 100 um, filter to varactors
 
 * ---------------------------------------------------------------- oscillator and coil
 xvco   tp tn vctrl b0 b1 b2 en ib_vco vdd 0 vco

@@ -2,6 +2,7 @@
 # tuning.py : oscillator tuning table, lock point and gain
 # ----------------------------------------------------------------------------
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ from fridtc import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "vco.spice"
-CELLS = ("vco", "coil", "div23_cml", "outbuf", "bias")    # the bench netlist's cells
+CELLS = ("vco", "coil", "div23_cml", "outbuf", "bias", "lf")    # the bench netlist's cells
 
 
 # ---------------------------------------------------------------- simulation
@@ -51,15 +52,17 @@ def band_lines(band, vctrl_points, vdd, step, data):
             f"wrdata {data} v(tp)-v(tn) i(vsup)"]
 
 
-def deck(header, cells, bands, vctrl_points, vdd, step="6p"):
+def deck(header, cells, bands, vctrl_points, vdd, step="6p", options=None):
     """The oscillator bench netlist with a control block for the given points.
 
     step is the longest time step; a closed-loop run takes its lock values from
-    a sweep at its own step, because trapezoidal integration lowers the
-    frequency a little as the step grows (0.2% at 10 ps).
+    a sweep at its own step and options, because trapezoidal integration lowers
+    the frequency a little as the step grows (0.2% at 10 ps), and device bypass
+    raised it by 30 ppm.
     """
     title, netlist = BENCH.read_text().split("\n", 1)
-    lines = [".control"]
+    lines = [f".options {options}"] if options else []
+    lines += [".control"]
     for band in bands:
         lines += band_lines(band, vctrl_points, vdd, step, f"tuning_band{band}.txt")
     lines += [".endc", ".end"]
@@ -113,21 +116,37 @@ def read_band(path, vctrl_points, window=WINDOW):
     return points
 
 
-def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=None):
-    """Every point of every band as read_band gives it, as {band: [point, ...]}."""
+def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=None, jobs=1,
+            options=None):
+    """Every point of every band as read_band gives it, as {band: [point, ...]}.
+
+    With jobs above 1 the bands run as that many ngspice runs side by side,
+    each in its own folder, and usage receives their summed CPU seconds.
+    """
     bands = list(bands)
     vctrl_points = list(vctrl_points)
     if not bands or not vctrl_points:
         raise ValueError("no bands or no control points to sweep")
     folder = Path(folder)
-    ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step), folder, name="tuning",
-                usage=usage)
-    return {band: read_band(folder / f"tuning_band{band}.txt", vctrl_points) for band in bands}
+    if jobs <= 1 or len(bands) == 1:
+        ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step, options), folder,
+                    name="tuning", usage=usage)
+        return {band: read_band(folder / f"tuning_band{band}.txt", vctrl_points) for band in bands}
+    spent = {band: {} for band in bands}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {band: pool.submit(measure, header, cells, folder / f"band{band}", [band],
+                                  vctrl_points, vdd, step, spent[band], 1, options)
+                for band in bands}
+        points = {band: run.result()[band] for band, run in runs.items()}
+    if usage is not None:
+        usage["cpu_s"] = sum(entry["cpu_s"] for entry in spent.values())
+    return points
 
 
-def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p"):
+def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p", jobs=1, options=None):
     """Frequency of every band at every control voltage, as {band: [(vctrl, f_hz), ...]}."""
-    points = measure(header, cells, folder, bands, vctrl_points, vdd, step)
+    points = measure(header, cells, folder, bands, vctrl_points, vdd, step, jobs=jobs,
+                     options=options)
     return {band: [(point["vctrl"], point["frequency"]) for point in rows]
             for band, rows in points.items()}
 

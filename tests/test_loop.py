@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from fridtc import cosim, modulator
+from fridtc.benches import loop
 from fridtc.benches.loop import (BenchError, code_at, count_errors, cycle_frequency, fitted_cells, moduli,
                                  tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
@@ -157,3 +158,29 @@ def test_code_at_reads_the_word_on_the_pins(tmp_path):
         code_at(tmp_path, 4e-9, 1.8)
     with pytest.raises(OSError):
         code_at(tmp_path / "missing", 1e-9, 1.8)
+
+
+# ---------------------------------------------------------------- fine lock sweep
+def test_fine_lock_reads_the_channel_off_the_fine_points(monkeypatch):
+    from fridtc import tuning
+    asked = {}
+
+    def sweep(header, cells, folder, bands, points, vdd, step, options):
+        asked.update(bands=list(bands), points=list(points))
+        return {bands[0]: [(v, 3.03e9 + 120e6 * (v - 0.72) + 80e6 * (v - 0.72) ** 2) for v in points]}
+
+    monkeypatch.setattr(tuning, "sweep", sweep)
+    values = dict(band=3, vctrl=0.70, ratio=30.3, kvco=110e6)
+    fine = loop.fine_lock("", "", "unused", values, 1.8)
+    assert asked == dict(bands=[3], points=[0.65, 0.70, 0.75])
+    frequency = 3.03e9 + 120e6 * (fine["vctrl"] - 0.72) + 80e6 * (fine["vctrl"] - 0.72) ** 2
+    assert frequency == pytest.approx(3.03e9, rel=20e-6)
+    assert {key: fine[key] for key in ("band", "ratio", "kvco")} == dict(band=3, ratio=30.3, kvco=110e6)
+
+
+def test_fine_lock_extrapolates_past_its_points(monkeypatch):
+    from fridtc import tuning
+    monkeypatch.setattr(tuning, "sweep", lambda header, cells, folder, bands, points, vdd, step, options:
+                        {bands[0]: [(v, 2.9e9 + 100e6 * v) for v in points]})
+    fine = loop.fine_lock("", "", "unused", dict(band=0, vctrl=1.0, ratio=30.3), 1.8)
+    assert fine["vctrl"] == pytest.approx(1.3)

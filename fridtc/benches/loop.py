@@ -40,7 +40,7 @@ CYCLES_RUN      = 10               # reference cycles of the transistor runs sta
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
 FREQUENCY_MATCH = 2e-4             # own check: loop deck's oscillator against the table at the preset
 CHECK_TAIL      = 2e-9             # a check run goes on this far past the divider edge it pairs
-RUNNING_LOOKAHEAD = 4              # comparisons a check run looks past the first for the running code
+RUNNING_LOOKAHEAD = 3              # comparisons a check run looks past the first for the running code
 FINE_STEP       = 0.05             # control points of the transistor runs' fine sweep, about the lock
 # The transistor runs release the reference and the logic only once the oscillator has
 # settled: the vco bench's held run comes within 20 kHz of its final frequency in at most
@@ -149,15 +149,20 @@ def tie_values(ports, band, cp_on=True):
 
 
 # ---------------------------------------------------------------- block measurements
-def measure_blocks(header, cells, folder, vdd, behavioural, pool):
-    """Tuning table and DTC step at this corner, run side by side."""
+def measure_blocks(header, cells, folder, vdd, behavioural, pool, jobs=JOBS):
+    """Tuning table and DTC step at this corner, run side by side.
+
+    Every later run waits for the table, so its bands take all the jobs but
+    the DTC run's.
+    """
     result = dict(table=None, lsb=1.1e-12)
     tasks = {}
     if "vco" not in behavioural:
         from fridtc import tuning
         points = list(np.round(np.linspace(0.4, vdd - 0.4, 5), 3))
         tasks["table"] = pool.submit(tuning.sweep, header, cells, folder / "tuning", range(8),
-                                     points, vdd, step=f"{T_STEP * 1e12:g}p")
+                                     points, vdd, step=f"{T_STEP * 1e12:g}p",
+                                     jobs=max(1, jobs - 1), options=OPTIONS)
     if "dtc" not in behavioural:
         from fridtc.benches import dtc as dtc_bench
         tasks["delays"] = pool.submit(dtc_bench.delays, folder / "header.spice",
@@ -199,7 +204,8 @@ def fine_lock(header, cells, folder, values, vdd):
     band = values["band"]
     points = [round(min(max(values["vctrl"] + shift * FINE_STEP, 0.05), vdd - 0.05), 4)
               for shift in (-1, 0, 1)]
-    table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p")
+    table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p",
+                         options=OPTIONS)
     curve = tuning.curve(table, band)
     target = values["ratio"] * F_REF
     vctrl = tuning.control_for(curve, target)
@@ -903,7 +909,7 @@ def enable_check(folder, vdd):
 
 def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs, pool):
     """Every run of the bench at one corner; returns the reasons it failed."""
-    blocks = measure_blocks(header, netlist, folder, vdd, behavioural, pool)
+    blocks = measure_blocks(header, netlist, folder, vdd, behavioural, pool, options.jobs)
     lock = lock_values(blocks, options.ratio)
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")

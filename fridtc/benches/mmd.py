@@ -14,7 +14,7 @@ from fridtc.benches import pfdcp
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
-CELLS = ("vco", "coil", "bias", "div23_cml", "cml2cmos", "div23_tspc", "outbuf")
+CELLS = ("vco", "coil", "bias", "div23_cml", "cml2cmos", "div23_tspc", "outbuf", "lf")
 
 F_REF = 100e6
 RATIOS = (29.7, 30.3)
