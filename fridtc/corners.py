@@ -43,6 +43,23 @@ def header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def bench_environment(options, bench, cells):
+    """Corner, supply, run folder, header and cells of a command bench.
+
+    Under signoff they come from its environment; a design run takes the
+    corner and folder from its options and the cells from spice/.
+    """
+    if "SIGNOFF_DIR" in os.environ:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    corner = options.corner
+    folder = Path(options.folder or ROOT / "build" / "work" / bench / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in cells)
+    return corner, corners()[corner]["vdd"], folder, header(corner), netlist
+
+
 def write_header(name, folder):
     path = Path(folder) / f"header_{name}.spice"
     path.write_text(header(name))

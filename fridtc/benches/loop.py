@@ -391,17 +391,7 @@ def cycle_frequency(osc_edges, ref_edges):
 
 
 def environment(options):
-    """Corner, supply and run folder from signoff, or made here for a design run."""
-    if "SIGNOFF_DIR" in os.environ:
-        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    corner = options.corner
-    folder = Path(options.folder or ROOT / "build" / "work" / "loop" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    present = [SPICE / f"{name}.spice" for name in CELLS if (SPICE / f"{name}.spice").exists()]
-    netlist = "\n".join(path.read_text() for path in present)
-    return corner, corners.corners()[corner]["vdd"], folder, corners.header(corner), netlist
+    return corners.bench_environment(options, "loop", CELLS)
 
 
 def logic_params(lock, cp_on, ratio_step=None):
@@ -575,7 +565,7 @@ class Setup:
         if compared.size < 2 + span:
             raise BenchError(f"{self.name}: the check run ended before the first comparison")
         if self.kind == "transistor":
-            self.frequency_error(tank, compared[1], tag)
+            self.frequency_error(run, tank, compared[1], tag)
         index, code, div_edge = None, None, None
         for shift in ([later] if later is not None else range(span + 1)):
             due = compared[1 + shift] + delay
@@ -599,17 +589,30 @@ class Setup:
         print(f"check_{self.name}{tag}_shift_ps = {(placed[0] - ref_delay) * 1e12:.1f}")
         return index, placed
 
-    def frequency_error(self, tank, source_edge, tag):
-        """Loop deck's oscillator against the tuning table, over the cycle before the pump's
-        first comparison, printed with its own check."""
+    def frequency_error(self, run, tank, source_edge, tag):
+        """Loop deck's oscillator over the cycle before the pump's first comparison, against
+        the channel and against the table at the control voltage it then has.
+
+        With the pump held off the control node drifts from its preset as the
+        oscillator's start moves the varactors' charge, so the own check takes
+        the table at the mean control voltage of the same cycle.
+        """
         target = self.lock["ratio"] * F_REF
         window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
         if window.size < 3:
             raise BenchError(f"{self.name}: no oscillator edges before the first comparison")
-        miss = (window.size - 1) / (window[-1] - window[0]) / target - 1
-        inside = abs(miss) <= FREQUENCY_MATCH
-        print(f"check_{self.name}{tag}_frequency_error_ppm = {miss * 1e6:.1f}")
-        print(f"check_{self.name}{tag}_frequency_check = {'met' if inside else 'unmet'} "
+        measured = (window.size - 1) / (window[-1] - window[0])
+        control = ngspice.read_wrdata(run / "vctrl.txt")
+        inside = (control[0] >= window[0]) & (control[0] <= window[-1])
+        vctrl = float(np.trapezoid(control[1][inside], control[0][inside])
+                      / (control[0][inside][-1] - control[0][inside][0]))
+        drift = vctrl - self.lock["vctrl"]
+        difference = measured / (target + self.lock["kvco"] * drift) - 1
+        met = abs(difference) <= FREQUENCY_MATCH
+        print(f"check_{self.name}{tag}_frequency_error_ppm = {(measured / target - 1) * 1e6:.1f}")
+        print(f"check_{self.name}{tag}_vctrl_drift_mv = {drift * 1e3:.2f}")
+        print(f"check_{self.name}{tag}_table_difference_ppm = {difference * 1e6:.1f}")
+        print(f"check_{self.name}{tag}_table_check = {'met' if met else 'unmet'} "
               f"(own check within {FREQUENCY_MATCH * 1e6:.0f} ppm, listed in signoff/pending "
               f"when unmet)")
 

@@ -254,15 +254,7 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
 
 # ---------------------------------------------------------------- runs
 def environment(options):
-    if "SIGNOFF_DIR" in os.environ:
-        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    corner = options.corner
-    folder = Path(options.folder or ROOT / "build" / "work" / "mmd" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join((SPICE / f"{name}.spice").read_text() for name in CELLS)
-    return corner, corners.corners()[corner]["vdd"], folder, corners.header(corner), netlist
+    return corners.bench_environment(options, "mmd", CELLS)
 
 
 def sequence_run(folder, header, cells, vdd, ratio, tmax, intervals):

@@ -2,16 +2,13 @@
 # vco.py : oscillator tuning, settling, control step and swing
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from fridtc import corners, ngspice, tuning
 
-ROOT = Path(__file__).resolve().parents[2]
 CELLS = tuning.CELLS
 
 BANDS           = range(8)
@@ -40,18 +37,6 @@ JOBS            = 4
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment(options):
-    """Corner, supply, folder, header and cells from signoff, or made here for a design run."""
-    if "SIGNOFF_DIR" in os.environ:
-        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    corner = options.corner
-    folder = Path(options.folder or ROOT / "build" / "work" / "vco" / corner).resolve()
-    netlist = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in CELLS)
-    return corner, corners.corners()[corner]["vdd"], folder, corners.header(corner), netlist
 
 
 # ---------------------------------------------------------------- held run and control step
@@ -126,8 +111,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder of a design run outside signoff")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs side by side")
     options = parser.parse_args(argv)
-    corner, vdd, folder, header, cells = environment(options)
-    folder.mkdir(parents=True, exist_ok=True)
+    corner, vdd, folder, header, cells = corners.bench_environment(options, "vco", CELLS)
     volts = list(np.round(np.linspace(0.4, vdd - 0.4, POINTS), 4))
 
     # one staircase run a band, and the held run, side by side
