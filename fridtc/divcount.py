@@ -75,6 +75,26 @@ def worst_spread(groups):
 
 
 # ---------------------------------------------------------------- tank-driven counts
+def between_clock_edges(edges, clock):
+    """Output edges moved by one common shift to halfway between clock edges.
+
+    Each output edge follows a clock edge by the divider's delay. Where that
+    delay is close to whole clock periods, an edge lands on either side of a
+    clock edge by a picosecond, and counting between the edges as they are
+    moves one cycle from interval to interval.
+    """
+    import numpy
+    clock = numpy.asarray(clock, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    index = numpy.searchsorted(clock, edges) - 1
+    if clock.size < 2 or index.min() < 0:
+        raise MeasureError("the clock does not cover the output edges")
+    period = numpy.median(numpy.diff(clock))
+    phase = (edges - clock[index]) / period
+    mean = (numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * phase))) / (2 * numpy.pi)) % 1
+    return list(edges + (0.5 - mean) * period)
+
+
 def cycles_between(edges, clock):
     """Rising clock edges in each interval (first, second] of the output edges."""
     if len(edges) < 2:

@@ -177,3 +177,13 @@ def test_window_margins_skip_outside_events_and_need_one_inside():
         divcount.window_margins([3.0], [0.0, 1.0])
     with pytest.raises(divcount.MeasureError):
         divcount.window_margins([0.5], [])
+
+
+def test_edges_on_clock_edges_count_after_centring():
+    clock = [k * PERIOD for k in range(200)]
+    # every output edge lands within 0.2 ps of a clock edge, on alternating sides
+    edges = [(10 + 30 * k) * PERIOD + (0.2e-12 if k % 2 else -0.2e-12) for k in range(5)]
+    assert divcount.cycles_between(edges, clock) != [30, 30, 30, 30]
+    centred = divcount.between_clock_edges(edges, clock)
+    assert divcount.cycles_between(centred, clock) == [30, 30, 30, 30]
+    assert all(abs(c - e) <= PERIOD / 2 + 1e-15 for c, e in zip(centred, edges))

@@ -187,7 +187,7 @@ def counts(time, probe, vdd, ratio, intervals=INTERVALS):
         raise BenchError(f"only {len(edges)} output edges after the warm-up")
     edges = edges[:intervals + 2]
 
-    cycles = divcount.cycles_between(edges[1:], tank)
+    cycles = divcount.cycles_between(divcount.between_clock_edges(edges[1:], tank), tank)
     words = divcount.words_before(edges[1:-1], time, [probe[f"p{bit}"] for bit in range(4)],
                                   half, WORD_LEAD)
     moduli = [16 + word for word in words]
