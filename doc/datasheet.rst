@@ -118,8 +118,8 @@ cells are unchanged since the first cut, and their rows come from its runs.
      - Bench
    * - vco, coil
      - 20
-     - 2.798 to 3.271 GHz over 8 bands, step 1.62% or more, 109 MHz/V at mid-band, 5.2 mW,
-       1.33 V smallest differential swing
+     - 2.812 to 3.302 GHz over 8 bands, step 1.66% or more, 121 MHz/V at mid-band, settled
+       within 20 kHz 41.3 ns after start, 1.22 V smallest differential swing (section 4.1)
      - vco
    * - outbuf
      - 16
@@ -161,6 +161,80 @@ cells are unchanged since the first cut, and their rows come from its runs.
        lock point
      - pfdcp
 
+4.1 Oscillator
+~~~~~~~~~~~~~~
+
+The vco bench (fridtc/benches/vco.py) loads the tank as the loop deck does: the first divider
+cell dividing by two, the output buffer with its wire and a capacitor for its inv_8 load, and
+the bias cell fed by the bandgap current. The loop filter hangs on the control node, whose
+impedance at the tank's second harmonic moves the frequency, and a 200 Ohm path from the
+control source lets each step settle in 0.4 ns. One transient a band walks the control voltage from
+0.4 V to VDD - 0.4 V in five steps. The first point is held 40 ns and each later one 30 ns, and
+each is read over the last 8 ns of its hold. A held run on band 3 at VDD / 2 gives the settling
+time (every later 10 ns window within 20 kHz of the final frequency), and a 20 mV step up at
+150 ns and back down at 230 ns gives the step response. The slow part of a step is the change
+from one reference cycle after the step (a 10 ns window from 10 ns on) to the end of the hold,
+as a share of the whole change. The bench fails unless every point keeps its swing through its
+window (within 0.5%) above the divider's smallest drive, 0.30 V differential peak, on which the
+divider counted right at ss and 2.69 GHz (``mmd_sine`` design run with 0.15 V a side). The
+next table gives the figures of vco bench design runs at commit 4e8d095 (schematic). The
+coil's Q is that of the coil alone at 3.03 GHz (AC design runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lowest and highest frequency (GHz)
+     - 2.812, 3.302
+     - 2.665, 3.157
+     - 2.949, 3.451
+   * - band overlap (% of a step), smallest step (%)
+     - 72.6, 1.66
+     - 53.4, 1.81
+     - 91.5, 1.58
+   * - gain at mid-band, band 3 (MHz/V)
+     - 121.2
+     - 135.2
+     - 114.4
+   * - settling time, band 3 at VDD / 2 (ns)
+     - 41.3
+     - 42.3
+     - 31.0
+   * - 20 mV step up and down (MHz)
+     - 2.540, -2.541
+     - 3.090, -3.090
+     - 2.345, -2.346
+   * - slow part of the step, up and down (%, own check below 2)
+     - 0.98, 0.94
+     - 1.34, 1.30
+     - 0.63, 0.63
+   * - smallest swing over all points, and band 3 at VDD / 2 (V, differential peak)
+     - 1.220, 1.357
+     - 0.418, 0.712
+     - 1.696, 1.753
+   * - staircase against the held run, band 3 at VDD / 2 (kHz)
+     - -74
+     - -181
+     - -31
+   * - coil Q at 3.03 GHz
+     - 10.99
+     - 8.18
+     - 14.53
+   * - supply power with divider cell, buffer and bias (mW)
+     - 11.5
+     - 9.2
+     - 13.8
+   * - bench CPU time (s)
+     - 308
+     - 236
+     - 270
+
+The smallest swing is that of band 7, at 0.4 V at tt and ss and at mid-rail at ff. The staircase reads a little
+low because the slow part of each 0.25 V step has not quite ended in its window.
+
 5. Results over corners
 -----------------------
 
@@ -180,22 +254,22 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - Run
    * - Lowest frequency (GHz)
      - at most 2.96
-     - 2.798
-     - 2.666
-     - 2.943
-     - vco bench
+     - 2.812
+     - 2.665
+     - 2.949
+     - vco bench design runs at commit 4e8d095 (section 4.1)
    * - Highest frequency (GHz)
      - at least 3.10
-     - 3.271
-     - 3.120
-     - 3.431
-     - vco bench
+     - 3.302
+     - 3.157
+     - 3.451
+     - vco bench design runs at commit 4e8d095
    * - Band overlap (% of a step)
      - at least 20
-     - 63.6
-     - 39.8
-     - 87.4
-     - vco bench
+     - 72.6
+     - 53.4
+     - 91.5
+     - vco bench design runs at commit 4e8d095
    * - Divider count errors, 40 intervals of 29/30 and 30/31
      - 0
      - 0
@@ -335,11 +409,17 @@ divider's one-cycle word latency, and every other block is transistors. The tank
 the output buffer is left out of these runs, so the lock error is read at the fitted
 oscillator's edges. Ten reference cycles with every block as transistors, lo_p through the
 output buffer, run at R = 30.3 and at R = 29.7 (where the 29/30 toggle changes two divider
-bits), each with the reference 60 ps late and again 60 ps early. Before them the preset is
-moved until the oscillator in the loop deck runs within 200 ppm of the channel at the first
-comparison, because its loads and start-up differ from the oscillator bench (doc/failures.rst
-7.9). The bench fails when a run can't be read, when the start error is below 300 ps, when the
-mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the
+bits), each with the reference 60 ps late and again 60 ps early. These transistor runs take
+their control voltage from a fine sweep of the lock band, three points 50 mV apart about the
+table's lock point, because the table is linear between points 0.25 V apart where the band
+bends. They release the reference and the logic only after 45 ns (OSC_SETTLE), the longest
+settling time of the vco bench (section 4.1). The check run prints the loop deck's oscillator
+over the cycle before the pump's first comparison against the channel and against the table at
+the control voltage of that cycle (own check within 200 ppm), and reads the code that each
+comparison latches. The cycle runs are placed on the first comparison that takes the
+modulator's running code, and their pump turns on one comparison later, so that the PFD has
+paired that one first (doc/failures.rst 7.11). The bench fails when a run can't be read, when
+the start error is below 300 ps, when the mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the
 divider miscounts, when the control voltage does not fall for the late reference or does not
 fall further for the late reference than for the early one, and when up and down pump currents
 differ by more than 5% 20 ns after cp_en rises. The results are given in the next table.
@@ -403,11 +483,63 @@ model is fitted at the corner on the bench's own five-point tuning table (doc/fa
 7.12). The transistor cycles end after their ten comparisons, so their control voltage changes
 are smaller than those of earlier runs, which went on for about two cycles more.
 
-In the transistor cycles the pump's first comparison takes the modulator's reset code and the
-next one the running code, whose DTC delay moves the reference about 440 ps late, so the control
-voltage falls in the early runs too (doc/failures.rst 7.11). The early run's direction is
-printed and listed as unmet in signoff/pending; the late-minus-early change, in which that step
-is common, shows the loop's correction of the right sign. The step run now starts on the
+In the clean-clone run of the table the cycle runs were still placed on the reset code's
+comparison, so the running code's DTC delay moved the reference about 440 ps late from the
+second comparison on and the control voltage fell in the early runs too (doc/failures.rst
+7.11). Placed on the first running-code comparison, the cycles-only design run at commit
+4e8d095 at tt started at -63.3 and +56.7 ps (30.3, late and early) and -61.5 and +58.5 ps
+(29.7), and its control voltage moved -18.4 and +1.6 mV and -11.7 and +7.4 mV, with no count
+error and 14.34 mW. Its check runs read the oscillator -217.0 and -101.6 ppm off the channel,
+and -4.7 and +30.5 ppm off the table at the control voltage of the checked cycle, which drifts
+by -5.4 and -3.4 mV from the preset while the pump is held off. The next table gives these
+figures at every corner (cycles-only design runs, tt at commit 4e8d095 with its table
+difference recomputed by the method of commit 39eaf29, ss and ff at commit 39eaf29).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30.3 and 29.7
+     - tt
+     - ss
+     - ff
+   * - first running-code comparison after release
+     - second, second
+     - second, second
+     - second, second
+   * - control drift from the preset at the check (mV)
+     - -5.4, -3.4
+     - -12.6, -20.2
+     - -0.4, +4.8
+   * - oscillator against the channel (ppm)
+     - -217.0, -101.6
+     - -810.0, -1176.9
+     - +20.6, +180.0
+   * - oscillator against the table at that control voltage (ppm, own check within 200)
+     - -4.7, +30.5
+     - -151.3, -119.0
+     - +32.8, +27.9
+   * - control voltage change, late runs (mV)
+     - -18.4, -11.7
+     - -18.2, -18.6
+     - -14.4, -17.3
+   * - control voltage change, early runs (mV)
+     - +1.6, +7.4
+     - +0.9, +0.6
+     - +4.9, +3.1
+   * - divider count errors in the four runs
+     - 0
+     - 0
+     - 0
+   * - power over the last five cycles, 30.3 late (mW)
+     - 14.34
+     - 11.82
+     - 17.07
+   * - bench CPU and wall time (min; tt three runs side by side, ss and ff two)
+     - 46.2, 22.4
+     - 41.0, 21.9
+     - 40.6, 22.0
+
+The step run now starts on the
 running code: the bench's logic wrapper turns the pump on only after the PFD has paired the
 first comparison on the running code, which is placed in lock (doc/failures.rst 7.12).
 
@@ -498,9 +630,15 @@ configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
    * - logic
      - 41 cases
      - 11.8 (four cases side by side, the two longest first, 4 minutes of wall time)
-   * - outbuf, vco, reset
-     - 24, 3, 1
+   * - outbuf, reset
+     - 24, 1
      - under 1 a run
+
+The oscillator bench has changed since that run (section 4.1). Its design runs at commit
+4e8d095 took 308, 236 and 270 CPU-s at tt, ss and ff, against under 1 CPU-minute a corner for
+its earlier form, and every bench that sweeps the oscillator's tuning (loop, model, pfdcp and
+mmd) now runs it on the real tank loads with settled points, at about 23 CPU-s a band for five
+points at tt.
 
 
 9. Open items

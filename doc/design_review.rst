@@ -236,6 +236,51 @@ serious (R-12 to R-14 concern the DTC layout and come with it).
      - rtl/fridtc_modulator.sv and tests/test_rtl.py; its timing is closed by
        the flow, which is not built yet.
 
+The review of the calibrated loop ran the oscillator alone and read its
+netlists and benches. Its findings on the oscillator and its bench are
+listed in the next table; the others are taken up with the loop model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Fault
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-16
+     - Held at 0.9 V the frequency still fell 1.16 MHz from 20 to 230 ns,
+       and a 20 mV step rose a further 11% over 200 ns: the varactor gates
+       settled through 28 kOhm and a 10 kOhm divider.
+     - 1 kOhm gate resistors from a 0.28 kOhm divider with a MIM
+       decoupling capacitor, band-switch bias at 20 kOhm
+       (doc/failures.rst 1.5, 1.6); tuning read once settled; transistor
+       loop runs released after OSC_SETTLE.
+     - vco bench: settling_ns and the control step's slow part
+       (step_slow_pct, own check below 2%) at every corner; the loop
+       bench's check runs (frequency error at the first comparison).
+   * - R-19
+     - The bench read a dead oscillator's start-up kick, and the coil had no
+       temperature coefficient.
+     - Staircase tuning read after settling; the bench fails unless every
+       point keeps its swing through its window and stays above the
+       divider's smallest drive; coil resistances at +0.38 %/K
+       (doc/failures.rst 1.7, 1.9).
+     - vco bench at every corner (swing_v, swing_start_v, divider_drive_v,
+       exit status); tests/test_tuning.py on a dying synthetic tank; mmd
+       bench at ss on the new tank (divider_count).
+   * - R-24
+     - The bench's stand-in load capacitors put the loop deck's oscillator
+       2518, 922 and 3548 ppm off the table at tt, ss and ff.
+     - The first divider cell, the output buffer and the bias cell on the
+       bench's tank and the loop filter on its control node
+       (doc/failures.rst 1.8); the transistor runs' presets from a fine
+       sweep of the lock band at the loop deck's solver options; the preset
+       corrections dropped (7.9).
+     - vco rows at every corner; the loop bench's check runs
+       (check_*_table_difference_ppm with its own check within 200 ppm,
+       beside the frequency error against the channel).
+
 4. Runs outside CI
 ------------------
 

@@ -32,6 +32,69 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    control block, which repeated the warnings of 1.1. The sweep scripts end
    with quit; the sign-off deck does not need it.
 
+1.5 Varactor gates settled for hundreds of nanoseconds
+   Each varactor gate was AC coupled through 1.8 pF and biased through
+   28 kOhm from a divider of about 10 kOhm. The tank's swing through the
+   varactor moves the gate's mean, and a control step first divides across
+   the coupling capacitor, so both settled through those resistors: held at
+   0.9 V (band 3, tt, on the real loads of 1.7) the frequency still rose
+   2.8 MHz from 7 to 142 ns after start. Fix: 1 kOhm gate resistors from a
+   0.28 kOhm divider with a 3.2 pF MIM capacitor on its tap. A 20 mV step
+   now leaves at most 0.98, 1.34 and 0.63% of its answer for after the
+   first reference cycle at tt, ss and ff (vco bench design runs at commit
+   4e8d095).
+
+1.6 Slow drift from the band-switch bias
+   With the gates fixed, the held frequency still fell about 60 kHz between
+   45 and 150 ns at tt and ff, with a time constant near 50 ns. The tank's
+   swing moves the mean of each band-switch node through its junctions, and
+   that node settled through its 93 kOhm bias resistor. Fix: 20 kOhm, which
+   costs 0.3% of swing. The oscillator now settles within 20 kHz in 41.3,
+   42.3 and 31.0 ns at tt, ss and ff (vco bench), against 102 ns before.
+   The tail mirror's diode was also given four times its current, so that
+   its node follows the swing in about 3 ns. That change alone left the
+   settling time unchanged.
+
+1.7 Tuning read from a dying start-up kick
+   The bench read every point 5 to 10 ns after a fresh start, so with the
+   tail mirror off it still read 3.067 and 2.686 GHz from the decaying kick.
+   Fix: one transient a band walks the control voltage up a staircase (40 ns
+   for the first point, 30 ns for each later one) and reads each point over
+   the last 8 ns of its hold. The bench fails unless the swing at the end of
+   that window is within 0.5% of, or above, the swing at its start and above
+   the divider's smallest drive (0.30 V differential peak, a ``mmd_sine``
+   design run at ss and 2.69 GHz with 0.15 V a side, every interval counted
+   right). With the tail mirror off (en low) a design run of the bench now
+   fails at every point, with 0.2 mV of swing. With 20 ns holds the
+   staircase read band 3 at mid-rail 300 kHz below the settled held run at
+   tt, and 70 kHz below with 30 ns.
+
+1.8 Tuning table on stand-in loads
+   The bench loaded the tank with capacitors for the divider and the buffer,
+   and at the table's lock voltage the loop deck's oscillator ran 2518, 922
+   and 3548 ppm fast at tt, ss and ff. Fix: the bench hangs the first
+   divider cell, the output buffer and the bias cell with its bandgap
+   current on the tank, as the loop deck does. The buffer's inv_8 loads stay
+   capacitors, which moved the frequency by 14 ppm in a design run.
+   The loop bench's check runs then still found its oscillator 249 and 299
+   ppm fast at R = 30.3 and 29.7 (tt). Three causes were found in held
+   design runs at 0.7157 V: the loop filter's C3 on the control node, which
+   the varactors drive at the tank's second harmonic (100 ppm), the loop
+   deck's device bypass (30 ppm) and the divider's level converter on the
+   CML cell's outputs (14 ppm). The 5-point table's straight lines between
+   points 0.25 V apart had also put the presets 250 to 410 ppm off before a
+   fine sweep of the lock band replaced them. Fix: the bench hangs the lf
+   cell on the control node, with a 200 Ohm source path so that a step
+   settles in 0.4 ns, and the loop bench sweeps its tables with its own
+   solver options.
+
+1.9 Coil Q the same at every temperature
+   The coil's resistances had no temperature coefficient. They now carry
+   the +0.38 %/K of the winding's metal about 27 C, which gives the coil
+   alone a Q of 10.99, 8.18 and 14.53 at 3.03 GHz at tt, ss and ff (AC
+   design runs). The smallest swing, band 7 at ss, is 0.418 V differential
+   peak (vco bench), and the divider bench counts right at ss on that tank.
+
 2. Output buffer
 ----------------
 
@@ -248,6 +311,15 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    5 ns reference period moved code 63 by 0.25 ps. Fix: the flop runs keep
    20 ps steps and the 10 ns reference period.
 
+5.15 Interval counts moved by one with the output edge on a tank crossing
+   On the tank of 1.5 to 1.9 at ss the divider's output edge fell within
+   about 1% of a tank period of a tank crossing, on either side from one
+   edge to the next, so the bench counted 30 30 29 29 31 for 29 30 30 29
+   30 at R = 29.7: 8 errors in 40 intervals with the right total. Fix: the
+   bench counts between the output edges moved by one common shift to
+   halfway between tank crossings (divcount.between_clock_edges). The same
+   run's waveforms then count every interval right at 29.7 and 30.3.
+
 6. Loop logic in the simulator
 ------------------------------
 
@@ -343,6 +415,20 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    run measures the oscillator's frequency before the first comparison, and
    the preset moves by that error over the table's gain until the error is
    below 200 ppm (at most two corrections).
+   These corrections are gone. The table now comes from the tank's own
+   loads (1.8), the transistor runs take their control voltage from a fine
+   sweep of the lock band, and their reference is released once the
+   oscillator has settled (OSC_SETTLE, 45 ns). With the pump held off the
+   control node still drifts from its preset as the oscillator's start moves
+   the varactors' charge (-5.4 and -3.4 mV at R = 30.3 and 29.7 at tt over
+   the checked cycle), so the check run reads -217.0 and -101.6 ppm against
+   the channel, and -4.7 and +30.5 ppm against the table at the control
+   voltage it has (cycles-only design run at commit 4e8d095 at tt, the
+   second figure recomputed from its check runs with the bench's method of
+   commit 39eaf29). At ss the drift was -12.6 and -20.2 mV, the error
+   against the channel -810.0 and -1176.9 ppm and against the table -151.3
+   and -119.0 ppm; at ff +20.6 and +180.0 ppm against the channel and +32.8
+   and +27.9 ppm against the table (design runs at commit 39eaf29).
 
 7.10 Modulator reset word changed the run placement
    The rewritten modulator resets div_p to 14 (divide by 30) and the code to
@@ -356,7 +442,7 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    intervals on the reset word ahead of the sequence.
 
 
-7.11 Control voltage falls in the early-reference cycle runs (open)
+7.11 Control voltage falls in the early-reference cycle runs
    With the preset corrected to within 66 ppm at the first comparison (7.9)
    and the first error placed at -60.1 and +59.8 ps, the control voltage
    still fell in both 30.3 runs at tt (-101.5 mV late, -85.5 mV early), and
@@ -378,6 +464,24 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    sign-off runs have passed at every corner; the placement on the running
    code needs the index of that comparison read from the check run's codes.
    Counts stayed right (0 errors) and power unchanged (13.69 mW at tt).
+   Third attempt, kept: the check run reads the code that each comparison
+   latches, the cycle runs are placed on the first that takes the running
+   code, and their pump turns on one comparison later (PUMP_WAIT of the
+   bench wrapper, now three bits wide), so that the PFD has paired the
+   placed comparison before the pump acts, as in the step run of 7.12. With
+   the settled oscillator of 7.9 the first running-code comparison was the
+   second after release at both channels at tt, the runs started at -63.3
+   and +56.7 ps (30.3) and -61.5 and +58.5 ps (29.7), and the control
+   voltage moved -18.4 and +1.6 mV at 30.3 and -11.7 and +7.4 mV at 29.7
+   (late and early), so the early runs rise. Counts stayed right and the
+   power was 14.34 mW (cycles-only design run at commit 4e8d095). At ss and
+   ff (design runs at commit 39eaf29) the early runs rose too: +0.9 and
+   +0.6 mV at ss, +4.9 and +3.1 mV at ff (30.3 and 29.7), against -18.2
+   and -18.6 mV and -14.4 and -17.3 mV for the late runs, with no count
+   error. At ss the control node had drifted -12.6 and -20.2 mV from its
+   preset by the first comparison (7.9), so the oscillator started 810 and
+   1177 ppm slow and the divider error grew to +108 to +239 ps over the
+   ten cycles.
 
 7.12 Frequency-step comparison took the reset code's kick (open)
    The step run's pump first compared on the modulator's reset code, whose

@@ -34,9 +34,9 @@ fractional spur is an estimate.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 2.96 | 2.798 | 2.666 | 2.943 | vco bench, schematic |
-| Highest frequency (GHz) | at least 3.10 | 3.271 | 3.120 | 3.431 | vco bench, schematic |
-| Band overlap (% of a step) | at least 20 | 63.6 | 39.8 | 87.4 | vco bench, schematic |
+| Lowest frequency (GHz) | at most 2.96 | 2.812 | 2.665 | 2.949 | vco bench design runs at commit 4e8d095, schematic |
+| Highest frequency (GHz) | at least 3.10 | 3.302 | 3.157 | 3.451 | vco bench design runs at commit 4e8d095, schematic |
+| Band overlap (% of a step) | at least 20 | 72.6 | 53.4 | 91.5 | vco bench design runs at commit 4e8d095, schematic |
 | Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
 | Reference spur (dBc) | at most -42 | -97.75 | -95.12 | -95.21 | pfdcp bench, schematic |
 | Skew trim left once centred (ps) | at least 4 | 9.12 | 8.40 | 12.98 | pfdcp bench, schematic |
@@ -90,8 +90,9 @@ list and the time of every bench):
 Other design runs are make targets: `loop-tt` (the closed-loop bench at tt, about 100
 CPU-minutes), `plot-model-lock` (its settling run beside the model), `model-cases` (block runs
 that rewrite the model's parameters in tests/cases), `logic` and `reset` (the logic's benches),
-`mmd`, `mmd-half` and `mmd-sine` (divider benches), `pfdcp` and `bbpd` (pump and flop),
-`loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
+`mmd`, `mmd-half`, `mmd-sine` and `mmd-drive` (divider benches, the last on the divider's
+smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd` (pump and
+flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
 block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes),
 `model-cal-sweep` (band search and gain calibration over 141 channels at every corner),
 `sizing` and `cosim`.
@@ -102,7 +103,7 @@ block as transistors), `model-dtc-check` (the fitted DTC table against all 512 c
 |---|---|
 | spice/ | one subcircuit a file: the twelve leaf cells, `mmd` and the analog top `fridtc` |
 | rtl/ | loop logic, its d_cosim wrapper for the loop deck, and its Icarus benches (rtl/tb) |
-| benches/ | ngspice decks of the vco and outbuf benches, the cosimulation smoke deck, and bench-only cells (benches/behav) |
+| benches/ | the oscillator bench's netlist, the outbuf bench's deck, the cosimulation smoke deck, and bench-only cells (benches/behav) |
 | fridtc/ | sizing sweeps, command benches (fridtc/benches), the model, its fit and logic reference, measurements |
 | tests/ | pytest tests, the model parameters (tests/cases, generated) and the planted faults (tests/faults) |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
