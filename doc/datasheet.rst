@@ -637,8 +637,13 @@ configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
 The oscillator bench has changed since that run (section 4.1). Its design runs at commit
 4e8d095 took 308, 236 and 270 CPU-s at tt, ss and ff, against under 1 CPU-minute a corner for
 its earlier form, and every bench that sweeps the oscillator's tuning (loop, model, pfdcp and
-mmd) now runs it on the real tank loads with settled points, at about 23 CPU-s a band for five
-points at tt.
+mmd) now runs it on the real tank loads with settled points: the loop bench's five-point table
+took 174 CPU-s at tt (design run at commit 71e43fd), against about 15 before. The loop bench's
+transistor runs start 45 ns later and its cycle runs last one comparison longer, while two of
+its three check runs a channel are gone: its cycles-only design runs took 46.2, 41.0 and 40.6
+CPU-minutes at tt, ss and ff (section 6). No clean-clone run has been made since, so the whole
+run's CPU time is not measured; adding up the design runs and the longer sweeps of the model
+and pfdcp benches gives an estimate of about 90 CPU-minutes more than the 473 of the table.
 
 
 9. Open items

@@ -318,7 +318,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    30 at R = 29.7: 8 errors in 40 intervals with the right total. Fix: the
    bench counts between the output edges moved by one common shift to
    halfway between tank crossings (divcount.between_clock_edges). The same
-   run's waveforms then count every interval right at 29.7 and 30.3.
+   run's waveforms then count every interval right at 29.7 and 30.3, and so
+   does a rerun of the divider bench at ss at commit b447580 (return margins
+   167.4 and 152.2 ps, 716 CPU-s).
 
 6. Loop logic in the simulator
 ------------------------------

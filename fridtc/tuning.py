@@ -143,9 +143,10 @@ def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=No
     return points
 
 
-def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p", jobs=1, options=None):
+def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p", jobs=1, options=None,
+          usage=None):
     """Frequency of every band at every control voltage, as {band: [(vctrl, f_hz), ...]}."""
-    points = measure(header, cells, folder, bands, vctrl_points, vdd, step, jobs=jobs,
+    points = measure(header, cells, folder, bands, vctrl_points, vdd, step, usage=usage, jobs=jobs,
                      options=options)
     return {band: [(point["vctrl"], point["frequency"]) for point in rows]
             for band, rows in points.items()}

@@ -165,7 +165,8 @@ def test_fine_lock_reads_the_channel_off_the_fine_points(monkeypatch):
     from fridtc import tuning
     asked = {}
 
-    def sweep(header, cells, folder, bands, points, vdd, step, options):
+    def sweep(header, cells, folder, bands, points, vdd, step, options, usage):
+        usage["cpu_s"] = 12.5
         asked.update(bands=list(bands), points=list(points))
         return {bands[0]: [(v, 3.03e9 + 120e6 * (v - 0.72) + 80e6 * (v - 0.72) ** 2) for v in points]}
 
@@ -176,11 +177,12 @@ def test_fine_lock_reads_the_channel_off_the_fine_points(monkeypatch):
     frequency = 3.03e9 + 120e6 * (fine["vctrl"] - 0.72) + 80e6 * (fine["vctrl"] - 0.72) ** 2
     assert frequency == pytest.approx(3.03e9, rel=20e-6)
     assert {key: fine[key] for key in ("band", "ratio", "kvco")} == dict(band=3, ratio=30.3, kvco=110e6)
+    assert fine["fine_cpu_s"] == 12.5
 
 
 def test_fine_lock_extrapolates_past_its_points(monkeypatch):
     from fridtc import tuning
-    monkeypatch.setattr(tuning, "sweep", lambda header, cells, folder, bands, points, vdd, step, options:
+    monkeypatch.setattr(tuning, "sweep", lambda header, cells, folder, bands, points, vdd, step, options, usage:
                         {bands[0]: [(v, 2.9e9 + 100e6 * v) for v in points]})
     fine = loop.fine_lock("", "", "unused", dict(band=0, vctrl=1.0, ratio=30.3), 1.8)
     assert fine["vctrl"] == pytest.approx(1.3)

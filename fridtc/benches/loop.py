@@ -160,9 +160,11 @@ def measure_blocks(header, cells, folder, vdd, behavioural, pool, jobs=JOBS):
     if "vco" not in behavioural:
         from fridtc import tuning
         points = list(np.round(np.linspace(0.4, vdd - 0.4, 5), 3))
+        result["table_usage"] = {}
         tasks["table"] = pool.submit(tuning.sweep, header, cells, folder / "tuning", range(8),
                                      points, vdd, step=f"{T_STEP * 1e12:g}p",
-                                     jobs=max(1, jobs - 1), options=OPTIONS)
+                                     jobs=max(1, jobs - 1), options=OPTIONS,
+                                     usage=result["table_usage"])
     if "dtc" not in behavioural:
         from fridtc.benches import dtc as dtc_bench
         tasks["delays"] = pool.submit(dtc_bench.delays, folder / "header.spice",
@@ -204,15 +206,16 @@ def fine_lock(header, cells, folder, values, vdd):
     band = values["band"]
     points = [round(min(max(values["vctrl"] + shift * FINE_STEP, 0.05), vdd - 0.05), 4)
               for shift in (-1, 0, 1)]
+    usage = {}
     table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p",
-                         options=OPTIONS)
+                         options=OPTIONS, usage=usage)
     curve = tuning.curve(table, band)
     target = values["ratio"] * F_REF
     vctrl = tuning.control_for(curve, target)
     if vctrl is None:
         (v0, f0), (v1, f1) = curve[0], curve[-1]
         vctrl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    return dict(values, vctrl=vctrl)
+    return dict(values, vctrl=vctrl, fine_cpu_s=usage.get("cpu_s", 0.0))
 
 
 def fitted_cells(table, band, vdd):
@@ -919,6 +922,8 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
     print(f"dtc_lsb_ps = {lock['lsb'] * 1e12:.4f}")
     print(f"gain_word = {lock['gain']}")
+    if "cpu_s" in blocks.get("table_usage", {}):
+        print(f"tuning_cpu_s = {blocks['table_usage']['cpu_s']:.1f}")
 
     # set-ups: the settling run's, then the transistor cycles' at each channel
     cp_on = not options.cp_off
@@ -947,6 +952,7 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             values = fine[ratio].result()
             label = ratio_label(ratio)
             print(f"transistor_vctrl_{label}_v = {values['vctrl']:.4f}")
+            print(f"fine_{label}_cpu_s = {values['fine_cpu_s']:.1f}")
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
 
