@@ -418,7 +418,7 @@ over the cycle before the pump's first comparison against the channel and agains
 the control voltage of that cycle (own check within 200 ppm), and reads the code that each
 comparison latches. The cycle runs are placed on the first comparison that takes the
 modulator's running code, and their pump turns on one comparison later, so that the PFD has
-paired that one first (doc/failures.rst 7.11). The bench fails when a run can't be read, when
+paired that one first (Design failures, 7.11). The bench fails when a run can't be read, when
 the start error is below 300 ps, when the mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the
 divider miscounts, when the control voltage does not fall for the late reference or does not
 fall further for the late reference than for the early one, and when up and down pump currents
@@ -485,7 +485,7 @@ are smaller than those of earlier runs, which went on for about two cycles more.
 
 In the clean-clone run of the table the cycle runs were still placed on the reset code's
 comparison, so the running code's DTC delay moved the reference about 440 ps late from the
-second comparison on and the control voltage fell in the early runs too (doc/failures.rst
+second comparison on and the control voltage fell in the early runs too (Design failures,
 7.11). Placed on the first running-code comparison, the cycles-only design run at commit
 4e8d095 at tt started at -63.3 and +56.7 ps (30.3, late and early) and -61.5 and +58.5 ps
 (29.7), and its control voltage moved -18.4 and +1.6 mV and -11.7 and +7.4 mV, with no count
@@ -638,7 +638,7 @@ The oscillator bench has changed since that run (section 4.1). Its design runs a
 4e8d095 took 308, 236 and 270 CPU-s at tt, ss and ff, against under 1 CPU-minute a corner for
 its earlier form, and every bench that sweeps the oscillator's tuning (loop, model, pfdcp and
 mmd) now runs it on the real tank loads with settled points: the loop bench's five-point table
-took 174 CPU-s at tt (design run at commit 71e43fd), against about 15 before. The loop bench's
+took 174 CPU-s at tt (design run at commit ded6e07), against about 15 before. The loop bench's
 transistor runs start 45 ns later and its cycle runs last one comparison longer, while two of
 its three check runs a channel are gone: its cycles-only design runs took 46.2, 41.0 and 40.6
 CPU-minutes at tt, ss and ff (section 6). No clean-clone run has been made since, so the whole

@@ -254,7 +254,7 @@ listed in the next table; the others are taken up with the loop model.
        settled through 28 kOhm and a 10 kOhm divider.
      - 1 kOhm gate resistors from a 0.28 kOhm divider with a MIM
        decoupling capacitor, band-switch bias at 20 kOhm
-       (doc/failures.rst 1.5, 1.6); tuning read once settled; transistor
+       (Design failures, 1.5 and 1.6); tuning read once settled; transistor
        loop runs released after OSC_SETTLE.
      - vco bench: settling_ns and the control step's slow part
        (step_slow_pct, own check below 2%) at every corner; the loop
@@ -265,7 +265,7 @@ listed in the next table; the others are taken up with the loop model.
      - Staircase tuning read after settling; the bench fails unless every
        point keeps its swing through its window and stays above the
        divider's smallest drive; coil resistances at +0.38 %/K
-       (doc/failures.rst 1.7, 1.9).
+       (Design failures, 1.7 and 1.9).
      - vco bench at every corner (swing_v, swing_start_v, divider_drive_v,
        exit status); tests/test_tuning.py on a dying synthetic tank; mmd
        bench at ss on the new tank (divider_count).
@@ -274,7 +274,7 @@ listed in the next table; the others are taken up with the loop model.
        2518, 922 and 3548 ppm off the table at tt, ss and ff.
      - The first divider cell, the output buffer and the bias cell on the
        bench's tank and the loop filter on its control node
-       (doc/failures.rst 1.8); the transistor runs' presets from a fine
+       (Design failures, 1.8); the transistor runs' presets from a fine
        sweep of the lock band at the loop deck's solver options; the preset
        corrections dropped (7.9).
      - vco rows at every corner; the loop bench's check runs
