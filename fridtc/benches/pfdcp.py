@@ -487,7 +487,7 @@ def oscillator(header, cells, folder, vdd, vco):
     folder = Path(folder) / "tuning"
     points = np.linspace(0.4, vdd - 0.4, 6)
     table = tuning.sweep(include(header, folder, "header.spice"), include(cells, folder, "cells.spice"),
-                         folder, range(8), points, vdd)
+                         folder, range(8), points, vdd, jobs=2)
     band, vlock = tuning.lock_point(table, LOCK_GHZ * 1e9)
     return tuning.gain(table, band, vlock), vlock, band
 
