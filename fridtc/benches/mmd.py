@@ -14,7 +14,7 @@ from fridtc.benches import pfdcp
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
-CELLS = ("vco", "coil", "bias", "div23_cml", "cml2cmos", "div23_tspc")
+CELLS = ("vco", "coil", "bias", "div23_cml", "cml2cmos", "div23_tspc", "outbuf", "lf")
 
 F_REF = 100e6
 RATIOS = (29.7, 30.3)
@@ -187,7 +187,7 @@ def counts(time, probe, vdd, ratio, intervals=INTERVALS):
         raise BenchError(f"only {len(edges)} output edges after the warm-up")
     edges = edges[:intervals + 2]
 
-    cycles = divcount.cycles_between(edges[1:], tank)
+    cycles = divcount.cycles_between(divcount.between_clock_edges(edges[1:], tank), tank)
     words = divcount.words_before(edges[1:-1], time, [probe[f"p{bit}"] for bit in range(4)],
                                   half, WORD_LEAD)
     moduli = [16 + word for word in words]
@@ -254,15 +254,7 @@ def measure(time, probe, vdd, ratio, intervals=INTERVALS):
 
 # ---------------------------------------------------------------- runs
 def environment(options):
-    if "SIGNOFF_DIR" in os.environ:
-        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    corner = options.corner
-    folder = Path(options.folder or ROOT / "build" / "work" / "mmd" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join((SPICE / f"{name}.spice").read_text() for name in CELLS)
-    return corner, corners.corners()[corner]["vdd"], folder, corners.header(corner), netlist
+    return corners.bench_environment(options, "mmd", CELLS)
 
 
 def sequence_run(folder, header, cells, vdd, ratio, tmax, intervals):
