@@ -18,13 +18,15 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", minutes=30, usage=None, nice=0):
+def run(deck, folder, name="run", usage=None, nice=0):
     """Run one deck in its own folder, one thread, and return (figures, log text).
 
     usage, a dict, receives the run's own CPU seconds under cpu_s, which
     holds apart from other runs going on at the same time. nice above 0
     lowers the run's scheduling priority, so that a longer run beside it
-    keeps its core.
+    keeps its core. A run has no wall-clock limit, because its length is
+    set by the deck's stop time and a loaded machine only stretches it; the
+    sign-off bench's own time-out bounds the whole bench.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -38,16 +40,7 @@ def run(deck, folder, name="run", minutes=30, usage=None, nice=0):
             command = ["nice", "-n", str(nice), *command]
         child = subprocess.Popen(command, cwd=folder, stdout=output,
                                  stderr=subprocess.STDOUT, text=True)
-        deadline = time.monotonic() + minutes * 60
-        while True:
-            pid, status, spent = os.wait4(child.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                child.kill()
-                child.wait()
-                raise SimulationError(f"{path}: no result within {minutes} minutes")
-            time.sleep(0.2)
+        _, status, spent = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
     if usage is not None:
         usage["cpu_s"] = spent.ru_utime + spent.ru_stime

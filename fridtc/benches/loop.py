@@ -478,10 +478,10 @@ class Runs:
     def __init__(self):
         self.cpu = {}
 
-    def simulate(self, name, folder, text, minutes, nice=0):
+    def simulate(self, name, folder, text, nice=0):
         self.cpu[name] = None
         usage = {}
-        ngspice.run(text, folder / name, name, minutes=minutes, usage=usage, nice=nice)
+        ngspice.run(text, folder / name, name, usage=usage, nice=nice)
         self.cpu[name] = usage["cpu_s"]
         return folder / name
 
@@ -549,7 +549,7 @@ class Setup:
         self.running = None
         self.waiting = {}
 
-    def run(self, label, folder, header, vdd, ref_delay, release, stop, minutes, step_at=None,
+    def run(self, label, folder, header, vdd, ref_delay, release, stop, step_at=None,
             ties=None, held=False, live=False, nice=SIDE_NICE, logic=None):
         """One run of this set-up, below the settling run's priority unless nice is 0."""
         name = f"{label}_{self.name}"
@@ -560,7 +560,7 @@ class Setup:
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
-        return self.runs.simulate(name, folder, text, minutes, nice)
+        return self.runs.simulate(name, folder, text, nice)
 
     def pairing(self, folder, header, vdd, nice=SIDE_NICE):
         """Divider phase and DTC path delay from a short run with the logic in reset.
@@ -575,7 +575,7 @@ class Setup:
 
     def _pairing(self, folder, header, vdd, nice):
         settle = OSC_SETTLE if self.kind == "transistor" else 0.0
-        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, 10, nice=nice)
+        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
         usable = div[div + START_ERROR - delay > settle + 2.5e-9]
@@ -627,7 +627,7 @@ class Setup:
         # The check pairs the reference edge 2 + span cycles after ref_delay with the
         # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
         stop = ref_delay + (2 + span) * T_REF + delay + CHECK_TAIL
-        run = self.run(f"check{tag}", folder, header, vdd, ref_delay, release, stop, 20,
+        run = self.run(f"check{tag}", folder, header, vdd, ref_delay, release, stop,
                        held=True, nice=nice)
         source, ref_d, div, _, tank = edges(run, vdd)
         # the pump turns on at the falling edge after the first rising one past release
@@ -709,7 +709,7 @@ def settle(setup, folder, header, vdd, stop):
     """Lock run from the start error: start error, lock error, final mean error, run folder."""
     ref_delay, release = setup.in_lock(folder, header, vdd, nice=0)
     ref_delay += START_ERROR
-    run = setup.run("lock", folder, header, vdd, ref_delay, release, stop, 80, nice=0)
+    run = setup.run("lock", folder, header, vdd, ref_delay, release, stop, nice=0)
     source, ref_d, div, pump_on, _ = edges(run, vdd)
     # with the pump held off, the error is taken where the pump would have started
     on = pump_on[0] if pump_on.size else release + 3 * T_REF
@@ -732,7 +732,7 @@ def step(setup, folder, header, vdd):
     """
     ref_delay, release = setup.in_lock(folder, header, vdd, later=1)
     step_at = ref_delay + STEP_AT
-    run = setup.run("step", folder, header, vdd, ref_delay, release, STEP_RUN, 60,
+    run = setup.run("step", folder, header, vdd, ref_delay, release, STEP_RUN,
                     step_at=step_at, live=True)
     source, ref_d, div, _, _ = edges(run, vdd)
     errors = lockmeas.pair_errors(ref_d, div)
@@ -765,7 +765,7 @@ def cycles(setup, folder, header, vdd, offset, sense):
     # the pump turns on at the falling edge after the comparison it waits for,
     # so CYCLES_RUN comparisons and one last cycle fit before stop
     stop = ref_delay + (CYCLES_RUN + 3 + later) * T_REF
-    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop, 30,
+    run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop,
                     logic=logic)
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:

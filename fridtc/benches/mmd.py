@@ -266,7 +266,7 @@ def sequence_run(folder, header, cells, vdd, ratio, tmax, intervals):
     stop = WARMUP + (intervals + 2.5) / F_REF
     # relative, because ngspice lowers the case of an absolute path in a model line
     text = deck(header, cells, vdd, os.path.relpath(vvp, run / "sequence"), band, vctrl, stop, tmax)
-    ngspice.run(text, run / "sequence", "sequence", minutes=60)
+    ngspice.run(text, run / "sequence", "sequence")
     time, probe = waves(run / "sequence")
     result = measure(time, probe, vdd, ratio, intervals)
     result.update(band=band, vctrl=vctrl)
