@@ -704,11 +704,12 @@ relock).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit 1491b5e is given in the
-next table, with the wall time of a run while eight ran at once. Command benches report the CPU
-time of their ngspice runs and child processes; decks report the elapsed time of their
-single-thread run. The whole run took 71 minutes (4271 s): 62 minutes of specification checks,
-in which the loop bench started 24 minutes in, and 8 minutes of fault checks. The DTC's own
+The CPU time of each bench in the clean-clone sign-off run of commit 90916b5 is given in the
+next table. Command benches report the CPU time of their ngspice runs and child processes;
+decks report the elapsed time of their single-thread run. Sign-off starts the benches in the
+order of the locked rows, so the loop bench started first at every corner and ran beside the
+others. The whole run took 61 minutes (3676 s), of which the specification checks took 47 minutes (2795 s).
+The benches used 367 CPU-minutes, against 473 in the run of commit 1491b5e. The DTC's own
 configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
 
 .. list-table::
@@ -719,37 +720,28 @@ configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
      - CPU minutes
    * - loop
      - 3 corners
-     - 273 (85 to 94 a corner, 37 to 39 minutes of wall time with four runs side by side)
-   * - mmd
-     - 3 corners
-     - 63 (21 a corner, two runs side by side, 20 to 21 minutes of wall time)
+     - 206 (66 to 72 a corner, 45 to 47 minutes of wall time with four runs side by side)
    * - model
      - 3 corners
-     - 54 (17 to 19 a corner, 16 to 17 minutes of wall time)
-   * - dtc
-     - 3 corners and 8 samples
-     - 39 (2.9 to 5.1 a run)
+     - 45 (14 to 16 a corner)
+   * - mmd
+     - 3 corners
+     - 43 (13 to 15 a corner)
    * - pfdcp
      - 3 corners
-     - 24 (8 a corner, 6 to 7 minutes of wall time)
+     - 25 (8 to 9 a corner)
+   * - dtc
+     - 3 corners and 8 samples
+     - 20
+   * - vco
+     - 3 corners
+     - 12 (3.6 to 4.3 a corner)
    * - logic
      - 41 cases
-     - 11.8 (four cases side by side, the two longest first, 4 minutes of wall time)
+     - 9.9
    * - outbuf, reset
      - 24, 1
-     - under 1 a run
-
-The oscillator bench has changed since that run (section 4.1). Its design runs at commit
-4e8d095 took 308, 236 and 270 CPU-s at tt, ss and ff, against under 1 CPU-minute a corner for
-its earlier form, and every bench that sweeps the oscillator's tuning (loop, model, pfdcp and
-mmd) now runs it on the real tank loads with settled points: the loop bench's five-point table
-took 174 CPU-s at tt (design run at commit ded6e07), against about 15 before. The loop bench's
-transistor runs start 45 ns later and its cycle runs last one comparison longer, while two of
-its three check runs a channel are gone: its cycles-only design runs took 46.2, 41.0 and 40.6
-CPU-minutes at tt, ss and ff (section 6). No clean-clone run has been made since, so the whole
-run's CPU time is not measured; adding up the design runs and the longer sweeps of the model
-and pfdcp benches gives an estimate of about 90 CPU-minutes more than the 473 of the table.
-
+     - 5.6, under 0.1
 
 9. Open items
 -------------

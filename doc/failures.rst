@@ -548,7 +548,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    is already 0.59 MHz below the channel where the model's is 0.28 MHz
    below, and both fall for about four cycles, because the run is placed at
    zero error, about 30 ps short of the lock point of both. The largest
-   difference, 0.53 MHz, comes 17 cycles in. Open at ss.
+   difference, 0.53 MHz, comes 17 cycles in. The clean-clone sign-off run
+   of commit 90916b5 gave 13.77, 26.33 and 12.60%. Open at ss.
 
 7.13 Fitted divider's ideal edge moved the loop's lock point
    The fitted divider drove div from the logic's bridge, an 80 ps ramp
@@ -738,7 +739,11 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    settled skew trim moved between 31 and 32 on nearly every wrap, so four
    quiet wraps in a row never came. On tests/cases/model_tt.json, whose lock
    skew differs by 0.014 ps, the same channel settled after 1 048 592 cycles
-   (-56.10 dBc).
+   (-56.10 dBc). With the model of this release (the settled oscillator, the
+   filter's node loads and C3 at 0.7 pF) every tt channel settled in the
+   clean-clone sign-off run of commit 90916b5, which gave -47.64, -39.01 and
+   -48.86 dBc at tt, ss and ff, so the row is met at every corner. Nothing in
+   the LMS changed, so the settling test's fragility stays as described.
 
 9.8 Gain calibration failed on three ss channels
    R = 29.755, 30.364 and 30.400 locked at 0.55 to 0.59 V at ss, where the
@@ -857,3 +862,16 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    are the next step; the benches before the loop bench (about 170
    CPU-minutes) set its start. Still over 60 minutes, so ci_time stays
    pending.
+
+10.2 Loop bench's transistor pre-runs stopped by a wall-clock limit
+   With the locked rows now in the order of the longest bench first,
+   sign-off started the loop bench at every corner at once, beside the
+   model, divider and DTC benches, and the machine carried 15 to 18 runnable
+   processes on its eight cores. The transistor pre-runs of both channels
+   ran at nice 5 and reached only 43 of their 75 ns in ten minutes of wall
+   time, the limit that fridtc.ngspice.run put on them, so they were killed
+   and the loop bench failed at every corner while its settling and step
+   runs went on (clean-clone run of commit 474976f, ended there 25
+   minutes in). Fix: no simulator run has a wall-clock limit. A run's length
+   is set by its deck's stop time, and a loaded machine only stretches it;
+   the sign-off bench's own time-out still bounds each bench.

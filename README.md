@@ -34,34 +34,34 @@ fractional spur is an estimate.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 2.96 | 2.812 | 2.665 | 2.949 | vco bench design runs at commit 4e8d095, schematic |
-| Highest frequency (GHz) | at least 3.10 | 3.302 | 3.157 | 3.451 | vco bench design runs at commit 4e8d095, schematic |
-| Band overlap (% of a step) | at least 20 | 72.6 | 53.4 | 91.5 | vco bench design runs at commit 4e8d095, schematic |
+| Lowest frequency (GHz) | at most 2.96 | 2.812 | 2.665 | 2.949 | vco bench, schematic, on the tank's real loads once settled |
+| Highest frequency (GHz) | at least 3.10 | 3.303 | 3.157 | 3.452 | vco bench, schematic |
+| Band overlap (% of a step) | at least 20 | 72.9 | 53.5 | 92.1 | vco bench, schematic |
 | Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
-| Reference spur (dBc) | at most -42 | -97.75 | -95.12 | -95.21 | pfdcp bench, schematic |
-| Skew trim left once centred (ps) | at least 4 | 9.12 | 8.40 | 12.98 | pfdcp bench, schematic |
+| Reference spur (dBc) | at most -42 | -93.63 | -90.64 | -95.52 | pfdcp bench, schematic |
+| Skew trim left once centred (ps) | at least 4 | 7.34 | 9.90 | 11.95 | pfdcp bench, schematic, PFD driven by equal inverters (doc/failures.rst 4.14) |
 | DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
 | DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
-| Duty cycle (%, 8 samples) | 45 to 55 | 50.36 to 50.97 | 50.47 to 51.29 | 48.73 to 49.09 | outbuf bench, schematic |
-| Lock error (ps) | at most 20 | 7.78 | 4.01 | 4.23 | loop bench settling run, design runs as the phase step, schematic |
-| Power (mW) | at most 90 | 13.66 | | | loop bench transistor cycles, schematic |
-| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.926 | 1.076 | 0.883 | model bench `--loop-only` on the cases of commit 4b3b4d9, model (design run) |
-| Phase margin (degrees) | at least 55 | 59.88 | 56.66 | 59.38 | as the bandwidth |
-| Fractional spur (dBc) | at most -36 | not met (1 channel not settled) | -41.28 | -49.27 | model bench, estimate |
+| Duty cycle (%, 8 samples) | 45 to 55 | 50.17 to 50.79 | 50.21 to 51.36 | 48.88 to 49.18 | outbuf bench, schematic |
+| Lock error (ps) | at most 20 | 8.06 | 3.84 | 4.63 | loop bench settling run, schematic |
+| Power (mW) | at most 90 | 14.34 | | | loop bench transistor cycles, schematic |
+| Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
+| Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
+| Fractional spur (dBc) | at most -36 | -47.64 | -39.01 | -48.86 | model bench, estimate |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 3.63 | 4.76 | 5.90 | loop bench design runs without the transistor cycles, model and schematic (doc/failures.rst 7.13 to 7.15) |
-| Model against transistors, frequency step (%) | at most 20 | 14.12 | 26.65, not met | 14.38 | as the phase step (doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 4.00 | 4.78 | 5.46 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 13.77 | 26.33, not met | 12.60 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit 1491b5e on this machine (8 cores, empty HOME); the runs
-of commits 54a2b61 and 13df65c gave the same figure on every row. It ended SIGNOFF OPEN on both
-configurations, with every failure on the pending list and the three planted faults caught. It
-took 71 minutes (4271 s), over the 60-minute target (signoff/pending): sign-off's specification
-checks took 62 minutes, of which the loop bench ran 37 to 39 minutes from 24 minutes in, and
-its fault checks 8 minutes. The benches used 473 CPU-minutes, the loop bench 273 of them (85 to
-94 a corner). The runs of commits 54a2b61 and 13df65c took 85 and 81 minutes.
+The clean-clone run is that of commit 90916b5 on this machine (8 cores, empty HOME). It took
+61 minutes (3676 s): sign-off's specification checks took 47 minutes (2795 s), with the loop bench
+started first at every corner and running 45 to 47 minutes, and the benches used 367
+CPU-minutes, the loop bench 206 of them. Every failure but one was on the pending list:
+sign-off failed the pending row of the fractional spur, because the row was met at every corner
+in that run. The row was then taken off the list (the commit after it), and the whole run was not
+repeated. The three planted faults were caught, in 14 minutes (846 s) of fault checks.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
