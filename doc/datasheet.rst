@@ -240,7 +240,7 @@ low because the slow part of each 0.25 V step has not quite ended in its window.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit 54a2b61) unless the last column says
+sign-off run of this release (``make check`` at commit 90916b5) unless the last column says
 otherwise. Block and loop rows are schematic figures; the model rows are model figures with parameters fitted to
 schematic block runs at the same corner, and the fractional spur is an estimate.
 
@@ -258,19 +258,19 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - 2.812
      - 2.665
      - 2.949
-     - vco bench design runs at commit 4e8d095 (section 4.1)
+     - vco bench, on the tank's real loads once settled (section 4.1)
    * - Highest frequency (GHz)
      - at least 3.10
-     - 3.302
+     - 3.303
      - 3.157
-     - 3.451
-     - vco bench design runs at commit 4e8d095
+     - 3.452
+     - vco bench
    * - Band overlap (% of a step)
      - at least 20
-     - 72.6
-     - 53.4
-     - 91.5
-     - vco bench design runs at commit 4e8d095
+     - 72.9
+     - 53.5
+     - 92.1
+     - vco bench
    * - Divider count errors, 40 intervals of 29/30 and 30/31
      - 0
      - 0
@@ -279,16 +279,16 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - mmd bench
    * - Reference spur (dBc)
      - at most -42
-     - -97.75
-     - -95.12
-     - -95.21
+     - -93.63
+     - -90.64
+     - -95.52
      - pfdcp bench
    * - Skew trim left once centred (ps)
      - at least 4
-     - 9.12
-     - 8.40
-     - 12.98
-     - pfdcp bench
+     - 7.34
+     - 9.90
+     - 11.95
+     - pfdcp bench, PFD driven by equal inverters (doc/failures.rst 4.14)
    * - DTC range (ps)
      - at least 360
      - 662.5
@@ -303,30 +303,28 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - dtc bench
    * - Duty cycle, 8 mismatch samples (%)
      - 45 to 55
-     - 50.36 to 50.97
-     - 50.47 to 51.29
-     - 48.73 to 49.09
+     - 50.17 to 50.79
+     - 50.21 to 51.36
+     - 48.88 to 49.18
      - outbuf bench
    * - Loop bandwidth, worst channel (MHz)
      - 0.8 to 1.2
-     - 0.926
-     - 1.076
-     - 0.883
-     - model bench ``--loop-only`` on the corner cases of commit 4b3b4d9, with the filter's
-       node loads and C3 = 0.7 pF (design runs; doc/failures.rst 9.8, 9.9)
+     - 0.912
+     - 1.097
+     - 0.888
+     - model bench, with the filter's node loads and C3 = 0.7 pF (doc/failures.rst 9.8, 9.9)
    * - Phase margin, worst channel (degrees)
      - at least 55
-     - 59.88
-     - 56.66
-     - 59.38
+     - 59.87
+     - 56.74
+     - 59.39
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - none (1 of 30 channels not settled; -46.52 on the others)
-     - -41.28
-     - -49.27
-     - model bench, with the near-integer tracking of doc/failures.rst 9.7; not met at tt
-       (signoff/pending)
+     - -47.64
+     - -39.01
+     - -48.86
+     - model bench, every channel settled (doc/failures.rst 9.7)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built
@@ -335,30 +333,28 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
    * - Lock error, settling run (ps)
      - at most 20
-     - 7.78
-     - 4.01
-     - 4.23
-     - loop bench, fitted oscillator and divider, design runs as the phase step
+     - 8.06
+     - 3.84
+     - 4.63
+     - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
      - at most 90
-     - 13.66
-     - 11.41
-     - 16.40
+     - 14.34
+     -
+     -
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 3.63
-     - 4.76
-     - 5.90
-     - loop bench against the model, design runs without the transistor cycles after the
-       fitted-cell repairs (section 6; doc/failures.rst 7.13 to 7.15)
+     - 4.00
+     - 4.78
+     - 5.46
+     - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 14.12
-     - 26.65
-     - 14.38
-     - as the phase step, step run started on the running code (doc/failures.rst 7.12); not
-       met at ss (signoff/pending)
+     - 13.77
+     - 26.33
+     - 12.60
+     - loop bench against the model, step run started on the running code (doc/failures.rst 7.12); not met at ss (signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 41
