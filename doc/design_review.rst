@@ -253,13 +253,16 @@ came from a later review of the model against the transistor runs.
        edge moved the PFD's lock point by 21 to 66 ps (doc/failures.rst
        7.13), and the fitted oscillator's straight segments gave the loop
        105 and 114 MHz/V where the model's curve gives 110 (7.14). The
-       chip's own drivers of the PFD inputs move its lock point from the
-       pump bench's by up to 25 ps; the loop bench's model now takes the
-       lock point on those drivers (7.15). The flop's threshold moves by
-       less, which the flop rows do not see yet (4.14, open).
+       DTC's output inverter, half the divider's output stage, gave the two
+       PFD inputs different edges, which moved the lock point 25 ps from the
+       pump bench's and the flop's threshold by less. The inverter is now the
+       divider's size, the flop's trim replica moved to code 15, and the pump
+       bench, the model's fit and the loop bench's model read the lock point
+       and the flop on the chip's drivers (4.14, 7.15).
      - loop bench at every corner (loop_gain_ratio, lock_end_offset_ps
-       against model_end_offset_ps); tests/test_loop.py; pfd_input_edges in
-       signoff/pending.
+       against model_end_offset_ps); pfdcp bench at every corner
+       (bb_trim_margin on the chip's drivers); tests/test_loop.py and
+       tests/test_pfdcp.py (chip_drivers).
 
 The review of the calibrated loop ran the oscillator alone and read its
 netlists and benches. Its findings on the oscillator and its bench are

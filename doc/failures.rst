@@ -226,8 +226,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    balances at a skew of about 1.1 ns (-63.9 dBc); design runs of the
    patched copy with `signoff sim`.
 
-4.14 Pump bench's lock point taken on edges unlike the chip's (open)
-   The pump bench drives both PFD inputs through equal kit inverters, whose
+4.14 Pump bench's lock point taken on edges unlike the chip's
+   The pump bench drove both PFD inputs through equal kit inverters, whose
    edges rise in about 200 ps (20 to 80%) under the PFD and flop loads. In
    the chip ref_d comes from the DTC's output inverter and div from the
    divider's output stage (about 100 ps). Lock-point searches with the
@@ -236,16 +236,33 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    +26.5, +27.6 and +5.3 ps at tt, ss and ff, against +2.2, +2.1 and +3.1 ps
    on the bench's inverters, and the flop's threshold at trim 32 at +14.9,
    +20.4 and +6.1 ps against +2.6, +1.9 and +3.6 ps. The lock point then
-   sits 11.6 and 7.2 ps above the flop's mid-trim threshold at tt and ss,
-   where the trim reaches 10.0 and 9.1 ps above it on the bench, so at tt
-   the skew loop could not centre the flop and at ss about 2 ps of trim
-   would be left against the 4 ps of bb_trim_margin. A DTC output inverter of the divider's size (w = 2 and 4 against 1
-   and 2) gave +7.8 ps for the lock point and +2.4 ps for the threshold at
-   tt (design runs). The loop bench's model now takes its lock point with
-   the settling run's drivers (7.15). The DTC is not changed, and the pump
-   bench's rows, the model bench's lock point and the flop's thresholds
-   still come from the bench's inverters (signoff/pending,
-   pfd_input_edges).
+   sat 11.6 and 7.2 ps above the flop's mid-trim threshold at tt and ss,
+   where the trim reached 10.0 and 9.1 ps above it, so at tt the skew loop
+   could not have centred the flop.
+   Cause: the DTC's output inverter (1 and 2 um) was half the divider's
+   output stage (2 and 4 um), so the two inputs reached the PFD and the
+   flop with different edges, and each receiver switches at its own point
+   on an edge.
+   Fix: the DTC's output inverter is the divider's output stage's size, and
+   the pump bench, the model's fit and the loop bench's model all read the
+   lock point and the flop's thresholds on the chip's drivers
+   (``fridtc.benches.pfdcp.chip_drivers``), in one skew measured at the PFD
+   pins. Design runs at a control voltage of 0.9 V with the pump bench's
+   functions: with the divider's size the lock point and the mid-trim
+   threshold came out at +1.5 and +1.1 ps at tt, +2.6 and +2.1 at ss and
+   +1.0 and +1.9 at ff (+5.4 and +4.1 at tt with the DTC at code 511). An
+   output inverter twice that size gave -7.3 and -5.4 ps at tt, and a dummy
+   clock buffer on ref_d, to match the one on div, +2.2 and +1.6 ps; neither
+   was kept.
+   The pump bench then gave 3.58 ps of bb_trim_margin at tt (design run),
+   because at the bench's lock voltage of 0.69 V the lock point sits at
+   +6.3 ps. Searched on the chip's drivers from 0.4 to 1.3 V (design runs),
+   the lock point falls from +14.4 to +1.3 ps at tt, from +12.9 to +1.3 ps
+   at ss and from +9.1 to +0.6 ps at ff, most of it below 0.85 V. Fix: the
+   trim replica on the flop's divider branch went from code 22 to code 15,
+   which moves the trim's middle about 2 ps later: 5.15 ps of margin at tt
+   (pump bench, design run), and 8.14 and 5.63 ps at ss and ff at their
+   lock voltages (design runs with the bench's functions).
 
 5. Divider and bang-bang flop
 ----------------------------
@@ -549,7 +566,11 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    below, and both fall for about four cycles, because the run is placed at
    zero error, about 30 ps short of the lock point of both. The largest
    difference, 0.53 MHz, comes 17 cycles in. The clean-clone sign-off run
-   of commit 90916b5 gave 13.77, 26.33 and 12.60%. Open at ss.
+   of commit 90916b5 gave 13.77, 26.33 and 12.60%. With the DTC's output
+   inverter at the divider's size (4.14) the lock point sits within a few
+   ps of zero skew at the PFD pins, where the step run is placed: the ss
+   loop bench (design run) started the step 5.7 ps off and gave 23.75%.
+   Open at ss.
 
 7.13 Fitted divider's ideal edge moved the loop's lock point
    The fitted divider drove div from the logic's bridge, an 80 ps ramp

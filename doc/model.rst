@@ -129,9 +129,10 @@ The phase margin falls by 1.8 degrees at 1 MHz from that delay.
 ``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
 from the same corner parameters and the preset state of the transistor run (band, icp_trim,
 vctrl, gain word in DTC steps per period, bb_trim). The loop bench fits those parameters on its
-own five-point tuning table, and searches the pump's lock point with the PFD driven as in its
-settling run (the DTC on the reference, the divider's output stage on div), because those edges
-move the lock point by up to 25 ps from the pump bench's inverters (doc/failures.rst 4.14).
+own five-point tuning table. Every fit, here and in the model bench, reads the pump's lock point
+and the flop's thresholds with the PFD driven as in the chip (the DTC on the reference, the
+divider's output stage on div), in one skew measured at the PFD pins, because other drivers
+moved the lock point by up to 66 ps (doc/failures.rst 4.14, 7.13).
 
 .. list-table::
    :header-rows: 1

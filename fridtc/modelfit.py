@@ -105,17 +105,22 @@ def lock_band(table):
                              LOCK_RATIO * F_REF)
 
 
-def pump_lock_point(header, cells, folder, vdd, table, drivers=None):
-    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width.
+def pin_delay(header, cells, folder, vdd, table):
+    """Deck lines of the chip's PFD drivers, and the divider source delay that aligns the pins.
 
-    With drivers, the PFD inputs are driven by those lines in place of the
-    pump bench's inverters, and the skew is the one at the PFD pins.
+    The pump's lock point and the flop's thresholds are both read on these
+    drivers with this delay, so they share one skew: divider minus reference
+    at the PFD pins (doc/failures.rst 4.14).
     """
+    drivers = pfdcp.chip_drivers(cells)
+    _, vlock = lock_band(table)
+    return drivers, -pfdcp.pin_skew(header, cells, Path(folder), vdd, vlock, drivers)
+
+
+def pump_lock_point(header, cells, folder, vdd, table, drivers, delay):
+    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
     folder = Path(folder)
     band, vlock = lock_band(table)
-    delay = 0.0
-    if drivers is not None:
-        delay = -pfdcp.pin_skew(header, cells, folder / "pins", vdd, vlock, drivers)
     skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band,
                                              drivers=drivers, delay=delay)
     if not balanced:
@@ -124,7 +129,7 @@ def pump_lock_point(header, cells, folder, vdd, table, drivers=None):
                               drivers=drivers, delay=delay)
     return {"lock_skew_s": float(skew), "reset_pulse_s": float(reset),
             "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock),
-            "drivers": "bench" if drivers is None else "given"}
+            "pin_delay_s": float(-delay)}
 
 
 # ---------------------------------------------------------------- DTC
@@ -178,11 +183,11 @@ def dtc_table(header, cells, folder, vdd, codes=None):
 
 
 # ---------------------------------------------------------------- flop
-def flop_table(header, cells, folder, vdd, vlock):
+def flop_table(header, cells, folder, vdd, vlock, drivers, delay):
     """Thresholds at both ends of the trim, and the clock delay of every code scaled between them."""
     folder = Path(folder)
     top = 2 ** pfdcp.trim_bits(cells) - 1
-    low_end, high_end, delays = pfdcp.flop_ends(header, cells, folder, vdd, vlock, top)
+    low_end, high_end, delays = pfdcp.flop_ends(header, cells, folder, vdd, vlock, top, drivers, delay)
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
     shifts = (delays - delays[0]) * scale
     bbsign.trim_steps(list(range(delays.size)), list(shifts))
@@ -372,14 +377,13 @@ def filter_loads(header, cells, folder, vdd, table):
 
 
 # ---------------------------------------------------------------- all blocks
-def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None, drivers=None):
+def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     """Every block run of one corner, as the parameter dictionary of the model.
 
     A tuning table or flop entry given by the caller stands in for its block
     runs: the loop bench passes its own tuning table, and runs with the LMS and
-    skew loops off read no flop decision (IDLE_FLOP). drivers, deck lines that
-    drive the PFD inputs, replace the pump bench's inverters in the lock point
-    search.
+    skew loops off read no flop decision (IDLE_FLOP). The pump's lock point
+    and the flop's thresholds are read with the PFD driven as in the chip.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -403,11 +407,12 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None, dr
         if table is None:
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
-        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table, drivers)
+        drivers, delay = pin_delay(header, cells, folder / "pins", vdd, table)
+        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table, drivers, delay)
         filter_part["load"] = filter_loads(header, cells, folder / "loads", vdd, table)
         spent("loads")
         if flop is None:
-            flop = flop_table(header, cells, folder / "flop", vdd, lock_band(table)[1])
+            flop = flop_table(header, cells, folder / "flop", vdd, lock_band(table)[1], drivers, delay)
             spent("flop")
         pump = pumping.result()
         pump.update(locking.result())
@@ -431,7 +436,8 @@ def environment(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice = ROOT / "spice"
     cells = "\n".join((spice / f"{cell}.spice").read_text() for cell in
-                      ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "outbuf", "dtc", "bbpd", "bias"))
+                      ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "outbuf", "dtc", "bbpd",
+                       "bias"))
     return corner, corners.corners()[corner]["vdd"], corners.header(corner), cells, folder
 
 

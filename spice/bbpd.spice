@@ -32,18 +32,20 @@ xms5 ckb  t5  c5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.1
 xmc5 vss  c5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- trim replica on the divider branch
-* The divider branch carries a copy of the trim array fixed at code 22, so the
-* branches track over corners. Ten codes short of mid-range put the flip at
-* mid-range near the pump's lock point, which sits 0 to 3 ps late.
-xns0 divb vss e0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The divider branch carries a copy of the trim array fixed at code 15, so the
+* branches track over corners. Seventeen codes short of mid-range put the
+* middle of the trim about 2 ps late at tt: on the chip's drivers the pump's
+* lock point sits 2 to 6 ps late at the channel's lock voltage, and later
+* still towards the bottom of the control range.
+xns0 divb vdd e0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc0 vss  e0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
 xns1 divb vdd e1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc1 vss  e1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xns2 divb vdd e2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc2 vss  e2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xns3 divb vss e3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns3 divb vdd e3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc3 vss  e3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xns4 divb vdd e4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns4 divb vss e4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc4 vss  e4  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xns5 divb vss e5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc5 vss  e5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42

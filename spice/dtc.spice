@@ -25,8 +25,8 @@ xr1   drive    ramp    vss  sky130_fd_pr__res_high_po_5p73 l=5.8                
 * ---------------------------------------------------------------- comparator and output
 xm15  cmp      ramp    vss  vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide against its load, to cut the slope-dependent delay
 xm16  cmp      ramp    vdd  vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15                   ad=2.32   as=2.32   pd=16.58  ps=16.58
-xm17  out      cmp     vss  vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15                   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xm18  out      cmp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15                   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xm17  out      cmp     vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15                   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ the divider's output stage, so ref_d and div reach the PFD and flop
+xm18  out      cmp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ with one edge shape; half this put the lock point beyond the trim
 
 * ---------------------------------------------------------------- code latch and bank
 * Every bit scales its switch, bottom-plate clear and wire with its weight (m = 2^bit), so

@@ -6,9 +6,8 @@ import pytest
 
 from fridtc import cosim, modulator
 from fridtc.benches import loop
-from fridtc.benches.loop import (FITTED_DIV, OUTPUT_STAGE, ROOT, BenchError, code_at, count_errors,
-                                 cycle_frequency, fitted_cells, moduli, output_stage, pfd_drivers, tie_values,
-                                 top_ports)
+from fridtc.benches.loop import (FITTED_DIV, ROOT, BenchError, code_at, count_errors, cycle_frequency,
+                                 fitted_cells, moduli, tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
 from fridtc.ngspice import SimulationError, failure, figures, run
 
@@ -74,28 +73,6 @@ def test_fitted_oscillator_follows_the_table():
     assert text.count(".subckt") == 3
     with pytest.raises(KeyError):
         fitted_cells(table, 2, 1.8, CML2CMOS)
-
-
-def test_pfd_drivers_copy_the_settling_runs_edges_into_the_pump_bench():
-    lines = pfd_drivers(CML2CMOS)
-    names = [line.split()[0] for line in lines]
-    assert "xdtc" in names and "xmo1" in names and "xbdiv" in names
-    assert "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc" in lines
-    stage = {line.split()[0]: line.split() for line in lines}
-    assert stage["xmm1"][2] == "divs" and stage["xmo1"][1] == "div" and stage["xmo2"][3:5] == ["0", "0"]
-    assert not any(FITTED_DIV in line or " vss" in line for line in lines)
-
-
-def test_fitted_divider_drives_div_through_the_dividers_output_stage():
-    lines = output_stage(CML2CMOS)
-    assert [line.split()[0] for line in lines] == list(OUTPUT_STAGE)
-    assert lines[0].split()[:3] == ["xmm1", "mibe", FITTED_DIV]
-    assert lines[4].split()[:3] == ["xmo1", "out", "mibe"]
-    assert not any(" mo1 " in f" {line} " for line in lines)
-    with pytest.raises(BenchError):
-        output_stage(CML2CMOS.replace("xmo2", "xmo9"))
-    with pytest.raises(BenchError):
-        output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"))
 
 
 TOP = """* top

@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from fridtc.benches import pfdcp
+from fridtc.corners import ROOT
 from fridtc.lockmeas import MeasurementError
 
 CYCLES = 12
@@ -199,13 +200,15 @@ def test_divider_source_edges_follow_the_skews():
     assert levels.max() == 1.8
 
 
-def test_lock_deck_takes_other_drivers_and_a_divider_delay(tmp_path):
+def test_lock_deck_drives_the_pfd_as_the_chip_unless_told(tmp_path):
+    cells = BBPD + (ROOT / "spice" / "cml2cmos.spice").read_text()
     drivers = ["xmine refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4", "rdiv divs div 10"]
-    plain, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
-    other, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
+    plain, _ = pfdcp.lock_deck("* h\n", cells, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
+    other, _ = pfdcp.lock_deck("* h\n", cells, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
                                drivers=drivers, delay=50e-12)
-    assert "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2" in plain
-    assert "xref1" not in other and all(line in other for line in drivers)
+    assert all(line in plain for line in pfdcp.chip_drivers(cells))
+    assert "xdtc refi ref" in plain and "xmo1 div mibe" in plain
+    assert "xdtc" not in other and all(line in other for line in drivers)
     assert pfdcp.divider_source(1.8, 50e-12) in other
     assert "wrdata pins.txt v(ref) v(div)" in other
 
@@ -242,3 +245,29 @@ def test_spur_left_out_without_a_lock_point():
     assert pfdcp.in_lock(figures, True) == figures
     assert pfdcp.in_lock(figures, False) == {"lock_residual_fc": -158.0, "lock_balanced": 0}
     assert "ref_spur_est_dbc" in figures
+
+
+# ---------------------------------------------------------------- the chip's PFD drivers
+CML2CMOS = (ROOT / "spice" / "cml2cmos.spice").read_text()
+
+
+def test_chip_drivers_give_the_pump_bench_the_chips_edges():
+    lines = pfdcp.chip_drivers(CML2CMOS)
+    names = [line.split()[0] for line in lines]
+    assert "xdtc" in names and "xmo1" in names and "xbdiv" in names
+    assert "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc" in lines
+    stage = {line.split()[0]: line.split() for line in lines}
+    assert stage["xmm1"][2] == "divs" and stage["xmo1"][1] == "div" and stage["xmo2"][3:5] == ["0", "0"]
+    assert not any(" vss" in line or " mo1 " in f" {line} " for line in lines)
+
+
+def test_output_stage_is_the_dividers_own_with_its_input_renamed():
+    lines = pfdcp.output_stage(CML2CMOS, "fitted_div")
+    assert [line.split()[0] for line in lines] == list(pfdcp.OUTPUT_STAGE)
+    assert lines[0].split()[:3] == ["xmm1", "mibe", "fitted_div"]
+    assert lines[4].split()[:3] == ["xmo1", "out", "mibe"]
+    assert not any(" mo1 " in f" {line} " for line in lines)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.output_stage(CML2CMOS.replace("xmo2", "xmo9"), "fitted_div")
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"), "fitted_div")

@@ -207,51 +207,6 @@ def lock_values(blocks, ratio):
     return dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, lsb=lsb, gain=gain, table=table)
 
 
-# The divider's output stage in cml2cmos, by device name. The fitted divider drives div
-# through a copy of it, because the PFD's flops switch well away from mid-rail on the
-# slow edge of this stage, and an ideal ramp in its place moved the loop's lock point.
-OUTPUT_STAGE = ("xmm1", "xmm2", "xmd1", "xmd2", "xmo1", "xmo2", "cw_out")
-STAGE_INPUT  = "mo1"
-
-
-def output_stage(netlist):
-    """Lines of the divider's output stage, its input renamed to the fitted divider's node."""
-    match = re.search(r"(?ims)^\s*\.subckt\s+cml2cmos\b.*?\n(.*?)^\s*\.ends", netlist)
-    if not match:
-        raise BenchError("no cml2cmos subcircuit to copy the divider's output stage from")
-    lines = {}
-    for line in match.group(1).splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() in OUTPUT_STAGE:
-            lines[words[0].lower()] = " ".join(FITTED_DIV if word.lower() == STAGE_INPUT else word
-                                               for word in words)
-    missing = [name for name in OUTPUT_STAGE if name not in lines]
-    if missing:
-        raise BenchError(f"cml2cmos holds no {' '.join(missing)} for the divider's output stage")
-    return [lines[name] for name in OUTPUT_STAGE]
-
-
-def pfd_drivers(netlist):
-    """Deck lines that drive the pump bench's PFD inputs as the settling run drives them.
-
-    The reference passes the loop deck's two inverters and the DTC at code 0, and the
-    divider source the divider's output stage, each with the analog top's wire
-    and clock buffer on its net.
-    """
-    from fridtc import modelfit
-    nodes = {FITTED_DIV: "divs", "out": "div", "vss": "0"}
-    stage = [" ".join(nodes.get(word, word) for word in line.split()) for line in output_stage(netlist)]
-    return ["xref0 refs 0 0 vdd vdd refb sky130_fd_sc_hd__inv_2",
-            "xref1 refb 0 0 vdd vdd refi sky130_fd_sc_hd__inv_4",
-            "xbref refi 0 0 vdd vdd clkref sky130_fd_sc_hd__buf_2",
-            "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc",
-            f"cw_ref ref 0 {modelfit.top_wire('cw_ref_d'):.4e}",
-            *stage,
-            "xbdiv div 0 0 vdd vdd clkdiv sky130_fd_sc_hd__buf_2",
-            f"cw_div div 0 {modelfit.top_wire('cw_div'):.4e}",
-            f"cw_clkdiv clkdiv 0 {cosim.WIRE_UM * cosim.WIRE_F_UM:.4e}"]
-
-
 def fine_lock(header, cells, folder, values, vdd):
     """Lock values of a transistor set-up, the control voltage read from a fine sweep.
 
@@ -310,7 +265,7 @@ def fitted_cells(table, band, vdd, netlist, load=0.0):
         ".ends vco",
         "",
         ".subckt mmd tp tn p0 p1 p2 p3 out ib vdd vss",
-        *output_stage(netlist),
+        *pfdcp.output_stage(netlist, FITTED_DIV),
         "rib    ib vdd 100k",
         ".ends mmd",
         "",
@@ -897,8 +852,7 @@ def model_corner(name, vdd, folder, table=None):
                  for band, points in table.items()}
     parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
                               folder / "fit", log=lambda line: None, table=table,
-                              flop=modelfit.IDLE_FLOP,
-                              drivers=pfd_drivers((folder / "cells.spice").read_text()))
+                              flop=modelfit.IDLE_FLOP)
     return Corner(parameters)
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,7 +29,8 @@ FINAL_CYCLES  = 8
 SPUR_CYCLES   = 6
 SAMPLE_RATE   = 50e9
 BANDGAP_L     = 259.3         # res_high_po_1p41 length for 60 kohm at tt
-CELLS         = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "outbuf", "bias", "bbpd")
+CELLS         = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "outbuf", "bias", "bbpd",
+                 "cml2cmos", "dtc")
 
 # Longer steps are not safe here. At 50 ps the tt ripple came out four times
 # larger, and at 100 ps the code 0 flop threshold moved by about 2.5 ps.
@@ -222,21 +224,62 @@ def divider_source(vdd, skews, period=PERIOD):
     return "vdiv divs 0 pwl(" + " ".join(points) + ")"
 
 
-# The PFD inputs of the pump bench, each through two kit inverters from its source
-DRIVERS = ["xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
-           "xref1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
-           "xdiv0 divs 0 0 vdd vdd divn sky130_fd_sc_hd__inv_1",
-           "xdiv1 divn 0 0 vdd vdd div sky130_fd_sc_hd__inv_2",
-           "cw_ref ref 0 5f",
-           "cw_div div 0 5f"]
+# The divider's output stage in cml2cmos, by device name. The chip's div net is
+# driven by it, and the PFD's flops switch well away from mid-rail on its edge,
+# so the benches that need the chip's lock point copy it rather than use an ideal
+# source or the kit's inverters.
+OUTPUT_STAGE = ("xmm1", "xmm2", "xmd1", "xmd2", "xmo1", "xmo2", "cw_out")
+STAGE_INPUT  = "mo1"
+
+
+def output_stage(netlist, node):
+    """Lines of the divider's output stage, its input renamed to node."""
+    match = re.search(r"(?ims)^\s*\.subckt\s+cml2cmos\b.*?\n(.*?)^\s*\.ends", netlist_text(netlist))
+    if not match:
+        raise BenchError("no cml2cmos subcircuit to copy the divider's output stage from")
+    lines = {}
+    for line in match.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in OUTPUT_STAGE:
+            lines[words[0].lower()] = " ".join(node if word.lower() == STAGE_INPUT else word
+                                               for word in words)
+    missing = [name for name in OUTPUT_STAGE if name not in lines]
+    if missing:
+        raise BenchError(f"cml2cmos holds no {' '.join(missing)} for the divider's output stage")
+    return [lines[name] for name in OUTPUT_STAGE]
+
+
+def chip_drivers(netlist):
+    """Deck lines that drive the PFD and flop inputs ref and div as the chip does.
+
+    The reference passes the loop deck's two inverters and the DTC at code 0,
+    and the divider source the divider's output stage, each with the analog
+    top's wire and clock buffer on its net. The edges at the PFD pins then
+    have the chip's shape, which sets the lock point and the flop threshold
+    (doc/failures.rst 4.14).
+    """
+    from fridtc import cosim, modelfit
+    nodes = {"out": "div", "vss": "0"}
+    stage = [" ".join(nodes.get(word, word) for word in line.split())
+             for line in output_stage(netlist, "divs")]
+    return ["xref0 refs 0 0 vdd vdd refb sky130_fd_sc_hd__inv_2",
+            "xref1 refb 0 0 vdd vdd refi sky130_fd_sc_hd__inv_4",
+            "xbref refi 0 0 vdd vdd clkref sky130_fd_sc_hd__buf_2",
+            "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc",
+            f"cw_ref ref 0 {modelfit.top_wire('cw_ref_d'):.4e}",
+            *stage,
+            "xbdiv div 0 0 vdd vdd clkdiv sky130_fd_sc_hd__buf_2",
+            f"cw_div div 0 {modelfit.top_wire('cw_div'):.4e}",
+            f"cw_clkdiv clkdiv 0 {cosim.WIRE_UM * cosim.WIRE_F_UM:.4e}"]
 
 
 def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step=LOCK_STEP,
               period=PERIOD, drivers=None, delay=0.0):
     """PFD, pump, filter, flop and a stopped oscillator as the filter load, preset to vlock.
 
-    drivers replaces the lines that drive ref and div from their sources refs
-    and divs, and delay moves the divider source against the skews.
+    drivers, the lines that drive ref and div from their sources refs and
+    divs, are the chip's unless given, and delay moves the divider source
+    against the skews.
     """
     stop = FIRST_EDGE + cycles * period
     high = period / 2 - EDGE
@@ -258,7 +301,7 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
              "* reference and divider edges through their drivers",
              f"vref refs 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {period})",
              divider_source(vdd, np.asarray(skews, dtype=float) + delay, period),
-             *(DRIVERS if drivers is None else drivers),
+             *(chip_drivers(cells) if drivers is None else drivers),
              "",
              "xpfd ref div up upb dn dnb vdd_pfd 0 pfd",
              *[f"vt{index} t{index} 0 {level:g}" for index, level in enumerate(bits(CODE, 4, vdd))],
@@ -414,7 +457,7 @@ def lock_point(header, cells, folder, vdd, vlock, band=0, vco=False, bb_code=Non
     return skews[best], slope, False
 
 
-def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
+def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None, drivers=None, delay=0.0):
     """Divider delay behind the reference (s) at which the flop decision flips.
 
     Runs on the lock deck's own edges, with the divider edge moved from cycle
@@ -428,7 +471,7 @@ def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
     for run, step in enumerate(FLIP_STEPS):
         padded = [skews[0]] * SETTLE_CYCLES + skews
         trace = lock_run(header, cells, folder / f"flop{run}", vdd, padded, len(padded), vlock, 0,
-                         False, bb_code, FLOP_STEP, FLOP_PERIOD)
+                         False, bb_code, FLOP_STEP, FLOP_PERIOD, drivers, delay)
         offsets += skews
         early += decisions(trace, len(padded), vdd, FLOP_PERIOD)[SETTLE_CYCLES:]
         low, high = bbsign.flip_region([value * 1e12 for value in offsets], early)
@@ -439,12 +482,13 @@ def flop_threshold(header, cells, folder, vdd, vlock, bb_code=None):
     return (low + high) / 2 * 1e-12
 
 
-def flop_ends(header, cells, folder, vdd, vlock, top):
+def flop_ends(header, cells, folder, vdd, vlock, top, drivers=None, delay=0.0):
     """Thresholds at trim codes 0 and top and the trim delay table, run side by side."""
     folder = Path(folder)
     with ThreadPoolExecutor(3) as pool:
-        low = pool.submit(flop_threshold, header, cells, folder / "code0", vdd, vlock, 0)
-        high = pool.submit(flop_threshold, header, cells, folder / f"code{top}", vdd, vlock, top)
+        low = pool.submit(flop_threshold, header, cells, folder / "code0", vdd, vlock, 0, drivers, delay)
+        high = pool.submit(flop_threshold, header, cells, folder / f"code{top}", vdd, vlock, top,
+                           drivers, delay)
         delays = pool.submit(trim_delays, header, cells, folder / "trim", vdd)
         return low.result(), high.result(), delays.result()
 
@@ -463,7 +507,9 @@ def trim_delays(header, cells, folder, vdd, codes=None):
     The threshold does not move by exactly this delay (0.93 to 1.28 times
     from code 32 to code 0 over corners, in trials), so the bench scales the
     table between thresholds measured at the two ends. The delay to the
-    capture flop's output was no closer (1.31 times at tt).
+    capture flop's output was no closer (1.31 times at tt). The table gives
+    the trim's shape alone, so the kit's inverters that drive ref here serve:
+    its ends are scaled to the thresholds read on the chip's drivers.
     """
     folder = Path(folder)
     count = trim_bits(cells)
@@ -552,20 +598,26 @@ def main(argv=None):
     # pump currents, oscillator gain and lock voltage
     # The pump sweep, and then the flop runs at the ends of the trim and the
     # enable transient, need nothing of the lock runs, so they run beside them.
+    # The lock point and the flop thresholds are read on the chip's drivers,
+    # with the divider source delayed so that zero skew is zero at the pins.
+    drivers = chip_drivers(netlist)
     with ThreadPoolExecutor(2) as pool:
         points = np.linspace(0.4, vdd - 0.4, 11)
         sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
         gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
+        delay = -pin_skew(header, cells, folder / "pins", vdd, vlock, drivers)
         up, down = sweeping.result()
         mismatch = 200 * (up - down) / (up + down)
         up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
         top = 2 * mid - 1
-        ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top)
+        ends = pool.submit(flop_ends, header, cells, folder, vdd, vlock, top, drivers, delay)
         enabling = pool.submit(enable_currents, header, cells, folder / "enable", vdd, vlock)
 
         # pump lock point, then the lock run at it
-        skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid)
-        trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco, mid)
+        skew, slope, balanced = lock_point(header, cells, folder, vdd, vlock, band, False, mid,
+                                           drivers, delay)
+        trace = lock_run(header, cells, folder / "lock", vdd, skew, FINAL_CYCLES, vlock, band, vco, mid,
+                         drivers=drivers, delay=delay)
         start, end = window(trace, SPUR_CYCLES)
         grid, ripple = spur.resample(trace["time"], trace["vctrl"], SAMPLE_RATE)
         inside = (grid >= start) & (grid < end)
@@ -605,6 +657,7 @@ def main(argv=None):
                "kvco_mhz_per_v": gain / 1e6,
                "ripple_uv": amplitude * 1e6,
                "lock_skew_ps": lock * 1e12,
+               "pin_delay_ps": -delay * 1e12,
                "bb_threshold_ps": thresholds[mid],
                "bb_threshold_low_ps": low_end * 1e12,
                "bb_threshold_high_ps": high_end * 1e12,
