@@ -106,7 +106,7 @@ loop deck. The events of one cycle are given in the next table.
 
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
 cells counted by their transistors) and the figures at tt from the block benches (schematic).
-The pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release; the other
+The dtc, pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release; the other
 cells are unchanged since the first cut, and their rows come from its runs.
 
 .. list-table::
@@ -127,12 +127,12 @@ cells are unchanged since the first cut, and their rows come from its runs.
      - outbuf
    * - dtc
      - 91
-     - 662.5 ps range, 1.296 ps step, INL 1.01 to 1.22 ps over 8 samples, 754 fs edge jitter
-       estimate at code 511
+     - 660.7 ps range, 1.293 ps step, INL 1.05 to 1.23 ps over 8 samples, 698 fs edge jitter
+       estimate at code 511; output inverter of the divider's output-stage size
      - dtc
    * - pfd
      - 88
-     - reset pulse 292 ps (not shortened: the kit flip-flop's reset-to-output delay sets most of
+     - reset pulse 300 ps (not shortened: the kit flip-flop's reset-to-output delay sets most of
        it, and the model carries the measured width of each corner)
      - pfdcp
    * - cp
@@ -157,10 +157,19 @@ cells are unchanged since the first cut, and their rows come from its runs.
      - mmd
    * - bbpd
      - 176
-     - arbiter on two equal kit capture flops, 6-bit skew trim, largest threshold step 0.43 ps,
-       threshold -9.9 to +12.9 ps over the trim, 9.1 ps of trim left once centred on the pump's
-       lock point
+     - arbiter on two equal kit capture flops, 6-bit skew trim, largest threshold step 0.34 ps,
+       threshold -6.9 to +11.4 ps over the trim, 5.2 ps of trim left once centred on the pump's
+       lock point at +6.2 ps, both on the chip's drivers at the PFD pins
      - pfdcp
+
+Both PFD inputs leave their blocks through one output-stage size: ref_d through the DTC's output
+inverter and div through the divider's output stage, each 2 um NMOS and 4 um PMOS. Each receiver
+switches at its own point on an edge, so inputs with different edges move the pump's lock point
+and the flop's threshold apart; with the DTC's inverter at half this size the lock point sat
+beyond the reach of the skew trim at tt (doc/failures.rst 4.14). The pump bench and the model's
+fit read both on these drivers, in one skew measured at the PFD pins. The flop's divider branch
+carries a trim replica at code 15, which puts the middle of the trim about 2 ps late, where the
+pump's lock point sits at the channel's lock voltage.
 
 4.1 Oscillator
 ~~~~~~~~~~~~~~
@@ -240,7 +249,7 @@ low because the slow part of each 0.25 V step has not quite ended in its window.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit 90916b5) unless the last column says
+sign-off run of this release (``make check`` at commit a87c93e) unless the last column says
 otherwise. Block and loop rows are schematic figures; the model rows are model figures with parameters fitted to
 schematic block runs at the same corner, and the fractional spur is an estimate.
 
@@ -279,25 +288,25 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - mmd bench
    * - Reference spur (dBc)
      - at most -42
-     - -93.63
-     - -90.64
-     - -95.52
+     - -93.97
+     - -90.74
+     - -95.87
      - pfdcp bench
    * - Skew trim left once centred (ps)
      - at least 4
-     - 7.34
-     - 9.90
-     - 11.95
-     - pfdcp bench, PFD driven by equal inverters (doc/failures.rst 4.14)
+     - 5.15
+     - 8.05
+     - 5.63
+     - pfdcp bench, PFD driven as in the chip (section 4; doc/failures.rst 4.14)
    * - DTC range (ps)
      - at least 360
-     - 662.5
-     - 1094.9
-     - 396.7
+     - 660.7
+     - 1095.0
+     - 393.4
      - dtc bench
    * - DTC INL, 8 mismatch samples (ps)
      - at most 1.5
-     - 1.01 to 1.22
+     - 1.05 to 1.23
      -
      -
      - dtc bench
@@ -321,9 +330,9 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -47.64
-     - -39.01
-     - -48.86
+     - -48.24
+     - -41.64
+     - -50.32
      - model bench, every channel settled (doc/failures.rst 9.7)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
@@ -333,8 +342,8 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
    * - Lock error, settling run (ps)
      - at most 20
-     - 8.06
-     - 3.84
+     - 7.57
+     - 3.52
      - 4.63
      - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
@@ -345,15 +354,15 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 4.00
-     - 4.78
-     - 5.46
+     - 3.58
+     - 4.52
+     - 5.23
      - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 13.77
-     - 26.33
-     - 12.60
+     - 12.71
+     - 23.75
+     - 11.67
      - loop bench against the model, step run started on the running code (doc/failures.rst 7.12); not met at ss (signoff/pending)
    * - Logic bench failures
      - 0
@@ -577,6 +586,60 @@ ran side by side on three cores, which their wall times show.
      - 27.4, 19.8
      - 29.2, 21.0
 
+With the DTC's output inverter at the divider's output-stage size (section 4), the lock point
+sits within a few ps of zero skew at the PFD pins, and the end offsets of both loops are 18 to
+19 ps smaller at tt, 30 ps at ss and 9 to 10 ps at ff than in the design runs of the table
+before. The clean-clone sign-off run of commit a87c93e gave the figures of the next table
+(schematic loop against the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - control node load of the fitted oscillator at the lock voltage (fF)
+     - 789.3
+     - 574.2
+     - 729.1
+   * - start error at the pump's first live comparison (ps)
+     - 832.8
+     - 832.8
+     - 837.3
+   * - lock error, last 20 cycles (ps)
+     - 7.57
+     - 3.52
+     - 4.63
+   * - mean divider error over the last 20 cycles, share of the start error (%)
+     - 3.9
+     - 2.4
+     - 1.4
+   * - loop gain fitted to the lock run, share of the model's
+     - 0.9600
+     - 0.9778
+     - 0.9358
+   * - end offset, transistors and model (ps)
+     - 32.33, 33.31
+     - 20.14, 21.78
+     - 12.00, 11.64
+   * - creep at the end, transistors and model (ps/us)
+     - -44.3, -52.3
+     - -17.8, -21.2
+     - -28.9, -38.0
+   * - model against transistors, phase step (%)
+     - 3.58
+     - 4.52
+     - 5.23
+   * - step run's start error, and model against transistors, frequency step (ps, %)
+     - -3.39, 12.71
+     - -5.68, 23.75
+     - -7.70, 11.67
+   * - bench CPU and wall time, transistor cycles included (min)
+     - 46.9, 32.3
+     - 45.2, 32.0
+     - 48.8, 32.7
+
 The start error is about 835 ps where the plan asks for 400, because the pump's first comparison
 still takes the modulator's reset code and the running code then moves the reference by one
 oscillator period; the comparison with the model starts at the first live comparison, and the
@@ -700,12 +763,13 @@ relock).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit 90916b5 is given in the
+The CPU time of each bench in the clean-clone sign-off run of commit a87c93e is given in the
 next table. Command benches report the CPU time of their ngspice runs and child processes;
 decks report the elapsed time of their single-thread run. Sign-off starts the benches in the
 order of the locked rows, so the loop bench started first at every corner and ran beside the
-others. The whole run took 61 minutes (3676 s), of which the specification checks took 47 minutes (2795 s).
-The benches used 367 CPU-minutes, against 473 in the run of commit 1491b5e. The DTC's own
+others. The whole run took 44.5 minutes (2670 s), of which the specification checks took 33
+minutes (1963 s) and the fault checks 11 minutes (681 s). The benches used 258 CPU-minutes,
+against 367 in the run of commit 90916b5 and 473 in that of commit 1491b5e. The DTC's own
 configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
 
 .. list-table::
@@ -716,28 +780,28 @@ configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
      - CPU minutes
    * - loop
      - 3 corners
-     - 206 (66 to 72 a corner, 45 to 47 minutes of wall time with four runs side by side)
+     - 141 (45 to 49 a corner, 32 to 33 minutes of wall time with four runs side by side)
    * - model
      - 3 corners
-     - 45 (14 to 16 a corner)
+     - 35 (11 to 13 a corner)
    * - mmd
      - 3 corners
-     - 43 (13 to 15 a corner)
+     - 29 (9 to 10 a corner)
    * - pfdcp
      - 3 corners
-     - 25 (8 to 9 a corner)
+     - 20 (6 to 8 a corner)
    * - dtc
      - 3 corners and 8 samples
-     - 20
+     - 14
    * - vco
      - 3 corners
-     - 12 (3.6 to 4.3 a corner)
+     - 8.9 (2.7 to 3.2 a corner)
    * - logic
      - 41 cases
-     - 9.9
+     - 6.1
    * - outbuf, reset
      - 24, 1
-     - 5.6, under 0.1
+     - 3.0, under 0.1
 
 9. Open items
 -------------
@@ -754,11 +818,11 @@ row of the specification.
      - Figure
    * - pfd
      - reset pulse 150 to 250 ps at every corner
-     - 239 ps at ff, 292 ps at tt, 383 ps at ss; the kit flip-flop's reset-to-output delay alone
+     - 242 ps at ff, 300 ps at tt, 389 ps at ss; the kit flip-flop's reset-to-output delay alone
        spreads by 1.86 from ff to ss, more than the window allows
    * - dtc
      - design INL 0.8 ps, edge jitter below 0.5 ps rms, 0.7 mW
-     - 1.05 ps, 754 fs (estimate), 1.3 to 1.7 mW
+     - 1.09 ps, 698 fs (estimate), 1.3 to 1.7 mW
    * - vco
      - 7 mW, gain within 15% over 0.6 step of mid-rail
      - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V, so the band search

@@ -262,7 +262,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    trim replica on the flop's divider branch went from code 22 to code 15,
    which moves the trim's middle about 2 ps later: 5.15 ps of margin at tt
    (pump bench, design run), and 8.14 and 5.63 ps at ss and ff at their
-   lock voltages (design runs with the bench's functions).
+   lock voltages (design runs with the bench's functions). The clean-clone
+   sign-off run of commit a87c93e gave 5.15, 8.05 and 5.63 ps at tt, ss
+   and ff, with the lock point at +6.2, +2.9 and +1.5 ps.
 
 5. Divider and bang-bang flop
 ----------------------------
@@ -569,8 +571,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    of commit 90916b5 gave 13.77, 26.33 and 12.60%. With the DTC's output
    inverter at the divider's size (4.14) the lock point sits within a few
    ps of zero skew at the PFD pins, where the step run is placed: the ss
-   loop bench (design run) started the step 5.7 ps off and gave 23.75%.
-   Open at ss.
+   loop bench (design run) started the step 5.7 ps off and gave 23.75%,
+   and the clean-clone sign-off run of commit a87c93e 12.71, 23.75 and
+   11.67% at tt, ss and ff. Open at ss.
 
 7.13 Fitted divider's ideal edge moved the loop's lock point
    The fitted divider drove div from the logic's bridge, an 80 ps ramp
@@ -883,6 +886,14 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    are the next step; the benches before the loop bench (about 170
    CPU-minutes) set its start. Still over 60 minutes, so ci_time stays
    pending.
+   With the rows longest bench first (10.2), the clean-clone run of commit
+   90916b5 took 61 minutes and that of commit a87c93e 44.5 minutes (2670
+   s): the loop bench ran 32 to 33 minutes from the start, the
+   specification checks ended after 33 minutes and the fault checks took
+   11. That run's benches used 258 CPU-minutes against 367 in the run of
+   90916b5; where the 109 CPU-minutes went was not examined. Under the 60
+   minutes of the calibrated loop, over the specification's aim of 30, so
+   ci_time stays pending with that figure.
 
 10.2 Loop bench's transistor pre-runs stopped by a wall-clock limit
    With the locked rows now in the order of the longest bench first,

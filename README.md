@@ -38,30 +38,29 @@ fractional spur is an estimate.
 | Highest frequency (GHz) | at least 3.10 | 3.303 | 3.157 | 3.452 | vco bench, schematic |
 | Band overlap (% of a step) | at least 20 | 72.9 | 53.5 | 92.1 | vco bench, schematic |
 | Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
-| Reference spur (dBc) | at most -42 | -93.63 | -90.64 | -95.52 | pfdcp bench, schematic |
-| Skew trim left once centred (ps) | at least 4 | 7.34 | 9.90 | 11.95 | pfdcp bench, schematic, PFD driven by equal inverters (doc/failures.rst 4.14) |
-| DTC range (ps) | at least 360 | 662.5 | 1094.9 | 396.7 | dtc bench, schematic |
-| DTC INL (ps, 8 samples) | at most 1.5 | 1.01 to 1.22 | | | dtc bench, schematic |
+| Reference spur (dBc) | at most -42 | -93.97 | -90.74 | -95.87 | pfdcp bench, schematic |
+| Skew trim left once centred (ps) | at least 4 | 5.15 | 8.05 | 5.63 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
+| DTC range (ps) | at least 360 | 660.7 | 1095.0 | 393.4 | dtc bench, schematic |
+| DTC INL (ps, 8 samples) | at most 1.5 | 1.05 to 1.23 | | | dtc bench, schematic |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.17 to 50.79 | 50.21 to 51.36 | 48.88 to 49.18 | outbuf bench, schematic |
-| Lock error (ps) | at most 20 | 8.06 | 3.84 | 4.63 | loop bench settling run, schematic |
+| Lock error (ps) | at most 20 | 7.57 | 3.52 | 4.63 | loop bench settling run, schematic |
 | Power (mW) | at most 90 | 14.34 | | | loop bench transistor cycles, schematic |
 | Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
 | Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
-| Fractional spur (dBc) | at most -36 | -47.64 | -39.01 | -48.86 | model bench, estimate |
+| Fractional spur (dBc) | at most -36 | -48.24 | -41.64 | -50.32 | model bench, estimate |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 4.00 | 4.78 | 5.46 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 13.77 | 26.33, not met | 12.60 | loop bench, model and schematic (doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 3.58 | 4.52 | 5.23 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 12.71 | 23.75, not met | 11.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit 90916b5 on this machine (8 cores, empty HOME). It took
-61 minutes (3676 s): sign-off's specification checks took 47 minutes (2795 s), with the loop bench
-started first at every corner and running 45 to 47 minutes, and the benches used 367
-CPU-minutes, the loop bench 206 of them. Every failure but one was on the pending list:
-sign-off failed the pending row of the fractional spur, because the row was met at every corner
-in that run. The row was then taken off the list (the commit after it), and the whole run was not
-repeated. The three planted faults were caught, in 14 minutes (846 s) of fault checks.
+The clean-clone run is that of commit a87c93e on this machine (8 cores, empty HOME). It took
+44.5 minutes (2670 s): sign-off's specification checks took 33 minutes (1963 s), with the loop
+bench started first at every corner and running 32 to 33 minutes, and the benches used 258
+CPU-minutes, the loop bench 141 of them. Every failure was on the pending list (SIGNOFF OPEN for
+both configurations), and the three planted faults were caught in 11 minutes (681 s) of fault
+checks.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
