@@ -106,8 +106,9 @@ loop deck. The events of one cycle are given in the next table.
 
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
 cells counted by their transistors) and the figures at tt from the block benches (schematic).
-The dtc, pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release; the other
-cells are unchanged since the first cut, and their rows come from its runs.
+The vco, dtc, pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release
+(commit a87c93e). The outbuf and bias cells are unchanged since the first cut, and their rows come
+from its runs; the lf row gives the cell's element values.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,7 @@ cells are unchanged since the first cut, and their rows come from its runs.
      - Bench
    * - vco, coil
      - 20
-     - 2.812 to 3.302 GHz over 8 bands, step 1.66% or more, 121 MHz/V at mid-band, settled
+     - 2.812 to 3.303 GHz over 8 bands, step 1.66% or more, 122 MHz/V at mid-band, settled
        within 20 kHz 41.3 ns after start, 1.22 V smallest differential swing (section 4.1)
      - vco
    * - outbuf
@@ -169,7 +170,7 @@ and the flop's threshold apart; with the DTC's inverter at half this size the lo
 beyond the reach of the skew trim at tt (doc/failures.rst 4.14). The pump bench and the model's
 fit read both on these drivers, in one skew measured at the PFD pins. The flop's divider branch
 carries a trim replica at code 15, which puts the middle of the trim about 2 ps late, where the
-pump's lock point sits at the channel's lock voltage.
+pump's lock point sits at the channel's lock voltage (design runs, schematic).
 
 4.1 Oscillator
 ~~~~~~~~~~~~~~

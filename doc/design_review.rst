@@ -144,6 +144,9 @@ The first closed loop and the plan for the calibrated loop were reviewed in
 the same way. Their findings are listed in the next table, all judged
 serious (R-12 to R-14 concern the DTC layout and come with it). R-18 and R-25
 came from a later review of the model against the transistor runs.
+R-12 to R-14, R-17 and R-20 to R-23 are not covered yet; each stands in
+signoff/pending under its own key (review_r12 and so on) with the issue that
+takes it up.
 
 .. list-table::
    :header-rows: 1

@@ -105,20 +105,13 @@ def lock_band(table):
                              LOCK_RATIO * F_REF)
 
 
-def pin_delay(header, cells, folder, vdd, table):
-    """Deck lines of the chip's PFD drivers, and the divider source delay that aligns the pins.
-
-    The pump's lock point and the flop's thresholds are both read on these
-    drivers with this delay, so they share one skew: divider minus reference
-    at the PFD pins (doc/failures.rst 4.14).
-    """
-    drivers = pfdcp.chip_drivers(cells)
-    _, vlock = lock_band(table)
-    return drivers, -pfdcp.pin_skew(header, cells, Path(folder), vdd, vlock, drivers)
-
-
 def pump_lock_point(header, cells, folder, vdd, table, drivers, delay):
-    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width."""
+    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width.
+
+    drivers and delay come from pfdcp.aligned_drivers, as for the flop table,
+    so the lock point and the flop's thresholds share one skew at the PFD
+    pins (doc/failures.rst 4.14).
+    """
     folder = Path(folder)
     band, vlock = lock_band(table)
     skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band,
@@ -407,7 +400,7 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
         if table is None:
             table = tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
-        drivers, delay = pin_delay(header, cells, folder / "pins", vdd, table)
+        drivers, delay = pfdcp.aligned_drivers(header, cells, folder / "pins", vdd, lock_band(table)[1])
         locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table, drivers, delay)
         filter_part["load"] = filter_loads(header, cells, folder / "loads", vdd, table)
         spent("loads")

@@ -200,15 +200,13 @@ def test_divider_source_edges_follow_the_skews():
     assert levels.max() == 1.8
 
 
-def test_lock_deck_drives_the_pfd_as_the_chip_unless_told(tmp_path):
-    cells = BBPD + (ROOT / "spice" / "cml2cmos.spice").read_text()
+def test_lock_deck_takes_its_drivers_and_a_divider_delay(tmp_path):
     drivers = ["xmine refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4", "rdiv divs div 10"]
-    plain, _ = pfdcp.lock_deck("* h\n", cells, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
-    other, _ = pfdcp.lock_deck("* h\n", cells, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
+    other, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
                                drivers=drivers, delay=50e-12)
-    assert all(line in plain for line in pfdcp.chip_drivers(cells))
-    assert "xdtc refi ref" in plain and "xmo1 div mibe" in plain
-    assert "xdtc" not in other and all(line in other for line in drivers)
+    assert all(line in other for line in drivers)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
     assert pfdcp.divider_source(1.8, 50e-12) in other
     assert "wrdata pins.txt v(ref) v(div)" in other
 

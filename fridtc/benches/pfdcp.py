@@ -277,10 +277,12 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
               period=PERIOD, drivers=None, delay=0.0):
     """PFD, pump, filter, flop and a stopped oscillator as the filter load, preset to vlock.
 
-    drivers, the lines that drive ref and div from their sources refs and
-    divs, are the chip's unless given, and delay moves the divider source
-    against the skews.
+    drivers are the lines that drive ref and div from their sources refs and
+    divs (chip_drivers), and delay moves the divider source against the
+    skews (aligned_drivers gives both).
     """
+    if drivers is None:
+        raise BenchError("a lock run needs the lines that drive the PFD inputs")
     stop = FIRST_EDGE + cycles * period
     high = period / 2 - EDGE
     count = trim_bits(cells)
@@ -301,7 +303,7 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
              "* reference and divider edges through their drivers",
              f"vref refs 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {high} {period})",
              divider_source(vdd, np.asarray(skews, dtype=float) + delay, period),
-             *(chip_drivers(cells) if drivers is None else drivers),
+             *drivers,
              "",
              "xpfd ref div up upb dn dnb vdd_pfd 0 pfd",
              *[f"vt{index} t{index} 0 {level:g}" for index, level in enumerate(bits(CODE, 4, vdd))],
@@ -421,6 +423,16 @@ def pin_skew(header, cells, folder, vdd, vlock, drivers, cycles=3):
     if ref.size < 2 or div.size < 2:
         raise BenchError(f"{folder}: {ref.size} reference and {div.size} divider edges at the pins")
     return float(np.median(pair_errors(ref[-2:], div)))
+
+
+def aligned_drivers(header, cells, folder, vdd, vlock):
+    """The chip's PFD drivers, and the divider source delay that puts zero skew at the pins.
+
+    The lock point and the flop's thresholds are both read with these, so
+    they share one skew: divider minus reference at the PFD pins.
+    """
+    drivers = chip_drivers(cells)
+    return drivers, -pin_skew(header, cells, folder, vdd, vlock, drivers)
 
 
 # ---------------------------------------------------------------- block measurements
@@ -600,12 +612,11 @@ def main(argv=None):
     # enable transient, need nothing of the lock runs, so they run beside them.
     # The lock point and the flop thresholds are read on the chip's drivers,
     # with the divider source delayed so that zero skew is zero at the pins.
-    drivers = chip_drivers(netlist)
     with ThreadPoolExecutor(2) as pool:
         points = np.linspace(0.4, vdd - 0.4, 11)
         sweeping = pool.submit(pump_iv, header, cells, folder / "pump", vdd, CODE, points)
         gain, vlock, band = oscillator(header, cells, folder, vdd, vco)
-        delay = -pin_skew(header, cells, folder / "pins", vdd, vlock, drivers)
+        drivers, delay = aligned_drivers(header, cells, folder / "pins", vdd, vlock)
         up, down = sweeping.result()
         mismatch = 200 * (up - down) / (up + down)
         up_mid, down_mid = np.interp(vdd / 2, points, up), np.interp(vdd / 2, points, down)
