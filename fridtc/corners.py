@@ -5,6 +5,8 @@ import os
 import tomllib
 from pathlib import Path
 
+from fridtc import dtcmerge
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fridtc.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -52,7 +54,7 @@ def bench_environment(options, bench, cells):
     if "SIGNOFF_DIR" in os.environ:
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                 Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+                dtcmerge.signoff_cells())
     corner = options.corner
     folder = Path(options.folder or ROOT / "build" / "work" / bench / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)

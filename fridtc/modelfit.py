@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import bbsign, corners, ngspice, tuning
+from fridtc import bbsign, corners, dtcmerge, ngspice, tuning
 from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 
@@ -423,7 +423,7 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
 def environment(corner, folder):
     if "SIGNOFF_DIR" in os.environ:
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells(),
                 Path(os.environ["SIGNOFF_DIR"]) / "fit")
     folder = Path(folder or ROOT / "build" / "work" / "model" / f"fit_{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -7,16 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import corners, inl, ngspice
+from fridtc import corners, dtcmerge, inl, ngspice
 from fridtc.lockmeas import MeasurementError, crossings
 
-PERIOD     = 10e-9
-FIRST_EDGE = 2e-9
-CODE_DELAY = 0.5e-9          # code moves this long after each reference edge, as in the loop
-EDGE       = 100e-12
-STEP       = 50e-12
-SLOWEST_LO = 338e-12
-BITS       = 9
+PERIOD      = 10e-9
+FIRST_EDGE  = 2e-9
+CODE_DELAY  = 0.5e-9          # code moves this long after each reference edge, as in the loop
+EDGE        = 100e-12
+STEP        = 50e-12
+SLOWEST_LO  = 338e-12
+BITS        = 9
+CHECK_CODES = np.array([0, 3, 255, 256, 508, 511])   # flat against merged, all in the sweep
+MERGE_LIMIT = 0.1e-12         # at tt
 
 
 class BenchError(RuntimeError):
@@ -192,33 +194,87 @@ def plot(table, picture):
 
 
 # ---------------------------------------------------------------- signoff entry
+def mismatch(header):
+    """True for a mismatch sample's header."""
+    return "MC_MM_SWITCH=1" in Path(header).read_text().replace(" ", "")
+
+
 def main(argv):
-    """The bench; with --range, for the DTC's own configuration, codes 0 and 511 alone."""
+    """The bench; with --range, for the DTC's own configuration, codes 0 and 511 alone.
+
+    The range is read on the netlist as signoff gives it, flat when the DTC is
+    extracted. The code sweep and the noise run take the units merged by bit, and
+    a run without mismatch prints how far the merged delays lie from the flat
+    ones at the check codes.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     if argv not in ([], ["--range"]):
         raise BenchError(f"unknown arguments {' '.join(argv)}")
     whole = not argv
 
-    # The loop can ask for any code, so INL is taken over the full span 0..511, on every
-    # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
-    # neighbour in bits 0 and 1 alone, and the run takes a quarter of the time.
-    codes = measured_codes() if whole else np.array([0, 511])
-    measured = delays(header, netlist, folder / "sweep", codes, vdd)
-    span = measured[-1] - measured[0]
+    merged_text, summary = dtcmerge.merged(Path(netlist).read_text())
+    extracted = bool(summary)
+    flat_codes = CHECK_CODES if whole and extracted and not mismatch(header) else np.array([0, 511])
+    flat = delays(header, netlist, folder / "flat", flat_codes, vdd)
+    span = flat[-1] - flat[0]
     lsb = span / 511
     print(f"range_ps = {span * 1e12:.3f}")
     print(f"lsb_ps = {lsb * 1e12:.4f}")
     if whole:
-        rms = jitter(header, netlist, folder / "noise", vdd)
+        # The loop can ask for any code, so INL is taken over the full span 0..511, on every
+        # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
+        # neighbour in bits 0 and 1 alone, and the run takes a quarter of the time.
+        cells = folder / "cells_merged.spice"
+        cells.write_text(merged_text)
+        codes = measured_codes()
+        measured = delays(header, cells, folder / "sweep", codes, vdd)
+        rms = jitter(header, cells, folder / "noise", vdd)
         np.savetxt(folder / "dtc_delays.txt", np.column_stack([codes, measured]), fmt="%d %.6e")
         print(f"inl_ps = {inl.peak_inl(codes, measured) * 1e12:.4f}")
         print(f"codes_per_period = {SLOWEST_LO / lsb:.2f}")
         print(f"jitter_fs = {rms * 1e15:.1f}")
+        if len(flat_codes) > 2:
+            error = merge_error(codes, measured, flat_codes, flat)
+            print(f"merge_error_ps = {error * 1e12:.4f}")
+            if corner == "tt" and error >= MERGE_LIMIT:
+                raise BenchError(f"merged units miss the flat DTC by {error * 1e12:.3f} ps at tt")
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
     return 0
+
+
+def merge_check(header, netlist, folder, vdd, corner):
+    """Merged against flat at the check codes (s), or None for a DTC with no flat units.
+
+    For the benches that run the merged DTC many times; at tt a difference of
+    MERGE_LIMIT or more fails them.
+    """
+    merged_text, summary = dtcmerge.merged(Path(netlist).read_text())
+    if not summary:
+        return None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_merged.spice"
+    cells.write_text(merged_text)
+    flat = delays(header, netlist, folder / "flat", CHECK_CODES, vdd)
+    measured = delays(header, cells, folder / "merged", CHECK_CODES, vdd)
+    error = merge_error(CHECK_CODES, measured, CHECK_CODES, flat)
+    print(f"merge_error_ps = {error * 1e12:.4f}")
+    if corner == "tt" and error >= MERGE_LIMIT:
+        raise BenchError(f"merged units miss the flat DTC by {error * 1e12:.3f} ps at tt")
+    return error
+
+
+def merge_error(codes, measured, flat_codes, flat):
+    """Largest delay difference between the merged sweep and the flat check codes (s)."""
+    lookup = dict(zip(np.asarray(codes).tolist(), measured))
+    missing = [code for code in flat_codes.tolist() if code not in lookup]
+    if missing:
+        raise BenchError(f"check codes {missing} are not in the sweep")
+    return float(max(abs(lookup[code] - delay) for code, delay in zip(flat_codes.tolist(), flat)))
 
 
 if __name__ == "__main__":
@@ -226,6 +282,7 @@ if __name__ == "__main__":
         if sys.argv[1:2] == ["plot"]:
             sys.exit(plot(*sys.argv[2:4]))
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, MeasurementError, ngspice.SimulationError, inl.InlError, KeyError, OSError) as failure:
+    except (BenchError, MeasurementError, ngspice.SimulationError, inl.InlError, dtcmerge.MergeError,
+            KeyError, OSError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

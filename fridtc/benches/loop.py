@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from fridtc import corners, cosim, lockmeas, modulator, ngspice
+from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 from fridtc.model import ModelError
 
@@ -817,7 +818,16 @@ def main(argv=None):
     failed = []
     pool = ThreadPoolExecutor(max_workers=options.jobs)
     try:
+        check = None
+        if "SIGNOFF_NETLIST" in os.environ and corner == "tt":
+            check = pool.submit(dtc_bench.merge_check, folder / "header.spice",
+                                os.environ["SIGNOFF_NETLIST"], folder / "merge_check", vdd, corner)
         failed = closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs, pool)
+        if check is not None:
+            try:
+                check.result()
+            except (dtc_bench.BenchError, ngspice.SimulationError, lockmeas.MeasurementError) as error:
+                failed.append(f"merged DTC check: {error}")
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
         runs.report()

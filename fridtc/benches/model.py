@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 
-from fridtc import bbsign, modelfit, modelsim, ngspice
+from fridtc import bbsign, dtcmerge, modelfit, modelsim, ngspice
 from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 from fridtc.model import Corner, ModelError
@@ -32,7 +32,7 @@ def cpu_seconds():
 def environment(options):
     if "SIGNOFF_DIR" in os.environ:
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells(),
                 Path(os.environ["SIGNOFF_DIR"]))
     corner, vdd, header, cells, folder = modelfit.environment(options.corner, options.folder)
     return corner, vdd, header, cells, folder.parent / f"bench_{corner}"
@@ -114,6 +114,8 @@ def main(argv=None):
         parameters = modelfit.fit(name, vdd, header, cells, folder / "fit")
         modelfit.write_case(parameters, folder / f"model_{name}.json", "the model bench")
     corner = Corner(parameters)
+    if "SIGNOFF_NETLIST" in os.environ and name == "tt":
+        dtc_bench.merge_check(header, os.environ["SIGNOFF_NETLIST"], folder / "merge_check", vdd, name)
     print_figure("fit_cpu_s", ngspice.child_cpu_seconds(), 1)
     print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
     print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)

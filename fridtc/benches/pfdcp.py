@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import bbsign, corners, ngspice, spur, tuning
+from fridtc import bbsign, corners, dtcmerge, ngspice, spur, tuning
 from fridtc.lockmeas import crossings, pair_errors
 
 F_REF         = 100e6
@@ -586,7 +586,7 @@ def in_lock(figures, balanced):
 def environment(options):
     if "SIGNOFF_DIR" in os.environ:
         return (float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
-                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+                Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells())
     corner = options.corner
     folder = Path(options.folder or f"build/work/pfdcp/bench_{corner}")
     folder.mkdir(parents=True, exist_ok=True)
