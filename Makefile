@@ -6,11 +6,11 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
+.PHONY: setup test signoff check layout plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest cocotb
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest cocotb gdstk
 
 # ---------------------------------------------------------------- tests and sign-off
 test:
@@ -22,7 +22,7 @@ signoff:
 # Sign-off runs whole on every configuration; its verdicts decide, after the
 # open items and the time of each bench are printed. The DTC's configuration
 # is short and runs beside the synthesizer's.
-check: test
+check: test layout
 	@mkdir -p build; status=0; \
 	signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1 & dtc=$$!; \
 	signoff run signoff/fridtc.toml || status=1; \
@@ -34,6 +34,13 @@ check: test
 	$(PYTHON) -m fridtc.cputime || status=1; \
 	$(PYTHON) -m fridtc.cputime build/signoff/dtc/spec || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- layout
+layout:
+	$(PYTHON) layout/dtc.py --out build/layout/dtc.gds
+
+plot-layout:
+	$(PYTHON) layout/dtc.py --out build/layout/dtc.gds --picture doc/plots/dtc_layout.png
 
 # ---------------------------------------------------------------- design runs
 sizing:

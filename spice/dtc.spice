@@ -29,9 +29,8 @@ xm17  out      cmp     vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15         
 xm18  out      cmp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ with one edge shape; half this put the lock point beyond the trim
 
 * ---------------------------------------------------------------- code latch and bank
-* Every bit scales its switch, bottom-plate clear and wire with its weight (m = 2^bit), so
-* the off-state junction load stays proportional. Clock devices sit next to store so a code
-* change while in is high cannot share charge onto it.
+* Clock devices sit next to store so a code change while in is high cannot share charge
+* onto it.
 
 xm19  up0      c0      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm20  store0   latch   up0  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -39,9 +38,6 @@ xm21  store0   latchb  dn0  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm22  dn0      c0      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm23  gate0    store0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ gate held within 25 ps
 xm24  gate0    store0  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xm25  bottom0  gate0   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15                   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2.2 ps with the unit cap
-xm26  bottom0  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc0   ramp     bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF at tt, 0.79x at ff against 0.75x for 1 um
 
 xm27  up1      c1      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm28  store1   latch   up1  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -49,9 +45,6 @@ xm29  store1   latchb  dn1  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm30  dn1      c1      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm31  gate1    store1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm32  gate1    store1  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xm33  bottom1  gate1   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=2 mult=2        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm34  bottom1  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=2 mult=2        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc1   ramp     bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
 
 xm35  up2      c2      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm36  store2   latch   up2  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -59,9 +52,6 @@ xm37  store2   latchb  dn2  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm38  dn2      c2      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm39  gate2    store2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm40  gate2    store2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xm41  bottom2  gate2   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=4 mult=4        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm42  bottom2  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=4 mult=4        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc2   ramp     bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4
 
 xm43  up3      c3      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm44  store3   latch   up3  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -69,9 +59,6 @@ xm45  store3   latchb  dn3  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm46  dn3      c3      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm47  gate3    store3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm48  gate3    store3  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xm49  bottom3  gate3   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=8 mult=8        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm50  bottom3  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=8 mult=8        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc3   ramp     bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 mult=8
 
 xm51  up4      c4      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm52  store4   latch   up4  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -79,9 +66,6 @@ xm53  store4   latchb  dn4  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm54  dn4      c4      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm55  gate4    store4  vss  vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15                   ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xm56  gate4    store4  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xm57  bottom4  gate4   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=16 mult=16      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm58  bottom4  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=16 mult=16      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc4   ramp     bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 mult=16
 
 xm59  up5      c5      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm60  store5   latch   up5  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -89,9 +73,6 @@ xm61  store5   latchb  dn5  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm62  dn5      c5      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm63  gate5    store5  vss  vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15                   ad=0.9744 as=0.9744 pd=7.3    ps=7.3
 xm64  gate5    store5  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15                   ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xm65  bottom5  gate5   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=32 mult=32      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm66  bottom5  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=32 mult=32      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc5   ramp     bottom5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=32 mult=32
 
 xm67  up6      c6      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm68  store6   latch   up6  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -99,9 +80,6 @@ xm69  store6   latchb  dn6  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm70  dn6      c6      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm71  gate6    store6  vss  vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15                   ad=1.949  as=1.949  pd=14.02  ps=14.02
 xm72  gate6    store6  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15                   ad=0.9744 as=0.9744 pd=7.3    ps=7.3
-xm73  bottom6  gate6   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=64 mult=64      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm74  bottom6  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=64 mult=64      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc6   ramp     bottom6 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=64 mult=64
 
 xm75  up7      c7      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm76  store7   latch   up7  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -109,9 +87,6 @@ xm77  store7   latchb  dn7  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm78  dn7      c7      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm79  gate7    store7  vss  vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15                   ad=3.898  as=3.898  pd=27.46  ps=27.46
 xm80  gate7    store7  vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15                   ad=1.949  as=1.949  pd=14.02  ps=14.02
-xm81  bottom7  gate7   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=128 mult=128    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm82  bottom7  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=128 mult=128    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc7   ramp     bottom7 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=128 mult=128
 
 xm83  up8      c8      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm84  store8   latch   up8  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -119,29 +94,29 @@ xm85  store8   latchb  dn8  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         
 xm86  dn8      c8      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm87  gate8    store8  vss  vss  sky130_fd_pr__nfet_01v8 w=26.88 l=0.15                   ad=7.795  as=7.795  pd=54.34  ps=54.34
 xm88  gate8    store8  vdd  vdd  sky130_fd_pr__pfet_01v8 w=13.44 l=0.15                   ad=3.898  as=3.898  pd=27.46  ps=27.46
-xm89  bottom8  gate8   vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=256 mult=256    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm90  bottom8  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 m=256 mult=256    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xc8   ramp     bottom8 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=256 mult=256
+
+* ---------------------------------------------------------------- unit bank
+* Bit k is 2^k unit cells, each with its own bottom node (design review R-12).
+xbit0 ramp     gate0   clear vss  dtc_unit m=1
+xbit1 ramp     gate1   clear vss  dtc_unit m=2
+xbit2 ramp     gate2   clear vss  dtc_unit m=4
+xbit3 ramp     gate3   clear vss  dtc_unit m=8
+xbit4 ramp     gate4   clear vss  dtc_unit m=16
+xbit5 ramp     gate5   clear vss  dtc_unit m=32
+xbit6 ramp     gate6   clear vss  dtc_unit m=64
+xbit7 ramp     gate7   clear vss  dtc_unit m=128
+xbit8 ramp     gate8   clear vss  dtc_unit m=256
 
 * ---------------------------------------------------------------- offset bank
 * As large as the switched bank and always switched in. It lowers the slope ratio between
 * codes 0 and 511, and so the slope-dependent delay bow; 256 units left 1.8 ps INL at tt.
-xm91  bottomf  vdd     vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 m=512 mult=512    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcf   ramp     bottomf sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=512 mult=512
+xoff  ramp     vdd     clear vss  dtc_unit m=512
 
-* ---------------------------------------------------------------- wire loads
-cw_ramp    ramp    vss 15f    $ 150 um
-cw_inb     inb     vss 8f     $ 80 um
-cw_clear   clear   vss 8f     $ 80 um
-cw_cmp     cmp     vss 1f     $ 10 um
-cw_out     out     vss 2f     $ 20 um
-cw_bottom0 bottom0 vss 0.3f    $ 3 um, 3 um a unit
-cw_bottom1 bottom1 vss 0.6f    $ 6 um, 3 um a unit
-cw_bottom2 bottom2 vss 1.2f    $ 12 um, 3 um a unit
-cw_bottom3 bottom3 vss 2.4f    $ 24 um, 3 um a unit
-cw_bottom4 bottom4 vss 4.8f    $ 48 um, 3 um a unit
-cw_bottom5 bottom5 vss 9.6f    $ 96 um, 3 um a unit
-cw_bottom6 bottom6 vss 19.2f   $ 192 um, 3 um a unit
-cw_bottom7 bottom7 vss 38.4f   $ 384 um, 3 um a unit
-cw_bottom8 bottom8 vss 76.8f   $ 768 um, 3 um a unit
 .ends dtc
+
+* ---------------------------------------------------------------- unit cell
+.subckt dtc_unit ramp gate clear vss
+xcap  ramp    bottom  sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5                                    $ 5.4 fF at tt, 0.79x at ff against 0.75x for 1 um
+xsw   bottom  gate    vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15   ad=0.29   as=0.58   pd=2.58   ps=5.16   $ 2.2 ps with the unit cap; two 1 um fingers share the drain
+xclr  bottom  clear   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+.ends dtc_unit
