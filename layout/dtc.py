@@ -36,7 +36,7 @@ PITCH_Y    = 6.5      # eleven tracks, the pair and the tap row
 TRACK_Y0   = 0.2
 TRACK_STEP = 0.4      # 0.26 um track encloses a via1 at the bus, 0.14 um space
 TRACK_W    = 0.26
-DEVICE_X   = 0.6
+DEVICE_X   = 0.8
 DEVICE_Y   = 4.5
 SWITCH_W   = 1.0      # two fingers, so the shared drain is 1 um long
 CLEAR_W    = 0.42
@@ -77,7 +77,7 @@ def unit_cell(name, tap=None):
     """
     cell = gdstk.Cell(name)
     dx, dy = DEVICE_X, DEVICE_Y
-    cx = dx + SWITCH_W + 0.47
+    cx = dx + SWITCH_W + 0.27
 
     # track band and vss rail
     for track in TRACKS:
@@ -103,32 +103,32 @@ def unit_cell(name, tap=None):
         cut_row(cell, LICON, dx + 0.06, dy + row_y, dx + SWITCH_W - 0.06, dy + row_y + 0.17, 0.17, 0.17)
     cut_row(cell, LICON, dx + 0.4, dy + 0.5, dx + SWITCH_W - 0.06, dy + 0.67, 0.17, 0.17)
     box(cell, LI, dx - 0.005, dy + 0.06, dx + SWITCH_W + 0.005, dy + 0.23)
+    box(cell, LI, dx - 0.005, dy + 0.94, dx + SWITCH_W + 0.005, dy + 1.6)
 
-    # clear device beside the upper finger
-    box(cell, DIFF, cx, dy + 0.44, cx + CLEAR_W, dy + 1.17)
-    box(cell, POLY, cx - 0.13, dy + 0.73, cx + 0.92, dy + 0.88)
-    box(cell, POLY, cx + 0.59, dy + 0.64, cx + 0.92, dy + 0.97)
-    box(cell, LICON, cx + 0.67, dy + 0.72, cx + 0.84, dy + 0.89)
-    box(cell, NPC, cx + 0.57, dy + 0.62, cx + 0.94, dy + 0.99)
-    for row_y in (0.5, 0.94):
-        box(cell, LICON, cx + 0.125, dy + row_y, cx + 0.295, dy + row_y + 0.17)
-    box(cell, NSDM, dx - 0.125, dy - 0.125, cx + CLEAR_W + 0.125, dy + 1.295)
+    # clear device in line with the drain row, gate pad below
+    box(cell, DIFF, cx, dy + 0.375, cx + 0.73, dy + 0.795)
+    box(cell, POLY, cx + 0.29, dy + 0.2, cx + 0.44, dy + 0.925)
+    box(cell, POLY, cx + 0.2, dy - 0.075, cx + 0.53, dy + 0.255)
+    box(cell, LICON, cx + 0.28, dy + 0.005, cx + 0.45, dy + 0.175)
+    box(cell, NPC, cx + 0.18, dy - 0.095, cx + 0.55, dy + 0.275)
+    for x in (0.06, 0.5):
+        box(cell, LICON, cx + x, dy + 0.5, cx + x + 0.17, dy + 0.67)
+    box(cell, LI, cx + 0.5, dy + 0.42, cx + 0.67, dy + 1.6)
+    box(cell, NSDM, dx - 0.125, dy - 0.125, cx + 0.855, dy + 1.295)
 
-    # drain row (the bottom node) and upper sources into the tap row
-    box(cell, LI, dx + 0.335, dy + 0.5, cx + 0.375, dy + 0.67)
-    box(cell, LI, dx - 0.005, dy + 0.94, cx + 0.375, dy + 1.6)
+    # drain row (the bottom node) across to the clear device
+    box(cell, LI, dx + 0.335, dy + 0.5, cx + 0.31, dy + 0.67)
 
     # lower sources up to the rail in met1
     box(cell, MCON, dx + 0.5, dy + 0.06, dx + 0.67, dy + 0.23)
     box(cell, MET1, dx + 0.44, dy, dx + 0.73, rail_y)
 
     # gate stubs down into the band
-    low = TRACK_Y0 - 0.085
-    box(cell, LI, dx - 0.42, low, dx - 0.25, dy + 0.75)
-    box(cell, LI, cx + 0.67, track_y("clear") - 0.085, cx + 0.84, dy + 0.97)
+    box(cell, LI, dx - 0.42, TRACK_Y0 - 0.085, dx - 0.25, dy + 0.75)
+    box(cell, LI, cx + 0.28, track_y("clear") - 0.085, cx + 0.45, dy + 0.255)
 
     # via stack between the two drains, pads at their smallest legal area
-    stack_x, stack_y = dx + 1.235, dy + 0.585
+    stack_x, stack_y = cx - 0.135, dy + 0.585
     if tap is not None:
         box(cell, MCON, stack_x - 0.085, stack_y - 0.085, stack_x + 0.085, stack_y + 0.085)
         box(cell, MET1, stack_x - 0.145, stack_y - 0.16, stack_x + 0.145, stack_y + 0.16)
@@ -136,25 +136,25 @@ def unit_cell(name, tap=None):
         box(cell, MET2, stack_x - 0.14, stack_y - 0.185, stack_x + 0.14, stack_y + 0.185)
         box(cell, VIA2, stack_x - 0.1, stack_y - 0.1, stack_x + 0.1, stack_y + 0.1)
 
-    # MIM: capm right of the stack, plate over the clear device
-    mim_x = stack_x + 0.24
+    # MIM left of the stack, plate over the switch
+    mim_x = stack_x - 0.24 - MIM_SIDE
     mim_y = dy + 0.4
     box(cell, CAPM, mim_x, mim_y, mim_x + MIM_SIDE, mim_y + MIM_SIDE)
-    box(cell, MET3, stack_x - 0.165, mim_y - 0.14, mim_x + MIM_SIDE + 0.14, mim_y + MIM_SIDE + 0.14)
+    box(cell, MET3, mim_x - 0.14, mim_y - 0.14, stack_x + 0.165, mim_y + MIM_SIDE + 0.14)
     strap_y = mim_y + MIM_SIDE / 2
     cut_row(cell, VIA3, mim_x + 0.35, strap_y - 0.3, mim_x + MIM_SIDE - 0.35, strap_y + 0.3, 0.2, 0.2)
-
     box(cell, MET4, 0, strap_y - 0.365, PITCH_X, strap_y + 0.365)
+
     if tap is None:
         box(cell, VIA3, stack_x - 0.1, strap_y - 0.1, stack_x + 0.1, strap_y + 0.1)
         box(cell, LI, dx - 0.42, dy + 0.75, dx - 0.25, dy + 1.6)
-        box(cell, LI, cx + 0.67, dy + 0.97, cx + 0.84, dy + 1.6)
-        box(cell, LI, dx + 1.15, dy + 0.5, dx + 1.32, dy + 1.0)
+        box(cell, LI, dx + SWITCH_W, dy + 0.06, cx + 0.28, dy + 0.23)
+        box(cell, LI, cx + 0.31, dy + 0.5, cx + 0.5, dy + 0.67)
     else:
         y = track_y(tap)
         box(cell, MCON, dx - 0.42, y - 0.085, dx - 0.25, y + 0.085)
         y = track_y("clear")
-        box(cell, MCON, cx + 0.67, y - 0.085, cx + 0.84, y + 0.085)
+        box(cell, MCON, cx + 0.28, y - 0.085, cx + 0.45, y + 0.085)
     return cell
 
 
@@ -214,6 +214,7 @@ def gate_track(group):
 
 
 # ---------------------------------------------------------------- array
+BUS_X0    = -2.0      # capm.2b_a: met3 tracks that end here stay 1.2 um off the plates
 BUS_STEP  = 0.8
 BUS_W     = 0.4
 BUS_NETS  = TRACKS + ["vss"]
@@ -221,7 +222,7 @@ RAMP_BUS  = (2.0, 2.0)    # gap and width of the met4 bus right of the array
 
 
 def bus_x(net):
-    return -1.0 - BUS_STEP * BUS_NETS.index(net)
+    return BUS_X0 - BUS_STEP * BUS_NETS.index(net)
 
 
 def array(top, library):
@@ -405,9 +406,9 @@ class Row:
 # ---------------------------------------------------------------- periphery
 SLICE_NETS  = ["c", "latch", "latchb", "up", "store", "dn", "gate", "vdd", "vss"]
 SLICE_STEP  = 12.8
-SLICE_LEFT  = -39.5
-SPINES      = {"latch": -42.5, "latchb": -43.5, "vdd": -44.5, "vss": -45.5}
-LEFT_EDGE   = -47.5
+SLICE_LEFT  = -40.5
+SPINES      = {"latch": -43.5, "latchb": -44.5, "vdd": -45.5, "vss": -46.5}
+LEFT_EDGE   = -48.5
 EDGE_MARGIN = 2.5
 SPINE_W     = 0.6
 
@@ -534,7 +535,7 @@ def unit_alone():
     label(cell, MET1, "gate", 0.3, track_y("gate0"))
     label(cell, MET1, "clear", 0.3, track_y("clear"))
     label(cell, MET1, "vss", 0.3, DEVICE_Y + 1.675)
-    label(cell, MET3, "bottom", DEVICE_X + 1.235, DEVICE_Y + 0.45)
+    label(cell, MET3, "bottom", DEVICE_X + 1.135, DEVICE_Y + 0.45)
     return cell
 
 
