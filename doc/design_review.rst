@@ -134,8 +134,9 @@ The four cases of the second review are listed in the next table.
      - The drawn DTC has no configuration that requires DRC and LVS.
      - A second configuration of kind analog for the dtc cell, with layout,
        schematic and extracted benches.
-     - signoff/dtc.toml of kind analog lists the DTC with no layout yet; its
-       drawn row is pending until the DTC is drawn.
+     - signoff/dtc.toml of kind analog lists the DTC with its layout
+       (layout/dtc.py) and C extraction; DRC and LVS pass, and its drawn
+       range row is pending.
 
 3. Reviews of the first closed loop and of the calibrated-loop plan
 -------------------------------------------------------------------
@@ -144,9 +145,10 @@ The first closed loop and the plan for the calibrated loop were reviewed in
 the same way. Their findings are listed in the next table, all judged
 serious (R-12 to R-14 concern the DTC layout and come with it). R-18 and R-25
 came from a later review of the model against the transistor runs.
-R-12 to R-14, R-17 and R-20 to R-23 are not covered yet; each stands in
-signoff/pending under its own key (review_r12 and so on) with the issue that
-takes it up.
+R-14 is covered by the unit-map test of the layout script
+(tests/test_layout_map.py). R-12, R-13, R-17 and R-20 to R-23 are not covered
+yet; each stands in signoff/pending under its own key (review_r12 and so on)
+with the issue that takes it up.
 
 .. list-table::
    :header-rows: 1

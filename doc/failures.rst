@@ -907,3 +907,67 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    minutes in). Fix: no simulator run has a wall-clock limit. A run's length
    is set by its deck's stop time, and a loaded machine only stretches it;
    the sign-off bench's own time-out still bounds each bench.
+
+11. DTC layout
+--------------
+
+Capacitances here are Magic's C-only extraction, of the unit cell alone or of
+the whole cell by ``signoff extract signoff/dtc.toml``. DRC and LVS are those
+of ``signoff run signoff/dtc.toml --only drc,lvs``.
+
+11.1 Unit bottom node at 0.98 fF on the first drawing
+   The first unit cell took its bottom node from a via stack at the left end
+   of a three-contact drain row, through 1.85 um of li to a clear device
+   beside the upper finger, with 0.35 um pads on met1 and met2. The cell alone
+   extracted 0.98 fF from the bottom node to everything but ramp, 0.80 fF of
+   it to vss and substrate, mostly the fringe along the edges of the plate and
+   the li. Fix: the stack sits between the two drains with pads at their least
+   legal area (0.87 fF), and the clear device lies in line with the drain row
+   with the MIM over the switch, so 1.25 um of li is left (0.85 fF alone, 0.93
+   fF in the array). A 4 um column pitch against 3.3 um gained only 0.04 fF in
+   a block of 3 x 3 cells, so the pitch stayed.
+
+11.2 Source pin via short of its met1 enclosure
+   KLayout reported via.5a 72 times and Magic via.4a-via.5a 304 times on the
+   latch, clock and driver devices. The via1 of each source pin sat 0.07 um
+   from the end of the source bar and 0.065 um from its sides, under 0.085 um
+   on two adjacent edges. Fix: the pin moved 0.015 um in along the bar.
+
+11.3 Latch row tracks within capm.2b_a of the first column
+   Once the MIM moved to the left of its cell, the plates of the first column
+   came within 0.86 um of the met3 gate tracks of the latch rows, which end at
+   their buses (KLayout capm.2b_a, 1.2 um, and Magic capm.11, 1.34 um from the
+   capm). Fix: the first bus is 2 um left of the array.
+
+11.4 Offset bank gathered in two octants and their mirrors
+   The first unit map took the mirrored pairs in order of distance and, within
+   a ring of equal distance, of angle from zero, and gave pair i to the group
+   of its lowest set bit. Most rings on this grid hold four pairs and start on
+   an odd index, so the offset bank held 66, 35, 63 and 36% of the units in
+   the four octants of the upper half: centroids exact, spread poor. Turning
+   the start angle by the golden ratio from ring to ring still left 57 to 60%
+   in four octants and 40 to 42% in the other four. Fix: the offset bank
+   takes one colour of the checkerboard and bit 8 the odd columns of the even
+   rows, and only bits 0 to 7 come from the ring order.
+
+11.5 Ramp coupling beside the MIM device (open)
+   The extracted unit holds 0.28 fF (alone) to 0.31 fF (in the array) from
+   ramp to its bottom node besides the cap_mim_m3_1 device, and a plate, capm
+   and strap alone gave 0.27 fF. Magic keeps the capm on a plane of its own,
+   after metal5 in its plane order, so the capm is no shield between the met4
+   strap and the plate; where the rest comes from was not looked into. It is
+   0.31 fF on 899 units and 0.34 to 0.42 fF on the 124 next to the dummy
+   ring, whose plates sit on ramp. It adds to the unit capacitance, not to its
+   bottom node, so the bottom-node figures leave it out.
+
+11.6 Schematic on unit cells simulated one unit a bit (open)
+   With the bank written as instances of dtc_unit with m = 2^k, the DTC bench
+   on the schematic gave a range of 11.0 ps at ff (``signoff sim
+   signoff/dtc.toml dtc --corner ff --schematic``) against 355.95 ps on the
+   extracted layout. ngspice applies the m of a subcircuit instance to the
+   elements inside it but not to the kit's subcircuits: four 10 um MIM units
+   behind m = 4 gave 0.206 pF in an AC run, as one unit does, and a plain
+   capacitor in their place was multiplied. A parameter of the unit passed to
+   the MIM's mult and m gave 0.824 pF; it was not tried in LVS, which expands
+   m on the instances and matches as the schematic stands. The extracted
+   netlist is flat, so the drawn rows are not affected.

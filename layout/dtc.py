@@ -2,33 +2,33 @@
 # dtc.py : gdstk layout of the DTC cell
 # ----------------------------------------------------------------------------
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
 
 # ---------------------------------------------------------------- layers
-NWELL  = (64, 20)
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-LICON  = (66, 44)
+NWELL   = (64, 20)
+DIFF    = (65, 20)
+TAP     = (65, 44)
+POLY    = (66, 20)
 POLYRES = (66, 13)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA1   = (68, 44)
-MET2   = (69, 20)
-VIA2   = (69, 44)
-MET3   = (70, 20)
-VIA3   = (70, 44)
-MET4   = (71, 20)
-RPM    = (86, 20)
-CAPM   = (89, 44)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
-NPC    = (95, 20)
-BOUNDARY = (235, 4)
-LABEL  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LICON   = (66, 44)
+LI      = (67, 20)
+MCON    = (67, 44)
+MET1    = (68, 20)
+VIA1    = (68, 44)
+MET2    = (69, 20)
+VIA2    = (69, 44)
+MET3    = (70, 20)
+VIA3    = (70, 44)
+MET4    = (71, 20)
+RPM     = (86, 20)
+CAPM    = (89, 44)
+NSDM    = (93, 44)
+PSDM    = (94, 20)
+NPC     = (95, 20)
+LABEL   = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ---------------------------------------------------------------- unit cell
 PITCH_X    = 3.3      # capm.2b: 1.2 um between bottom plates
@@ -51,7 +51,7 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def cut_row(cell, layer, x0, y0, x1, y1, size, space):
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
     """Cuts of one size centred in a box, as many as fit."""
     nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
     ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-6) + 1)
@@ -100,13 +100,13 @@ def unit_cell(name, tap=None):
     box(cell, LICON, dx - 0.42, dy + 0.5, dx - 0.25, dy + 0.67)
     box(cell, NPC, dx - 0.52, dy + 0.4, dx - 0.15, dy + 0.77)
     for row_y in (0.06, 0.94):
-        cut_row(cell, LICON, dx + 0.06, dy + row_y, dx + SWITCH_W - 0.06, dy + row_y + 0.17, 0.17, 0.17)
-    cut_row(cell, LICON, dx + 0.4, dy + 0.5, dx + SWITCH_W - 0.06, dy + 0.67, 0.17, 0.17)
+        cuts(cell, LICON, dx + 0.06, dy + row_y, dx + SWITCH_W - 0.06, dy + row_y + 0.17, 0.17, 0.17)
+    cuts(cell, LICON, dx + 0.4, dy + 0.5, dx + SWITCH_W - 0.06, dy + 0.67, 0.17, 0.17)
     box(cell, LI, dx - 0.005, dy + 0.06, dx + SWITCH_W + 0.005, dy + 0.23)
     box(cell, LI, dx - 0.005, dy + 0.94, dx + SWITCH_W + 0.005, dy + 1.6)
 
     # clear device in line with the drain row, gate pad below
-    box(cell, DIFF, cx, dy + 0.375, cx + 0.73, dy + 0.795)
+    box(cell, DIFF, cx, dy + 0.585 - CLEAR_W / 2, cx + 0.73, dy + 0.585 + CLEAR_W / 2)
     box(cell, POLY, cx + 0.29, dy + 0.2, cx + 0.44, dy + 0.925)
     box(cell, POLY, cx + 0.2, dy - 0.075, cx + 0.53, dy + 0.255)
     box(cell, LICON, cx + 0.28, dy + 0.005, cx + 0.45, dy + 0.175)
@@ -142,7 +142,7 @@ def unit_cell(name, tap=None):
     box(cell, CAPM, mim_x, mim_y, mim_x + MIM_SIDE, mim_y + MIM_SIDE)
     box(cell, MET3, mim_x - 0.14, mim_y - 0.14, stack_x + 0.165, mim_y + MIM_SIDE + 0.14)
     strap_y = mim_y + MIM_SIDE / 2
-    cut_row(cell, VIA3, mim_x + 0.35, strap_y - 0.3, mim_x + MIM_SIDE - 0.35, strap_y + 0.3, 0.2, 0.2)
+    cuts(cell, VIA3, mim_x + 0.35, strap_y - 0.3, mim_x + MIM_SIDE - 0.35, strap_y + 0.3, 0.2, 0.2)
     box(cell, MET4, 0, strap_y - 0.365, PITCH_X, strap_y + 0.365)
 
     if tap is None:
@@ -159,12 +159,11 @@ def unit_cell(name, tap=None):
 
 
 # ---------------------------------------------------------------- unit map
-COLUMNS  = 33         # 33 x 31 = 1023 units, so bit 0 sits on the centre
-ROWS     = 31
-RING     = 1
-BITS     = 9
-OFFSET   = 512
-GOLDEN   = 0.618034
+COLUMNS = 33          # 33 x 31 = 1023 units, so bit 0 sits on the centre
+ROWS    = 31
+RING    = 1
+BITS    = 9
+GOLDEN  = 0.618034
 
 
 def unit_map():
@@ -180,8 +179,6 @@ def unit_map():
     turns by the golden ratio from ring to ring, so that no bit keeps to the
     same octants.
     """
-    import math
-
     centre_c, centre_r = (COLUMNS - 1) // 2, (ROWS - 1) // 2
     groups = {(centre_c, centre_r): "bit0"}
     halves = []
@@ -264,7 +261,7 @@ def mos(cell, x, y, kind, w):
 
     Sources join in a met1 bar above, drains in one below the gate bar, the
     gate pad is at the left and the body tap at the right. Returns the pins as
-    (terminal, x, y) and the width it takes.
+    (terminal, x, y), the width it takes and its height above the diffusion.
     """
     fingers = -int(-w // FINGER_MAX)
     finger = round(w / fingers, 3)
@@ -293,7 +290,7 @@ def mos(cell, x, y, kind, w):
     # contact columns, sources up and drains down
     for j in range(fingers + 1):
         column = j * GATE_STEP
-        cut_row(cell, LICON, x + column + 0.06, y + 0.06, x + column + 0.23, y + finger - 0.06, 0.17, 0.17)
+        cuts(cell, LICON, x + column + 0.06, y + 0.06, x + column + 0.23, y + finger - 0.06, 0.17, 0.17)
         add(LI, column + 0.06, -0.02, column + 0.23, finger + 0.02)
         if j % 2 == 0:
             add(MCON, column + 0.06, finger - 0.23, column + 0.23, finger - 0.06)
@@ -307,7 +304,7 @@ def mos(cell, x, y, kind, w):
     # body tap
     add(TAP, tap_x, 0, tap_x + 0.41, tap_h)
     add(tap_implant, tap_x - 0.125, -0.125, tap_x + 0.535, tap_h + 0.125)
-    cut_row(cell, LICON, x + tap_x + 0.12, y + 0.06, x + tap_x + 0.29, y + tap_h - 0.06, 0.17, 0.17)
+    cuts(cell, LICON, x + tap_x + 0.12, y + 0.06, x + tap_x + 0.29, y + tap_h - 0.06, 0.17, 0.17)
     add(LI, tap_x + 0.12, -0.02, tap_x + 0.29, tap_h + 0.02)
     add(MCON, tap_x + 0.12, tap_h / 2 - 0.085, tap_x + 0.29, tap_h / 2 + 0.085)
     add(MET1, tap_x + 0.045, tap_h / 2 - 0.145, tap_x + 0.365, tap_h / 2 + 0.145)
@@ -319,7 +316,7 @@ def mos(cell, x, y, kind, w):
     return pins, tap_x + 0.59, finger + 0.48
 
 
-RESISTOR_LENGTH = 5.8     # xr1 in spice/dtc.spice
+RESISTOR_LENGTH = 5.8     # xr1's l; LVS does not compare resistor bodies, a test does
 RESISTOR_WIDTH  = 5.73
 RESISTOR_HEAD   = 2.08
 
@@ -344,7 +341,7 @@ def resistor(cell, x, y, length):
             add(LICON, slot, head, slot + 0.19, head + 2.0)
         add(LI, 0, head - 0.08, width, head + 2.08)
         add(MET1, 0.02, head - 0.02, width - 0.02, head + 2.02)
-        cut_row(cell, MCON, x + 0.08, y + head + 0.04, x + width - 0.08, y + head + 1.96, 0.17, 0.19)
+        cuts(cell, MCON, x + 0.08, y + head + 0.04, x + width - 0.08, y + head + 1.96, 0.17, 0.19)
     pins = [("a", x + 1.0, y + 1.08), ("b", x + 3.0, y + body_top + 1.0)]
     return pins, width + 2.0, top
 
@@ -452,8 +449,8 @@ BOTTOM_NETS = ["in", "early", "late", "latchb", "latch", "inb", "drive", "cmp", 
 
 
 def slice_row(bit):
-    row = Row(f"dtc_bit{bit}", SLICE_LEFT, [n + str(bit) if n in ("c", "up", "store", "dn", "gate") else n
-                                            for n in SLICE_NETS])
+    nets = [net if net in SPINES else net + str(bit) for net in SLICE_NETS]
+    row = Row(f"dtc_bit{bit}", SLICE_LEFT, nets)
     for device in slice_devices(bit):
         row.mos(*device)
     return row
@@ -492,7 +489,7 @@ def dtc_cell(library):
     top.add(gdstk.Reference(row.cell, (0, base)))
     bottom_tracks = {net: base + row.track_y(net) for net in BOTTOM_NETS}
 
-    # ramp bus: via3 on the ramp track needs the met3 under it, drawn by the row
+    # ramp bus down to the drive row
     spine(top, MET4, ramp_x, bottom_tracks["ramp"] - 0.3, height, RAMP_BUS[1])
 
     # array buses down to the bottom row
@@ -548,7 +545,7 @@ GROUP_COLOURS = {"offset": "#c8c8c8", "dummy": "#ffffff"}
 
 
 def picture(path):
-    """Unit map over the array outline, with the periphery's diffusion."""
+    """Unit map over the array, with the periphery's diffusion and met3 tracks."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot

@@ -81,8 +81,8 @@ parameters (about 8 CPU-minutes, with the tuning curves plotted to doc/plots):
     make setup
     make model-tt
 
-The tests, which CI runs (pytest, then `signoff run` on both configurations, then the pending
-list and the time of every bench):
+The tests, which CI runs (pytest, then the DTC's layout, then `signoff run` on both
+configurations, then the pending list and the time of every bench):
 
     make check
 
@@ -94,13 +94,15 @@ smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd
 flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
 block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes),
 `model-cal-sweep` (band search and gain calibration over 141 channels at every corner),
-`sizing` and `cosim`.
+`sizing` and `cosim`. `layout` writes the DTC's GDS to build/layout, and `plot-layout` also
+draws doc/plots/dtc_layout.png.
 
 ## 4. Contents
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: the twelve leaf cells, `mmd` and the analog top `fridtc` |
+| layout/ | the gdstk script that draws the DTC |
 | rtl/ | loop logic, its d_cosim wrapper for the loop deck, and its Icarus benches (rtl/tb) |
 | benches/ | the oscillator bench's netlist, the outbuf bench's deck, the cosimulation smoke deck, and bench-only cells (benches/behav) |
 | fridtc/ | sizing sweeps, command benches (fridtc/benches), the model, its fit and logic reference, measurements |
@@ -108,5 +110,5 @@ block as transistors), `model-dtc-check` (the fitted DTC table against all 512 c
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, logic and model notes, design review, design failures, sizing tables and plots |
 
-Python 3.11 with numpy, scipy, pytest and cocotb (matplotlib for plots only); ngspice 45,
+Python 3.11 with numpy, scipy, pytest, cocotb and gdstk (matplotlib for plots only); ngspice 45,
 Icarus Verilog and Yosys as installed on the machine.
