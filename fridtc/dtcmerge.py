@@ -78,10 +78,13 @@ def find_cell(text, name=CELL):
 
 # ---------------------------------------------------------------- units
 def units(elements):
-    """Unit cells of a flat DTC: bottom node -> its MIM and MOS elements."""
+    """Unit cells of a flat DTC: bottom node -> its MIM and MOS elements.
+
+    A dummy's MIM, with both plates on the ramp, is no unit.
+    """
     bottoms = {}
     for element in elements:
-        if element.model == MIM and element.nodes[0].lower() == TOP:
+        if element.model == MIM and element.nodes[0].lower() == TOP != element.nodes[1].lower():
             bottoms.setdefault(element.nodes[1], []).append(element)
     found = {}
     for element in elements:
@@ -100,11 +103,20 @@ def bit_of(bottom, devices):
     return gates[0]
 
 
+def facing(bottom, device):
+    """Nodes and parameters of a MOS turned so that its drain is on the bottom node."""
+    nodes, params = list(device.nodes), dict(device.params)
+    if len(nodes) == 4 and nodes[2] == bottom and nodes[0] != bottom:
+        nodes[0], nodes[2] = nodes[2], nodes[0]
+        for a, b in (("ad", "as"), ("pd", "ps")):
+            if a in params or b in params:
+                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
+    return nodes, params
+
+
 def key(bottom, device):
     """A device's model, outer nodes (drain and source in either order) and size."""
-    nodes = ["bottom" if node == bottom else node for node in device.nodes]
-    if len(nodes) == 4:
-        nodes[0], nodes[2] = sorted((nodes[0], nodes[2]))
+    nodes = ["bottom" if node == bottom else node for node in facing(bottom, device)[0]]
     sizes = tuple(round(value(device.params.get(name, "0")), 12) for name in SIZES)
     return device.model, tuple(nodes), sizes, device.count()
 
@@ -112,6 +124,71 @@ def key(bottom, device):
 def signature(bottom, devices):
     """What makes two units alike: the sorted keys of their devices."""
     return tuple(sorted(key(bottom, device) for device in devices))
+
+
+# ---------------------------------------------------------------- parallel devices
+def turned(device):
+    """Nodes and parameters of a device with a MOS's drain and source in name order."""
+    nodes, params = list(device.nodes), dict(device.params)
+    if len(nodes) == 4 and nodes[2] < nodes[0]:
+        nodes[0], nodes[2] = nodes[2], nodes[0]
+        for a, b in (("ad", "as"), ("pd", "ps")):
+            if a in params or b in params:
+                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
+    return nodes, params
+
+
+def joined(elements):
+    """Element lines with devices on the same nodes joined into one with a multiplier.
+
+    Fingers of one device and merged units come out as one line each; their
+    junction areas are the mean a finger, which m scales back. Devices with
+    every terminal on one net (the dummies) carry no current and drop out.
+    """
+    groups, order, lines = defaultdict(list), [], []
+    for element in elements:
+        if element.kind != "x":
+            lines.append(element.line)
+            continue
+        if len(set(element.nodes)) == 1:
+            continue
+        nodes, params = turned(element)
+        sizes = tuple(sorted((name, item) for name, item in params.items()
+                             if name not in ("m", "mult", "ad", "as", "pd", "ps")))
+        group = (element.model, tuple(nodes), sizes)
+        if group not in groups:
+            order.append(group)
+        groups[group].append((element, params))
+    for index, group in enumerate(order):
+        model, nodes, sizes = group
+        members = groups[group]
+        counts = [member.count() for member, _ in members]
+        total = sum(counts)
+        params = dict(sizes)
+        for name in ("ad", "as", "pd", "ps"):
+            if any(name in found for _, found in members):
+                mean = sum(count * value(found.get(name, "0"))
+                           for count, (_, found) in zip(counts, members)) / total
+                params[name] = f"{mean:.6g}"
+        text = " ".join(f"{name}={item}" for name, item in params.items())
+        name = members[0][0].name if len(members) == 1 else f"xjoined{index}"
+        lines.append(f"{name} {' '.join(nodes)} {model} {text} m={total:g} mult={total:g}")
+    return lines
+
+
+def flat(text):
+    """A netlist with the extracted DTC's parallel fingers joined and its dummies dropped.
+
+    Every unit keeps its own devices and bottom node. This is exact, and halves
+    the kit's subcircuit instances, each of which holds its own model cards.
+    """
+    try:
+        start, end, ports, body = find_cell(text)
+    except MergeError:
+        return text
+    lines = joined([Element(line) for line in logical_lines(body)])
+    cell = f".subckt {CELL} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {CELL}"
+    return text[:start] + cell + text[end:]
 
 
 # ---------------------------------------------------------------- merge
@@ -142,16 +219,17 @@ def merge_cell(body):
         ordered = {bottom: sorted(found[bottom], key=lambda device: key(bottom, device))
                    for bottom in bottoms}
         for index, device in enumerate(ordered[bottoms[0]]):
-            nodes = [node if name == bottoms[0] else name for name in device.nodes]
-            params = {name: item for name, item in device.params.items() if name not in ("m", "mult")}
+            nodes, params = facing(bottoms[0], device)
+            nodes = [node if name == bottoms[0] else name for name in nodes]
+            params = {name: item for name, item in params.items() if name not in ("m", "mult")}
             for name in ("ad", "as", "pd", "ps"):
                 if name in params:
-                    total = sum(value(ordered[b][index].params.get(name, "0")) for b in bottoms)
+                    total = sum(value(facing(b, ordered[b][index])[1].get(name, "0")) for b in bottoms)
                     params[name] = f"{total / len(bottoms):.6g}"
             count = len(bottoms) * device.count()
             text = " ".join(f"{name}={item}" for name, item in params.items())
-            merged_lines.append(f"xmerged_{gate}_{index} {' '.join(nodes)} {device.model} {text} "
-                                f"m={count:g} mult={count:g}")
+            merged_lines.append(Element(f"xmerged_{gate}_{index} {' '.join(nodes)} {device.model} "
+                                        f"{text} m={count:g}"))
         summary[gate] = {"units": len(bottoms), "cap_f": defaultdict(float)}
     used = {id(device) for devices in found.values() for device in devices}
 
@@ -172,10 +250,11 @@ def merge_cell(body):
             continue
         if set(element.nodes) & node_of.keys():
             raise MergeError(f"{element.name} touches a unit's bottom node and is no unit device")
-        kept.append(element.line)
-    merged_lines += [f"cmerged{index} {a} {b} {farads:.6e}"
-                     for index, ((a, b), farads) in enumerate(sorted(caps.items()))]
-    return "\n".join(kept + merged_lines) + "\n", summary
+        kept.append(element)
+    lines = joined(kept + merged_lines)
+    lines += [f"cmerged{index} {a} {b} {farads:.6e}"
+              for index, ((a, b), farads) in enumerate(sorted(caps.items()))]
+    return "\n".join(lines) + "\n", summary
 
 
 def merged(text):

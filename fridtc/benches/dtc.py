@@ -78,9 +78,11 @@ def sweep_deck(header_path, netlist_path, codes, vdd):
 
     # Dynamic gmin stepping fails at ss and ff and its warning reads as a failed run, so the
     # operating point goes straight to source stepping. trtol=1 holds edge times to 0.1 ps.
+    # The flat extracted DTC has thousands of nodes, so only the measured ones are kept.
     lines += [
         "",
         ".option reltol=1e-4 trtol=1 klu gminsteps=0",
+        ".save v(in) v(out) v(xdut.cmp)",
         ".control",
         f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
         "set wr_singlescale",
