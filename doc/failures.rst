@@ -142,6 +142,42 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    The default truncation tolerance gave +/- 0.5 ps scatter on the delays.
    Fix: trtol = 1 in the DTC sweep, which gives about +/- 0.07 ps.
 
+3.7 Unit instances carried one unit each
+   ngspice applies m on a subcircuit instance by rewriting the netlist text.
+   It appends m to the lines inside the called subcircuit, but passes it on
+   only into calls that carry an m of their own. With plain kit calls in
+   dtc_unit every bit came out as one unit, and the range at ff was 3.9 ps
+   (dtc bench, range mode) with dtc_unit ahead of dtc, the order in which
+   signoff writes its cells. Placed after dtc it was right (414.7 ps). Fix:
+   m=1 on each kit call in dtc_unit, which ngspice multiplies by the
+   instance's m in either order.
+
+3.8 Declared m hid the units from the layout comparison
+   Declaring m=1 on the dtc_unit line also made ngspice right in either
+   order, but signoff's layout comparison then reads each instance as one
+   unit m times as wide, with a single bottom node, so it can't match the
+   drawn units. netgen alone expanded the instances and matched. Fix: m
+   left undeclared as in 3.7. signoff's comparison, and netgen with the
+   estimated bottom capacitor left out, then match test netlists of 15
+   separate units, flat and hierarchical, and reject one with an offset
+   unit moved to bit 2.
+
+3.9 Clear still on when the ramp starts
+   The offset bank's clear devices doubled the load on clear, which now
+   reaches 10% of vdd about 180 ps after inb falls at tt, against 44 ps
+   before. With 0.3 fF of bottom load a unit the range at ff was 385.6 ps,
+   against 393.8 ps with xm1 and xm2 twice as wide, but the INL at tt was
+   0.63 ps against 1.04 ps, because off units follow the first part of the
+   ramp and offset part of the slope-dependent bow. Fix: xm1 and xm2 kept,
+   and the range taken back through xr1 (3.10).
+
+3.10 Range at ff below 396 ps with the drawn bottom node
+   The drawn unit's bottom node is 0.99 fF in the array (Magic, C only), and
+   its switch has two fingers on one drain, half the junction area that the
+   schematic had given it (0.29 against 0.58 um2). With both, the range at
+   ff was 364.8 ps at xr1 l = 5.8. Fix: xr1 at l = 7.2 (481 ohm at tt),
+   414.7 ps at ff, and 402.1 ps with 1.2 fF a unit.
+
 4. PFD and charge pump
 ----------------------
 

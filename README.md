@@ -100,7 +100,7 @@ block as transistors), `model-dtc-check` (the fitted DTC table against all 512 c
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: the twelve leaf cells, `mmd` and the analog top `fridtc` |
+| spice/ | one subcircuit a file: the twelve leaf cells (`dtc` with its unit cell `dtc_unit`), `mmd` and the analog top `fridtc` |
 | rtl/ | loop logic, its d_cosim wrapper for the loop deck, and its Icarus benches (rtl/tb) |
 | benches/ | the oscillator bench's netlist, the outbuf bench's deck, the cosimulation smoke deck, and bench-only cells (benches/behav) |
 | fridtc/ | sizing sweeps, command benches (fridtc/benches), the model, its fit and logic reference, measurements |
