@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check layout plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
+.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -39,6 +39,10 @@ check: test layout
 layout:
 	$(PYTHON) layout/dtc.py --out build/layout/dtc.gds
 
+# the extracted DTC that design runs simulate (signoff extracts its own)
+extract: layout
+	signoff extract signoff/dtc.toml
+
 plot-layout:
 	$(PYTHON) layout/dtc.py --out build/layout/dtc.gds --picture doc/plots/dtc_layout.png
 
@@ -52,15 +56,15 @@ plots:
 cosim:
 	$(PYTHON) -m fridtc.cosim
 
-loop-tt:
+loop-tt: extract
 	$(PYTHON) -m fridtc.benches.loop --corner tt --folder build/work/loop/tt
 
 # open loop, which must fail the lock rows (CORNER=ss or ff for the others)
-loop-cp-off:
+loop-cp-off: extract
 	$(PYTHON) -m fridtc.benches.loop --corner $(CORNER) --cp-off --no-step --jobs 2 \
 	    --folder build/work/loop/$(CORNER)_cp_off
 
-loop-behavioural:
+loop-behavioural: extract
 	$(PYTHON) -m fridtc.benches.loop --corner tt --behavioural all --folder build/work/loop/behavioural
 
 # ---------------------------------------------------------------- block design benches
@@ -85,14 +89,14 @@ vco:
 bbpd:
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.bbpd --corner $$corner; done
 
-pfdcp:
+pfdcp: extract
 	for corner in tt ss ff; do $(PYTHON) -m fridtc.benches.pfdcp --corner $$corner; done
 
 # ---------------------------------------------------------------- closed-loop runs outside CI
-loop-full:
+loop-full: extract
 	$(PYTHON) -m fridtc.benches.loop --corner tt --full --no-step --folder build/work/loop/tt_full
 
-loop-step-29:
+loop-step-29: extract
 	$(PYTHON) -m fridtc.benches.loop --corner tt --full --step-only --ratio 29.70 --ratio-step 29.72 \
 	    --folder build/work/loop/tt_step_29
 
@@ -107,7 +111,7 @@ reset:
 	$(PYTHON) -m fridtc.benches.reset --folder build/work/reset
 
 # ---------------------------------------------------------------- loop model
-model-cases:
+model-cases: extract
 	$(PYTHON) -m fridtc.modelfit tt ss ff
 
 model-tt:
@@ -118,7 +122,7 @@ model-tt:
 plot-model-lock:
 	$(PYTHON) -m fridtc.plots model-lock $(LOCK) $(LOG)
 
-model-dtc-check:
+model-dtc-check: extract
 	$(PYTHON) -m fridtc.dtccheck
 
 # band search and gain calibration over 141 channels on the committed corner cases

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fridtc.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = KIT / "libs.tech" / "combined"
+EXTRACTED_DTC = ROOT / "build" / "extracted" / "dtc.spice"
 HD_SPICE = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
@@ -45,6 +46,23 @@ def header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def design_cells(cells):
+    """Cell netlists of a design run: the schematics, with the DTC as extracted.
+
+    The DTC's wire loads exist only in its extraction (make extract), which is
+    merged by bit as the sign-off benches merge it.
+    """
+    texts = []
+    for name in cells:
+        if name == "dtc":
+            if not EXTRACTED_DTC.is_file():
+                raise FileNotFoundError(f"{EXTRACTED_DTC}: no extracted DTC, run make extract")
+            texts.append(dtcmerge.merged(EXTRACTED_DTC.read_text())[0])
+        else:
+            texts.append((ROOT / "spice" / f"{name}.spice").read_text())
+    return "\n".join(texts)
+
+
 def bench_environment(options, bench, cells):
     """Corner, supply, run folder, header and cells of a command bench.
 
@@ -58,7 +76,7 @@ def bench_environment(options, bench, cells):
     corner = options.corner
     folder = Path(options.folder or ROOT / "build" / "work" / bench / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in cells)
+    netlist = design_cells(cells)
     return corner, corners()[corner]["vdd"], folder, header(corner), netlist
 
 

@@ -88,7 +88,7 @@ def units(elements):
             bottoms.setdefault(element.nodes[1], []).append(element)
     found = {}
     for element in elements:
-        if element.kind != "x" or element.model == MIM or len(element.nodes) != 4:
+        if not mos(element):
             continue
         for node in {element.nodes[0], element.nodes[2]} & bottoms.keys():
             found.setdefault(node, list(bottoms[node])).append(element)
@@ -103,10 +103,14 @@ def bit_of(bottom, devices):
     return gates[0]
 
 
+def mos(device):
+    return device.kind == "x" and len(device.nodes) == 4 and "fet" in device.model
+
+
 def facing(bottom, device):
     """Nodes and parameters of a MOS turned so that its drain is on the bottom node."""
     nodes, params = list(device.nodes), dict(device.params)
-    if len(nodes) == 4 and nodes[2] == bottom and nodes[0] != bottom:
+    if mos(device) and nodes[2] == bottom and nodes[0] != bottom:
         nodes[0], nodes[2] = nodes[2], nodes[0]
         for a, b in (("ad", "as"), ("pd", "ps")):
             if a in params or b in params:
@@ -130,7 +134,7 @@ def signature(bottom, devices):
 def turned(device):
     """Nodes and parameters of a device with a MOS's drain and source in name order."""
     nodes, params = list(device.nodes), dict(device.params)
-    if len(nodes) == 4 and nodes[2] < nodes[0]:
+    if mos(device) and nodes[2] < nodes[0]:
         nodes[0], nodes[2] = nodes[2], nodes[0]
         for a, b in (("ad", "as"), ("pd", "ps")):
             if a in params or b in params:
@@ -186,7 +190,10 @@ def flat(text):
         start, end, ports, body = find_cell(text)
     except MergeError:
         return text
-    lines = joined([Element(line) for line in logical_lines(body)])
+    elements = [Element(line) for line in logical_lines(body)]
+    if not units(elements):
+        return text
+    lines = joined(elements)
     cell = f".subckt {CELL} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {CELL}"
     return text[:start] + cell + text[end:]
 

@@ -427,16 +427,14 @@ def environment(corner, folder):
                 Path(os.environ["SIGNOFF_DIR"]) / "fit")
     folder = Path(folder or ROOT / "build" / "work" / "model" / f"fit_{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    spice = ROOT / "spice"
-    cells = "\n".join((spice / f"{cell}.spice").read_text() for cell in
-                      ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "outbuf", "dtc", "bbpd",
-                       "bias"))
+    cells = corners.design_cells(("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "outbuf",
+                                  "dtc", "bbpd", "bias"))
     return corner, corners.corners()[corner]["vdd"], corners.header(corner), cells, folder
 
 
 def write_case(parameters, path, command):
     note = {"generated": f"written by `{command}`; edit the generator, not this file",
-            "run": "schematic block runs at the corner",
+            "run": "block runs at the corner: schematics, with the DTC extracted from its layout",
             "provisional": ["divider delay: taken as one constant of zero for every modulus, not measured",
                             "DTC table: bit weights and a cubic bow fitted to "
                             f"{dtc_fit_codes().size} measured codes",

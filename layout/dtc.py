@@ -316,7 +316,7 @@ def mos(cell, x, y, kind, w):
     return pins, tap_x + 0.59, finger + 0.48
 
 
-RESISTOR_LENGTH = 5.8     # xr1's l; LVS does not compare resistor bodies, a test does
+RESISTOR_LENGTH = 7.2     # xr1's l; LVS does not compare resistor bodies, a test does
 RESISTOR_WIDTH  = 5.73
 RESISTOR_HEAD   = 2.08
 
@@ -412,8 +412,8 @@ SPINE_W     = 0.6
 
 def slice_devices(bit):
     """Code latch and gate driver of one bit, as in spice/dtc.spice."""
-    driver_n = {3: 0.84, 4: 1.68, 5: 3.36, 6: 6.72, 7: 13.44, 8: 26.88}.get(bit, 0.42)
-    driver_p = {5: 1.68, 6: 3.36, 7: 6.72, 8: 13.44}.get(bit, 0.84)
+    driver_n = {7: 13.44, 8: 26.88}.get(bit, 6.72)
+    driver_p = 13.44
     c, up, store, dn, gate = f"c{bit}", f"up{bit}", f"store{bit}", f"dn{bit}", f"gate{bit}"
     return [("p", 0.84,     c,        "vdd", up),
             ("p", 0.84,     "latch",  up,    store),

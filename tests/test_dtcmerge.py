@@ -47,6 +47,18 @@ def test_schematic_is_left_alone():
                  "xbit0 ramp gate0 clear vss dtc_unit m=1\n.ends\n")
     text, summary = dtcmerge.merged(schematic)
     assert text == schematic and summary == {}
+    assert dtcmerge.flat(schematic) == schematic
+
+
+def test_flat_joins_fingers_and_drops_dummies():
+    netlist = flat([("gate0", 1), ("gate1", 2)]).replace(
+        ".ends", f"X800 b_gate0_0 gate0 vss vss {NFET} ad=0.29 pd=2.58 as=0.145 ps=1.29 w=2 l=0.15\n"
+                 f"X801 vss vss vss vss {NFET} w=1 l=0.15\n.ends")
+    text = dtcmerge.flat(netlist)
+    assert "X801" not in text
+    switches = [line for line in text.splitlines() if " gate0 " in line and NFET in line]
+    assert len(switches) == 1 and "m=2 mult=2" in switches[0]
+    assert sum(1 for line in text.splitlines() if MIM in line) == 3
 
 
 def test_unlike_units_fail():

@@ -15,9 +15,10 @@ FIRST_EDGE  = 2e-9
 CODE_DELAY  = 0.5e-9          # code moves this long after each reference edge, as in the loop
 EDGE        = 100e-12
 STEP        = 50e-12
+CHECK_STEP  = 10e-12        # the 50 ps step scatters edges by 0.1 ps, as large as the check
 SLOWEST_LO  = 338e-12
 BITS        = 9
-CHECK_CODES = np.array([0, 3, 255, 256, 508, 511])   # flat against merged, all in the sweep
+CHECK_CODES = np.array([0, 255, 256, 511])   # flat against merged: ends and major carry
 MERGE_LIMIT = 0.1e-12         # at tt
 
 
@@ -61,7 +62,7 @@ def bench_core(header_path, netlist_path, vdd):
     ]
 
 
-def sweep_deck(header_path, netlist_path, codes, vdd):
+def sweep_deck(header_path, netlist_path, codes, vdd, step=STEP):
     """One transient with one reference edge per code, plus a first edge to settle the latch."""
     codes = np.concatenate([[codes[0]], codes])
     stop = FIRST_EDGE + (len(codes) - 0.5) * PERIOD
@@ -84,7 +85,7 @@ def sweep_deck(header_path, netlist_path, codes, vdd):
         ".option reltol=1e-4 trtol=1 klu gminsteps=0",
         ".save v(in) v(out) v(xdut.cmp)",
         ".control",
-        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         "set wr_singlescale",
         "set numdgt=14",
         "wrdata sweep.txt v(in) v(out)",
@@ -100,13 +101,13 @@ def measured_codes():
     return np.unique(np.concatenate([np.arange(0, 512, 4), carries]))
 
 
-def delays(header_path, netlist_path, folder, codes, vdd):
+def delays(header_path, netlist_path, folder, codes, vdd, step=STEP):
     """Delay from in to out rising, at vdd/2, for each code (seconds)."""
     codes = np.asarray(codes, dtype=int)
     if codes.ndim != 1 or codes.size == 0 or codes.min() < 0 or codes.max() > 511:
         raise BenchError("codes must be a non-empty list within 0..511")
     folder = Path(folder)
-    ngspice.run(sweep_deck(header_path, netlist_path, codes, vdd), folder, "sweep")
+    ngspice.run(sweep_deck(header_path, netlist_path, codes, vdd, step), folder, "sweep")
     time, v_in, v_out = ngspice.read_wrdata(folder / "sweep.txt")
     start = crossings(time, v_in, vdd / 2)
     stop = crossings(time, v_out, vdd / 2)
@@ -204,10 +205,9 @@ def mismatch(header):
 def main(argv):
     """The bench; with --range, for the DTC's own configuration, codes 0 and 511 alone.
 
-    The range is read on the netlist as signoff gives it, flat when the DTC is
-    extracted. The code sweep and the noise run take the units merged by bit, and
-    a run without mismatch prints how far the merged delays lie from the flat
-    ones at the check codes.
+    The range is read on the flat netlist. The code sweep and the noise run take
+    the extracted units merged by bit, and a run without mismatch prints how far
+    the merged delays lie from the flat ones at the check codes.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -218,65 +218,60 @@ def main(argv):
         raise BenchError(f"unknown arguments {' '.join(argv)}")
     whole = not argv
 
-    merged_text, summary = dtcmerge.merged(Path(netlist).read_text())
-    extracted = bool(summary)
-    flat_codes = CHECK_CODES if whole and extracted and not mismatch(header) else np.array([0, 511])
-    flat = delays(header, netlist, folder / "flat", flat_codes, vdd)
-    span = flat[-1] - flat[0]
-    lsb = span / 511
-    print(f"range_ps = {span * 1e12:.3f}")
-    print(f"lsb_ps = {lsb * 1e12:.4f}")
+    # A mismatch sample reads no range, which no row takes from its samples.
+    cells, flat_cells, extracted = netlists(netlist, folder)
+    sample = mismatch(header)
+    if whole and extracted and corner == "tt" and not sample:
+        flat = merge_check(header, netlist, folder / "check", vdd, corner)
+    elif not sample:
+        flat = delays(header, flat_cells, folder / "flat", np.array([0, 511]), vdd)
+    if not sample:
+        span = flat[-1] - flat[0]
+        print(f"range_ps = {span * 1e12:.3f}")
+        print(f"lsb_ps = {span / 511 * 1e12:.4f}")
     if whole:
         # The loop can ask for any code, so INL is taken over the full span 0..511, on every
         # fourth code plus each major carry (2^k - 1). The codes left out differ from a measured
         # neighbour in bits 0 and 1 alone, and the run takes a quarter of the time.
-        cells = folder / "cells_merged.spice"
-        cells.write_text(merged_text)
         codes = measured_codes()
         measured = delays(header, cells, folder / "sweep", codes, vdd)
         rms = jitter(header, cells, folder / "noise", vdd)
         np.savetxt(folder / "dtc_delays.txt", np.column_stack([codes, measured]), fmt="%d %.6e")
         print(f"inl_ps = {inl.peak_inl(codes, measured) * 1e12:.4f}")
-        print(f"codes_per_period = {SLOWEST_LO / lsb:.2f}")
+        print(f"codes_per_period = {SLOWEST_LO * 511 / (measured[-1] - measured[0]):.2f}")
         print(f"jitter_fs = {rms * 1e15:.1f}")
-        if len(flat_codes) > 2:
-            error = merge_error(codes, measured, flat_codes, flat)
-            print(f"merge_error_ps = {error * 1e12:.4f}")
-            if corner == "tt" and error >= MERGE_LIMIT:
-                raise BenchError(f"merged units miss the flat DTC by {error * 1e12:.3f} ps at tt")
     print(f"bench_cpu_s = {ngspice.child_cpu_seconds():.1f}")
     return 0
 
 
-def merge_check(header, netlist, folder, vdd, corner):
-    """Merged against flat at the check codes (s), or None for a DTC with no flat units.
-
-    For the benches that run the merged DTC many times; at tt a difference of
-    MERGE_LIMIT or more fails them.
-    """
-    merged_text, summary = dtcmerge.merged(Path(netlist).read_text())
-    if not summary:
-        return None
+def netlists(netlist, folder):
+    """Merged and flat cells written into folder, and whether the DTC is extracted."""
+    text = Path(netlist).read_text()
+    merged_text, summary = dtcmerge.merged(text)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells = folder / "cells_merged.spice"
+    cells, flat_cells = folder / "cells_merged.spice", folder / "cells_flat.spice"
     cells.write_text(merged_text)
-    flat = delays(header, netlist, folder / "flat", CHECK_CODES, vdd)
-    measured = delays(header, cells, folder / "merged", CHECK_CODES, vdd)
-    error = merge_error(CHECK_CODES, measured, CHECK_CODES, flat)
+    flat_cells.write_text(dtcmerge.flat(text))
+    return cells, flat_cells, bool(summary)
+
+
+def merge_check(header, netlist, folder, vdd, corner):
+    """Flat delays at CHECK_CODES (s), after printing how far the merged ones lie from them.
+
+    For the benches that run the merged DTC many times; at tt a difference of
+    MERGE_LIMIT or more fails them. None for a DTC with no flat units.
+    """
+    cells, flat_cells, extracted = netlists(netlist, folder)
+    if not extracted:
+        return None
+    flat = delays(header, flat_cells, Path(folder) / "flat", CHECK_CODES, vdd, CHECK_STEP)
+    measured = delays(header, cells, Path(folder) / "merged", CHECK_CODES, vdd, CHECK_STEP)
+    error = float(np.max(np.abs(measured - flat)))
     print(f"merge_error_ps = {error * 1e12:.4f}")
     if corner == "tt" and error >= MERGE_LIMIT:
         raise BenchError(f"merged units miss the flat DTC by {error * 1e12:.3f} ps at tt")
-    return error
-
-
-def merge_error(codes, measured, flat_codes, flat):
-    """Largest delay difference between the merged sweep and the flat check codes (s)."""
-    lookup = dict(zip(np.asarray(codes).tolist(), measured))
-    missing = [code for code in flat_codes.tolist() if code not in lookup]
-    if missing:
-        raise BenchError(f"check codes {missing} are not in the sweep")
-    return float(max(abs(lookup[code] - delay) for code, delay in zip(flat_codes.tolist(), flat)))
+    return flat
 
 
 if __name__ == "__main__":

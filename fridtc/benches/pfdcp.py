@@ -590,9 +590,7 @@ def environment(options):
     corner = options.corner
     folder = Path(options.folder or f"build/work/pfdcp/bench_{corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    spice = corners.ROOT / "spice"
-    cells = "".join((spice / f"{cell}.spice").read_text() for cell in CELLS
-                    if (spice / f"{cell}.spice").exists())
+    cells = corners.design_cells(CELLS)
     return corners.corners()[corner]["vdd"], folder, corners.header(corner), cells
 
 

@@ -101,7 +101,7 @@ draws doc/plots/dtc_layout.png.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: the twelve leaf cells, `mmd` and the analog top `fridtc` |
+| spice/ | one subcircuit a file: the twelve leaf cells (`dtc` with its unit cell `dtc_unit`), `mmd` and the analog top `fridtc` |
 | layout/ | the gdstk script that draws the DTC |
 | rtl/ | loop logic, its d_cosim wrapper for the loop deck, and its Icarus benches (rtl/tb) |
 | benches/ | the oscillator bench's netlist, the outbuf bench's deck, the cosimulation smoke deck, and bench-only cells (benches/behav) |
