@@ -143,12 +143,10 @@ The four cases of the second review are listed in the next table.
 
 The first closed loop and the plan for the calibrated loop were reviewed in
 the same way. Their findings are listed in the next table, all judged
-serious (R-12 to R-14 concern the DTC layout and come with it). R-18 and R-25
-came from a later review of the model against the transistor runs.
-R-14 is covered by the unit-map test of the layout script
-(tests/test_layout_map.py). R-12, R-13, R-17 and R-20 to R-23 are not covered
-yet; each stands in signoff/pending under its own key (review_r12 and so on)
-with the issue that takes it up.
+serious. R-18 and R-25 came from a later review of the model against the
+transistor runs. R-12 to R-14 and R-20 were taken up with the drawn DTC.
+R-17 and R-21 to R-23 are not covered yet; each stands in signoff/pending
+under its own key (review_r17 and so on) with the issue that takes it up.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +232,42 @@ with the issue that takes it up.
        its range alone (doc/failures.rst 10.1). Still over 60 minutes
        (pending).
      - fridtc.cputime in CI's log and the README's total.
+   * - R-12
+     - Units of one bit on one bottom node need a strap across the array,
+       four times longer a unit for a scattered small group, which breaks the
+       binary weights.
+     - One unit cell (MIM, switch, clear device) with its own bottom node,
+       stepped 2^k times for bit k and 512 times for the offset bank; the
+       gate tracks, vdd and clear run through every cell alike
+       (spice/dtc.spice, layout/dtc.py). Bottom node 0.93 fF a unit in the
+       array, 0.683 to 0.698 fF to fixed nets over all units (doc/failures.rst
+       11.1). The gate drivers were resized for the tracks (11.7).
+     - dtc bench on the extracted layout at every corner (dtc_range,
+       dtc_inl over 8 mismatch samples); lvs of both configurations.
+   * - R-13
+     - A flat extracted DTC has about 1,600 MOS and 1,023 MIM devices, which
+       multiplies the loop's run time.
+     - fridtc.dtcmerge joins every bit's units into one node with a
+       multiplier, joins parallel fingers and drops the dummies; the merged
+       DTC has 103 devices. The range rows run the flat netlist (fingers
+       joined, 3,142 devices; doc/failures.rst 11.8).
+     - merge_error_ps, printed at tt by the dtc, model and loop benches
+       (own check below 0.1 ps, run at a 10 ps step, 11.9);
+       tests/test_dtcmerge.py.
+   * - R-14
+     - LVS's size tolerance passes one offset unit wired to bit 8.
+     - The layout script's unit map is one function that the drawing and a
+       test both read.
+     - tests/test_layout_map.py: exact counts of every bit and the offset
+       bank, centroids at the array centre, point symmetry, and the resistor
+       length against xr1.
+   * - R-20
+     - The range at ff had no room for the drawn bottom node: 0.6 fF more a
+       unit would take it under 360 ps.
+     - Bottom node estimated from the drawn unit first (0.99 fF in a 3 x 3
+       block), then xr1 from l = 5.8 to 7.2 (doc/failures.rst 3.10).
+     - dtc_range_drawn (signoff/dtc.toml) and dtc_range on the extracted
+       layout at every corner.
    * - R-15
      - The DTC code's multiply could not close in one divider cycle at the
        slow corner once G is a register.

@@ -996,7 +996,7 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    ring, whose plates sit on ramp. It adds to the unit capacitance, not to its
    bottom node, so the bottom-node figures leave it out.
 
-11.6 Schematic on unit cells simulated one unit a bit (open)
+11.6 Schematic on unit cells simulated one unit a bit
    With the bank written as instances of dtc_unit with m = 2^k, the DTC bench
    on the schematic gave a range of 11.0 ps at ff (``signoff sim
    signoff/dtc.toml dtc --corner ff --schematic``) against 355.95 ps on the
@@ -1006,4 +1006,34 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    capacitor in their place was multiplied. A parameter of the unit passed to
    the MIM's mult and m gave 0.824 pF; it was not tried in LVS, which expands
    m on the instances and matches as the schematic stands. The extracted
-   netlist is flat, so the drawn rows are not affected.
+   netlist is flat, so the drawn rows are not affected. Fix: m=1 on each kit
+   call in dtc_unit (3.7), which LVS still matches.
+
+11.7 Low bits light on the extracted layout
+   On the first extraction the weights of bits 0 to 4 at tt came out 2.0,
+   1.26, 0.54, 0.27 and 0.10 units a unit, and at ss a code repeated three
+   times gave 1.06, 2.26 and 8.53 ps for code 1. Every gate track runs through
+   all 1,155 cells, so each carries 1.0 to 1.3 pF, 0.9 pF of it to the tracks
+   beside it, and the drivers of bits 0 to 4 (0.42 to 1.68 um) were sized for
+   their own few switch gates. The gate of a bit just switched on was still
+   at 1.54 V when the ramp started at ss. Fix: the pull-up of every gate
+   driver at 13.44 um, bit 8's, and the pull-down of bits 0 to 6 at 6.72 um;
+   weights then 0.97 to 1.12 units a unit at tt, ss and ff (bit 0 at tt
+   the heaviest, 0.17 ps), and a repeated code within 0.1 ps at ss (design
+   runs on the merged extraction at a 10 ps step).
+
+11.8 Flat extracted DTC ran out of memory
+   The first sign-off design run of the dtc bench on the flat extraction was
+   killed by the kernel: each ngspice run of the flat DTC held 2.9 GB, and
+   eight mismatch samples ran side by side. The kit's MOS subcircuits carry
+   their binned model cards inside them, so every instance holds its own
+   copy, and the flat DTC has 4,100 of them. Fix: the flat netlist joins the
+   two fingers of each switch (exact, with their junction areas) and drops
+   the dummies, whose terminals sit on one net (1.7 GB, 3,142 devices); a
+   mismatch sample reads no range, so only the corner runs simulate it.
+
+11.9 Merged against flat scattered by the time step
+   The first comparison of merged and flat DTC at tt gave up to 0.19 ps at
+   code 255, against the 0.1 ps own check, at the sweep's 50 ps largest
+   step. At 10 ps the same netlists agreed within 0.015 ps, so the scatter was
+   the time step's. Fix: the check runs both at 10 ps.

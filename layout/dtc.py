@@ -406,7 +406,6 @@ SLICE_STEP  = 12.8
 SLICE_LEFT  = -40.5
 SPINES      = {"latch": -43.5, "latchb": -44.5, "vdd": -45.5, "vss": -46.5}
 LEFT_EDGE   = -48.5
-EDGE_MARGIN = 2.5
 SPINE_W     = 0.6
 
 
@@ -474,19 +473,18 @@ def dtc_cell(library):
     top = gdstk.Cell("dtc")
     width, height = array(top, library)
     ramp_x = width + RAMP_BUS[0] + RAMP_BUS[1] / 2
-    right_edge = ramp_x + RAMP_BUS[1] / 2 + EDGE_MARGIN
 
     # bottom row under the array
     row = bottom_row()
     base = -(row.top() + 1.5)
     reach = {net: [(x, VIA2)] for net, x in SPINES.items()}
     reach["in"] = [(LEFT_EDGE, None)]
-    reach["out"] = [(right_edge, None)]
     reach["ramp"] = [(ramp_x, VIA3)]
     for net in ("clear", "vdd", "vss"):
         reach.setdefault(net, []).append((bus_x(net), VIA2))
     library.add(row.finish(reach))
     top.add(gdstk.Reference(row.cell, (0, base)))
+    row_stubs = list(row.stubs)
     bottom_tracks = {net: base + row.track_y(net) for net in BOTTOM_NETS}
 
     # ramp bus down to the drive row
@@ -516,7 +514,10 @@ def dtc_cell(library):
 
     # ports
     label(top, MET3, "in", LEFT_EDGE + 0.2, bottom_tracks["in"])
-    label(top, MET3, "out", right_edge - 0.2, bottom_tracks["out"])
+    # out is labelled over the output inverter, since a track to the cell's edge
+    # loaded it with 10 fF and moved the PFD's lock point 6 ps (doc/failures.rst 11.10)
+    out_x = min(x for net, x, _ in row_stubs if net == "out")
+    label(top, MET3, "out", out_x, bottom_tracks["out"])
     for bit in range(BITS):
         label(top, MET3, f"c{bit}", LEFT_EDGE + 0.2, slice_tracks[bit][f"c{bit}"])
     label(top, MET2, "vdd", SPINES["vdd"], high["vdd"])
