@@ -1037,3 +1037,17 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    code 255, against the 0.1 ps own check, at the sweep's 50 ps largest
    step. At 10 ps the same netlists agreed within 0.015 ps, so the scatter was
    the time step's. Fix: the check runs both at 10 ps.
+
+11.10 Lock point moved by the DTC's output wire
+   With the extracted DTC the pump bench put the lock point at +12.5 ps at
+   the PFD pins at tt, against +6.2 ps on the schematic of the release
+   before, and left 4.16 ps of skew trim against the 4 ps row
+   (``signoff sim`` of the pfdcp bench at tt). The out track ran from the
+   output inverter to a port at the cell's right edge and carried 11.5 fF,
+   and cmp 13.4 fF, against the 2 and 1 fF that the schematic had assumed,
+   so ref_d's edge was slower than the divider's (4.14). Fix: out labelled
+   over the inverter, 7.9 fF; the lock point then sat at +11.2, +11.1 and
+   +4.5 ps and the trim left 4.46, 7.55 and 7.83 ps at tt, ss and ff. The
+   rest of the load comes from the row's tracks that pass over the inverter
+   and was left.
+

@@ -514,8 +514,8 @@ def dtc_cell(library):
 
     # ports
     label(top, MET3, "in", LEFT_EDGE + 0.2, bottom_tracks["in"])
-    # out is labelled over the output inverter, since a track to the cell's edge
-    # loaded it with 10 fF and moved the PFD's lock point 6 ps (doc/failures.rst 11.10)
+    # out is labelled over the output inverter: a track to the cell's edge added
+    # 3.7 fF and moved the PFD's lock point 1.3 ps (doc/failures.rst 11.10)
     out_x = min(x for net, x, _ in row_stubs if net == "out")
     label(top, MET3, "out", out_x, bottom_tracks["out"])
     for bit in range(BITS):
