@@ -47,7 +47,7 @@ def tuning_table(header, cells, folder, vdd):
     points = list(np.round(np.linspace(0.3, vdd - 0.3, 9), 4))
     folder = Path(folder)
     table = tuning.sweep(pfdcp.include(header, folder, "header.spice"),
-                         pfdcp.include(cells, folder, "cells.spice"),
+                         pfdcp.include(cells, folder, "bench_cells.spice"),
                          folder, range(8), points, vdd, step=TUNING_STEP)
     for band in table:
         tuning.curve(table, band)
@@ -60,7 +60,7 @@ def pump_trim_deck(header, cells, folder, vdd):
     lines = ["* pump trim table",
              pfdcp.include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             pfdcp.include(cells, folder, "cells.spice"),
+             pfdcp.include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
              *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
              "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
@@ -161,7 +161,7 @@ def dtc_fit(codes, delays):
 def dtc_table(header, cells, folder, vdd, codes=None):
     folder = Path(folder)
     header_path = Path(pfdcp.include(header, folder, "header.spice").split(None, 1)[1])
-    cells_path = Path(pfdcp.include(cells, folder, "cells.spice").split(None, 1)[1])
+    cells_path = Path(pfdcp.include(cells, folder, "bench_cells.spice").split(None, 1)[1])
     codes = dtc_fit_codes() if codes is None else np.asarray(codes, dtype=int)
     measured = dtc_bench.delays(header_path, cells_path, folder, codes, vdd)
     if codes.size == 512:
@@ -248,7 +248,7 @@ def lf_topology(elements):
 def filter_deck(header, cells, folder, topology):
     lines = ["* loop filter devices at the corner",
              pfdcp.include(header, folder, "header.spice"),
-             pfdcp.include(cells, folder, "cells.spice")]
+             pfdcp.include(cells, folder, "bench_cells.spice")]
     measures = []
     for key, (name, nodes, model, rest) in topology.items():
         if key.startswith("r"):
@@ -298,7 +298,7 @@ def load_deck(header, cells, folder, vdd, band, volts):
     lines = ["* filter node loads",
              pfdcp.include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             pfdcp.include(cells, folder, "cells.spice"),
+             pfdcp.include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
              *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
              "",

@@ -245,8 +245,11 @@ def main(argv):
 
 
 def netlists(netlist, folder):
-    """Merged and flat cells written into folder, and whether the DTC is extracted."""
-    text = Path(netlist).read_text()
+    """Merged and flat cells written into folder, and whether the DTC is extracted.
+
+    netlist is a path or the netlist's text.
+    """
+    text = str(netlist) if "\n" in str(netlist) else Path(netlist).read_text()
     merged_text, summary = dtcmerge.merged(text)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -174,7 +174,7 @@ def measure_blocks(header, cells, folder, vdd, behavioural, pool, jobs=JOBS):
     if "dtc" not in behavioural:
         from fridtc.benches import dtc as dtc_bench
         tasks["delays"] = pool.submit(dtc_bench.delays, folder / "header.spice",
-                                      folder / "cells.spice", folder / "dtc", [0, 511], vdd)
+                                      folder / "bench_cells.spice", folder / "dtc", [0, 511], vdd)
     if "table" in tasks:
         result["table"] = tasks["table"].result()
     if "delays" in tasks:
@@ -186,7 +186,7 @@ def measure_blocks(header, cells, folder, vdd, behavioural, pool, jobs=JOBS):
 def control_load(folder, vdd, lock):
     """Capacitance of the oscillator cell on its control input at the lock voltage."""
     from fridtc import modelfit
-    loads = modelfit.node_loads(folder / "header.spice", folder / "cells.spice", folder / "loads", vdd,
+    loads = modelfit.node_loads(folder / "header.spice", folder / "bench_cells.spice", folder / "loads", vdd,
                                 lock["band"], [lock["vctrl"]])
     return loads["control"][0]
 
@@ -810,18 +810,19 @@ def main(argv=None):
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
 
+    flat = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else None
     corner, vdd, folder, header, netlist = environment(options)
     (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist)
+    (folder / "bench_cells.spice").write_text(netlist)
     runs = Runs()
     started = time.monotonic()
     failed = []
     pool = ThreadPoolExecutor(max_workers=options.jobs)
     try:
         check = None
-        if "SIGNOFF_NETLIST" in os.environ and corner == "tt":
-            check = pool.submit(dtc_bench.merge_check, folder / "header.spice",
-                                os.environ["SIGNOFF_NETLIST"], folder / "merge_check", vdd, corner)
+        if flat is not None and corner == "tt":
+            check = pool.submit(dtc_bench.merge_check, folder / "header.spice", flat,
+                                folder / "merge_check", vdd, corner)
         failed = closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs, pool)
         if check is not None:
             try:
@@ -860,7 +861,7 @@ def model_corner(name, vdd, folder, table=None):
     if table is not None:
         table = {str(band): [[float(v), float(f)] for v, f in sorted(points)]
                  for band, points in table.items()}
-    parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "cells.spice",
+    parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "bench_cells.spice",
                               folder / "fit", log=lambda line: None, table=table,
                               flop=modelfit.IDLE_FLOP)
     return Corner(parameters)
@@ -944,7 +945,7 @@ def compare_cycles(corner, setup, label, first):
 
 def enable_check(folder, vdd):
     """Up and down pump currents 20 ns after cp_en rises, at the lock voltage."""
-    up, down = pfdcp.enable_currents(folder / "header.spice", folder / "cells.spice",
+    up, down = pfdcp.enable_currents(folder / "header.spice", folder / "bench_cells.spice",
                                      folder / "enable", vdd, vdd / 2)
     return (up - down) / ((up + down) / 2)
 

@@ -103,6 +103,7 @@ def main(argv=None):
     parser.add_argument("--loop-only", action="store_true",
                         help="bandwidth and margin alone, without the lock and spur runs")
     options = parser.parse_args(argv)
+    flat = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else None
     name, vdd, header, cells, folder = environment(options)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -114,8 +115,8 @@ def main(argv=None):
         parameters = modelfit.fit(name, vdd, header, cells, folder / "fit")
         modelfit.write_case(parameters, folder / f"model_{name}.json", "the model bench")
     corner = Corner(parameters)
-    if "SIGNOFF_NETLIST" in os.environ and name == "tt":
-        dtc_bench.merge_check(header, os.environ["SIGNOFF_NETLIST"], folder / "merge_check", vdd, name)
+    if flat is not None and name == "tt":
+        dtc_bench.merge_check(header, flat, folder / "merge_check", vdd, name)
     print_figure("fit_cpu_s", ngspice.child_cpu_seconds(), 1)
     print_figure("reset_pulse_ps", corner.reset_pulse * 1e12, 2)
     print_figure("dtc_range_ps", (corner.dtc[511] - corner.dtc[0]) * 1e12, 2)

@@ -127,7 +127,7 @@ def pump_iv(header, cells, folder, vdd, code, vout_points):
     deck = ["* pump currents",
             include(header, folder, "header.spice"),
             f".include {corners.HD_SPICE}",
-            include(cells, folder, "cells.spice"),
+            include(cells, folder, "bench_cells.spice"),
             f"vvdd vdd 0 {vdd}",
             *bias_lines(vdd, PRESET_SEL),
             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
@@ -171,7 +171,7 @@ def enable_currents(header, cells, folder, vdd, vout, code=CODE, wait=ENABLE_WAI
     lines = ["* pump enable transient",
              include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             include(cells, folder, "cells.spice"),
+             include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
              *[f"vtrim{index} t{index} 0 {level:g}" for index, level in enumerate(trims)],
              f"ven ens 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})",
@@ -292,7 +292,7 @@ def lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_co
     lines = ["* pfdcp lock",
              include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             include(cells, folder, "cells.spice"),
+             include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
              f"vpfd vdd_pfd 0 {vdd}",
              f"vcp vdd_cp 0 {vdd}",
@@ -535,7 +535,7 @@ def trim_delays(header, cells, folder, vdd, codes=None):
     lines = ["* flop trim table",
              include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             include(cells, folder, "cells.spice"),
+             include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
              f"vr refs 0 pwl(0 0 {TRIM_EDGE:.4e} 0 {TRIM_EDGE + EDGE:.4e} {vdd})",
              "xref0 refs 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1",
@@ -566,7 +566,7 @@ def oscillator(header, cells, folder, vdd, vco):
         raise BenchError("the oscillator and coil cells are missing, and the spur needs their gain")
     folder = Path(folder) / "tuning"
     points = np.linspace(0.4, vdd - 0.4, 6)
-    table = tuning.sweep(include(header, folder, "header.spice"), include(cells, folder, "cells.spice"),
+    table = tuning.sweep(include(header, folder, "header.spice"), include(cells, folder, "bench_cells.spice"),
                          folder, range(8), points, vdd, jobs=2)
     band, vlock = tuning.lock_point(table, LOCK_GHZ * 1e9)
     return tuning.gain(table, band, vlock), vlock, band

@@ -94,8 +94,9 @@ smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd
 flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
 block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes),
 `model-cal-sweep` (band search and gain calibration over 141 channels at every corner),
-`sizing` and `cosim`. `layout` writes the DTC's GDS to build/layout, and `plot-layout` also
-draws doc/plots/dtc_layout.png.
+`sizing` and `cosim`. `layout` writes the DTC's GDS to build/layout, `extract` writes its
+extraction to build/extracted, which the design runs of the pump, model and loop benches
+simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
 
 ## 4. Contents
 
