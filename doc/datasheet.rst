@@ -246,6 +246,88 @@ coil's Q is that of the coil alone at 3.03 GHz (AC design runs).
 The smallest swing is that of band 7, at 0.4 V at tt and ss and at mid-rail at ff. The staircase reads a little
 low because the slow part of each 0.25 V step has not quite ended in its window.
 
+4.2 DTC layout
+~~~~~~~~~~~~~~
+
+The DTC is the one drawn block of this release. layout/dtc.py draws it with gdstk (``make
+layout``) as an array of unit cells and a periphery of plain rows. Each unit cell holds one
+1.5 um cap_mim_m3_1, its two-finger 2 um switch under the plate and its 0.42 um clear device, so
+every unit has its own bottom node. The eleven gate tracks (bits 0 to 8, the offset bank's vdd
+and clear) and a vss rail run through every cell at a 3.3 x 6.5 um pitch, and each cell taps
+only its own track, so every unit sees the same bottom-node load. The 1,023 units fill 33 x 31
+cells inside a ring of 132 dummy cells. Bit 0 sits on the centre and every group is
+point-symmetric about it; the offset bank takes one colour of a checkerboard and bit 8 the odd
+columns of the even rows, so a linear gradient moves every bit alike. The code latches and gate
+drivers sit in nine rows left of the array, and the clock buffers, ramp driver, res_high_po
+resistor, comparator and output inverter in one row under it.
+
+The unit's bottom node carries 0.93 fF in the array (0.683 to 0.698 fF to fixed nets over all
+units, the rest to the neighbouring bottom nodes, mostly those of the always-on offset bank), and
+Magic adds 0.31 fF from ramp to each bottom node beside the MIM device (doc/failures.rst 11.1,
+11.5). Every gate track runs the length of the array and carries 1.0 to 1.3 pF, 0.9 pF of it to
+the tracks beside it, so every gate driver has bit 8's 13.44 um pull-up (11.7).
+
+.. image:: plots/dtc_layout.png
+   :width: 45%
+
+The checks and figures of the drawn cell are given in the next table, from the clean-clone
+sign-off run of commit {COMMIT} (DRC and LVS in both configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - DRC, kit KLayout deck and Magic's full rules
+     - {DRC}
+   * - LVS, Magic extraction and netgen
+     - {LVS}
+   * - drawn area
+     - {AREA} um2 (168.2 x 237.1 um)
+   * - devices, flat extraction
+     - 3,142 after the two fingers of each switch are joined and the dummies dropped
+       (1,023 MIM), 15,650 capacitors
+   * - devices, merged by bit for the benches that run the DTC many times
+     - 103, with 508 capacitors; merged against flat {MERGE} ps at tt (own check below 0.1)
+
+The benches simulate the extraction (C only). The range rows run the flat netlist; the code
+sweep, the noise run, the model's DTC table and the loop runs take the units merged by bit, which
+is exact while the units of one bit switch together (fridtc/dtcmerge.py, doc/failures.rst 11.8,
+11.9). The next table sets the extracted figures beside those of the schematic without wire
+loads. The extracted figures come from the clean-clone run of commit {COMMIT}; the schematic
+figures from ``signoff sim signoff/fridtc.toml dtc --schematic`` and ``signoff sim
+signoff/fridtc.toml model --schematic`` design runs at commit c289c9e, whose schematic is the one
+drawn. The gain word is one oscillator period at R = 30.3 in DTC steps, as the loop bench sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic tt / ss / ff
+     - Extracted tt / ss / ff
+   * - range (ps)
+     - 819.2 / 1362.5 / 486.1
+     - {RANGE}
+   * - step (ps)
+     - 1.603 / 2.666 / 0.951
+     - {LSB}
+   * - gain word at R = 30.3
+     - {G_SCH}
+     - {G_EXT}
+   * - INL, 8 mismatch samples at tt (ps)
+     - 0.62 to 0.85
+     - {INL}
+   * - edge jitter at code 511 (fs, estimate)
+     - 802 / 1399 / 511
+     - {JIT}
+   * - fractional spur, worst near-integer channel (dBc, model estimate)
+     - -48.99 / -42.87 / not run
+     - {SPUR}
+
+Extraction takes 12% off the range at tt and 15% at ff, because an off unit loads the ramp
+through its bottom node, so the gain word rises by as much. {SPUR_TEXT}
+
+
 5. Results over corners
 -----------------------
 

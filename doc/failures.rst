@@ -842,6 +842,23 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    div23_cml and outbuf with their cells (sign-off's netlist holds them
    already).
 
+9.11 Fractional spur near -20 dBc on channels that settle early (open)
+   With the extracted DTC the clean-clone run of commit b086638 gave -22.22
+   dBc at tt (R = 31 - 2^-11) and -18.02 dBc at ss (R = 30 + 2^-11) against
+   -36. The DTC's output wire had moved the pump's lock point 5 ps later
+   (11.10); with the output inverter at 3 and 6 um it is back at +6.2 ps at
+   tt, and the logic bench passes again, but the model bench on the new
+   cases still gives -22.82 dBc at tt (R = 30 + 2^-12) and -23.13 dBc at ss
+   (R = 30 - 2^-11). In every failing channel the LMS and skew loop are
+   taken as settled after 16,401 to 24,592 cycles, against 45,000 or more on
+   the neighbouring channels, and the tone stays with the gain word at its
+   right value. A straight DTC table with the same end points gives -22.98
+   and -17.64 dBc on the two ss channels, and scaling the table's span at ss
+   to 800, 1000 and 1095 ps gives -56.6, -19.8 and -58.4 dBc, so the DTC's
+   shape is not the cause and the figure flips with the moment the settling
+   test passes. This is the early settling of design review R-22, which
+   issue 15 takes up; the row stays pending until then.
+
 10. Sign-off run time
 ---------------------
 

@@ -440,8 +440,8 @@ BOTTOM_DEVICES = [
     ("resistor",),
     ("n", 4,  "ramp",   "vss", "cmp"),
     ("p", 8,  "ramp",   "vdd", "cmp"),
-    ("n", 2,  "cmp",    "vss", "out"),
-    ("p", 4,  "cmp",    "vdd", "out"),
+    ("n", 3,  "cmp",    "vss", "out"),
+    ("p", 6,  "cmp",    "vdd", "out"),
 ]
 BOTTOM_NETS = ["in", "early", "late", "latchb", "latch", "inb", "drive", "cmp", "out",
                "clear", "ramp", "vdd", "vss"]

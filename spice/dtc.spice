@@ -41,8 +41,8 @@ xr1   drive    ramp    vss  sky130_fd_pr__res_high_po_5p73 l=7.2                
 * ---------------------------------------------------------------- comparator and output
 xm15  cmp      ramp    vss  vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide against its load, to cut the slope-dependent delay
 xm16  cmp      ramp    vdd  vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15                   ad=2.32   as=2.32   pd=16.58  ps=16.58
-xm17  out      cmp     vss  vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15                   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ the divider's output stage, so ref_d and div reach the PFD and flop
-xm18  out      cmp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ with one edge shape; half this put the lock point beyond the trim
+xm17  out      cmp     vss  vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15                   ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 1.5 x the divider's output stage for the 8 fF of drawn out wire, so ref_d
+xm18  out      cmp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15                   ad=1.74   as=1.74   pd=12.58  ps=12.58  $ and div reach the PFD and flop with one edge shape (lock point +6.2 ps at tt)
 
 * ---------------------------------------------------------------- code latch and bank
 * Bit k is 2^k unit cells, so its off-state load is that of 2^k units. Clock devices sit next
