@@ -105,10 +105,11 @@ loop deck. The events of one cycle are given in the next table.
 ---------
 
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
-cells counted by their transistors) and the figures at tt from the block benches (schematic).
-The vco, dtc, pfd, cp, mmd and bbpd rows come from the clean-clone sign-off run of this release
-(commit a87c93e). The outbuf and bias cells are unchanged since the first cut, and their rows come
-from its runs; the lf row gives the cell's element values.
+cells counted by their transistors) and the figures at tt from the block benches (schematic, the
+dtc on its extraction). The dtc, pfd, cp and bbpd rows come from the clean-clone sign-off run of
+this release (commit 8ec0f67), the vco and mmd rows from that of commit a87c93e, whose blocks are
+the same. The outbuf and bias cells are unchanged since the first cut, and their rows come from
+its runs; the lf row gives the cell's element values.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +128,10 @@ from its runs; the lf row gives the cell's element values.
      - duty 50.4 to 51.0% over 8 samples, 2.6 mW
      - outbuf
    * - dtc
-     - 91
-     - 660.7 ps range, 1.293 ps step, INL 1.05 to 1.23 ps over 8 samples, 698 fs edge jitter
-       estimate at code 511; output inverter of the divider's output-stage size
+     - 2,118
+     - drawn (section 4.2), figures on its extraction: 719.9 ps range, 1.409 ps step, INL 0.37
+       to 0.82 ps over 8 samples, 754 fs edge jitter estimate at code 511; 1,023 unit cells of
+       MIM, switch and clear device; output inverter 1.5 times the divider's output stage
      - dtc
    * - pfd
      - 88
@@ -159,15 +161,16 @@ from its runs; the lf row gives the cell's element values.
    * - bbpd
      - 176
      - arbiter on two equal kit capture flops, 6-bit skew trim, largest threshold step 0.34 ps,
-       threshold -6.9 to +11.4 ps over the trim, 5.2 ps of trim left once centred on the pump's
+       threshold -6.6 to +11.6 ps over the trim, 5.4 ps of trim left once centred on the pump's
        lock point at +6.2 ps, both on the chip's drivers at the PFD pins
      - pfdcp
 
-Both PFD inputs leave their blocks through one output-stage size: ref_d through the DTC's output
-inverter and div through the divider's output stage, each 2 um NMOS and 4 um PMOS. Each receiver
-switches at its own point on an edge, so inputs with different edges move the pump's lock point
-and the flop's threshold apart; with the DTC's inverter at half this size the lock point sat
-beyond the reach of the skew trim at tt (doc/failures.rst 4.14). The pump bench and the model's
+Both PFD inputs leave their blocks with one edge shape: div through the divider's output stage
+(2 um NMOS and 4 um PMOS) and ref_d through the DTC's output inverter, 3 and 6 um because its
+drawn out wire carries 7.9 fF. Each receiver switches at its own point on an edge, so inputs with
+different edges move the pump's lock point and the flop's threshold apart; with the DTC's
+inverter at half the divider's size the lock point sat beyond the reach of the skew trim at tt
+(doc/failures.rst 4.14), and at its size on the extracted DTC it sat 5 ps later (11.10). The pump bench and the model's
 fit read both on these drivers, in one skew measured at the PFD pins. The flop's divider branch
 carries a trim replica at code 15, which puts the middle of the trim about 2 ps late, where the
 pump's lock point sits at the channel's lock voltage (design runs, schematic).
@@ -271,7 +274,7 @@ the tracks beside it, so every gate driver has bit 8's 13.44 um pull-up (11.7).
    :width: 45%
 
 The checks and figures of the drawn cell are given in the next table, from the clean-clone
-sign-off run of commit {COMMIT} (DRC and LVS in both configurations).
+sign-off run of commit 8ec0f67, in the DTC's own configuration (signoff/dtc.toml).
 
 .. list-table::
    :header-rows: 1
@@ -279,25 +282,27 @@ sign-off run of commit {COMMIT} (DRC and LVS in both configurations).
    * - Check or figure
      - Result
    * - DRC, kit KLayout deck and Magic's full rules
-     - {DRC}
+     - no violation in either
    * - LVS, Magic extraction and netgen
-     - {LVS}
+     - unique match, 3,155 devices a side once netgen has merged parallel fingers, 13 ports
    * - drawn area
-     - {AREA} um2 (168.2 x 237.1 um)
+     - 39,880 um2 (168.2 x 237.1 um)
    * - devices, flat extraction
      - 3,142 after the two fingers of each switch are joined and the dummies dropped
        (1,023 MIM), 15,650 capacitors
    * - devices, merged by bit for the benches that run the DTC many times
-     - 103, with 508 capacitors; merged against flat {MERGE} ps at tt (own check below 0.1)
+     - 103, with 508 capacitors; merged against flat 0.0092 ps at tt (own check below 0.1)
 
 The benches simulate the extraction (C only). The range rows run the flat netlist; the code
 sweep, the noise run, the model's DTC table and the loop runs take the units merged by bit, which
 is exact while the units of one bit switch together (fridtc/dtcmerge.py, doc/failures.rst 11.8,
 11.9). The next table sets the extracted figures beside those of the schematic without wire
-loads. The extracted figures come from the clean-clone run of commit {COMMIT}; the schematic
+loads. The extracted figures come from the clean-clone run of commit 8ec0f67; the schematic
 figures from ``signoff sim signoff/fridtc.toml dtc --schematic`` and ``signoff sim
-signoff/fridtc.toml model --schematic`` design runs at commit c289c9e, whose schematic is the one
-drawn. The gain word is one oscillator period at R = 30.3 in DTC steps, as the loop bench sets it.
+signoff/fridtc.toml model --schematic`` design runs at commit c289c9e, whose schematic differs
+from the drawn one only in its 2 and 4 um output inverter, which moves the delay and not the
+range. The gain word is one oscillator period at R = 30.3 in DTC steps, as the loop bench sets
+it.
 
 .. list-table::
    :header-rows: 1
@@ -307,34 +312,39 @@ drawn. The gain word is one oscillator period at R = 30.3 in DTC steps, as the l
      - Extracted tt / ss / ff
    * - range (ps)
      - 819.2 / 1362.5 / 486.1
-     - {RANGE}
+     - 719.9 / 1239.6 / 410.6
    * - step (ps)
      - 1.603 / 2.666 / 0.951
-     - {LSB}
+     - 1.409 / 2.426 / 0.804
    * - gain word at R = 30.3
-     - {G_SCH}
-     - {G_EXT}
+     - 206 / 124 / 347
+     - 234 / 136 / 411
    * - INL, 8 mismatch samples at tt (ps)
      - 0.62 to 0.85
-     - {INL}
+     - 0.37 to 0.82
    * - edge jitter at code 511 (fs, estimate)
      - 802 / 1399 / 511
-     - {JIT}
+     - 754 / 1337 / 475
    * - fractional spur, worst near-integer channel (dBc, model estimate)
      - -48.99 / -42.87 / not run
-     - {SPUR}
+     - -22.82 / -23.13 / -46.82
 
-Extraction takes 12% off the range at tt and 15% at ff, because an off unit loads the ramp
-through its bottom node, so the gain word rises by as much. {SPUR_TEXT}
+Extraction takes 12% off the range at tt and 16% at ff, because an off unit loads the ramp
+through its bottom node, so the gain word rises from 206 to 234 at tt. The INL and the edge
+jitter fall a little with the step. The fractional spur's worst channels now fail at tt and ss.
+Their cause is not the DTC: the same channels fail with a straight DTC table, and in each the
+loop's LMS and skew loop are taken as settled far earlier than on the neighbouring channels
+(doc/failures.rst 9.11, the early settling of design review R-22).
 
 
 5. Results over corners
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit a87c93e) unless the last column says
-otherwise. Block and loop rows are schematic figures; the model rows are model figures with parameters fitted to
-schematic block runs at the same corner, and the fractional spur is an estimate.
+sign-off run of this release (``make check`` at commit 8ec0f67) unless the last column says
+otherwise. Block and loop rows are schematic figures with the DTC extracted from its layout; the
+model rows are model figures with parameters fitted to those block runs at the same corner, and
+the fractional spur is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -371,28 +381,29 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - mmd bench
    * - Reference spur (dBc)
      - at most -42
-     - -93.97
-     - -90.74
+     - -93.96
+     - -90.73
      - -95.87
      - pfdcp bench
    * - Skew trim left once centred (ps)
      - at least 4
-     - 5.15
-     - 8.05
-     - 5.63
+     - 5.39
+     - 7.51
+     - 5.51
      - pfdcp bench, PFD driven as in the chip (section 4; doc/failures.rst 4.14)
    * - DTC range (ps)
      - at least 360
-     - 660.7
-     - 1095.0
-     - 393.4
-     - dtc bench
+     - 719.9
+     - 1239.6
+     - 410.6
+     - dtc bench, extracted, flat; 719.8, 1239.6 and 410.6 in the DTC's own configuration
+       (section 4.2)
    * - DTC INL, 8 mismatch samples (ps)
      - at most 1.5
-     - 1.05 to 1.23
+     - 0.37 to 0.82
      -
      -
-     - dtc bench
+     - dtc bench, extracted, units merged by bit
    * - Duty cycle, 8 mismatch samples (%)
      - 45 to 55
      - 50.17 to 50.79
@@ -413,10 +424,11 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -48.24
-     - -41.64
-     - -50.32
-     - model bench, every channel settled (doc/failures.rst 9.7)
+     - -22.82, not met
+     - -23.13, not met
+     - -46.82
+     - model bench, every channel settled; the failing channels settle early (doc/failures.rst
+       9.11)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built
@@ -425,27 +437,27 @@ schematic block runs at the same corner, and the fractional spur is an estimate.
      -
    * - Lock error, settling run (ps)
      - at most 20
-     - 7.57
-     - 3.52
-     - 4.63
+     - 7.80
+     - 3.44
+     - 4.59
      - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
      - at most 90
-     - 14.34
+     - 15.92
      -
      -
      - loop bench, every block on transistors
    * - Model against transistors, phase step (%)
      - at most 20
-     - 3.58
-     - 4.52
-     - 5.23
+     - 3.84
+     - 4.55
+     - 5.34
      - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 12.71
-     - 23.75
-     - 11.67
+     - 12.82
+     - 24.80
+     - 12.67
      - loop bench against the model, step run started on the running code (doc/failures.rst 7.12); not met at ss (signoff/pending)
    * - Logic bench failures
      - 0
@@ -846,14 +858,15 @@ relock).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit a87c93e is given in the
+The CPU time of each bench in the clean-clone sign-off run of commit 8ec0f67 is given in the
 next table. Command benches report the CPU time of their ngspice runs and child processes;
 decks report the elapsed time of their single-thread run. Sign-off starts the benches in the
 order of the locked rows, so the loop bench started first at every corner and ran beside the
-others. The whole run took 44.5 minutes (2670 s), of which the specification checks took 33
-minutes (1963 s) and the fault checks 11 minutes (681 s). The benches used 258 CPU-minutes,
-against 367 in the run of commit 90916b5 and 473 in that of commit 1491b5e. The DTC's own
-configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
+others. The whole run took 52.8 minutes (3168 s), of which the specification checks took 40.5
+minutes (2429 s) and the fault checks 12 minutes (714 s). The benches used 315 CPU-minutes,
+against 239 and 258 in the runs of commits f602f89 and a87c93e. The DTC's own configuration ran
+beside it, with its range on the flat extraction at three corners (3.5 CPU-minutes), its DRC,
+LVS and extraction, and the layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -863,28 +876,35 @@ configuration ran beside it, on codes 0 and 511 alone (under 1 CPU-minute).
      - CPU minutes
    * - loop
      - 3 corners
-     - 141 (45 to 49 a corner, 32 to 33 minutes of wall time with four runs side by side)
+     - 169 (53 to 59 a corner, 39 to 40 minutes of wall time with four runs side by side)
    * - model
      - 3 corners
-     - 35 (11 to 13 a corner)
+     - 46
    * - mmd
      - 3 corners
-     - 29 (9 to 10 a corner)
+     - 33
    * - pfdcp
      - 3 corners
-     - 20 (6 to 8 a corner)
+     - 25
    * - dtc
      - 3 corners and 8 samples
-     - 14
+     - 23 (the flat extraction at the corners, the merged one in the sweeps)
    * - vco
      - 3 corners
-     - 8.9 (2.7 to 3.2 a corner)
+     - 9.6
    * - logic
      - 41 cases
-     - 6.1
+     - 6.2
    * - outbuf, reset
      - 24, 1
-     - 3.0, under 0.1
+     - 2.8, under 0.1
+
+The rise of 57 to 76 CPU-minutes is over the 10% that this release allowed (signoff/pending,
+ci_cpu). The loop bench alone at tt took 36 CPU-minutes and 14 minutes of wall time in a design
+run on an idle machine against 59 and 40 in this run, so most of the rise is the loaded machine's.
+The rest is the merged-against-flat checks and the flat range runs: the dtc bench's tt run took
+5.4 CPU-minutes against 1.6 for a mismatch sample, which runs neither, and the model and loop
+benches run the same check at tt (not timed apart).
 
 9. Open items
 -------------
@@ -905,7 +925,8 @@ row of the specification.
        spreads by 1.86 from ff to ss, more than the window allows
    * - dtc
      - design INL 0.8 ps, edge jitter below 0.5 ps rms, 0.7 mW
-     - 1.09 ps, 698 fs (estimate), 1.3 to 1.7 mW
+     - 0.54 ps at tt and 1.20 ps at ss (extracted), 754 fs (estimate); power not measured on
+       the drawn cell, whose gate tracks carry 1.0 to 1.3 pF each
    * - vco
      - 7 mW, gain within 15% over 0.6 step of mid-rail
      - 5.2 mW; the gain falls to about 56 MHz/V between 0.4 and 0.65 V, so the band search

@@ -1065,6 +1065,10 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    so ref_d's edge was slower than the divider's (4.14). Fix: out labelled
    over the inverter, 7.9 fF; the lock point then sat at +11.2, +11.1 and
    +4.5 ps and the trim left 4.46, 7.55 and 7.83 ps at tt, ss and ff. The
-   rest of the load comes from the row's tracks that pass over the inverter
-   and was left.
+   rest of the load comes from the row's tracks that pass over the inverter.
+   The model's fractional spur and two logic bench cases at R = 30.5 failed
+   with the lock point there (9.11). Second fix: the output inverter at 3
+   and 6 um, 1.5 times the divider's output stage, which put the lock point
+   at +6.2 ps at tt with 5.39 ps of trim left (4 and 8 um gave +3.2 ps and
+   5.90 ps; pump bench design runs at tt on the extraction).
 

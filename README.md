@@ -28,9 +28,9 @@ compared with the transistor runs.
 ## 1. Results
 
 The figures below come from the clean-clone run of CI's test command (`make check`) unless the
-last column says otherwise. Block and closed-loop rows are schematic figures; bandwidth, margin
-and spur come from the model fitted to schematic block runs at the same corner, and the
-fractional spur is an estimate.
+last column says otherwise. Block and closed-loop rows are schematic figures with the DTC
+extracted from its layout; bandwidth, margin and spur come from the model fitted to those block
+runs at the same corner, and the fractional spur is an estimate.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -38,29 +38,31 @@ fractional spur is an estimate.
 | Highest frequency (GHz) | at least 3.10 | 3.303 | 3.157 | 3.452 | vco bench, schematic |
 | Band overlap (% of a step) | at least 20 | 72.9 | 53.5 | 92.1 | vco bench, schematic |
 | Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
-| Reference spur (dBc) | at most -42 | -93.97 | -90.74 | -95.87 | pfdcp bench, schematic |
-| Skew trim left once centred (ps) | at least 4 | 5.15 | 8.05 | 5.63 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
-| DTC range (ps) | at least 360 | 660.7 | 1095.0 | 393.4 | dtc bench, schematic |
-| DTC INL (ps, 8 samples) | at most 1.5 | 1.05 to 1.23 | | | dtc bench, schematic |
+| Reference spur (dBc) | at most -42 | -93.96 | -90.73 | -95.87 | pfdcp bench, schematic |
+| Skew trim left once centred (ps) | at least 4 | 5.39 | 7.51 | 5.51 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
+| DTC range (ps) | at least 360 | 719.9 | 1239.6 | 410.6 | dtc bench, extracted, flat; the same in the DTC's own configuration |
+| DTC INL (ps, 8 samples) | at most 1.5 | 0.37 to 0.82 | | | dtc bench, extracted, units merged by bit |
+| Drawn DTC: DRC, LVS and range (ps) | no error, match, at least 360 | clean, match, 719.8 | 1239.6 | 410.6 | DTC's own configuration (signoff/dtc.toml), extracted, 39,880 um2 |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.17 to 50.79 | 50.21 to 51.36 | 48.88 to 49.18 | outbuf bench, schematic |
-| Lock error (ps) | at most 20 | 7.57 | 3.52 | 4.63 | loop bench settling run, schematic |
-| Power (mW) | at most 90 | 14.34 | | | loop bench transistor cycles, schematic |
+| Lock error (ps) | at most 20 | 7.80 | 3.44 | 4.59 | loop bench settling run, schematic |
+| Power (mW) | at most 90 | 15.92 | | | loop bench transistor cycles, schematic |
 | Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
 | Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
-| Fractional spur (dBc) | at most -36 | -48.24 | -41.64 | -50.32 | model bench, estimate |
+| Fractional spur (dBc) | at most -36 | -22.82, not met | -23.13, not met | -46.82 | model bench, estimate (doc/failures.rst 9.11) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 3.58 | 4.52 | 5.23 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 12.71 | 23.75, not met | 11.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 3.84 | 4.55 | 5.34 | loop bench, model and schematic |
+| Model against transistors, frequency step (%) | at most 20 | 12.82 | 24.80, not met | 12.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit a87c93e on this machine (8 cores, empty HOME). It took
-44.5 minutes (2670 s): sign-off's specification checks took 33 minutes (1963 s), with the loop
-bench started first at every corner and running 32 to 33 minutes, and the benches used 258
-CPU-minutes, the loop bench 141 of them. Every failure was on the pending list (SIGNOFF OPEN for
-both configurations), and the three planted faults were caught in 11 minutes (681 s) of fault
-checks.
+The clean-clone run is that of commit 8ec0f67 on this machine (8 cores, empty HOME). It took
+52.8 minutes (3168 s): sign-off's specification checks took 40.5 minutes (2429 s), with the loop
+bench started first at every corner and running 39 to 40 minutes, and the benches used 315
+CPU-minutes, the loop bench 169 of them, plus 3.5 in the DTC's own configuration. Every failure
+was on the pending list (SIGNOFF OPEN for the synthesizer, SIGNOFF PASS for the DTC), and the four
+planted faults were caught, three in 12 minutes (714 s) of fault checks and the layout fault in
+15 s.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
