@@ -107,19 +107,25 @@ def mos(device):
     return device.kind == "x" and len(device.nodes) == 4 and "fet" in device.model
 
 
-def facing(bottom, device):
-    """Nodes and parameters of a MOS turned so that its drain is on the bottom node."""
+def swapped(device):
+    """Nodes and parameters of a MOS with drain and source exchanged, areas with them."""
     nodes, params = list(device.nodes), dict(device.params)
-    if mos(device) and nodes[2] == bottom and nodes[0] != bottom:
-        nodes[0], nodes[2] = nodes[2], nodes[0]
-        for a, b in (("ad", "as"), ("pd", "ps")):
-            if a in params or b in params:
-                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
+    nodes[0], nodes[2] = nodes[2], nodes[0]
+    for a, b in (("ad", "as"), ("pd", "ps")):
+        if a in params or b in params:
+            params[a], params[b] = params.get(b, "0"), params.get(a, "0")
     return nodes, params
 
 
+def facing(bottom, device):
+    """Nodes and parameters of a MOS turned so that its drain is on the bottom node."""
+    if mos(device) and device.nodes[2] == bottom and device.nodes[0] != bottom:
+        return swapped(device)
+    return list(device.nodes), dict(device.params)
+
+
 def key(bottom, device):
-    """A device's model, outer nodes (drain and source in either order) and size."""
+    """A device's model, outer nodes (drain on the bottom node) and size."""
     nodes = ["bottom" if node == bottom else node for node in facing(bottom, device)[0]]
     sizes = tuple(round(value(device.params.get(name, "0")), 12) for name in SIZES)
     return device.model, tuple(nodes), sizes, device.count()
@@ -133,13 +139,9 @@ def signature(bottom, devices):
 # ---------------------------------------------------------------- parallel devices
 def turned(device):
     """Nodes and parameters of a device with a MOS's drain and source in name order."""
-    nodes, params = list(device.nodes), dict(device.params)
-    if mos(device) and nodes[2] < nodes[0]:
-        nodes[0], nodes[2] = nodes[2], nodes[0]
-        for a, b in (("ad", "as"), ("pd", "ps")):
-            if a in params or b in params:
-                params[a], params[b] = params.get(b, "0"), params.get(a, "0")
-    return nodes, params
+    if mos(device) and device.nodes[2] < device.nodes[0]:
+        return swapped(device)
+    return list(device.nodes), dict(device.params)
 
 
 def joined(elements):

@@ -36,7 +36,7 @@ xm12  latch    latchb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15         
 * ---------------------------------------------------------------- ramp
 xm13  drive    inb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=30    l=0.15                   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ 60 um gave the same ff to tt range ratio
 xm14  ramp     inb     vss  vss  sky130_fd_pr__nfet_01v8 w=30    l=0.15                   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ 27 ohm into 5.6 pF, settled to 0.1% in 1.1 ns
-xr1   drive    ramp    vss  sky130_fd_pr__res_high_po_5p73 l=7.2                                             $ 481 ohm at tt; at ff 415 ps with the drawn bottom node, 402 ps with 1.2 fF
+xr1   drive    ramp    vss  sky130_fd_pr__res_high_po_5p73 l=7.2                                             $ 481 ohm at tt; 411 ps at ff on the extraction, 14% over 360 ps
 
 * ---------------------------------------------------------------- comparator and output
 xm15  cmp      ramp    vss  vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15                   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide against its load, to cut the slope-dependent delay
@@ -52,7 +52,7 @@ xm19  up0      c0      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15         
 xm20  store0   latch   up0  vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15                   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm21  store0   latchb  dn0  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xm22  dn0      c0      vss  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15                   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xm23  gate0    store0  vss  vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15                   ad=1.949  as=1.949  pd=14.02  ps=14.02   $ each gate track runs through every cell, 1.0 to 1.1 pF
+xm23  gate0    store0  vss  vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15                   ad=1.949  as=1.949  pd=14.02  ps=14.02   $ each gate track runs through every cell, 1.0 to 1.2 pF
 xm24  gate0    store0  vdd  vdd  sky130_fd_pr__pfet_01v8 w=13.44 l=0.15                   ad=3.898  as=3.898  pd=27.46  ps=27.46   $ with its neighbours; pull-up of bit 8's, settled before the ramp at ss
 xbit0 ramp     gate0   clear vss  dtc_unit m=1
 
