@@ -8,12 +8,16 @@ from fridtc import modulator
 ACC           = modulator.MODULUS
 GAIN_ONE      = 64                    # the gain word holds 6 fraction bits
 GAIN_MAX      = 511 * GAIN_ONE
-GAIN_RESET    = 19968                 # 312.0
-NEAR_LIMIT    = 512                   # a wrap every 128 edges or fewer
+GAIN_RESET    = 14976                 # 234.0, one period at tt
+NEAR_LIMIT    = 1024                  # a wrap every 64 edges or more
 WRAP_WINDOW   = 16                    # LMS edges taken either side of a wrap
 WRAP_DEAD     = 4                     # a net of 2 (one excess one of 32) gives no sign
-NEAR_SHIFT_START = 11                 # first near-integer step, 32 codes
+NEAR_SHIFT_START = 8                  # first near-integer step, 4 codes after the coarse step
 NEAR_SHIFT_END   = 5                  # last near-integer step, half a code
+COARSE_OFFSET = 2048                  # coarse word 1/32 off the channel, a wrap every 32 edges
+COARSE_EDGES  = 4096                  # divider edges of the coarse step
+COARSE_SHIFT  = 4                     # coarse LMS step, a quarter code
+COARSE_QUIET  = 512                   # edges on the channel word before the loops restart
 MU_RESET      = 2
 TRIM_BITS     = 6
 SKEW_BLOCK    = 256
@@ -103,6 +107,7 @@ class DividerLogic:
     def __init__(self, ratio, gain=GAIN_RESET, bb_trim=None, mu=MU_RESET, trim_bits=TRIM_BITS):
         self.nint, self.frac = modulator.channel(ratio)
         self.frac_next = self.frac
+        self.channel_frac = self.frac
         self.gain = int(gain)
         self.mu = min(int(mu), 4)
         self.trim_max = 2 ** trim_bits - 1
@@ -112,8 +117,7 @@ class DividerLogic:
         self.acc = 0
         self.residue = 0
         self.residue_last = 0
-        self.integer = self.frac == 0
-        self.near = not self.integer and (self.frac <= NEAR_LIMIT or ACC - self.frac <= NEAR_LIMIT)
+        self._classify()
         self.history = deque([0] * WRAP_WINDOW, maxlen=WRAP_WINDOW)
         self.filled = 0
         self.before_ones = 0
@@ -133,6 +137,14 @@ class DividerLogic:
         self.since_wrap = 3 * WRAP_WINDOW
         self.gain_limit = False
         self.trim_limit = False
+        self.coarse_pending = True
+        self.phase = "track"
+        self.phase_left = 0
+
+    def _classify(self):
+        self.integer = self.channel_frac == 0
+        self.near = not self.integer and (self.channel_frac <= NEAR_LIMIT or
+                                          ACC - self.channel_frac <= NEAR_LIMIT)
 
     def code(self, acc):
         return min(511, (self.gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
@@ -140,14 +152,74 @@ class DividerLogic:
     def start(self, lms=True, skew=True):
         """Run bits raised after a stop: counts restart from the present gain word."""
         self.lms_run, self.skew_run = lms, skew
+        self._restart_counts()
+
+    def stop(self):
+        """Run bits dropped. A coarse step cut short is taken again at the next run."""
+        self.lms_run = self.skew_run = False
+        if self.phase != "track":
+            self.phase, self.coarse_pending = "track", True
+            self.frac_next = self.word()
+        self.skew_edges = self.skew_ones = 0
+        self.skew_settled = self.skew_stepped = False
+
+    def load_gain(self, word):
+        """DTC_GAIN written: the next gain run begins with the coarse step."""
+        self.gain, self.gain_limit, self.coarse_pending = int(word), False, True
+
+    def _restart_counts(self):
         self.decisions, self.mark, self.wraps = 0, self.gain, 0
         self.filled, self.after_open, self.after_count = 0, False, 0
         self.near_shift, self.last_sign = NEAR_SHIFT_START, 0
+
+    # ------------------------------------------------------------ coarse step
+    def _coarse_start(self):
+        """Edge-by-edge LMS at a quarter code on a word 1/32 off the channel.
+
+        The word wraps every 32 edges, where the edge-by-edge LMS converges
+        from any start inside the gain word's range. It is taken 1/32 towards
+        the middle of the fraction so that the integer part stays.
+        """
+        self.phase, self.phase_left, self.coarse_pending = "coarse", COARSE_EDGES, False
+        self.frac_next = self.word()
+        self.skew_edges = self.skew_ones = 0
+        self.skew_settled = self.skew_stepped = False
+
+    def word(self):
+        """Fraction that the modulator adds: the channel's, or the coarse word."""
+        if self.phase != "coarse":
+            return self.channel_frac
+        return self.channel_frac + (COARSE_OFFSET if self.channel_frac < ACC // 2 else -COARSE_OFFSET)
+
+    def _coarse_edge(self, decision):
+        """One edge of the coarse step, or of the quiet spell on the channel word after it."""
+        if self.phase == "coarse":
+            new = self.gain + (1 << COARSE_SHIFT) * (1 if decision else -1)
+            if new <= 0:
+                self.gain, self.gain_limit = 0, True
+            elif new >= GAIN_MAX:
+                self.gain, self.gain_limit = GAIN_MAX, True
+            else:
+                self.gain = new
+        self.mark = self.gain
+        self.phase_left -= 1
+        if self.phase_left == 0 and self.phase == "coarse":
+            self.phase, self.phase_left = "quiet", COARSE_QUIET
+            self.frac_next = self.word()
+        elif self.phase_left == 0:
+            self.phase = "track"
+            self._restart_counts()
 
     def on_div(self, bb_early):
         decision = int(bb_early == (self.residue >> 15))
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
+
+        if self.phase == "track" and self.lms_run and self.coarse_pending and not self.integer:
+            self._coarse_start()
+        if self.phase != "track":
+            self._coarse_edge(decision)
+            return self._advance(wrap)
 
         # wrap window, from the registers before this edge, judged on its last edge
         near_run = self.lms_run and self.near
@@ -190,10 +262,13 @@ class DividerLogic:
 
         settled_before = self.skew_settled
         self._window_update(decision, wrap, near_run)
-        self._shift_update(wrap_done, wrap_sign, near_run)
+        self._shift_update(wrap_done, wrap_sign, wrap_flat, near_run)
         if count:
             self._gain_update(step, count, wrap_flat, settled_before)
         self._skew_update(decide or skew_flat, step_down, step_up, edges_now, ones_now)
+        return self._advance(wrap)
+
+    def _advance(self, wrap):
         if wrap:
             self.since_wrap = 0
         elif self.since_wrap < 3 * WRAP_WINDOW:
@@ -211,7 +286,9 @@ class DividerLogic:
         nint, frac = modulator.channel(ratio)
         if nint != self.nint:
             raise ValueError(f"a step to {ratio} changes the integer part")
-        self.frac_next = frac
+        self.channel_frac = frac
+        self.frac_next = self.word()
+        self._classify()
 
     def _window_update(self, decision, wrap, near_run):
         if not near_run:
@@ -229,14 +306,17 @@ class DividerLogic:
         if self.filled < WRAP_WINDOW:
             self.filled += 1
 
-    def _shift_update(self, wrap_done, wrap_sign, near_run):
-        """Near-integer step: halved on each reversal of the wrap sign, down to half a code."""
+    def _shift_update(self, wrap_done, wrap_sign, wrap_flat, near_run):
+        """Near-integer step: halved on each reversal of the wrap sign and on each wrap in the
+        dead band that is not flat, down to half a code."""
         if not near_run:
             self.near_shift, self.last_sign = NEAR_SHIFT_START, 0
         elif wrap_done and wrap_sign:
             if self.last_sign and self.last_sign != wrap_sign and self.near_shift > NEAR_SHIFT_END:
                 self.near_shift -= 1
             self.last_sign = wrap_sign
+        elif wrap_done and not wrap_flat and self.near_shift > NEAR_SHIFT_END:
+            self.near_shift -= 1
 
     def _gain_update(self, step, count, wrap_flat, skew_settled):
         new = self.gain + step
@@ -283,6 +363,10 @@ class DividerLogic:
     def gain_settled(self, settle_decisions=SETTLE_DECISIONS, settle_wraps=SETTLE_WRAPS):
         if not self.lms_run or self.integer:
             return True
+        if self.phase != "track" or self.coarse_pending:
+            return False
+        if self.near and self.near_shift != NEAR_SHIFT_END:
+            return False
         return self.decisions >= settle_decisions and (not self.near or self.wraps >= settle_wraps)
 
 
