@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
+.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep model-gain-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -124,6 +124,10 @@ plot-model-lock:
 
 model-dtc-check: extract
 	$(PYTHON) -m fridtc.dtccheck
+
+# gain calibration from many starts, both sides of the near-integer limit, on the committed corner cases
+model-gain-sweep:
+	$(PYTHON) -m fridtc.gainsweep tt ss ff
 
 # band search and gain calibration over 141 channels on the committed corner cases
 model-cal-sweep:

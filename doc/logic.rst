@@ -96,15 +96,42 @@ kept. BAND.force skips the search and TRIM.force skips the gain calibration.
 
 The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
 the sign of edge k and its residue taken at edge k+1. On an integer channel G
-is held. Near an integer (a residue wrap every 128 edges or fewer) only the 16
-edges before and the 16 edges after each wrap are used. Each wrap then gives
-one sign, that of the two windows' net when it is at least 4 (two more ones
-than balance, of 32), which moves G by a step that starts at 32 codes and
-halves on every reversal down to half a code. The first dead band of 8 hid
-the gain error whenever the flop's offset filled one window, and none at all
-let single decisions step G on an ideal DTC (doc/failures.rst 9.7). G counts as settled when it has moved by less
-than one code over the last 64 decisions, and near an integer over the last
-four wraps seen with the skew settled as well.
+is held. Near an integer (a residue wrap every 64 edges or more, a fraction
+within 1024/65536 of an integer) only the 16 edges before and the 16 edges
+after each wrap are used. Each wrap then gives one sign, that of the two
+windows' net when it is at least 4 (two more ones than balance, of 32), which
+moves G by a step that starts at 4 codes. The step halves on every reversal,
+and on every wrap whose net falls inside the dead band without being flat,
+down to half a code. The first dead band of 8 hid the gain error whenever the
+flop's offset filled one window, and none at all let single decisions step G
+on an ideal DTC (doc/failures.rst 9.7).
+
+G counts as settled when it has moved by less than one code over the last 64
+decisions. Near an integer it must also have held over the last four wraps
+seen with the skew settled, and the step must be down to half a code. Without
+the last rule a channel started at the right gain saw four wraps inside the
+dead band, was declared settled with the step still at its first size, and
+the next wrap outside the dead band moved G by the whole step (doc/failures.rst
+9.11). With a wrap every 65 to 128 edges the edge-by-edge LMS balances its
+signs away from the right gain, because the loop follows the slow residue ramp
+and leaves sign information only near the wraps (doc/failures.rst 9.12), so
+the near-integer search starts at a wrap every 64 edges.
+
+The first gain run after a gain load begins with a coarse step. A gain load is
+the reset, a start from RESET and a DTC_GAIN write. For 4096 divider edges the
+modulator adds a word 1/32 off the channel's fraction (2048 added below one
+half, taken off from one half up, so that the integer part stays), and the
+residue wraps every 32 edges. The LMS runs edge by edge on that word with a
+quarter-code step while the skew loop is held. The channel's own word then
+returns, and after 512 quiet edges the counts restart and both loops run as
+above. The coarse step takes 4608 divider edges (46 us) and moves the LO by
+3.125 MHz for 41 us, about 30 mV on the control node. Lock detection counts
+edges, not phase, so the excursion does not set lock_lost. The step brings G
+within 2.7% of one period from any start between 0.5 and 1.8 times it, so the
+reset word (234.0, one period at tt) serves the 136, 234 and 411 codes of one
+period at ss, tt and ff (section 6). A run stopped during the coarse
+step returns the channel word at once and takes the step again at the next
+run. On an integer channel the step waits for a fractional one.
 
 A wrap whose windows show the flop reading the same on every edge, before and
 after the wrap, is flat. Because the residue sign flips at the wrap, a flat
@@ -136,7 +163,7 @@ CTRL      0x00     enable [0], keep_band [1], lms_en [2], skew_en [3],
                    mu [6:4] (step 2^(mu-6) code, 0 to 4), restart [8]
 CHANNEL   0x04     frac [15:0], n_int [20:16]
 BAND      0x08     band [2:0], force [8]
-DTC_GAIN  0x0C     gain [14:0] (9.6 fixed point, start value of the LMS), force [16]
+DTC_GAIN  0x0C     gain [14:0] (9.6 fixed point, reset 234.0, start of the coarse step), force [16]
 TRIM      0x10     icp_trim [3:0], bb_trim [8 + BB_TRIM_BITS - 1:8], force [16]
 STATUS    0x14     state [2:0], locked [8], lock_lost [9], band_fail [10],
                    trim_fail [11], acquire_fail [12], cal_fail [13]
@@ -158,6 +185,14 @@ must be the same in every corner, and prints it as ``bb_trim_bits``. Each case
 runs in its own process, four at a time with the two cases of a cycle limit
 of their own (the 2^-16 channel, over a million cycles each) started first,
 and ``bench_cpu_s`` sums the CPU time of all of them. A case
-that fails stays in the list and counts in ``failures``. The logic fault
+that fails stays in the list and counts in ``failures``. The gain sweep (``make model-gain-sweep``, the logic reference around the
+model on the committed corner parameters, 3 CPU-minutes) starts the loop in
+lock on ten channels with a wrap every 34 to 200 edges and on five ordinary
+channels, with the gain word at its reset value and at 0.5, 0.75, 1.25 and 1.8
+times one period, and runs it until G and the skew are settled. At commit
+c16e8f1 every one of its 197 runs settled (18 starts lie beyond the gain
+word at ff), the coarse step ended within 2.65% of one period (the worst at ss,
+R = 29.7) with at most 284 ps of phase error on the way, and the settled G was
+within 0.59, 0.60 and 0.33% at tt, ss and ff. The logic fault
 ``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
 fail the bench.
