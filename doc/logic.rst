@@ -186,11 +186,11 @@ runs in its own process, four at a time with the two cases of a cycle limit
 of their own (the 2^-16 channel, over a million cycles each) started first,
 and ``bench_cpu_s`` sums the CPU time of all of them. A case
 that fails stays in the list and counts in ``failures``. The gain sweep (``make model-gain-sweep``, the logic reference around the
-model on the committed corner parameters, 3 CPU-minutes) starts the loop in
+model on the committed corner parameters, 80 CPU-seconds) starts the loop in
 lock on ten channels with a wrap every 34 to 200 edges and on five ordinary
 channels, with the gain word at its reset value and at 0.5, 0.75, 1.25 and 1.8
 times one period, and runs it until G and the skew are settled. At commit
-c16e8f1 every one of its 197 runs settled (18 starts lie beyond the gain
+c16e8f1 every one of its 197 runs settled (28 starts lie beyond the gain
 word at ff), the coarse step ended within 2.65% of one period (the worst at ss,
 R = 29.7) with at most 284 ps of phase error on the way, and the settled G was
 within 0.59, 0.60 and 0.33% at tt, ss and ff. The logic fault
