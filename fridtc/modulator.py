@@ -102,23 +102,28 @@ def alignment(nint, frac, gain, steps):
     return [errors[k + 1] - step.dtc_code / gain for k, step in enumerate(steps)]
 
 
-def registers(nint, frac, gains):
+def registers(nint, frac, gains, reset_gain=None):
     """acc, div_p and dtc_code of fridtc_modulator after each clk_div edge from reset.
 
-    gains[j] is the gain word (9.6 fixed point) held before edge j. The
-    look-ahead sum leads acc by one edge, so the first edge writes acc 0 and
-    the code of a whole span.
+    gains[j] is the gain word (9.6 fixed point) held before edge j, and
+    reset_gain the module's GAIN_RESET (gains[0] by default); its FRAC_RESET
+    is frac. The look-ahead sum leads acc by two edges, so the first edge
+    writes acc 0 and the code of a whole span. The multiply takes two edges:
+    the code written at edge j takes the word held before edge j - 1, and the
+    first code takes reset_gain.
     """
     check_word(nint, frac, 0)
-    ahead, span = 0, MODULUS
-    rows = []
-    for word in gains:
+    for word in [*gains, *([] if reset_gain is None else [reset_gain])]:
         if not 0 <= word < 1 << (9 + GAIN_FRAC_BITS):
             raise ValueError(f"gain word {word} is not a 9.{GAIN_FRAC_BITS} word")
-        total = ahead + frac
-        dtc_code = min(CODE_MAX, (word * span + (1 << (ACC_BITS + GAIN_FRAC_BITS - 1)))
-                       >> (ACC_BITS + GAIN_FRAC_BITS))
-        rows.append(Register(ahead, nint - 16 + (total >> ACC_BITS), dtc_code))
-        ahead = total % MODULUS
-        span = MODULUS - ahead
+    shift = ACC_BITS + GAIN_FRAC_BITS
+    lead, ahead, carry = frac, 0, 0
+    product = (gains[0] if reset_gain is None else reset_gain) * MODULUS
+    rows = []
+    for word in gains:
+        dtc_code = min(CODE_MAX, (product + (1 << (shift - 1))) >> shift)
+        rows.append(Register(ahead, nint - 16 + carry, dtc_code))
+        total = lead + frac
+        product = word * (MODULUS - lead)
+        lead, ahead, carry = total % MODULUS, lead, total >> ACC_BITS
     return rows

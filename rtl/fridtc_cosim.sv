@@ -78,7 +78,10 @@ module fridtc_cosim #(
 
   assign rst_div_n = reset_sync[1];
 
-  fridtc_modulator modulator (
+  fridtc_modulator #(
+    .GAIN_RESET ({GAIN, 6'd0}),
+    .FRAC_RESET (FRAC)
+  ) modulator (
     .clk_div  (clk_div),
     .rst_n    (rst_div_n),
     .nint     (5'(NINT)),

@@ -297,7 +297,9 @@ module fridtc_ctrl #(
   logic        gain_limit;
   logic        trim_limit;
 
-  fridtc_modulator modulator (
+  fridtc_modulator #(
+    .GAIN_RESET (GAIN_RESET)
+  ) modulator (
     .clk_div  (clk_div),
     .rst_n    (rst_div_n),
     .nint     (nint_div),

@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module fridtc_modulator (
+module fridtc_modulator #(
+  parameter logic [14:0] GAIN_RESET = 15'd19968,   // gain word held in reset
+  parameter logic [15:0] FRAC_RESET = 16'd0        // channel fraction held in reset
+) (
   input  logic        clk_div,
   input  logic        rst_n,
   input  logic [4:0]  nint,
@@ -14,38 +17,92 @@ module fridtc_modulator (
   output logic [8:0]  dtc_code
 );
 
+  localparam int ROWS = 18;
+
+  logic [15:0] lead;
   logic [15:0] ahead;
-  logic [16:0] span;
+  logic        carry;
+  logic [8:0]  lead_low;
+  logic [8:0]  lead_high;
+  logic [8:0]  lead_high_up;
   logic [16:0] next_sum;
-  logic [31:0] product;
-  logic [9:0]  rounded;
 
-  // look-ahead sum
-  assign next_sum = {1'b0, ahead} + {1'b0, frac};
+  logic [31:0] sum_part;
+  logic [31:0] carry_part;
+  logic [63:0] reduced;
+  logic [22:0] low_sum;
+  logic [9:0]  code_sum;
+  logic [9:0]  code_sum_up;
+  logic [9:0]  code_full;
 
-  // code = round(G * span / 2^16), G in 9.6 fixed point, saturated
-  assign product = 32'(gain * span) + 32'h20_0000;
-  assign rounded = product[31:22];
+  // ------------------------------------------------------------ accumulator
+  // lead holds the sum two edges ahead of acc. A new fraction reaches the
+  // carry for div_p one edge before acc, and the code's multiply starts from
+  // lead a whole edge before its code is written.
+  //
+  // The adders are split into carry-select halves: mapped onto the kit's
+  // cells, a 16-bit carry chain becomes a ripple of maj3 cells at 0.9 ns a
+  // bit at ss, beyond the divider cycle.
+  assign lead_low     = {1'b0, lead[7:0]} + {1'b0, frac[7:0]};
+  assign lead_high    = {1'b0, lead[15:8]} + {1'b0, frac[15:8]};
+  assign lead_high_up = {1'b0, lead[15:8]} + {1'b0, frac[15:8]} + 9'd1;
+  assign next_sum     = {lead_low[8] ? lead_high_up : lead_high, lead_low[7:0]};
 
-  // ahead holds the sum of the next edge, so the word for the divider and
-  // the span for the code come from the same addition. A new fraction
-  // therefore reaches the carry one edge before the accumulator, and the
-  // divider never counts a modulus that the DTC code does not cancel.
-  // Registering the span here leaves only the multiply and rounding in the
-  // cycle that writes dtc_code.
+  // ------------------------------------------------------------ code
+  // code = round(G * (2^16 - sum) / 2^16), G in 9.6 fixed point, saturated.
+  // With 2^16 - sum = ~sum + 1 the product is the rows of G * ~sum, one more
+  // G and the rounding half. The first edge reduces them to a sum and a
+  // carry word, the second adds those and saturates, so the code written at
+  // edge k takes the gain word held before edge k-1.
+  function automatic logic [63:0] reduce_rows(logic [15:0] rest, logic [14:0] word);
+    logic [31:0] rows [3 * ROWS - 4];
+    logic [31:0] first;
+    logic [31:0] second;
+    logic [31:0] third;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      rows[bit_index] = rest[bit_index] ? 32'(word) << bit_index : '0;
+    rows[16] = 32'(word);
+    rows[17] = 32'h20_0000;
+
+    // three rows into two, oldest first, which gives a balanced tree
+    for (int step = 0; step < ROWS - 2; step++) begin
+      first                     = rows[3 * step];
+      second                    = rows[3 * step + 1];
+      third                     = rows[3 * step + 2];
+      rows[ROWS + 2 * step]     = first ^ second ^ third;
+      rows[ROWS + 2 * step + 1] = ((first & second) | (first & third) | (second & third)) << 1;
+    end
+    return {rows[3 * ROWS - 6], rows[3 * ROWS - 5]};
+  endfunction
+
+  assign reduced = reduce_rows(~lead, gain);
+
+  // Only the carry out of the low 22 bits reaches the code. The top bits add
+  // modulo 2^10, which holds every code up to the saturation.
+  assign low_sum     = {1'b0, sum_part[21:0]} + {1'b0, carry_part[21:0]};
+  assign code_sum    = sum_part[31:22] + carry_part[31:22];
+  assign code_sum_up = sum_part[31:22] + carry_part[31:22] + 10'd1;
+  assign code_full   = low_sum[22] ? code_sum_up : code_sum;
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      ahead    <= '0;
-      acc      <= '0;
-      span     <= 17'h1_0000;
-      div_p    <= 4'd14;
-      dtc_code <= '0;
+      lead       <= FRAC_RESET;
+      ahead      <= '0;
+      acc        <= '0;
+      carry      <= 1'b0;
+      div_p      <= 4'd14;
+      sum_part   <= {1'b0, GAIN_RESET, 16'd0} + 32'h20_0000;
+      carry_part <= '0;
+      dtc_code   <= '0;
     end else begin
-      ahead    <= next_sum[15:0];
-      acc      <= ahead;
-      span     <= 17'h1_0000 - {1'b0, next_sum[15:0]};
-      div_p    <= 4'(nint - 5'd16) + 4'(next_sum[16]);
-      dtc_code <= (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+      lead       <= next_sum[15:0];
+      ahead      <= lead;
+      acc        <= ahead;
+      carry      <= next_sum[16];
+      div_p      <= 4'(nint - 5'd16) + 4'(carry);
+      sum_part   <= reduced[63:32];
+      carry_part <= reduced[31:0];
+      dtc_code   <= (code_full > 10'd511) ? 9'd511 : code_full[8:0];
     end
   end
 

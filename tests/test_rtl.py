@@ -11,8 +11,9 @@ import pytest
 from fridtc import cosim, modulator, rtl
 from fridtc.modulator import MODULUS, channel, code, gain_word, registers, sequence
 
-BENCH = rtl.RTL / "tb" / "fridtc_modulator_tb.sv"
-GAIN  = 312
+BENCH    = rtl.RTL / "tb" / "fridtc_modulator_tb.sv"
+GAIN     = 312
+GAIN_MAX = 511 * 64
 
 
 # ---------------------------------------------------------------- helpers
@@ -32,9 +33,9 @@ def write_vectors(path, gains, rows):
     return path
 
 
-def run_bench(folder, nint, frac, vectors):
+def run_bench(folder, nint, frac, vectors, reset_gain):
     vvp = rtl.compile_bench(folder, "fridtc_modulator_tb", extra=[BENCH],
-                            parameters={"NINT": nint, "FRAC": frac})
+                            parameters={"NINT": nint, "FRAC": frac, "GAIN_RESET": reset_gain})
     done = subprocess.run(["vvp", "-n", str(vvp), f"+vectors={vectors}"],
                           capture_output=True, text=True, cwd=folder)
     if done.returncode != 0:
@@ -48,7 +49,7 @@ def bench_case(folder, ratio, gains, corrupt=None):
     if corrupt:
         rows = corrupt(rows)
     vectors = write_vectors(folder / "vectors.txt", gains, rows)
-    return run_bench(folder, nint, frac, vectors)
+    return run_bench(folder, nint, frac, vectors, gains[0])
 
 
 # ---------------------------------------------------------------- reference
@@ -137,10 +138,17 @@ def test_registers_lead_the_sequence_by_one_edge():
     assert rows[3] == (58983, 15, 31)
 
 
-def test_registers_take_the_gain_of_their_own_edge():
-    rows = registers(30, 19661, [gain_word(GAIN), gain_word(GAIN), gain_word(100)])
+def test_registers_take_the_gain_of_the_edge_before():
+    words = [gain_word(GAIN), gain_word(GAIN), gain_word(100), gain_word(100)]
+    rows = registers(30, 19661, words)
     assert rows[1].dtc_code == 218
-    assert rows[2].dtc_code == code(100, 39322) == 40
+    assert rows[2].dtc_code == code(GAIN, 39322) == 125
+    assert rows[3].dtc_code == code(100, 58983) == 10
+
+
+def test_first_code_takes_the_reset_gain():
+    rows = registers(30, 19661, [gain_word(100)] * 3, reset_gain=gain_word(GAIN))
+    assert [row.dtc_code for row in rows] == [GAIN, code(100, 19661), code(100, 39322)]
 
 
 # ---------------------------------------------------------------- Icarus
@@ -156,6 +164,14 @@ def test_rtl_matches_reference(tmp_path, ratio, gain):
 def test_rtl_follows_a_moving_gain(tmp_path, ratio):
     found = bench_case(tmp_path, ratio, wandering_gains(300, gain_word(GAIN), step=96))
     assert found == {"cycles": 300, "failures": 0}
+
+
+@pytest.mark.parametrize("ratio", [30.3, 29.6, 31.0])
+def test_rtl_takes_any_gain_word(tmp_path, ratio):
+    draw = random.Random(7)
+    gains = [draw.randrange(1 << 15) for _ in range(400)] + [(1 << 15) - 1] * 8 + [GAIN_MAX] * 8
+    found = bench_case(tmp_path, ratio, gains)
+    assert found == {"cycles": 416, "failures": 0}
 
 
 def test_bench_catches_a_wrong_code(tmp_path):
@@ -176,12 +192,12 @@ def test_bench_catches_a_gain_one_edge_late(tmp_path):
     nint, frac = channel(30.3)
     late = registers(nint, frac, gains[:1] + gains[:-1])
     vectors = write_vectors(tmp_path / "vectors.txt", gains, late)
-    assert run_bench(tmp_path, nint, frac, vectors)["failures"] > 20
+    assert run_bench(tmp_path, nint, frac, vectors, gains[0])["failures"] > 20
 
 
 def test_bench_without_vectors_fails(tmp_path):
     with pytest.raises(rtl.RtlError):
-        run_bench(tmp_path, 30, 19661, tmp_path / "missing.txt")
+        run_bench(tmp_path, 30, 19661, tmp_path / "missing.txt", gain_word(GAIN))
 
 
 def test_figures_refuse_missing_and_repeated_lines():

@@ -4,8 +4,9 @@
 `timescale 1ns / 1ps
 
 module fridtc_modulator_tb #(
-  parameter int unsigned NINT = 30,
-  parameter logic [15:0] FRAC = 16'd19661
+  parameter int unsigned NINT       = 30,
+  parameter logic [15:0] FRAC       = 16'd19661,
+  parameter logic [14:0] GAIN_RESET = 15'd19968
 );
 
   localparam real PERIOD = 10.0;
@@ -28,7 +29,10 @@ module fridtc_modulator_tb #(
   logic [3:0]  expect_div_p;
   logic [8:0]  expect_code;
 
-  fridtc_modulator modulator (
+  fridtc_modulator #(
+    .GAIN_RESET (GAIN_RESET),
+    .FRAC_RESET (FRAC)
+  ) modulator (
     .nint (5'(NINT)),
     .frac (FRAC),
     .*
@@ -38,6 +42,7 @@ module fridtc_modulator_tb #(
 
   // ------------------------------------------------------------ stimulus
   // Each row is the gain word held before an edge and the registers after it.
+  // The code takes the word of the edge before, and the first code GAIN_RESET.
   initial begin
     if (!$value$plusargs("vectors=%s", path))
       $fatal(1, "no +vectors=FILE given");
@@ -45,7 +50,7 @@ module fridtc_modulator_tb #(
     if (file == 0)
       $fatal(1, "cannot open %s", path);
 
-    gain  = '0;
+    gain  = GAIN_RESET;
     rst_n = 1'b0;
     @(negedge clk_div);
     rst_n = 1'b1;
