@@ -98,12 +98,16 @@ class DividerLogic:
 
     on_div(bb_early) runs at every clk_div rising edge and returns the words
     (div_p, dtc_code) for the outputs; bb_trim and gain are read as fields.
+    The code's multiply takes two edges, so the code returned at an edge
+    takes the gain word held before the edge before it.
     """
 
     def __init__(self, ratio, gain=GAIN_RESET, bb_trim=None, mu=MU_RESET, trim_bits=TRIM_BITS):
         self.nint, self.frac = modulator.channel(ratio)
         self.frac_next = self.frac
+        self.frac_written = self.frac
         self.gain = int(gain)
+        self.gain_held = self.gain
         self.mu = min(int(mu), 4)
         self.trim_max = 2 ** trim_bits - 1
         self.bb_trim = 2 ** (trim_bits - 1) if bb_trim is None else int(bb_trim)
@@ -134,8 +138,9 @@ class DividerLogic:
         self.gain_limit = False
         self.trim_limit = False
 
-    def code(self, acc):
-        return min(511, (self.gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
+    @staticmethod
+    def code(acc, gain):
+        return min(511, (gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
 
     def start(self, lms=True, skew=True):
         """Run bits raised after a stop: counts restart from the present gain word."""
@@ -145,6 +150,7 @@ class DividerLogic:
         self.near_shift, self.last_sign = NEAR_SHIFT_START, 0
 
     def on_div(self, bb_early):
+        multiplied, self.gain_held = self.gain_held, self.gain
         decision = int(bb_early == (self.residue >> 15))
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
@@ -203,15 +209,19 @@ class DividerLogic:
         self.residue_last, self.residue = self.residue, self.acc
         self.acc = (self.acc + self.frac) % ACC
         div_p = self.nint + ((self.acc + self.frac_next) >> 16) - 16
-        self.frac = self.frac_next
-        return div_p, self.code(self.acc)
+        self.frac, self.frac_next = self.frac_next, self.frac_written
+        return div_p, self.code(self.acc, multiplied)
 
     def set_channel(self, ratio):
-        """A channel write with the band kept: the new fraction reaches the look-ahead carry first."""
+        """A channel write with the band kept, taken at the next edge into the look-ahead sum.
+
+        The new fraction reaches the carry for div_p one edge later and the
+        accumulator the edge after that.
+        """
         nint, frac = modulator.channel(ratio)
         if nint != self.nint:
             raise ValueError(f"a step to {ratio} changes the integer part")
-        self.frac_next = frac
+        self.frac_written = frac
 
     def _window_update(self, decision, wrap, near_run):
         if not near_run:
