@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
+.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset logic-timing model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -109,6 +109,18 @@ logic:
 
 reset:
 	$(PYTHON) -m fridtc.benches.reset --folder build/work/reset
+
+# Yosys and OpenSTA at ss with the 5% derate, no wire load, ahead of the flow
+SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+RTL_SOURCES := rtl/fridtc_sync.sv rtl/fridtc_modulator.sv rtl/fridtc_tracking.sv rtl/fridtc_ctrl.sv
+
+logic-timing:
+	mkdir -p build/work/timing
+	yosys -q -l build/work/timing/yosys.log -p "read_slang $(RTL_SOURCES) --top fridtc_ctrl; \
+	    synth -top fridtc_ctrl; dfflibmap -liberty $(SS_LIB); abc -liberty $(SS_LIB); opt_clean; \
+	    write_verilog -noattr build/work/timing/fridtc_ctrl.v"
+	LIBERTY=$(SS_LIB) NETLIST=build/work/timing/fridtc_ctrl.v sta -no_splash -exit rtl/timing.tcl \
+	    | tee build/work/timing/sta.txt
 
 # ---------------------------------------------------------------- loop model
 model-cases: extract

@@ -19,11 +19,43 @@ an acknowledge, flags through two-flop synchronisers (``fridtc_sync``), and the
 divider edge count as Gray code. Every flop has an asynchronous reset, released
 in each domain through its own two-flop synchroniser.
 
-The DTC code is ``round(G * (1 - r))`` with G an unsigned 9.6 fixed-point word.
-The look-ahead sum and its span ``2^16 - sum`` are registered one divider edge
-early, so only the multiply and rounding lie between two divider edges. The
-same addition sets the divider word and, one edge later, the accumulator, so a
-new channel word always enters the carry one edge before the residue.
+The DTC code is ``round(G * (1 - r))`` with G an unsigned 9.6 fixed-point word,
+and no multiply lies between two divider edges. The modulator keeps its sum two
+edges ahead of the accumulator (``lead``). The product ``G * (2^16 - lead)`` is
+taken as the rows of ``G * ~lead``, one more G and the rounding half, and is
+formed over the next two edges. The first edge reduces the rows to a sum word
+and a carry word (carry-save), and the second adds the two, rounds and
+saturates. The same look-ahead addition gives the carry for the divider word,
+so a new channel word always enters the carry one edge before the residue.
+
+1.1 Divider-edge latency
+------------------------
+
+The words written at divider edge k are listed in the next table. G_j and F_j
+are the gain word and the channel fraction held before edge j, and s_k is the
+accumulator written at edge k, so ``s_k = s_(k-1) + F_(k-2)`` modulo 2^16.
+
+==========================  ==================================================
+Word written at edge k      Formed from
+==========================  ==================================================
+acc                         s_k, the look-ahead sum written at edge k-2
+div_p                       N_int - 16 plus the carry of ``s_k + F_(k-1)``, the
+                            modulus of cycle k+2
+sum and carry words         G_k and the look-ahead sum s_(k+1)
+dtc_code                    ``min(511, round(G_(k-1) * (2^16 - s_k) / 2^16))``
+gain and bb_trim            the flop's sign of reference edge k-1 (bb_early
+                            read at edge k) and s_(k-2), whose code delayed
+                            that reference edge
+==========================  ==================================================
+
+The code written at edge k therefore takes the gain word of edge k-1, one edge
+more than a multiply inside the cycle would, and the first code after reset
+takes the reset gain (312.0). A new gain word, from an LMS step or from a
+DTC_GAIN load, reaches the code two edges after it is written into the gain
+register. A load is multiplied like a step, so no loop has to stop for it and
+every code from the second edge on is exact for the new word. A channel word
+that reaches the divider domain before edge k enters the carry of div_p at
+edge k+1 and the accumulator at edge k+2.
 
 2. Ports
 ========
@@ -161,3 +193,44 @@ and ``bench_cpu_s`` sums the CPU time of all of them. A case
 that fails stays in the list and counts in ``failures``. The logic fault
 ``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
 fail the bench.
+
+The divider domain is also held against its reference edge for edge
+(``tests/test_tracking_rtl.py``). A bench of ``fridtc_modulator`` and
+``fridtc_tracking`` and the reference ``DividerLogic`` take the same seeded
+flop signs and run bits for 4000 edges on R = 30.3 (with a step to 30.32),
+30 + 2^-9 and 31.0, and div_p, dtc_code, the gain word and the skew trim must
+agree at every edge. The planted ``tests/faults/code_gain_late.patch``, which
+multiplies the gain word one edge late, must make the comparison fail.
+
+6.1 Timing
+----------
+
+The divider domain was synthesised with Yosys (``synth -top fridtc_ctrl``,
+then dfflibmap and abc on sky130_fd_sc_hd__ss_100C_1v60) and timed in OpenSTA
+with clk_div at 8.9 ns, a 5% derate and no wire load (``make logic-timing``).
+The run is not part of CI and has no buffering or sizing, so every carry chain
+is mapped as a ripple of maj3 cells. The worst setup path into each register
+group is given in the next table, before and after the code's multiply was
+split over two edges (design review R-17).
+
+=========================  ==================  ==================
+Registers                  Before (ns)         After (ns)
+                           arrival, slack      arrival, slack
+=========================  ==================  ==================
+dtc_code                   15.98, -7.43        7.50, +1.07
+sum and carry words        none                7.36, +1.23
+span (removed)             11.75, -3.15        none
+ahead (before), lead       11.14, -2.57        6.94, +1.65
+div_p                      12.12, -3.38        1.87, +6.87
+gain word (LMS)            17.47, -8.72        18.41, -9.67
+settling count (LMS)       21.59, -12.99       21.27, -12.52
+=========================  ==================  ==================
+
+Before the change the worst path into dtc_code started at the gain word and
+ran through the whole multiply. After it the path starts at the carry word.
+The look-ahead and code adders are split into carry-select halves, because a
+16-bit ripple of maj3 cells takes 11 ns at ss. The cell area went from 55,372
+to 56,733 um2. The gain word and the settling count of ``fridtc_tracking`` are
+beyond the cycle in both runs and were not changed; their small change comes
+from abc mapping the whole netlist afresh, and the flow, with buffering and
+sizing, is their check.

@@ -91,6 +91,7 @@ configurations, then the pending list and the time of every bench):
 Other design runs are make targets: `loop-tt` (the closed-loop bench at tt, about 100
 CPU-minutes), `plot-model-lock` (its settling run beside the model), `model-cases` (block runs
 that rewrite the model's parameters in tests/cases), `logic` and `reset` (the logic's benches),
+`logic-timing` (the logic synthesised by Yosys and timed by OpenSTA at ss, doc/logic.rst 6.1),
 `mmd`, `mmd-half`, `mmd-sine` and `mmd-drive` (divider benches, the last on the divider's
 smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd` (pump and
 flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
