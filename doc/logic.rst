@@ -118,7 +118,18 @@ level locks where the oscillator gain is high. Searched at 0.50 VDD, three ss
 channels chose a band that locks them at 0.53 to 0.59 V, where the gain (68 to
 81 MHz/V) is beyond the pump trim (doc/failures.rst 9.8).
 
-A lock_lost within one lock window of the lock counts as a failed acquisition.
+A lock_lost sends the sequencer back to ACQUIRE on the same band. The
+neighbour band is retried only when the control voltage has reached the end of
+its range (design review R-23). The logic has no voltage sensor and judges this
+from the edge-count difference, because a railed oscillator slips again and
+again in the same direction, while a glitch slips once or twice and the loop
+relocks. A loss counts as railed when it falls within one lock window of the
+relock and the loss before it did too, with the count difference moving the
+same way both times. The neighbour band is then retried, or acquire_fail is
+raised if it was retried already. An oscillator railed more than 0.37 MHz
+short of the channel never holds the count for a whole window, so the ACQUIRE
+timeout catches it instead.
+
 A CHANNEL write while enabled restarts from PRESET. With CTRL.keep_band set, a
 write in ACQUIRE, CALIBRATE or LOCKED goes to ACQUIRE with band, trims and G
 kept. BAND.force skips the search and TRIM.force skips the gain calibration.
@@ -217,20 +228,23 @@ split over two edges (design review R-17).
 Registers                  Before (ns)         After (ns)
                            arrival, slack      arrival, slack
 =========================  ==================  ==================
-dtc_code                   15.98, -7.43        7.50, +1.07
-sum and carry words        none                7.36, +1.23
+dtc_code                   15.98, -7.43        8.29, +0.28
+sum and carry words        none                7.60, +0.99
 span (removed)             11.75, -3.15        none
-ahead (before), lead       11.14, -2.57        6.94, +1.65
-div_p                      12.12, -3.38        1.87, +6.87
-gain word (LMS)            17.47, -8.72        18.41, -9.67
-settling count (LMS)       21.59, -12.99       21.27, -12.52
+ahead (before), lead       11.14, -2.57        6.98, +1.62
+div_p                      12.12, -3.38        1.74, +6.99
+gain word (LMS)            17.47, -8.72        18.46, -9.71
+settling count (LMS)       21.59, -12.99       23.49, -14.88
+worst clk_ref path         18.98, -9.16        21.76, -12.07
 =========================  ==================  ==================
 
 Before the change the worst path into dtc_code started at the gain word and
 ran through the whole multiply. After it the path starts at the carry word.
 The look-ahead and code adders are split into carry-select halves, because a
 16-bit ripple of maj3 cells takes 11 ns at ss. The cell area went from 55,372
-to 56,733 um2. The gain word and the settling count of ``fridtc_tracking`` are
-beyond the cycle in both runs and were not changed; their small change comes
-from abc mapping the whole netlist afresh, and the flow, with buffering and
-sizing, is their check.
+to 56,697 um2. abc maps the whole netlist afresh on every change, so paths
+move that were not touched: with the same modulator, the path into dtc_code
+took 7.50 ns before the sequencer change of section 3 and 8.29 ns after it.
+The LMS paths of ``fridtc_tracking`` and the band search of the sequencer
+(the worst clk_ref path, from the synchronised divider count) are beyond their
+cycles in both runs, and the flow, with buffering and sizing, is their check.

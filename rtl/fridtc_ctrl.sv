@@ -410,10 +410,12 @@ module fridtc_ctrl #(
   logic [15:0] difference_last;
   logic [16:0] quiet;
   logic        count_moved;
+  logic [15:0] moved;
   logic        quiet_window;
 
   assign difference   = ref_count - div_seen;
   assign count_moved  = difference != difference_last;
+  assign moved        = difference - difference_last;
   assign quiet_window = quiet >= (17'd1 << lock_log2);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -459,6 +461,8 @@ module fridtc_ctrl #(
   logic        retried;
   logic [16:0] acquire_cycles;
   logic [16:0] since_lock;
+  logic        drift_up;
+  logic        drift_seen;
   logic [15:0] slope;
   logic signed [23:0] level_offset;
   logic signed [23:0] level_steps;
@@ -519,6 +523,8 @@ module fridtc_ctrl #(
       retried          <= 1'b0;
       acquire_cycles   <= '0;
       since_lock       <= '0;
+      drift_up         <= 1'b0;
+      drift_seen       <= 1'b0;
       band_count       <= '0;
       gain_count       <= '0;
       set_lock_lost    <= 1'b0;
@@ -557,6 +563,7 @@ module fridtc_ctrl #(
         state          <= ACQUIRE;
         acquire_cycles <= '0;
         since_lock     <= '0;
+        drift_seen     <= 1'b0;
       end else begin
         case (state)
           RESET: begin
@@ -574,8 +581,9 @@ module fridtc_ctrl #(
           end
 
           PRESET: begin
-            vco_en    <= 1'b1;
-            preset_en <= 1'b1;
+            vco_en     <= 1'b1;
+            preset_en  <= 1'b1;
+            drift_seen <= 1'b0;
             if (wait_count == '0) begin
               state     <= BAND_SEARCH;
               counting  <= 1'b0;
@@ -770,11 +778,17 @@ module fridtc_ctrl #(
             if (!since_lock[16])
               since_lock <= since_lock + 17'd1;
 
+            // A loss inside the window of a relock is a railed oscillator
+            // only if the one before it was too, with the count moving the
+            // same way. A single glitch, or two slips around a relock, are
+            // reacquired on the same band.
             if (count_moved) begin
               set_lock_lost  <= 1'b1;
               state          <= ACQUIRE;
               acquire_cycles <= '0;
-              if (since_lock < (17'd1 << lock_log2)) begin
+              drift_up       <= !moved[15];
+              drift_seen     <= since_lock < (17'd1 << lock_log2);
+              if (since_lock < (17'd1 << lock_log2) && drift_seen && drift_up == !moved[15]) begin
                 if (!retried) begin
                   retried    <= 1'b1;
                   state      <= PRESET;

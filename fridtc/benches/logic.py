@@ -33,6 +33,7 @@ WORKERS  = 4
 # railed      oscillator railed short of the channel: acquire_fail, no lasting LOCKED
 # dtc_short   DTC span 0.8 of one period: cal_fail, never LOCKED
 # slip        one reference cycle slipped while LOCKED: lock_lost, then LOCKED again
+# slip_twice  a slip while LOCKED and another soon after the relock: LOCKED again on the same band
 CASES = []
 
 
@@ -60,8 +61,10 @@ case("change_29.6_31.0", "change", ratio=29.6, ratio_to=31.0)
 case("keep_band_30.30_30.32", "keep_band", ratio=30.30, ratio_to=30.32, limit_ps=150.0)
 case("railed_2MHz", "railed", ratio=30.9, short_hz=2e6)
 case("railed_0.5MHz", "railed", ratio=30.9, short_hz=0.5e6)
+case("railed_0.25MHz", "railed", ratio=30.9, short_hz=0.25e6)
 case("dtc_short", "dtc_short", ratio=30.3, dtc_span=0.8)
 case("slip", "slip", ratio=30.3)
+case("slip_twice", "slip_twice", ratio=30.3, second_after=261)
 
 for corner in ("tt", "ss", "ff"):
     for offset in (0.6, 0.8, 0.95):

@@ -487,13 +487,17 @@ async def case_dtc_short(h, spec):
     return f"cal_fail after {h.ref_edges} cycles, never LOCKED"
 
 
+def slip_cycle(h, spec):
+    """One reference cycle of phase, which the count difference must see."""
+    for _ in range(channel(spec["ratio"])[0]):
+        h.plant.slip()
+
+
 async def case_slip(h, spec):
     await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
     await lock(h)
     await h.run(9000)
-    # one reference cycle of phase, which the count difference must see
-    for _ in range(channel(spec["ratio"])[0]):
-        h.plant.slip()
+    slip_cycle(h, spec)
     await h.run(400)
     await h.poll()
     if not h.status["lock_lost"]:
@@ -504,9 +508,39 @@ async def case_slip(h, spec):
     return f"lock_lost, LOCKED again after {cycles} cycles"
 
 
+async def case_slip_twice(h, spec):
+    # The band is searched, not forced, so a neighbour retry would show as a
+    # band change. The second slip falls inside the lock window of the relock.
+    await start(h, spec, spec["ratio"], trim=(8, trim_centre()))
+    await lock(h)
+    band = h.word["band"]
+    await h.run(9000)
+    slip_cycle(h, spec)
+    await h.run(400)
+    await h.poll()
+    if not h.status["lock_lost"]:
+        raise Miss(f"no lock_lost within 400 cycles of the first slip: {h.describe()}")
+    h.write(STATUS, 1 << FLAGS["lock_lost"])
+    first = await lock(h)
+    await h.run(spec["second_after"])
+    slip_cycle(h, spec)
+    await h.run(400)
+    await h.poll()
+    if not h.status["lock_lost"]:
+        raise Miss(f"no lock_lost within 400 cycles of the second slip: {h.describe()}")
+    h.write(STATUS, 1 << FLAGS["lock_lost"])
+    second = await lock(h)
+    await hold(h)
+    if h.failed():
+        raise Miss(f"{', '.join(h.failed())} after the second slip: {h.describe()}")
+    if h.word["band"] != band:
+        raise Miss(f"band {band} left for band {h.word['band']} after the second slip")
+    return f"band {band} kept, LOCKED again after {first} and {second} cycles"
+
+
 KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case_change,
          "keep_band": case_keep_band, "railed": case_railed, "dtc_short": case_dtc_short,
-         "slip": case_slip}
+         "slip": case_slip, "slip_twice": case_slip_twice}
 
 
 def plant_for(spec, corner):
