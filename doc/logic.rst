@@ -19,11 +19,43 @@ an acknowledge, flags through two-flop synchronisers (``fridtc_sync``), and the
 divider edge count as Gray code. Every flop has an asynchronous reset, released
 in each domain through its own two-flop synchroniser.
 
-The DTC code is ``round(G * (1 - r))`` with G an unsigned 9.6 fixed-point word.
-The look-ahead sum and its span ``2^16 - sum`` are registered one divider edge
-early, so only the multiply and rounding lie between two divider edges. The
-same addition sets the divider word and, one edge later, the accumulator, so a
-new channel word always enters the carry one edge before the residue.
+The DTC code is ``round(G * (1 - r))`` with G an unsigned 9.6 fixed-point word,
+and no multiply lies between two divider edges. The modulator keeps its sum two
+edges ahead of the accumulator (``lead``). The product ``G * (2^16 - lead)`` is
+taken as the rows of ``G * ~lead``, one more G and the rounding half, and is
+formed over the next two edges. The first edge reduces the rows to a sum word
+and a carry word (carry-save), and the second adds the two, rounds and
+saturates. The same look-ahead addition gives the carry for the divider word,
+so a new channel word always enters the carry one edge before the residue.
+
+1.1 Divider-edge latency
+------------------------
+
+The words written at divider edge k are listed in the next table. G_j and F_j
+are the gain word and the channel fraction held before edge j, and s_k is the
+accumulator written at edge k, so ``s_k = s_(k-1) + F_(k-2)`` modulo 2^16.
+
+==========================  ==================================================
+Word written at edge k      Formed from
+==========================  ==================================================
+acc                         s_k, the look-ahead sum written at edge k-2
+div_p                       N_int - 16 plus the carry of ``s_k + F_(k-1)``, the
+                            modulus of cycle k+2
+sum and carry words         G_k and the look-ahead sum s_(k+1)
+dtc_code                    ``min(511, round(G_(k-1) * (2^16 - s_k) / 2^16))``
+gain and bb_trim            the flop's sign of reference edge k-1 (bb_early
+                            read at edge k) and s_(k-2), whose code delayed
+                            that reference edge
+==========================  ==================================================
+
+The code written at edge k therefore takes the gain word of edge k-1, one edge
+more than a multiply inside the cycle would, and the first code after reset
+takes the reset gain (312.0). A new gain word, from an LMS step or from a
+DTC_GAIN load, reaches the code two edges after it is written into the gain
+register. A load is multiplied like a step, so no loop has to stop for it and
+every code from the second edge on is exact for the new word. A channel word
+that reaches the divider domain before edge k enters the carry of div_p at
+edge k+1 and the accumulator at edge k+2.
 
 2. Ports
 ========
@@ -86,7 +118,18 @@ level locks where the oscillator gain is high. Searched at 0.50 VDD, three ss
 channels chose a band that locks them at 0.53 to 0.59 V, where the gain (68 to
 81 MHz/V) is beyond the pump trim (doc/failures.rst 9.8).
 
-A lock_lost within one lock window of the lock counts as a failed acquisition.
+A lock_lost sends the sequencer back to ACQUIRE on the same band. The
+neighbour band is retried only when the control voltage has reached the end of
+its range (design review R-23). The logic has no voltage sensor and judges this
+from the edge-count difference, because a railed oscillator slips again and
+again in the same direction, while a glitch slips once or twice and the loop
+relocks. A loss counts as railed when it falls within one lock window of the
+relock and the loss before it did too, with the count difference moving the
+same way both times. The neighbour band is then retried, or acquire_fail is
+raised if it was retried already. An oscillator railed more than 0.37 MHz
+short of the channel never holds the count for a whole window, so the ACQUIRE
+timeout catches it instead.
+
 A CHANNEL write while enabled restarts from PRESET. With CTRL.keep_band set, a
 write in ACQUIRE, CALIBRATE or LOCKED goes to ACQUIRE with band, trims and G
 kept. BAND.force skips the search and TRIM.force skips the gain calibration.
@@ -196,3 +239,47 @@ R = 29.7) with at most 284 ps of phase error on the way, and the settled G was
 within 0.59, 0.60 and 0.33% at tt, ss and ff. The logic fault
 ``tests/faults/bb_sign_late.patch`` delays the sign one divider cycle and must
 fail the bench.
+
+The divider domain is also held against its reference edge for edge
+(``tests/test_tracking_rtl.py``). A bench of ``fridtc_modulator`` and
+``fridtc_tracking`` and the reference ``DividerLogic`` take the same seeded
+flop signs and run bits for 4000 edges on R = 30.3 (with a step to 30.32),
+30 + 2^-9 and 31.0, and div_p, dtc_code, the gain word and the skew trim must
+agree at every edge. The planted ``tests/faults/code_gain_late.patch``, which
+multiplies the gain word one edge late, must make the comparison fail.
+
+6.1 Timing
+----------
+
+The divider domain was synthesised with Yosys (``synth -top fridtc_ctrl``,
+then dfflibmap and abc on sky130_fd_sc_hd__ss_100C_1v60) and timed in OpenSTA
+with clk_div at 8.9 ns, a 5% derate and no wire load (``make logic-timing``).
+The run is not part of CI and has no buffering or sizing, so every carry chain
+is mapped as a ripple of maj3 cells. The worst setup path into each register
+group is given in the next table, before and after the code's multiply was
+split over two edges (design review R-17).
+
+=========================  ==================  ==================
+Registers                  Before (ns)         After (ns)
+                           arrival, slack      arrival, slack
+=========================  ==================  ==================
+dtc_code                   15.98, -7.43        8.29, +0.28
+sum and carry words        none                7.60, +0.99
+span (removed)             11.75, -3.15        none
+ahead (before), lead       11.14, -2.57        6.98, +1.62
+div_p                      12.12, -3.38        1.74, +6.99
+gain word (LMS)            17.47, -8.72        18.46, -9.71
+settling count (LMS)       21.59, -12.99       23.49, -14.88
+worst clk_ref path         18.98, -9.16        21.76, -12.07
+=========================  ==================  ==================
+
+Before the change the worst path into dtc_code started at the gain word and
+ran through the whole multiply. After it the path starts at the carry word.
+The look-ahead and code adders are split into carry-select halves, because a
+16-bit ripple of maj3 cells takes 11 ns at ss. The cell area went from 55,372
+to 56,697 um2. abc maps the whole netlist afresh on every change, so paths
+move that were not touched: with the same modulator, the path into dtc_code
+took 7.50 ns before the sequencer change of section 3 and 8.29 ns after it.
+The LMS paths of ``fridtc_tracking`` and the band search of the sequencer
+(the worst clk_ref path, from the synchronised divider count) are beyond their
+cycles in both runs, and the flow, with buffering and sizing, is their check.

@@ -102,13 +102,17 @@ class DividerLogic:
 
     on_div(bb_early) runs at every clk_div rising edge and returns the words
     (div_p, dtc_code) for the outputs; bb_trim and gain are read as fields.
+    The code's multiply takes two edges, so the code returned at an edge
+    takes the gain word held before the edge before it.
     """
 
     def __init__(self, ratio, gain=GAIN_RESET, bb_trim=None, mu=MU_RESET, trim_bits=TRIM_BITS):
         self.nint, self.frac = modulator.channel(ratio)
         self.frac_next = self.frac
         self.channel_frac = self.frac
+        self.frac_written = self.frac
         self.gain = int(gain)
+        self.gain_held = self.gain
         self.mu = min(int(mu), 4)
         self.trim_max = 2 ** trim_bits - 1
         self.bb_trim = 2 ** (trim_bits - 1) if bb_trim is None else int(bb_trim)
@@ -146,8 +150,9 @@ class DividerLogic:
         self.near = not self.integer and (self.channel_frac <= NEAR_LIMIT or
                                           ACC - self.channel_frac <= NEAR_LIMIT)
 
-    def code(self, acc):
-        return min(511, (self.gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
+    @staticmethod
+    def code(acc, gain):
+        return min(511, (gain * (ACC - acc) + (ACC * GAIN_ONE) // 2) // (ACC * GAIN_ONE))
 
     def start(self, lms=True, skew=True):
         """Run bits raised after a stop: counts restart from the present gain word."""
@@ -159,7 +164,7 @@ class DividerLogic:
         self.lms_run = self.skew_run = False
         if self.phase != "track":
             self.phase, self.coarse_pending = "track", True
-            self.frac_next = self.word()
+            self.frac_written = self.word()
         self.skew_edges = self.skew_ones = 0
         self.skew_settled = self.skew_stepped = False
 
@@ -181,7 +186,7 @@ class DividerLogic:
         the middle of the fraction so that the integer part stays.
         """
         self.phase, self.phase_left, self.coarse_pending = "coarse", COARSE_EDGES, False
-        self.frac_next = self.word()
+        self.frac_written = self.word()
         self.skew_edges = self.skew_ones = 0
         self.skew_settled = self.skew_stepped = False
 
@@ -205,12 +210,13 @@ class DividerLogic:
         self.phase_left -= 1
         if self.phase_left == 0 and self.phase == "coarse":
             self.phase, self.phase_left = "quiet", COARSE_QUIET
-            self.frac_next = self.word()
+            self.frac_written = self.word()
         elif self.phase_left == 0:
             self.phase = "track"
             self._restart_counts()
 
     def on_div(self, bb_early):
+        multiplied, self.gain_held = self.gain_held, self.gain
         decision = int(bb_early == (self.residue >> 15))
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
@@ -219,7 +225,7 @@ class DividerLogic:
             self._coarse_start()
         if self.phase != "track":
             self._coarse_edge(decision)
-            return self._advance(wrap)
+            return self._advance(wrap, multiplied)
 
         # wrap window, from the registers before this edge, judged on its last edge
         near_run = self.lms_run and self.near
@@ -266,9 +272,9 @@ class DividerLogic:
         if count:
             self._gain_update(step, count, wrap_flat, settled_before)
         self._skew_update(decide or skew_flat, step_down, step_up, edges_now, ones_now)
-        return self._advance(wrap)
+        return self._advance(wrap, multiplied)
 
-    def _advance(self, wrap):
+    def _advance(self, wrap, multiplied):
         if wrap:
             self.since_wrap = 0
         elif self.since_wrap < 3 * WRAP_WINDOW:
@@ -278,16 +284,20 @@ class DividerLogic:
         self.residue_last, self.residue = self.residue, self.acc
         self.acc = (self.acc + self.frac) % ACC
         div_p = self.nint + ((self.acc + self.frac_next) >> 16) - 16
-        self.frac = self.frac_next
-        return div_p, self.code(self.acc)
+        self.frac, self.frac_next = self.frac_next, self.frac_written
+        return div_p, self.code(self.acc, multiplied)
 
     def set_channel(self, ratio):
-        """A channel write with the band kept: the new fraction reaches the look-ahead carry first."""
+        """A channel write with the band kept, taken at the next edge into the look-ahead sum.
+
+        The new fraction reaches the carry for div_p one edge later and the
+        accumulator the edge after that.
+        """
         nint, frac = modulator.channel(ratio)
         if nint != self.nint:
             raise ValueError(f"a step to {ratio} changes the integer part")
         self.channel_frac = frac
-        self.frac_next = self.word()
+        self.frac_written = self.word()
         self._classify()
 
     def _window_update(self, decision, wrap, near_run):
