@@ -18,18 +18,30 @@ MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors")
 
 
+class CornerError(ValueError):
+    pass
+
+
 def corners():
     """Corners of the locked limits, by name."""
     table = tomllib.loads(LIMITS.read_text())
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+def corner(name):
+    """One corner of the locked limits, or an error that names those there are."""
+    table = corners()
+    if name not in table:
+        raise CornerError(f"unknown corner {name}, the limits hold {', '.join(sorted(table))}")
+    return table[name]
+
+
 def header(name, seed=1):
     """Model includes, temperature and supply of one corner, as signoff lays them."""
-    corner = corners()[name]
-    process = corner["process"]
-    res = corner.get("res", "nom")
-    cap = corner.get("cap", "nom")
+    entry = corner(name)
+    process = entry["process"]
+    res = entry.get("res", "nom")
+    cap = entry.get("cap", "nom")
     lines = [f"* {name}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
@@ -42,7 +54,7 @@ def header(name, seed=1):
     rescap = f"res_{res}__cap_{cap}" if (res, cap) != ("nom", "nom") else "res_typical__cap_typical"
     lines += [f".include {COMBINED}/rescap/{rescap}.spice",
               f".include {COMBINED}/rescap/{rescap}__lin.spice"]
-    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={seed}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -73,11 +85,12 @@ def bench_environment(options, bench, cells):
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                 Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                 dtcmerge.signoff_cells())
-    corner = options.corner
-    folder = Path(options.folder or ROOT / "build" / "work" / bench / corner).resolve()
+    name = options.corner
+    vdd = corner(name)["vdd"]
+    folder = Path(options.folder or ROOT / "build" / "work" / bench / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = design_cells(cells)
-    return corner, corners()[corner]["vdd"], folder, header(corner), netlist
+    return name, vdd, folder, header(name), netlist
 
 
 def write_header(name, folder):

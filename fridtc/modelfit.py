@@ -425,11 +425,12 @@ def environment(corner, folder):
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                 Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells(),
                 Path(os.environ["SIGNOFF_DIR"]) / "fit")
+    vdd = corners.corner(corner)["vdd"]
     folder = Path(folder or ROOT / "build" / "work" / "model" / f"fit_{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cells = corners.design_cells(("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "outbuf",
                                   "dtc", "bbpd", "bias"))
-    return corner, corners.corners()[corner]["vdd"], corners.header(corner), cells, folder
+    return corner, vdd, corners.header(corner), cells, folder
 
 
 def write_case(parameters, path, command):

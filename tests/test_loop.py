@@ -1,6 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_loop.py : divider counts and run checks of the loop bench
 # ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -196,3 +200,13 @@ def test_fine_lock_extrapolates_past_its_points(monkeypatch):
                         {bands[0]: [(v, 2.9e9 + 100e6 * v) for v in points]})
     fine = loop.fine_lock("", "", "unused", dict(band=0, vctrl=1.0, ratio=30.3), 1.8)
     assert fine["vctrl"] == pytest.approx(1.3)
+
+
+def test_unknown_corner_fails_in_one_line():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT)
+    done = subprocess.run([sys.executable, "-m", "fridtc.benches.loop", "--corner", "nokit"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == [
+        "loop bench failed: unknown corner nokit, the limits hold ff, ss, tt"]

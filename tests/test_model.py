@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------------
 import copy
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -282,6 +286,22 @@ def test_corner_rejects_garbled_parameters():
 def test_corner_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(ModelError):
         Corner.load(tmp_path / "nokit.json")
+
+
+def bench(*arguments):
+    root = Path(__file__).resolve().parent.parent
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(root)
+    return subprocess.run([sys.executable, "-m", "fridtc.benches.model", *arguments], cwd=root,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("parameters", [[], ["--parameters", "tests/cases/model_tt.json"]])
+def test_bench_with_an_unknown_corner_fails_in_one_line(parameters):
+    done = bench("--corner", "nokit", "--loop-only", *parameters)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == [
+        "model bench failed: unknown corner nokit, the limits hold ff, ss, tt"]
 
 
 LF = """.subckt lf in out vss
