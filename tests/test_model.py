@@ -304,6 +304,17 @@ def test_bench_with_an_unknown_corner_fails_in_one_line(parameters):
         "model bench failed: unknown corner nokit, the limits hold ff, ss, tt"]
 
 
+def test_bench_refuses_parameters_of_another_corner(tmp_path):
+    garbled = tmp_path / "model_tt.json"
+    garbled.write_text("{ corner")
+    for arguments in (["--corner", "ss", "--parameters", "tests/cases/model_tt.json"],
+                      ["--corner", "tt", "--parameters", str(garbled)]):
+        done = bench(*arguments, "--loop-only")
+        assert done.returncode != 0
+        assert len(done.stderr.strip().splitlines()) == 1
+        assert done.stderr.startswith("model bench failed:")
+
+
 LF = """.subckt lf in out vss
 xr1  in   mid  vss sky130_fd_pr__res_high_po_1p41 l=41.34
 xc1  mid  vss      sky130_fd_pr__cap_mim_m3_1 w=30    l=29.7 m=45

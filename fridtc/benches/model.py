@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 
-from fridtc import bbsign, dtcmerge, modelfit, modelsim, ngspice
+from fridtc import bbsign, corners, dtcmerge, modelfit, modelsim, ngspice
 from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 from fridtc.model import Corner, ModelError
@@ -34,6 +34,10 @@ def environment(options):
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                 Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells(),
                 Path(os.environ["SIGNOFF_DIR"]))
+
+    # Committed parameters run no block, so no cells are read and no extracted DTC is needed.
+    if options.parameters:
+        return options.corner, corners.corner(options.corner)["vdd"], None, None, None
     corner, vdd, header, cells, folder = modelfit.environment(options.corner, options.folder)
     return corner, vdd, header, cells, folder.parent / f"bench_{corner}"
 
@@ -105,11 +109,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
     flat = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else None
     name, vdd, header, cells, folder = environment(options)
-    folder.mkdir(parents=True, exist_ok=True)
+    if folder is not None:
+        folder.mkdir(parents=True, exist_ok=True)
 
     # block runs and fit
     if options.parameters:
         parameters = json.loads(Path(options.parameters).read_text())
+        if not isinstance(parameters, dict) or parameters.get("corner") != name:
+            raise BenchError(f"{options.parameters} holds no parameters of corner {name}")
         print(f"parameters read from {options.parameters}, no block runs")
     else:
         parameters = modelfit.fit(name, vdd, header, cells, folder / "fit")
