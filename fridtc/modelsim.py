@@ -13,6 +13,7 @@ from fridtc.model import F_REF, ModelError, Plant
 PFD_DELAY     = 0.5          # sampling of the PFD, as a delay in reference periods
 ACQUIRE_LIMIT = 4 * logicref.LOCK_WINDOW
 F_LOW, F_HIGH = 1e4, 5e7
+RECORD_WRAPS  = 2 * spur.MIN_PERIODS
 
 
 # ---------------------------------------------------------------- closed-form loop
@@ -257,7 +258,7 @@ def spur_channels():
     return [(round(base + sign * a, 12), a) for a in offsets for base, sign in ((30, 1), (31, -1), (30, -1))]
 
 
-def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, settle_limit=40, record_periods=4,
+def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, settle_limit=40, record_periods=RECORD_WRAPS,
              dtc_scale=1.0, gain=None):
     """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
 
@@ -304,7 +305,7 @@ def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, settle_limit=4
 
 
 def spur_level(lo_phase, ratio, offset, f_ref=F_REF):
-    """Worst of the first three fractional tones (Hz, dBc) in LO phase samples at reference edges.
+    """Largest tone (Hz, dBc) in LO phase samples at reference edges, with half the offset resolved.
 
     lo_phase holds the oscillator phase in cycles at successive reference
     edges; a tone of peak amplitude A cycles is a sideband of pi * A.
@@ -312,12 +313,13 @@ def spur_level(lo_phase, ratio, offset, f_ref=F_REF):
     lo = np.asarray(lo_phase, dtype=float)
     if lo.ndim != 1 or lo.size < 16 or not np.all(np.isfinite(lo)):
         raise ModelError("LO phase record is short or garbled")
+    if not 0 < offset <= 0.5:
+        raise ModelError(f"fractional offset {offset} lies outside (0, 0.5]")
     deviation = lo - ratio * np.arange(lo.size)
-    tones = [k * offset * f_ref for k in (1, 2, 3)
-             if k * offset < 0.5 and lo.size * k * offset >= spur.MIN_PERIODS]
-    if not tones:
-        raise ModelError(f"record of {lo.size} cycles too short for a tone at {offset * f_ref:g} Hz")
-    frequency, amplitude = spur.worst(deviation, f_ref, tones, detrend=True)
+    try:
+        frequency, amplitude = spur.largest(deviation, f_ref, offset * f_ref / 2, detrend=True)
+    except ValueError as error:
+        raise ModelError(f"R = {ratio}: {error}") from None
     return frequency, 20 * math.log10(max(math.pi * amplitude, 1e-12))
 
 

@@ -394,9 +394,10 @@ def test_gain_error_gives_the_sawtooth_spur(error):
     offset = 2 ** -10
     ratio = 30 + offset
     run = modelsim.Run(c, ratio, 3, 8, 0.9, modelsim.table_gain(c, ratio) * (1 + error), start_error=0.0)
-    run.cycles(6000)
-    _, level = modelsim.spur_level(run.lo[2000:6000], ratio, offset)
-    assert level == pytest.approx(20 * math.log10(abs(error) / 2), abs=1.0)
+    run.cycles(2000 + 8 * 1024)
+    frequency, level = modelsim.spur_level(run.lo[2000:], ratio, offset)
+    assert frequency == pytest.approx(offset * 1e8, rel=0.05)
+    assert level == pytest.approx(20 * math.log10(abs(error)), abs=1.0)
 
 
 def test_spur_level_rejects_a_short_record():
@@ -404,6 +405,13 @@ def test_spur_level_rejects_a_short_record():
         modelsim.spur_level(np.arange(100) * 30.001, 30.001, 2 ** -16)
     with pytest.raises(ModelError):
         modelsim.spur_level([0.0, np.nan] * 20, 30.001, 2 ** -3)
+
+
+def test_spur_level_refuses_a_tone_at_half_the_reference_rate():
+    cycles = np.arange(4096)
+    lo = 30.5 * cycles + 1e-3 * (-1.0) ** cycles
+    with pytest.raises(ModelError, match="half the sampling rate"):
+        modelsim.spur_level(lo, 30.5, 0.5)
 
 
 def test_swapped_filter_capacitors_fail_bandwidth_and_margin():
