@@ -27,6 +27,8 @@ COUNT_STEP    = 21                    # 64ths of a preset step per 1024-cycle co
 TRIM_TARGET   = 973                   # (12 + icp_trim) * slope for 0.66 mA*MHz/V
 BAND_ERROR    = 16
 SEARCH_LEVEL  = 6                     # preset 0.55 VDD: bands chosen about the steepest tuning
+PRESET_WAIT   = 256
+ACQUIRE_TIMEOUT  = 12000              # LOCKCFG reset value
 
 
 # ---------------------------------------------------------------- start-up
@@ -68,7 +70,7 @@ def gain_calibration(count, chosen_count):
 
     count(sel, window) counts at preset level sel. The pair moves up or down
     at most twice when it misses the lock point. Returns (icp_trim, low level,
-    slope in counts per level, trim_fail).
+    slope in counts per level, count at the low level, trim_fail).
     """
     low = level_estimate(chosen_count)
     count_low = count(low, LEVEL_WINDOW)
@@ -84,9 +86,19 @@ def gain_calibration(count, chosen_count):
             break
     slope = count_high - count_low
     if slope <= 0 or 23 * slope > 2 * TRIM_TARGET or 55 * slope < 2 * TRIM_TARGET:
-        return None, low, slope, True
+        return None, low, slope, count_low, True
     trim = min(range(16), key=lambda code: (abs((12 + code) * slope - TRIM_TARGET), code))
-    return trim, low, slope, False
+    return trim, low, slope, count_low, False
+
+
+def release_level(low, count_low, slope):
+    """Preset level held before ACQUIRE: the one of the pair nearer the lock point.
+
+    The logic takes the difference from the window unsigned, so a low level
+    that already counts above the window releases from the level above it.
+    """
+    short = LEVEL_WINDOW - count_low
+    return low if 0 <= short and 2 * short < slope else low + 1
 
 
 # ---------------------------------------------------------------- divider domain

@@ -11,8 +11,9 @@ from fridtc import lockmeas, logicref, spur
 from fridtc.model import F_REF, ModelError, Plant
 
 PFD_DELAY     = 0.5          # sampling of the PFD, as a delay in reference periods
-ACQUIRE_LIMIT = 4 * logicref.LOCK_WINDOW
 F_LOW, F_HIGH = 1e4, 5e7
+SLOWEST_WRAP  = 2 ** 16      # residue period of the spur channel nearest an integer, cycles
+LIMIT_WRAPS   = 40           # CALIBRATE limit in the channel's own wraps, beyond 10 of the slowest
 RECORD_WRAPS  = 2 * spur.MIN_PERIODS
 
 
@@ -73,14 +74,24 @@ class Counter:
 
 
 def calibrate(corner, ratio, seed=1):
-    """Band search and gain calibration of the logic on counts from the tuning curves."""
+    """Band search and gain calibration of the logic on counts from the tuning curves.
+
+    preset_last is the level of the last count and preset_release the level
+    that GAIN_CAL holds after it, up to the release into ACQUIRE.
+    """
     counter = Counter(corner, ratio, seed)
     search = corner.preset(logicref.SEARCH_LEVEL)
     band, chosen, band_fail = logicref.band_search(lambda b, window: counter.count(b, search, window))
-    trim, low, slope, trim_fail = logicref.gain_calibration(
-        lambda sel, window: counter.count(band, corner.preset(sel), window), chosen)
+    counted = []
+
+    def count_level(sel, window):
+        counted.append(sel)
+        return counter.count(band, corner.preset(sel), window)
+
+    trim, low, slope, count_low, trim_fail = logicref.gain_calibration(count_level, chosen)
     vctrl = corner.control_for(band, ratio * corner.f_ref)
     return dict(band=band, icp_trim=trim, preset_low=low, slope=slope, vctrl=vctrl,
+                preset_last=counted[-1], preset_release=logicref.release_level(low, count_low, slope),
                 band_fail=band_fail, trim_fail=trim_fail,
                 in_range=0.4 <= vctrl <= corner.vdd - 0.4)
 
@@ -113,7 +124,9 @@ def loop_figures(corner, channels, seed=1):
 class Run:
     """The plant and the divider-domain logic stepped together, edge by edge.
 
-    gain is the DTC gain word in DTC steps per oscillator period.
+    gain is the DTC gain word in DTC steps per oscillator period. With
+    start_error None the oscillator starts at a seeded phase, as a release
+    from the preset finds it.
     """
 
     def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=None, seed=1,
@@ -129,7 +142,10 @@ class Run:
         div_p, code = self.logic.on_div(0)
         self.outputs = dict(dtc_code=code, div_p=div_p, band=band, icp_trim=icp_trim, bb_trim=bb_trim,
                             cp_en=1, preset_en=0, preset_sel=5, vco_en=1)
-        self._align(start_error)
+        if start_error is None:
+            self._seed_phase()
+        else:
+            self._align(start_error)
         self.ref_d, self.div, self.lo = [], [], []
 
     def _align(self, start_error):
@@ -142,6 +158,13 @@ class Run:
         plant.phase = plant.count_end - frequency * first
         if plant.phase < 0:
             raise ModelError("start error puts the first divider edge before the start")
+
+    def _seed_phase(self):
+        """Oscillator phase anywhere in the first divider count, from the plant's seeded generator."""
+        plant = self.plant
+        plant.count_end = float(16 + self.outputs["div_p"])
+        plant.latch_at = plant.count_end - 6
+        plant.phase = plant.count_end * plant.random.random()
 
     def step(self):
         edge = self.plant.next_edge(self.outputs)
@@ -258,48 +281,64 @@ def spur_channels():
     return [(round(base + sign * a, 12), a) for a in offsets for base, sign in ((30, 1), (31, -1), (30, -1))]
 
 
-def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, settle_limit=40, record_periods=RECORD_WRAPS,
-             dtc_scale=1.0, gain=None):
-    """Fractional spur (dBc) after the logic's LMS has settled, from the moment LOCKED rises.
+def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, dtc_scale=1.0):
+    """Fractional spur (dBc) from the moment LOCKED rises, on a start made as the chip makes it.
 
-    The loop starts preset at the calibrated band, trim and lock voltage, with
-    the gain word written (DTC_GAIN) from the end-to-end step of the corner's
-    DTC table. The LMS and skew loop run from the lock declaration on.
+    The band and pump trim come from the logic's calibration on counts. The
+    filter is held at the last counted preset level, then for PRESET_WAIT
+    cycles at the level that GAIN_CAL releases from, with the oscillator at
+    a seeded phase and the gain word and skew trim at their reset values.
+    ACQUIRE waits for the lock detector's quiet window, and CALIBRATE runs
+    the LMS and skew loop until the logic's settling test passes.
     """
     cal = calibrate(corner, ratio, seed)
     if cal["band_fail"] or cal["trim_fail"]:
         raise ModelError(f"R = {ratio}: calibration failed ({cal})")
-    start_gain = table_gain(corner, ratio, dtc_scale) if gain is None else gain
-    run = Run(corner, ratio, cal["band"], cal["icp_trim"], cal["vctrl"], start_gain,
-              seed=seed, start_error=corner.lock_skew, mu=mu, dtc_scale=dtc_scale)
+    start_gain = logicref.GAIN_RESET / logicref.GAIN_ONE
+    run = Run(corner, ratio, cal["band"], cal["icp_trim"], corner.preset(cal["preset_last"]), start_gain,
+              seed=seed, start_error=None, mu=mu, dtc_scale=dtc_scale)
     period = int(math.ceil(1 / offset))
-    limit = logicref.LOCK_WINDOW + settle_limit * period + 200000
+    settle_limit = 10 * SLOWEST_WRAP + LIMIT_WRAPS * period
 
-    # ACQUIRE, CALIBRATE, LOCKED
+    # GAIN_CAL release
+    run.outputs.update(cp_en=0, preset_en=1, preset_sel=cal["preset_release"])
+    run.cycles(logicref.PRESET_WAIT)
+    run.outputs.update(cp_en=1, preset_en=0)
+    run.lock = logicref.LockDetector()
+    released = len(run.lo)
+
+    # ACQUIRE
     while not run.lock.locked:
         run.step()
-        if len(run.lo) > ACQUIRE_LIMIT:
-            raise ModelError(f"R = {ratio}: no lock in {ACQUIRE_LIMIT} cycles")
+        if len(run.lo) - released > logicref.ACQUIRE_TIMEOUT:
+            raise ModelError(f"R = {ratio}: no lock in ACQUIRE's {logicref.ACQUIRE_TIMEOUT} cycles "
+                             "(the retry on a neighbour band is not modelled)")
+    acquired = len(run.lo)
+
+    # CALIBRATE until LOCKED
     run.logic.start(lms=True, skew=True)
     while not (run.logic.gain_settled() and run.logic.skew_settled):
         run.step()
         if run.logic.gain_limit or run.logic.trim_limit:
             raise ModelError(f"R = {ratio}: calibration failed at a limit "
-                             f"(gain {run.logic.gain / 64:.2f}, bb_trim {run.logic.bb_trim})")
+                             f"(gain {run.logic.gain / logicref.GAIN_ONE:.2f}, bb_trim {run.logic.bb_trim})")
         if run.lock.lost:
             raise ModelError(f"R = {ratio}: lock lost during calibration")
-        if len(run.lo) > limit:
-            raise ModelError(f"R = {ratio}: LMS not settled in {limit} cycles")
-    locked_at = len(run.lo)
+        if len(run.lo) - acquired > settle_limit:
+            raise ModelError(f"R = {ratio}: not LOCKED in {settle_limit} cycles of CALIBRATE "
+                             f"(gain {run.logic.gain / logicref.GAIN_ONE:.2f}, bb_trim {run.logic.bb_trim})")
+    locked = len(run.lo)
     locked_gain = run.logic.gain / logicref.GAIN_ONE
-    record = max(record_periods * period, 2048)
+
+    # record from LOCKED
+    record = max(RECORD_WRAPS * period, 2048)
     run.cycles(record)
-    frequency, level = spur_level(run.lo[locked_at:locked_at + record], ratio, offset, corner.f_ref)
-    errors = run.errors()[locked_at:]
-    return dict(ratio=ratio, offset=offset, dbc=level,
-                tone_hz=frequency, gain=run.logic.gain / logicref.GAIN_ONE, start_gain=start_gain,
-                locked_gain=locked_gain,
-                bb_trim=run.logic.bb_trim, locked_at=locked_at, cycles=len(run.lo),
+    frequency, level = spur_level(run.lo[locked:locked + record], ratio, offset, corner.f_ref)
+    errors = run.errors()[locked:]
+    return dict(ratio=ratio, offset=offset, dbc=level, tone_hz=frequency,
+                gain=run.logic.gain / logicref.GAIN_ONE, start_gain=start_gain, locked_gain=locked_gain,
+                bb_trim=run.logic.bb_trim, acquired_at=acquired - released, locked_at=locked - released,
+                cycles=len(run.lo) - released, preset_release=cal["preset_release"],
                 mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew,
                 threshold=corner.threshold(run.logic.bb_trim))
 

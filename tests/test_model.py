@@ -368,6 +368,23 @@ def test_level_estimate_in_both_directions():
     assert logicref.level_estimate(2047) == 0
 
 
+def test_release_level_takes_the_nearer_of_the_pair():
+    window = logicref.LEVEL_WINDOW
+    assert logicref.release_level(5, window - 10, 40) == 5
+    assert logicref.release_level(5, window - 20, 40) == 6
+    assert logicref.release_level(5, window - 30, 40) == 6
+    assert logicref.release_level(0, window + 3, 40) == 1
+
+
+def test_calibration_releases_next_to_the_lock_voltage():
+    c = corner()
+    step = c.preset(1) - c.preset(0)
+    for ratio in (29.7, 30.3, 30.9):
+        cal = modelsim.calibrate(c, ratio)
+        assert cal["preset_release"] in (cal["preset_low"], cal["preset_low"] + 1)
+        assert abs(c.preset(cal["preset_release"]) - cal["vctrl"]) < 0.6 * step
+
+
 def test_divider_logic_pairs_codes_with_the_modulator():
     logic = logicref.DividerLogic(30.3, gain=257 * 64)
     words = [logic.on_div(0) for _ in range(12)]
@@ -382,10 +399,13 @@ def test_a_dtc_too_short_fails_calibration():
         modelsim.spur_run(corner(), 30.5, 0.5, dtc_scale=0.5)
 
 
-def test_near_integer_spur_settles_and_reads_low_on_an_ideal_dtc():
+def test_near_integer_spur_settles_from_the_chip_start_and_reads_low_on_an_ideal_dtc():
     result = modelsim.spur_run(corner(), 30 + 2 ** -8, 2 ** -8)
+    assert result["start_gain"] == logicref.GAIN_RESET / logicref.GAIN_ONE
+    assert logicref.LOCK_WINDOW <= result["acquired_at"] <= logicref.ACQUIRE_TIMEOUT
+    assert result["locked_at"] > result["acquired_at"] + 4 * 256
+    assert abs(result["mean_error"]) < 5e-12
     assert result["dbc"] < -60
-    assert result["locked_at"] > logicref.LOCK_WINDOW + 4 * 256
 
 
 @pytest.mark.parametrize("error", [0.05, -0.05])

@@ -81,8 +81,9 @@ def spur_rows(corner, channels=None):
             failures.append(ratio)
             continue
         print(f"spur R = {ratio:.7f}: {result['dbc']:7.2f} dBc at {result['tone_hz'] / 1e3:9.3f} kHz, "
-              f"gain {result['start_gain']:.2f} to {result['gain']:.2f}, bb_trim {result['bb_trim']}, "
-              f"LOCKED at cycle {result['locked_at']}")
+              f"gain {result['start_gain']:.2f} to {result['locked_gain']:.2f} at LOCKED "
+              f"and {result['gain']:.2f} at the end, bb_trim {result['bb_trim']}, "
+              f"LOCKED at cycle {result['locked_at']} of {result['cycles']}")
         results.append(result)
     return results, failures
 
