@@ -65,7 +65,7 @@ reset overlap that puts zero net charge at the lock point measured on transistor
 
 ``fridtc.logicref`` holds the algorithms of the logic: the band search with its neighbour
 compare, the gain calibration from 16384-cycle counts at the two preset levels that bracket the
-lock voltage, the modulator and code pipeline, the sign-sign LMS of the gain word, the settling
+lock voltage, the preset level released into ACQUIRE, the modulator and code pipeline, the sign-sign LMS of the gain word, the settling
 test, the skew loop and the lock detector. The LMS and skew loop follow ``rtl/fridtc_tracking.sv``
 edge for edge, and the model runs them with the register reset values (mu = 2, trim code 32,
 64 settling decisions, 4 settling wraps).
@@ -102,9 +102,9 @@ estimate from each.
      - lock voltage of R = 30.3 after the calibration, and the loads on the control node and on
        the pump node there, top wires included
    * - ``frac_spur_est_dbc``
-     - worst tone at the fractional offset or its second or third harmonic over R = 30 + a,
-       31 - a and 30 - a with a from 2^-16 to 2^-7, from the LO phase over four tone periods
-       after LOCKED is asserted (estimate)
+     - largest tone of the LO phase spectrum over R = 30 + a, 31 - a and 30 - a with a from
+       2^-16 to 2^-7, each started as the chip starts and read over eight residue periods after
+       LOCKED is asserted (section 4, estimate)
    * - ``lock_offset_ps``
      - divider minus ref_d at the end of a 20 us lock run (static offset of pump and PFD)
    * - ``lock_tail_ps``, ``lock_creep_ps_per_us``
@@ -123,7 +123,125 @@ currents at the calibrated trim, the slope of the smoothed tuning curve at the l
 the transimpedance of the filter with both node loads at that voltage. The PFD's sampling is taken as a delay of half a reference period.
 The phase margin falls by 1.8 degrees at 1 MHz from that delay.
 
-4. Loop bench functions
+4. Fractional spur runs
+-----------------------
+
+Every spur channel starts as the chip starts. The band search and the gain calibration run on
+counts from the tuning curves, and the loop then steps through the sequencer's last states as
+listed in the next table. The gain word starts at its reset value of 312.0 and the skew trim at
+code 32, and the oscillator's phase at the start is drawn from the run's fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Model
+     - End, or no figure
+   * - GAIN_CAL, release
+     - every filter node starts at the preset level of the last count, then the preset holds
+       the level of the pair nearer the lock point (``logicref.release_level``, as the RELEASE
+       step of rtl/fridtc_ctrl.sv) for 256 cycles with the pump off
+     - after 256 reference cycles
+   * - ACQUIRE
+     - preset released, pump on, lock detector counting
+     - 8192 quiet cycles; no figure if that takes over 12,000 cycles (the timeout's reset value),
+       because the model does not run the retry on a neighbour band
+   * - CALIBRATE
+     - LMS and skew loop started (``DividerLogic.start``)
+     - LOCKED, once the logic's settling test passes; no figure on a limit flag, a lost lock, or
+       after 655,360 cycles (ten residue periods of a = 2^-16) plus 40 of the channel's own
+   * - Record
+     - LO phase at every reference edge from LOCKED on
+     - after eight residue periods of the channel, and at least 2048 cycles
+
+The level is read from the LO phase in cycles at the reference edges, less the channel's ramp of
+R cycles a reference period. A straight line fitted to the record is removed, and the record is
+Hann windowed and zero padded to four times its length. The spectrum is scaled so that a tone of
+peak amplitude A cycles reads A, within 0.09 dB between bins. Frequencies below two bins of the
+unpadded record lie in the window's main lobe about the carrier and are left out. Above them the
+largest bin is the channel's tone wherever it lies, for example at a multiple of the offset, at
+half the offset (the settled LMS moving G by half a code at every wrap) or near G times the
+offset (the rounding of the DTC code). A tone of A cycles is a sideband of pi * A, so the level
+is 20 log10(pi * A) dBc. The record holds four periods of half the offset, so the main lobe of
+that tone lies clear of the carrier's. Slow wander of the phase after LOCKED shows in the lowest
+bins that are read, and it is counted as a tone.
+
+A tone at exactly half the reference rate, as a channel R = N + 0.5 makes, can't be read from
+samples at the reference edges, because they hold its amplitude times the cosine of its phase.
+When the largest bin lies within two bins of half the rate, the record fails with that reason and
+the channel has no figure.
+
+A noise floor is read as its largest bin. White phase noise of s cycles rms puts each bin of an
+N-sample record at 2 s sqrt(1.5 / N) rms, and the largest of its N / 2 bins lies 9 to 11 dB above
+that. The floor's figure falls by 3 dB for each doubling of the record while a tone's stays, so a
+figure within a few dB of the floor is an upper bound on the tones.
+
+The spur lines of ``make model-tt`` on a fresh clone of commit 01c1869 (model, with the
+parameters of tests/cases/model_tt.json from the block runs on the extracted DTC) are given in
+the next table. Each cell holds the level in dBc, the tone's frequency in kHz, the gain word at
+LOCKED and the cycle after the release at which LOCKED rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - a
+     - R = 30 + a
+     - R = 31 - a
+     - R = 30 - a
+   * - 2^-16
+     - -50.67 at 362, 237.0, 851,728
+     - -50.82 at 349, 229.5, 982,801
+     - -50.66 at 361, 237.0, 917,265
+   * - 2^-15
+     - -51.34 at 723, 237.0, 425,744
+     - -49.89 at 0.763, 229.0, 458,802
+     - -49.81 at 723, 236.5, 425,745
+   * - 2^-14
+     - -53.50 at 2.86, 237.0, 213,041
+     - -51.71 at 3.05, 228.5, 229,137
+     - -52.00 at 3.05, 237.0, 212,753
+   * - 2^-13
+     - -51.08 at 12.2, 236.0, 147,216
+     - -51.70 at 6.10, 229.0, 163,601
+     - -51.70 at 3.05, 236.0, 147,217
+   * - 2^-12
+     - -59.28 at 10.7, 236.5, 61,200
+     - -53.13 at 6.10, 229.0, 65,297
+     - -55.30 at 11.4, 236.5, 61,201
+   * - 2^-11
+     - -50.33 at 12.2, 236.5, 34,576
+     - -54.11 at 12.2, 229.0, 42,769
+     - -53.77 at 24.4, 236.5, 42,769
+   * - 2^-10
+     - -54.10 at 39.7, 236.5, 27,408
+     - -54.81 at 45.8, 229.0, 31,505
+     - -53.18 at 30.5, 236.5, 30,481
+   * - 2^-9
+     - -54.57 at 85.4, 236.5, 21,264
+     - -52.72 at 91.6, 229.0, 19,729
+     - -56.87 at 73.2, 236.5, 22,801
+   * - 2^-8
+     - -55.99 at 97.7, 236.5, 14,096
+     - -50.29 at 97.7, 229.0, 15,889
+     - -54.91 at 195, 236.5, 16,913
+   * - 2^-7
+     - -56.65 at 171, 236.5, 11,792
+     - -53.91 at 342, 229.0, 12,177
+     - -54.13 at 122, 237.0, 12,305
+
+Every channel reached LOCKED, and the worst is -49.81 dBc at R = 30 - 2^-15. ACQUIRE took 8225 to
+8234 cycles. From 312.0 the near-integer search reverses several times on its way down, so at
+LOCKED the step is at its last size of half a code, and on a = 2^-16 LOCKED rose after 13 to 15
+residue periods. On the six channels nearest an integer the largest tone lies at G times the
+offset, the rounding of the code. At a = 2^-14 and 2^-13, and on three channels at 2^-12 and
+2^-11, it lies at or next to half the offset or the offset. Elsewhere it is the wander in the
+lowest two to four bins read. R = 30 + 2^-12, which gave -22.82 dBc from the table's gain word
+(Design failures, 9.11), gives -59.28 dBc from the reset word. The bench took 195.4 CPU-s in this
+run and 216.6 CPU-s in a run of the same code beside other jobs, against 221.2 CPU-s at commit
+e24d7db, which read the three multiples of the offset over four residue periods from a start at
+the table's gain word in lock. The runs at ss and ff were not made.
+
+5. Loop bench functions
 -----------------------
 
 ``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
@@ -151,7 +269,7 @@ moved the lock point by up to 66 ps (doc/failures.rst 4.14, 7.13).
    * - ``step_error_pct(model, measured, step)``
      - largest difference of two trajectories as a percentage of the step
 
-5. Results
+6. Results
 ----------
 
 The bandwidth and margin with the filter's node loads and C3 = 0.7 pF are given in the next
