@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------------
 import copy
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -284,6 +288,33 @@ def test_corner_load_of_a_missing_file_fails(tmp_path):
         Corner.load(tmp_path / "nokit.json")
 
 
+def bench(*arguments):
+    root = Path(__file__).resolve().parent.parent
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(root)
+    return subprocess.run([sys.executable, "-m", "fridtc.benches.model", *arguments], cwd=root,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("parameters", [[], ["--parameters", "tests/cases/model_tt.json"]])
+def test_bench_with_an_unknown_corner_fails_in_one_line(parameters):
+    done = bench("--corner", "nokit", "--loop-only", *parameters)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == [
+        "model bench failed: unknown corner nokit, the limits hold ff, ss, tt"]
+
+
+def test_bench_refuses_parameters_of_another_corner(tmp_path):
+    garbled = tmp_path / "model_tt.json"
+    garbled.write_text("{ corner")
+    for arguments in (["--corner", "ss", "--parameters", "tests/cases/model_tt.json"],
+                      ["--corner", "tt", "--parameters", str(garbled)]):
+        done = bench(*arguments, "--loop-only")
+        assert done.returncode != 0
+        assert len(done.stderr.strip().splitlines()) == 1
+        assert done.stderr.startswith("model bench failed:")
+
+
 LF = """.subckt lf in out vss
 xr1  in   mid  vss sky130_fd_pr__res_high_po_1p41 l=41.34
 xc1  mid  vss      sky130_fd_pr__cap_mim_m3_1 w=30    l=29.7 m=45
@@ -337,6 +368,23 @@ def test_level_estimate_in_both_directions():
     assert logicref.level_estimate(2047) == 0
 
 
+def test_release_level_takes_the_nearer_of_the_pair():
+    window = logicref.LEVEL_WINDOW
+    assert logicref.release_level(5, window - 10, 40) == 5
+    assert logicref.release_level(5, window - 20, 40) == 6
+    assert logicref.release_level(5, window - 30, 40) == 6
+    assert logicref.release_level(0, window + 3, 40) == 1
+
+
+def test_calibration_releases_next_to_the_lock_voltage():
+    c = corner()
+    step = c.preset(1) - c.preset(0)
+    for ratio in (29.7, 30.3, 30.9):
+        cal = modelsim.calibrate(c, ratio)
+        assert cal["preset_release"] in (cal["preset_low"], cal["preset_low"] + 1)
+        assert abs(c.preset(cal["preset_release"]) - cal["vctrl"]) < 0.6 * step
+
+
 def test_divider_logic_pairs_codes_with_the_modulator():
     logic = logicref.DividerLogic(30.3, gain=257 * 64)
     words = [logic.on_div(0) for _ in range(12)]
@@ -351,10 +399,13 @@ def test_a_dtc_too_short_fails_calibration():
         modelsim.spur_run(corner(), 30.5, 0.5, dtc_scale=0.5)
 
 
-def test_near_integer_spur_settles_and_reads_low_on_an_ideal_dtc():
+def test_near_integer_spur_settles_from_the_chip_start_and_reads_low_on_an_ideal_dtc():
     result = modelsim.spur_run(corner(), 30 + 2 ** -8, 2 ** -8)
+    assert result["start_gain"] == logicref.GAIN_RESET / logicref.GAIN_ONE
+    assert logicref.LOCK_WINDOW <= result["acquired_at"] <= logicref.ACQUIRE_TIMEOUT
+    assert result["locked_at"] > result["acquired_at"] + 4 * 256
+    assert abs(result["mean_error"]) < 5e-12
     assert result["dbc"] < -60
-    assert result["locked_at"] > logicref.LOCK_WINDOW + 4 * 256
 
 
 @pytest.mark.parametrize("error", [0.05, -0.05])
@@ -363,9 +414,10 @@ def test_gain_error_gives_the_sawtooth_spur(error):
     offset = 2 ** -10
     ratio = 30 + offset
     run = modelsim.Run(c, ratio, 3, 8, 0.9, modelsim.table_gain(c, ratio) * (1 + error), start_error=0.0)
-    run.cycles(6000)
-    _, level = modelsim.spur_level(run.lo[2000:6000], ratio, offset)
-    assert level == pytest.approx(20 * math.log10(abs(error) / 2), abs=1.0)
+    run.cycles(2000 + 8 * 1024)
+    frequency, level = modelsim.spur_level(run.lo[2000:], ratio, offset)
+    assert frequency == pytest.approx(offset * 1e8, rel=0.05)
+    assert level == pytest.approx(20 * math.log10(abs(error)), abs=1.0)
 
 
 def test_spur_level_rejects_a_short_record():
@@ -373,6 +425,13 @@ def test_spur_level_rejects_a_short_record():
         modelsim.spur_level(np.arange(100) * 30.001, 30.001, 2 ** -16)
     with pytest.raises(ModelError):
         modelsim.spur_level([0.0, np.nan] * 20, 30.001, 2 ** -3)
+
+
+def test_spur_level_refuses_a_tone_at_half_the_reference_rate():
+    cycles = np.arange(4096)
+    lo = 30.5 * cycles + 1e-3 * (-1.0) ** cycles
+    with pytest.raises(ModelError, match="half the sampling rate"):
+        modelsim.spur_level(lo, 30.5, 0.5)
 
 
 def test_swapped_filter_capacitors_fail_bandwidth_and_margin():
