@@ -327,14 +327,16 @@ it.
      - 754 / 1337 / 475
    * - fractional spur, worst near-integer channel (dBc, model estimate)
      - -48.99 / -42.87 / not run
-     - -22.82 / -23.13 / -46.82
+     - -49.91 / -44.80 / -50.77
 
 Extraction takes 12% off the range at tt and 16% at ff, because an off unit loads the ramp
 through its bottom node, so the gain word rises from 206 to 234 at tt. The INL and the edge
-jitter fall a little with the step. The fractional spur's worst channels now fail at tt and ss.
-Their cause is not the DTC: the same channels fail with a straight DTC table, and in each the
-loop's LMS and skew loop are taken as settled far earlier than on the neighbouring channels
-(doc/failures.rst 9.11, the early settling of design review R-22).
+jitter fall a little with the step. The extracted spur figures come from the model bench at
+commit 710600b, with every channel started from the reset gain word through the whole
+calibration, as the chip starts (doc/model.rst section 4). In the run of 8ec0f67 the worst
+channels gave -22.82 and -23.13 dBc at tt and ss, because the near-integer search was taken as
+settled with its step still at 32 codes (doc/failures.rst 9.11). The schematic figures are those
+of the run of c289c9e, from the table's gain word with the old settling rules.
 
 
 5. Results over corners
@@ -424,11 +426,11 @@ the fractional spur is an estimate.
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -22.82, not met
-     - -23.13, not met
-     - -46.82
-     - model bench, every channel settled; the failing channels settle early (doc/failures.rst
-       9.11)
+     - -49.91
+     - -44.80
+     - -50.77
+     - model bench at commit 710600b, extracted DTC table, every channel from the reset gain
+       word through the whole calibration (doc/model.rst section 4)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built

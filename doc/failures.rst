@@ -842,7 +842,7 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    div23_cml and outbuf with their cells (sign-off's netlist holds them
    already).
 
-9.11 Fractional spur near -20 dBc on channels that settle early (open)
+9.11 Fractional spur near -20 dBc on channels that settle early
    With the extracted DTC the clean-clone run of commit b086638 gave -22.22
    dBc at tt (R = 31 - 2^-11) and -18.02 dBc at ss (R = 30 + 2^-11) against
    -36. The DTC's output wire had moved the pump's lock point 5 ps later
@@ -855,9 +855,43 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    right value. A straight DTC table with the same end points gives -22.98
    and -17.64 dBc on the two ss channels, and scaling the table's span at ss
    to 800, 1000 and 1095 ps gives -56.6, -19.8 and -58.4 dBc, so the DTC's
-   shape is not the cause and the figure flips with the moment the settling
-   test passes. This is the early settling of design review R-22, which
-   issue 15 takes up; the row stays pending until then.
+   shape is not the cause. Cause (design review R-26): the first four wraps
+   fell inside the dead band, so the near-integer step stayed at 32 codes
+   and the settling test passed, and the next wrap just outside the dead
+   band moved G by 32 codes for a whole residue period. Fix: a wrap inside
+   the dead band halves the step as a reversal does, and near an integer G
+   counts as settled only at the last step of half a code. The model bench
+   at commit 710600b gives -49.91, -44.80 and -50.77 dBc at tt, ss and ff,
+   with every channel started from the reset gain word (doc/model.rst
+   section 4).
+
+9.12 Edge-by-edge LMS settled 2% off at a wrap every 127 edges
+   With the near-integer limit at a wrap every 128 edges, channels just
+   outside it ran the edge-by-edge LMS, which moves G about 0.002 code an
+   edge there, and the 64-decision settling test passed before G had come
+   in (design review R-22). Runs of ``gainsweep.settle`` at tt with the
+   limit patched back to 512 (commit 710600b, started 25% low and high)
+   settled -0.00 and -0.16% off at a wrap every 65 edges, -0.53 and -0.26%
+   at 70, -0.48 and -0.21% at 100 and -2.01 and -1.74% at 127. Fix: the
+   near-integer search, with its wrap windows, now covers every channel
+   that wraps every 64 edges or more. ``make model-gain-sweep`` at commit
+   11850a9 settled within 0.59, 0.60 and 0.33% at tt, ss and ff on both
+   sides of the new limit (doc/logic.rst section 6).
+
+9.13 Reset gain word 129% high at ss
+   The gain word reset to 312 codes, one period of the first-cut DTC's
+   1.06 ps step. One period is 234, 136 and 411 codes of the drawn DTC at
+   tt, ss and ff, and the spur runs and logic bench wrote the table's own
+   gain before the LMS started, so no run made the start that the chip
+   makes (design review R-29). Near an integer a start 129% high leaves up
+   to 427 ps uncancelled for many wraps. Fix: the reset word is 234.0, and
+   the first gain run after reset or a gain load begins with a coarse step
+   of 4096 edges at a quarter code an edge on a word 1/32 off the channel,
+   which wraps every 32 edges, then 512 quiet edges on the channel word
+   (doc/logic.rst section 4). The DTC spans only about 1.2 periods at ff,
+   so a code step on top of the running code, the other way to find the
+   span, does not fit. In ``make model-gain-sweep`` at commit 11850a9 the
+   coarse step ended within 2.65% from every start at every corner.
 
 10. Sign-off run time
 ---------------------

@@ -128,7 +128,7 @@ The phase margin falls by 1.8 degrees at 1 MHz from that delay.
 
 Every spur channel starts as the chip starts. The band search and the gain calibration run on
 counts from the tuning curves, and the loop then steps through the sequencer's last states as
-listed in the next table. The gain word starts at its reset value of 312.0 and the skew trim at
+listed in the next table. The gain word starts at its reset value of 234.0 and the skew trim at
 code 32, and the oscillator's phase at the start is drawn from the run's fixed seed.
 
 .. list-table::
@@ -147,7 +147,9 @@ code 32, and the oscillator's phase at the start is drawn from the run's fixed s
      - 8192 quiet cycles; no figure if that takes over 12,000 cycles (the timeout's reset value),
        because the model does not run the retry on a neighbour band
    * - CALIBRATE
-     - LMS and skew loop started (``DividerLogic.start``)
+     - LMS and skew loop started (``DividerLogic.start``), first the coarse gain step on a word
+       1/32 off the channel and its quiet spell (doc/logic.rst section 4), then the channel's own
+       search
      - LOCKED, once the logic's settling test passes; no figure on a limit flag, a lost lock, or
        after 655,360 cycles (ten residue periods of a = 2^-16) plus 40 of the channel's own
    * - Record
@@ -176,9 +178,9 @@ N-sample record at 2 s sqrt(1.5 / N) rms, and the largest of its N / 2 bins lies
 that. The floor's figure falls by 3 dB for each doubling of the record while a tone's stays, so a
 figure within a few dB of the floor is an upper bound on the tones.
 
-The spur lines of ``make model-tt`` on a fresh clone of commit 01c1869 (model, with the
-parameters of tests/cases/model_tt.json from the block runs on the extracted DTC) are given in
-the next table. Each cell holds the level in dBc, the tone's frequency in kHz, the gain word at
+The spur lines of the model bench at commit 710600b (model, with the parameters of
+tests/cases/model_tt.json from the block runs on the extracted DTC, ``make model-tt``) are given
+in the next table. Each cell holds the level in dBc, the tone's frequency in kHz, the gain word at
 LOCKED and the cycle after the release at which LOCKED rose.
 
 .. list-table::
@@ -189,57 +191,86 @@ LOCKED and the cycle after the release at which LOCKED rose.
      - R = 31 - a
      - R = 30 - a
    * - 2^-16
-     - -50.67 at 362, 237.0, 851,728
-     - -50.82 at 349, 229.5, 982,801
-     - -50.66 at 361, 237.0, 917,265
+     - -50.67 at 362, 237.0, 657,168
+     - -50.46 at 349, 229.5, 657,169
+     - -49.91 at 362, 236.5, 526,097
    * - 2^-15
-     - -51.34 at 723, 237.0, 425,744
-     - -49.89 at 0.763, 229.0, 458,802
-     - -49.81 at 723, 236.5, 425,745
+     - -51.54 at 723, 237.0, 328,464
+     - -50.16 at 699, 229.0, 328,465
+     - -51.32 at 722, 236.5, 262,929
    * - 2^-14
-     - -53.50 at 2.86, 237.0, 213,041
-     - -51.71 at 3.05, 228.5, 229,137
-     - -52.00 at 3.05, 237.0, 212,753
+     - -52.05 at 3.05, 236.5, 131,344
+     - -51.71 at 3.05, 229.0, 131,345
+     - -51.98 at 3.05, 236.5, 131,345
    * - 2^-13
-     - -51.08 at 12.2, 236.0, 147,216
-     - -51.70 at 6.10, 229.0, 163,601
-     - -51.70 at 3.05, 236.0, 147,217
+     - -54.04 at 12.2, 236.0, 73,744
+     - -51.70 at 6.1, 229.0, 90,129
+     - -52.95 at 12.2, 235.5, 73,745
    * - 2^-12
-     - -59.28 at 10.7, 236.5, 61,200
-     - -53.13 at 6.10, 229.0, 65,297
-     - -55.30 at 11.4, 236.5, 61,201
+     - -59.09 at 6.1, 236.5, 44,944
+     - -53.37 at 24.4, 229.5, 44,945
+     - -54.24 at 8.39, 237.0, 44,945
    * - 2^-11
-     - -50.33 at 12.2, 236.5, 34,576
-     - -54.11 at 12.2, 229.0, 42,769
-     - -53.77 at 24.4, 236.5, 42,769
+     - -59.57 at 12.2, 236.5, 36,688
+     - -55.88 at 13.7, 228.5, 30,545
+     - -54.13 at 19.8, 236.5, 36,689
    * - 2^-10
-     - -54.10 at 39.7, 236.5, 27,408
-     - -54.81 at 45.8, 229.0, 31,505
-     - -53.18 at 30.5, 236.5, 30,481
+     - -55.45 at 48.8, 237.0, 20,272
+     - -53.69 at 33.6, 229.0, 21,297
+     - -56.30 at 39.7, 237.0, 22,321
    * - 2^-9
-     - -54.57 at 85.4, 236.5, 21,264
-     - -52.72 at 91.6, 229.0, 19,729
-     - -56.87 at 73.2, 236.5, 22,801
+     - -52.62 at 97.7, 236.5, 17,696
+     - -51.20 at 97.7, 229.0, 17,697
+     - -53.64 at 85.4, 236.0, 18,721
    * - 2^-8
-     - -55.99 at 97.7, 236.5, 14,096
-     - -50.29 at 97.7, 229.0, 15,889
-     - -54.91 at 195, 236.5, 16,913
+     - -61.39 at 110, 236.0, 16,920
+     - -58.42 at 391, 229.0, 16,665
+     - -56.79 at 146, 236.5, 17,945
    * - 2^-7
-     - -56.65 at 171, 236.5, 11,792
-     - -53.91 at 342, 229.0, 12,177
-     - -54.13 at 122, 237.0, 12,305
+     - -60.55 at 232, 236.5, 16,788
+     - -55.40 at 391, 229.0, 17,609
+     - -57.17 at 378, 236.5, 15,381
 
-Every channel reached LOCKED, and the worst is -49.81 dBc at R = 30 - 2^-15. ACQUIRE took 8225 to
-8234 cycles. From 312.0 the near-integer search reverses several times on its way down, so at
-LOCKED the step is at its last size of half a code, and on a = 2^-16 LOCKED rose after 13 to 15
-residue periods. On the six channels nearest an integer the largest tone lies at G times the
-offset, the rounding of the code. At a = 2^-14 and 2^-13, and on three channels at 2^-12 and
-2^-11, it lies at or next to half the offset or the offset. Elsewhere it is the wander in the
-lowest two to four bins read. R = 30 + 2^-12, which gave -22.82 dBc from the table's gain word
-(Design failures, 9.11), gives -59.28 dBc from the reset word. The bench took 195.4 CPU-s in this
-run and 216.6 CPU-s in a run of the same code beside other jobs, against 221.2 CPU-s at commit
-e24d7db, which read the three multiples of the offset over four residue periods from a start at
-the table's gain word in lock. The runs at ss and ff were not made.
+Every channel reached LOCKED, and the worst is -49.91 dBc at R = 30 - 2^-16. The coarse step
+brings the gain word from 234.0 to within a few codes in its 4096 edges, and the near-integer
+search then starts at 4 codes and halves on every reversal and on every wrap inside the dead band,
+so at LOCKED the step is at its last size of half a code. On the six channels nearest an integer
+the largest tone lies at G times the offset, the rounding of the code. Nearer the limit it lies at
+or next to half the offset or the offset, and elsewhere it is the wander in the lowest bins read.
+R = 30 + 2^-12, which gave -22.82 dBc from the table's gain word with the early settling of
+Design failures 9.11, gives -59.09 dBc.
+
+The same bench at ss and ff (commit 710600b, parameters of tests/cases/model_ss.json and
+model_ff.json) gives the worst figures of the next table. At ss the gain word at LOCKED is 132 to
+137 codes and at ff 401 to 416, so the coarse step covers a start 71% high and 43% low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst tone (dBc)
+     - Channel
+     - Failures
+     - Bench CPU time (s)
+   * - tt
+     - -49.91
+     - 30 - 2^-16
+     - 0
+     - 306.7
+   * - ss
+     - -44.80
+     - 30 + 2^-13
+     - 0
+     - 364.6
+   * - ff
+     - -50.77
+     - 30 - 2^-9
+     - 0
+     - 389.8
+
+The bench takes longer than the 221.2 CPU-s at tt of commit e24d7db, which read the three multiples
+of the offset over four residue periods from a start at the table's gain word in lock, because
+each channel now runs the whole calibration and a record of eight residue periods.
 
 5. Loop bench functions
 -----------------------
