@@ -145,8 +145,9 @@ The first closed loop and the plan for the calibrated loop were reviewed in
 the same way. Their findings are listed in the next table, all judged
 serious. R-18 and R-25 came from a later review of the model against the
 transistor runs. R-12 to R-14 and R-20 were taken up with the drawn DTC.
-R-17 and R-21 to R-23 are not covered yet; each stands in signoff/pending
-under its own key (review_r17 and so on) with the issue that takes it up.
+R-17, R-22 and R-23 were taken up with the logic repairs of the spur review
+(section 6). R-21 is beyond the specification and stands in signoff/pending
+under review_r21.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +303,35 @@ under its own key (review_r17 and so on) with the issue that takes it up.
        against model_end_offset_ps); pfdcp bench at every corner
        (bb_trim_margin on the chip's drivers); tests/test_loop.py and
        tests/test_pfdcp.py (chip_drivers).
+   * - R-17
+     - The DTC code's multiply took 13.5 ns from the span register to
+       dtc_code on the slow library, slack -4.75 ns at 8.9 ns.
+     - The multiply is split over two divider edges, carry-save rows of G
+       times the look-ahead residue on the first and the sum, rounding and
+       saturation on the second, with the look-ahead sum two edges out. The
+       code takes the gain word of the edge before (doc/logic.rst section 5).
+     - tests/test_tracking_rtl.py (the divider-domain RTL against the
+       logic's reference model edge for edge, and the planted fault
+       code_gain_late caught); ``make logic-timing`` (Yosys and OpenSTA at
+       ss, 100 C, 1.60 V, dtc_code +0.28 ns at 8.9 ns); the logic bench.
+   * - R-22
+     - Just outside the near-integer limit the edge-by-edge LMS moved G about
+       0.002 code an edge, and LOCKED rose with G about 3% off.
+     - The near-integer search covers every channel that wraps every 64
+       edges or more (doc/failures.rst 9.12).
+     - The logic bench's cases on both sides of the limit (LIMIT_CASES),
+       started 25% high and low and read at LOCKED; ``make
+       model-gain-sweep``, which settled within 0.60% at every corner on
+       wraps every 34 to 200 edges.
+   * - R-23
+     - A second slip soon after a relock moved the loop to the neighbour
+       band, which locks further from the middle of its range.
+     - A lock loss returns to ACQUIRE on the same band. The neighbour is
+       retried only when two losses in a row, each within a lock window of
+       the relock, move the count the same way, as a railed oscillator does
+       (doc/logic.rst section 3).
+     - The logic bench's cases slip_twice (band kept), railed_0.25MHz,
+       railed_0.5MHz and railed_2MHz (acquire_fail).
 
 The review of the calibrated loop ran the oscillator alone and read its
 netlists and benches. Its findings on the oscillator and its bench are
@@ -411,3 +441,51 @@ in the next table (fridtc/cosim.py).
      - the fitted divider inside the logic's cosimulation, dac_bridge with
        80 ps edges, then a copy of the divider's output stage (cml2cmos)
      - the PFD, the flop and the clk_div buffer
+
+6. Review of the fractional spur on the drawn DTC
+-------------------------------------------------
+
+The spur's failure on the drawn DTC was reviewed by reading the logic, the
+model and the benches and by runs of the model. Its findings are listed in the
+next table, all judged serious. R-28, R-30 and R-31 are taken up with the
+flow and the analog repairs of the next issue, and stand in signoff/pending
+under review_r28, review_r30 and review_r31 until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Fault
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-26
+     - On R = 30 + 2^-12 at tt the first four wraps fell inside the dead
+       band, so the settling test passed with the near-integer step at 32
+       codes, and the next wrap moved G by 32 codes (-22.8 dBc).
+     - A wrap inside the dead band halves the step as a reversal does, and
+       near an integer G counts as settled only at the last step of half a
+       code (doc/failures.rst 9.11).
+     - The frac_spur row at every corner (model bench, -49.91, -44.80 and
+       -50.77 dBc at tt, ss and ff at commit 710600b); the logic bench's
+       near-integer case started at the right gain and checked for the last
+       step at LOCKED (LAST_STEP_CASE); tests/test_logicref.py.
+   * - R-27
+     - The spur estimate read three multiples of the offset, so the tone at
+       half the offset and the code-rounding tone were never read.
+     - The largest tone of the LO phase spectrum outside the carrier's main
+       lobe, over eight residue periods after LOCKED, and a tone at half the
+       reference rate fails the record (doc/model.rst section 4).
+     - tests/test_spur.py (a tone at half the offset at its level, two
+       tones in both orders, the record that is too short, the tone at half
+       the sampling rate); the frac_spur row.
+   * - R-29
+     - The gain word reset to 312 codes, 129% high at ss on the drawn DTC,
+       and no run started from it.
+     - Reset word 234.0 and a coarse step of 4096 edges on a word 1/32 off
+       the channel before the channel's own search (doc/logic.rst section 4,
+       doc/failures.rst 9.13).
+     - The frac_spur row, whose channels start from the reset word through
+       the whole calibration; the logic bench's near-integer cases from the
+       reset word at tt, ss and ff (RESET_CASES); ``make model-gain-sweep``.
+

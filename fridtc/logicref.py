@@ -211,13 +211,7 @@ class DividerLogic:
     def _coarse_edge(self, decision):
         """One edge of the coarse step, or of the quiet spell on the channel word after it."""
         if self.phase == "coarse":
-            new = self.gain + (1 << COARSE_SHIFT) * (1 if decision else -1)
-            if new <= 0:
-                self.gain, self.gain_limit = 0, True
-            elif new >= GAIN_MAX:
-                self.gain, self.gain_limit = GAIN_MAX, True
-            else:
-                self.gain = new
+            self._set_gain(self.gain + (1 << COARSE_SHIFT) * (1 if decision else -1))
         self.mark = self.gain
         self.phase_left -= 1
         if self.phase_left == 0 and self.phase == "coarse":
@@ -340,15 +334,18 @@ class DividerLogic:
         elif wrap_done and not wrap_flat and self.near_shift > NEAR_SHIFT_END:
             self.near_shift -= 1
 
-    def _gain_update(self, step, count, wrap_flat, skew_settled):
-        new = self.gain + step
-        drift = new - self.mark
+    def _set_gain(self, new):
         if new <= 0:
             self.gain, self.gain_limit = 0, True
         elif new >= GAIN_MAX:
             self.gain, self.gain_limit = GAIN_MAX, True
         else:
             self.gain = new
+
+    def _gain_update(self, step, count, wrap_flat, skew_settled):
+        new = self.gain + step
+        drift = new - self.mark
+        self._set_gain(new)
         if (self.near and wrap_flat) or abs(drift) >= GAIN_ONE:
             self.decisions, self.wraps, self.mark = 0, 0, new
         else:

@@ -493,17 +493,22 @@ def slip_cycle(h, spec):
         h.plant.slip()
 
 
-async def case_slip(h, spec):
-    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
-    await lock(h)
-    await h.run(9000)
+async def slip_and_relock(h, spec, which):
+    """Slip one reference cycle, see lock_lost within 400 cycles, clear it, and wait for LOCKED."""
     slip_cycle(h, spec)
     await h.run(400)
     await h.poll()
     if not h.status["lock_lost"]:
-        raise Miss(f"no lock_lost within 400 cycles of the slip: {h.describe()}")
+        raise Miss(f"no lock_lost within 400 cycles of {which}: {h.describe()}")
     h.write(STATUS, 1 << FLAGS["lock_lost"])
-    cycles = await lock(h)
+    return await lock(h)
+
+
+async def case_slip(h, spec):
+    await start(h, spec, spec["ratio"], band=nearest_band(h.plant.corner, spec["ratio"]), trim=(8, trim_centre()))
+    await lock(h)
+    await h.run(9000)
+    cycles = await slip_and_relock(h, spec, "the slip")
     await hold(h)
     return f"lock_lost, LOCKED again after {cycles} cycles"
 
@@ -515,21 +520,9 @@ async def case_slip_twice(h, spec):
     await lock(h)
     band = h.word["band"]
     await h.run(9000)
-    slip_cycle(h, spec)
-    await h.run(400)
-    await h.poll()
-    if not h.status["lock_lost"]:
-        raise Miss(f"no lock_lost within 400 cycles of the first slip: {h.describe()}")
-    h.write(STATUS, 1 << FLAGS["lock_lost"])
-    first = await lock(h)
+    first = await slip_and_relock(h, spec, "the first slip")
     await h.run(spec["second_after"])
-    slip_cycle(h, spec)
-    await h.run(400)
-    await h.poll()
-    if not h.status["lock_lost"]:
-        raise Miss(f"no lock_lost within 400 cycles of the second slip: {h.describe()}")
-    h.write(STATUS, 1 << FLAGS["lock_lost"])
-    second = await lock(h)
+    second = await slip_and_relock(h, spec, "the second slip")
     await hold(h)
     if h.failed():
         raise Miss(f"{', '.join(h.failed())} after the second slip: {h.describe()}")
