@@ -48,7 +48,7 @@ runs at the same corner, and the fractional spur is an estimate.
 | Power (mW) | at most 90 | 15.92 | | | loop bench transistor cycles, schematic |
 | Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
 | Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
-| Fractional spur (dBc) | at most -36 | -22.82, not met | -23.13, not met | -46.82 | model bench, estimate (doc/failures.rst 9.11) |
+| Fractional spur (dBc) | at most -36 | -49.91 | -44.80 | -50.77 | model bench at commit 710600b, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
 | Model against transistors, phase step (%) | at most 20 | 3.84 | 4.55 | 5.34 | loop bench, model and schematic |
 | Model against transistors, frequency step (%) | at most 20 | 12.82 | 24.80, not met | 12.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
@@ -97,6 +97,8 @@ smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd
 flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
 block as transistors), `model-dtc-check` (the fitted DTC table against all 512 codes),
 `model-cal-sweep` (band search and gain calibration over 141 channels at every corner),
+`model-gain-sweep` (the logic's gain search from the reset word and four starts on channels
+both sides of the near-integer limit, at every corner),
 `sizing` and `cosim`. `layout` writes the DTC's GDS to build/layout, `extract` writes its
 extraction to build/extracted, which the design runs of the pump, model and loop benches
 simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
