@@ -137,6 +137,15 @@ kept. BAND.force skips the search and TRIM.force skips the gain calibration.
 4. Calibration loops
 ====================
 
+The rules of this section are those of the logic reference
+(``fridtc.logicref.DividerLogic``), which the model bench runs. The RTL does
+not follow the coarse gain step, the reset word of 234.0, the near-integer
+limit at 64 edges or the new halving and settling rules yet. It still resets
+the gain word to 312.0, starts the near-integer step at 32 codes and halves it
+on reversals alone, with the limit at a wrap every 128 edges, so the edge-for-edge
+test against the reference is a listed miss (signoff/pending review_r26 and
+review_r29).
+
 The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
 the sign of edge k and its residue taken at edge k+1. On an integer channel G
 is held. Near an integer (a residue wrap every 64 edges or more, a fraction
