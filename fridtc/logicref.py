@@ -174,11 +174,14 @@ class DividerLogic:
     def stop(self):
         """Run bits dropped. A coarse step cut short is taken again at the next run."""
         self.lms_run = self.skew_run = False
+        self._coarse_cut()
+        self.skew_edges = self.skew_ones = 0
+        self.skew_settled = self.skew_stepped = False
+
+    def _coarse_cut(self):
         if self.phase != "track":
             self.phase, self.coarse_pending = "track", True
             self.frac_written = self.word()
-        self.skew_edges = self.skew_ones = 0
-        self.skew_settled = self.skew_stepped = False
 
     def load_gain(self, word):
         """DTC_GAIN written: the next gain run begins with the coarse step."""
@@ -233,6 +236,9 @@ class DividerLogic:
         wrap = ((self.residue_last >> 14) == 3 and (self.residue >> 14) == 0) or \
                ((self.residue_last >> 14) == 0 and (self.residue >> 14) == 3)
 
+        # lms_run dropped without stop(), as a CTRL.lms_en write does, ends the step too
+        if not self.lms_run:
+            self._coarse_cut()
         if self.phase == "track" and self.lms_run and self.coarse_pending and not self.integer:
             self._coarse_start()
         if self.phase != "track":
