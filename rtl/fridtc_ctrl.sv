@@ -66,7 +66,7 @@ module fridtc_ctrl #(
   localparam logic [2:0] ADDR_COUNT    = 3'd6;
   localparam logic [2:0] ADDR_LOCKCFG  = 3'd7;
 
-  localparam logic [14:0] GAIN_RESET = 15'd19968;   // 312.0
+  localparam logic [14:0] GAIN_RESET = 15'd14976;   // 234.0
   localparam logic [15:0] LEVEL_HALF = 16'd16384;
 
   // ------------------------------------------------------------ reset release
@@ -291,6 +291,7 @@ module fridtc_ctrl #(
 
   // ------------------------------------------------------------ divider domain
   logic [15:0] acc;
+  logic [15:0] modulator_frac;
   logic [14:0] gain;
   logic        gain_settled;
   logic        skew_settled;
@@ -303,7 +304,7 @@ module fridtc_ctrl #(
     .clk_div  (clk_div),
     .rst_n    (rst_div_n),
     .nint     (nint_div),
-    .frac     (frac_div),
+    .frac     (modulator_frac),
     .gain     (gain),
     .acc      (acc),
     .div_p    (div_p),
@@ -319,6 +320,7 @@ module fridtc_ctrl #(
     .bb_early         (bb_early),
     .acc              (acc),
     .frac             (frac_div),
+    .modulator_frac   (modulator_frac),
     .lms_run          (runs_div[1]),
     .skew_run         (runs_div[0]),
     .mu               (mu_div),

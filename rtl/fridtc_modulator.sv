@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module fridtc_modulator #(
-  parameter logic [14:0] GAIN_RESET = 15'd19968,   // gain word held in reset
+  parameter logic [14:0] GAIN_RESET = 15'd14976,   // gain word held in reset
   parameter logic [15:0] FRAC_RESET = 16'd0        // channel fraction held in reset
 ) (
   input  logic        clk_div,

@@ -4,18 +4,25 @@
 `timescale 1ns / 1ps
 
 module fridtc_tracking #(
-  parameter int          BB_TRIM_BITS = 6,
-  parameter logic [14:0] GAIN_RESET   = 15'd19968,   // 312.0, 330 ps over a 1.06 ps step
-  parameter int          NEAR_LIMIT   = 512,         // a wrap every 128 edges or fewer
-  parameter int          WINDOW       = 16,          // edges either side of a wrap, inside the first lobe of the loop's step response
-  parameter int          SKEW_BLOCK   = 256,         // early share outside 3/8 to 5/8 moves the trim
-  parameter int          WRAP_DEAD    = 4            // nets of 0 and 2 give no sign; 8 hid saturated windows
+  parameter int          BB_TRIM_BITS  = 6,
+  parameter logic [14:0] GAIN_RESET    = 15'd14976,  // 234.0, one period at tt, start of the coarse step
+  parameter int          NEAR_LIMIT    = 1024,       // a wrap every 64 edges or more
+  parameter int          WINDOW        = 16,         // edges either side of a wrap, inside the first lobe of the loop's step response
+  parameter int          SKEW_BLOCK    = 256,        // early share outside 3/8 to 5/8 moves the trim
+  parameter int          WRAP_DEAD     = 4,          // nets of 0 and 2 give no sign; 8 hid saturated windows
+  parameter int          SHIFT_START   = 8,          // first near-integer step, 4 codes
+  parameter int          SHIFT_END     = 5,          // last near-integer step, half a code
+  parameter int          COARSE_EDGES  = 4096,       // edges of the coarse step, below 2^12
+  parameter int          COARSE_QUIET  = 512,        // edges on the channel word after it
+  parameter int          COARSE_SHIFT  = 4,          // coarse step, a quarter code an edge
+  parameter logic [15:0] COARSE_OFFSET = 16'd2048    // coarse word 1/32 off the channel, a wrap every 32 edges
 ) (
   input  logic                    clk_div,
   input  logic                    rst_n,
   input  logic                    bb_early,
   input  logic [15:0]             acc,
   input  logic [15:0]             frac,
+  output logic [15:0]             modulator_frac,
   input  logic                    lms_run,
   input  logic                    skew_run,
   input  logic [2:0]              mu,
@@ -36,6 +43,12 @@ module fridtc_tracking #(
   localparam logic [14:0]             GAIN_MAX = 15'(511 * 64);
   localparam logic [BB_TRIM_BITS-1:0] TRIM_MAX = '1;
 
+  typedef enum logic [1:0] {
+    TRACK  = 2'd0,
+    COARSE = 2'd1,
+    QUIET  = 2'd2
+  } phase_t;
+
   logic [15:0]       residue;
   logic [15:0]       residue_last;
   logic              decision;
@@ -43,6 +56,18 @@ module fridtc_tracking #(
   logic              integer_channel;
   logic              near_integer;
   logic [15:0]       frac_down;
+
+  phase_t            phase;
+  logic [11:0]       phase_left;
+  logic              coarse_pending;
+  logic              coarse_start;
+  logic              coarse_cut;
+  logic              coarse_edge;
+  logic              coarse_step;
+  logic              coarse_end;
+  logic              coarse_next;
+  logic              quiet_end;
+  logic              track_edge;
 
   logic [WINDOW-1:0] history;
   logic [6:0]        filled;
@@ -65,7 +90,11 @@ module fridtc_tracking #(
   logic              wrap_centred;
   logic [1:0]        last_sign;
   logic [3:0]        near_shift;
+  logic              gain_step_valid;
+  logic signed [16:0] gain_step;
   logic signed [16:0] gain_next;
+  logic [14:0]       gain_saturated;
+  logic              gain_saturates;
   logic signed [16:0] gain_drift;
   logic [15:0]       decisions;
   logic [14:0]       gain_mark;
@@ -108,6 +137,56 @@ module fridtc_tracking #(
   assign wrap            = (residue_last[15:14] == 2'b11 && residue[15:14] == 2'b00) ||
                            (residue_last[15:14] == 2'b00 && residue[15:14] == 2'b11);
 
+  // ------------------------------------------------------------ coarse step
+  // The first gain run after a gain load starts from a word 1/32 off the
+  // channel, which wraps every 32 edges. There the edge-by-edge LMS reaches
+  // the right G from any start in the word's range, where the near-integer
+  // search could not. The offset is taken towards the middle of the fraction
+  // so that the integer part stays.
+  assign coarse_cut   = phase != TRACK && !lms_run;
+  assign coarse_start = phase == TRACK && lms_run && coarse_pending && !integer_channel;
+  assign coarse_edge  = coarse_start || (phase != TRACK && lms_run);
+  assign coarse_step  = coarse_start || (phase == COARSE && lms_run);
+  assign coarse_end   = phase == COARSE && lms_run && phase_left == 12'd1;
+  assign quiet_end    = phase == QUIET && lms_run && phase_left == 12'd1;
+  assign track_edge   = !coarse_edge;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      phase          <= TRACK;
+      phase_left     <= '0;
+      coarse_pending <= 1'b1;
+    end else begin
+      if (gain_load || coarse_cut)
+        coarse_pending <= 1'b1;
+      else if (coarse_start)
+        coarse_pending <= 1'b0;
+
+      if (coarse_cut) begin
+        phase      <= TRACK;
+        phase_left <= '0;
+      end else if (coarse_start) begin
+        phase      <= COARSE;
+        phase_left <= 12'(COARSE_EDGES - 1);
+      end else if (coarse_end) begin
+        phase      <= QUIET;
+        phase_left <= 12'(COARSE_QUIET);
+      end else if (quiet_end) begin
+        phase      <= TRACK;
+        phase_left <= '0;
+      end else if (coarse_edge) begin
+        phase_left <= phase_left - 12'd1;
+      end
+    end
+  end
+
+  // The modulator adds the word chosen at an edge at that same edge, as it
+  // does a channel word that arrived before the edge, so the mux feeds the
+  // look-ahead sum without a register.
+  assign coarse_next    = coarse_start || (coarse_step && !coarse_end);
+  assign modulator_frac = !coarse_next ? frac :
+                          frac[15]     ? frac - COARSE_OFFSET : frac + COARSE_OFFSET;
+
   // ------------------------------------------------------------ wrap windows
   // Near an integer the residue ramps slowly and a flop offset would bias
   // every decision alike. Only equal numbers of edges just before and just
@@ -122,6 +201,12 @@ module fridtc_tracking #(
       after_ones  <= '0;
       after_count <= '0;
       after_open  <= 1'b0;
+    end else if (coarse_edge) begin
+      if (quiet_end) begin
+        filled      <= '0;
+        after_open  <= 1'b0;
+        after_count <= '0;
+      end
     end else if (!lms_run || !near_integer) begin
       filled      <= '0;
       after_open  <= 1'b0;
@@ -147,13 +232,12 @@ module fridtc_tracking #(
 
   // ------------------------------------------------------------ gain step
   // Near an integer each wrap gives one sign, and only when the edges before
-  // it sat on the far side of the threshold. The step there starts at 32
-  // codes and halves on every reversal down to half a code, because a fixed
-  // step either takes hundreds of wraps or never settles. A smaller step
-  // could crawl for four wraps by less than one code and pass the settling
-  // test far from the right G.
+  // it sat on the far side of the threshold. The step there starts at 4
+  // codes and halves on every reversal and on every wrap in the dead band,
+  // down to half a code, because a fixed step either takes hundreds of wraps
+  // or never settles.
   assign window_net = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
-  assign wrap_done  = near_integer && after_open && after_count == 7'(WINDOW - 1);
+  assign wrap_done  = lms_run && near_integer && after_open && after_count == 7'(WINDOW - 1);
   assign wrap_sign  = window_net >= $signed(9'(WRAP_DEAD))  ? 2'b01 :
                       window_net <= -$signed(9'(WRAP_DEAD)) ? 2'b11 : 2'b00;
   assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
@@ -186,22 +270,41 @@ module fridtc_tracking #(
     end
   end
 
+  // A wrap in the dead band halves the step too. Otherwise a G started at
+  // the right value sees only dead-band wraps, passes the settling test with
+  // the first step, and the next wrap outside the dead band moves G by it.
+  // A flat wrap is left out, because it only shows the phase beyond the
+  // flop's reach.
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      near_shift <= 4'd11;
+      near_shift <= 4'(SHIFT_START);
       last_sign  <= 2'b00;
+    end else if (coarse_edge) begin
+      if (quiet_end) begin
+        near_shift <= 4'(SHIFT_START);
+        last_sign  <= 2'b00;
+      end
     end else if (!lms_run || !near_integer) begin
-      near_shift <= 4'd11;
+      near_shift <= 4'(SHIFT_START);
       last_sign  <= 2'b00;
     end else if (wrap_done && wrap_sign != 2'b00) begin
       last_sign <= wrap_sign;
-      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'd5)
+      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'(SHIFT_END))
         near_shift <= near_shift - 4'd1;
+    end else if (wrap_done && !wrap_flat && near_shift > 4'(SHIFT_END)) begin
+      near_shift <= near_shift - 4'd1;
     end
   end
 
-  assign gain_next  = $signed({2'b00, gain}) + step_amount;
-  assign gain_drift = gain_next - $signed({2'b00, gain_mark});
+  // coarse or tracking step, saturated at both ends
+  assign gain_step_valid = coarse_step || (track_edge && step_valid);
+  assign gain_step       = !coarse_step ? step_amount :
+                           (decision ? (17'sd1 <<< COARSE_SHIFT) : -(17'sd1 <<< COARSE_SHIFT));
+  assign gain_next       = $signed({2'b00, gain}) + gain_step;
+  assign gain_drift      = gain_next - $signed({2'b00, gain_mark});
+  assign gain_saturates  = gain_next <= 0 || gain_next >= $signed({2'b00, GAIN_MAX});
+  assign gain_saturated  = (gain_next <= 0) ? '0 :
+                           (gain_next >= $signed({2'b00, GAIN_MAX})) ? GAIN_MAX : 15'(gain_next);
 
   // ------------------------------------------------------------ gain word
   always_ff @(posedge clk_div or negedge rst_n) begin
@@ -211,16 +314,10 @@ module fridtc_tracking #(
     end else if (gain_load) begin
       gain       <= gain_init;
       gain_limit <= 1'b0;
-    end else if (step_valid) begin
-      if (gain_next <= 0) begin
-        gain       <= '0;
+    end else if (gain_step_valid) begin
+      gain <= gain_saturated;
+      if (gain_saturates)
         gain_limit <= 1'b1;
-      end else if (gain_next >= $signed({2'b00, GAIN_MAX})) begin
-        gain       <= GAIN_MAX;
-        gain_limit <= 1'b1;
-      end else begin
-        gain       <= 15'(gain_next);
-      end
     end
   end
 
@@ -235,9 +332,16 @@ module fridtc_tracking #(
       gain_mark <= GAIN_RESET;
       wraps     <= '0;
     end else if (!lms_run) begin
+      // a word loaded with the loops stopped is where the next run starts
       decisions <= '0;
-      gain_mark <= gain;
+      gain_mark <= gain_load ? gain_init : gain;
       wraps     <= '0;
+    end else if (coarse_edge) begin
+      gain_mark <= coarse_step ? gain_saturated : gain;
+      if (quiet_end) begin
+        decisions <= '0;
+        wraps     <= '0;
+      end
     end else if (step_valid) begin
       if (near_integer && wrap_flat) begin
         decisions <= '0;
@@ -257,8 +361,12 @@ module fridtc_tracking #(
     end
   end
 
+  // G never counts as settled while a coarse step is due or running, and near
+  // an integer only once the step is down to its last size.
   assign gain_settled = !lms_run || integer_channel ||
-                        (decisions >= 16'(settle_decisions) &&
+                        (phase == TRACK && !coarse_pending &&
+                         (!near_integer || near_shift == 4'(SHIFT_END)) &&
+                         decisions >= 16'(settle_decisions) &&
                          (!near_integer || wraps >= settle_wraps));
 
   // ------------------------------------------------------------ skew loop
@@ -317,7 +425,7 @@ module fridtc_tracking #(
       skew_ones    <= '0;
       skew_settled <= 1'b0;
       trim_limit   <= 1'b0;
-    end else if (!skew_run) begin
+    end else if (!skew_run || coarse_edge) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
       skew_settled <= 1'b0;

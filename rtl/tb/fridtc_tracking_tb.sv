@@ -7,11 +7,12 @@ module fridtc_tracking_tb #(
   parameter int unsigned NINT         = 30,
   parameter logic [15:0] FRAC         = 16'd19661,
   parameter logic [15:0] FRAC_STEP    = FRAC,
+  parameter logic [14:0] GAIN_LOAD    = 15'd16000,
   parameter int          BB_TRIM_BITS = 6
 );
 
   localparam real         PERIOD     = 10.0;
-  localparam logic [14:0] GAIN_RESET = 15'd19968;
+  localparam logic [14:0] GAIN_RESET = 15'd14976;
 
   logic                    clk_div  = 1'b0;
   logic                    rst_n;
@@ -19,7 +20,9 @@ module fridtc_tracking_tb #(
   logic                    lms_run  = 1'b0;
   logic                    skew_run = 1'b0;
   logic                    stepped  = 1'b0;
+  logic                    gain_load = 1'b0;
   logic [15:0]             frac;
+  logic [15:0]             modulator_frac;
 
   logic [15:0]             acc;
   logic [3:0]              div_p;
@@ -36,7 +39,7 @@ module fridtc_tracking_tb #(
   int                      cycles;
   string                   path;
   string                   out_path;
-  logic [3:0]              next_bits;
+  logic [4:0]              next_bits;
 
   assign frac = stepped ? FRAC_STEP : FRAC;
 
@@ -47,7 +50,7 @@ module fridtc_tracking_tb #(
     .clk_div  (clk_div),
     .rst_n    (rst_n),
     .nint     (5'(NINT)),
-    .frac     (frac),
+    .frac     (modulator_frac),
     .gain     (gain),
     .acc      (acc),
     .div_p    (div_p),
@@ -63,11 +66,12 @@ module fridtc_tracking_tb #(
     .bb_early         (bb_early),
     .acc              (acc),
     .frac             (frac),
+    .modulator_frac   (modulator_frac),
     .lms_run          (lms_run),
     .skew_run         (skew_run),
     .mu               (3'd2),
-    .gain_load        (1'b0),
-    .gain_init        (GAIN_RESET),
+    .gain_load        (gain_load),
+    .gain_init        (GAIN_LOAD),
     .trim_load        (1'b0),
     .trim_init        ('0),
     .settle_decisions (8'd64),
@@ -83,9 +87,9 @@ module fridtc_tracking_tb #(
   always #(PERIOD / 2) clk_div = ~clk_div;
 
   // ------------------------------------------------------------ stimulus
-  // Each input row holds bb_early, lms_run, skew_run and the channel step for
-  // one edge. Each output row holds div_p, dtc_code, gain and bb_trim after
-  // that edge.
+  // Each input row holds bb_early, lms_run, skew_run, the channel step and a
+  // gain load for one edge. Each output row holds div_p, dtc_code, gain,
+  // bb_trim, gain_settled and the near-integer step after that edge.
   initial begin
     if (!$value$plusargs("vectors=%s", path))
       $fatal(1, "no +vectors=FILE given");
@@ -103,10 +107,11 @@ module fridtc_tracking_tb #(
     rst_n = 1'b1;
 
     while ($fscanf(vectors, "%b\n", next_bits) == 1) begin
-      {bb_early, lms_run, skew_run, stepped} = next_bits;
+      {bb_early, lms_run, skew_run, stepped, gain_load} = next_bits;
       @(posedge clk_div);
       #(PERIOD / 5);
-      $fdisplay(words, "%0d %0d %0d %0d", div_p, dtc_code, gain, bb_trim);
+      $fdisplay(words, "%0d %0d %0d %0d %0d %0d", div_p, dtc_code, gain, bb_trim, gain_settled,
+                tracking.near_shift);
       @(negedge clk_div);
       cycles++;
     end
