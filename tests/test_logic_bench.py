@@ -29,7 +29,8 @@ def test_case_names_are_unique_and_runnable():
     assert {item["kind"] for item in logic.CASES} <= set(cases.KINDS)
     for needed in ("cold_ss_31.0", "near_30+2^-16_g1.25", "sign_30.5_g0.8", "dtc_short",
                    "railed_0.5MHz", "railed_0.25MHz", "band_ff_0.95", "keep_band_30.30_30.32", "slip",
-                   "slip_twice"):
+                   "slip_twice", "limit_wrap60_g1.25", "limit_wrap70_g0.75", "reset_ss_30+2^-9",
+                   "last_step_30+2^-9"):
         assert logic.find(needed)
     with pytest.raises(KeyError):
         logic.find("cold_nokit_30.3")

@@ -26,7 +26,7 @@ WORKERS  = 4
 # ---------------------------------------------------------------- cases
 # kind        what is run and judged
 # cold        cold start to a lasting LOCKED
-# gain        G started off by gain_start, checked when LOCKED is asserted
+# gain        G started off by gain_start (or at the reset word), checked when LOCKED is asserted
 # band        cold start at a fraction of a band step above a band's mid-rail frequency
 # change      LOCKED at ratio, then CHANNEL to ratio_to, LOCKED again
 # keep_band   LOCKED at ratio with keep_band, then CHANNEL to ratio_to; phase error held
@@ -34,6 +34,7 @@ WORKERS  = 4
 # dtc_short   DTC span 0.8 of one period: cal_fail, never LOCKED
 # slip        one reference cycle slipped while LOCKED: lock_lost, then LOCKED again
 # slip_twice  a slip while LOCKED and another soon after the relock: LOCKED again on the same band
+# last_step   near an integer from the right gain: the step at half a code when LOCKED rises
 CASES = []
 
 
@@ -56,6 +57,17 @@ for label, ratio in (("30+2^-16", 30 + 2 ** -16), ("30-2^-7", 30 - 2 ** -7), ("3
 for label, ratio in (("30.3", 30.3), ("30.5", 30.5), ("29.7", 29.7), ("30+2^-10", 30 + 2 ** -10)):
     for start in (1.2, 0.8):
         case(f"sign_{label}_g{start:.1f}", "gain", ratio=ratio, gain_start=start)
+
+# both sides of the near-integer limit (a wrap every 64 edges), read within 1%
+for period in (60, 70, 127):
+    for start in (1.25, 0.75):
+        case(f"limit_wrap{period}_g{start:.2f}", "gain", ratio=30 + round(65536 / period) / 65536,
+             gain_start=start, tolerance=0.01)
+
+# near an integer from the reset word, and from the right gain with the last step at LOCKED
+for corner in ("tt", "ss", "ff"):
+    case(f"reset_{corner}_30+2^-9", "gain", corner, ratio=30 + 2 ** -9, tolerance=0.01)
+case("last_step_30+2^-9", "last_step", ratio=30 + 2 ** -9, tolerance=0.01)
 
 case("change_29.6_31.0", "change", ratio=29.6, ratio_to=31.0)
 case("keep_band_30.30_30.32", "keep_band", ratio=30.30, ratio_to=30.32, limit_ps=150.0)

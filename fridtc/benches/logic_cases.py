@@ -389,14 +389,29 @@ def nearest_band(corner, ratio):
 async def case_gain(h, spec):
     # band and pump trim are forced, so the case starts at ACQUIRE without the
     # 34000 cycles of search and calibration that the cold cases cover
+    # with no gain_start the gain word is left at its reset value
     expected = true_gain(h.plant, spec["ratio"])
-    await start(h, spec, spec["ratio"], gain=expected * spec["gain_start"],
+    gain = None if spec.get("gain_start") is None else expected * spec["gain_start"]
+    await start(h, spec, spec["ratio"], gain=gain,
                 ctrl={"mu": spec.get("mu", 2)}, band=nearest_band(h.plant.corner, spec["ratio"]),
                 trim=(8, trim_centre()))
     cycles = await lock(h, spec.get("limit", LOCK_LIMIT))
     found = await h.gain()
-    check_gain(found, expected)
+    check_gain(found, expected, spec.get("tolerance", GAIN_TOL))
     return f"LOCKED after {cycles} cycles, G {found:.2f} against {expected:.2f}"
+
+
+async def case_last_step(h, spec):
+    expected = true_gain(h.plant, spec["ratio"])
+    await start(h, spec, spec["ratio"], gain=expected, band=nearest_band(h.plant.corner, spec["ratio"]),
+                trim=(8, trim_centre()))
+    cycles = await lock(h)
+    shift = read_word(h.dut.dut.tracking.near_shift)
+    if shift != logicref.NEAR_SHIFT_END:
+        raise Miss(f"near-integer step 2^{shift} of a 64th at LOCKED, not its last size: {h.describe()}")
+    found = await h.gain()
+    check_gain(found, expected, spec["tolerance"])
+    return f"LOCKED after {cycles} cycles with the step at half a code, G {found:.2f} against {expected:.2f}"
 
 
 async def case_band(h, spec):
@@ -533,7 +548,7 @@ async def case_slip_twice(h, spec):
 
 KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case_change,
          "keep_band": case_keep_band, "railed": case_railed, "dtc_short": case_dtc_short,
-         "slip": case_slip, "slip_twice": case_slip_twice}
+         "slip": case_slip, "slip_twice": case_slip_twice, "last_step": case_last_step}
 
 
 def plant_for(spec, corner):
