@@ -147,8 +147,7 @@ serious. R-18 and R-25 came from a later review of the model against the
 transistor runs. R-12 to R-14 and R-20 were taken up with the drawn DTC.
 R-17, R-22 and R-23 were taken up with the logic repairs of the spur review
 (section 6). R-21 is beyond the specification and stands in signoff/pending
-under review_r21, and R-17 and R-22 stay there too until the RTL follows the
-logic reference's new gain rules.
+under review_r21.
 
 .. list-table::
    :header-rows: 1
@@ -313,18 +312,17 @@ logic reference's new gain rules.
        code takes the gain word of the edge before (doc/logic.rst section 5).
      - tests/test_tracking_rtl.py (the divider-domain RTL against the
        logic's reference model edge for edge, and the planted fault
-       code_gain_late caught), listed misses since the reference took the new
-       gain rules (review_r17); ``make logic-timing`` (Yosys and OpenSTA at
+       code_gain_late caught); ``make logic-timing`` (Yosys and OpenSTA at
        ss, 100 C, 1.60 V, dtc_code +0.28 ns at 8.9 ns); the logic bench.
    * - R-22
      - Just outside the near-integer limit the edge-by-edge LMS moved G about
        0.002 code an edge, and LOCKED rose with G about 3% off.
      - The near-integer search covers every channel that wraps every 64
        edges or more (doc/failures.rst 9.12).
-     - ``make model-gain-sweep`` (logic reference), which settled within
-       0.60% at every corner on wraps every 34 to 200 edges. Not yet run:
-       the RTL still has the limit at 128 edges, and the logic bench cases
-       on both sides of the limit are not built (review_r22).
+     - The logic bench's cases limit_wrap60, limit_wrap70 and
+       limit_wrap127, each started 25% high and low and read within 1% at
+       LOCKED; ``make model-gain-sweep`` (logic reference), which settled
+       within 0.60% at every corner on wraps every 34 to 200 edges.
    * - R-23
      - A second slip soon after a relock moved the loop to the neighbour
        band, which locks further from the middle of its range.
@@ -449,11 +447,9 @@ in the next table (fridtc/cosim.py).
 
 The spur's failure on the drawn DTC was reviewed by reading the logic, the
 model and the benches and by runs of the model. Its findings are listed in the
-next table, all judged serious. The fixes of R-26 and R-29 are in the logic
-reference and the model but not yet in the RTL, so both stay in
-signoff/pending. R-28, R-30 and R-31 are taken up with the flow and the
-analog repairs of the next issue, and stand there under review_r28,
-review_r30 and review_r31 until then.
+next table, all judged serious. R-28, R-30 and R-31 are taken up with the
+flow and the analog repairs of the next issue, and stand in signoff/pending
+under review_r28, review_r30 and review_r31 until then.
 
 .. list-table::
    :header-rows: 1
@@ -471,10 +467,10 @@ review_r30 and review_r31 until then.
        near an integer G counts as settled only at the last step of half a
        code (doc/failures.rst 9.11).
      - The frac_spur row at every corner (model bench, -49.91, -44.80 and
-       -50.77 dBc at tt, ss and ff at commit 710600b), logic reference;
-       tests/test_logicref.py. Not yet run: the RTL does not have the rule,
-       and the logic bench case checked for the last step at LOCKED is not
-       built (review_r26).
+       -50.77 dBc at tt, ss and ff at commit 710600b, logic reference);
+       the logic bench's case last_step_30+2^-9, checked for the step at
+       half a code at LOCKED; tests/test_logicref.py and
+       tests/test_tracking_rtl.py.
    * - R-27
      - The spur estimate read three multiples of the offset, so the tone at
        half the offset and the code-rounding tone were never read.
@@ -491,7 +487,7 @@ review_r30 and review_r31 until then.
        the channel before the channel's own search (doc/logic.rst section 4,
        doc/failures.rst 9.13).
      - The frac_spur row, whose channels start from the reset word through
-       the whole calibration (logic reference); ``make model-gain-sweep``. Not
-       yet run: the RTL still resets to 312.0 with no coarse step, and the
-       logic bench cases from the reset word are not built (review_r29).
+       the whole calibration (logic reference); the logic bench's cases
+       reset_tt, reset_ss and reset_ff on 30 + 2^-9 from the reset word,
+       read within 1% at LOCKED; ``make model-gain-sweep``.
 

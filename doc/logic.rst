@@ -50,7 +50,7 @@ gain and bb_trim            the flop's sign of reference edge k-1 (bb_early
 
 The code written at edge k therefore takes the gain word of edge k-1, one edge
 more than a multiply inside the cycle would, and the first code after reset
-takes the reset gain (312.0). A new gain word, from an LMS step or from a
+takes the reset gain (234.0). A new gain word, from an LMS step or from a
 DTC_GAIN load, reaches the code two edges after it is written into the gain
 register. A load is multiplied like a step, so no loop has to stop for it and
 every code from the second edge on is exact for the new word. A channel word
@@ -137,14 +137,9 @@ kept. BAND.force skips the search and TRIM.force skips the gain calibration.
 4. Calibration loops
 ====================
 
-The rules of this section are those of the logic reference
-(``fridtc.logicref.DividerLogic``), which the model bench runs. The RTL does
-not follow the coarse gain step, the reset word of 234.0, the near-integer
-limit at 64 edges or the new halving and settling rules yet. It still resets
-the gain word to 312.0, starts the near-integer step at 32 codes and halves it
-on reversals alone, with the limit at a wrap every 128 edges, so the edge-for-edge
-test against the reference is a listed miss (signoff/pending review_r26 and
-review_r29).
+The loops of this section are built in ``fridtc_tracking`` and held against
+the logic reference (``fridtc.logicref.DividerLogic``) edge for edge
+(section 6).
 
 The gain LMS adds ``mu * s * sign(r - 1/2)`` to G at every divider edge, with
 the sign of edge k and its residue taken at edge k+1. On an integer channel G
@@ -182,8 +177,13 @@ edges, not phase, so the excursion does not set lock_lost. The step brings G
 within 2.7% of one period from any start between 0.5 and 1.8 times it, so the
 reset word (234.0, one period at tt) serves the 136, 234 and 411 codes of one
 period at ss, tt and ff (section 6). A run stopped during the coarse
-step returns the channel word at once and takes the step again at the next
-run. On an integer channel the step waits for a fractional one.
+step, or an edge with lms_run low during it, returns the channel word at
+once and takes the step again at the next run. On an integer channel the step
+waits for a fractional one. ``fridtc_tracking`` gives the modulator its word
+(modulator_frac), the channel's fraction or the coarse word, and the word
+chosen at an edge enters the look-ahead sum at that edge, as a channel word
+that reached the divider domain before it. The integer and near-integer tests
+stay on the channel's own fraction.
 
 A wrap whose windows show the flop reading the same on every edge, before and
 after the wrap, is flat. Because the residue sign flips at the wrap, a flat
@@ -237,7 +237,13 @@ must be the same in every corner, and prints it as ``bb_trim_bits``. Each case
 runs in its own process, four at a time with the two cases of a cycle limit
 of their own (the 2^-16 channel, over a million cycles each) started first,
 and ``bench_cpu_s`` sums the CPU time of all of them. A case
-that fails stays in the list and counts in ``failures``. The gain sweep (``make model-gain-sweep``, the logic reference around the
+that fails stays in the list and counts in ``failures``. At commit a39af5d
+(``make logic``) all 53 cases passed in 864.7 CPU-seconds. Among them the
+channels that wrap every 60, 70 and 127 edges, started 25% high and low, read
+within 0.3% of one period at LOCKED, 30 + 2^-9 from the reset word read
+137.50, 236.50 and 415.00 codes against 137.33, 236.59 and 414.84 at ss, tt
+and ff, and 30 + 2^-9 from the right gain rose to LOCKED with the step at half
+a code. The gain sweep (``make model-gain-sweep``, the logic reference around the
 model on the committed corner parameters, 80 CPU-seconds) starts the loop in
 lock on ten channels with a wrap every 34 to 200 edges and on five ordinary
 channels, with the gain word at its reset value and at 0.5, 0.75, 1.25 and 1.8
@@ -252,9 +258,13 @@ fail the bench.
 The divider domain is also held against its reference edge for edge
 (``tests/test_tracking_rtl.py``). A bench of ``fridtc_modulator`` and
 ``fridtc_tracking`` and the reference ``DividerLogic`` take the same seeded
-flop signs and run bits for 4000 edges on R = 30.3 (with a step to 30.32),
-30 + 2^-9 and 31.0, and div_p, dtc_code, the gain word and the skew trim must
-agree at every edge. The planted ``tests/faults/code_gain_late.patch``, which
+flop signs, run bits and a gain load for 16000 edges on R = 30.3 (with a
+step to 30.32 during a coarse step), 29.7, 30 + 2^-7, 30 + 2^-9, 31 - 2^-9 and
+31.0, with stops in and out of the coarse step, and div_p, dtc_code, the gain
+word, the skew trim, gain_settled and the near-integer step must agree at
+every edge. The test also asks the stimulus to move the trim over more than
+three codes. On 31 - 2^-9 it moves it over three (32 to 34) while every edge
+agrees, and that case is a listed miss. The planted ``tests/faults/code_gain_late.patch``, which
 multiplies the gain word one edge late, must make the comparison fail.
 
 6.1 Timing

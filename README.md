@@ -52,7 +52,7 @@ runs at the same corner, and the fractional spur is an estimate.
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
 | Model against transistors, phase step (%) | at most 20 | 3.84 | 4.55 | 5.34 | loop bench, model and schematic |
 | Model against transistors, frequency step (%) | at most 20 | 12.82 | 24.80, not met | 12.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
-| Logic bench failures | 0 | 0 of 41 | | | logic bench, RTL against the model |
+| Logic bench failures | 0 | 0 of 53 | | | logic bench at commit a39af5d (`make logic`), RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
