@@ -302,3 +302,9 @@ took 7.50 ns before the sequencer change of section 3 and 8.29 ns after it.
 The LMS paths of ``fridtc_tracking`` and the band search of the sequencer
 (the worst clk_ref path, from the synchronised divider count) are beyond their
 cycles in both runs, and the flow, with buffering and sizing, is their check.
+
+The coarse word's mux puts an adder of the channel fraction in front of the
+look-ahead sum. ``make logic-timing`` at commit 6345d89, with the mux and the
+new gain search, gives dtc_code +0.16 ns, the look-ahead sum +0.92 ns and the
+sum and carry words +1.17 and +1.30 ns of slack at 8.9 ns. The gain word and
+the settling count stay beyond the cycle at -7.77 and -11.07 ns.
