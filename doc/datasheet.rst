@@ -107,7 +107,7 @@ loop deck. The events of one cycle are given in the next table.
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
 cells counted by their transistors) and the figures at tt from the block benches (schematic, the
 dtc on its extraction). The dtc, pfd, cp and bbpd rows come from the clean-clone sign-off run of
-this release (commit 8ec0f67), the vco and mmd rows from that of commit a87c93e, whose blocks are
+this release (commit 4d3de09, the same figures as that of 8ec0f67), the vco and mmd rows from that of commit a87c93e, whose blocks are
 the same. The outbuf and bias cells are unchanged since the first cut, and their rows come from
 its runs; the lf row gives the cell's element values.
 
@@ -274,7 +274,7 @@ the tracks beside it, so every gate driver has bit 8's 13.44 um pull-up (11.7).
    :width: 45%
 
 The checks and figures of the drawn cell are given in the next table, from the clean-clone
-sign-off run of commit 8ec0f67, in the DTC's own configuration (signoff/dtc.toml).
+sign-off run of commit 4d3de09, in the DTC's own configuration (signoff/dtc.toml).
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ The benches simulate the extraction (C only). The range rows run the flat netlis
 sweep, the noise run, the model's DTC table and the loop runs take the units merged by bit, which
 is exact while the units of one bit switch together (fridtc/dtcmerge.py, doc/failures.rst 11.8,
 11.9). The next table sets the extracted figures beside those of the schematic without wire
-loads. The extracted figures come from the clean-clone run of commit 8ec0f67; the schematic
+loads. The extracted figures come from the clean-clone run of commit 4d3de09; the schematic
 figures from ``signoff sim signoff/fridtc.toml dtc --schematic`` and ``signoff sim
 signoff/fridtc.toml model --schematic`` design runs at commit c289c9e, whose schematic differs
 from the drawn one only in its 2 and 4 um output inverter, which moves the delay and not the
@@ -332,7 +332,7 @@ it.
 Extraction takes 12% off the range at tt and 16% at ff, because an off unit loads the ramp
 through its bottom node, so the gain word rises from 206 to 234 at tt. The INL and the edge
 jitter fall a little with the step. The extracted spur figures come from the model bench at
-commit 710600b, with every channel started from the reset gain word through the whole
+commit 710600b and again, the same, in the clean-clone run of 4d3de09, with every channel started from the reset gain word through the whole
 calibration, as the chip starts (doc/model.rst section 4). In the run of 8ec0f67 the worst
 channels gave -22.82 and -23.13 dBc at tt and ss, because the near-integer search was taken as
 settled with its step still at 32 codes (doc/failures.rst 9.11). The schematic figures are those
@@ -343,7 +343,7 @@ of the run of c289c9e, from the table's gain word with the old settling rules.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit 8ec0f67) unless the last column says
+sign-off run of this release (``make check`` at commit 4d3de09) unless the last column says
 otherwise. Block and loop rows are schematic figures with the DTC extracted from its layout; the
 model rows are model figures with parameters fitted to those block runs at the same corner, and
 the fractional spur is an estimate.
@@ -457,13 +457,13 @@ the fractional spur is an estimate.
      - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 12.82
-     - 24.80
-     - 12.67
+     - 13.86
+     - 23.25
+     - 11.58
      - loop bench against the model, step run started on the running code (doc/failures.rst 7.12); not met at ss (signoff/pending)
    * - Logic bench failures
      - 0
-     - 0 of 41
+     - 0 of 53
      -
      -
      - logic bench (Icarus and cocotb against the model of each corner)
@@ -849,26 +849,30 @@ algorithms (fridtc/logicref.py follows rtl/fridtc_tracking.sv). The measured PFD
 carried into the pump charge rather than shortened.
 
 The logic (doc/logic.rst) passes its reset test with no unknown output, and its self-checking
-cocotb bench closes every loop of the logic around the model of tt, ss and ff in 41 cases with
-no failure: cold starts at R = 29.6, 30.0, 30.3 and 31.0 at every corner, the band cases of the
-first review, the near-integer channels with the gain word started 25% high and low, the sign
-cases of the first review, a channel change from 29.6 to 31.0, a keep_band step from 30.30 to
-30.32 (83.7 ps peak phase error), the oscillator railed 2 MHz and 0.5 MHz short (acquire_fail),
-a DTC too short for one period (cal_fail) and a cycle slip while locked (lock_lost, then
-relock).
+cocotb bench closes every loop of the logic around the model of tt, ss and ff in 53 cases with
+no failure (clean-clone run of 4d3de09): cold starts at R = 29.6, 30.0, 30.3 and 31.0 at every
+corner, the band cases of the first review, the near-integer channels with the gain word started
+25% high and low, the sign cases of the first review, channels on both sides of the near-integer
+limit (a wrap every 60, 70 and 127 edges) started 25% high and low and read within 1% at LOCKED,
+30 + 2^-9 from the reset word at tt, ss and ff (236.50, 137.50 and 415.00 codes against
+236.59, 137.33 and 414.84) and from the right gain with the step at half a code at LOCKED, a
+channel change from 29.6 to 31.0, a keep_band step from 30.30 to 30.32 (85.0 ps peak phase
+error), the oscillator railed 2 MHz, 0.5 MHz and 0.25 MHz short (acquire_fail), a DTC too short
+for one period (cal_fail), a cycle slip while locked (lock_lost, then relock) and two slips in a
+row (band kept).
 
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit 8ec0f67 is given in the
+The CPU time of each bench in the clean-clone sign-off run of commit 4d3de09 is given in the
 next table. Command benches report the CPU time of their ngspice runs and child processes;
 decks report the elapsed time of their single-thread run. Sign-off starts the benches in the
 order of the locked rows, so the loop bench started first at every corner and ran beside the
-others. The whole run took 52.8 minutes (3168 s), of which the specification checks took 40.5
-minutes (2429 s) and the fault checks 12 minutes (714 s). The benches used 315 CPU-minutes,
-against 239 and 258 in the runs of commits f602f89 and a87c93e. The DTC's own configuration ran
-beside it, with its range on the flat extraction at three corners (3.5 CPU-minutes), its DRC,
-LVS and extraction, and the layout fault.
+others. The whole run took 43.6 minutes (2615 s) on 8 cores with an empty HOME, of which the
+specification checks took 33.1 minutes (1985 s) and the fault checks 9.8 minutes (586 s). The
+benches used 257.7 CPU-minutes, against 315 in the run of 8ec0f67. The DTC's own configuration
+ran beside it, with its range on the flat extraction at three corners (2.65 CPU-minutes), its
+DRC, LVS and extraction, and the layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -878,35 +882,33 @@ LVS and extraction, and the layout fault.
      - CPU minutes
    * - loop
      - 3 corners
-     - 169 (53 to 59 a corner, 39 to 40 minutes of wall time with four runs side by side)
+     - 142.4 (45 to 49 a corner, 32 to 33 minutes of wall time with four runs side by side)
    * - model
      - 3 corners
-     - 46
+     - 34.5
    * - mmd
      - 3 corners
-     - 33
+     - 26.5
    * - pfdcp
      - 3 corners
-     - 25
+     - 19.0
    * - dtc
      - 3 corners and 8 samples
-     - 23 (the flat extraction at the corners, the merged one in the sweeps)
+     - 17.6 (the flat extraction at the corners, the merged one in the sweeps)
+   * - logic
+     - 53 cases
+     - 8.0
    * - vco
      - 3 corners
-     - 9.6
-   * - logic
-     - 41 cases
-     - 6.2
+     - 7.6
    * - outbuf, reset
      - 24, 1
-     - 2.8, under 0.1
+     - 2.2, under 0.1
 
-The rise of 57 to 76 CPU-minutes is over the 10% that this release allowed (signoff/pending,
-ci_cpu). The loop bench alone at tt took 36 CPU-minutes and 14 minutes of wall time in a design
-run on an idle machine against 59 and 40 in this run, so most of the rise is the loaded machine's.
-The rest is the merged-against-flat checks and the flat range runs: the dtc bench's tt run took
-5.4 CPU-minutes against 1.6 for a mismatch sample, which runs neither, and the model and loop
-benches run the same check at tt (not timed apart).
+The same commit took 106 minutes (6346 s) in CI's own run when it landed, against 52 minutes
+(3124 s) for the landing of issue 14, whose run here took 52.8 minutes; CI's machine is not
+described to this project, and one with fewer cores would stretch the loop bench's 142
+CPU-minutes most. The loop bench remains the critical path (signoff/pending, ci_time).
 
 9. Open items
 -------------

@@ -981,6 +981,13 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    90916b5; where the 109 CPU-minutes went was not examined. Under the 60
    minutes of the calibrated loop, over the specification's aim of 30, so
    ci_time stays pending with that figure.
+   The clean-clone run of commit 4d3de09 took 43.6 minutes (2615 s) here,
+   with 258 CPU-minutes of benches, but CI's own run of the same commit
+   took 106 minutes (6346 s) when it landed, against 52 minutes for the
+   landing of the DTC, whose run here took 52.8. No log of CI's run is
+   kept, so where its time went was not read; a machine with fewer cores
+   would stretch the loop bench's 142 CPU-minutes most. ci_time stays
+   pending.
 
 10.2 Loop bench's transistor pre-runs stopped by a wall-clock limit
    With the locked rows now in the order of the longest bench first,

@@ -48,21 +48,22 @@ runs at the same corner, and the fractional spur is an estimate.
 | Power (mW) | at most 90 | 15.92 | | | loop bench transistor cycles, schematic |
 | Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
 | Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
-| Fractional spur (dBc) | at most -36 | -49.91 | -44.80 | -50.77 | model bench at commit 710600b, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
+| Fractional spur (dBc) | at most -36 | -49.91 | -44.80 | -50.77 | model bench, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
 | Model against transistors, phase step (%) | at most 20 | 3.84 | 4.55 | 5.34 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 12.82 | 24.80, not met | 12.67 | loop bench, model and schematic (doc/failures.rst 7.12) |
-| Logic bench failures | 0 | 0 of 53 | | | logic bench at commit a39af5d (`make logic`), RTL against the model |
+| Model against transistors, frequency step (%) | at most 20 | 13.86 | 23.25, not met | 11.58 | loop bench, model and schematic (doc/failures.rst 7.12) |
+| Logic bench failures | 0 | 0 of 53 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit 8ec0f67 on this machine (8 cores, empty HOME). It took
-52.8 minutes (3168 s): sign-off's specification checks took 40.5 minutes (2429 s), with the loop
-bench started first at every corner and running 39 to 40 minutes, and the benches used 315
-CPU-minutes, the loop bench 169 of them, plus 3.5 in the DTC's own configuration. Every failure
+The clean-clone run is that of commit 4d3de09 on this machine (8 cores, empty HOME). It took
+43.6 minutes (2615 s): sign-off's specification checks took 33.1 minutes (1985 s), with the loop
+bench started first at every corner and running 32 to 33 minutes, and the benches used 257.7
+CPU-minutes, the loop bench 142.4 of them, plus 2.65 in the DTC's own configuration. Every failure
 was on the pending list (SIGNOFF OPEN for the synthesizer, SIGNOFF PASS for the DTC), and the four
-planted faults were caught, three in 12 minutes (714 s) of fault checks and the layout fault in
-15 s.
+planted faults were caught, three in 9.8 minutes (586 s) of fault checks and the layout fault in
+14 s. CI's own run of the same commit took 106 minutes (6346 s) when it landed (doc/datasheet.rst
+section 8).
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
