@@ -262,9 +262,10 @@ flop signs, run bits and a gain load for 16000 edges on R = 30.3 (with a
 step to 30.32 during a coarse step), 29.7, 30 + 2^-7, 30 + 2^-9, 31 - 2^-9 and
 31.0, with stops in and out of the coarse step, and div_p, dtc_code, the gain
 word, the skew trim, gain_settled and the near-integer step must agree at
-every edge. The test also asks the stimulus to move the trim over more than
-three codes. On 31 - 2^-9 it moves it over three (32 to 34) while every edge
-agrees, and that case is a listed miss. The planted ``tests/faults/code_gain_late.patch``, which
+every edge. A second test asks the stimulus to move the trim over more than
+three codes. On 31 - 2^-9 it moves it over three (32 to 34), so that case of
+the second test is a listed miss, while every edge of the channel agrees in
+the first. The planted ``tests/faults/code_gain_late.patch``, which
 multiplies the gain word one edge late, must make the comparison fail.
 
 6.1 Timing

@@ -397,7 +397,7 @@ def test_divider_logic_pairs_codes_with_the_modulator():
 def test_a_dtc_too_short_fails_calibration():
     # Half the span leaves up to half a period uncancelled on the coarse
     # word, and the count slips before the gain word reaches its limit.
-    with pytest.raises(ModelError, match="limit|lock lost"):
+    with pytest.raises(ModelError, match="lock lost during calibration"):
         modelsim.spur_run(corner(), 30.5, 0.5, dtc_scale=0.5)
 
 

@@ -140,21 +140,39 @@ def compare(folder, ratio, ratio_to=None, root=rtl.ROOT):
 
 
 # ---------------------------------------------------------------- tests
+CHANNELS = ((30.3, 30.32), (29.7, None), (30 + 2 ** -7, None), (30 + 2 ** -9, None),
+            (31 - 2 ** -9, None), (31.0, None))
+
 # Listed miss: on 31 - 2^-9 the seeded stimulus moves the trim over three
-# codes only (32 to 34), one short of what the test asks of the stimulus. The
-# RTL's rows match the reference on every edge there.
+# codes only (32 to 34), one short of what the test asks of the stimulus.
+# The edge-for-edge test of that channel is not marked and passes.
 TRIM_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
                               reason="stimulus moves the trim over three codes only")
 
 
-@pytest.mark.parametrize("ratio, ratio_to", [(30.3, 30.32), (29.7, None), (30 + 2 ** -7, None),
-                                             (30 + 2 ** -9, None),
-                                             pytest.param(31 - 2 ** -9, None, marks=TRIM_MISS), (31.0, None)])
-def test_rtl_follows_divider_logic_edge_for_edge(tmp_path, ratio, ratio_to):
-    rows, missed, halvings = compare(tmp_path, ratio, ratio_to)
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    """compare() once a channel, read by both tests of the channel."""
+    done = {}
+
+    def get(ratio, ratio_to):
+        if (ratio, ratio_to) not in done:
+            done[ratio, ratio_to] = compare(tmp_path_factory.mktemp("edges"), ratio, ratio_to)
+        return done[ratio, ratio_to]
+    return get
+
+
+@pytest.mark.parametrize("ratio, ratio_to", CHANNELS)
+def test_rtl_follows_divider_logic_edge_for_edge(compared, ratio, ratio_to):
+    _, missed, _ = compared(ratio, ratio_to)
     assert missed == [], missed[:5]
 
-    # the stimulus moves what it compares
+
+@pytest.mark.parametrize("ratio, ratio_to", [
+    pytest.param(*channel, marks=TRIM_MISS) if channel[0] == 31 - 2 ** -9 else channel
+    for channel in CHANNELS])
+def test_stimulus_moves_what_it_compares(compared, ratio, ratio_to):
+    rows, _, halvings = compared(ratio, ratio_to)
     gains = {row[2] for row in rows}
     trims = {row[3] for row in rows}
     if ratio == 31.0:
