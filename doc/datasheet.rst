@@ -343,7 +343,7 @@ of the run of c289c9e, from the table's gain word with the old settling rules.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit 4d3de09) unless the last column says
+sign-off run of this release (``make check`` at commit 02517fd, every figure as in that of 4d3de09) unless the last column says
 otherwise. Block and loop rows are schematic figures with the DTC extracted from its layout; the
 model rows are model figures with parameters fitted to those block runs at the same corner, and
 the fractional spur is an estimate.
@@ -864,51 +864,72 @@ row (band kept).
 8. Run time
 -----------
 
-The CPU time of each bench in the clean-clone sign-off run of commit 4d3de09 is given in the
-next table. Command benches report the CPU time of their ngspice runs and child processes;
+The CPU time of each bench in the clean-clone sign-off runs of commits 4d3de09 and 02517fd is
+given in the next table. The two commits run the same benches, and every figure of the two runs
+is the same. Command benches report the CPU time of their ngspice runs and child processes;
 decks report the elapsed time of their single-thread run. Sign-off starts the benches in the
 order of the locked rows, so the loop bench started first at every corner and ran beside the
-others. The whole run took 43.6 minutes (2615 s) on 8 cores with an empty HOME, of which the
-specification checks took 33.1 minutes (1985 s) and the fault checks 9.8 minutes (586 s). The
-benches used 257.7 CPU-minutes, against 315 in the run of 8ec0f67. The DTC's own configuration
-ran beside it, with its range on the flat extraction at three corners (2.65 CPU-minutes), its
-DRC, LVS and extraction, and the layout fault.
+others. The run of 4d3de09 took 43.6 minutes (2615 s) on 8 cores with an empty HOME, of which
+the specification checks took 33.1 minutes (1985 s) and the fault checks 9.8 minutes (586 s).
+The run of 02517fd took 63.9 minutes (3833 s), 47.5 minutes (2848 s) and 15.6 minutes (934 s).
+Each ngspice run took about 45% more CPU time in the later run (the loop bench's settling run at
+tt 903 CPU-s against 617), and pytest 47.8 s against 36.6 s, so the machine ran slower; the
+figure of 350 CPU-minutes is met in the first run and missed in the second (signoff/pending,
+ci_cpu). The DTC's own configuration ran beside each, with its range on the flat extraction at
+three corners, its DRC, LVS and extraction, and the layout fault.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes
+     - CPU minutes, 4d3de09
+     - CPU minutes, 02517fd
    * - loop
      - 3 corners
-     - 142.4 (45 to 49 a corner, 32 to 33 minutes of wall time with four runs side by side)
+     - 142.4 (32 to 33 minutes of wall time with four runs side by side)
+     - 202.9 (46 to 47 minutes of wall time)
    * - model
      - 3 corners
      - 34.5
+     - 52.4
    * - mmd
      - 3 corners
      - 26.5
+     - 44.2
    * - pfdcp
      - 3 corners
      - 19.0
+     - 28.5
    * - dtc
      - 3 corners and 8 samples
-     - 17.6 (the flat extraction at the corners, the merged one in the sweeps)
+     - 17.6
+     - 19.5
    * - logic
      - 53 cases
      - 8.0
+     - 11.4
    * - vco
      - 3 corners
      - 7.6
+     - 9.8
    * - outbuf, reset
      - 24, 1
      - 2.2, under 0.1
+     - 2.4, under 0.1
+   * - all benches
+     -
+     - 257.7
+     - 371.1
+   * - DTC's own configuration
+     - 3 corners
+     - 2.65
+     - 3.54
 
-The same commit took 106 minutes (6346 s) in CI's own run when it landed, against 52 minutes
-(3124 s) for the landing of issue 14, whose run here took 52.8 minutes; CI's machine is not
-described to this project, and one with fewer cores would stretch the loop bench's 142
-CPU-minutes most. The loop bench remains the critical path (signoff/pending, ci_time).
+CI's own run of 4d3de09 took 106 minutes (6346 s) when it landed, against 52 minutes (3124 s)
+for the landing of issue 14, whose run here took 52.8 minutes; CI's machine is not described to
+this project, and a slower one, or one with fewer cores, stretches the loop bench's CPU time
+most. The loop bench remains the critical path (signoff/pending, ci_time).
 
 9. Open items
 -------------

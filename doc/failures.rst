@@ -303,7 +303,7 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    and ff, with the lock point at +6.2, +2.9 and +1.5 ps.
 
 5. Divider and bang-bang flop
-----------------------------
+-----------------------------
 
 5.1 CML latches did not latch
    At the first sizes the three-level CML stack had too little headroom for
@@ -986,8 +986,12 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    took 106 minutes (6346 s) when it landed, against 52 minutes for the
    landing of the DTC, whose run here took 52.8. No log of CI's run is
    kept, so where its time went was not read; a machine with fewer cores
-   would stretch the loop bench's 142 CPU-minutes most. ci_time stays
-   pending.
+   would stretch the loop bench's 142 CPU-minutes most. The clean-clone run
+   of 02517fd here, with the same benches and every figure the same, took
+   63.9 minutes and 371 CPU-minutes: each ngspice run took about 45% more
+   CPU time than in the run before it (the settling run at tt 903 CPU-s
+   against 617), so the machine ran slower, and the run time follows the
+   machine as much as the benches. ci_time and ci_cpu stay pending.
 
 10.2 Loop bench's transistor pre-runs stopped by a wall-clock limit
    With the locked rows now in the order of the longest bench first,

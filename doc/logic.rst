@@ -64,27 +64,27 @@ The logic has the ports in the next table. The skew trim width is the
 parameter ``BB_TRIM_BITS`` (6 by default, to match the flop's trim ports
 t0 to t5). The trim leaves reset at its centre code, 32 for 6 bits.
 
-=========================  =========  =============================================
-Port                       Direction  Description
-=========================  =========  =============================================
-clk_ref                    input      buffered reference, also the APB clock
-clk_div                    input      divider output
-rst_n                      input      asynchronous reset, active low
-bb_early                   input      retimed bang-bang sign, high when the divider
-                                      edge came first
-psel, penable, pwrite      input      APB control
-paddr[4:0], pwdata[31:0]   input      APB address and write data
-prdata[31:0]               output     APB read data
-pready, pslverr            output     always 1 and 0
-dtc_code[8:0]              output     DTC code
-div_p[3:0]                 output     divider modulus minus 16
-band[2:0]                  output     oscillator band, 0 is the fastest
-icp_trim[3:0]              output     pump current, 0.6 to 1.35 times in 0.05 steps
-bb_trim[BB_TRIM_BITS-1:0]  output     flop skew trim
-preset_en, preset_sel[3:0] output     filter preset and its level, 0.25 to 0.75 VDD
-cp_en, vco_en              output     pump and oscillator enables
-locked                     output     sequencer in LOCKED
-=========================  =========  =============================================
+===========================  =========  =============================================
+Port                         Direction  Description
+===========================  =========  =============================================
+clk_ref                      input      buffered reference, also the APB clock
+clk_div                      input      divider output
+rst_n                        input      asynchronous reset, active low
+bb_early                     input      retimed bang-bang sign, high when the divider
+                                        edge came first
+psel, penable, pwrite        input      APB control
+paddr[4:0], pwdata[31:0]     input      APB address and write data
+prdata[31:0]                 output     APB read data
+pready, pslverr              output     always 1 and 0
+dtc_code[8:0]                output     DTC code
+div_p[3:0]                   output     divider modulus minus 16
+band[2:0]                    output     oscillator band, 0 is the fastest
+icp_trim[3:0]                output     pump current, 0.6 to 1.35 times in 0.05 steps
+bb_trim[BB_TRIM_BITS-1:0]    output     flop skew trim
+preset_en, preset_sel[3:0]   output     filter preset and its level, 0.25 to 0.75 VDD
+cp_en, vco_en                output     pump and oscillator enables
+locked                       output     sequencer in LOCKED
+===========================  =========  =============================================
 
 3. Sequencer
 ============

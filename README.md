@@ -56,14 +56,16 @@ runs at the same corner, and the fractional spur is an estimate.
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow violations and slack | | not built | | | |
 
-The clean-clone run is that of commit 4d3de09 on this machine (8 cores, empty HOME). It took
-43.6 minutes (2615 s): sign-off's specification checks took 33.1 minutes (1985 s), with the loop
-bench started first at every corner and running 32 to 33 minutes, and the benches used 257.7
-CPU-minutes, the loop bench 142.4 of them, plus 2.65 in the DTC's own configuration. Every failure
-was on the pending list (SIGNOFF OPEN for the synthesizer, SIGNOFF PASS for the DTC), and the four
-planted faults were caught, three in 9.8 minutes (586 s) of fault checks and the layout fault in
-14 s. CI's own run of the same commit took 106 minutes (6346 s) when it landed (doc/datasheet.rst
-section 8).
+The clean-clone run is that of commit 02517fd on this machine (8 cores, empty HOME), whose every
+figure equals that of the run of 4d3de09. It took 63.9 minutes (3833 s): sign-off's specification
+checks took 47.5 minutes (2848 s), with the loop bench started first at every corner and running
+46 to 47 minutes, and the benches used 371.1 CPU-minutes, the loop bench 202.9 of them, plus 3.5
+in the DTC's own configuration. The run of 4d3de09, with the same benches, took 43.6 minutes and
+257.7 CPU-minutes: every run took about 45% more CPU time in the later run, so the machine was
+slower then (doc/datasheet.rst section 8). Every failure was on the pending list (SIGNOFF OPEN for
+the synthesizer, SIGNOFF PASS for the DTC), and the four planted faults were caught, three in 15.6
+minutes (934 s) of fault checks and the layout fault in 22 s. CI's own run of 4d3de09 took 106
+minutes (6346 s) when it landed.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
