@@ -42,23 +42,37 @@ parameters are listed in the next table.
        monotone cubic
    * - Pump currents
      - DC sweep of up and down currents at trim 8 from 0.2 V to VDD - 0.2 V
-       (``pfdcp.pump_iv``), and every trim code at VDD / 2
+       (``blockruns.pump_iv``), and every trim code at VDD / 2
    * - Lock point and reset pulse
-     - ``pfdcp.lock_point`` at the lock voltage of R = 30.3, and ``pfdcp.reset_width`` over four
-       cycles at that skew
+     - ``blockruns.lock_point`` at the lowest and highest lock voltage of the channel range and
+       midway between them (``blockruns.lock_range``), and ``blockruns.reset_width`` over four
+       cycles at the middle one
    * - DTC table
      - bit weights and a cubic bow fitted to 40 codes (both sides of every carry and every 32nd
        code), measured in one transient with the code changed each reference cycle
    * - Flop threshold and trim
-     - ``pfdcp.flop_threshold`` at trim codes 0 and 63, and the sampling clock delay of all 64
-       codes (``pfdcp.trim_delays``) scaled between the two thresholds (``bbsign.trim_scale``)
+     - ``blockruns.flop_threshold`` at trim codes 0 and 63, and the sampling clock delay of all
+       64 codes (``blockruns.trim_delays``) scaled between the two thresholds
+       (``bbsign.trim_scale``), at the middle lock voltage
    * - Divider delay
      - not measured, taken as zero for every modulus
    * - Flop noise
      - 0.3 ps rms from the jitter budget of the DTC, reference and PFD, not measured
 
 The pump table holds no charge injection or sharing, so the model adds a charge during the
-reset overlap that puts zero net charge at the lock point measured on transistors.
+reset overlap that puts zero net charge at the lock point measured on transistors. The lock point
+follows the control voltage. It is measured at three voltages, taken straight between them and
+held beyond the ends, and each reset overlap takes the pump currents and the lock point at the
+pump node's voltage of that moment. Read on transistors, it falls from +14.4 to +1.3 ps over 0.4
+to 1.3 V at tt, most of it below 0.85 V, so a single lock point read at one band's middle
+crossing (0.69 V at tt, where no channel locks) put the model's static offset 2 to 5 ps off on
+most channels (doc/failures.rst 4.15).
+
+The lock range is found by the logic's band search and gain calibration (``modelsim.calibrate``)
+on the corner's tuning table over R = 29.6 to 31.0 in steps of 0.001. The ends of the range lie
+where the search changes band, which the model bench's 25 channels can miss by up to 50 mV. The
+pump bench runs the same search on its own nine-point tuning table, so it reads the lock point,
+the trim margin and the reference spur at the same two voltages as the model.
 
 2. Logic reference
 ------------------
@@ -278,7 +292,8 @@ each channel now runs the whole calibration and a record of eight residue period
 ``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
 from the same corner parameters and the preset state of the transistor run (band, icp_trim,
 vctrl, gain word in DTC steps per period, bb_trim). The loop bench fits those parameters on its
-own five-point tuning table. Every fit, here and in the model bench, reads the pump's lock point
+own five-point tuning table, and reads the pump's lock point at the lock voltages of its own
+channels (R = 30.3 and 29.7) alone. Every fit, here and in the model bench, reads the pump's lock point
 and the flop's thresholds with the PFD driven as in the chip (the DTC on the reference, the
 divider's output stage on div), in one skew measured at the PFD pins, because other drivers
 moved the lock point by up to 66 ps (doc/failures.rst 4.14, 7.13).

@@ -31,7 +31,7 @@ def settle(name, ratio, start, seed=1):
     if gain * logicref.GAIN_ONE >= logicref.GAIN_MAX:
         return dict(name=name, ratio=ratio, start=start, skipped="start beyond the gain word")
     run = modelsim.Run(corner, ratio, cal["band"], cal["icp_trim"], cal["vctrl"], gain, seed=seed,
-                       start_error=corner.lock_skew)
+                       start_error=corner.lock_skew(cal["vctrl"]))
     while not run.lock.locked:
         run.step()
     run.logic.start(lms=True, skew=True)

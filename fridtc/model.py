@@ -49,14 +49,58 @@ def smooth(points, step=0.005):
     return [float(v) for v in grid], [float(f) for f in freqs], [float(k) for k in slopes]
 
 
-class Corner:
+class Tuning:
+    """Tuning curves and preset levels of one corner, all that the logic's calibration counts on."""
+
+    def __init__(self, tuning, preset_levels, vdd, f_ref=F_REF):
+        try:
+            self.vdd = float(vdd)
+            self.f_ref = float(f_ref)
+            self.tuning = {int(band): sorted((float(v), float(f)) for v, f in points)
+                           for band, points in tuning.items()}
+            self.preset_levels = [float(v) for v in preset_levels]
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"tuning table garbled: {error}") from None
+        if sorted(self.tuning) != list(range(8)):
+            raise ModelError(f"tuning table holds bands {sorted(self.tuning)}, 0 to 7 expected")
+        for band, points in self.tuning.items():
+            for (v0, f0), (v1, f1) in zip(points, points[1:]):
+                if not (v1 > v0 and f1 > f0 and f0 > 0):
+                    raise ModelError(f"band {band} tuning curve does not rise at {v0} V")
+        if not self.preset_levels:
+            raise ModelError("no preset levels")
+        self.lines = {band: smooth(points) for band, points in self.tuning.items()}
+
+    # tuning curve
+    def frequency(self, band, vctrl):
+        """Frequency and slope of one band, linear between points and beyond the ends."""
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(volts, vctrl) - 1
+        if index < 0:
+            index = 0
+        elif index > len(slopes) - 1:
+            index = len(slopes) - 1
+        return freqs[index] + slopes[index] * (vctrl - volts[index]), slopes[index]
+
+    def control_for(self, band, f_target):
+        """Control voltage of one band for a frequency, extrapolated beyond the table."""
+        volts, freqs, slopes = self.lines[band]
+        index = bisect.bisect_right(freqs, f_target) - 1
+        index = min(max(index, 0), len(slopes) - 1)
+        return volts[index] + (f_target - freqs[index]) / slopes[index]
+
+    def preset(self, sel):
+        return self.preset_levels[min(max(sel, 0), len(self.preset_levels) - 1)]
+
+
+class Corner(Tuning):
     """Block parameters of one corner, as fitted from its block runs."""
 
     def __init__(self, data):
         try:
             self.name = str(data["corner"])
-            self.vdd = float(data["vdd"])
-            self.f_ref = float(data.get("f_ref_hz", F_REF))
+            super().__init__(data["tuning_hz"], data["preset"]["levels_v"], data["vdd"],
+                             data.get("f_ref_hz", F_REF))
             lf = data["filter"]
             self.r1, self.c1, self.c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
             self.r3, self.c3 = lf["r3_ohm"], lf["c3_f"]
@@ -64,8 +108,6 @@ class Corner:
             self.load_volts = [float(v) for v in load["vctrl_v"]]
             self.pump_loads = [float(c) for c in load["pump_f"]]
             self.control_loads = [float(c) for c in load["control_f"]]
-            self.tuning = {int(band): sorted((float(v), float(f)) for v, f in points)
-                           for band, points in data["tuning_hz"].items()}
             pump = data["pump"]
             self.pump_v = [float(v) for v in pump["vout_v"]]
             self.pump_up = [float(i) for i in pump["up_a"]]
@@ -73,19 +115,18 @@ class Corner:
             self.up_scale = [float(s) for s in pump["up_scale"]]
             self.down_scale = [float(s) for s in pump["down_scale"]]
             self.reset_pulse = float(pump["reset_pulse_s"])
-            self.lock_skew = float(pump["lock_skew_s"])
+            self.lock_volts = [float(v) for v in pump["lock_vctrl_v"]]
+            self.lock_skews = [float(s) for s in pump["lock_skew_s"]]
             flop = data["flop"]
             self.flop_threshold = float(flop["threshold_s"])
             self.flop_trim = int(flop["threshold_trim"])
             self.trim_delay = [float(d) for d in flop["trim_delay_s"]]
             self.dtc = [float(d) for d in data["dtc_delay_s"]]
             self.divider_delay = float(data["divider"]["delay_s"])
-            self.preset_levels = [float(v) for v in data["preset"]["levels_v"]]
             self.flop_noise = float(data["flop"].get("noise_s", 0.0))
         except (KeyError, TypeError) as error:
             raise ModelError(f"corner parameters incomplete: {error}") from None
         self.check()
-        self.lines = {band: smooth(points) for band, points in self.tuning.items()}
 
     @classmethod
     def load(cls, path):
@@ -116,12 +157,12 @@ class Corner:
             raise ModelError(f"flop trim table holds {len(self.trim_delay)} codes, 32 or 64 expected")
         if len(self.pump_v) < 2 or len(self.pump_v) != len(self.pump_up) != len(self.pump_down):
             raise ModelError("pump table is garbled")
-        if sorted(self.tuning) != list(range(8)):
-            raise ModelError(f"tuning table holds bands {sorted(self.tuning)}, 0 to 7 expected")
-        for band, points in self.tuning.items():
-            for (v0, f0), (v1, f1) in zip(points, points[1:]):
-                if not (v1 > v0 and f1 > f0 and f0 > 0):
-                    raise ModelError(f"band {band} tuning curve does not rise at {v0} V")
+        if not self.lock_volts or len(self.lock_volts) != len(self.lock_skews):
+            raise ModelError("lock point table is garbled")
+        if any(b <= a for a, b in zip(self.lock_volts, self.lock_volts[1:])):
+            raise ModelError("lock point table must rise in control voltage")
+        if not all(math.isfinite(value) for value in self.lock_volts + self.lock_skews):
+            raise ModelError("lock point table holds a value that is not finite")
 
     # filter
     def loads(self, vctrl):
@@ -135,24 +176,6 @@ class Corner:
         pump, control = self.loads(vctrl)
         return Filter(self.r1, self.c1, self.c2, self.r3, self.c3, pump, control)
 
-    # tuning curve
-    def frequency(self, band, vctrl):
-        """Frequency and slope of one band, linear between points and beyond the ends."""
-        volts, freqs, slopes = self.lines[band]
-        index = bisect.bisect_right(volts, vctrl) - 1
-        if index < 0:
-            index = 0
-        elif index > len(slopes) - 1:
-            index = len(slopes) - 1
-        return freqs[index] + slopes[index] * (vctrl - volts[index]), slopes[index]
-
-    def control_for(self, band, f_target):
-        """Control voltage of one band for a frequency, extrapolated beyond the table."""
-        volts, freqs, slopes = self.lines[band]
-        index = bisect.bisect_right(freqs, f_target) - 1
-        index = min(max(index, 0), len(slopes) - 1)
-        return volts[index] + (f_target - freqs[index]) / slopes[index]
-
     def pump(self, vout, trim):
         """Up and down currents (A, both positive) at the pump output voltage."""
         volts = self.pump_v
@@ -162,16 +185,29 @@ class Corner:
         down = self.pump_down[index] + share * (self.pump_down[index + 1] - self.pump_down[index])
         return up * self.up_scale[trim], down * self.down_scale[trim]
 
-    def overlap_current(self, trim):
+    def lock_skew(self, vctrl):
+        """Divider-minus-reference skew of zero net pump charge at a control voltage.
+
+        Straight between the measured voltages and held beyond the ends.
+        """
+        volts, skews = self.lock_volts, self.lock_skews
+        index = bisect.bisect_right(volts, vctrl)
+        if index == 0:
+            return skews[0]
+        if index == len(volts):
+            return skews[-1]
+        v0, v1 = volts[index - 1], volts[index]
+        return skews[index - 1] + (skews[index] - skews[index - 1]) * (vctrl - v0) / (v1 - v0)
+
+    def overlap_current(self, up, down, vout):
         """Extra current during the reset overlap that puts zero net charge at the lock skew.
 
         The pump bench finds the divider-minus-reference skew of zero net charge on
         transistors, which holds charge sharing and injection that the plain current
         table does not, so the difference is carried as charge in the reset pulse.
+        up and down are the pump's currents at its output voltage vout.
         """
-        mid = self.vdd / 2
-        up, down = self.pump(mid, trim)
-        skew = self.lock_skew
+        skew = self.lock_skew(vout)
         charge = down * (self.reset_pulse + max(-skew, 0.0)) - up * (self.reset_pulse + max(skew, 0.0))
         return charge / self.reset_pulse
 
@@ -182,9 +218,6 @@ class Corner:
 
     def lsb(self):
         return (self.dtc[511] - self.dtc[0]) / 511
-
-    def preset(self, sel):
-        return self.preset_levels[min(max(sel, 0), len(self.preset_levels) - 1)]
 
 
 # ---------------------------------------------------------------- filter
@@ -299,12 +332,6 @@ class Plant:
         self.t_ref = 1 / corner.f_ref
         self.half_ref = self.t_ref / 2
         self.thresholds = [corner.threshold(trim) for trim in range(len(corner.trim_delay))]
-
-        # pump overlap
-        # The overlap current is multiplied and divided by the pump scale before the scale is
-        # applied to the whole current, which keeps the rounding of earlier model runs exactly.
-        overlap = [corner.overlap_current(trim) * self.pump_scale for trim in range(16)]
-        self.overlap = [charge / self.pump_scale for charge in overlap]
 
         # filter in modal form
         f = self.filter
@@ -499,10 +526,11 @@ class Plant:
             up_on, down_on = self.up, self.down
             if pumping and (up_on or down_on):
                 row = self.row_in
-                up, down = self.corner.pump(row[0] * m0 + row[1] * m1 + row[2] * m2, icp_trim)
+                node = row[0] * m0 + row[1] * m1 + row[2] * m2
+                up, down = self.corner.pump(node, icp_trim)
                 current = (up if up_on else 0.0) - (down if down_on else 0.0)
                 if up_on and down_on:
-                    current += self.overlap[icp_trim]
+                    current += self.corner.overlap_current(up, down, node)
                 current *= self.pump_scale
             else:
                 current = 0.0
@@ -610,7 +638,7 @@ def synthetic(kvco=100e6, f_mid=3.03e9, icp=200e-6, mismatch=0.0, lsb=1.1e-12, r
             "pump": {"vout_v": [0.2, vdd - 0.2], "up_a": [up, up], "down_a": [down, down],
                      "up_scale": [0.6 + 0.05 * k for k in range(16)],
                      "down_scale": [0.6 + 0.05 * k for k in range(16)],
-                     "reset_pulse_s": reset_pulse, "lock_skew_s": lock_skew},
+                     "reset_pulse_s": reset_pulse, "lock_vctrl_v": [vdd / 2], "lock_skew_s": [lock_skew]},
             "flop": {"threshold_s": threshold, "threshold_trim": 32,
                      "trim_delay_s": [trim_step * k for k in range(64)], "noise_s": noise},
             "dtc_delay_s": [100e-12 + lsb * k for k in range(512)],

@@ -12,15 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import bbsign, corners, dtcmerge, ngspice, tuning
-from fridtc.benches import dtc as dtc_bench
-from fridtc.benches import pfdcp
+from fridtc import bbsign, blockruns, corners, dtcmerge, ngspice, tuning
 
 ROOT = corners.ROOT
 CASES = ROOT / "tests" / "cases"
 F_REF = 100e6
 LOCK_RATIO = 30.3
-TUNING_STEP = "6p"
 PUMP_TRIMS = list(range(16))
 LF_PROBE_HZ = 1e6
 DTC_BOW_POWERS = (2, 3)
@@ -42,27 +39,15 @@ class FitError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- oscillator
-def tuning_table(header, cells, folder, vdd):
-    points = list(np.round(np.linspace(0.3, vdd - 0.3, 9), 4))
-    folder = Path(folder)
-    table = tuning.sweep(pfdcp.include(header, folder, "header.spice"),
-                         pfdcp.include(cells, folder, "bench_cells.spice"),
-                         folder, range(8), points, vdd, step=TUNING_STEP)
-    for band in table:
-        tuning.curve(table, band)
-    return {str(band): [[v, f] for v, f in sorted(points)] for band, points in table.items()}
-
-
 # ---------------------------------------------------------------- pump
 def pump_trim_deck(header, cells, folder, vdd):
     """Up and down currents at vdd / 2 for every trim code, one DC point each."""
     lines = ["* pump trim table",
-             pfdcp.include(header, folder, "header.spice"),
+             blockruns.include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             pfdcp.include(cells, folder, "bench_cells.spice"),
+             blockruns.include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
-             *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
+             *blockruns.bias_lines(vdd, blockruns.PRESET_SEL),
              "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
              *[f"vtrim{bit} t{bit} 0 0" for bit in range(4)],
              "xcp up upb dn dnb pout vpreset 0 vdd t0 t1 t2 t3 ib_cp ib_opa vdd 0 cp",
@@ -82,7 +67,7 @@ def pump_trim_deck(header, cells, folder, vdd):
 def pump_table(header, cells, folder, vdd):
     folder = Path(folder)
     volts = np.round(np.arange(0.2, vdd - 0.2 + 1e-6, 0.05), 4)
-    up, down = pfdcp.pump_iv(header, cells, folder / "sweep", vdd, pfdcp.CODE, volts)
+    up, down = blockruns.pump_iv(header, cells, folder / "sweep", vdd, blockruns.CODE, volts)
     trim_folder = folder / "trim"
     trim_folder.mkdir(parents=True, exist_ok=True)
     found, _ = ngspice.run(pump_trim_deck(header, cells, trim_folder, vdd), trim_folder, "trim")
@@ -94,9 +79,9 @@ def pump_table(header, cells, folder, vdd):
     if np.any(up_trim <= 0) or np.any(down_trim <= 0) or np.any(up <= 0) or np.any(down <= 0):
         raise FitError("a pump current is not positive")
     return {"vout_v": volts.tolist(), "up_a": up.tolist(), "down_a": down.tolist(),
-            "table_trim": pfdcp.CODE,
-            "up_scale": (up_trim / up_trim[pfdcp.CODE]).tolist(),
-            "down_scale": (down_trim / down_trim[pfdcp.CODE]).tolist()}
+            "table_trim": blockruns.CODE,
+            "up_scale": (up_trim / up_trim[blockruns.CODE]).tolist(),
+            "down_scale": (down_trim / down_trim[blockruns.CODE]).tolist()}
 
 
 def lock_band(table):
@@ -105,24 +90,43 @@ def lock_band(table):
                              LOCK_RATIO * F_REF)
 
 
-def pump_lock_point(header, cells, folder, vdd, table, drivers, delay):
-    """Divider-minus-reference skew of zero net pump charge, and the reset pulse width.
+def pump_lock_points(header, cells, folder, vdd, volts, drivers, delay):
+    """Divider-minus-reference skew of zero net pump charge at each control voltage, and the reset pulse.
 
-    drivers and delay come from pfdcp.aligned_drivers, as for the flop table,
-    so the lock point and the flop's thresholds share one skew at the PFD
-    pins (doc/failures.rst 4.14).
+    drivers and delay come from blockruns.aligned_drivers, as for the flop
+    table, so the lock point and the flop's thresholds share one skew at the
+    PFD pins (doc/failures.rst 4.14). The reset pulse is read at the middle
+    voltage alone, because the control voltage hardly moves it.
     """
     folder = Path(folder)
-    band, vlock = lock_band(table)
-    skew, slope, balanced = pfdcp.lock_point(header, cells, folder / "search", vdd, vlock, band,
-                                             drivers=drivers, delay=delay)
-    if not balanced:
-        raise FitError("the pump finds no balance within the searched skews")
-    reset = pfdcp.reset_width(header, cells, folder / "reset", vdd, vlock, skew, RESET_CYCLES,
-                              drivers=drivers, delay=delay)
-    return {"lock_skew_s": float(skew), "reset_pulse_s": float(reset),
-            "charge_slope_a": float(slope), "band": band, "vctrl_v": float(vlock),
-            "pin_delay_s": float(-delay)}
+    skews, slopes = [], []
+    for index, vlock in enumerate(volts):
+        skew, slope, balanced = blockruns.lock_point(header, cells, folder / f"search{index}", vdd, vlock,
+                                                     drivers=drivers, delay=delay)
+        if not balanced:
+            raise FitError(f"the pump finds no balance within the searched skews at {vlock:.3f} V")
+        skews.append(float(skew))
+        slopes.append(float(slope))
+    middle = len(volts) // 2
+    reset = blockruns.reset_width(header, cells, folder / "reset", vdd, volts[middle], skews[middle],
+                                  RESET_CYCLES, drivers=drivers, delay=delay)
+    return {"lock_vctrl_v": [float(v) for v in volts], "lock_skew_s": skews, "reset_pulse_s": float(reset),
+            "charge_slope_a": slopes, "pin_delay_s": float(-delay)}
+
+
+def lock_volts(table, vdd, ratios=None):
+    """Control voltages at which the fit reads the pump's lock point.
+
+    By default the lowest and highest lock voltage of the channel grid and
+    the middle between them; with ratios, the lock voltage of each of those
+    channels on the band nearest its mid-rail point.
+    """
+    if ratios:
+        tuned = {int(b): [tuple(p) for p in v] for b, v in table.items()}
+        volts = {round(tuning.lock_point(tuned, ratio * F_REF)[1], 6) for ratio in ratios}
+        return sorted(volts)
+    (low, _, _), (high, _, _) = blockruns.lock_range(table, vdd)
+    return [low, (low + high) / 2, high]
 
 
 # ---------------------------------------------------------------- DTC
@@ -160,10 +164,10 @@ def dtc_fit(codes, delays):
 
 def dtc_table(header, cells, folder, vdd, codes=None):
     folder = Path(folder)
-    header_path = Path(pfdcp.include(header, folder, "header.spice").split(None, 1)[1])
-    cells_path = Path(pfdcp.include(cells, folder, "bench_cells.spice").split(None, 1)[1])
+    header_path = Path(blockruns.include(header, folder, "header.spice").split(None, 1)[1])
+    cells_path = Path(blockruns.include(cells, folder, "bench_cells.spice").split(None, 1)[1])
     codes = dtc_fit_codes() if codes is None else np.asarray(codes, dtype=int)
-    measured = dtc_bench.delays(header_path, cells_path, folder, codes, vdd)
+    measured = blockruns.delays(header_path, cells_path, folder, codes, vdd)
     if codes.size == 512:
         table, residual = measured, 0.0
     else:
@@ -179,8 +183,8 @@ def dtc_table(header, cells, folder, vdd, codes=None):
 def flop_table(header, cells, folder, vdd, vlock, drivers, delay):
     """Thresholds at both ends of the trim, and the clock delay of every code scaled between them."""
     folder = Path(folder)
-    top = 2 ** pfdcp.trim_bits(cells) - 1
-    low_end, high_end, delays = pfdcp.flop_ends(header, cells, folder, vdd, vlock, top, drivers, delay)
+    top = 2 ** blockruns.trim_bits(cells) - 1
+    low_end, high_end, delays = blockruns.flop_ends(header, cells, folder, vdd, vlock, top, drivers, delay)
     scale = bbsign.trim_scale(high_end - low_end, delays[top] - delays[0])
     shifts = (delays - delays[0]) * scale
     bbsign.trim_steps(list(range(delays.size)), list(shifts))
@@ -247,8 +251,8 @@ def lf_topology(elements):
 
 def filter_deck(header, cells, folder, topology):
     lines = ["* loop filter devices at the corner",
-             pfdcp.include(header, folder, "header.spice"),
-             pfdcp.include(cells, folder, "bench_cells.spice")]
+             blockruns.include(header, folder, "header.spice"),
+             blockruns.include(cells, folder, "bench_cells.spice")]
     measures = []
     for key, (name, nodes, model, rest) in topology.items():
         if key.startswith("r"):
@@ -284,7 +288,6 @@ def filter_values(header, cells, folder):
 
 
 # ---------------------------------------------------------------- filter node loads
-TOP = ROOT / "spice" / "fridtc.spice"
 TOP_WIRES = {"pump": "cw_cp_out", "control": "cw_vctrl"}
 
 
@@ -296,15 +299,15 @@ def load_deck(header, cells, folder, vdd, band, volts):
     point on the band given.
     """
     lines = ["* filter node loads",
-             pfdcp.include(header, folder, "header.spice"),
+             blockruns.include(header, folder, "header.spice"),
              f".include {corners.HD_SPICE}",
-             pfdcp.include(cells, folder, "bench_cells.spice"),
+             blockruns.include(cells, folder, "bench_cells.spice"),
              f"vvdd vdd 0 {vdd}",
-             *pfdcp.bias_lines(vdd, pfdcp.PRESET_SEL),
+             *blockruns.bias_lines(vdd, blockruns.PRESET_SEL),
              "",
              "* pump enabled, both sources steered into dump",
              "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
-             *[f"vtrim{bit} t{bit} 0 {vdd * ((pfdcp.CODE >> bit) & 1)}" for bit in range(4)],
+             *[f"vtrim{bit} t{bit} 0 {vdd * ((blockruns.CODE >> bit) & 1)}" for bit in range(4)],
              "xcp up upb dn dnb pnode vpreset 0 vdd t0 t1 t2 t3 ib_cp ib_opa vdd 0 cp",
              f"vpump pnode 0 dc {volts[0]} ac 1",
              "",
@@ -321,17 +324,6 @@ def load_deck(header, cells, folder, vdd, band, volts):
                   f"print pump{index}", f"print control{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def top_wire(name):
-    """Capacitance of one wire load of the analog top, from its netlist line."""
-    for line in TOP.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if len(words) == 4 and words[0].lower() == name:
-            value = words[3].lower()
-            units = {"f": 1e-15, "p": 1e-12}
-            return float(value[:-1]) * units[value[-1]] if value[-1] in units else float(value)
-    raise FitError(f"no wire load {name} in the analog top")
 
 
 def node_loads(header, cells, folder, vdd, band, volts):
@@ -365,18 +357,20 @@ def filter_loads(header, cells, folder, vdd, table):
     volts = sorted(v for v, _ in table[str(band)])
     cell = node_loads(header, cells, folder, vdd, band, volts)
     return {"vctrl_v": volts, "band": band,
-            "pump_f": [value + top_wire(TOP_WIRES["pump"]) for value in cell["pump"]],
-            "control_f": [value + top_wire(TOP_WIRES["control"]) for value in cell["control"]]}
+            "pump_f": [value + blockruns.top_wire(TOP_WIRES["pump"]) for value in cell["pump"]],
+            "control_f": [value + blockruns.top_wire(TOP_WIRES["control"]) for value in cell["control"]]}
 
 
 # ---------------------------------------------------------------- all blocks
-def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
+def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None, lock_ratios=None):
     """Every block run of one corner, as the parameter dictionary of the model.
 
     A tuning table or flop entry given by the caller stands in for its block
     runs: the loop bench passes its own tuning table, and runs with the LMS and
     skew loops off read no flop decision (IDLE_FLOP). The pump's lock point
-    and the flop's thresholds are read with the PFD driven as in the chip.
+    is read at the ends and the middle of the channel grid's lock voltages,
+    or with lock_ratios at those channels' voltages alone. It and the flop's
+    thresholds are read with the PFD driven as in the chip.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -388,24 +382,28 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
     spent.mark = began
 
     # The DTC table and the pump table need nothing else, so they run beside
-    # the tuning runs. The pump's lock point and the flop runs both need only
-    # the lock voltage of the tuning table, so they run beside each other.
+    # the tuning runs. The pump's lock points and the flop runs both need only
+    # the lock voltages of the tuning table, so they run beside each other.
     # The log gives the wall seconds of each step of the chain: tuning, the
-    # flop, then what is left of the lock point.
+    # flop, then what is left of the lock points.
     with ThreadPoolExecutor(3) as pool:
         dtc = pool.submit(dtc_table, header, cells, folder / "dtc", vdd)
         pumping = pool.submit(pump_table, header, cells, folder / "pump", vdd)
         filter_part = filter_values(header, cells, folder / "filter")
         spent("filter")
         if table is None:
-            table = tuning_table(header, cells, folder / "tuning", vdd)
+            table = blockruns.tuning_table(header, cells, folder / "tuning", vdd)
             spent("tuning")
-        drivers, delay = pfdcp.aligned_drivers(header, cells, folder / "pins", vdd, lock_band(table)[1])
-        locking = pool.submit(pump_lock_point, header, cells, folder / "lock", vdd, table, drivers, delay)
+        volts = lock_volts(table, vdd, lock_ratios)
+        centre = volts[len(volts) // 2]
+        for index, vlock in enumerate(volts):
+            log(f"fit_lock_vctrl{index}_v = {vlock:.4f}")
+        drivers, delay = blockruns.aligned_drivers(header, cells, folder / "pins", vdd, centre)
+        locking = pool.submit(pump_lock_points, header, cells, folder / "lock", vdd, volts, drivers, delay)
         filter_part["load"] = filter_loads(header, cells, folder / "loads", vdd, table)
         spent("loads")
         if flop is None:
-            flop = flop_table(header, cells, folder / "flop", vdd, lock_band(table)[1], drivers, delay)
+            flop = flop_table(header, cells, folder / "flop", vdd, centre, drivers, delay)
             spent("flop")
         pump = pumping.result()
         pump.update(locking.result())
@@ -417,7 +415,7 @@ def fit(corner, vdd, header, cells, folder, log=print, table=None, flop=None):
             "filter": filter_part, "tuning_hz": table, "pump": pump, "flop": flop,
             "dtc_delay_s": delays,
             "divider": {"delay_s": DIVIDER_DELAY, "measured": False},
-            "preset": {"levels_v": [(5 + sel) / 20 * vdd for sel in range(16)]}}
+            "preset": {"levels_v": blockruns.preset_levels(vdd)}}
 
 
 def environment(corner, folder):
@@ -462,7 +460,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, ngspice.SimulationError, pfdcp.BenchError, dtc_bench.BenchError,
-            bbsign.MeasureError, ValueError, OSError) as error:
+    except (FitError, ngspice.SimulationError, blockruns.RunError, bbsign.MeasureError, ValueError,
+            OSError) as error:
         print(f"modelfit failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,11 +10,12 @@ from scipy import optimize
 from fridtc import lockmeas, logicref, spur
 from fridtc.model import F_REF, ModelError, Plant
 
-PFD_DELAY     = 0.5          # sampling of the PFD, as a delay in reference periods
-F_LOW, F_HIGH = 1e4, 5e7
-SLOWEST_WRAP  = 2 ** 16      # residue period of the spur channel nearest an integer, cycles
-LIMIT_WRAPS   = 40           # CALIBRATE limit in the channel's own wraps, beyond 10 of the slowest
-RECORD_WRAPS  = 2 * spur.MIN_PERIODS
+PFD_DELAY      = 0.5          # sampling of the PFD, as a delay in reference periods
+F_LOW, F_HIGH  = 1e4, 5e7
+SLOWEST_WRAP   = 2 ** 16      # residue period of the spur channel nearest an integer, cycles
+LIMIT_WRAPS    = 40           # CALIBRATE limit in the channel's own wraps, beyond 10 of the slowest
+RECORD_WRAPS   = 2 * spur.MIN_PERIODS
+LOCK_GRID_STEP = 0.001        # ratio step of the lock range's channels
 
 
 # ---------------------------------------------------------------- closed-form loop
@@ -104,6 +105,25 @@ def channel_grid(corner, count=15, across=11, seed=1):
     f_high = corner.frequency(centre, corner.vdd - 0.4)[0] / corner.f_ref
     channels += [r for r in np.linspace(f_low, f_high, across) if 29.6 <= r <= 31.0]
     return sorted(set(round(float(r), 6) for r in channels))
+
+
+def lock_range(tuning, step=LOCK_GRID_STEP, seed=1):
+    """Lowest and highest lock voltage over the channel range, each as (vctrl, band, ratio).
+
+    tuning may be a whole corner or its Tuning alone. The channels lie step
+    apart from 29.6 to 31.0, fine enough to find the band changes where the
+    ends lie. Channels whose band search or pump trim fails have no lock
+    voltage and are left out.
+    """
+    locked = []
+    for ratio in np.arange(29.6, 31.0 + step / 2, step):
+        ratio = round(float(ratio), 6)
+        cal = calibrate(tuning, ratio, seed)
+        if not (cal["band_fail"] or cal["trim_fail"]):
+            locked.append((cal["vctrl"], cal["band"], ratio))
+    if not locked:
+        raise ModelError("no channel of the grid calibrates")
+    return min(locked), max(locked)
 
 
 def loop_figures(corner, channels, seed=1):
@@ -217,7 +237,7 @@ def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles
     divider edge after step_at."""
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
               preset.get("bb_trim"),
-              start_error=corner.lock_skew if start_error is None else start_error)
+              start_error=corner.lock_skew(preset["vctrl"]) if start_error is None else start_error)
     start = run.plant.next_raw
     stepped = False
     while len(run.lo) < cycles + 1:
@@ -339,7 +359,7 @@ def spur_run(corner, ratio, offset, seed=1, mu=logicref.MU_RESET, dtc_scale=1.0)
                 gain=run.logic.gain / logicref.GAIN_ONE, start_gain=start_gain, locked_gain=locked_gain,
                 bb_trim=run.logic.bb_trim, acquired_at=acquired - released, locked_at=locked - released,
                 cycles=len(run.lo) - released, preset_release=cal["preset_release"],
-                mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew,
+                mean_error=float(np.mean(errors)), lock_skew=corner.lock_skew(cal["vctrl"]),
                 threshold=corner.threshold(run.logic.bb_trim))
 
 

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from fridtc import logicref, model, modelfit, modelsim
+from fridtc import blockruns, logicref, model, modelfit, modelsim
 from fridtc.model import Corner, Filter, ModelError, Plant
 
 R1, C1, C2, R3, C3 = 9.8e3, 81e-12, 2.8e-12, 5.7e3, 1.4e-12
@@ -241,6 +241,64 @@ def test_pump_mismatch_gives_the_static_offset_of_the_reset_overlap():
     assert expected < 0
 
 
+def follow(low_skew, high_skew):
+    data = model.synthetic()
+    data["pump"].update(lock_vctrl_v=[0.65, 1.15], lock_skew_s=[low_skew, high_skew])
+    return Corner(data)
+
+
+def test_lock_point_follows_the_control_voltage_and_holds_at_the_ends():
+    c = follow(8e-12, 2e-12)
+    assert c.lock_skew(0.65) == pytest.approx(8e-12)
+    assert c.lock_skew(0.9) == pytest.approx(5e-12)
+    assert c.lock_skew(1.15) == pytest.approx(2e-12)
+    assert c.lock_skew(0.3) == pytest.approx(8e-12)
+    assert c.lock_skew(1.6) == pytest.approx(2e-12)
+    assert follow(2e-12, 8e-12).lock_skew(0.7) == pytest.approx(2.6e-12)
+
+
+@pytest.mark.parametrize("skews", [(8e-12, 2e-12), (2e-12, 8e-12)])
+def test_static_offset_is_the_lock_point_at_the_lock_voltage(skews):
+    c = follow(*skews)
+    for ratio, want in ((30.05, skews[0]), (30.55, skews[1])):
+        vctrl = c.control_for(3, ratio * c.f_ref)
+        run = modelsim.Run(c, ratio, 3, 8, vctrl, modelsim.table_gain(c, ratio), start_error=want)
+        run.cycles(3000)
+        assert modelsim.end_offset(run.errors()) == pytest.approx(want, abs=0.3e-12)
+
+
+def test_lock_point_table_garbled_fails():
+    for volts, skews in (([0.65, 1.15], [1e-12]), ([1.15, 0.65], [1e-12, 2e-12]), ([], []),
+                         ([0.65, 1.15], [1e-12, float("nan")])):
+        data = model.synthetic()
+        data["pump"].update(lock_vctrl_v=volts, lock_skew_s=skews)
+        with pytest.raises(ModelError):
+            Corner(data)
+    data = model.synthetic()
+    data["pump"]["lock_skew_s"] = 3e-12
+    with pytest.raises(ModelError):
+        Corner(data)
+
+
+def test_lock_range_holds_every_channel_of_the_grid():
+    c = corner()
+    (low, low_band, low_ratio), (high, high_band, high_ratio) = modelsim.lock_range(c, step=0.01)
+    assert low < high
+    volts = [modelsim.calibrate(c, ratio)["vctrl"] for ratio in np.arange(29.6, 31.005, 0.01)]
+    assert low == pytest.approx(min(volts)) and high == pytest.approx(max(volts))
+    assert modelsim.calibrate(c, low_ratio)["band"] == low_band
+    assert modelsim.calibrate(c, high_ratio)["vctrl"] == pytest.approx(high)
+    tuning = model.Tuning(model.synthetic()["tuning_hz"], [c.preset(sel) for sel in range(16)], c.vdd)
+    assert modelsim.lock_range(tuning, step=0.01) == ((low, low_band, low_ratio), (high, high_band, high_ratio))
+
+
+def test_tuning_without_every_band_fails():
+    table = model.synthetic()["tuning_hz"]
+    del table["7"]
+    with pytest.raises(ModelError):
+        model.Tuning(table, [0.9], 1.8)
+
+
 def test_skew_loop_centres_a_flop_off_the_lock_point():
     c = corner(threshold=4e-12)
     run = modelsim.Run(c, 30.3, 3, 8, 0.9, modelsim.table_gain(c, 30.3), start_error=0.0)
@@ -326,10 +384,10 @@ xc3  out  vss      sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35
 
 
 def test_top_wire_loads_read_from_the_analog_top():
-    assert modelfit.top_wire("cw_vctrl") == pytest.approx(10e-15)
-    assert modelfit.top_wire("cw_cp_out") == pytest.approx(5e-15)
-    with pytest.raises(modelfit.FitError):
-        modelfit.top_wire("cw_nokit")
+    assert blockruns.top_wire("cw_vctrl") == pytest.approx(10e-15)
+    assert blockruns.top_wire("cw_cp_out") == pytest.approx(5e-15)
+    with pytest.raises(blockruns.RunError):
+        blockruns.top_wire("cw_nokit")
 
 
 def test_load_deck_probes_both_filter_ports_at_every_voltage(tmp_path):

@@ -4,6 +4,7 @@
 import numpy
 import pytest
 
+from fridtc import blockruns
 from fridtc.benches import pfdcp
 from fridtc.corners import ROOT
 from fridtc.lockmeas import MeasurementError
@@ -15,12 +16,12 @@ STEP   = 0.5e-12
 
 def pulses(width, height, cycles=CYCLES, delay=0.0):
     """Trapezoid pulses of one width (at half height) on every reference edge."""
-    stop = pfdcp.FIRST_EDGE + cycles * pfdcp.PERIOD
+    stop = blockruns.FIRST_EDGE + cycles * blockruns.PERIOD
     time = numpy.arange(0, stop + STEP / 2, STEP)
-    phase = (time - pfdcp.FIRST_EDGE - delay) % pfdcp.PERIOD
+    phase = (time - blockruns.FIRST_EDGE - delay) % blockruns.PERIOD
     rise = numpy.clip((phase + RAMP / 2) / RAMP, 0, 1)
     fall = numpy.clip((width + RAMP / 2 - phase) / RAMP, 0, 1)
-    shape = numpy.where(time >= pfdcp.FIRST_EDGE + delay - RAMP, numpy.minimum(rise, fall), 0.0)
+    shape = numpy.where(time >= blockruns.FIRST_EDGE + delay - RAMP, numpy.minimum(rise, fall), 0.0)
     return time, height * shape, stop
 
 
@@ -32,121 +33,121 @@ def trace(width, current, cycles=CYCLES):
 
 # ---------------------------------------------------------------- charge per cycle
 def test_charge_known_answer():
-    assert pfdcp.charge_per_cycle(trace(100e-12, 200e-6), 8) == pytest.approx(20e-15, rel=1e-3)
+    assert blockruns.charge_per_cycle(trace(100e-12, 200e-6), 8) == pytest.approx(20e-15, rel=1e-3)
 
 
 def test_charge_factor_of_two_and_sign():
-    single = pfdcp.charge_per_cycle(trace(100e-12, 200e-6), 8)
-    assert pfdcp.charge_per_cycle(trace(200e-12, 200e-6), 8) == pytest.approx(2 * single, rel=1e-3)
-    assert pfdcp.charge_per_cycle(trace(100e-12, -200e-6), 8) == pytest.approx(-single, rel=1e-3)
+    single = blockruns.charge_per_cycle(trace(100e-12, 200e-6), 8)
+    assert blockruns.charge_per_cycle(trace(200e-12, 200e-6), 8) == pytest.approx(2 * single, rel=1e-3)
+    assert blockruns.charge_per_cycle(trace(100e-12, -200e-6), 8) == pytest.approx(-single, rel=1e-3)
 
 
 def test_charge_garbled_raises():
     bad = trace(100e-12, 200e-6)
     bad["charge"][len(bad["charge"]) // 2] = numpy.nan
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.charge_per_cycle(bad, 8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.charge_per_cycle(bad, 8)
 
     short = trace(100e-12, 200e-6)
     short["charge"] = short["charge"][:-10]
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.charge_per_cycle(short, 8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.charge_per_cycle(short, 8)
 
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.charge_per_cycle(trace(100e-12, 200e-6, cycles=4), 8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.charge_per_cycle(trace(100e-12, 200e-6, cycles=4), 8)
 
     with pytest.raises(KeyError):
-        pfdcp.charge_per_cycle({"time": short["time"], "stop": short["stop"]}, 8)
+        blockruns.charge_per_cycle({"time": short["time"], "stop": short["stop"]}, 8)
 
 
 # ---------------------------------------------------------------- pulse widths
 def test_widths_known_answer():
-    widths = pfdcp.pulse_widths(trace(300e-12, 200e-6), "up", 0.9, 8)
+    widths = blockruns.pulse_widths(trace(300e-12, 200e-6), "up", 0.9, 8)
     assert widths.size == 8
     assert widths == pytest.approx(numpy.full(8, 300e-12), abs=0.5e-12)
 
 
 def test_widths_factor_of_two():
-    short = pfdcp.pulse_widths(trace(300e-12, 200e-6), "dn", 0.9, 8).mean()
-    long = pfdcp.pulse_widths(trace(600e-12, 200e-6), "dn", 0.9, 8).mean()
+    short = blockruns.pulse_widths(trace(300e-12, 200e-6), "dn", 0.9, 8).mean()
+    long = blockruns.pulse_widths(trace(600e-12, 200e-6), "dn", 0.9, 8).mean()
     assert long / short == pytest.approx(2, rel=1e-3)
 
 
 def test_widths_inverted_pulse_measures_high_time():
     data = trace(300e-12, 200e-6)
     data["up"] = 1.8 - data["up"]
-    width = pfdcp.pulse_widths(data, "up", 0.9, 8).mean()
-    assert width == pytest.approx(pfdcp.PERIOD - 300e-12, abs=0.5e-12)
+    width = blockruns.pulse_widths(data, "up", 0.9, 8).mean()
+    assert width == pytest.approx(blockruns.PERIOD - 300e-12, abs=0.5e-12)
 
 
 def test_widths_garbled_raises():
     flat = trace(300e-12, 200e-6)
     flat["up"] = numpy.zeros_like(flat["up"])
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.pulse_widths(flat, "up", 0.9, 8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.pulse_widths(flat, "up", 0.9, 8)
 
     broken = trace(300e-12, 200e-6)
     broken["up"][100] = numpy.nan
     with pytest.raises(MeasurementError):
-        pfdcp.pulse_widths(broken, "up", 0.9, 8)
+        blockruns.pulse_widths(broken, "up", 0.9, 8)
 
 
 # ---------------------------------------------------------------- trim bits
 def test_bits_order():
-    assert pfdcp.bits(8, 4, 1.8) == [0.0, 0.0, 0.0, 1.8]
-    assert pfdcp.bits(1, 4, 1.8) == [1.8, 0.0, 0.0, 0.0]
-    assert pfdcp.bits(5, 3, 1.0) == [1.0, 0.0, 1.0]
+    assert blockruns.bits(8, 4, 1.8) == [0.0, 0.0, 0.0, 1.8]
+    assert blockruns.bits(1, 4, 1.8) == [1.8, 0.0, 0.0, 0.0]
+    assert blockruns.bits(5, 3, 1.0) == [1.0, 0.0, 1.0]
 
 
 # ---------------------------------------------------------------- flop decisions
 def flop_trace(levels, vdd=1.8):
     """Flop output holding each level from mid-cycle to the next mid-cycle."""
-    time = numpy.arange(0, pfdcp.FIRST_EDGE + len(levels) * pfdcp.PERIOD, 10e-12)
-    cycle = numpy.floor((time - pfdcp.FIRST_EDGE - pfdcp.PERIOD / 2) / pfdcp.PERIOD).astype(int)
+    time = numpy.arange(0, blockruns.FIRST_EDGE + len(levels) * blockruns.PERIOD, 10e-12)
+    cycle = numpy.floor((time - blockruns.FIRST_EDGE - blockruns.PERIOD / 2) / blockruns.PERIOD).astype(int)
     early = numpy.where(cycle >= 0, numpy.asarray(levels)[numpy.clip(cycle, 0, len(levels) - 1)], 0)
     return {"time": time, "early": early * vdd}
 
 
 def test_decisions_known_answer():
     levels = [1, 1, 0, 1, 0, 0]
-    assert pfdcp.decisions(flop_trace(levels), len(levels), 1.8) == levels
-    assert pfdcp.decisions(flop_trace(levels[::-1]), len(levels), 1.8) == levels[::-1]
+    assert blockruns.decisions(flop_trace(levels), len(levels), 1.8) == levels
+    assert blockruns.decisions(flop_trace(levels[::-1]), len(levels), 1.8) == levels[::-1]
 
 
 def test_decisions_at_another_period():
     levels = [0, 1, 1, 0]
     data = flop_trace(levels)
-    data["time"] = pfdcp.FIRST_EDGE + (data["time"] - pfdcp.FIRST_EDGE) / 2
-    assert pfdcp.decisions(data, len(levels), 1.8, pfdcp.PERIOD / 2) == levels
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.decisions(data, len(levels), 1.8)
+    data["time"] = blockruns.FIRST_EDGE + (data["time"] - blockruns.FIRST_EDGE) / 2
+    assert blockruns.decisions(data, len(levels), 1.8, blockruns.PERIOD / 2) == levels
+    with pytest.raises(blockruns.RunError):
+        blockruns.decisions(data, len(levels), 1.8)
 
 
 def test_decisions_garbled_raises():
     data = flop_trace([1, 0, 1])
     data["early"] = data["early"] * 0 + 0.9
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.decisions(data, 3, 1.8)
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.decisions(flop_trace([1, 0, 1]), 5, 1.8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.decisions(data, 3, 1.8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.decisions(flop_trace([1, 0, 1]), 5, 1.8)
     broken = flop_trace([1, 0, 1])
     broken["early"][5] = numpy.nan
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.decisions(broken, 3, 1.8)
+    with pytest.raises(blockruns.RunError):
+        blockruns.decisions(broken, 3, 1.8)
 
 
 # ---------------------------------------------------------------- flip refinement
 def test_finer_skews_known_answer():
-    assert pfdcp.finer_skews(-12.0, -6.0, 1.5) == pytest.approx([-10.5e-12, -9e-12, -7.5e-12])
-    assert pfdcp.finer_skews(3.0, 4.5, 0.25) == pytest.approx([3.25e-12, 3.5e-12, 3.75e-12, 4e-12, 4.25e-12])
-    assert pfdcp.finer_skews(3.0, 3.25, 0.25) == []
+    assert blockruns.finer_skews(-12.0, -6.0, 1.5) == pytest.approx([-10.5e-12, -9e-12, -7.5e-12])
+    assert blockruns.finer_skews(3.0, 4.5, 0.25) == pytest.approx([3.25e-12, 3.5e-12, 3.75e-12, 4e-12, 4.25e-12])
+    assert blockruns.finer_skews(3.0, 3.25, 0.25) == []
 
 
 def test_finer_skews_rejects_bad_region():
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.finer_skews(-6.0, -12.0, 1.5)
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.finer_skews(-12.0, -6.0, 0.0)
+    with pytest.raises(blockruns.RunError):
+        blockruns.finer_skews(-6.0, -12.0, 1.5)
+    with pytest.raises(blockruns.RunError):
+        blockruns.finer_skews(-12.0, -6.0, 0.0)
 
 
 # ---------------------------------------------------------------- lock point search
@@ -155,9 +156,9 @@ BBPD = ".subckt bbpd ref div early t0 t1 t2 t3 t4 t5 vdd vss\n.ends\n"
 
 def search(monkeypatch, pump):
     """lock_point on a stand-in pump whose net charge a cycle is pump(skew)."""
-    monkeypatch.setattr(pfdcp, "lock_run", lambda *args, **kwargs: {"skew": args[4]})
-    monkeypatch.setattr(pfdcp, "charge_per_cycle", lambda trace, cycles: pump(trace["skew"]))
-    return pfdcp.lock_point("header", BBPD, "unused", 1.8, 0.9)
+    monkeypatch.setattr(blockruns, "lock_run", lambda *args, **kwargs: {"skew": args[4]})
+    monkeypatch.setattr(blockruns, "charge_per_cycle", lambda trace, cycles: pump(trace["skew"]))
+    return blockruns.lock_point("header", BBPD, "unused", 1.8, 0.9)
 
 
 def test_lock_point_finds_a_balanced_pump(monkeypatch):
@@ -173,7 +174,7 @@ def test_lock_point_finds_a_balanced_pump(monkeypatch):
 def test_lock_point_keeps_the_least_charge_of_a_dead_pump(monkeypatch):
     skew, _, balanced = search(monkeypatch, lambda skew: -150e-15 + 1e-6 * skew)
     assert not balanced
-    assert skew == pytest.approx(pfdcp.SEARCH_SPAN)
+    assert skew == pytest.approx(blockruns.SEARCH_SPAN)
 
     skew, _, balanced = search(monkeypatch, lambda skew: 100e-15 - 50e-6 * skew)
     assert not balanced
@@ -182,38 +183,38 @@ def test_lock_point_keeps_the_least_charge_of_a_dead_pump(monkeypatch):
 
 def test_lock_point_passes_a_failed_run_on(monkeypatch):
     def failed(*args, **kwargs):
-        raise pfdcp.BenchError("run ended early")
-    monkeypatch.setattr(pfdcp, "lock_run", failed)
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.lock_point("header", BBPD, "unused", 1.8, 0.9)
+        raise blockruns.RunError("run ended early")
+    monkeypatch.setattr(blockruns, "lock_run", failed)
+    with pytest.raises(blockruns.RunError):
+        blockruns.lock_point("header", BBPD, "unused", 1.8, 0.9)
 
 
 # ---------------------------------------------------------------- divider source
 def test_divider_source_edges_follow_the_skews():
     skews = [0.0, 3e-12, -6e-12]
-    line = pfdcp.divider_source(1.8, skews)
+    line = blockruns.divider_source(1.8, skews)
     values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     rises = times[1::4][:3]
-    assert rises - pfdcp.FIRST_EDGE - numpy.arange(3) * pfdcp.PERIOD == pytest.approx(skews, abs=1e-16)
+    assert rises - blockruns.FIRST_EDGE - numpy.arange(3) * blockruns.PERIOD == pytest.approx(skews, abs=1e-16)
     assert numpy.all(numpy.diff(times) > 0)
     assert levels.max() == 1.8
 
 
 def test_lock_deck_takes_its_drivers_and_a_divider_delay(tmp_path):
     drivers = ["xmine refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4", "rdiv divs div 10"]
-    other, _ = pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
+    other, _ = blockruns.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32,
                                drivers=drivers, delay=50e-12)
     assert all(line in other for line in drivers)
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
-    assert pfdcp.divider_source(1.8, 50e-12) in other
+    with pytest.raises(blockruns.RunError):
+        blockruns.lock_deck("* h\n", BBPD, tmp_path, 1.8, 0.0, 2, 0.9, 0, False, 32)
+    assert blockruns.divider_source(1.8, 50e-12) in other
     assert "wrdata pins.txt v(ref) v(div)" in other
 
 
 def test_divider_source_single_skew_is_a_pulse():
-    line = pfdcp.divider_source(1.8, 2e-12)
-    assert "pulse(" in line and f"{pfdcp.FIRST_EDGE + 2e-12:.6e}" in line
+    line = blockruns.divider_source(1.8, 2e-12)
+    assert "pulse(" in line and f"{blockruns.FIRST_EDGE + 2e-12:.6e}" in line
 
 
 # ---------------------------------------------------------------- enable mismatch
@@ -223,23 +224,47 @@ def test_mismatch_known_answer_and_sign():
 
 
 def test_mismatch_rejects_bad_currents():
-    with pytest.raises(pfdcp.BenchError):
+    with pytest.raises(blockruns.RunError):
         pfdcp.mismatch_pct(float("nan"), 200e-6)
-    with pytest.raises(pfdcp.BenchError):
+    with pytest.raises(blockruns.RunError):
         pfdcp.mismatch_pct(0.0, 0.0)
 
 
 # ---------------------------------------------------------------- trim inputs
 def test_trim_bits_from_the_subcircuit():
     text = ".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n.subckt bbpd ref_d div early t0 t1 t2 vdd vss\n.ends\n"
-    assert pfdcp.trim_bits(text) == 3
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.trim_bits(".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n")
+    assert blockruns.trim_bits(text) == 3
+    with pytest.raises(blockruns.RunError):
+        blockruns.trim_bits(".subckt pfd ref div up upb dn dnb vdd vss\n.ends\n")
 
+
+
+def lock(vctrl, spur, margin, skew):
+    return {"vctrl": vctrl, "spur": spur, "margin": margin, "lock": skew}
+
+
+def test_worst_end_in_both_orders():
+    low, high = lock(0.76, -95.0, 6.5, 5e-12), lock(1.24, -92.0, 8.1, 1.5e-12)
+    for locks in ([low, high], [high, low]):
+        figures = pfdcp.worst(locks)
+        assert figures["ref_spur_est_dbc"] == -92.0
+        assert figures["bb_trim_margin_ps"] == 6.5
+        assert figures["lock_skew_ps"] == pytest.approx(5.0)
+        assert figures["vlock_worst_v"] == 0.76
+
+
+def test_worst_end_refuses_missing_or_garbled_runs():
+    with pytest.raises(blockruns.RunError):
+        pfdcp.worst([])
+    with pytest.raises(blockruns.RunError):
+        pfdcp.worst([lock(0.76, float("nan"), 6.5, 5e-12), lock(1.24, -92.0, 8.1, 1.5e-12)])
+    with pytest.raises(KeyError):
+        pfdcp.worst([{"vctrl": 0.76, "spur": -95.0}])
 
 
 def test_spur_left_out_without_a_lock_point():
-    figures = {"ref_spur_est_dbc": -97.7, "lock_residual_fc": -158.0, "lock_balanced": 0}
+    figures = {"ref_spur_est_dbc": -97.7, "ref_spur_low_dbc": -97.7, "lock_residual_fc": -158.0,
+               "lock_balanced": 0}
     assert pfdcp.in_lock(figures, True) == figures
     assert pfdcp.in_lock(figures, False) == {"lock_residual_fc": -158.0, "lock_balanced": 0}
     assert "ref_spur_est_dbc" in figures
@@ -250,7 +275,7 @@ CML2CMOS = (ROOT / "spice" / "cml2cmos.spice").read_text()
 
 
 def test_chip_drivers_give_the_pump_bench_the_chips_edges():
-    lines = pfdcp.chip_drivers(CML2CMOS)
+    lines = blockruns.chip_drivers(CML2CMOS)
     names = [line.split()[0] for line in lines]
     assert "xdtc" in names and "xmo1" in names and "xbdiv" in names
     assert "xdtc refi ref " + "0 " * 9 + "vdd 0 dtc" in lines
@@ -260,12 +285,12 @@ def test_chip_drivers_give_the_pump_bench_the_chips_edges():
 
 
 def test_output_stage_is_the_dividers_own_with_its_input_renamed():
-    lines = pfdcp.output_stage(CML2CMOS, "fitted_div")
-    assert [line.split()[0] for line in lines] == list(pfdcp.OUTPUT_STAGE)
+    lines = blockruns.output_stage(CML2CMOS, "fitted_div")
+    assert [line.split()[0] for line in lines] == list(blockruns.OUTPUT_STAGE)
     assert lines[0].split()[:3] == ["xmm1", "mibe", "fitted_div"]
     assert lines[4].split()[:3] == ["xmo1", "out", "mibe"]
     assert not any(" mo1 " in f" {line} " for line in lines)
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.output_stage(CML2CMOS.replace("xmo2", "xmo9"), "fitted_div")
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"), "fitted_div")
+    with pytest.raises(blockruns.RunError):
+        blockruns.output_stage(CML2CMOS.replace("xmo2", "xmo9"), "fitted_div")
+    with pytest.raises(blockruns.RunError):
+        blockruns.output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"), "fitted_div")

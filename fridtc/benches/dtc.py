@@ -7,119 +7,21 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import corners, dtcmerge, inl, ngspice
+from fridtc import dtcmerge, inl, ngspice
+from fridtc.blockruns import DTC_BITS, bench_core, delays, sweep_deck
+from fridtc.blockruns import RunError as BenchError
 from fridtc.lockmeas import MeasurementError, crossings
 
-PERIOD      = 10e-9
-FIRST_EDGE  = 2e-9
-CODE_DELAY  = 0.5e-9          # code moves this long after each reference edge, as in the loop
-EDGE        = 100e-12
-STEP        = 50e-12
-CHECK_STEP  = 10e-12        # the 50 ps step scatters edges by 0.1 ps, as large as the check
+CHECK_STEP  = 10e-12          # the 50 ps step scatters edges by 0.1 ps, as large as the check
 SLOWEST_LO  = 338e-12
-BITS        = 9
 CHECK_CODES = np.array([0, 255, 256, 511])   # flat against merged: ends and major carry
 MERGE_LIMIT = 0.1e-12         # at tt
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------- stimulus
-def code_sources(codes, vdd):
-    """PWL sources for c0..c8 that load code k while the edge before k is high."""
-    codes = np.asarray(codes, dtype=int)
-    lines = []
-    for bit in range(BITS):
-        levels = (codes >> bit) & 1
-        points = [(0.0, levels[0] * vdd)]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                start = FIRST_EDGE + (index - 1) * PERIOD + CODE_DELAY
-                points.append((start, levels[index - 1] * vdd))
-                points.append((start + EDGE, levels[index] * vdd))
-        text = " ".join(f"{time:.4e} {value:g}" for time, value in points)
-        lines.append(f"vcode{bit} code{bit} 0 pwl({text})")
-        lines.append(f"rcode{bit} code{bit} c{bit} 1k")
-    return lines
-
-
-def bench_core(header_path, netlist_path, vdd):
-    """Supply, reference driver, DTC and its flop loads."""
-    return [
-        "* dtc bench",
-        f".include {header_path}",
-        f".include {corners.HD_SPICE}",
-        f".include {netlist_path}",
-        f"vvdd vdd 0 {vdd}",
-        "xdut in out c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 dtc",
-        "",
-        "* flop loads of the PFD and the bang-bang detector",
-        "xpfd out vdd vdd 0 0 vdd vdd qpfd sky130_fd_sc_hd__dfrtp_1",
-        "xbbpd out vdd vdd 0 0 vdd vdd qbbpd sky130_fd_sc_hd__dfrtp_1",
-        "cw_out out 0 5f",
-    ]
-
-
-def sweep_deck(header_path, netlist_path, codes, vdd, step=STEP):
-    """One transient with one reference edge per code, plus a first edge to settle the latch."""
-    codes = np.concatenate([[codes[0]], codes])
-    stop = FIRST_EDGE + (len(codes) - 0.5) * PERIOD
-    lines = bench_core(header_path, netlist_path, vdd)
-    lines += [
-        "",
-        "* reference through a kit inverter, codes through 1 kohm like a small buffer",
-        f"vref refb 0 pulse({vdd} 0 {FIRST_EDGE - 2 * EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
-        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-        "xref refb 0 0 vdd vdd in sky130_fd_sc_hd__inv_2",
-        "",
-    ]
-    lines += code_sources(codes, vdd)
-
-    # Dynamic gmin stepping fails at ss and ff and its warning reads as a failed run, so the
-    # operating point goes straight to source stepping. trtol=1 holds edge times to 0.1 ps.
-    # The flat extracted DTC has thousands of nodes, so only the measured ones are kept.
-    lines += [
-        "",
-        ".option reltol=1e-4 trtol=1 klu gminsteps=0",
-        ".save v(in) v(out) v(xdut.cmp)",
-        ".control",
-        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-        "set wr_singlescale",
-        "set numdgt=14",
-        "wrdata sweep.txt v(in) v(out)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-# ---------------------------------------------------------------- delay sweep
+# ---------------------------------------------------------------- codes
 def measured_codes():
-    carries = [2 ** bit - 1 for bit in range(2, BITS + 1)]
+    carries = [2 ** bit - 1 for bit in range(2, DTC_BITS + 1)]
     return np.unique(np.concatenate([np.arange(0, 512, 4), carries]))
-
-
-def delays(header_path, netlist_path, folder, codes, vdd, step=STEP):
-    """Delay from in to out rising, at vdd/2, for each code (seconds)."""
-    codes = np.asarray(codes, dtype=int)
-    if codes.ndim != 1 or codes.size == 0 or codes.min() < 0 or codes.max() > 511:
-        raise BenchError("codes must be a non-empty list within 0..511")
-    folder = Path(folder)
-    ngspice.run(sweep_deck(header_path, netlist_path, codes, vdd, step), folder, "sweep")
-    time, v_in, v_out = ngspice.read_wrdata(folder / "sweep.txt")
-    start = crossings(time, v_in, vdd / 2)
-    stop = crossings(time, v_out, vdd / 2)
-    if start.size != codes.size + 1:
-        raise BenchError(f"{start.size} reference edges, {codes.size + 1} expected")
-    stop_index = np.searchsorted(stop, start)
-    if stop_index[-1] >= stop.size:
-        raise BenchError("the last reference edge has no output edge")
-    result = stop[stop_index] - start
-    if np.any(result <= 0) or np.any(result >= PERIOD / 2):
-        raise BenchError("an output edge falls outside the high phase of its reference edge")
-    return result[1:]
 
 
 # ---------------------------------------------------------------- jitter
@@ -127,7 +29,7 @@ def noise_deck(header_path, netlist_path, vdd, sink):
     """.noise at code 511 with the ramp held at the comparator threshold by a bench sink."""
     lines = bench_core(header_path, netlist_path, vdd)
     lines += [f"vin in 0 dc {vdd} ac 1"]
-    lines += [f"vc{bit} c{bit} 0 {vdd}" for bit in range(BITS)]
+    lines += [f"vc{bit} c{bit} 0 {vdd}" for bit in range(DTC_BITS)]
     lines += [
         "isink xdut.ramp 0 dc 0",
         "",

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import corners, cosim, lockmeas, modulator, ngspice
+from fridtc import blockruns, corners, cosim, lockmeas, modulator, ngspice
 from fridtc.benches import dtc as dtc_bench
 from fridtc.benches import pfdcp
 from fridtc.model import ModelError
@@ -266,7 +266,7 @@ def fitted_cells(table, band, vdd, netlist, load=0.0):
         ".ends vco",
         "",
         ".subckt mmd tp tn p0 p1 p2 p3 out ib vdd vss",
-        *pfdcp.output_stage(netlist, FITTED_DIV),
+        *blockruns.output_stage(netlist, FITTED_DIV),
         "rib    ib vdd 100k",
         ".ends mmd",
         "",
@@ -303,7 +303,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "xri2      ref_b    0 0 vddd vddd ref_in  sky130_fd_sc_hd__inv_4",
         "",
         "* bandgap current, 1.2 V over 60 kOhm res_high_po",
-        *pfdcp.bandgap_lines(),
+        *blockruns.bandgap_lines(),
         "",
         "* bench controls of the logic",
         f"vrst      rst_src  0        {reset}",
@@ -863,7 +863,7 @@ def model_corner(name, vdd, folder, table=None):
                  for band, points in table.items()}
     parameters = modelfit.fit(name, vdd, folder / "header.spice", folder / "bench_cells.spice",
                               folder / "fit", log=lambda line: None, table=table,
-                              flop=modelfit.IDLE_FLOP)
+                              flop=modelfit.IDLE_FLOP, lock_ratios=CYCLE_RATIOS)
     return Corner(parameters)
 
 

@@ -9,8 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fridtc import corners, cosim, divcount, modulator, ngspice, tuning
-from fridtc.benches import pfdcp
+from fridtc import blockruns, corners, cosim, divcount, modulator, ngspice, tuning
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
@@ -93,7 +92,7 @@ def deck(header, cells, vdd, vvp, band, vctrl, stop, tmax):
         "vddd      vddd     0        {vdd}",
         "",
         "* ---------------------------------------------------------------- bias",
-        *pfdcp.bandgap_lines(),
+        *blockruns.bandgap_lines(),
         "xbias     iref ib_cp ib_opa ib_vco ib_cml vpreset 0 0 0 0 vdda 0 bias",
         "xcpload   ib_cp  ib_cp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 $ stands for the pump mirror",
         "xopaload  ib_opa ib_opa vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 $ stands for the op-amp mirror",

@@ -10,9 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 
-from fridtc import bbsign, corners, dtcmerge, modelfit, modelsim, ngspice
+from fridtc import bbsign, blockruns, corners, dtcmerge, modelfit, modelsim, ngspice
 from fridtc.benches import dtc as dtc_bench
-from fridtc.benches import pfdcp
 from fridtc.model import Corner, ModelError
 
 RATIO = 30.3
@@ -172,7 +171,7 @@ def main(argv=None):
         worst = modelsim.worst_spur(results)
         print_figure("frac_spur_est_dbc", worst["dbc"], 2)
         print_figure("frac_spur_ratio", worst["ratio"], 7)
-        print_figure("flop_offset_ps", (worst["threshold"] - corner.lock_skew) * 1e12, 2)
+        print_figure("flop_offset_ps", (worst["threshold"] - worst["lock_skew"]) * 1e12, 2)
     print(f"frac_spur_failures = {len(spur_failures)}")
     print_figure("bench_cpu_s", cpu_seconds(), 1)
 
@@ -186,8 +185,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ModelError, modelfit.FitError, ngspice.SimulationError, pfdcp.BenchError,
-            dtc_bench.BenchError, bbsign.MeasureError, ValueError, OSError) as error:
+    except (BenchError, ModelError, modelfit.FitError, ngspice.SimulationError, blockruns.RunError,
+            bbsign.MeasureError, ValueError, OSError) as error:
         print(f"bench_cpu_s = {cpu_seconds():.1f}")
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
