@@ -447,9 +447,9 @@ in the next table (fridtc/cosim.py).
 
 The spur's failure on the drawn DTC was reviewed by reading the logic, the
 model and the benches and by runs of the model. Its findings are listed in the
-next table, all judged serious. R-28, R-30 and R-31 are taken up with the
-flow and the analog repairs of the next issue, and stand in signoff/pending
-under review_r28, review_r30 and review_r31 until then.
+next table, all judged serious. R-28 and R-30 are taken up with the flow and
+the analog repairs of the next issue, and stand in signoff/pending under
+review_r28 and review_r30 until then.
 
 .. list-table::
    :header-rows: 1
@@ -490,4 +490,22 @@ under review_r28, review_r30 and review_r31 until then.
        the whole calibration (logic reference); the logic bench's cases
        reset_tt, reset_ss and reset_ff on 30 + 2^-9 from the reset word,
        read within 1% at LOCKED; ``make model-gain-sweep``.
-
+   * - R-31
+     - The pump bench and the model's fit took the lock point at the band
+       whose crossing lies nearest the middle of its table (0.69 V at tt),
+       while the logic's band search locks every tt channel between 0.76
+       and 1.24 V. The lock point falls from +14.4 to +1.3 ps over 0.4 to
+       1.3 V at tt, so the trim margin, the flop replica's code and the
+       reference spur came from a state that no channel reaches.
+     - The pump bench runs the logic's calibration on its own tuning table
+       over R = 29.6 to 31.0 and reads the lock point, trim margin and
+       reference spur at the lowest and highest lock voltage, printing the
+       worst of each. The model's lock point follows the control voltage,
+       fitted at both ends and the middle of that range (doc/failures.rst
+       4.15, doc/model.rst section 1).
+     - The bb_trim_margin and ref_spur rows at both ends of every corner's
+       lock range (pfdcp bench, schematic, ``bb_trim_margin_low_ps`` and
+       ``bb_trim_margin_high_ps`` beside the worst); the fault
+       cp_servo_swap on ref_spur; tests/test_model.py (the static offset
+       follows the lock point at two control voltages in both orders) and
+       tests/test_pfdcp.py (the worst end in both orders).

@@ -302,6 +302,89 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    sign-off run of commit a87c93e gave 5.15, 8.05 and 5.63 ps at tt, ss
    and ff, with the lock point at +6.2, +2.9 and +1.5 ps.
 
+4.15 Lock point and trim margin read where no channel locks
+   The pump bench and the model's fit read the lock point at the lock
+   voltage of the band whose crossing of 3.03 GHz lies nearest the middle
+   of its table (0.69 V at tt). The logic's band search puts the channels
+   elsewhere: over R = 29.6 to 31.0 in steps of 0.001 it locks them from
+   0.755 to 1.238 V at tt, 0.720 to 1.178 V at ss and 0.582 to 1.284 V at
+   ff (calibration on the corners' tuning tables). The lock point falls
+   steeply below 0.85 V, so the margins of 5.39, 7.51 and 5.51 ps, the
+   reference spur and the flop replica's code came from a state that no
+   channel reaches.
+   Cause: the lock voltage was taken from the tuning table alone
+   (``tuning.lock_point``), not from the calibration that chooses the band.
+   Fix: the pump bench runs the logic's band search and gain calibration
+   on its own nine-point tuning table, the model's, and reads the lock
+   point, the trim margin and the reference spur at the lowest and the
+   highest lock voltage, printing the worst of each. The model's fit reads
+   the lock point at both ends and the middle, and the model follows it
+   with the control voltage. The flop thresholds are read once, at the
+   middle of the range. The pump bench gave the figures of the next table
+   (``signoff sim signoff/fridtc.toml pfdcp --corner tt`` and ``--corner
+   ff``, and the bench's functions at ss, on the tree of commit f4ead0d,
+   schematic with the DTC extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Lock voltage (V)
+        - R (band)
+        - Lock point (ps)
+        - Trim margin (ps)
+        - Centre code
+        - Reference spur (dBc)
+      * - tt
+        - 0.755
+        - 30.952 (2)
+        - +4.35
+        - 7.28
+        - 35
+        - -93.35
+      * - tt
+        - 1.238
+        - 30.951 (3)
+        - +1.85
+        - 8.48
+        - 26
+        - -92.64
+      * - ss
+        - 0.720
+        - 30.753 (0)
+        - +3.97
+        - 8.09
+        - 26
+        - -90.81
+      * - ss
+        - 1.178
+        - 30.752 (1)
+        - +3.58
+        - 7.70
+        - 24
+        - -91.42
+      * - ff
+        - 0.582
+        - 29.600 (7)
+        - +4.46
+        - 6.17
+        - 33
+        - -96.51
+      * - ff
+        - 1.284
+        - 30.759 (6)
+        - +0.90
+        - 4.52
+        - 17
+        - -90.91
+
+   The worst margin is 4.52 ps, at ff's highest lock voltage, where the lock
+   point lies 4.52 ps above the threshold at trim code 0 (-3.63 ps). The
+   flop's trim replica stays at code 15. Moving the trim's middle about
+   0.8 ps earlier (about three replica codes, from the 2 ps that seven
+   codes gave) would bring both ff ends to about 5.3 ps, but would take the
+   same 0.8 ps from tt's lowest lock voltage, and every end meets 4 ps.
+
 5. Divider and bang-bang flop
 -----------------------------
 

@@ -63,10 +63,12 @@ The pump table holds no charge injection or sharing, so the model adds a charge 
 reset overlap that puts zero net charge at the lock point measured on transistors. The lock point
 follows the control voltage. It is measured at three voltages, taken straight between them and
 held beyond the ends, and each reset overlap takes the pump currents and the lock point at the
-pump node's voltage of that moment. Read on transistors, it falls from +14.4 to +1.3 ps over 0.4
-to 1.3 V at tt, most of it below 0.85 V, so a single lock point read at one band's middle
-crossing (0.69 V at tt, where no channel locks) put the model's static offset 2 to 5 ps off on
-most channels (doc/failures.rst 4.15).
+pump node's voltage of that moment. Read on transistors it falls from +14.4 to +1.3 ps over 0.4
+to 1.3 V at tt, most of it below 0.85 V. The single lock point that the fit read before, at one
+band's middle crossing where no channel locks (+6.19 ps at 0.693 V at tt), lay 1.8 to 4.3 ps
+above the lock points at the ends of the tt lock range, +4.37 ps at 0.755 V and +1.87 ps at
+1.238 V (``make model-cases`` at commit f4ead0d, schematic with the DTC extracted;
+doc/failures.rst 4.15).
 
 The lock range is found by the logic's band search and gain calibration (``modelsim.calibrate``)
 on the corner's tuning table over R = 29.6 to 31.0 in steps of 0.001. The ends of the range lie

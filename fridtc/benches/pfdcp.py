@@ -82,9 +82,9 @@ def mismatch_pct(up, down):
 def lock_end(header, cells, folder, vdd, end, bb_code, drivers, delay):
     """Lock point, ripple and spur of the pump at one lock voltage of the channel grid.
 
-    end is the (vctrl, band, ratio) of the channel. The lock point is searched
-    without the oscillator, and the run at it carries the stopped oscillator
-    on the channel's band as the filter load.
+    end holds the channel's vctrl, band, ratio and oscillator gain (kvco). The
+    lock point is searched without the oscillator, and the run at it carries
+    the stopped oscillator on the channel's band as the filter load.
     """
     folder = Path(folder)
     vlock, band, ratio = end["vctrl"], end["band"], end["ratio"]
