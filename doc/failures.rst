@@ -384,6 +384,10 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    0.8 ps earlier (about three replica codes, from the 2 ps that seven
    codes gave) would bring both ff ends to about 5.3 ps, but would take the
    same 0.8 ps from tt's lowest lock voltage, and every end meets 4 ps.
+   Under the fault cp_servo_swap the pump finds no balance at either end at
+   tt (-138.5 fC a cycle at 0.755 V and -200.3 fC at 1.238 V), so the bench
+   prints no ref_spur_est_dbc and the row fails (``signoff sim`` of the
+   patched copy at commit 94bbb43).
 
 5. Divider and bang-bang flop
 -----------------------------
