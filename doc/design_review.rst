@@ -505,7 +505,9 @@ review_r28 and review_r30 until then.
        4.15, doc/model.rst section 1).
      - The bb_trim_margin and ref_spur rows at both ends of every corner's
        lock range (pfdcp bench, schematic, ``bb_trim_margin_low_ps`` and
-       ``bb_trim_margin_high_ps`` beside the worst); the fault
+       ``bb_trim_margin_high_ps`` beside the worst; worst 7.28, 7.70 and
+       4.52 ps and -92.64, -90.81 and -90.91 dBc at tt, ss and ff,
+       doc/failures.rst 4.15); the fault
        cp_servo_swap on ref_spur; tests/test_model.py (the static offset
        follows the lock point at two control voltages in both orders) and
        tests/test_pfdcp.py (the worst end in both orders).

@@ -321,9 +321,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    the lock point at both ends and the middle, and the model follows it
    with the control voltage. The flop thresholds are read once, at the
    middle of the range. The pump bench gave the figures of the next table
-   (``signoff sim signoff/fridtc.toml pfdcp --corner tt`` and ``--corner
-   ff``, and the bench's functions at ss, on the tree of commit f4ead0d,
-   schematic with the DTC extracted).
+   (``signoff sim signoff/fridtc.toml pfdcp --corner C``, tt and ff on the
+   code committed as f4ead0d, ss at commit eabe0c7, schematic with the DTC
+   extracted).
 
    .. list-table::
       :header-rows: 1
