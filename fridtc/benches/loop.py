@@ -61,6 +61,7 @@ BENCH_NETS = {"vdd": "vdda", "vss": "0", "iref": "iref", "ref_in": "ref_in", "lo
               "lo_n": "lo_n", "clk_ref": "clk_ref", "clk_div": "clk_div", "bb_early": "bb_early"}
 ICP_TRIM_CODE   = 8                # 200 uA
 PRESET_SEL_CODE = 5                # 0.50 VDD, unused with the preset off
+PRESET_CODES    = 16               # ladder levels (5 + sel) / 20 VDD, at most VDD
 
 FITTED_CLOCK = "fitted_clock"      # event node of the fitted oscillator
 FITTED_DIV   = "fitted_div"        # counting divider output from the logic
@@ -117,24 +118,33 @@ def split_bit(name):
     return (match.group(1), int(match.group(2))) if match else (name, None)
 
 
-def tie_values(ports, band, cp_on=True):
+def ladder_code(volts, vdd):
+    """The preset ladder's code nearest a control voltage, and that code's level."""
+    code = min(max(int(round(volts / vdd * 20 - 5)), 0), PRESET_CODES - 1)
+    return code, min(5 + code, 20) / 20 * vdd
+
+
+def tie_values(ports, band, cp_on=True, preset_sel=PRESET_SEL_CODE, held=False):
     """Value of every top port that is constant in a run started in lock.
 
     Buses take their width from the port list, and the flop's skew trim sits
     at its middle code. A port that is neither wired by the bench, driven by
-    the logic nor known here is an error.
+    the logic nor known here is an error. With held, preset_en is left to the
+    bench, which drives it.
     """
     widths = {}
     for port in ports:
         bus, bit = split_bit(port)
         if bit is not None:
             widths[bus] = max(widths.get(bus, 0), bit + 1)
-    buses = {"band": band, "icp_trim": ICP_TRIM_CODE, "preset_sel": PRESET_SEL_CODE}
+    buses = {"band": band, "icp_trim": ICP_TRIM_CODE, "preset_sel": preset_sel}
     if "bb_trim" in widths:
         buses["bb_trim"] = 1 << (widths["bb_trim"] - 1)
     singles = {"preset_en": 0, "vco_en": 1}
     if not cp_on:
         singles["cp_en"] = 0
+    if held:
+        del singles["preset_en"]
 
     driven = set(cosim.output_nets())
     values = {}
@@ -142,7 +152,7 @@ def tie_values(ports, band, cp_on=True):
         bus, bit = split_bit(port)
         if port in singles:
             values[port] = singles[port]
-        elif port in BENCH_NETS or port in driven:
+        elif port in BENCH_NETS or port in driven or (held and port == "preset_en"):
             continue
         elif bit is not None and bus in buses:
             if buses[bus] >> widths[bus]:
@@ -278,11 +288,13 @@ def fitted_cells(table, band, vdd, netlist, load=0.0):
 
 # ---------------------------------------------------------------- deck
 def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, tmax=T_STEP,
-         fitted=False, **extra):
+         fitted=False, hold=None, **extra):
     step = (f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {{vdd}})" if step_at is not None else "0")
     reset = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})" if release < stop else "0"
     ports = top_ports()
     driven = set(cosim.output_nets()) | set(extra.get("constants", {}))
+    if hold is not None:
+        driven.add("preset_en")
     missing = [port for port in ports if port not in BENCH_NETS and port not in driven]
     if missing:
         raise BenchError(f"top ports without a driver: {' '.join(missing)}")
@@ -311,6 +323,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "rrst      rst_src  rst_n    1k",
         "rstep     step_src frac_step 1k",
         "",
+        *preset_lines(lock["vctrl"], hold, stop),
         "* synthesizer",
         "xdut      " + " ".join(BENCH_NETS.get(port, port) for port in ports) + " fridtc",
         "",
@@ -346,6 +359,23 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def preset_lines(vctrl, hold, stop):
+    """Filter preset held at the lock voltage until hold, through the pump's preset switch.
+
+    The ladder's own levels are 0.05 VDD apart, too coarse to start a run in
+    lock, so a bench source sets its output to the lock voltage itself.
+    """
+    if hold is None:
+        return []
+    enable = (f"pwl(0 {{vdd}} {hold:.6e} {{vdd}} {hold + 100e-12:.6e} 0)" if hold < stop
+              else "{vdd}")
+    return ["* filter preset at the lock voltage, released as the reference starts",
+            f"vhold     xdut.vpreset 0    {vctrl:.4f}",
+            f"vpre      pre_src  0        {enable}",
+            "rpre      pre_src  preset_en 1k",
+            ""]
 
 
 def filter_nodes():
@@ -458,7 +488,13 @@ class Setup:
                  behavioural=(), cp_on=True):
         self.name, self.kind, self.lock, self.runs = name, kind, lock, runs
         self.params = logic_params(lock, cp_on, ratio_step)
-        ties = tie_values(top_ports(), lock["band"], cp_on)
+        # The transistor runs hold the filter on the preset path while the oscillator
+        # starts, as the sequencer's PRESET state does, so that the varactors' start-up
+        # charge can't move the control node before the reference starts.
+        self.preset_held = kind == "transistor"
+        self.ladder = ladder_code(lock["vctrl"], vdd)
+        ties = tie_values(top_ports(), lock["band"], cp_on, preset_sel=self.ladder[0],
+                          held=self.preset_held)
         self.extra = dict(constants=ties)
         logic_folder = folder / f"logic_{name}"
         if kind == "fitted":
@@ -506,16 +542,25 @@ class Setup:
         self.waiting = {}
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, step_at=None,
-            ties=None, held=False, live=False, nice=SIDE_NICE, logic=None):
-        """One run of this set-up, below the settling run's priority unless nice is 0."""
+            ties=None, held=False, live=False, nice=SIDE_NICE, logic=None, hold=None):
+        """One run of this set-up, below the settling run's priority unless nice is 0.
+
+        A transistor run's preset is released at hold, by default as its
+        reference starts.
+        """
         name = f"{label}_{self.name}"
+        if self.preset_held and hold is None:
+            hold = ref_delay
+        elif not self.preset_held:
+            hold = None
         if logic is None:
             logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
         vvp = os.path.relpath(logic, folder / name)
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
-                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
+                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", hold=hold,
+                    **extra)
         return self.runs.simulate(name, folder, text, nice)
 
     def pairing(self, folder, header, vdd, nice=SIDE_NICE):
@@ -531,7 +576,9 @@ class Setup:
 
     def _pairing(self, folder, header, vdd, nice):
         settle = OSC_SETTLE if self.kind == "transistor" else 0.0
-        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice)
+        # the preset stays on through the pre-run, whose reference starts early
+        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice,
+                       hold=1.0)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
         usable = div[div + START_ERROR - delay > settle + 2.5e-9]
@@ -617,11 +664,13 @@ class Setup:
 
     def frequency_error(self, run, tank, source_edge, tag):
         """Loop deck's oscillator over the cycle before the pump's first comparison, against
-        the channel and against the table at the control voltage it then has.
+        the channel and against the table at the held control voltage.
 
-        With the pump held off the control node drifts from its preset as the
-        oscillator's start moves the varactors' charge, so the own check takes
-        the table at the mean control voltage of the same cycle.
+        The transistor runs hold the control node on the preset path until the
+        reference starts, and the fine sweep's lock voltage gives the channel
+        on the table, so the table is read at the held voltage. Other runs
+        float from their preset, and the table is read at the mean control
+        voltage of the same cycle.
         """
         target = self.lock["ratio"] * F_REF
         window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
@@ -633,7 +682,8 @@ class Setup:
         vctrl = float(np.trapezoid(control[1][inside], control[0][inside])
                       / (control[0][inside][-1] - control[0][inside][0]))
         drift = vctrl - self.lock["vctrl"]
-        difference = measured / (target + self.lock["kvco"] * drift) - 1
+        table = target if self.preset_held else target + self.lock["kvco"] * drift
+        difference = measured / table - 1
         met = abs(difference) <= FREQUENCY_MATCH
         print(f"check_{self.name}{tag}_frequency_error_ppm = {(measured / target - 1) * 1e6:.1f}")
         print(f"check_{self.name}{tag}_vctrl_drift_mv = {drift * 1e3:.2f}")
@@ -758,13 +808,11 @@ def cycle_checks(checks):
         print(f"cycles_{label}_last_error_ps = {last * 1e12:.1f}")
         if errors:
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
+        print(f"cycles_{label}_direction = {'right' if (change < 0) == (sense == 'late') else 'wrong'}")
         if sense == "late" and change >= 0:
             failed.append(f"the control voltage did not fall for a late reference ({label})")
-        # The early run's direction is an own check: an oscillator off the channel by its
-        # residual table error drifts against the 60 ps offset, so the late-minus-early
-        # change gates and the early direction is printed.
-        if sense == "early":
-            print(f"cycles_{label}_direction = {'right' if change > 0 else 'wrong'}")
+        if sense == "early" and change <= 0:
+            failed.append(f"the control voltage did not rise for an early reference ({label})")
         if label == f"{ratio_label(RATIO)}_late":
             print(f"power_mw = {power * 1e3:.3f}")
     # A drift common to both runs (enable transient, preset off the lock
@@ -994,6 +1042,13 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             print(f"fine_{label}_cpu_s = {values['fine_cpu_s']:.1f}")
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
+            code, level = per_ratio[-1].ladder
+            print(f"preset_{label}_ladder_code = {code}")
+            print(f"preset_{label}_ladder_offset_mv = {(level - values['vctrl']) * 1e3:.1f}")
+        if per_ratio:
+            print("transistor cycles held on the preset path until the reference starts, at the "
+                  "fine sweep's lock voltage set by a bench source on the ladder's output, a level "
+                  "the ladder's own codes can't give")
 
     if options.step_only:
         ratio, peak, _ = step(settling, folder, header, vdd)
