@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset logic-timing model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep model-gain-sweep
+.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset logic-timing model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep model-gain-sweep unit-cap dtc-range-strap
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -42,6 +42,14 @@ layout:
 # the extracted DTC that design runs simulate (signoff extracts its own)
 extract: layout
 	signoff extract signoff/dtc.toml
+
+# the unit cell extracted alone against a hand calculation from its drawn boxes
+unit-cap:
+	$(PYTHON) -m fridtc.unitcap
+
+# design run: ff range of the extraction with and without the ramp strap's coupling to the plates
+dtc-range-strap: extract
+	$(PYTHON) -m fridtc.unitcap --range ff
 
 plot-layout:
 	$(PYTHON) layout/dtc.py --out build/layout/dtc.gds --picture doc/plots/dtc_layout.png

@@ -113,6 +113,18 @@ def test_tie_values_set_buses_from_their_width():
     assert tie_values(top_ports(TOP.format(extra="")), band=5, cp_on=False)["cp_en"] == 0
 
 
+def test_held_preset_leaves_preset_en_to_the_bench():
+    values = tie_values(top_ports(TOP.format(extra="")), band=5, preset_sel=3, held=True)
+    assert "preset_en" not in values
+    assert [values[f"preset_sel{bit}"] for bit in range(4)] == [1, 1, 0, 0]
+
+
+def test_ladder_code_is_the_nearest_level():
+    assert loop.ladder_code(0.8688, 1.71) == (5, pytest.approx(0.855))
+    assert loop.ladder_code(0.9, 1.8) == (5, pytest.approx(0.9))
+    assert loop.ladder_code(0.1, 1.8)[0] == 0 and loop.ladder_code(1.8, 1.8)[0] == 15
+
+
 def test_tie_values_refuse_an_unknown_port_or_a_band_too_wide():
     with pytest.raises(BenchError):
         tie_values(top_ports(TOP.format(extra="mystery ")), band=5)

@@ -47,12 +47,17 @@ FINE_STEP       = 0.05             # control points of the transistor runs' fine
 # settled: the vco bench's held run comes within 20 kHz of its final frequency in at most
 # OSC_SETTLE at tt, ss and ff, and until then the frequency still moves by up to 1.5 MHz.
 OSC_SETTLE      = 45e-9
+HOLD_WINDOW     = 10e-9            # pre-run's last stretch, where the held control node is read
 ENABLE_MISMATCH = 0.05             # up and down currents 20 ns after the pump's enable
 GAIN_RATIO      = (0.9, 1.1)       # transistor loop gain over the model's, from the lock run
 BB_TRIM_CENTRE  = 32
 JOBS            = 4                # ngspice runs side by side, one thread each
 SIDE_NICE       = 5                # priority of every run but the settling run, the longest
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
+# Device bypass drew about 2.7 uA from the control node through the varactors at ss with the
+# oscillator running and ran the oscillator 900 ppm slow, so the transistor runs and the fine
+# sweep that sets their lock voltage go without it, for 15% more CPU time.
+TRANSISTOR_OPTIONS = "method=trap reltol=1e-3 bypass=0 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
 
@@ -232,7 +237,7 @@ def fine_lock(header, cells, folder, values, vdd):
               for shift in (-1, 0, 1)]
     usage = {}
     table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p",
-                         options=OPTIONS, usage=usage)
+                         options=TRANSISTOR_OPTIONS, usage=usage)
     curve = tuning.curve(table, band)
     target = values["ratio"] * F_REF
     vctrl = tuning.control_for(curve, target)
@@ -288,7 +293,7 @@ def fitted_cells(table, band, vdd, netlist, load=0.0):
 
 # ---------------------------------------------------------------- deck
 def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, tmax=T_STEP,
-         fitted=False, hold=None, **extra):
+         fitted=False, hold=None, level=None, options=OPTIONS, **extra):
     step = (f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {{vdd}})" if step_at is not None else "0")
     reset = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})" if release < stop else "0"
     ports = top_ports()
@@ -323,7 +328,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "rrst      rst_src  rst_n    1k",
         "rstep     step_src frac_step 1k",
         "",
-        *preset_lines(lock["vctrl"], hold, stop),
+        *preset_lines(lock["vctrl"] if level is None else level, hold, stop),
         "* synthesizer",
         "xdut      " + " ".join(BENCH_NETS.get(port, port) for port in ports) + " fridtc",
         "",
@@ -344,7 +349,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.cp_out)={vctrl:.4f}",
         *[f".ic v(xdut.xlf.{node})={vctrl:.4f}" for node in filter_nodes()],
         "",
-        f".options {OPTIONS}",
+        f".options {options}",
         f".tran 2p {stop:.6e} 0 {tmax:.3e}",
         ".control",
         "set xtrtol=7",
@@ -361,18 +366,18 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
     return "\n".join(lines) + "\n"
 
 
-def preset_lines(vctrl, hold, stop):
-    """Filter preset held at the lock voltage until hold, through the pump's preset switch.
+def preset_lines(level, hold, stop):
+    """Filter preset held at level until hold, through the pump's preset switch.
 
     The ladder's own levels are 0.05 VDD apart, too coarse to start a run in
-    lock, so a bench source sets its output to the lock voltage itself.
+    lock, so a bench source sets its output itself.
     """
     if hold is None:
         return []
     enable = (f"pwl(0 {{vdd}} {hold:.6e} {{vdd}} {hold + 100e-12:.6e} 0)" if hold < stop
               else "{vdd}")
-    return ["* filter preset at the lock voltage, released as the reference starts",
-            f"vhold     xdut.vpreset 0    {vctrl:.4f}",
+    return ["* filter preset, released as the pump turns on",
+            f"vhold     xdut.vpreset 0    {level:.4f}",
             f"vpre      pre_src  0        {enable}",
             "rpre      pre_src  preset_en 1k",
             ""]
@@ -493,6 +498,8 @@ class Setup:
         # charge can't move the control node before the reference starts.
         self.preset_held = kind == "transistor"
         self.ladder = ladder_code(lock["vctrl"], vdd)
+        self.level = lock["vctrl"]
+        self.options = TRANSISTOR_OPTIONS if kind == "transistor" else OPTIONS
         ties = tie_values(top_ports(), lock["band"], cp_on, preset_sel=self.ladder[0],
                           held=self.preset_held)
         self.extra = dict(constants=ties)
@@ -545,14 +552,15 @@ class Setup:
             ties=None, held=False, live=False, nice=SIDE_NICE, logic=None, hold=None):
         """One run of this set-up, below the settling run's priority unless nice is 0.
 
-        A transistor run's preset is released at hold, by default as its
-        reference starts.
+        A transistor run's preset is released at hold, by default as the
+        pump turns on (never while it is held off), as the sequencer releases
+        it when it turns the pump on.
         """
         name = f"{label}_{self.name}"
-        if self.preset_held and hold is None:
-            hold = ref_delay
-        elif not self.preset_held:
+        if not self.preset_held:
             hold = None
+        elif hold is None:
+            hold = 1.0 if held else pump_start(ref_delay, 3 if live else 1)
         if logic is None:
             logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
@@ -560,7 +568,7 @@ class Setup:
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
                     step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", hold=hold,
-                    **extra)
+                    level=self.level, options=self.options, **extra)
         return self.runs.simulate(name, folder, text, nice)
 
     def pairing(self, folder, header, vdd, nice=SIDE_NICE):
@@ -579,12 +587,32 @@ class Setup:
         # the preset stays on through the pre-run, whose reference starts early
         run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice,
                        hold=1.0)
+        if self.preset_held:
+            self.hold_level(run, settle + PRE_RUN)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
         usable = div[div + START_ERROR - delay > settle + 2.5e-9]
         if usable.size == 0:
             raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
         return usable[0], delay, code_at(run, ref_d[0], vdd)
+
+    def hold_level(self, run, stop):
+        """Preset level that holds the control node at the lock voltage, from the pre-run.
+
+        With the oscillator running the control node sits below the preset
+        level (10 mV at ss), since the varactors draw a current that crosses
+        the preset switch and the filter's series resistor. The level is raised
+        by that drop, read over the pre-run's last HOLD_WINDOW.
+        """
+        control = ngspice.read_wrdata(run / "vctrl.txt")
+        inside = control[0] >= stop - HOLD_WINDOW
+        held = float(np.trapezoid(control[1][inside], control[0][inside])
+                     / (control[0][inside][-1] - control[0][inside][0]))
+        drop = self.lock["vctrl"] - held
+        self.level = self.lock["vctrl"] + drop
+        label = ratio_label(self.lock["ratio"])
+        print(f"preset_{label}_drop_mv = {drop * 1e3:.2f}")
+        print(f"preset_{label}_level_v = {self.level:.4f}")
 
     def in_lock(self, folder, header, vdd, later=0, nice=SIDE_NICE):
         """Reference shift and reset release that start the pump in lock.
@@ -664,13 +692,11 @@ class Setup:
 
     def frequency_error(self, run, tank, source_edge, tag):
         """Loop deck's oscillator over the cycle before the pump's first comparison, against
-        the channel and against the table at the held control voltage.
+        the channel and against the table at the control voltage.
 
-        The transistor runs hold the control node on the preset path until the
-        reference starts, and the fine sweep's lock voltage gives the channel
-        on the table, so the table is read at the held voltage. Other runs
-        float from their preset, and the table is read at the mean control
-        voltage of the same cycle.
+        The table is read at the mean control voltage of the same cycle, which
+        a transistor check run holds at the fine sweep's lock voltage all
+        through, and from which other runs drift.
         """
         target = self.lock["ratio"] * F_REF
         window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
@@ -682,8 +708,7 @@ class Setup:
         vctrl = float(np.trapezoid(control[1][inside], control[0][inside])
                       / (control[0][inside][-1] - control[0][inside][0]))
         drift = vctrl - self.lock["vctrl"]
-        table = target if self.preset_held else target + self.lock["kvco"] * drift
-        difference = measured / table - 1
+        difference = measured / (target + self.lock["kvco"] * drift) - 1
         met = abs(difference) <= FREQUENCY_MATCH
         print(f"check_{self.name}{tag}_frequency_error_ppm = {(measured / target - 1) * 1e6:.1f}")
         print(f"check_{self.name}{tag}_vctrl_drift_mv = {drift * 1e3:.2f}")
@@ -753,6 +778,12 @@ def step(setup, folder, header, vdd):
     return ratio, float(np.max(np.abs(errors[3:]))), step_at
 
 
+def pump_start(ref_delay, pump_wait):
+    """Moment the bench logic turns the pump on: the falling reference edge after the
+    pump_wait-th rising one after reset release, which follows the first edge."""
+    return ref_delay + (pump_wait + 0.5) * T_REF
+
+
 def cycles(setup, folder, header, vdd, offset, sense):
     """Reference cycles on transistors, started in lock with the reference late or early.
 
@@ -772,7 +803,7 @@ def cycles(setup, folder, header, vdd, offset, sense):
     # so CYCLES_RUN comparisons and one last cycle fit before stop
     stop = ref_delay + (CYCLES_RUN + 3 + later) * T_REF
     run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop,
-                    logic=logic)
+                    logic=logic, hold=pump_start(ref_delay, later + 2))
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
         raise BenchError(f"the pump never turned on in the transistor cycles ({run.name})")
@@ -1046,9 +1077,9 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             print(f"preset_{label}_ladder_code = {code}")
             print(f"preset_{label}_ladder_offset_mv = {(level - values['vctrl']) * 1e3:.1f}")
         if per_ratio:
-            print("transistor cycles held on the preset path until the reference starts, at the "
-                  "fine sweep's lock voltage set by a bench source on the ladder's output, a level "
-                  "the ladder's own codes can't give")
+            print("transistor cycles held on the preset path until the pump turns on, the control "
+                  "node at the fine sweep's lock voltage by a bench source on the ladder's output, a "
+                  "level the ladder's own codes can't give")
 
     if options.step_only:
         ratio, peak, _ = step(settling, folder, header, vdd)
