@@ -1048,15 +1048,59 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    takes one colour of the checkerboard and bit 8 the odd columns of the even
    rows, and only bits 0 to 7 come from the ring order.
 
-11.5 Ramp coupling beside the MIM device (open)
+11.5 Ramp coupling beside the MIM device
    The extracted unit holds 0.28 fF (alone) to 0.31 fF (in the array) from
    ramp to its bottom node besides the cap_mim_m3_1 device, and a plate, capm
    and strap alone gave 0.27 fF. Magic keeps the capm on a plane of its own,
    after metal5 in its plane order, so the capm is no shield between the met4
-   strap and the plate; where the rest comes from was not looked into. It is
-   0.31 fF on 899 units and 0.34 to 0.42 fF on the 124 next to the dummy
-   ring, whose plates sit on ramp. It adds to the unit capacitance, not to its
-   bottom node, so the bottom-node figures leave it out.
+   strap and the plate. It is 0.31 fF on 899 units and 0.34 to 0.42 fF on the
+   124 next to the dummy ring, whose plates sit on ramp. It adds to the unit
+   capacitance, not to its bottom node, so the bottom-node figures leave it
+   out.
+   Traced by ``make unit-cap`` (fridtc/unitcap.py, run by
+   tests/test_unitcap.py), which extracts the unit alone with signoff's
+   commands and sets the ramp's couplings beside a calculation from the drawn
+   boxes with the kit's values for Magic (area 84.03 aF/um2 from met4 to
+   met3, fringe 70.52 aF/um down from a met4 edge and 42.64 aF/um up from a
+   met3 edge, falling off as 0.6366 atan(0.02 C d) up to the 8 um halo). The
+   result at commit 497abc3 is given in the next table, in aF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - By hand
+        - Extracted
+      * - strap over plate, over the capm (1.095 um2)
+        - 92.0
+        -
+      * - strap over plate, beside the capm (0.398 um2)
+        - 33.4
+        -
+      * - strap edges onto the plate, over the capm
+        - 85.8
+        -
+      * - strap edges onto the plate, beside the capm
+        - 31.2
+        -
+      * - plate edges onto the strap
+        - 16.7
+        -
+      * - ramp to bottom node
+        - 259.2
+        - 283.2
+      * - ramp to vss (strap over substrate, rail and its edges)
+        - 268.9
+        - 274.7
+
+   The hand calculation falls 8.5% short of Magic on the ramp to the bottom
+   node and 2.1% on the ramp to vss, within the check's 15%. Of the ramp's
+   coupling to the bottom node, 177.9 aF (69%) lies where the capm, on the
+   ramp, covers the plate, and the kit's MIM model already holds that field,
+   so it is counted twice. The rest, beside the capm, is real. The other
+   capacitances of the unit alone are bottom to vss 703.7, bottom to clear
+   58.5, bottom to gate 48.2, clear to ramp 10.2 and gate to ramp 3.5 aF,
+   which were not calculated by hand (the bottom node's were sized in 11.1).
 
 11.6 Schematic on unit cells simulated one unit a bit
    With the bank written as instances of dtc_unit with m = 2^k, the DTC bench

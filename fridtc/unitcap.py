@@ -247,12 +247,13 @@ def check(folder=FOLDER, out=print):
 
 
 # ---------------------------------------------------------------- design run without the coupling
-def without_strap(text):
-    """The extracted DTC with every wire capacitor from ramp to a unit's bottom node removed.
+def without_strap(text, share=1.0):
+    """The extracted DTC with share of every wire capacitor from ramp to a unit's bottom
+    node removed.
 
-    Returns the netlist and the capacitance removed (F). This takes out the
-    whole strap-to-plate coupling, more than the part over the capm, so a
-    range read on it is a lower bound.
+    Returns the netlist, the capacitance removed (F) and the number of units.
+    With share 1 the whole strap-to-plate coupling goes, more than the part
+    over the capm, so a range read on it is a lower bound.
     """
     start, end, ports, body = dtcmerge.find_cell(text)
     bottoms = set()
@@ -268,20 +269,23 @@ def without_strap(text):
         words = line.split()
         if (len(words) == 4 and words[0][0] in "Cc"
                 and {words[1], words[2]} & {dtcmerge.TOP} and {words[1], words[2]} & bottoms):
-            removed += dtcmerge.value(words[3])
+            farads = dtcmerge.value(words[3])
+            removed += share * farads
+            if share < 1:
+                kept.append(f"{words[0]} {words[1]} {words[2]} {(1 - share) * farads:.6g}")
             continue
         kept.append(line)
     cell = f".subckt {dtcmerge.CELL} {' '.join(ports)}\n" + "\n".join(kept) + f"\n.ends {dtcmerge.CELL}"
     return text[:start] + cell + text[end:], removed, len(bottoms)
 
 
-def range_without_strap(names, folder):
-    """Range, codes 0 and 511, of the extraction with and without the strap coupling."""
+def range_without_strap(names, folder, share=1.0):
+    """Range, codes 0 and 511, of the extraction with and without share of the strap coupling."""
     from fridtc.benches import dtc as dtc_bench
     if not corners.EXTRACTED_DTC.is_file():
         raise UnitError(f"{corners.EXTRACTED_DTC}: no extracted DTC, run make extract")
     text = corners.EXTRACTED_DTC.read_text()
-    stripped, removed, count = without_strap(text)
+    stripped, removed, count = without_strap(text, share)
     print(f"strap_coupling_removed_ff = {removed * 1e15:.1f} ({count} units)")
     for name in names:
         vdd = corners.corner(name)["vdd"]
@@ -302,10 +306,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DTC unit capacitance check and range without the strap coupling")
     parser.add_argument("--range", nargs="*", metavar="CORNER",
                         help="design run: range of the extraction with and without the strap coupling")
+    parser.add_argument("--share", type=float, default=1.0,
+                        help="share of each strap coupling taken out (the part over the capm: 0.686)")
     parser.add_argument("--folder", default=str(FOLDER))
     options = parser.parse_args(argv)
     if options.range is not None:
-        range_without_strap(options.range or ["ff"], Path(options.folder).resolve() / "range")
+        range_without_strap(options.range or ["ff"], Path(options.folder).resolve() / "range",
+                            options.share)
         return 0
     failed, _, _ = check(Path(options.folder).resolve() / "unit")
     for reason in failed:
