@@ -47,7 +47,7 @@ extract: layout
 unit-cap:
 	$(PYTHON) -m fridtc.unitcap
 
-# design run: ff range of the extraction with and without the ramp strap's coupling to the plates
+# design run: ff range of the extraction as drawn and with the strap's coupling over the capm taken out
 dtc-range-strap: extract
 	$(PYTHON) -m fridtc.unitcap --range ff
 

@@ -447,9 +447,10 @@ in the next table (fridtc/cosim.py).
 
 The spur's failure on the drawn DTC was reviewed by reading the logic, the
 model and the benches and by runs of the model. Its findings are listed in the
-next table, all judged serious. R-28, R-30 and R-31 are taken up with the
-flow and the analog repairs of the next issue, and stand in signoff/pending
-under review_r28, review_r30 and review_r31 until then.
+next table, all judged serious. R-31 is taken up with the flow and the
+analog repairs of the next issue, and stands in signoff/pending under
+review_r31 until then. R-30's unit check is built, and its range at ff with
+the double count taken out is still short of the 10% it asks.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +481,22 @@ under review_r28, review_r30 and review_r31 until then.
      - tests/test_spur.py (a tone at half the offset at its level, two
        tones in both orders, the record that is too short, the tone at half
        the sampling rate); the frac_spur row.
+   * - R-28
+     - The ss cycle runs reached their first comparison with the control
+       node -16.8 and -20.9 mV from its preset, so the oscillator ran 975
+       and 1228 ppm slow, the early runs' error grew from 67.5 and 72.9 to
+       165.1 and 209.4 ps, and the 200 ppm check read the table at the
+       drifted voltage.
+     - The drift was device bypass, which drew 2.7 to 2.9 uA from the
+       control node through the varactors at ss. The transistor runs and
+       their fine sweep run without it; the filter is held on the preset
+       path until the pump turns on, at a level set by a bench source (the
+       ladder's codes are 0.05 VDD apart); the early run's direction gates
+       (doc/failures.rst 7.16).
+     - lock_corners through the loop bench, whose cycle runs now fail on a
+       wrong direction early or late; their first and last errors at every
+       corner are in doc/failures.rst 7.16 (cycles-only design runs at
+       commits 497abc3 and 67535f3); the check runs' own table check.
    * - R-29
      - The gain word reset to 312 codes, 129% high at ss on the drawn DTC,
        and no run started from it.
@@ -490,4 +507,18 @@ under review_r28, review_r30 and review_r31 until then.
        the whole calibration (logic reference); the logic bench's cases
        reset_tt, reset_ss and reset_ff on 30 + 2^-9 from the reset word,
        read within 1% at LOCKED; ``make model-gain-sweep``.
+   * - R-30
+     - The extraction adds 0.31 fF from the ramp to each unit's bottom node,
+       mostly where the capm lies between the met4 strap and the met3 plate,
+       which the kit's MIM model already holds; without it the ff range was
+       estimated at 385 ps, 7% over 360 ps.
+     - The unit extracted alone and set beside a calculation from its drawn
+       boxes (doc/failures.rst 11.5): 69% of the coupling lies over the capm
+       and is counted twice. Sizing the ramp resistor for 10% at ff is open,
+       because ss loses code 511 first (doc/failures.rst 11.11).
+     - ``make unit-cap`` and tests/test_unitcap.py (259.2 aF by hand against
+       283.2 aF extracted, ramp to bottom node; 268.9 against 274.7 aF, ramp
+       to vss); dtc_range_drawn, 410.6 ps at ff; ``make dtc-range-strap``,
+       381.8 ps at ff with the double count out (design run), short of
+       396 ps.
 

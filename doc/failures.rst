@@ -667,6 +667,34 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    fitted loop gain 0.9639, 0.9774 and 0.9355, and the phase step 3.63,
    4.76 and 5.90%.
 
+7.16 Transistor cycles started on a drifting control node
+   In the clean-clone run of commit 87b5154 the ss cycle runs reached their
+   first comparison with the control node -16.8 and -20.9 mV from its preset
+   at R = 30.3 and 29.7, so the oscillator ran 975 and 1228 ppm slow and the
+   early runs' divider error grew from 67.5 and 72.9 to 165.1 and 209.4 ps
+   (design review R-28). The drift was taken for the varactors' start-up
+   charge. First attempt: the filter held on the preset path, at the fine
+   sweep's lock voltage, until the reference started (cycles-only design
+   run at ss, commit 51e27a2). The check runs still read -17.3 and -20.3 mV
+   and -1004.8 and -1193.6 ppm, and the early runs went from +68.1 and +73.0
+   to +167.0 and +209.8 ps. Held design runs of the same deck found the
+   cause: with the preset held all through, the control node settled 25 mV
+   below the preset level with 2.9 uA flowing through the filter's series
+   resistor into the varactors, and none with the oscillator off. Device
+   bypass (``bypass=1``) made that current: without it the current fell to
+   0.03 uA and the node stayed within 0.5 mV of the preset, and gear
+   integration with bypass left 2.1 uA. Fix: the transistor runs and the
+   fine sweep that sets their lock voltage go without device bypass; the
+   filter is held on the preset path, as the sequencer's PRESET state holds
+   it, until the pump turns on, at a level read from the pre-run so that
+   the node sits at the lock voltage; and the early run's direction gates
+   like the late run's. The preset ladder's own levels are 0.05 VDD apart,
+   so a bench source sets the ladder's output, and the bench says so beside
+   the cycles' figures. At ss (cycles-only design run, commit 497abc3) the
+   check runs read +73.9 and +52.9 ppm against the channel and +19.7 and
+   +20.8 ppm against the table at +1.04 and +0.61 mV, and the cycle runs
+   are given in the next table.
+
 8. Loop logic
 -------------
 
@@ -1160,4 +1188,22 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    and 6 um, 1.5 times the divider's output stage, which put the lock point
    at +6.2 ps at tt with 5.39 ps of trim left (4 and 8 um gave +3.2 ps and
    5.90 ps; pump bench design runs at tt on the extraction).
+
+11.11 Ramp resistor can't buy back the ff range (open)
+   Design review R-30 asks for 10% over the 360 ps range at ff with the
+   coupling of 11.5 that the MIM model already holds taken out. The design
+   runs of ``make dtc-range-strap`` (fridtc/unitcap.py, codes 0 and 511 on
+   the flat extraction of commit 67535f3) gave 410.6 ps at ff on the
+   extraction as drawn, 381.8 ps with the part over the capm taken out of
+   every unit (68.6% of each ramp-to-bottom capacitor, 219.7 fF in all) and
+   368.6 ps with the whole strap coupling out (320.3 fF on 1,023 units). A
+   ramp resistor of l = 8 (527 Ohm at tt) gave 443.5 and 398.4 ps at ff (the
+   whole coupling out), but at ss the DTC bench found no output edge for
+   code 511: the delay there was already 4.659 ns against 3.420 ns at code
+   0 with l = 7.2, and the output must come before the reference falls 5 ns
+   after its rise (``signoff run signoff/dtc.toml``, DRC, LVS and the fault
+   passed). The resistor can rise by about 5% before ss loses code 511,
+   which leaves the ff range near 393 ps with the double count out, so the
+   resistor stays at l = 7.2. The ff range needs a smaller spread between
+   ss and ff, or a shorter base delay at ss.
 

@@ -306,13 +306,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DTC unit capacitance check and range without the strap coupling")
     parser.add_argument("--range", nargs="*", metavar="CORNER",
                         help="design run: range of the extraction with and without the strap coupling")
-    parser.add_argument("--share", type=float, default=1.0,
-                        help="share of each strap coupling taken out (the part over the capm: 0.686)")
+    parser.add_argument("--share", type=float,
+                        help="share of each strap coupling taken out; default the hand calculation's "
+                             "share over the capm")
     parser.add_argument("--folder", default=str(FOLDER))
     options = parser.parse_args(argv)
     if options.range is not None:
-        range_without_strap(options.range or ["ff"], Path(options.folder).resolve() / "range",
-                            options.share)
+        share = options.share
+        if share is None:
+            parts = by_hand(layout_module(), tech_values())["bottom"]
+            share = sum(part for name, part in parts.items() if "over the capm" in name) / sum(parts.values())
+        print(f"strap_share_out = {share:.3f}")
+        range_without_strap(options.range or ["ff"], Path(options.folder).resolve() / "range", share)
         return 0
     failed, _, _ = check(Path(options.folder).resolve() / "unit")
     for reason in failed:
