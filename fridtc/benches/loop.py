@@ -55,8 +55,8 @@ JOBS            = 4                # ngspice runs side by side, one thread each
 SIDE_NICE       = 5                # priority of every run but the settling run, the longest
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
 # Device bypass drew about 2.7 uA from the control node through the varactors at ss with the
-# oscillator running and ran the oscillator 900 ppm slow, so the transistor runs and the fine
-# sweep that sets their lock voltage go without it, for 15% more CPU time.
+# oscillator running, which a held source hides, so the transistor runs and the fine sweep that
+# sets their lock voltage go without it, for about a quarter more CPU time.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-3 bypass=0 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
@@ -493,9 +493,8 @@ class Setup:
                  behavioural=(), cp_on=True):
         self.name, self.kind, self.lock, self.runs = name, kind, lock, runs
         self.params = logic_params(lock, cp_on, ratio_step)
-        # The transistor runs hold the filter on the preset path while the oscillator
-        # starts, as the sequencer's PRESET state does, so that the varactors' start-up
-        # charge can't move the control node before the reference starts.
+        # The transistor runs hold the filter on the preset path while the oscillator starts,
+        # as the sequencer's PRESET state does, and release it as the pump turns on.
         self.preset_held = kind == "transistor"
         self.ladder = ladder_code(lock["vctrl"], vdd)
         self.level = lock["vctrl"]
@@ -599,10 +598,10 @@ class Setup:
     def hold_level(self, run, stop):
         """Preset level that holds the control node at the lock voltage, from the pre-run.
 
-        With the oscillator running the control node sits below the preset
-        level (10 mV at ss), since the varactors draw a current that crosses
-        the preset switch and the filter's series resistor. The level is raised
-        by that drop, read over the pre-run's last HOLD_WINDOW.
+        A current drawn through the preset switch and the filter's series
+        resistor moves the held node off the preset level (about 1 mV at tt
+        and ss), so the level is moved by that offset, read over the pre-run's
+        last HOLD_WINDOW.
         """
         control = ngspice.read_wrdata(run / "vctrl.txt")
         inside = control[0] >= stop - HOLD_WINDOW
