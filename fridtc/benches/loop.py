@@ -499,8 +499,8 @@ class Setup:
         self.ladder = ladder_code(lock["vctrl"], vdd)
         self.level = lock["vctrl"]
         self.options = TRANSISTOR_OPTIONS if kind == "transistor" else OPTIONS
-        ties = tie_values(top_ports(), lock["band"], cp_on, preset_sel=self.ladder[0],
-                          held=self.preset_held)
+        ties = tie_values(top_ports(), lock["band"], cp_on, held=self.preset_held,
+                          preset_sel=self.ladder[0] if self.preset_held else PRESET_SEL_CODE)
         self.extra = dict(constants=ties)
         logic_folder = folder / f"logic_{name}"
         if kind == "fitted":
