@@ -496,7 +496,8 @@ the double count taken out is still short of the 10% it asks.
      - lock_corners through the loop bench, whose cycle runs now fail on a
        wrong direction early or late; their first and last errors at every
        corner are in doc/failures.rst 7.16 (cycles-only design runs at
-       commits 497abc3 and 67535f3); the check runs' own table check.
+       commits 497abc3, 67535f3 and b215956, all four directions right at
+       tt, ss and ff); the check runs' own table check.
    * - R-29
      - The gain word reset to 312 codes, 129% high at ss on the drawn DTC,
        and no run started from it.

@@ -678,7 +678,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    run at ss, commit 51e27a2). The check runs still read -17.3 and -20.3 mV
    and -1004.8 and -1193.6 ppm, and the early runs went from +68.1 and +73.0
    to +167.0 and +209.8 ps. Held design runs of the same deck found the
-   cause: with the preset held all through, the control node settled 25 mV
+   cause (the check run's deck of 51e27a2 edited to hold the preset all
+   through): the control node settled 25 mV
    below the preset level with 2.9 uA flowing through the filter's series
    resistor into the varactors, and none with the oscillator off. Device
    bypass (``bypass=1``) made that current: without it the current fell to
@@ -690,10 +691,59 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    the node sits at the lock voltage; and the early run's direction gates
    like the late run's. The preset ladder's own levels are 0.05 VDD apart,
    so a bench source sets the ladder's output, and the bench says so beside
-   the cycles' figures. At ss (cycles-only design run, commit 497abc3) the
-   check runs read +73.9 and +52.9 ppm against the channel and +19.7 and
-   +20.8 ppm against the table at +1.04 and +0.61 mV, and the cycle runs
-   are given in the next table.
+   the cycles' figures. The check runs then read +39.3 and +35.8 ppm at
+   tt, +73.9 and +52.9 ppm at ss and +61.0 and +53.1 ppm at ff against the
+   channel (R = 30.3 and 29.7), with the control node within 1.04 mV of the
+   lock voltage, and every table check was met. The cycle runs are given in
+   the next table, from cycles-only design runs (``python3 -m
+   fridtc.benches.loop --corner CORNER --jobs 4 --cycles-only``, ss at
+   commit 497abc3, tt at 67535f3, ff at b215956, which differ in comments
+   and in files the runs do not read). Every run counted no divider error
+   and moved the control voltage the right way.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, R
+        - Late: first to last error (ps)
+        - Late: control change (mV)
+        - Early: first to last error (ps)
+        - Early: control change (mV)
+      * - tt, 30.3
+        - -68.4 to -46.0
+        - -12.7
+        - +51.6 to +26.4
+        - +5.9
+      * - tt, 29.7
+        - -63.3 to -26.5
+        - -8.0
+        - +56.7 to +43.6
+        - +10.7
+      * - ss, 30.3
+        - -66.8 to -25.4
+        - -8.8
+        - +53.2 to +26.6
+        - +8.1
+      * - ss, 29.7
+        - -66.8 to -17.0
+        - -8.4
+        - +53.1 to +34.8
+        - +8.9
+      * - ff, 30.3
+        - -70.7 to -49.8
+        - -12.4
+        - +49.2 to +20.9
+        - +7.2
+      * - ff, 29.7
+        - -65.2 to -37.8
+        - -13.4
+        - +54.7 to +37.3
+        - +5.7
+
+   Without device bypass the cycles-only run at ss took 2141.8 CPU-s
+   against 1679.4 s with it (commit 51e27a2), and an 80 ns held run of the
+   same deck 329.3 against 287.6 s side by side. The tt and ff cycles-only
+   runs took 2929.6 and 3693.1 CPU-s on a fully loaded machine.
 
 8. Loop logic
 -------------
@@ -1193,17 +1243,34 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    Design review R-30 asks for 10% over the 360 ps range at ff with the
    coupling of 11.5 that the MIM model already holds taken out. The design
    runs of ``make dtc-range-strap`` (fridtc/unitcap.py, codes 0 and 511 on
-   the flat extraction of commit 67535f3) gave 410.6 ps at ff on the
-   extraction as drawn, 381.8 ps with the part over the capm taken out of
-   every unit (68.6% of each ramp-to-bottom capacitor, 219.7 fF in all) and
-   368.6 ps with the whole strap coupling out (320.3 fF on 1,023 units). A
-   ramp resistor of l = 8 (527 Ohm at tt) gave 443.5 and 398.4 ps at ff (the
-   whole coupling out), but at ss the DTC bench found no output edge for
-   code 511: the delay there was already 4.659 ns against 3.420 ns at code
-   0 with l = 7.2, and the output must come before the reference falls 5 ns
-   after its rise (``signoff run signoff/dtc.toml``, DRC, LVS and the fault
-   passed). The resistor can rise by about 5% before ss loses code 511,
-   which leaves the ff range near 393 ps with the double count out, so the
+   the flat extraction, commit 05d2e28) take the hand calculation's share
+   over the capm (68.6%, 219.8 fF on 1,023 units) out of every
+   ramp-to-bottom capacitor. The ranges are given in the next table (ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extraction
+        - tt
+        - ss
+        - ff
+      * - as drawn (the sign-off figure)
+        - 719.8
+        - 1239.6
+        - 410.6
+      * - double count taken out
+        - 681.5
+        - 1188.8
+        - 381.8
+
+   Taking the whole strap coupling out (320.3 fF) gave 368.6 ps at ff, a
+   lower bound. A working copy with the ramp resistor at l = 8 (527 Ohm at
+   tt, not committed) gave 443.5 ps at ff as drawn and 398.4 ps with the
+   whole coupling out, but at ss the DTC bench found no output edge for code
+   511 (``signoff run signoff/dtc.toml``, whose DRC, LVS and fault passed).
+   At l = 7.2 the ss delay is 3.420 ns at code 0 and 4.659 ns at code 511,
+   and the output must come before the reference falls 5 ns after its rise,
+   so the resistor can rise by about 5% at most. Scaled from these runs,
+   that leaves about 393 ps at ff with the double count out, so the
    resistor stays at l = 7.2. The ff range needs a smaller spread between
    ss and ff, or a shorter base delay at ss.
-
