@@ -743,7 +743,11 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    Without device bypass the cycles-only run at ss took 2141.8 CPU-s
    against 1679.4 s with it (commit 51e27a2), and an 80 ns held run of the
    same deck 329.3 against 287.6 s side by side. The tt and ff cycles-only
-   runs took 2929.6 and 3693.1 CPU-s on a fully loaded machine.
+   runs took 2929.6 and 3693.1 CPU-s on a fully loaded machine. A whole ss
+   run at commit 05d2e28 (``--jobs 3``, 3941.2 CPU-s, 23.7 minutes) gave the
+   same cycle figures, and its fitted runs, which keep device bypass and
+   the filter floating, the same lock error (3.444 ps), phase step (4.55%)
+   and frequency step (23.25%) as before; power read 12.81 mW.
 
 8. Loop logic
 -------------
