@@ -754,6 +754,88 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    fitted loop gain 0.9639, 0.9774 and 0.9355, and the phase step 3.63,
    4.76 and 5.90%.
 
+7.16 Transistor cycles started on a drifting control node
+   In the clean-clone run of commit 87b5154 the ss cycle runs reached their
+   first comparison with the control node -16.8 and -20.9 mV from its preset
+   at R = 30.3 and 29.7, so the oscillator ran 975 and 1228 ppm slow and the
+   early runs' divider error grew from 67.5 and 72.9 to 165.1 and 209.4 ps
+   (design review R-28). The drift was taken for the varactors' start-up
+   charge. First attempt: the filter held on the preset path, at the fine
+   sweep's lock voltage, until the reference started (cycles-only design
+   run at ss, commit 51e27a2). The check runs still read -17.3 and -20.3 mV
+   and -1004.8 and -1193.6 ppm, and the early runs went from +68.1 and +73.0
+   to +167.0 and +209.8 ps. Held design runs of the same deck found the
+   cause (the check run's deck of 51e27a2 edited to hold the preset all
+   through): the control node settled 25 mV
+   below the preset level with 2.9 uA flowing through the filter's series
+   resistor into the varactors, and none with the oscillator off. Device
+   bypass (``bypass=1``) made that current: without it the current fell to
+   0.03 uA and the node stayed within 0.5 mV of the preset, and gear
+   integration with bypass left 2.1 uA. Fix: the transistor runs and the
+   fine sweep that sets their lock voltage go without device bypass; the
+   filter is held on the preset path, as the sequencer's PRESET state holds
+   it, until the pump turns on, at a level read from the pre-run so that
+   the node sits at the lock voltage; and the early run's direction gates
+   like the late run's. The preset ladder's own levels are 0.05 VDD apart,
+   so a bench source sets the ladder's output, and the bench says so beside
+   the cycles' figures. The check runs then read +39.3 and +35.8 ppm at
+   tt, +73.9 and +52.9 ppm at ss and +61.0 and +53.1 ppm at ff against the
+   channel (R = 30.3 and 29.7), with the control node within 1.04 mV of the
+   lock voltage, and every table check was met. The cycle runs are given in
+   the next table, from cycles-only design runs (``python3 -m
+   fridtc.benches.loop --corner CORNER --jobs 4 --cycles-only``, ss at
+   commit 497abc3, tt at 67535f3, ff at b215956, which differ in comments
+   and in files the runs do not read). Every run counted no divider error
+   and moved the control voltage the right way.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, R
+        - Late: first to last error (ps)
+        - Late: control change (mV)
+        - Early: first to last error (ps)
+        - Early: control change (mV)
+      * - tt, 30.3
+        - -68.4 to -46.0
+        - -12.7
+        - +51.6 to +26.4
+        - +5.9
+      * - tt, 29.7
+        - -63.3 to -26.5
+        - -8.0
+        - +56.7 to +43.6
+        - +10.7
+      * - ss, 30.3
+        - -66.8 to -25.4
+        - -8.8
+        - +53.2 to +26.6
+        - +8.1
+      * - ss, 29.7
+        - -66.8 to -17.0
+        - -8.4
+        - +53.1 to +34.8
+        - +8.9
+      * - ff, 30.3
+        - -70.7 to -49.8
+        - -12.4
+        - +49.2 to +20.9
+        - +7.2
+      * - ff, 29.7
+        - -65.2 to -37.8
+        - -13.4
+        - +54.7 to +37.3
+        - +5.7
+
+   Without device bypass the cycles-only run at ss took 2141.8 CPU-s
+   against 1679.4 s with it (commit 51e27a2), and an 80 ns held run of the
+   same deck 329.3 against 287.6 s side by side. The tt and ff cycles-only
+   runs took 2929.6 and 3693.1 CPU-s on a fully loaded machine. A whole ss
+   run at commit 05d2e28 (``--jobs 3``, 3941.2 CPU-s, 23.7 minutes) gave the
+   same cycle figures, and its fitted runs, which keep device bypass and
+   the filter floating, the same lock error (3.444 ps), phase step (4.55%)
+   and frequency step (23.25%) as before; power read 12.81 mW.
+
 8. Loop logic
 -------------
 
@@ -1135,15 +1217,59 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    takes one colour of the checkerboard and bit 8 the odd columns of the even
    rows, and only bits 0 to 7 come from the ring order.
 
-11.5 Ramp coupling beside the MIM device (open)
+11.5 Ramp coupling beside the MIM device
    The extracted unit holds 0.28 fF (alone) to 0.31 fF (in the array) from
    ramp to its bottom node besides the cap_mim_m3_1 device, and a plate, capm
    and strap alone gave 0.27 fF. Magic keeps the capm on a plane of its own,
    after metal5 in its plane order, so the capm is no shield between the met4
-   strap and the plate; where the rest comes from was not looked into. It is
-   0.31 fF on 899 units and 0.34 to 0.42 fF on the 124 next to the dummy
-   ring, whose plates sit on ramp. It adds to the unit capacitance, not to its
-   bottom node, so the bottom-node figures leave it out.
+   strap and the plate. It is 0.31 fF on 899 units and 0.34 to 0.42 fF on the
+   124 next to the dummy ring, whose plates sit on ramp. It adds to the unit
+   capacitance, not to its bottom node, so the bottom-node figures leave it
+   out.
+   Traced by ``make unit-cap`` (fridtc/unitcap.py, run by
+   tests/test_unitcap.py), which extracts the unit alone with signoff's
+   commands and sets the ramp's couplings beside a calculation from the drawn
+   boxes with the kit's values for Magic (area 84.03 aF/um2 from met4 to
+   met3, fringe 70.52 aF/um down from a met4 edge and 42.64 aF/um up from a
+   met3 edge, falling off as 0.6366 atan(0.02 C d) up to the 8 um halo). The
+   result at commit 497abc3 is given in the next table, in aF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - By hand
+        - Extracted
+      * - strap over plate, over the capm (1.095 um2)
+        - 92.0
+        -
+      * - strap over plate, beside the capm (0.398 um2)
+        - 33.4
+        -
+      * - strap edges onto the plate, over the capm
+        - 85.8
+        -
+      * - strap edges onto the plate, beside the capm
+        - 31.2
+        -
+      * - plate edges onto the strap
+        - 16.7
+        -
+      * - ramp to bottom node
+        - 259.2
+        - 283.2
+      * - ramp to vss (strap over substrate, rail and its edges)
+        - 268.9
+        - 274.7
+
+   The hand calculation falls 8.5% short of Magic on the ramp to the bottom
+   node and 2.1% on the ramp to vss, within the check's 15%. Of the ramp's
+   coupling to the bottom node, 177.9 aF (69%) lies where the capm, on the
+   ramp, covers the plate, and the kit's MIM model already holds that field,
+   so it is counted twice. The rest, beside the capm, is real. The other
+   capacitances of the unit alone are bottom to vss 703.7, bottom to clear
+   58.5, bottom to gate 48.2, clear to ramp 10.2 and gate to ramp 3.5 aF,
+   which were not calculated by hand (the bottom node's were sized in 11.1).
 
 11.6 Schematic on unit cells simulated one unit a bit
    With the bank written as instances of dtc_unit with m = 2^k, the DTC bench
@@ -1204,3 +1330,38 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    at +6.2 ps at tt with 5.39 ps of trim left (4 and 8 um gave +3.2 ps and
    5.90 ps; pump bench design runs at tt on the extraction).
 
+11.11 Ramp resistor can't buy back the ff range (open)
+   Design review R-30 asks for 10% over the 360 ps range at ff with the
+   coupling of 11.5 that the MIM model already holds taken out. The design
+   runs of ``make dtc-range-strap`` (fridtc/unitcap.py, codes 0 and 511 on
+   the flat extraction, commit 05d2e28) take the hand calculation's share
+   over the capm (68.6%, 219.8 fF on 1,023 units) out of every
+   ramp-to-bottom capacitor. The ranges are given in the next table (ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extraction
+        - tt
+        - ss
+        - ff
+      * - as drawn (the sign-off figure)
+        - 719.8
+        - 1239.6
+        - 410.6
+      * - double count taken out
+        - 681.5
+        - 1188.8
+        - 381.8
+
+   Taking the whole strap coupling out (320.3 fF) gave 368.6 ps at ff, a
+   lower bound. A working copy with the ramp resistor at l = 8 (527 Ohm at
+   tt, not committed) gave 443.5 ps at ff as drawn and 398.4 ps with the
+   whole coupling out, but at ss the DTC bench found no output edge for code
+   511 (``signoff run signoff/dtc.toml``, whose DRC, LVS and fault passed).
+   At l = 7.2 the ss delay is 3.420 ns at code 0 and 4.659 ns at code 511,
+   and the output must come before the reference falls 5 ns after its rise,
+   so the resistor can rise by about 5% at most. Scaled from these runs,
+   that leaves about 393 ps at ff with the double count out, so the
+   resistor stays at l = 7.2. The ff range needs a smaller spread between
+   ss and ff, or a shorter base delay at ss.

@@ -47,12 +47,17 @@ FINE_STEP       = 0.05             # control points of the transistor runs' fine
 # settled: the vco bench's held run comes within 20 kHz of its final frequency in at most
 # OSC_SETTLE at tt, ss and ff, and until then the frequency still moves by up to 1.5 MHz.
 OSC_SETTLE      = 45e-9
+HOLD_WINDOW     = 10e-9            # pre-run's last stretch, where the held control node is read
 ENABLE_MISMATCH = 0.05             # up and down currents 20 ns after the pump's enable
 GAIN_RATIO      = (0.9, 1.1)       # transistor loop gain over the model's, from the lock run
 BB_TRIM_CENTRE  = 32
 JOBS            = 4                # ngspice runs side by side, one thread each
 SIDE_NICE       = 5                # priority of every run but the settling run, the longest
 OPTIONS         = "method=trap reltol=1e-3 bypass=1 klu"
+# Device bypass drew about 2.7 uA from the control node through the varactors at ss with the
+# oscillator running, which a held source hides, so the transistor runs and the fine sweep that
+# sets their lock voltage go without it, for about a quarter more CPU time.
+TRANSISTOR_OPTIONS = "method=trap reltol=1e-3 bypass=0 klu"
 CELLS = ("pfd", "cp", "lf", "vco", "coil", "div23_cml", "cml2cmos", "div23_tspc",
          "dtc", "bbpd", "bias", "outbuf")
 
@@ -61,6 +66,7 @@ BENCH_NETS = {"vdd": "vdda", "vss": "0", "iref": "iref", "ref_in": "ref_in", "lo
               "lo_n": "lo_n", "clk_ref": "clk_ref", "clk_div": "clk_div", "bb_early": "bb_early"}
 ICP_TRIM_CODE   = 8                # 200 uA
 PRESET_SEL_CODE = 5                # 0.50 VDD, unused with the preset off
+PRESET_CODES    = 16               # ladder levels (5 + sel) / 20 VDD, at most VDD
 
 FITTED_CLOCK = "fitted_clock"      # event node of the fitted oscillator
 FITTED_DIV   = "fitted_div"        # counting divider output from the logic
@@ -117,24 +123,33 @@ def split_bit(name):
     return (match.group(1), int(match.group(2))) if match else (name, None)
 
 
-def tie_values(ports, band, cp_on=True):
+def ladder_code(volts, vdd):
+    """The preset ladder's code nearest a control voltage, and that code's level."""
+    code = min(max(int(round(volts / vdd * 20 - 5)), 0), PRESET_CODES - 1)
+    return code, min(5 + code, 20) / 20 * vdd
+
+
+def tie_values(ports, band, cp_on=True, preset_sel=PRESET_SEL_CODE, held=False):
     """Value of every top port that is constant in a run started in lock.
 
     Buses take their width from the port list, and the flop's skew trim sits
     at its middle code. A port that is neither wired by the bench, driven by
-    the logic nor known here is an error.
+    the logic nor known here is an error. With held, preset_en is left to the
+    bench, which drives it.
     """
     widths = {}
     for port in ports:
         bus, bit = split_bit(port)
         if bit is not None:
             widths[bus] = max(widths.get(bus, 0), bit + 1)
-    buses = {"band": band, "icp_trim": ICP_TRIM_CODE, "preset_sel": PRESET_SEL_CODE}
+    buses = {"band": band, "icp_trim": ICP_TRIM_CODE, "preset_sel": preset_sel}
     if "bb_trim" in widths:
         buses["bb_trim"] = 1 << (widths["bb_trim"] - 1)
     singles = {"preset_en": 0, "vco_en": 1}
     if not cp_on:
         singles["cp_en"] = 0
+    if held:
+        del singles["preset_en"]
 
     driven = set(cosim.output_nets())
     values = {}
@@ -142,7 +157,7 @@ def tie_values(ports, band, cp_on=True):
         bus, bit = split_bit(port)
         if port in singles:
             values[port] = singles[port]
-        elif port in BENCH_NETS or port in driven:
+        elif port in BENCH_NETS or port in driven or (held and port == "preset_en"):
             continue
         elif bit is not None and bus in buses:
             if buses[bus] >> widths[bus]:
@@ -222,7 +237,7 @@ def fine_lock(header, cells, folder, values, vdd):
               for shift in (-1, 0, 1)]
     usage = {}
     table = tuning.sweep(header, cells, folder, [band], points, vdd, step=f"{T_STEP * 1e12:g}p",
-                         options=OPTIONS, usage=usage)
+                         options=TRANSISTOR_OPTIONS, usage=usage)
     curve = tuning.curve(table, band)
     target = values["ratio"] * F_REF
     vctrl = tuning.control_for(curve, target)
@@ -278,11 +293,13 @@ def fitted_cells(table, band, vdd, netlist, load=0.0):
 
 # ---------------------------------------------------------------- deck
 def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, tmax=T_STEP,
-         fitted=False, **extra):
+         fitted=False, hold=None, level=None, options=OPTIONS, **extra):
     step = (f"pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {{vdd}})" if step_at is not None else "0")
     reset = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})" if release < stop else "0"
     ports = top_ports()
     driven = set(cosim.output_nets()) | set(extra.get("constants", {}))
+    if hold is not None:
+        driven.add("preset_en")
     missing = [port for port in ports if port not in BENCH_NETS and port not in driven]
     if missing:
         raise BenchError(f"top ports without a driver: {' '.join(missing)}")
@@ -311,6 +328,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "rrst      rst_src  rst_n    1k",
         "rstep     step_src frac_step 1k",
         "",
+        *preset_lines(lock["vctrl"] if level is None else level, hold, stop),
         "* synthesizer",
         "xdut      " + " ".join(BENCH_NETS.get(port, port) for port in ports) + " fridtc",
         "",
@@ -331,7 +349,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.cp_out)={vctrl:.4f}",
         *[f".ic v(xdut.xlf.{node})={vctrl:.4f}" for node in filter_nodes()],
         "",
-        f".options {OPTIONS}",
+        f".options {options}",
         f".tran 2p {stop:.6e} 0 {tmax:.3e}",
         ".control",
         "set xtrtol=7",
@@ -346,6 +364,23 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def preset_lines(level, hold, stop):
+    """Filter preset held at level until hold, through the pump's preset switch.
+
+    The ladder's own levels are 0.05 VDD apart, too coarse to start a run in
+    lock, so a bench source sets its output itself.
+    """
+    if hold is None:
+        return []
+    enable = (f"pwl(0 {{vdd}} {hold:.6e} {{vdd}} {hold + 100e-12:.6e} 0)" if hold < stop
+              else "{vdd}")
+    return ["* filter preset, released as the pump turns on",
+            f"vhold     xdut.vpreset 0    {level:.4f}",
+            f"vpre      pre_src  0        {enable}",
+            "rpre      pre_src  preset_en 1k",
+            ""]
 
 
 def filter_nodes():
@@ -458,7 +493,14 @@ class Setup:
                  behavioural=(), cp_on=True):
         self.name, self.kind, self.lock, self.runs = name, kind, lock, runs
         self.params = logic_params(lock, cp_on, ratio_step)
-        ties = tie_values(top_ports(), lock["band"], cp_on)
+        # The transistor runs hold the filter on the preset path while the oscillator starts,
+        # as the sequencer's PRESET state does, and release it as the pump turns on.
+        self.preset_held = kind == "transistor"
+        self.ladder = ladder_code(lock["vctrl"], vdd)
+        self.level = lock["vctrl"]
+        self.options = TRANSISTOR_OPTIONS if kind == "transistor" else OPTIONS
+        ties = tie_values(top_ports(), lock["band"], cp_on, held=self.preset_held,
+                          preset_sel=self.ladder[0] if self.preset_held else PRESET_SEL_CODE)
         self.extra = dict(constants=ties)
         logic_folder = folder / f"logic_{name}"
         if kind == "fitted":
@@ -506,16 +548,26 @@ class Setup:
         self.waiting = {}
 
     def run(self, label, folder, header, vdd, ref_delay, release, stop, step_at=None,
-            ties=None, held=False, live=False, nice=SIDE_NICE, logic=None):
-        """One run of this set-up, below the settling run's priority unless nice is 0."""
+            ties=None, held=False, live=False, nice=SIDE_NICE, logic=None, hold=None):
+        """One run of this set-up, below the settling run's priority unless nice is 0.
+
+        A transistor run's preset is released at hold, by default as the
+        pump turns on (never while it is held off), as the sequencer releases
+        it when it turns the pump on.
+        """
         name = f"{label}_{self.name}"
+        if not self.preset_held:
+            hold = None
+        elif hold is None:
+            hold = 1.0 if held else pump_start(ref_delay, 3 if live else 1)
         if logic is None:
             logic = self.vvp_held if held else self.vvp_live if live else self.vvp
         # relative, because ngspice lowers the case of an absolute path in a model line
         vvp = os.path.relpath(logic, folder / name)
         extra = dict(self.extra, constants={**self.extra["constants"], **(ties or {})})
         text = deck(header, self.cells, vdd, vvp, self.lock, ref_delay, release, stop,
-                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", **extra)
+                    step_at=step_at, tmax=self.tmax, fitted=self.kind == "fitted", hold=hold,
+                    level=self.level, options=self.options, **extra)
         return self.runs.simulate(name, folder, text, nice)
 
     def pairing(self, folder, header, vdd, nice=SIDE_NICE):
@@ -531,13 +583,35 @@ class Setup:
 
     def _pairing(self, folder, header, vdd, nice):
         settle = OSC_SETTLE if self.kind == "transistor" else 0.0
-        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice)
+        # the preset stays on through the pre-run, whose reference starts early
+        run = self.run("pre", folder, header, vdd, 3e-9, 1.0, settle + PRE_RUN, nice=nice,
+                       hold=1.0)
+        if self.preset_held:
+            self.hold_level(run, settle + PRE_RUN)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
         usable = div[div + START_ERROR - delay > settle + 2.5e-9]
         if usable.size == 0:
             raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
         return usable[0], delay, code_at(run, ref_d[0], vdd)
+
+    def hold_level(self, run, stop):
+        """Preset level that holds the control node at the lock voltage, from the pre-run.
+
+        A current drawn through the preset switch and the filter's series
+        resistor moves the held node off the preset level (about 1 mV at tt
+        and ss), so the level is moved by that offset, read over the pre-run's
+        last HOLD_WINDOW.
+        """
+        control = ngspice.read_wrdata(run / "vctrl.txt")
+        inside = control[0] >= stop - HOLD_WINDOW
+        held = float(np.trapezoid(control[1][inside], control[0][inside])
+                     / (control[0][inside][-1] - control[0][inside][0]))
+        drop = self.lock["vctrl"] - held
+        self.level = self.lock["vctrl"] + drop
+        label = ratio_label(self.lock["ratio"])
+        print(f"preset_{label}_drop_mv = {drop * 1e3:.2f}")
+        print(f"preset_{label}_level_v = {self.level:.4f}")
 
     def in_lock(self, folder, header, vdd, later=0, nice=SIDE_NICE):
         """Reference shift and reset release that start the pump in lock.
@@ -617,11 +691,11 @@ class Setup:
 
     def frequency_error(self, run, tank, source_edge, tag):
         """Loop deck's oscillator over the cycle before the pump's first comparison, against
-        the channel and against the table at the control voltage it then has.
+        the channel and against the table at the control voltage.
 
-        With the pump held off the control node drifts from its preset as the
-        oscillator's start moves the varactors' charge, so the own check takes
-        the table at the mean control voltage of the same cycle.
+        The table is read at the mean control voltage of the same cycle, which
+        a transistor check run holds at the fine sweep's lock voltage all
+        through, and from which other runs drift.
         """
         target = self.lock["ratio"] * F_REF
         window = tank[(tank > source_edge - T_REF) & (tank <= source_edge)]
@@ -703,6 +777,12 @@ def step(setup, folder, header, vdd):
     return ratio, float(np.max(np.abs(errors[3:]))), step_at
 
 
+def pump_start(ref_delay, pump_wait):
+    """Moment the bench logic turns the pump on: the falling reference edge after the
+    pump_wait-th rising one after reset release, which follows the first edge."""
+    return ref_delay + (pump_wait + 0.5) * T_REF
+
+
 def cycles(setup, folder, header, vdd, offset, sense):
     """Reference cycles on transistors, started in lock with the reference late or early.
 
@@ -722,7 +802,7 @@ def cycles(setup, folder, header, vdd, offset, sense):
     # so CYCLES_RUN comparisons and one last cycle fit before stop
     stop = ref_delay + (CYCLES_RUN + 3 + later) * T_REF
     run = setup.run(f"cycles_{sense}", folder, header, vdd, ref_delay, release, stop,
-                    logic=logic)
+                    logic=logic, hold=pump_start(ref_delay, later + 2))
     source, ref_d, div, pump_on, tank = edges(run, vdd)
     if not pump_on.size:
         raise BenchError(f"the pump never turned on in the transistor cycles ({run.name})")
@@ -758,13 +838,11 @@ def cycle_checks(checks):
         print(f"cycles_{label}_last_error_ps = {last * 1e12:.1f}")
         if errors:
             failed.append(f"{errors} divider intervals counted wrong in the transistor cycles {label}")
+        print(f"cycles_{label}_direction = {'right' if (change < 0) == (sense == 'late') else 'wrong'}")
         if sense == "late" and change >= 0:
             failed.append(f"the control voltage did not fall for a late reference ({label})")
-        # The early run's direction is an own check: an oscillator off the channel by its
-        # residual table error drifts against the 60 ps offset, so the late-minus-early
-        # change gates and the early direction is printed.
-        if sense == "early":
-            print(f"cycles_{label}_direction = {'right' if change > 0 else 'wrong'}")
+        if sense == "early" and change <= 0:
+            failed.append(f"the control voltage did not rise for an early reference ({label})")
         if label == f"{ratio_label(RATIO)}_late":
             print(f"power_mw = {power * 1e3:.3f}")
     # A drift common to both runs (enable transient, preset off the lock
@@ -994,6 +1072,13 @@ def closed_loop(options, behavioural, corner, vdd, folder, header, netlist, runs
             print(f"fine_{label}_cpu_s = {values['fine_cpu_s']:.1f}")
             per_ratio.append(Setup(f"transistor_{label}", "transistor", netlist, folder, values,
                                    vdd, runs))
+            code, level = per_ratio[-1].ladder
+            print(f"preset_{label}_ladder_code = {code}")
+            print(f"preset_{label}_ladder_offset_mv = {(level - values['vctrl']) * 1e3:.1f}")
+        if per_ratio:
+            print("transistor cycles held on the preset path until the pump turns on, the control "
+                  "node at the fine sweep's lock voltage by a bench source on the ladder's output, a "
+                  "level the ladder's own codes can't give")
 
     if options.step_only:
         ratio, peak, _ = step(settling, folder, header, vdd)
