@@ -6,7 +6,7 @@ CONFIG  := signoff/fridtc.toml
 CONFIGS := signoff/fridtc.toml signoff/dtc.toml
 CORNER  ?= tt
 
-.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset logic-timing model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep model-gain-sweep
+.PHONY: setup test signoff check layout extract plot-layout sizing plots cosim loop-tt loop-cp-off loop-behavioural loop-full loop-step-29 mmd mmd-half mmd-sine mmd-drive vco bbpd plot-lock logic reset logic-timing flow model-cases model-tt plot-model-lock pfdcp model-dtc-check model-cal-sweep model-gain-sweep
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -121,6 +121,11 @@ logic-timing:
 	    write_verilog -noattr build/work/timing/fridtc_ctrl.v"
 	LIBERTY=$(SS_LIB) NETLIST=build/work/timing/fridtc_ctrl.v sta -no_splash -exit rtl/timing.tcl \
 	    | tee build/work/timing/sta.txt
+
+# the stock OpenROAD flow at the slow and fast corners, then the routed
+# netlist's reset test and one cold start at gate level
+flow:
+	$(PYTHON) -m fridtc.benches.flow --folder build/work/flow
 
 # ---------------------------------------------------------------- loop model
 model-cases: extract

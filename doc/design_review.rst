@@ -274,8 +274,9 @@ under review_r21.
        slow corner once G is a register.
      - The span 2^16 - lead is registered one edge early, so only the multiply
        and rounding stay in the cycle.
-     - rtl/fridtc_modulator.sv and tests/test_rtl.py; its timing is closed by
-       the flow, which is not built yet.
+     - rtl/fridtc_modulator.sv and tests/test_rtl.py; the flow bench's
+       flow_setup row at the slow and fast corners with the 5% derate
+       (doc/logic.rst section 7).
    * - R-18
      - The model's filter left out the 0.6 to 0.9 pF that the varactors put on
        the control node; with it the worst ss margin fell to 53.5 degrees.
@@ -313,7 +314,9 @@ under review_r21.
      - tests/test_tracking_rtl.py (the divider-domain RTL against the
        logic's reference model edge for edge, and the planted fault
        code_gain_late caught); ``make logic-timing`` (Yosys and OpenSTA at
-       ss, 100 C, 1.60 V, dtc_code +0.28 ns at 8.9 ns); the logic bench.
+       ss, 100 C, 1.60 V, dtc_code +0.28 ns at 8.9 ns); the logic bench; the
+       flow bench's flow_setup row on the routed logic (doc/logic.rst
+       section 7).
    * - R-22
      - Just outside the near-integer limit the edge-by-edge LMS moved G about
        0.002 code an edge, and LOCKED rose with G about 3% off.

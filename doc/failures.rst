@@ -670,7 +670,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
 8. Loop logic
 -------------
 
-Every run named here is the logic in Icarus against the edge-by-edge model.
+Every run named here is the logic in Icarus against the edge-by-edge model,
+except in 8.11 to 8.14, which are runs of the stock OpenROAD flow.
 
 8.1 Channel and gain words lost while the divider clock was stopped
    Words written before enable crossed to the divider domain as a toggle, and
@@ -727,6 +728,41 @@ Every run named here is the logic in Icarus against the edge-by-edge model.
    against 257.22). Fix: a flat wrap restarts the settling count and steps the
    skew trim one code against the flop's reading; both cases now lock within
    0.5% of the true G.
+
+8.11 Flow setup slack -8.0 ns at the slow corner
+   The first run of the stock flow on the RTL of commit 32655b6 (flow/run.sh,
+   40% utilisation) ended the repair after the clock tree at -8.0 ns with 310
+   endpoints failing, and its repair after global routing made no progress.
+   Every carry in the netlist was a ripple of the kit's fa cells, because the
+   platform maps full adders before abc, and abc mapped onto the typical
+   library. Fix: no full-adder map and the slow Liberty for synthesis, which
+   took 3 to 4 ns off the worst paths; the remaining causes are 8.12 to 8.14.
+
+8.12 Sequencer decisions took two reference cycles of logic
+   The Gray count was decoded by a chain of 15 XOR gates (5.5 ns at ss) in
+   front of every count comparison, and the pump trim search formed
+   (12 + code) x slope, its distance from the target and the comparison with
+   the best in one cycle behind the count subtraction. Fix: the decoded count,
+   the count over a window, the edge-count difference, the slope and the level
+   estimate are registered, and the trim product grows by the slope a code.
+   The windows keep their lengths (doc/logic.rst section 7.3).
+
+8.13 Gain LMS and skew paths 4 to 5 ns long at ss
+   Each path began with the channel's near-integer test (4 ns of or4 cells
+   from the fraction), then chose the step size, added it to G, subtracted the
+   mark and compared the drift, all behind the flop's sign; the skew decision
+   multiplied both counts and compared them after the sign. Fix: the channel's
+   class is registered with its word, the words and drifts of every step size
+   are formed from registers in carry-save rows and 4-bit carry-select adders
+   while the sign only selects among them, and the skew sums 8 x ones less 5
+   and 3 x edges are kept as registers. The edge-for-edge test holds the RTL to
+   the logic reference. Open: the routed logic still misses setup by 0.52 ns
+   at the slow corner on these paths (doc/logic.rst section 7.4).
+
+8.14 Look-ahead sum and code adders ripple carries
+   abc mapped the carry-select halves of the modulator into ripples of maj3
+   cells, 0.9 ns a bit at ss, 0.5 to 1 ns beyond the cycle after placement.
+   Fix: 4-bit carry-select blocks for the look-ahead sum and the code's sum.
 
 9. Loop model
 -------------

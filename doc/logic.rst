@@ -308,4 +308,139 @@ The coarse word's mux puts an adder of the channel fraction in front of the
 look-ahead sum. ``make logic-timing`` at commit 6345d89, with the mux and the
 new gain search, gives dtc_code +0.16 ns, the look-ahead sum +0.92 ns and the
 sum and carry words +1.17 and +1.30 ns of slack at 8.9 ns. The gain word and
-the settling count stay beyond the cycle at -7.77 and -11.07 ns.
+the settling count stay beyond the cycle at -7.77 and -11.07 ns. Section 7
+gives the flow's figures after the RTL changes of section 7.3.
+
+7. Physical implementation
+==========================
+
+The logic is put through the stock OpenROAD flow for sky130hd by
+``flow/run.sh``, which ``make flow`` and the sign-off bench ``flow`` call. Yosys
+reads the RTL with its built-in read_slang. The bench then runs the routed
+netlist at gate level (section 7.4).
+
+7.1 Flow settings
+-----------------
+
+The settings that differ from the platform's defaults are listed in the next
+table (``flow/config.mk``).
+
+===============================  ==============================  ==============================================
+Setting                          Value                           Reason
+===============================  ==============================  ==============================================
+CORNERS                          slow fast                       repair and reports at both corners
+SLOW_LIB_FILES                   sky130_fd_sc_hd__ss_100C_1v60   slow corner
+FAST_LIB_FILES                   sky130_fd_sc_hd__ff_n40C_1v95   fast corner
+LIB_FILES                        the slow Liberty                synthesis maps at the corner that limits setup
+SYNTH_ARGS                       -noabc                          Yosys's own mapping left to the flow's abc
+ADDER_MAP_FILE                   empty                           the kit's full adders made every carry a ripple
+CORE_UTILIZATION, PLACE_DENSITY  30 %, 0.45                      at 40 % and 0.60 the router left 2,400 shorts
+SETUP_SLACK_MARGIN               0.10 ns                         repair target
+HOLD_SLACK_MARGIN                0.10 ns                         repair target
+SKIP_CTS_REPAIR_TIMING           1                               repair after the tree is ``flow/post_cts.tcl``
+POST_CTS_TCL                     flow/post_cts.tcl               SDC read again with the tree built, then repair
+OR_SEED                          7                               the flow's only seed, fixed
+NUM_CORES                        2                               beside the loop bench in CI
+===============================  ==============================  ==============================================
+
+7.2 Constraints
+---------------
+
+The constraints (``flow/fridtc_ctrl.sdc``) name ports only. They are given in
+the next table. Every check carries a derate of 0.95 early and 1.05 late.
+
+====================================  ===============================================================
+Constraint                            Value and reason
+====================================  ===============================================================
+clk_ref                               10 ns, the reference and APB clock
+clk_div                               8.9 ns, 29 cycles of the fastest oscillator
+uncertainty                           0.20 ns setup, 0.05 ns hold
+APB inputs                            2.0 ns max and 0.2 ns min after clk_ref
+reference-domain outputs              2.0 ns max and 0.0 ns min before clk_ref
+bb_early                              1.5 ns max and 0.2 ns min after clk_div, the flop's sign
+                                      retimed on clk_div outside the logic
+dtc_code, div_p, bb_trim              1.5 ns max and 0.0 ns min before clk_div
+drive and load                        sky130_fd_sc_hd__buf_2 on every input, 10 fF on every output
+rst_n                                 5.0 ns max, no hold check: asserted asynchronously and
+                                      released through each domain's two-flop synchroniser
+clk_ref to clk_div, and back          8.9 ns max without clock latency, no hold check
+====================================  ===============================================================
+
+The two domains cross in the places of section 1. From clk_ref to clk_div the
+channel, gain and trim toggles and the run requests enter ``fridtc_sync``, and
+the words they announce are held for the two synchroniser edges before the
+divider domain takes them. Mu and the settling counts are taken only while the
+loops are stopped. From clk_div to clk_ref the Gray edge count, the loop
+flags, the snapshot toggle and the acknowledges enter ``fridtc_sync``, and the
+gain and trim snapshots are held for 64 divider edges after their toggle. Every
+crossing is therefore bounded by one clk_div period rather than timed between
+the clocks, and has no hold check.
+
+7.3 Timing changes to the RTL
+-----------------------------
+
+The first flow run, on the RTL of commit 32655b6, ended the tree's repair at
+-8.0 ns of setup slack at the slow corner (doc/failures.rst 8.11 to 8.14). The
+logic was changed as in the next table. The divider domain keeps every edge of
+its latency and is held against the logic reference by
+``tests/test_tracking_rtl.py``. The reference domain takes some of its
+decisions one or two cycles later, which the sequencer's windows of 256 cycles
+and more do not notice.
+
+=============================  ===========================================================  ==================
+Path                           Change                                                       Latency
+=============================  ===========================================================  ==================
+divider count into the         Gray decode into a register of its own, a third stage        one clk_ref cycle
+sequencer                      after the synchroniser
+count over a window            registered; the window starts from the count one cycle       none on the count
+                               before its first edge, so its length is unchanged
+lock detection                 edge-count difference registered                             one clk_ref cycle
+level estimate                 registered from count_chosen; the band search's release      one clk_ref cycle
+                               waits one cycle
+pump trim search               slope registered; the product grows by the slope a code      two clk_ref cycles
+                               in place of a 16 x 5 multiply
+channel class                  near-integer and integer tests registered with the           none
+                               channel word in the divider domain
+gain step and settling test    words and drifts of every step size formed ahead of the      none
+                               flop's sign, carry-save rows and carry-select adders
+skew decision                  8 x ones less 5 and 3 x edges kept as registers beside        none
+                               the counts
+modulator adders               4-bit carry-select blocks for the look-ahead sum and the     none
+                               code's sum
+mu                             clamped to 4 where it crosses into the divider domain        none
+=============================  ===========================================================  ==================
+
+7.4 Results
+-----------
+
+The routed logic gives the figures in the next table (``python3 -m
+fridtc.benches.flow --folder build/work/flow``, the sign-off bench's command,
+on the RTL and flow settings of the commit that adds this section, with its
+parent at 32655b6). Slack is read from the flow's final reports with the
+extracted parasitics.
+
+===============================  ==================================
+Figure                           Value
+===============================  ==================================
+cells, less fill and tap         10,823
+cell area                        93,196 um2
+core area                        259,712 um2 (die 263,148 um2)
+setup slack, slow corner         -0.517 ns
+setup slack, fast corner         +1.904 ns
+hold slack, slow corner          +0.326 ns
+hold slack, fast corner          +0.105 ns
+router violations                0
+flow wall time, CPU time         28.6 min, 52.4 CPU-min (2 cores)
+bench wall time, CPU time        30.1 min, 53.9 CPU-min
+===============================  ==================================
+
+Setup still fails at the slow corner by 0.52 ns. The worst paths run from
+the gain word, the mark and the step exponents through the step's sum and the
+drift comparison into gain_mark, the settling count and the wrap count of
+``fridtc_tracking`` (doc/failures.rst 8.13). Every other register group has
+positive slack after the tree's repair.
+
+The routed netlist (6_final.v) is run in Icarus with the kit's functional cell
+models and a flop delay of 1 ps. The reset test gives 432 cycles with no
+unknown output, and the logic bench's case cold_tt_30.3 locks after 53,669
+reference cycles with G 234.25, the same figures as on the RTL.

@@ -9,7 +9,8 @@ module fridtc_ctrl #(
   parameter int          BAND_WAIT    = 16,         // divider settling after a band change
   parameter logic [10:0] TRIM_TARGET  = 11'd973,    // 20 * 16384-cycle count step for 0.66 mA*MHz/V
   parameter logic [6:0]  COUNT_STEP   = 7'd21,      // preset steps per 1024-cycle count, in 64ths, at 100 MHz/V
-  parameter logic [3:0]  SEARCH_LEVEL = 4'd6        // band search preset 0.55 VDD, about the steepest tuning
+  parameter logic [3:0]  SEARCH_LEVEL = 4'd6,       // band search preset 0.55 VDD, about the steepest tuning
+  parameter int          NEAR_LIMIT   = 1024        // near an integer: a wrap every 64 edges or more
 ) (
   input  logic                    clk_ref,
   input  logic                    clk_div,
@@ -258,6 +259,8 @@ module fridtc_ctrl #(
   logic [2:0]  mu_div;
   logic [4:0]  nint_div;
   logic [15:0] frac_div;
+  logic        integer_div;
+  logic        near_div;
   logic [7:0]  decisions_div;
   logic [3:0]  wraps_div;
 
@@ -273,16 +276,25 @@ module fridtc_ctrl #(
       toggles_seen  <= '0;
       nint_div      <= 5'd30;
       frac_div      <= '0;
+      integer_div   <= 1'b1;
+      near_div      <= 1'b0;
       mu_div        <= 3'd2;
       decisions_div <= 8'd64;
       wraps_div     <= 4'd4;
     end else begin
       toggles_seen <= toggles_div;
-      if (toggles_div[2] != toggles_seen[2])
+      // The channel's class is taken with its word, so that no LMS path
+      // starts with the comparisons.
+      if (toggles_div[2] != toggles_seen[2]) begin
         {nint_div, frac_div} <= channel_hold;
+        integer_div          <= channel_hold[15:0] == '0;
+        near_div             <= channel_hold[15:0] != '0 &&
+                                (channel_hold[15:0] <= 16'(NEAR_LIMIT) ||
+                                 channel_hold[15:0] >= 16'(17'h1_0000 - NEAR_LIMIT));
+      end
       // quasi-static while the loops run, taken with every run request
       if (!runs_div[1]) begin
-        mu_div        <= mu;
+        mu_div        <= (mu > 3'd4) ? 3'd4 : mu;
         decisions_div <= settle_decisions;
         wraps_div     <= settle_wraps;
       end
@@ -320,6 +332,8 @@ module fridtc_ctrl #(
     .bb_early         (bb_early),
     .acc              (acc),
     .frac             (frac_div),
+    .integer_channel  (integer_div),
+    .near_integer     (near_div),
     .modulator_frac   (modulator_frac),
     .lms_run          (runs_div[1]),
     .skew_run         (runs_div[0]),
@@ -386,10 +400,20 @@ module fridtc_ctrl #(
     .out   (flags_ref)
   );
 
-  always_comb begin
-    div_seen[15] = gray_ref[15];
-    for (int bit_index = 14; bit_index >= 0; bit_index--)
-      div_seen[bit_index] = div_seen[bit_index + 1] ^ gray_ref[bit_index];
+  // The count is decoded into a register of its own, a third stage after the
+  // synchroniser, so that no count comparison starts behind the decoder.
+  // Every window and difference is taken from it alike, one cycle later.
+  function automatic logic [15:0] gray_binary(logic [15:0] gray);
+    logic [15:0] prefix;
+    prefix = gray;
+    for (int span = 1; span < 16; span *= 2)
+      prefix = prefix ^ (prefix >> span);
+    return prefix;
+  endfunction
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) div_seen <= '0;
+    else            div_seen <= gray_binary(gray_ref);
   end
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -415,7 +439,6 @@ module fridtc_ctrl #(
   logic [15:0] moved;
   logic        quiet_window;
 
-  assign difference   = ref_count - div_seen;
   assign count_moved  = difference != difference_last;
   assign moved        = difference - difference_last;
   assign quiet_window = quiet >= (17'd1 << lock_log2);
@@ -423,10 +446,12 @@ module fridtc_ctrl #(
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       ref_count       <= '0;
+      difference      <= '0;
       difference_last <= '0;
       quiet           <= '0;
     end else begin
       ref_count       <= ref_count + 16'd1;
+      difference      <= ref_count - div_seen;
       difference_last <= difference;
       if (count_moved || state != ACQUIRE)
         quiet <= '0;
@@ -439,6 +464,7 @@ module fridtc_ctrl #(
   logic [16:0] wait_count;
   logic [14:0] window_count;
   logic [15:0] count_start;
+  logic [15:0] div_before;
   logic [15:0] measured;
   logic        counting;
   logic [1:0]  bit_step;
@@ -458,6 +484,7 @@ module fridtc_ctrl #(
   logic        measure_high;
   logic [1:0]  shifts;
   logic [3:0]  trim_code;
+  logic [1:0]  trim_prep;
   logic [3:0]  trim_best;
   logic [15:0] trim_error;
   logic        retried;
@@ -470,20 +497,35 @@ module fridtc_ctrl #(
   logic signed [23:0] level_steps;
   localparam logic signed [23:0] LEVEL_SEARCH = $signed({20'd0, SEARCH_LEVEL});
   logic [3:0]  level_estimate;
+  logic [3:0]  level_guess;
   logic [15:0] trim_product;
 
-  assign measured   = div_seen - count_start;
-  assign slope      = count_high - count_low;
+  // The count over a window, the slope and the level estimate are
+  // registered. A window starts from the count one cycle before its first
+  // edge, so its length is unchanged.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      div_before     <= '0;
+      measured       <= '0;
+      slope          <= '0;
+      level_estimate <= SEARCH_LEVEL;
+    end else begin
+      div_before     <= div_seen;
+      measured       <= div_seen - count_start;
+      slope          <= count_high - count_low;
+      level_estimate <= level_guess;
+    end
+  end
+
   assign error_now  = (measured >= 16'd1024) ? measured - 16'd1024 : 16'd1024 - measured;
-  assign trim_product = 16'((16'(trim_code) + 16'd12) * slope);
   assign trim_error = (16'(trim_product) >= 16'(TRIM_TARGET)) ? trim_product - 16'(TRIM_TARGET)
                                                               : 16'(TRIM_TARGET) - trim_product;
   // preset level just below the estimated lock voltage
   assign level_offset = $signed(24'(1024)) - $signed({8'd0, count_chosen});
   assign level_steps  = (level_offset * $signed({17'd0, COUNT_STEP})) >>> 6;
-  assign level_estimate = (level_steps < -LEVEL_SEARCH) ? 4'd0 :
-                          (level_steps > 24'sd9 - LEVEL_SEARCH) ? 4'd9 :
-                          4'(level_steps + LEVEL_SEARCH);
+  assign level_guess  = (level_steps < -LEVEL_SEARCH) ? 4'd0 :
+                        (level_steps > 24'sd9 - LEVEL_SEARCH) ? 4'd9 :
+                        4'(level_steps + LEVEL_SEARCH);
   assign low_now  = measure_high ? count_low : measured;
   assign high_now = measure_high ? measured : count_high;
 
@@ -521,6 +563,8 @@ module fridtc_ctrl #(
       measure_high     <= 1'b0;
       shifts           <= '0;
       trim_code        <= '0;
+      trim_prep        <= '0;
+      trim_product     <= '0;
       trim_best        <= 4'd8;
       retried          <= 1'b0;
       acquire_cycles   <= '0;
@@ -604,25 +648,29 @@ module fridtc_ctrl #(
           end
 
           BAND_SEARCH: begin
+            // The release waits one cycle, for the level estimate registered
+            // from the last count_chosen.
             if (phase == RELEASE) begin
-              band_count <= count_chosen;
-              // a retried neighbour is one band from the nearest by choice
-              if (error_best > 16'd16 && !retried) begin
-                set_band_fail <= 1'b1;
-                state         <= RESET;
-              end else begin
-                state        <= GAIN_CAL;
-                phase        <= LEVELS;
-                shifts       <= '0;
-                measure_high <= 1'b0;
-                have_high    <= 1'b0;
-                level_low    <= level_estimate;
-                preset_sel   <= level_estimate;
-                wait_count   <= 17'(PRESET_WAIT);
+              if (wait_count != 17'(BAND_WAIT)) begin
+                band_count <= count_chosen;
+                // a retried neighbour is one band from the nearest by choice
+                if (error_best > 16'd16 && !retried) begin
+                  set_band_fail <= 1'b1;
+                  state         <= RESET;
+                end else begin
+                  state        <= GAIN_CAL;
+                  phase        <= LEVELS;
+                  shifts       <= '0;
+                  measure_high <= 1'b0;
+                  have_high    <= 1'b0;
+                  level_low    <= level_estimate;
+                  preset_sel   <= level_estimate;
+                  wait_count   <= 17'(PRESET_WAIT);
+                end
               end
             end else if (wait_count == '0 && !counting) begin
               counting     <= 1'b1;
-              count_start  <= div_seen;
+              count_start  <= div_before;
               window_count <= 15'(count_window(phase));
             end else if (counting && window_count == '0) begin
               counting   <= 1'b0;
@@ -677,7 +725,7 @@ module fridtc_ctrl #(
                   phase <= RELEASE;
                 end else if (wait_count == '0 && !counting) begin
                   counting     <= 1'b1;
-                  count_start  <= div_seen;
+                  count_start  <= div_before;
                   window_count <= 15'(LEVEL_HALF);
                 end else if (counting && window_count == '0) begin
                   counting   <= 1'b0;
@@ -706,6 +754,7 @@ module fridtc_ctrl #(
                   end else begin
                     phase      <= TRIM;
                     trim_code  <= '0;
+                    trim_prep  <= 2'd2;
                     trim_best  <= '0;
                     error_best <= '1;
                   end
@@ -713,19 +762,29 @@ module fridtc_ctrl #(
               end
 
               // pump trim nearest to (12 + code) * slope = TRIM_TARGET
+              // The slope register takes the new counts one cycle after they
+              // are written, so it is judged on the second cycle. The product
+              // then grows by the slope a code, in place of a multiply.
               TRIM: begin
-                gain_count <= slope;
-                if (slope[15] || slope == '0 ||
-                    23 * 32'(slope) > 2 * 32'(TRIM_TARGET) ||
-                    55 * 32'(slope) < 2 * 32'(TRIM_TARGET)) begin
-                  set_trim_fail <= 1'b1;
-                  state         <= RESET;
+                if (trim_prep != '0) begin
+                  trim_prep <= trim_prep - 2'd1;
+                  if (trim_prep == 2'd1) begin
+                    gain_count   <= slope;
+                    trim_product <= 16'({slope, 3'b000} + {slope, 2'b00});
+                    if (slope[15] || slope == '0 ||
+                        23 * 32'(slope) > 2 * 32'(TRIM_TARGET) ||
+                        55 * 32'(slope) < 2 * 32'(TRIM_TARGET)) begin
+                      set_trim_fail <= 1'b1;
+                      state         <= RESET;
+                    end
+                  end
                 end else begin
                   if (trim_error < error_best) begin
                     error_best <= trim_error;
                     trim_best  <= trim_code;
                   end
-                  trim_code <= trim_code + 4'd1;
+                  trim_product <= trim_product + slope;
+                  trim_code    <= trim_code + 4'd1;
                   if (trim_code == 4'd15)
                     phase <= RELEASE;
                 end

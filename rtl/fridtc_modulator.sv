@@ -22,15 +22,14 @@ module fridtc_modulator #(
   logic [15:0] lead;
   logic [15:0] ahead;
   logic        carry;
-  logic [8:0]  lead_low;
-  logic [8:0]  lead_high;
-  logic [8:0]  lead_high_up;
   logic [16:0] next_sum;
 
   logic [31:0] sum_part;
   logic [31:0] carry_part;
   logic [63:0] reduced;
-  logic [22:0] low_sum;
+  logic [24:0] low_sum;
+  logic [24:0] code_plain;
+  logic [24:0] code_raised;
   logic [9:0]  code_sum;
   logic [9:0]  code_sum_up;
   logic [9:0]  code_full;
@@ -40,13 +39,30 @@ module fridtc_modulator #(
   // carry for div_p one edge before acc, and the code's multiply starts from
   // lead a whole edge before its code is written.
   //
-  // The adders are split into carry-select halves: mapped onto the kit's
-  // cells, a 16-bit carry chain becomes a ripple of maj3 cells at 0.9 ns a
-  // bit at ss, beyond the divider cycle.
-  assign lead_low     = {1'b0, lead[7:0]} + {1'b0, frac[7:0]};
-  assign lead_high    = {1'b0, lead[15:8]} + {1'b0, frac[15:8]};
-  assign lead_high_up = {1'b0, lead[15:8]} + {1'b0, frac[15:8]} + 9'd1;
-  assign next_sum     = {lead_low[8] ? lead_high_up : lead_high, lead_low[7:0]};
+  // The adders are built as carry-select blocks: mapped onto the kit's
+  // cells, a carry chain becomes a ripple of maj3 cells at 0.9 ns a bit at
+  // ss, and a 16-bit chain is beyond the divider cycle.
+  function automatic logic [24:0] add_select(logic [23:0] first, logic [23:0] second, logic carry_in);
+    logic [24:0] result;
+    logic [4:0]  plain;
+    logic [4:0]  raised;
+    logic        carry;
+    carry = carry_in;
+    for (int block = 0; block < 6; block++) begin
+      plain  = {1'b0, first[4 * block +: 4]} + {1'b0, second[4 * block +: 4]};
+      raised = {1'b0, first[4 * block +: 4]} + {1'b0, second[4 * block +: 4]} + 5'd1;
+      // AND-OR, not a mux: Yosys shares the two adders in front of a mux
+      // into one with a muxed carry, which ripples again.
+      {carry, result[4 * block +: 4]} = ({5{carry}} & raised) | ({5{!carry}} & plain);
+    end
+    result[24] = carry;
+    return result;
+  endfunction
+
+  logic [24:0] lead_sum;
+
+  assign lead_sum = add_select(24'(lead), 24'(frac), 1'b0);
+  assign next_sum = lead_sum[16:0];
 
   // ------------------------------------------------------------ code
   // code = round(G * (2^16 - sum) / 2^16), G in 9.6 fixed point, saturated.
@@ -79,10 +95,12 @@ module fridtc_modulator #(
 
   // Only the carry out of the low 22 bits reaches the code. The top bits add
   // modulo 2^10, which holds every code up to the saturation.
-  assign low_sum     = {1'b0, sum_part[21:0]} + {1'b0, carry_part[21:0]};
-  assign code_sum    = sum_part[31:22] + carry_part[31:22];
-  assign code_sum_up = sum_part[31:22] + carry_part[31:22] + 10'd1;
-  assign code_full   = low_sum[22] ? code_sum_up : code_sum;
+  assign low_sum     = add_select(24'(sum_part[21:0]), 24'(carry_part[21:0]), 1'b0);
+  assign code_plain  = add_select(24'(sum_part[31:22]), 24'(carry_part[31:22]), 1'b0);
+  assign code_raised = add_select(24'(sum_part[31:22]), 24'(carry_part[31:22]), 1'b1);
+  assign code_sum    = code_plain[9:0];
+  assign code_sum_up = code_raised[9:0];
+  assign code_full   = ({10{low_sum[22]}} & code_sum_up) | ({10{!low_sum[22]}} & code_sum);
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin

@@ -6,7 +6,6 @@
 module fridtc_tracking #(
   parameter int          BB_TRIM_BITS  = 6,
   parameter logic [14:0] GAIN_RESET    = 15'd14976,  // 234.0, one period at tt, start of the coarse step
-  parameter int          NEAR_LIMIT    = 1024,       // a wrap every 64 edges or more
   parameter int          WINDOW        = 16,         // edges either side of a wrap, inside the first lobe of the loop's step response
   parameter int          SKEW_BLOCK    = 256,        // early share outside 3/8 to 5/8 moves the trim
   parameter int          WRAP_DEAD     = 4,          // nets of 0 and 2 give no sign; 8 hid saturated windows
@@ -22,10 +21,12 @@ module fridtc_tracking #(
   input  logic                    bb_early,
   input  logic [15:0]             acc,
   input  logic [15:0]             frac,
+  input  logic                    integer_channel,    // frac is zero, registered with frac
+  input  logic                    near_integer,       // frac within the near-integer limit, registered with frac
   output logic [15:0]             modulator_frac,
   input  logic                    lms_run,
   input  logic                    skew_run,
-  input  logic [2:0]              mu,
+  input  logic [2:0]              mu,                 // step exponent, 0 to 4
   input  logic                    gain_load,
   input  logic [14:0]             gain_init,
   input  logic                    trim_load,
@@ -53,9 +54,6 @@ module fridtc_tracking #(
   logic [15:0]       residue_last;
   logic              decision;
   logic              wrap;
-  logic              integer_channel;
-  logic              near_integer;
-  logic [15:0]       frac_down;
 
   phase_t            phase;
   logic [11:0]       phase_left;
@@ -78,10 +76,11 @@ module fridtc_tracking #(
   logic [6:0]        window_ones;
 
   logic              step_valid;
-  logic signed [16:0] step_amount;
   logic [6:0]        step_count;
   logic [2:0]        mu_shift;
-  logic signed [8:0] window_net;
+  logic [7:0]        window_ones_total;
+  logic              wrap_up;
+  logic              wrap_down;
   logic              wrap_done;
   logic [1:0]        wrap_sign;
   logic              wrap_flat;
@@ -90,12 +89,24 @@ module fridtc_tracking #(
   logic              wrap_centred;
   logic [1:0]        last_sign;
   logic [3:0]        near_shift;
+  logic [16:0]       near_size;
   logic              gain_step_valid;
-  logic signed [16:0] gain_step;
+  logic [16:0]       sizes [3];
+  logic [2:0]        size_pick;
+  logic [16:0]       up_words [3];
+  logic [16:0]       down_words [3];
+  logic [2:0]        up_moved;
+  logic [2:0]        down_moved;
+  logic              step_up_taken;
+  logic              step_down_taken;
+  logic signed [16:0] next_up;
+  logic signed [16:0] next_down;
+  logic signed [16:0] next_stay;
   logic signed [16:0] gain_next;
+  logic signed [16:0] mark_gap;
+  logic              gain_moved;
   logic [14:0]       gain_saturated;
   logic              gain_saturates;
-  logic signed [16:0] gain_drift;
   logic [15:0]       decisions;
   logic [14:0]       gain_mark;
   logic [3:0]        wraps;
@@ -108,6 +119,10 @@ module fridtc_tracking #(
   logic              skew_decide;
   logic              too_early;
   logic              too_late;
+  logic signed [23:0] early_base;
+  logic signed [23:0] late_base;
+  logic              early_share;
+  logic              late_share;
   logic [6:0]        since_wrap;
   logic              skew_skip;
   logic              skew_last_up;
@@ -130,10 +145,6 @@ module fridtc_tracking #(
   end
 
   assign decision        = bb_early == residue[15];
-  assign frac_down       = 16'(17'h1_0000 - {1'b0, frac});
-  assign integer_channel = frac == '0;
-  assign near_integer    = !integer_channel &&
-                           (frac <= 16'(NEAR_LIMIT) || frac_down <= 16'(NEAR_LIMIT));
   assign wrap            = (residue_last[15:14] == 2'b11 && residue[15:14] == 2'b00) ||
                            (residue_last[15:14] == 2'b00 && residue[15:14] == 2'b11);
 
@@ -236,36 +247,39 @@ module fridtc_tracking #(
   // codes and halves on every reversal and on every wrap in the dead band,
   // down to half a code, because a fixed step either takes hundreds of wraps
   // or never settles.
-  assign window_net = 9'(2 * (before_ones + after_ones + 7'(decision))) - 9'(2 * WINDOW);
+  // The net of the two windows, 2 * ones - 2 * WINDOW, is judged from the
+  // ones counted so far, with both answers for the last decision ready
+  // before the flop's sign arrives.
+  localparam int DEAD_HALF = (WRAP_DEAD + 1) / 2;
+
+  assign window_ones_total = 8'(before_ones) + 8'(after_ones);
+  assign wrap_up    = decision ? window_ones_total >= 8'(WINDOW + DEAD_HALF - 1)
+                               : window_ones_total >= 8'(WINDOW + DEAD_HALF);
+  assign wrap_down  = decision ? window_ones_total <= 8'(WINDOW - DEAD_HALF - 1)
+                               : window_ones_total <= 8'(WINDOW - DEAD_HALF);
   assign wrap_done  = lms_run && near_integer && after_open && after_count == 7'(WINDOW - 1);
-  assign wrap_sign  = window_net >= $signed(9'(WRAP_DEAD))  ? 2'b01 :
-                      window_net <= -$signed(9'(WRAP_DEAD)) ? 2'b11 : 2'b00;
-  assign mu_shift   = (mu > 3'd4) ? 3'd4 : mu;
+  assign wrap_sign  = wrap_up ? 2'b01 : wrap_down ? 2'b11 : 2'b00;
+  assign mu_shift   = mu;
 
   // The residue sign flips at the wrap, so a flop that reads the same on
   // every edge of both windows gives a net of zero. Such a wrap shows a phase
   // offset beyond the flop's reach, not a right G, and restarts the settling
   // count.
-  assign wrap_flat  = (before_ones == '0 && after_ones + 7'(decision) == 7'(WINDOW)) ||
-                      (before_ones == 7'(WINDOW) && after_ones + 7'(decision) == '0);
+  assign wrap_flat  = (before_ones == '0 &&
+                       (decision ? after_ones == 7'(WINDOW - 1) : after_ones == 7'(WINDOW))) ||
+                      (before_ones == 7'(WINDOW) && !decision && after_ones == '0);
   assign flat_early = (before_ones == 7'(WINDOW)) ? !residue[15] : residue[15];
 
   always_comb begin
     step_valid  = 1'b0;
-    step_amount = '0;
     step_count  = '0;
     if (lms_run && !integer_channel) begin
       if (!near_integer) begin
         step_valid  = 1'b1;
-        step_amount = decision ? (17'sd1 <<< mu_shift) : -(17'sd1 <<< mu_shift);
         step_count  = 7'd1;
       end else if (wrap_done) begin
         step_valid  = 1'b1;
         step_count  = 7'(2 * WINDOW);
-        if (wrap_sign == 2'b01)
-          step_amount = 17'sd1 <<< near_shift;
-        else if (wrap_sign == 2'b11)
-          step_amount = -(17'sd1 <<< near_shift);
       end
     end
   end
@@ -275,36 +289,124 @@ module fridtc_tracking #(
   // the first step, and the next wrap outside the dead band moves G by it.
   // A flat wrap is left out, because it only shows the phase beyond the
   // flop's reach.
+  // near_size holds 2^near_shift beside it, so the step needs no decoder.
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       near_shift <= 4'(SHIFT_START);
+      near_size  <= 17'd1 << SHIFT_START;
       last_sign  <= 2'b00;
     end else if (coarse_edge) begin
       if (quiet_end) begin
         near_shift <= 4'(SHIFT_START);
+        near_size  <= 17'd1 << SHIFT_START;
         last_sign  <= 2'b00;
       end
     end else if (!lms_run || !near_integer) begin
       near_shift <= 4'(SHIFT_START);
+      near_size  <= 17'd1 << SHIFT_START;
       last_sign  <= 2'b00;
     end else if (wrap_done && wrap_sign != 2'b00) begin
       last_sign <= wrap_sign;
-      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'(SHIFT_END))
+      if (last_sign != 2'b00 && last_sign != wrap_sign && near_shift > 4'(SHIFT_END)) begin
         near_shift <= near_shift - 4'd1;
+        near_size  <= near_size >> 1;
+      end
     end else if (wrap_done && !wrap_flat && near_shift > 4'(SHIFT_END)) begin
       near_shift <= near_shift - 4'd1;
+      near_size  <= near_size >> 1;
     end
   end
 
   // coarse or tracking step, saturated at both ends
+  // The words a step up, a step down and no step would give, their drift from
+  // the mark and their saturation are formed from registers alone; the sign,
+  // which arrives last, only selects among them.
+  function automatic logic drifted(logic signed [16:0] drift);
+    drifted = drift >= 17'sd64 || drift <= -17'sd64;
+  endfunction
+
+  // Sum of three words and up to two carries, modulo 2^17: one carry-save
+  // row, then an adder of 4-bit carry-select blocks. Mapped as written by
+  // Yosys, each sum was a ripple of maj3 cells, two of them in series.
+  function automatic logic [16:0] sum_three(logic [16:0] first, logic [16:0] second,
+                                             logic [16:0] third, logic [1:0] carries);
+    logic [19:0] partial;
+    logic [19:0] shifted;
+    logic [16:0] result;
+    logic [4:0]  plain;
+    logic [4:0]  raised;
+    logic        carry;
+    partial = 20'(first ^ second ^ third);
+    shifted = {2'b00, (first & second) | (first & third) | (second & third), carries[1]};
+    carry   = carries[0];
+    for (int block = 0; block < 5; block++) begin
+      plain  = {1'b0, partial[4 * block +: 4]} + {1'b0, shifted[4 * block +: 4]};
+      raised = {1'b0, partial[4 * block +: 4]} + {1'b0, shifted[4 * block +: 4]} + 5'd1;
+      // AND-OR, not a mux: Yosys shares the two adders in front of a mux
+      // into one with a muxed carry, which ripples again.
+      if (block < 4)
+        {carry, result[4 * block +: 4]} = ({5{carry}} & raised) | ({5{!carry}} & plain);
+      else
+        result[16] = (carry & raised[0]) | (!carry & plain[0]);
+    end
+    return result;
+  endfunction
+
+  function automatic logic saturates(logic signed [16:0] word);
+    saturates = word <= 0 || word >= $signed({2'b00, GAIN_MAX});
+  endfunction
+
+  function automatic logic [14:0] saturated(logic signed [16:0] word);
+    saturated = (word <= 0) ? '0 : (word >= $signed({2'b00, GAIN_MAX})) ? GAIN_MAX : 15'(word);
+  endfunction
+
+  // gain +- size, and gain - mark +- size for the settling test
+  function automatic logic [16:0] stepped(logic [14:0] word, logic [16:0] size, logic down);
+    stepped = down ? sum_three({2'b00, word}, ~size, '0, 2'b01)
+                   : sum_three({2'b00, word}, size, '0, 2'b00);
+  endfunction
+
+  function automatic logic moved(logic [14:0] word, logic [14:0] mark, logic [16:0] size, logic down);
+    moved = drifted(down ? sum_three({2'b00, word}, ~{2'b00, mark}, ~size, 2'b11)
+                         : sum_three({2'b00, word}, ~{2'b00, mark}, size, 2'b01));
+  endfunction
+
+  // Every step size (coarse, edge by edge and near an integer) has its own
+  // words, so no adder waits for the size to be chosen.
+  assign sizes[0] = 17'd1 << COARSE_SHIFT;
+  assign sizes[1] = 17'd1 << mu_shift;
+  assign sizes[2] = near_size;
+  assign size_pick = {!coarse_step && near_integer, !coarse_step && !near_integer, coarse_step};
+
+  for (genvar size = 0; size < 3; size++) begin : sized
+    assign up_words[size]   = stepped(gain, sizes[size], 1'b0);
+    assign down_words[size] = stepped(gain, sizes[size], 1'b1);
+    assign up_moved[size]   = moved(gain, gain_mark, sizes[size], 1'b0);
+    assign down_moved[size] = moved(gain, gain_mark, sizes[size], 1'b1);
+  end
+
+  assign step_up_taken   = coarse_step ? decision
+                                       : step_valid && (near_integer ? wrap_sign == 2'b01 : decision);
+  assign step_down_taken = coarse_step ? !decision
+                                       : step_valid && (near_integer ? wrap_sign == 2'b11 : !decision);
+
+  // The size is picked by AND-OR, not a mux: Yosys shares the adders in front
+  // of a mux between them, which put the size choice ahead of the carries.
+  assign next_up   = ({17{size_pick[0]}} & up_words[0]) | ({17{size_pick[1]}} & up_words[1]) |
+                     ({17{size_pick[2]}} & up_words[2]);
+  assign next_down = ({17{size_pick[0]}} & down_words[0]) | ({17{size_pick[1]}} & down_words[1]) |
+                     ({17{size_pick[2]}} & down_words[2]);
+  assign next_stay = $signed({2'b00, gain});
+  assign mark_gap  = sum_three({2'b00, gain}, ~{2'b00, gain_mark}, '0, 2'b01);
+
   assign gain_step_valid = coarse_step || (track_edge && step_valid);
-  assign gain_step       = !coarse_step ? step_amount :
-                           (decision ? (17'sd1 <<< COARSE_SHIFT) : -(17'sd1 <<< COARSE_SHIFT));
-  assign gain_next       = $signed({2'b00, gain}) + gain_step;
-  assign gain_drift      = gain_next - $signed({2'b00, gain_mark});
-  assign gain_saturates  = gain_next <= 0 || gain_next >= $signed({2'b00, GAIN_MAX});
-  assign gain_saturated  = (gain_next <= 0) ? '0 :
-                           (gain_next >= $signed({2'b00, GAIN_MAX})) ? GAIN_MAX : 15'(gain_next);
+  assign gain_next       = step_up_taken ? next_up : step_down_taken ? next_down : next_stay;
+  assign gain_moved      = step_up_taken   ? |(up_moved & size_pick) :
+                           step_down_taken ? |(down_moved & size_pick) : drifted(mark_gap);
+  assign gain_saturates  = step_up_taken   ? saturates(next_up) :
+                           step_down_taken ? saturates(next_down) : saturates(next_stay);
+  assign gain_saturated  = step_up_taken   ? saturated(next_up) :
+                           step_down_taken ? saturated(next_down) : saturated(next_stay);
 
   // ------------------------------------------------------------ gain word
   always_ff @(posedge clk_div or negedge rst_n) begin
@@ -347,7 +449,7 @@ module fridtc_tracking #(
         decisions <= '0;
         wraps     <= '0;
         gain_mark <= 15'(gain_next);
-      end else if (gain_drift >= 17'sd64 || gain_drift <= -17'sd64) begin
+      end else if (gain_moved) begin
         decisions <= '0;
         wraps     <= '0;
         gain_mark <= 15'(gain_next);
@@ -395,11 +497,18 @@ module fridtc_tracking #(
   // sign of the gain error (doc/failures.rst 9.7).
   assign before_early = residue[15] ? 7'(WINDOW) - before_ones : before_ones;
   assign wrap_centred = near_integer && skew_settled;
-  assign too_early   = wrap_centred ? 11'(before_early) * 11'd8 > 11'(WINDOW) * 11'd5
-                                    : 21'(ones_now) * 21'd8 > 21'(edges_now) * 21'd5;
-  assign too_late    = wrap_centred ? 11'(before_early) * 11'd8 < 11'(WINDOW) * 11'd3
-                                    : 21'(ones_now) * 21'd8 < 21'(edges_now) * 21'd3;
-  assign skew_decide = wrap_centred ? wrap_done : edges_now == 17'(SKEW_BLOCK);
+  // early_base and late_base hold 8 * ones less 5 and 3 times the edges,
+  // kept beside the counts, so the three outcomes of this edge (not counted,
+  // counted late, counted early) are compared ahead of the sign.
+  assign early_share = !skew_count ? early_base > 24'sd0 :
+                       bb_early    ? early_base > -24'sd3 : early_base > 24'sd5;
+  assign late_share  = !skew_count ? late_base < 24'sd0 :
+                       bb_early    ? late_base < -24'sd5 : late_base < 24'sd3;
+
+  assign too_early   = wrap_centred ? 11'(before_early) * 11'd8 > 11'(WINDOW) * 11'd5 : early_share;
+  assign too_late    = wrap_centred ? 11'(before_early) * 11'd8 < 11'(WINDOW) * 11'd3 : late_share;
+  assign skew_decide = wrap_centred ? wrap_done :
+                       skew_count   ? skew_edges == 17'(SKEW_BLOCK - 1) : skew_edges == 17'(SKEW_BLOCK);
 
   // A flat wrap moves the trim one step against the flop's reading, so the
   // threshold comes back inside the phase excursion of the wraps. Once the
@@ -413,6 +522,8 @@ module fridtc_tracking #(
       bb_trim      <= BB_TRIM_BITS'(1 << (BB_TRIM_BITS - 1));
       skew_edges   <= '0;
       skew_ones    <= '0;
+      early_base   <= '0;
+      late_base    <= '0;
       skew_settled <= 1'b0;
       skew_last_up <= 1'b0;
       skew_stepped <= 1'b0;
@@ -423,16 +534,22 @@ module fridtc_tracking #(
       skew_stepped <= 1'b0;
       skew_edges   <= '0;
       skew_ones    <= '0;
+      early_base   <= '0;
+      late_base    <= '0;
       skew_settled <= 1'b0;
       trim_limit   <= 1'b0;
     end else if (!skew_run || coarse_edge) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
+      early_base   <= '0;
+      late_base    <= '0;
       skew_settled <= 1'b0;
       skew_stepped <= 1'b0;
     end else if (skew_decide || skew_flat) begin
       skew_edges   <= '0;
       skew_ones    <= '0;
+      early_base   <= '0;
+      late_base    <= '0;
       skew_settled <= 1'b1;
       // A step back against the last one also counts as settled: without
       // noise on the sign the trim dithers about the threshold for ever.
@@ -452,6 +569,10 @@ module fridtc_tracking #(
     end else if (edges_now != '1) begin
       skew_edges <= edges_now;
       skew_ones  <= ones_now;
+      early_base <= early_base + (skew_count && bb_early ? 24'sd8 : 24'sd0)
+                               - (skew_count ? 24'sd5 : 24'sd0);
+      late_base  <= late_base + (skew_count && bb_early ? 24'sd8 : 24'sd0)
+                              - (skew_count ? 24'sd3 : 24'sd0);
     end
   end
 

@@ -92,6 +92,9 @@ class Harness:
         self.pwdata = dut.pwdata._handle.set_signal_val_binstr
         self.decoded = {}
         self.steps = int(get_sim_steps(1, "ps"))
+        # At gate level the flops switch a unit delay after the clock, so the
+        # outputs are read that much later.
+        self.settle = int(os.environ.get("FRIDTC_SETTLE_PS", "0"))
         self.wake = 0
         self.wait = 0
 
@@ -99,6 +102,9 @@ class Harness:
         edge = self._schedule()
         await Timer(self.wait, "ps")
         self._kick(edge)
+        if self.settle:
+            await Timer(self.settle, "ps")
+            self.now += self.settle
         await ReadOnly()
         self._sample()
         return edge
@@ -240,6 +246,13 @@ class Harness:
 
     def _fire(self, edge):
         self._kick(edge)
+        if self.settle:
+            self.now += self.settle
+            simulator.register_timed_callback(self.settle * self.steps, self._guard, self._read_late, edge)
+        else:
+            simulator.register_readonly_callback(self._guard, self._settled, edge)
+
+    def _read_late(self, edge):
         simulator.register_readonly_callback(self._guard, self._settled, edge)
 
     def _settled(self, edge):
@@ -300,12 +313,16 @@ class Harness:
         return (await self.read(DTC_GAIN) & 0x7FFF) / 64
 
     def describe(self):
-        tracking = self.dut.dut.tracking
+        outside = (f"state {self.status['state']}, band {self.word['band']}, icp_trim {self.word['icp_trim']}, "
+                   f"bb_trim {self.word['bb_trim']}, flags {','.join(self.failed()) or 'none'}")
+        # the routed netlist keeps no tracking hierarchy
+        try:
+            tracking = self.dut.dut.tracking
+        except AttributeError:
+            return outside
         inside = {name: read_word(getattr(tracking, name)) for name in
                   ("gain", "gain_settled", "skew_settled", "decisions", "wraps")}
-        return (f"state {self.status['state']}, band {self.word['band']}, icp_trim {self.word['icp_trim']}, "
-                f"bb_trim {self.word['bb_trim']}, flags {','.join(self.failed()) or 'none'}, "
-                f"G {inside['gain'] / 64:.2f}, settled {inside['gain_settled']}{inside['skew_settled']}, "
+        return (f"{outside}, G {inside['gain'] / 64:.2f}, settled {inside['gain_settled']}{inside['skew_settled']}, "
                 f"decisions {inside['decisions']}, wraps {inside['wraps']}")
 
 

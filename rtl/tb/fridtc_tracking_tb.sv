@@ -43,6 +43,16 @@ module fridtc_tracking_tb #(
 
   assign frac = stepped ? FRAC_STEP : FRAC;
 
+  // class of the channel, as fridtc_ctrl registers it with the word
+  localparam int NEAR_LIMIT = 1024;
+
+  logic integer_channel;
+  logic near_integer;
+
+  assign integer_channel = frac == '0;
+  assign near_integer    = frac != '0 &&
+                           (frac <= 16'(NEAR_LIMIT) || frac >= 16'(17'h1_0000 - NEAR_LIMIT));
+
   fridtc_modulator #(
     .GAIN_RESET (GAIN_RESET),
     .FRAC_RESET (FRAC)
@@ -66,6 +76,8 @@ module fridtc_tracking_tb #(
     .bb_early         (bb_early),
     .acc              (acc),
     .frac             (frac),
+    .integer_channel  (integer_channel),
+    .near_integer     (near_integer),
     .modulator_frac   (modulator_frac),
     .lms_run          (lms_run),
     .skew_run         (skew_run),
