@@ -161,8 +161,9 @@ its runs; the lf row gives the cell's element values.
    * - bbpd
      - 176
      - arbiter on two equal kit capture flops, 6-bit skew trim, largest threshold step 0.34 ps,
-       threshold -6.6 to +11.6 ps over the trim, 5.4 ps of trim left once centred on the pump's
-       lock point at +6.2 ps, both on the chip's drivers at the PFD pins
+       threshold -6.6 to +11.6 ps over the trim, 7.28 ps of trim left at the worst end of the
+       lock range once centred on the pump's lock point, both on the chip's drivers at the PFD
+       pins (section 4.3)
      - pfdcp
 
 Both PFD inputs leave their blocks with one edge shape: div through the divider's output stage
@@ -173,7 +174,7 @@ inverter at half the divider's size the lock point sat beyond the reach of the s
 (doc/failures.rst 4.14), and at its size on the extracted DTC it sat 5 ps later (11.10). The pump bench and the model's
 fit read both on these drivers, in one skew measured at the PFD pins. The flop's divider branch
 carries a trim replica at code 15, which puts the middle of the trim about 2 ps late, where the
-pump's lock point sits at the channel's lock voltage (design runs, schematic).
+pump's lock point sits over the channels' lock voltages (section 4.3).
 
 4.1 Oscillator
 ~~~~~~~~~~~~~~
@@ -338,6 +339,85 @@ channels gave -22.82 and -23.13 dBc at tt and ss, because the near-integer searc
 settled with its step still at 32 codes (doc/failures.rst 9.11). The schematic figures are those
 of the run of c289c9e, from the table's gain word with the old settling rules.
 
+
+One unit drawn alone and extracted by the same tool holds 283.2 aF from the ramp to its bottom
+node, against 259.2 aF by hand from its drawn overlaps, and 69% of it lies where the capm covers
+the plate, which the kit's MIM model already holds (``make unit-cap``, tests/test_unitcap.py,
+doc/failures.rst 11.5). With that share taken out of every unit the range is 681.5, 1188.8 and
+381.8 ps at tt, ss and ff (``make dtc-range-strap`` at commit 05d2e28, extracted design run),
+still 6% over 360 ps at ff but short of the 10% that design review R-30 asks. A longer ramp
+resistor would buy it back at ff only by pushing code 511 at ss past the reference's fall, so the
+resistor is unchanged and R-30 stays open (doc/failures.rst 11.11).
+
+4.3 Lock point over the lock range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's lock point, the skew of zero net charge per cycle, falls as the control voltage rises,
+so the skew trim and the reference spur are read at both ends of each corner's lock range. The
+pfdcp bench takes its own tuning table, runs the logic's band search and gain calibration over
+R = 29.6 to 31.0 in steps of 0.001 in the model, and reads the lock point, the trim left once
+the flop is centred and the reference spur at the lowest and highest lock voltage. The next
+table gives the figures of ``signoff sim signoff/fridtc.toml pfdcp`` at commit f4ead0d (tt, ff)
+and eabe0c7 (ss), schematic on the chip's drivers with the DTC extracted. The rows are judged
+on the worse end of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, end
+     - Lock voltage (V)
+     - R (band)
+     - Lock point (ps)
+     - Trim left (ps)
+     - Centre code
+     - Reference spur (dBc)
+   * - tt, low
+     - 0.755
+     - 30.952 (2)
+     - +4.35
+     - 7.28
+     - 35
+     - -93.35
+   * - tt, high
+     - 1.238
+     - 30.951 (3)
+     - +1.85
+     - 8.48
+     - 26
+     - -92.64
+   * - ss, low
+     - 0.720
+     - 30.753 (0)
+     - +3.97
+     - 8.09
+     - 26
+     - -90.81
+   * - ss, high
+     - 1.178
+     - 30.752 (1)
+     - +3.58
+     - 7.70
+     - 24
+     - -91.42
+   * - ff, low
+     - 0.582
+     - 29.600 (7)
+     - +4.46
+     - 6.17
+     - 33
+     - -96.51
+   * - ff, high
+     - 1.284
+     - 30.759 (6)
+     - +0.90
+     - 4.52
+     - 17
+     - -90.91
+
+The flop replica stays at code 15, since every end keeps more than 4 ps. The model takes the
+lock point at the lowest, middle and highest lock voltage of its own fit and follows the control
+voltage between them (doc/model.rst section 1), and the loop bench's fit reads it at the
+voltages of its two channels.
 
 5. Results over corners
 -----------------------
@@ -558,15 +638,22 @@ bits), each with the reference 60 ps late and again 60 ps early. These transisto
 their control voltage from a fine sweep of the lock band, three points 50 mV apart about the
 table's lock point, because the table is linear between points 0.25 V apart where the band
 bends. They release the reference and the logic only after 45 ns (OSC_SETTLE), the longest
-settling time of the vco bench (section 4.1). The check run prints the loop deck's oscillator
+settling time of the vco bench (section 4.1). Until the pump turns on, the filter is held on the
+preset path with preset_en asserted, as the sequencer's PRESET state holds it, and released as
+the pump's enable rises. The hold level is the fine sweep's lock voltage, corrected from the
+check run and set by a bench source on the preset ladder's output: the ladder's own levels are
+0.05 VDD apart, so the held level is one the chip can't choose, and the bench prints the ladder
+code nearest it beside the figures. The transistor runs go without ngspice's device bypass,
+which drew about 2.7 uA from the control node through the varactors at ss and moved it by -17 to
+-21 mV before the first comparison (design review R-28, doc/failures.rst 7.16). The check run prints the loop deck's oscillator
 over the cycle before the pump's first comparison against the channel and against the table at
 the control voltage of that cycle (own check within 200 ppm), and reads the code that each
 comparison latches. The cycle runs are placed on the first comparison that takes the
 modulator's running code, and their pump turns on one comparison later, so that the PFD has
 paired that one first (Design failures, 7.11). The bench fails when a run can't be read, when
 the start error is below 300 ps, when the mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the
-divider miscounts, when the control voltage does not fall for the late reference or does not
-fall further for the late reference than for the early one, and when up and down pump currents
+divider miscounts, when the control voltage does not fall for the late reference, rise for the
+early one, or fall further for the late reference than for the early one, and when up and down pump currents
 differ by more than 5% 20 ns after cp_en rises. The results are given in the next table.
 
 .. list-table::
@@ -744,17 +831,12 @@ model is fitted at the corner on the bench's own five-point tuning table (doc/fa
 7.12). The transistor cycles end after their ten comparisons, so their control voltage changes
 are smaller than those of earlier runs, which went on for about two cycles more.
 
-In the clean-clone run of the table the cycle runs were still placed on the reset code's
-comparison, so the running code's DTC delay moved the reference about 440 ps late from the
-second comparison on and the control voltage fell in the early runs too (Design failures,
-7.11). Placed on the first running-code comparison, the cycles-only design run at commit
-4e8d095 at tt started at -63.3 and +56.7 ps (30.3, late and early) and -61.5 and +58.5 ps
-(29.7), and its control voltage moved -18.4 and +1.6 mV and -11.7 and +7.4 mV, with no count
-error and 14.34 mW. Its check runs read the oscillator -217.0 and -101.6 ppm off the channel,
-and -4.7 and +30.5 ppm off the table at the control voltage of the checked cycle, which drifts
-by -5.4 and -3.4 mV from the preset while the pump is held off. The next table gives these
-figures at every corner (cycles-only design runs, tt at commit 4e8d095 with its table
-difference recomputed by the method of commit 39eaf29, ss and ff at commit 39eaf29).
+With the held start every cycle run begins in lock and moves the right way at every corner. The
+next table gives the cycle runs of cycles-only design runs (``python3 -m fridtc.benches.loop
+--cycles-only``, schematic with the DTC extracted, tt at commit 67535f3, ss at 497abc3 and ff
+at b215956); the whole ss run at commit 05d2e28 and a whole tt run at commit 4ece983 gave the
+same cycle figures. Before the hold, at commit 51e27a2, the ss early runs' errors grew from
++68.1 and +73.0 ps to +167.0 and +209.8 ps as the control node drifted.
 
 .. list-table::
    :header-rows: 1
@@ -763,42 +845,37 @@ difference recomputed by the method of commit 39eaf29, ss and ff at commit 39eaf
      - tt
      - ss
      - ff
-   * - first running-code comparison after release
-     - second, second
-     - second, second
-     - second, second
-   * - control drift from the preset at the check (mV)
-     - -5.4, -3.4
-     - -12.6, -20.2
-     - -0.4, +4.8
-   * - oscillator against the channel (ppm)
-     - -217.0, -101.6
-     - -810.0, -1176.9
-     - +20.6, +180.0
-   * - oscillator against the table at that control voltage (ppm, own check within 200)
-     - -4.7, +30.5
-     - -151.3, -119.0
-     - +32.8, +27.9
+   * - late run, first and last error (ps)
+     - -68.4 to -46.0, -63.3 to -26.5
+     - -66.8 to -25.4, -66.8 to -17.0
+     - -70.7 to -49.8, -65.2 to -37.8
+   * - early run, first and last error (ps)
+     - +51.6 to +26.4, +56.7 to +43.6
+     - +53.2 to +26.6, +53.1 to +34.8
+     - +49.2 to +20.9, +54.7 to +37.3
    * - control voltage change, late runs (mV)
-     - -18.4, -11.7
-     - -18.2, -18.6
-     - -14.4, -17.3
+     - -12.7, -8.0
+     - -8.8, -8.4
+     - -12.4, -13.4
    * - control voltage change, early runs (mV)
-     - +1.6, +7.4
-     - +0.9, +0.6
-     - +4.9, +3.1
+     - +5.9, +10.7
+     - +8.1, +8.9
+     - +7.2, +5.7
+   * - oscillator against the channel at the check (ppm)
+     - +39.3, +35.8
+     - +73.9, +52.9
+     - +61.0, +53.1
    * - divider count errors in the four runs
      - 0
      - 0
      - 0
    * - power over the last five cycles, 30.3 late (mW)
-     - 14.34
-     - 11.82
-     - 17.07
-   * - bench CPU and wall time (min; tt three runs side by side, ss and ff two)
-     - 46.2, 22.4
-     - 41.0, 21.9
-     - 40.6, 22.0
+     - 15.88
+     - 12.81
+     - 18.44
+
+Without device bypass the cycle runs take about 7.7 CPU-minutes more a corner (cycles-only run
+at ss, 2141.8 CPU-s against 1679.4 with bypass).
 
 The step run now starts on the
 running code: the bench's logic wrapper turns the pump on only after the PFD has paired the
@@ -860,6 +937,37 @@ channel change from 29.6 to 31.0, a keep_band step from 30.30 to 30.32 (85.0 ps 
 error), the oscillator railed 2 MHz, 0.5 MHz and 0.25 MHz short (acquire_fail), a DTC too short
 for one period (cal_fail), a cycle slip while locked (lock_lost, then relock) and two slips in a
 row (band kept).
+
+The logic is placed and routed by the stock OpenROAD flow for sky130hd (``flow/run.sh``, the
+flow bench, doc/logic.rst section 7) at the slow and fast corners with a 5% derate, clk_ref at
+10 ns and clk_div at 8.9 ns. The next table gives the routed figures of the flow bench
+(``python3 -m fridtc.benches.flow`` on the RTL and flow settings of commit af802ac, routed, with
+the flow's extracted parasitics). Setup fails at the slow corner on the gain and settling paths
+of the tracking loops (signoff/pending, flow_setup; doc/failures.rst 8.13). The routed netlist
+passes the reset test with no unknown output and locks in the logic bench's case cold_tt_30.3 at
+gate level in Icarus, with the same gain word as the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - setup slack (ns, at least 0)
+     - -0.517, not met
+     - +1.904
+   * - hold slack (ns, at least 0)
+     - +0.326
+     - +0.105
+   * - router violations (0)
+     - 0
+     -
+   * - cells, less fill and tap
+     - 10,823
+     -
+   * - cell area and core area (um2)
+     - 93,196 and 259,712
+     -
 
 8. Run time
 -----------

@@ -95,6 +95,10 @@ Other design runs are make targets: `loop-tt` (the closed-loop bench at tt, abou
 CPU-minutes), `plot-model-lock` (its settling run beside the model), `model-cases` (block runs
 that rewrite the model's parameters in tests/cases), `logic` and `reset` (the logic's benches),
 `logic-timing` (the logic synthesised by Yosys and timed by OpenSTA at ss, doc/logic.rst 6.1),
+`flow` (the logic through the stock OpenROAD flow at the slow and fast corners, then the reset
+test and a cold start on the routed netlist, doc/logic.rst section 7, about 30 minutes on two
+cores), `unit-cap` (one DTC unit extracted alone against a hand calculation) and
+`dtc-range-strap` (the DTC range with the coupling that the MIM model already holds taken out),
 `mmd`, `mmd-half`, `mmd-sine` and `mmd-drive` (divider benches, the last on the divider's
 smallest drive), `vco` (the oscillator bench at every corner), `pfdcp` and `bbpd` (pump and
 flop), `loop-cp-off` (the open loop that must fail the lock rows), `loop-full` (lock run with every
@@ -113,6 +117,7 @@ simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
 | spice/ | one subcircuit a file: the twelve leaf cells (`dtc` with its unit cell `dtc_unit`), `mmd` and the analog top `fridtc` |
 | layout/ | the gdstk script that draws the DTC |
 | rtl/ | loop logic, its d_cosim wrapper for the loop deck, and its Icarus benches (rtl/tb) |
+| flow/ | the OpenROAD flow script, settings and constraints of the loop logic |
 | benches/ | the oscillator bench's netlist, the outbuf bench's deck, the cosimulation smoke deck, and bench-only cells (benches/behav) |
 | fridtc/ | sizing sweeps, command benches (fridtc/benches), the model, its fit and logic reference, measurements |
 | tests/ | pytest tests, the model parameters (tests/cases, generated) and the planted faults (tests/faults) |
@@ -120,4 +125,5 @@ simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
 | doc/ | datasheet, logic and model notes, design review, design failures, sizing tables and plots |
 
 Python 3.11 with numpy, scipy, pytest, cocotb and gdstk (matplotlib for plots only); ngspice 45,
-Icarus Verilog and Yosys as installed on the machine.
+Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) as installed on the
+machine.
