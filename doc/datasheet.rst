@@ -590,7 +590,8 @@ and the loads, the worst margin at ss is 52.74 degrees.
      - 0.79
      - 0.62
 
-The reference spur is read on the pump at its lock point, the skew of zero net charge per cycle.
+The reference spur is read on the pump at its lock point, the skew of zero net charge per cycle,
+at the lowest and highest lock voltage of the corner, and the worse end is judged (section 4.3).
 When no skew within 1.5 ns balances the pump, the loop has no lock point and the pfdcp bench
 prints no spur, so the row fails. The three planted faults of the next table are applied by
 sign-off to a copy of the project, and each must make its row fail.
