@@ -423,8 +423,9 @@ voltages of its two channels.
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of this release (``make check`` at commit 02517fd, every figure as in that of 4d3de09) unless the last column says
-otherwise. Block and loop rows are schematic figures with the DTC extracted from its layout; the
+sign-off run of commit 9e64fac (``make check``) where this release changed the row (reference
+spur, skew trim, fractional spur and the flow rows) and from that of 02517fd (every figure
+as in that of 4d3de09, and as far as read the same in that of 9e64fac) for the others, unless the last column says otherwise. Block and loop rows are schematic figures with the DTC extracted from its layout; the
 model rows are model figures with parameters fitted to those block runs at the same corner, and
 the fractional spur is an estimate.
 
@@ -461,18 +462,18 @@ the fractional spur is an estimate.
      - 0
      - 0
      - mmd bench
-   * - Reference spur (dBc)
+   * - Reference spur, worse end of the lock range (dBc)
      - at most -42
-     - -93.96
-     - -90.73
-     - -95.87
-     - pfdcp bench
-   * - Skew trim left once centred (ps)
+     - -92.64
+     - -90.81
+     - -90.91
+     - pfdcp bench (section 4.3)
+   * - Skew trim left once centred, worse end of the lock range (ps)
      - at least 4
-     - 5.39
-     - 7.51
-     - 5.51
-     - pfdcp bench, PFD driven as in the chip (section 4; doc/failures.rst 4.14)
+     - 7.28
+     - 7.70
+     - 4.52
+     - pfdcp bench, PFD driven as in the chip (sections 4 and 4.3; doc/failures.rst 4.14, 4.15)
    * - DTC range (ps)
      - at least 360
      - 719.9
@@ -506,11 +507,11 @@ the fractional spur is an estimate.
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -49.91
+     - -48.98
      - -44.80
-     - -50.77
-     - model bench at commit 710600b, extracted DTC table, every channel from the reset gain
-       word through the whole calibration (doc/model.rst section 4)
+     - -51.75
+     - model bench, extracted DTC table, lock point following the control voltage, every
+       channel from the reset gain word through the whole calibration (doc/model.rst section 4)
    * - Integrated jitter (ps, estimate)
      - at most 1.5
      - not built
@@ -525,10 +526,10 @@ the fractional spur is an estimate.
      - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
      - at most 90
-     - 15.92
+     - 15.88
      -
      -
-     - loop bench, every block on transistors
+     - loop bench, every block on transistors, held start (design run at commit 4ece983)
    * - Model against transistors, phase step (%)
      - at most 20
      - 3.84
@@ -553,6 +554,24 @@ the fractional spur is an estimate.
      -
      -
      - reset bench (Icarus)
+   * - Router violations of the routed logic
+     - 0
+     - 0
+     -
+     -
+     - flow bench (section 7)
+   * - Setup slack of the routed logic, slow and fast corners (ns)
+     - at least 0
+     - -0.517 and +1.904, not met
+     -
+     -
+     - flow bench, 5% derate (signoff/pending, flow_setup)
+   * - Hold slack of the routed logic, slow and fast corners (ns)
+     - at least 0
+     - +0.326 and +0.105
+     -
+     -
+     - flow bench, 5% derate
 
 The bandwidth and margin are judged with the pump's output and the oscillator's control input
 loading the filter's two nodes. Their capacitance comes from an AC run at 1 MHz in the model's
@@ -1034,6 +1053,35 @@ three corners, its DRC, LVS and extraction, and the layout fault.
      - 3 corners
      - 2.65
      - 3.54
+
+The clean-clone run of commit 9e64fac, the first with the flow bench, ran on a machine at a load
+average of about 21 on 8 cores and had not ended 66 minutes after it started, with the loop
+bench's transistor cycles still running and the fault checks still to come. Its finished benches
+used the CPU time of the next table. The flow bench reached detailed routing 27 minutes in, against
+19 minutes alone, and ended 63 minutes in. The loop bench's transistor runs now go without device
+bypass (section 6), about 7.7 CPU-minutes more a corner, and the pump bench reads both ends of
+the lock range. The run time and the 10% CPU allowance of this release are both missed
+(signoff/pending, ci_time and ci_cpu).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes, 9e64fac
+   * - flow
+     - 55.4 (two threads, no corners)
+   * - model
+     - 63.1
+   * - mmd
+     - 50.7
+   * - pfdcp
+     - 43.3
+   * - logic
+     - 17.8
+   * - dtc
+     - 11.9
+   * - vco
+     - 10.5
 
 CI's own run of 4d3de09 took 106 minutes (6346 s) when it landed, against 52 minutes (3124 s)
 for the landing of issue 14, whose run here took 52.8 minutes; CI's machine is not described to

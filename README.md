@@ -38,25 +38,27 @@ runs at the same corner, and the fractional spur is an estimate.
 | Highest frequency (GHz) | at least 3.10 | 3.303 | 3.157 | 3.452 | vco bench, schematic |
 | Band overlap (% of a step) | at least 20 | 72.9 | 53.5 | 92.1 | vco bench, schematic |
 | Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
-| Reference spur (dBc) | at most -42 | -93.96 | -90.73 | -95.87 | pfdcp bench, schematic |
-| Skew trim left once centred (ps) | at least 4 | 5.39 | 7.51 | 5.51 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
+| Reference spur (dBc) | at most -42 | -92.64 | -90.81 | -90.91 | pfdcp bench, schematic, worse end of each corner's lock range (doc/datasheet.rst 4.3) |
+| Skew trim left once centred (ps) | at least 4 | 7.28 | 7.70 | 4.52 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
 | DTC range (ps) | at least 360 | 719.9 | 1239.6 | 410.6 | dtc bench, extracted, flat; the same in the DTC's own configuration |
 | DTC INL (ps, 8 samples) | at most 1.5 | 0.37 to 0.82 | | | dtc bench, extracted, units merged by bit |
 | Drawn DTC: DRC, LVS and range (ps) | no error, match, at least 360 | clean, match, 719.8 | 1239.6 | 410.6 | DTC's own configuration (signoff/dtc.toml), extracted, 39,880 um2 |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.17 to 50.79 | 50.21 to 51.36 | 48.88 to 49.18 | outbuf bench, schematic |
 | Lock error (ps) | at most 20 | 7.80 | 3.44 | 4.59 | loop bench settling run, schematic |
-| Power (mW) | at most 90 | 15.92 | | | loop bench transistor cycles, schematic |
+| Power (mW) | at most 90 | 15.88 | | | loop bench transistor cycles, schematic, held start (design run at commit 4ece983) |
 | Loop bandwidth (MHz) | 0.8 to 1.2 | 0.912 | 1.097 | 0.888 | model bench, model with the filter's node loads |
 | Phase margin (degrees) | at least 55 | 59.87 | 56.74 | 59.39 | model bench, model with the filter's node loads |
-| Fractional spur (dBc) | at most -36 | -49.91 | -44.80 | -50.77 | model bench, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
+| Fractional spur (dBc) | at most -36 | -48.98 | -44.80 | -51.75 | model bench, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
 | Model against transistors, phase step (%) | at most 20 | 3.84 | 4.55 | 5.34 | loop bench, model and schematic |
 | Model against transistors, frequency step (%) | at most 20 | 13.86 | 23.25, not met | 11.58 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 53 | | | logic bench, RTL against the model |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
-| Flow violations and slack | | not built | | | |
+| Flow: router violations | 0 | 0 | | | flow bench, routed (doc/logic.rst section 7) |
+| Flow: setup slack (ns), slow and fast corner | at least 0 | -0.517, not met; +1.904 | | | flow bench, routed, 5% derate |
+| Flow: hold slack (ns), slow and fast corner | at least 0 | +0.326; +0.105 | | | flow bench, routed, 5% derate |
 
-The clean-clone run is that of commit 02517fd on this machine (8 cores, empty HOME), whose every
+The rows changed by this release (reference spur, skew trim, fractional spur and the flow rows) come from the clean-clone run of commit 9e64fac, which had not ended when these figures were read (doc/datasheet.rst section 8); the others from the clean-clone run of commit 02517fd on this machine (8 cores, empty HOME), whose every
 figure equals that of the run of 4d3de09. It took 63.9 minutes (3833 s): sign-off's specification
 checks took 47.5 minutes (2848 s), with the loop bench started first at every corner and running
 46 to 47 minutes, and the benches used 371.1 CPU-minutes, the loop bench 202.9 of them, plus 3.5
