@@ -1055,8 +1055,8 @@ three corners, its DRC, LVS and extraction, and the layout fault.
      - 3.54
 
 The clean-clone run of commit 9e64fac, the first with the flow bench, ran on a machine at a load
-average of about 21 on 8 cores and had not ended 66 minutes after it started, with the loop
-bench's transistor cycles still running and the fault checks still to come. Its finished benches
+average of about 21 on 8 cores and ended its specification checks after 67 minutes (4044 s, every miss on the pending
+list), and its fault checks had not ended when these figures were read. Its finished benches
 used the CPU time of the next table. The flow bench reached detailed routing 27 minutes in, against
 19 minutes alone, and ended 63 minutes in. The loop bench's transistor runs now go without device
 bypass (section 6), about 7.7 CPU-minutes more a corner, and the pump bench reads both ends of
@@ -1068,6 +1068,8 @@ the lock range. The run time and the 10% CPU allowance of this release are both 
 
    * - Bench
      - CPU minutes, 9e64fac
+   * - loop
+     - 262.5 (three corners, the transistor cycles ending 73 to 75 minutes in)
    * - flow
      - 55.4 (two threads, no corners)
    * - model
