@@ -107,8 +107,9 @@ loop deck. The events of one cycle are given in the next table.
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
 cells counted by their transistors) and the figures at tt from the block benches (schematic, the
 dtc on its extraction). The dtc, pfd, cp and bbpd rows come from the clean-clone sign-off run of
-this release (commit 4d3de09, the same figures as that of 8ec0f67), the vco and mmd rows from that of commit a87c93e, whose blocks are
-the same. The outbuf and bias cells are unchanged since the first cut, and their rows come from
+this release (commit 4d3de09, the same figures as that of 8ec0f67), the vco row from that of commit a87c93e, whose blocks are
+the same, and the mmd row from a design run of the divider bench at tt on this release's
+netlists (``signoff sim signoff/fridtc.toml mmd --corner tt``). The outbuf and bias cells are unchanged since the first cut, and their rows come from
 its runs; the lf row gives the cell's element values.
 
 .. list-table::
@@ -154,9 +155,9 @@ its runs; the lf row gives the cell's element values.
      - mirrors 20.06 uA, preset within 1.9 mV of (0.25 + 0.05 sel) vdd
      - pfdcp
    * - mmd (div23_cml, cml2cmos, 3 x div23_tspc)
-     - 190
+     - 194
      - counts 40 intervals of the 29/30 and 30/31 sequences right when driven by the
-       oscillator's tank; modulus return margin 301.7 ps, word latch margin 1.8 ns or more
+       oscillator's tank; modulus return margin 294.2 ps, word latch margin 1.85 ns or more
      - mmd
    * - bbpd
      - 176
@@ -463,7 +464,13 @@ the fractional spur is an estimate.
      - 0
      - 0
      - 0
-     - mmd bench
+     - mmd bench; 0, 0 and 0 in design runs of this release's converter (doc/failures.rst 5.16)
+   * - Divider count errors at 1.71 V and -40 C, nominal and two mismatch samples
+     - 0
+     -
+     - 0, 0 and 23, not met
+     -
+     - mmd bench design run, own row divider_count_cold (doc/failures.rst 5.16)
    * - Reference spur, worse end of the lock range (dBc)
      - at most -42
      - -92.64

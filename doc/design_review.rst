@@ -384,7 +384,8 @@ listed in the next table; the others are taken up with the loop model.
 4. Runs outside CI
 ------------------
 
-The runs in the next table were made once outside CI, at tt on the schematic.
+The runs in the next table were made once outside CI on the schematic, at tt unless the
+row names its corners.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +399,10 @@ The runs in the next table were made once outside CI, at tt on the schematic.
        with the loop deck's reference duty cycle; the SDC takes 4.6 ns at the slow corner and
        the corner timing 5.8 ns at the fast corner. Figures in flow/bb_early.json
        (1.9 CPU-minutes a corner)
+   * - ``signoff sim signoff/fridtc.toml mmd --corner ss --at temp=-40``
+     - the divider at the slow and cold crossing
+     - no output before the tapered TSPC clock; now 0 errors, 23 in one of two mismatch
+       samples (divider_count_cold, pending; doc/failures.rst 5.16)
    * - ``make loop-cp-off``
      - DR-6 and R-8, an open loop must fail the lock rows
      - after the pump's enable repair, at tt, ss and ff, the R-8 check fails as it must: the

@@ -485,6 +485,39 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    does a rerun of the divider bench at ss at commit b447580 (return margins
    167.4 and 152.2 ps, 716 CPU-s).
 
+5.16 First TSPC clock short of the rail at ss and -40 C
+   At ss, 1.71 V and -40 C the divider bench got one output edge after the
+   warm-up, and four and one in its two mismatch samples (``signoff sim
+   signoff/fridtc.toml mmd --corner ss --at temp=-40`` at commit ab98dcb).
+   The converter's lvt PMOS give 47 uA there at 0.81 V of drive, against
+   113 uA at tt, and node b also carried the 3 um inverter that clocks the
+   first TSPC cell, so b swung only 0.35 to 1.24 V and c1 rose to 0.84 V
+   (static word 14, band 0 at 0.9 V). Fix: b drives a 1 um inverter, and
+   two more stages taper up to the TSPC clock. c1 then swings from rail to
+   rail at every corner and at the crossings run (ss and tt at 1.71 V and
+   -40 C, ss at 1.89 V and -40 C, ff at 1.71 V and 125 C, ss with res and
+   cap low at -40 C, ff with res and cap high at 125 C). The taper delays
+   the modulus return as well, which left 16.8 ps before the next sample
+   at ss and -40 C, so the two return inverters were shortened from 0.35
+   to 0.15 um. The return margins are then 137.1 ps at ff, 160.0 ps at ss,
+   294.2 ps at tt and 107.0 ps at ss and -40 C (design runs, schematic).
+
+   Open: in the second mismatch sample at ss and -40 C every odd modulus
+   is counted 2 high (23 errors in 80 intervals). After each swallow, b
+   has charged to the rail during q's long low phase, and the mirror's
+   next pull-down does not take it below the first inverter's threshold
+   within half a q period, so c1 loses a pulse. The same sample counts
+   right with an ideal comparator on q in place of the converter, so the
+   CML cell is not the cause. The same loss adds 2 to odd moduli at ss
+   and -40 C with res and cap low on bands 0 and 1 at 0.9 V (3.42 and
+   3.36 GHz, above the channels), where the earlier converter gave no
+   output. Input devices of 12 and 18 um, a mirror 1.5 and 2 times
+   stronger or 0.67 times weaker, a discharge of node a gated by qn, a
+   keeper on b and the first inverter's threshold moved either way were
+   each run on that sample (the added devices shift the sample's later
+   draws). None counted it right and most stopped the divider there, so
+   none is kept.
+
 6. Loop logic in the simulator
 ------------------------------
 

@@ -4,21 +4,30 @@
 .subckt cml2cmos qp qn mo1 c3 mo3 p0 p1 p2 p3 c1 mi0 mib0 out l0 l0b l1 l2 l3 vdd vss
 
 * ---------------------------------------------------------------- CML to CMOS clock
-xmc1 a  qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ lvt, fully on with the 0.8 V swing of q
-xmc2 a  a  vss vss sky130_fd_pr__nfet_01v8     w=1.5 l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-xmc3 b  qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35  ad=1.74  as=1.74  pd=12.58 ps=12.58
-xmc4 b  a  vss vss sky130_fd_pr__nfet_01v8     w=1.5 l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ mirror pulls b low while q is high
-xmc5 c1 b  vdd vdd sky130_fd_pr__pfet_01v8     w=3   l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ clock of the first TSPC cell
-xmc6 c1 b  vss vss sky130_fd_pr__nfet_01v8     w=1.5 l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
+xmc1  a   qn  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ lvt, fully on with the 0.8 V swing of q
+xmc2  a   a   vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
+xmc3  b   qp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmc4  b   a   vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ mirror pulls b low while q is high
+
+* ---------------------------------------------------------------- clock of the first TSPC cell
+* b must carry a small gate. At ss and -40 C the lvt devices give about 40%
+* of their typical current, and a 3 um inverter on b left c1 short of the
+* rail, so three inverters taper up to the TSPC clock load.
+xmc5  c1e b   vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1.5 um of gate on b
+xmc6  c1e b   vss vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmc7  c1b c1e vdd vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ taper of two
+xmc8  c1b c1e vss vss sky130_fd_pr__nfet_01v8     w=0.75 l=0.15  ad=0.218 as=0.218 pd=2.08  ps=2.08
+xmc9  c1  c1b vdd vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 16 um of TSPC clock gates
+xmc10 c1  c1b vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * ---------------------------------------------------------------- modulus return and output
-* On the tank at ff the return reached the CML cell only 69 ps after the
-* sample before it. Two slow inverters delay the return alone, which centres
-* it between the two samples at every corner and leaves out unchanged.
+* The return to the CML cell passes two more inverters than out, which puts
+* it between the two samples that bound it from ff to ss at -40 C. The first
+* TSPC clock's taper already delays it, so these devices are not lengthened.
 xmm1 mibe mo1  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 xmm2 mibe mo1  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmd1 md   mibe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35  ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long devices, about 100 ps of return delay at tt
-xmd2 md   mibe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd1 md   mibe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94 $ narrow nfet, slow fall of md
+xmd2 md   mibe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmd3 mib0 md   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 xmd4 mib0 md   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58
 xmm3 mi0  mib0 vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ rail levels for the CML switch gates

@@ -37,7 +37,8 @@ runs at the same corner, and the fractional spur is an estimate.
 | Lowest frequency (GHz) | at most 2.96 | 2.812 | 2.665 | 2.949 | vco bench, schematic, on the tank's real loads once settled |
 | Highest frequency (GHz) | at least 3.10 | 3.303 | 3.157 | 3.452 | vco bench, schematic |
 | Band overlap (% of a step) | at least 20 | 72.9 | 53.5 | 92.1 | vco bench, schematic |
-| Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic |
+| Divider count errors | 0 | 0 | 0 | 0 | mmd bench, schematic; the same in design runs of this release's converter |
+| Divider count errors at 1.71 V and -40 C, nominal and two mismatch samples | 0 | | 0, 0 and 23, not met | | mmd bench design run, schematic, own row (doc/failures.rst 5.16) |
 | Reference spur (dBc) | at most -42 | -92.64 | -90.81 | -90.91 | pfdcp bench, schematic, worse end of each corner's lock range (doc/datasheet.rst 4.3) |
 | Skew trim left once centred (ps) | at least 4 | 7.28 | 7.70 | 4.52 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
 | DTC range (ps) | at least 360 | 719.9 | 1239.6 | 410.6 | dtc bench, extracted, flat; the same in the DTC's own configuration |
