@@ -157,7 +157,7 @@ its runs; the lf row gives the cell's element values.
    * - mmd (div23_cml, cml2cmos, 3 x div23_tspc)
      - 194
      - counts 40 intervals of the 29/30 and 30/31 sequences right when driven by the
-       oscillator's tank; modulus return margin 294.2 ps, word latch margin 1.85 ns or more
+       oscillator's tank; modulus return margin 316.1 ps, word latch margin 1.85 ns or more
      - mmd
    * - bbpd
      - 176

@@ -498,9 +498,16 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    -40 C, ss at 1.89 V and -40 C, ff at 1.71 V and 125 C, ss with res and
    cap low at -40 C, ff with res and cap high at 125 C). The taper delays
    the modulus return as well, which left 16.8 ps before the next sample
-   at ss and -40 C, so the two return inverters were shortened from 0.35
-   to 0.15 um. The return margins are then 137.1 ps at ff, 160.0 ps at ss,
-   294.2 ps at tt and 107.0 ps at ss and -40 C (design runs, schematic).
+   at ss and -40 C. Shortening the two slow return inverters from 0.35 to
+   0.15 um gave 107.0 ps there, but it unloaded mibe, which also drives
+   out, and the faster div edge took the flop's trim margin at ff from
+   4.52 to 2.78 ps (clean-clone run of commit 2cd6af2). The slow pair is
+   kept, and the mi0 inverter, which drives a 6 um CML gate and 30 um of
+   wire, is doubled instead. The return margins are then 316.1 ps at tt,
+   105.7 ps at ss, 158.8 ps at ff, 282.3 ps at ff with 1.71 V and 125 C
+   and 53.0 ps at ss and -40 C, with 0 errors in each (design runs of the
+   divider bench, schematic), and the output stage that the pump bench
+   copies is the same as before.
 
    Open: in the second mismatch sample at ss and -40 C every odd modulus
    is counted 2 high (23 errors in 80 intervals). After each swallow, b

@@ -21,17 +21,19 @@ xmc9  c1  c1b vdd vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15  ad=0.87  as=0.8
 xmc10 c1  c1b vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * ---------------------------------------------------------------- modulus return and output
-* The return to the CML cell passes two more inverters than out, which puts
-* it between the two samples that bound it from ff to ss at -40 C. The first
-* TSPC clock's taper already delays it, so these devices are not lengthened.
+* On the tank at ff the return reached the CML cell only 69 ps after the
+* sample before it, so two slow inverters delay the return alone and leave
+* out unchanged. The first TSPC clock's taper makes it late at ss and -40 C,
+* so the mi0 inverter is sized up rather than the slow pair shortened, which
+* would move the div edge that the PFD and the flop see.
 xmm1 mibe mo1  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 xmm2 mibe mo1  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmd1 md   mibe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94 $ narrow nfet, slow fall of md
-xmd2 md   mibe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd1 md   mibe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35  ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long devices, about 100 ps of return delay at tt
+xmd2 md   mibe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmd3 mib0 md   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 xmd4 mib0 md   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmm3 mi0  mib0 vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ rail levels for the CML switch gates
-xmm4 mi0  mib0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmm3 mi0  mib0 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ rail levels for a 6 um CML gate and 30 um of wire
+xmm4 mi0  mib0 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58
 xmo1 out  mibe vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ drives pfd, bbpd and the clk_div buffer
 xmo2 out  mibe vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
 
