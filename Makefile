@@ -20,13 +20,19 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Sign-off runs whole on every configuration; its verdicts decide, after the
-# open items and the time of each bench are printed. The DTC's configuration
-# is short and runs beside the synthesizer's.
-check: test layout
+# open items and the time of each bench are printed. The tests and the DTC's
+# configuration are short and run beside the synthesizer's sign-off, and
+# their logs are printed after it.
+check: layout
 	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1 & dtc=$$!; \
 	signoff run signoff/fridtc.toml || status=1; \
+	wait $$tests || status=1; \
 	wait $$dtc || status=1; \
+	echo "---------------------------------------------------------------- tests"; \
+	cat build/pytest.log; \
+	echo "---------------------------------------------------------------- signoff/dtc.toml"; \
 	cat build/signoff-dtc.log; \
 	echo "---------------------------------------------------------------- signoff/pending"; \
 	cat signoff/pending; \

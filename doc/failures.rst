@@ -1414,6 +1414,43 @@ except in 8.11 to 8.14, which are runs of the stock OpenROAD flow.
    0.1 ns after the restart with the run from t = 0. The snapshot commands
    of ngspice 45 (snsave, snload) were not tried.
 
+10.5 CI's run of 29ba3aa stopped at its 120-minute limit (open)
+   CI's own run of commit 29ba3aa had printed every specification check
+   and was in the fault checks when its 7200 s ran out, and the
+   clean-clone run of 2cd6af2 here was stopped at about 120 minutes with
+   the model bench at ff cut off at its 90 minutes. This machine runs each
+   simulation slower than the one that ran 5fe26ec in 64.4 minutes: the
+   oscillator bench at tt took 5.24 CPU-minutes alone on an idle machine
+   against 3.19 in that run under full load, and pytest 217 s against
+   113 s. The benches are bound by CPU time on the eight cores, so the
+   run time follows the machine. Changes:
+
+   - each transient deck that fridtc.ngspice.run starts keeps only the
+     vectors that it writes, prints or measures (one .save line), where
+     ngspice kept every node and branch. The results are the same to the
+     last digit. 15 ns of the transistor pre-run at R = 30.3, four copies
+     with and four without side by side, took 74.7 CPU-s against 78.6 on
+     average, with 60 MB less memory; a band run of the oscillator bench,
+     three of each side by side, 42.0 CPU-s against 42.3, within the
+     spread of single runs here (36 to 49 CPU-s). The pump, model and
+     oscillator benches at tt gave every figure as before (signoff sim,
+     schematic; the pump bench -92.64 dBc and 7.28 ps, the model bench
+     0.912 MHz, 59.87 degrees and -48.98 dBc), and the divider bench at tt
+     no count error and the 316.1 ps return margin of the design run of
+     29ba3aa;
+   - the tuning table that the pump and model benches both take at each
+     corner (blockruns.tuning_table, eight bands at nine control voltages)
+     is a shared run: it is simulated once for each key of its deck and
+     of the cells that the deck reaches, by the bench that reaches it
+     first, and the other bench takes its files (build/runs). At tt the
+     two benches' band decks have the same keys. The pump-servo fault
+     leaves the oscillator's cells as they are, so its pump benches take
+     the table too, where sign-off's copy of the build holds it;
+   - pytest runs beside sign-off, and its log is printed after it.
+
+   RESULT_10_5
+
+
 11. DTC layout
 --------------
 

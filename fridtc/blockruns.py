@@ -115,12 +115,16 @@ def top_wire(name):
 
 # ---------------------------------------------------------------- oscillator
 def tuning_table(header, cells, folder, vdd, jobs=1):
-    """Every band at nine control voltages, as the model's tuning table {"band": [[v, f], ...]}."""
+    """Every band at nine control voltages, as the model's tuning table {"band": [[v, f], ...]}.
+
+    The pump and model benches take this table at each corner, so its runs
+    are shared runs, simulated once for both (fridtc.ngspice.run).
+    """
     points = list(np.round(np.linspace(0.3, vdd - 0.3, 9), 4))
     folder = Path(folder)
     table = tuning.sweep(include(header, folder, "header.spice"),
                          include(cells, folder, "bench_cells.spice"),
-                         folder, range(8), points, vdd, step=TUNING_STEP, jobs=jobs)
+                         folder, range(8), points, vdd, step=TUNING_STEP, jobs=jobs, shared=True)
     for band in table:
         tuning.curve(table, band)
     return {str(band): [[v, f] for v, f in sorted(points)] for band, points in table.items()}

@@ -117,11 +117,12 @@ def read_band(path, vctrl_points, window=WINDOW):
 
 
 def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=None, jobs=1,
-            options=None):
+            options=None, shared=False):
     """Every point of every band as read_band gives it, as {band: [point, ...]}.
 
     With jobs above 1 the bands run as that many ngspice runs side by side,
     each in its own folder, and usage receives their summed CPU seconds.
+    shared runs go through ngspice's shared runs.
     """
     bands = list(bands)
     vctrl_points = list(vctrl_points)
@@ -130,12 +131,12 @@ def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=No
     folder = Path(folder)
     if jobs <= 1 or len(bands) == 1:
         ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step, options), folder,
-                    name="tuning", usage=usage)
+                    name="tuning", usage=usage, shared=shared)
         return {band: read_band(folder / f"tuning_band{band}.txt", vctrl_points) for band in bands}
     spent = {band: {} for band in bands}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {band: pool.submit(measure, header, cells, folder / f"band{band}", [band],
-                                  vctrl_points, vdd, step, spent[band], 1, options)
+                                  vctrl_points, vdd, step, spent[band], 1, options, shared)
                 for band in bands}
         points = {band: run.result()[band] for band, run in runs.items()}
     if usage is not None:
@@ -144,10 +145,10 @@ def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=No
 
 
 def sweep(header, cells, folder, bands, vctrl_points, vdd, step="6p", jobs=1, options=None,
-          usage=None):
+          usage=None, shared=False):
     """Frequency of every band at every control voltage, as {band: [(vctrl, f_hz), ...]}."""
     points = measure(header, cells, folder, bands, vctrl_points, vdd, step, usage=usage, jobs=jobs,
-                     options=options)
+                     options=options, shared=shared)
     return {band: [(point["vctrl"], point["frequency"]) for point in rows]
             for band, rows in points.items()}
 

@@ -13,7 +13,7 @@ from fridtc.benches import loop
 from fridtc.benches.loop import (FITTED_DIV, ROOT, BenchError, code_at, count_errors, cycle_frequency,
                                  fitted_cells, moduli, tie_values, top_ports)
 from fridtc.lockmeas import MeasurementError
-from fridtc.ngspice import SimulationError, failure, figures, run
+from fridtc.ngspice import SimulationError, failure, figures, run, shared_key, with_saves
 
 FRAC = 19661
 GAIN = 255
@@ -168,6 +168,46 @@ def test_run_reports_its_own_cpu_time(tmp_path):
     found, _ = run(deck, tmp_path / "nice", usage=lowered, nice=5)
     assert found["mid"] == pytest.approx(0.75)
     assert 0 <= lowered["cpu_s"] < 30
+
+
+def test_a_transient_deck_saves_only_what_it_reads(tmp_path):
+    deck = ("* divider\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nr2 b far 1k\nr3 far 0 2k\n.tran 0.1n 20n\n"
+            ".control\nrun\nmeas tran top max v(b)\nwrdata out.txt v(a,b)\n+ i(v1)\nprint top\n.endc\n.end\n")
+    assert ".save v(b) v(a) i(v1)\n.control\n" in with_saves(deck)
+    found, _ = run(deck, tmp_path / "tran")
+    assert found["top"] == pytest.approx(0.75, rel=1e-3)
+    # a node read by its bare name and not saved fails the run
+    with pytest.raises(SimulationError):
+        run(deck.replace("print top", "let bare = far\nprint bare"), tmp_path / "bare")
+    # another analysis, the deck's own save and a device parameter keep every vector
+    for other in (deck.replace(".tran", ".ac dec 1 1 10\n.tran"), deck.replace("run", "run\nsave all"),
+                  deck.replace("print top", "print @r1[i]")):
+        assert with_saves(other) == other
+
+
+def test_a_shared_run_is_simulated_once(tmp_path, monkeypatch):
+    from fridtc import ngspice
+    monkeypatch.setattr(ngspice, "SHARED", tmp_path / "runs")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt half a b\nr1 a b 1k\nr2 b 0 1k\n.ends half\n"
+                     ".subckt other a\nr1 a 0 1k\n.ends other\n")
+    deck = (f"* shared\n.include {cells}\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nx1 a b half\n.tran 0.1n 20n\n"
+            ".control\nrun\nmeas tran top max v(b)\nwrdata out.txt v(b)\nprint top\n.endc\n.end\n")
+    first, second = {}, {}
+    found, _ = run(deck, tmp_path / "first", usage=first, shared=True)
+    again, _ = run(deck, tmp_path / "second", usage=second, shared=True)
+    assert found["top"] == again["top"] == pytest.approx(0.5, rel=1e-3)
+    assert second["cpu_s"] == 0.0
+    assert (tmp_path / "second" / "out.txt").read_text() == (tmp_path / "first" / "out.txt").read_text()
+    key = shared_key(deck, tmp_path / "first")
+    # a cell that the deck doesn't reach leaves the key as it is, one that it reaches moves it
+    cells.write_text(cells.read_text().replace("r1 a 0 1k", "r1 a 0 2k"))
+    assert shared_key(deck, tmp_path / "first") == key
+    cells.write_text(cells.read_text().replace("r2 b 0 1k", "r2 b 0 3k"))
+    assert shared_key(deck, tmp_path / "first") != key
+    # a deck that reads a file outside the kit is not shared
+    cosim = deck.replace("x1 a b half", 'x1 a b half\nalogic [a] [d] logic\n.model logic d_cosim simulation="x"')
+    assert shared_key(cosim, tmp_path / "first") is None
 
 
 def test_code_at_reads_the_word_on_the_pins(tmp_path):

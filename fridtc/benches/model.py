@@ -15,7 +15,7 @@ from fridtc.model import Corner, ModelError
 
 RATIO     = 30.3
 SLOTS     = 3       # block runs or spur channels side by side
-NICE      = 10      # below the loop bench, whose chains run at 0 and side runs at 5
+NICE      = 5       # as the other block benches and the loop bench's side runs, below its chains
 
 
 

@@ -91,8 +91,8 @@ parameters (about 8 CPU-minutes, with the tuning curves plotted to doc/plots):
     make setup
     make model-tt
 
-The tests, which CI runs (pytest, then the DTC's layout, then `signoff run` on both
-configurations, then the pending list and the time of every bench):
+The tests, which CI runs (the DTC's layout, then pytest and `signoff run` on both
+configurations side by side, then their logs, the pending list and the time of every bench):
 
     make check
 
@@ -128,6 +128,7 @@ simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
 | tests/ | pytest tests, the model parameters (tests/cases, generated) and the planted faults (tests/faults) |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, logic and model notes, design review, design failures, sizing tables and plots |
+| build/ | made by the commands, never committed; build/runs holds the shared runs of the tuning table (fridtc/ngspice.py), kept by their key (deleting it between runs costs only their simulation) |
 
 Python 3.11 with numpy, scipy, pytest, cocotb and gdstk (matplotlib for plots only); ngspice 45,
 Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) as installed on the
