@@ -1003,22 +1003,41 @@ gate level in Icarus, with the same gain word as the RTL.
 8. Run time
 -----------
 
-The clean-clone run of commit 5fe26ec (``.ci/run`` with an empty HOME on 8 cores, this machine)
-took 64.4 minutes (3864 s) and passed. Sign-off's specification checks took 51.6 minutes
-(3094 s), the three fault checks of the synthesizer 10.9 minutes (652 s), and the package
-install, pytest (113 s) and the layout the other 2 minutes. The run of 49709ef, before the changes of this release, passed the loop
-bench's 100-minute limit at every corner and failed after 131 minutes. Sign-off starts at most
-eight commands at once in the order of the locked rows, so the loop bench's three corners start
-first. In each, the settling chain (pre-run, check run and lock run) runs at full priority, and
-the other runs go beside it, at most three at a time at nice 5. The block benches run at most
-three runs at a time, the model bench at nice 10 and the others at nice 5, and the flow bench
-on two threads. The load average, read every ten minutes, stayed at 18 to 25 on 8 cores for
-the first 45 minutes.
+The clean-clone run of commit 864371e (``.ci/run`` with an empty HOME on 8 cores, this machine)
+took 121.9 minutes (7313 s), past CI's limit of 120 minutes, and its sign-off gave SIGNOFF OPEN
+with every miss on the pending list. Sign-off's specification checks took 99.1 minutes (5945
+s), the three fault checks of the synthesizer 22.7 minutes (1364 s), and the package install
+and the layout the rest; pytest (430 s) ran beside sign-off. This machine runs each simulation
+slower than the one that ran 5fe26ec in 64.4 minutes (doc/failures.rst 10.5): the flow bench,
+which this release did not change, took 60.7 CPU-minutes against 30.2.
 
-The CPU time of each bench is given in the next table, in CPU-minutes. Command benches report
-the CPU time of their ngspice runs and child processes, and the outbuf decks the elapsed time of
+Sign-off starts at most eight commands at once in the order of the locked rows, so the loop
+bench's three corners start first. In each, the settling chain (pre-run, check run and lock
+run) runs at full priority, and the other runs go beside it, at most three at a time at nice 5.
+The block benches run at nice 5, the flow bench on two threads. The load average stayed at 18
+to 28 on 8 cores, read about every ten minutes, until the loop corners ended 81 to 87 minutes after
+they started. The divider's two samples
+at -40 C and the oscillator bench started only then, when the loop's places among the eight
+commands came free, and ran for the last 12 minutes of the specification checks on a load of 4
+to 10. The fault checks run two corners of a bench at a time: the filter fault's model bench at
+ss and tt took about 14 minutes beside the pump-servo and logic faults, and at ff 8 minutes
+after them.
+
+Every transient deck keeps only the vectors that it reads (a .save line, fridtc.ngspice.run),
+and the tuning table that the pump and model benches both take is a shared run: it is
+simulated once for each key of its deck and of the cells that it reaches, and the other bench
+takes its files from build/runs. In that run the pump benches took every band of the table
+from the model benches (``tuning`` 0.00 below). The release after that run also shares the lock
+and trim decks of the flop and the chip's drivers, which the pump and model benches run alike,
+and runs the model and pump benches six runs at a time against three; it has not been run
+whole.
+
+The CPU time of each bench in the run of 864371e is given in the next table, in CPU-minutes.
+Command benches report the CPU time of their ngspice runs and child processes, with no time
+for a shared run that they take from another bench, and the outbuf decks the elapsed time of
 their single-thread run. The flow and logic benches run once and are given under tt, and the
-DTC bench's tt figure holds its eight mismatch samples.
+DTC bench's tt figure holds its eight mismatch samples. The DTC's own configuration took 5.96
+CPU-minutes more.
 
 .. list-table::
    :header-rows: 1
@@ -1029,71 +1048,67 @@ DTC bench's tt figure holds its eight mismatch samples.
      - ff
      - All
    * - loop
-     - 68.65 (ended 42.9 minutes in)
-     - 62.03 (38.6)
-     - 71.41 (44.7)
-     - 202.09
+     - 122.49
+     - 113.75
+     - 124.14
+     - 360.38
    * - model
-     - 16.30
-     - 15.73
-     - 18.20
-     - 50.22
-   * - pfdcp
-     - 12.44
-     - 10.30
-     - 11.19
-     - 33.93
-   * - flow
-     - 30.18
-     -
-     -
-     - 30.18
+     - 29.34
+     - 28.52
+     - 32.88
+     - 90.74
    * - mmd
-     - 9.44
-     - 9.73
-     - 11.03
-     - 30.20
+     - 21.86
+     - 20.61, and 32.88 in the two samples at -40 C
+     - 22.14
+     - 97.49
+   * - flow
+     - 60.73
+     - -
+     - -
+     - 60.73
    * - dtc
-     - 5.65 and 11.35 in the samples
-     - 2.64
-     - 3.78
-     - 23.41
+     - 9.92 and 24.97 in the samples
+     - 4.80
+     - 6.89
+     - 46.58
+   * - pfdcp
+     - 12.48
+     - 12.56
+     - 14.25
+     - 39.30
    * - logic
-     - 13.63
-     -
-     -
-     - 13.63
+     - 25.42
+     - -
+     - -
+     - 25.42
    * - vco
-     - 3.19
-     - 2.81
-     - 3.30
-     - 9.29
-   * - outbuf, reset
-     - 2.72 (24 decks), 0.01
-     -
-     -
-     - 2.73
+     - 6.19
+     - 5.50
+     - 6.65
+     - 18.33
+   * - outbuf
+     - 1.30 (8 decks)
+     - 1.36 (8 decks)
+     - 1.26 (8 decks)
+     - 3.92
+   * - reset
+     - 0.01
+     - -
+     - -
+     - 0.01
    * - all benches
      -
      -
      -
-     - 395.67
-   * - DTC's own configuration
-     - 1.32
-     - 1.13
-     - 1.43
-     - 3.89
+     - 742.90
 
 Each bench prints the CPU time of every group of its runs (``run_cpu`` and ``run_end`` lines, which
 ``python3 -m fridtc.cputime`` collects). The next table gives them for the same run, as
 CPU-minutes with the minutes after the bench started at which the group's last run ended in
-parentheses. In the loop bench the fitted settling run (``lock_fitted``) ends 13.2 to 14.1
-minutes in, and the twelve transistor cycle runs, 103 of the bench's 202 CPU-minutes, set the
-end of every corner. They are side runs at nice 5 and share the machine with the block benches
-at the same priority once the settling chain has ended, so each corner's chain ends 4 to 10
-minutes after the 35 minutes asked (signoff/pending, ci_time; doc/failures.rst 10.3). The model
-fit inside the loop bench (``fit_lock`` and the rows below it) and the model bench's own fit take
-the same block runs, because benches share no results.
+parentheses. In the loop bench the fitted settling run (``lock_fitted``) ends 36.5 to 36.9
+minutes in, and the twelve transistor cycle runs, 157.5 of the bench's 360.4 CPU-minutes, set
+the end of every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1103,282 +1118,482 @@ the same block runs, because benches share no results.
      - tt
      - ss
      - ff
-   * - loop
-     - ``dtc``
-     - 0.54 (1.2)
-     - 0.42 (1.1)
-     - 0.55 (1.3)
-   * - loop
-     - ``tuning``
-     - 2.47 (2.0)
-     - 2.32 (1.8)
-     - 2.54 (1.9)
-   * - loop
-     - ``loads``
-     - 0.01 (2.0)
-     - 0.01 (1.9)
-     - 0.01 (1.9)
-   * - loop
-     - ``pre_fitted``
-     - 0.21 (2.3)
-     - 0.19 (2.2)
-     - 0.21 (2.3)
-   * - loop
-     - ``check_fitted``
-     - 0.19 (2.6)
-     - 0.21 (2.5)
-     - 0.23 (2.6)
-   * - loop
-     - ``fine_30p30``
-     - 0.22 (3.0)
-     - 0.20 (2.8)
-     - 0.25 (3.1)
-   * - loop
-     - ``fine_29p70``
-     - 0.23 (3.1)
-     - 0.20 (2.8)
-     - 0.23 (3.1)
-   * - loop
-     - ``lock_fitted``
-     - 8.99 (13.9)
-     - 8.32 (13.2)
-     - 9.02 (14.1)
-   * - loop
-     - ``pre_transistor_29p70``
-     - 3.14 (13.5)
-     - 2.78 (12.4)
-     - 3.25 (14.1)
-   * - loop
-     - ``pre_transistor_30p30``
-     - 3.17 (13.8)
-     - 2.80 (12.3)
-     - 3.29 (14.2)
-   * - loop
-     - ``step_fitted``
-     - 4.11 (15.9)
-     - 4.04 (15.6)
-     - 4.22 (16.5)
-   * - loop
-     - ``enable``
-     - 0.09 (16.2)
-     - 0.05 (15.8)
-     - 0.09 (16.7)
-   * - loop
-     - ``fit_lock``
-     - 1.44 (17.9)
-     - 1.47 (17.7)
-     - 1.77 (18.7)
-   * - loop
-     - ``check_running_transistor_30p30``
-     - 4.31 (22.3)
-     - 3.74 (20.5)
-     - 4.29 (22.7)
-   * - loop
-     - ``check_running_transistor_29p70``
-     - 4.18 (21.9)
-     - 3.77 (20.3)
-     - 4.66 (23.9)
-   * - loop
-     - ``cycles_early_transistor_30p30``
-     - 8.78 (42.9)
-     - 7.70 (38.2)
-     - 9.10 (44.0)
-   * - loop
-     - ``cycles_late_transistor_29p70``
-     - 8.72 (42.5)
-     - 7.91 (38.5)
-     - 9.00 (44.6)
-   * - loop
-     - ``cycles_late_transistor_30p30``
-     - 8.70 (42.9)
-     - 7.74 (38.6)
-     - 9.34 (44.6)
-   * - loop
-     - ``cycles_early_transistor_29p70``
-     - 8.87 (42.8)
-     - 7.80 (38.4)
-     - 9.00 (44.7)
-   * - model
-     - ``fit_filter``
-     - 0.00 (0.2)
-     - 0.00 (0.2)
-     - 0.01 (0.2)
-   * - model
-     - ``fit_dtc``
-     - 0.57 (7.5)
-     - 0.49 (6.9)
-     - 0.60 (7.3)
-   * - model
-     - ``fit_pump``
-     - 0.08 (9.4)
-     - 0.07 (8.6)
-     - 0.12 (2.2)
-   * - model
-     - ``fit_tuning``
-     - 5.56 (19.5)
-     - 4.84 (17.9)
-     - 5.95 (19.2)
-   * - model
-     - ``fit_pins``
-     - 0.26 (20.8)
-     - 0.28 (19.2)
-     - 0.31 (20.7)
-   * - model
-     - ``fit_loads``
-     - 0.02 (20.9)
-     - 0.02 (19.3)
-     - 0.02 (20.8)
-   * - model
-     - ``fit_lock``
-     - 2.27 (34.7)
-     - 2.27 (31.8)
-     - 2.82 (36.3)
-   * - model
-     - ``fit_flop``
-     - 3.87 (36.2)
-     - 3.80 (33.8)
-     - 4.48 (38.9)
-   * - model
-     - ``loop_rows``
-     - 0.00 (36.2)
-     - 0.00 (33.8)
-     - 0.00 (38.9)
-   * - model
-     - ``settling``
-     - 0.00 (36.2)
-     - 0.00 (33.8)
-     - 0.00 (38.9)
-   * - model
-     - ``spur``
-     - 3.62 (44.6)
-     - 3.92 (43.3)
-     - 3.86 (46.8)
-   * - pfdcp
-     - ``pump``
-     - 0.04 (0.1)
-     - 0.03 (0.1)
-     - 0.05 (0.1)
-   * - pfdcp
-     - ``tuning``
-     - 6.27 (5.7)
-     - 4.67 (4.3)
-     - 5.84 (4.7)
-   * - pfdcp
-     - ``pins``
-     - 0.29 (6.3)
-     - 0.23 (4.7)
-     - 0.23 (5.0)
-   * - pfdcp
-     - ``enable``
-     - 0.06 (6.5)
-     - 0.06 (4.9)
-     - 0.05 (5.1)
-   * - pfdcp
-     - ``lock_high``
-     - 1.22 (10.5)
-     - 1.07 (7.6)
-     - 0.95 (7.1)
-   * - pfdcp
-     - ``flop``
-     - 3.40 (10.6)
-     - 3.06 (8.2)
-     - 3.01 (6.8)
-   * - pfdcp
-     - ``lock_low``
-     - 1.17 (11.6)
-     - 1.17 (7.6)
-     - 1.05 (7.0)
-   * - mmd
-     - ``coarse``
-     - 1.86 (5.8)
-     - 1.47 (2.8)
-     - 1.98 (4.5)
-   * - mmd
-     - ``r303_tuning``
-     - 0.23 (6.5)
-     - 0.20 (3.3)
-     - 0.24 (5.1)
-   * - mmd
-     - ``r297_tuning``
-     - 0.23 (6.5)
-     - 0.21 (3.3)
-     - 0.22 (5.0)
-   * - mmd
-     - ``r297_sequence``
-     - 3.56 (14.3)
-     - 3.75 (11.7)
-     - 4.26 (14.8)
-   * - mmd
-     - ``r303_sequence``
-     - 3.56 (14.1)
-     - 4.11 (12.7)
-     - 4.33 (15.0)
    * - dtc
      - ``flat``
      - -
-     - 1.12 (2.3)
-     - 1.40 (2.2)
+     - 1.77 (4.8)
+     - 1.95 (4.8)
    * - dtc
      - ``noise``
-     - 1.03 (3.1)
-     - 0.14 (0.3)
-     - 0.69 (1.3)
+     - 2.10 (6.3)
+     - 0.30 (0.9)
+     - 1.26 (3.4)
    * - dtc
      - ``sweep``
-     - 12.06 (3.9)
-     - 1.38 (2.5)
-     - 1.69 (2.6)
+     - 26.59 (10.6)
+     - 2.73 (7.2)
+     - 3.67 (8.6)
    * - dtc
      - ``check``
-     - 3.89 (5.5)
+     - 6.18 (17.4)
      - -
      - -
-   * - loop
-     - fit_filter, fit_loads, fit_pins, fit_pump
-     - 0.28 (14.6)
-     - 0.34 (14.2)
-     - 0.33 (15.4)
-   * - vco
-     - band0 to band7 and held
-     - 3.19 (1.7)
-     - 2.80 (1.5)
-     - 3.29 (1.7)
    * - flow
-     - synthesis, floorplan and placement
-     - 3.63 (5.4)
+     - ``1_1_yosys_canonicalize``
+     - 0.02 (0.1)
+     - -
+     - -
+   * - flow
+     - ``1_2_yosys``
+     - 1.11 (2.6)
+     - -
+     - -
+   * - flow
+     - ``1_synth``
+     - 0.04 (2.8)
+     - -
+     - -
+   * - flow
+     - ``2_1_floorplan``
+     - 0.57 (4.0)
+     - -
+     - -
+   * - flow
+     - ``2_2_floorplan_macro``
+     - 0.04 (4.2)
+     - -
+     - -
+   * - flow
+     - ``2_3_floorplan_tapcell``
+     - 0.04 (4.3)
+     - -
+     - -
+   * - flow
+     - ``2_4_floorplan_pdn``
+     - 0.06 (4.4)
+     - -
+     - -
+   * - flow
+     - ``3_1_place_gp_skip_io``
+     - 0.27 (4.8)
+     - -
+     - -
+   * - flow
+     - ``3_2_place_iop``
+     - 0.05 (5.0)
+     - -
+     - -
+   * - flow
+     - ``3_3_place_gp``
+     - 3.32 (9.2)
+     - -
+     - -
+   * - flow
+     - ``3_4_place_resized``
+     - 0.56 (10.2)
+     - -
+     - -
+   * - flow
+     - ``3_5_place_dp``
+     - 0.62 (11.4)
      - -
      - -
    * - flow
      - ``4_1_cts``
-     - 2.35 (9.2)
+     - 3.66 (18.3)
      - -
      - -
    * - flow
-     - 5_1_grt (global routing)
-     - 7.69 (16.8)
+     - ``5_1_grt``
+     - 15.21 (36.0)
      - -
      - -
    * - flow
-     - 5_2_route (detailed routing)
-     - 14.55 (24.4)
+     - ``5_2_route``
+     - 31.69 (53.5)
      - -
      - -
    * - flow
-     - fill, reports, corner timing and gate-level runs
-     - 1.59 (26.1)
+     - ``5_3_fillcell``
+     - 0.04 (53.6)
+     - -
+     - -
+   * - flow
+     - ``6_1_fill``
+     - 0.03 (53.7)
+     - -
+     - -
+   * - flow
+     - ``6_1_merge``
+     - 0.08 (54.7)
+     - -
+     - -
+   * - flow
+     - ``6_report``
+     - 0.90 (54.5)
+     - -
+     - -
+   * - flow
+     - ``corners``
+     - 0.13 (54.8)
+     - -
+     - -
+   * - flow
+     - ``gate_cold``
+     - 1.72 (56.7)
+     - -
+     - -
+   * - flow
+     - ``gate_reset``
+     - 0.06 (54.9)
      - -
      - -
    * - logic
-     - 53 cases in 13 groups
-     - 13.63 (5.9)
+     - ``band``
+     - 2.69 (12.8)
      - -
      - -
+   * - logic
+     - ``change``
+     - 0.85 (11.3)
+     - -
+     - -
+   * - logic
+     - ``cold``
+     - 5.73 (6.1)
+     - -
+     - -
+   * - logic
+     - ``dtc_short``
+     - 0.14 (10.8)
+     - -
+     - -
+   * - logic
+     - ``gain_limit``
+     - 1.32 (9.5)
+     - -
+     - -
+   * - logic
+     - ``gain_near``
+     - 9.22 (8.7)
+     - -
+     - -
+   * - logic
+     - ``gain_reset``
+     - 0.78 (10.0)
+     - -
+     - -
+   * - logic
+     - ``gain_sign``
+     - 1.88 (9.0)
+     - -
+     - -
+   * - logic
+     - ``keep_band``
+     - 0.42 (10.5)
+     - -
+     - -
+   * - logic
+     - ``last_step``
+     - 0.28 (9.9)
+     - -
+     - -
+   * - logic
+     - ``railed``
+     - 0.94 (11.0)
+     - -
+     - -
+   * - logic
+     - ``slip``
+     - 0.52 (11.6)
+     - -
+     - -
+   * - logic
+     - ``slip_twice``
+     - 0.66 (12.0)
+     - -
+     - -
+   * - loop
+     - ``check_fitted``
+     - 0.61 (6.2)
+     - 0.60 (6.0)
+     - 0.67 (6.7)
+   * - loop
+     - ``check_running_transistor_29p70``
+     - 8.27 (55.2)
+     - 7.28 (50.1)
+     - 7.96 (54.4)
+   * - loop
+     - ``check_running_transistor_30p30``
+     - 8.10 (53.8)
+     - 6.94 (49.1)
+     - 7.94 (53.8)
+   * - loop
+     - ``cycles_early_transistor_29p70``
+     - 13.41 (86.9)
+     - 12.42 (82.6)
+     - 13.50 (86.5)
+   * - loop
+     - ``cycles_early_transistor_30p30``
+     - 13.40 (86.0)
+     - 12.13 (81.9)
+     - 13.71 (86.6)
+   * - loop
+     - ``cycles_late_transistor_29p70``
+     - 13.46 (86.8)
+     - 12.41 (82.6)
+     - 13.71 (86.8)
+   * - loop
+     - ``cycles_late_transistor_30p30``
+     - 13.70 (86.5)
+     - 12.01 (81.4)
+     - 13.63 (86.6)
+   * - loop
+     - ``dtc``
+     - 1.01 (2.8)
+     - 0.90 (2.4)
+     - 1.02 (2.8)
+   * - loop
+     - ``enable``
+     - 0.14 (39.2)
+     - 0.12 (39.7)
+     - 0.12 (41.4)
+   * - loop
+     - ``fine_29p70``
+     - 0.48 (7.0)
+     - 0.45 (6.6)
+     - 0.47 (7.2)
+   * - loop
+     - ``fine_30p30``
+     - 0.49 (7.0)
+     - 0.43 (6.5)
+     - 0.52 (7.5)
+   * - loop
+     - ``fit_filter``
+     - 0.01 (37.0)
+     - 0.01 (37.0)
+     - 0.01 (36.9)
+   * - loop
+     - ``fit_loads``
+     - 0.03 (39.0)
+     - 0.03 (39.3)
+     - 0.03 (39.8)
+   * - loop
+     - ``fit_lock``
+     - 3.06 (47.9)
+     - 3.19 (48.5)
+     - 4.00 (50.5)
+   * - loop
+     - ``fit_pins``
+     - 0.54 (38.9)
+     - 0.55 (39.2)
+     - 0.66 (39.4)
+   * - loop
+     - ``fit_pump``
+     - 0.14 (38.7)
+     - 0.14 (37.0)
+     - 0.18 (41.0)
+   * - loop
+     - ``loads``
+     - 0.02 (4.2)
+     - 0.02 (4.0)
+     - 0.02 (4.4)
+   * - loop
+     - ``lock_fitted``
+     - 21.18 (36.6)
+     - 21.38 (36.5)
+     - 20.99 (36.9)
+   * - loop
+     - ``pre_fitted``
+     - 0.45 (5.0)
+     - 0.45 (4.8)
+     - 0.51 (5.4)
+   * - loop
+     - ``pre_transistor_29p70``
+     - 5.71 (30.2)
+     - 4.91 (26.3)
+     - 5.67 (30.4)
+   * - loop
+     - ``pre_transistor_30p30``
+     - 5.62 (29.1)
+     - 5.01 (26.5)
+     - 5.63 (30.0)
+   * - loop
+     - ``step_fitted``
+     - 8.15 (38.6)
+     - 8.29 (39.2)
+     - 8.54 (40.8)
+   * - loop
+     - ``tuning``
+     - 4.50 (4.1)
+     - 4.08 (4.0)
+     - 4.62 (4.3)
+   * - mmd
+     - ``coarse``
+     - 3.60 (13.6)
+     - 3.38 (8.5); 5.37 (4.0) at -40 C
+     - 3.79 (9.5)
+   * - mmd
+     - ``r297_sequence``
+     - 8.58 (41.4)
+     - 8.42 (32.9); 13.00 (11.1) at -40 C
+     - 8.61 (34.4)
+   * - mmd
+     - ``r297_tuning``
+     - 0.44 (15.4)
+     - 0.39 (9.5); 0.62 (4.3) at -40 C
+     - 0.38 (10.5)
+   * - mmd
+     - ``r303_sequence``
+     - 8.80 (41.6)
+     - 8.07 (31.8); 13.26 (11.0) at -40 C
+     - 8.97 (35.4)
+   * - mmd
+     - ``r303_tuning``
+     - 0.43 (15.3)
+     - 0.35 (9.5); 0.63 (4.3) at -40 C
+     - 0.39 (10.6)
+   * - model
+     - ``fit_dtc``
+     - 1.09 (7.4)
+     - 1.00 (6.9)
+     - 1.17 (7.8)
+   * - model
+     - ``fit_filter``
+     - 0.01 (0.1)
+     - 0.01 (0.1)
+     - 0.01 (0.1)
+   * - model
+     - ``fit_flop``
+     - 6.81 (36.2)
+     - 6.89 (34.8)
+     - 7.77 (41.0)
+   * - model
+     - ``fit_loads``
+     - 0.03 (21.6)
+     - 0.03 (20.2)
+     - 0.04 (24.0)
+   * - model
+     - ``fit_lock``
+     - 4.09 (34.3)
+     - 4.24 (33.1)
+     - 5.10 (38.4)
+   * - model
+     - ``fit_pins``
+     - 0.61 (21.5)
+     - 0.60 (20.1)
+     - 0.61 (23.8)
+   * - model
+     - ``fit_pump``
+     - 0.14 (9.1)
+     - 0.12 (8.4)
+     - 0.17 (1.4)
+   * - model
+     - ``fit_tuning``
+     - 10.06 (19.3)
+     - 8.89 (17.8)
+     - 10.82 (21.6)
+   * - model
+     - ``loop_rows``
+     - 0.00 (36.3)
+     - 0.00 (34.8)
+     - 0.00 (41.0)
+   * - model
+     - ``settling``
+     - 0.00 (36.3)
+     - 0.00 (34.8)
+     - 0.00 (41.0)
+   * - model
+     - ``spur``
+     - 6.45 (43.6)
+     - 6.70 (42.8)
+     - 7.14 (47.8)
+   * - pfdcp
+     - ``enable``
+     - 0.12 (1.6)
+     - 0.13 (2.0)
+     - 0.15 (2.5)
+   * - pfdcp
+     - ``flop``
+     - 6.86 (12.7)
+     - 6.94 (14.5)
+     - 7.50 (14.4)
+   * - pfdcp
+     - ``lock_high``
+     - 2.40 (9.8)
+     - 2.40 (11.7)
+     - 2.76 (17.0)
+   * - pfdcp
+     - ``lock_low``
+     - 2.46 (12.3)
+     - 2.49 (13.6)
+     - 3.07 (14.7)
+   * - pfdcp
+     - ``pins``
+     - 0.56 (1.3)
+     - 0.54 (1.6)
+     - 0.67 (2.0)
+   * - pfdcp
+     - ``pump``
+     - 0.07 (0.2)
+     - 0.05 (0.1)
+     - 0.10 (0.3)
+   * - pfdcp
+     - ``tuning``
+     - 0.00 (0.1)
+     - 0.00 (0.0)
+     - 0.00 (0.1)
+   * - vco
+     - ``band0``
+     - 0.59 (1.0)
+     - 0.57 (1.0)
+     - 0.64 (1.1)
+   * - vco
+     - ``band1``
+     - 0.61 (1.0)
+     - 0.52 (0.9)
+     - 0.62 (1.0)
+   * - vco
+     - ``band2``
+     - 0.55 (2.0)
+     - 0.51 (1.8)
+     - 0.60 (2.0)
+   * - vco
+     - ``band3``
+     - 0.54 (1.8)
+     - 0.48 (1.8)
+     - 0.62 (2.1)
+   * - vco
+     - ``band4``
+     - 0.75 (3.1)
+     - 0.61 (2.8)
+     - 0.79 (3.1)
+   * - vco
+     - ``band5``
+     - 0.70 (2.9)
+     - 0.60 (2.8)
+     - 0.77 (3.2)
+   * - vco
+     - ``band6``
+     - 0.73 (3.1)
+     - 0.65 (3.0)
+     - 0.72 (3.2)
+   * - vco
+     - ``band7``
+     - 0.61 (3.6)
+     - 0.59 (3.4)
+     - 0.58 (3.7)
+   * - vco
+     - ``held``
+     - 1.11 (1.9)
+     - 0.97 (1.9)
+     - 1.29 (2.3)
 
-The target of this release, 45 minutes and 300 CPU-minutes of benches, is missed by 19 minutes
-and 96 CPU-minutes (signoff/pending, ci_time and ci_cpu). The fault checks took 10.9 minutes
+The target of this release, 45 minutes and 300 CPU-minutes of benches, is missed by 77 minutes
+and 443 CPU-minutes (signoff/pending, ci_time and ci_cpu). The fault checks took 22.7 minutes
 against the 8 asked: the loop-filter fault reruns the whole model bench and the pump-servo fault
 the whole pump bench at every corner, because the locked figures that they fail are read from
-those benches by name. CI's own machine has taken up to twice as long as this one.
+those benches by name.
 
 9. Open items
 -------------

@@ -1444,11 +1444,38 @@ except in 8.11 to 8.14, which are runs of the stock OpenROAD flow.
      of the cells that the deck reaches, by the bench that reaches it
      first, and the other bench takes its files (build/runs). At tt the
      two benches' band decks have the same keys. The pump-servo fault
-     leaves the oscillator's cells as they are, so its pump benches take
-     the table too, where sign-off's copy of the build holds it;
-   - pytest runs beside sign-off, and its log is printed after it.
+     leaves the oscillator's cells as they are, so in the run below its
+     pump benches took the table from sign-off's copy of the build, and
+     the filter fault, whose filter the band decks reach, ran it again;
+   - pytest runs beside sign-off, and its log is printed after it;
+   - the model bench runs at nice 5, as the other block benches.
 
-   RESULT_10_5
+   The clean-clone run of commit 864371e, with these changes, took 121.9
+   minutes (7313 s), still past the limit: 99.1 minutes of specification
+   checks and 22.7 of fault checks, 742.9 CPU-minutes of benches, every
+   miss on the pending list. The loop corners ended 81 to 87 minutes
+   after they started. The divider's two samples at -40 C and the
+   oscillator bench started only when the loop's places among sign-off's
+   eight commands came free, and ran for the last 12 minutes on a load of
+   4 to 10. The fault checks run two corners of a bench at a time: the
+   filter fault's model bench took about 14 minutes at ss and tt, beside
+   the other two faults, and 8 minutes at ff after them.
+
+   Second attempt, not run whole before this release: the lock decks
+   (the flop's thresholds, the chip's drivers and the pump's lock points)
+   and the flop's trim deck are shared runs too. At tt the pump and model
+   benches of that run had the same keys for the flop's decks at both ends
+   of the trim and for the trim deck, so one bench takes them from the
+   other. The model and pump benches run six runs at once against three,
+   which changes no deck, so that their chains are shorter in the fault
+   checks, when the machine is not full. Design runs of both benches at
+   tt and ff side by side (signoff sim) gave the figures of that run to
+   the last digit: at ff -90.91 dBc and 4.52 ps, the pump bench's
+   tuning taken whole from the model bench and its bench CPU time 7.2
+   minutes against 14.25, and the model bench at ff 0.888 MHz, 59.39
+   degrees and -51.75 dBc, in 6.9 minutes of wall time beside the pump
+   bench.
+   The whole run is still to be made, so ci_time stays pending.
 
 
 11. DTC layout

@@ -324,13 +324,19 @@ PROBES = ("vctrl", "charge", "up", "dn", "ipfd", "icp", "ibias", "early")
 
 def lock_run(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step=LOCK_STEP,
              period=PERIOD, drivers=None, delay=0.0):
+    """The lock deck's traces, by PROBES.
+
+    The pump and model benches read the flop's thresholds and the chip's
+    drivers on the same decks at each corner, so these runs are shared runs
+    (fridtc.ngspice.run).
+    """
     Path(folder).mkdir(parents=True, exist_ok=True)
     deck, stop = lock_deck(header, cells, folder, vdd, skews, cycles, vlock, band, vco, bb_code, step,
                            period, drivers, delay)
     result = Path(folder) / "lock.txt"
     if result.exists():
         result.unlink()
-    ngspice.run(deck, folder, "lock")
+    ngspice.run(deck, folder, "lock", shared=True)
     columns = ngspice.read_wrdata(result)
     if len(columns) != 2 * len(PROBES):
         raise RunError(f"{result}: {len(columns)} columns, {2 * len(PROBES)} expected")
@@ -499,7 +505,7 @@ def finer_skews(low, high, step):
 
 
 def trim_delays(header, cells, folder, vdd, codes=None):
-    """Reference to sampling-clock delay (s) of the flop at each trim code.
+    """Reference to sampling-clock delay (s) of the flop at each trim code, in one shared run.
 
     The threshold does not move by exactly this delay (0.93 to 1.28 times
     from code 32 to code 0 over corners, in trials), so the bench scales the
@@ -530,7 +536,7 @@ def trim_delays(header, cells, folder, vdd, codes=None):
              *[f"vt{bit} t{bit} 0 0" for bit in range(count)],
              f"xb ref div early {' '.join(f't{bit}' for bit in range(count))} vdd 0 bbpd",
              ".control", *runs, ".endc", ".end"]
-    figures, _ = ngspice.run("\n".join(lines) + "\n", folder, "trim")
+    figures, _ = ngspice.run("\n".join(lines) + "\n", folder, "trim", shared=True)
     missing = [code for code in codes if f"d{code}" not in figures]
     if missing:
         raise RunError(f"trim codes {missing} not measured")

@@ -14,7 +14,7 @@ from fridtc import bbsign, blockruns, corners, dtcmerge, modelfit, modelsim, ngs
 from fridtc.model import Corner, ModelError
 
 RATIO     = 30.3
-SLOTS     = 3       # block runs or spur channels side by side
+SLOTS     = 6       # block runs or spur channels side by side; the fault checks run two corners at once
 NICE      = 5       # as the other block benches and the loop bench's side runs, below its chains
 
 

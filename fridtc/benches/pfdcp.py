@@ -22,7 +22,7 @@ ENABLE_AT     = 5e-9
 ENABLE_WAIT   = 20e-9
 ENABLE_LIMIT  = 5.0           # percent, gated by the loop bench
 ENDS          = ("low", "high")
-SLOTS         = 3
+SLOTS         = 6             # runs side by side; the fault checks run two corners at once
 NICE          = 5             # below the loop bench's chains, within the 30 minutes at full load
 
 

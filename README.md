@@ -59,8 +59,8 @@ runs at the same corner, and the fractional spur is an estimate.
 | Flow: setup slack (ns), slow and fast corner | at least 0 | -1.113, not met; +1.554 | | | flow bench, routed, 5% derate |
 | Flow: hold slack (ns), slow and fast corner | at least 0 | +0.274; +0.092 | | | flow bench, routed, 5% derate |
 
-Every figure comes from the clean-clone run of commit 5fe26ec on this machine (8 cores, empty
-HOME). It took 64.4 minutes (3864 s): sign-off's specification checks took 51.6 minutes
+Every figure comes from the clean-clone run of commit 5fe26ec (8 cores, empty HOME) unless its
+last column says otherwise. It took 64.4 minutes (3864 s): sign-off's specification checks took 51.6 minutes
 (3094 s), with the loop bench's three corners ending 38.6 to 44.7 minutes in, and the three
 fault checks of the synthesizer 10.9 minutes (652 s). The benches used 395.7 CPU-minutes, the
 loop bench 202.1 of them, plus 3.9 in the DTC's own configuration. Every failure was on the
@@ -71,6 +71,14 @@ bench's fitted runs now leave out devices that nothing in them reads, which move
 and step figures at ss and ff by the amounts in doc/failures.rst 10.3; the flow rows come from
 the routed RTL of the third setup attempt with bb_early constrained from its measured arrival
 (doc/logic.rst section 7).
+
+The clean-clone run of commit 864371e, with this release's converter, took 121.9 minutes
+(7313 s) on this machine, which runs each simulation slower, past CI's 120 minutes: the
+specification checks took 99.1 minutes and the fault checks 22.7, and the benches used 742.9
+CPU-minutes. Every failure was on the pending list, the own row divider_count_cold among them
+(0 and 23 errors in its two samples), and the four planted faults were caught.
+doc/datasheet.rst section 8 and doc/failures.rst 10.5 give where the time went and what was
+changed after it; the release after that run has not been run whole.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
@@ -128,7 +136,7 @@ simulate, and `plot-layout` also draws doc/plots/dtc_layout.png.
 | tests/ | pytest tests, the model parameters (tests/cases, generated) and the planted faults (tests/faults) |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, logic and model notes, design review, design failures, sizing tables and plots |
-| build/ | made by the commands, never committed; build/runs holds the shared runs of the tuning table (fridtc/ngspice.py), kept by their key (deleting it between runs costs only their simulation) |
+| build/ | made by the commands, never committed; build/runs holds the shared runs of the tuning table, the lock decks and the flop's trim deck (fridtc/ngspice.py), kept by their key (deleting it between runs costs only their simulation) |
 
 Python 3.11 with numpy, scipy, pytest, cocotb and gdstk (matplotlib for plots only); ngspice 45,
 Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) as installed on the
