@@ -1474,8 +1474,13 @@ except in 8.11 to 8.14, which are runs of the stock OpenROAD flow.
    tuning taken whole from the model bench and its bench CPU time 7.2
    minutes against 14.25, and the model bench at ff 0.888 MHz, 59.39
    degrees and -51.75 dBc, in 6.9 minutes of wall time beside the pump
-   bench.
-   The whole run is still to be made, so ci_time stays pending.
+   bench. In a clean-clone run of commit 2f6f0e2, read until 61 minutes
+   in, the model benches ended 34 to 39 minutes after they started
+   (43 to 48 in the run of 864371e), and the pump benches took the
+   tuning table and the flop's decks whole from them and gave the same
+   figures at every corner in 2.7 to 2.9 CPU-minutes against 12.5 to
+   14.3. That run was not read to its end, so its time is not known
+   and ci_time stays pending.
 
 
 11. DTC layout
