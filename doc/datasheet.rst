@@ -415,10 +415,56 @@ on the worse end of each corner.
      - 17
      - -90.91
 
-The flop replica stays at code 15, since every end keeps more than 4 ps. The model takes the
+The flop replica stays at code 15, since every end of the three corners keeps more than 4 ps.
+The model takes the
 lock point at the lowest, middle and highest lock voltage of its own fit and follows the control
 voltage between them (doc/model.rst section 1), and the loop bench's fit reads it at the
 voltages of its two channels.
+
+At the hot and cold crossings of the ranges the skew trim can't reach the lock point, so the
+skew loop runs the trim to its end and calibration ends in cal_fail. The next table gives the
+figures of the pfdcp bench's design runs (``python3 -m fridtc.benches.pfdcp --corner ff --temp
+125`` and ``--corner ss --temp -40``) on the code of this release, schematic on the chip's
+drivers with the DTC extracted. They are the own rows bb_trim_margin_hot and
+bb_trim_margin_cold, not met and on the pending list (doc/failures.rst 4.16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, end
+     - Lock voltage (V)
+     - R (band)
+     - Lock point (ps)
+     - Flop at codes 0 and 63 (ps)
+     - Trim left (ps)
+   * - ff, 1.89 V, 125 C, low
+     - 0.705
+     - 29.624 (7)
+     - -13.87
+     - -3.13 and +15.38
+     - -10.75
+   * - ff, 1.89 V, 125 C, high
+     - 1.214
+     - 30.719 (6)
+     - -14.42
+     - -3.13 and +15.38
+     - -11.29
+   * - ss, 1.71 V, -40 C, low
+     - 0.673
+     - 30.892 (0)
+     - +26.65
+     - -15.88 and +5.13
+     - -21.53
+   * - ss, 1.71 V, -40 C, high
+     - 1.199
+     - 30.837 (1)
+     - +32.61
+     - -15.88 and +5.13
+     - -27.49
+
+The logic bench's crossing case cold_ff_125C_30.3 runs a cold start on R = 30.3 with the ff
+model and the lock point and flop ends of the first two lines: it ends in cal_fail with bb_trim
+at 0 (own row logic_crossing, pending).
 
 5. Results over corners
 -----------------------
@@ -483,6 +529,12 @@ the fractional spur is an estimate.
      - 7.70
      - 4.52
      - pfdcp bench, PFD driven as in the chip (sections 4 and 4.3; doc/failures.rst 4.14, 4.15)
+   * - Skew trim left once centred, ff at 125 C and ss at -40 C (ps)
+     - at least 4
+     -
+     - -27.49, not met
+     - -11.29, not met
+     - pfdcp bench design runs, own rows bb_trim_margin_hot and bb_trim_margin_cold (section 4.3)
    * - DTC range (ps)
      - at least 360
      - 719.9
@@ -967,6 +1019,8 @@ channel change from 29.6 to 31.0, a keep_band step from 30.30 to 30.32 (85.0 ps 
 error), the oscillator railed 2 MHz, 0.5 MHz and 0.25 MHz short (acquire_fail), a DTC too short
 for one period (cal_fail), a cycle slip while locked (lock_lost, then relock) and two slips in a
 row (band kept).
+Its crossing case, a cold start on R = 30.3 with the ff model and the lock point and flop ends
+that the pump bench reads at 125 C, ends in cal_fail and is not met (section 4.3).
 
 The logic is placed and routed by the stock OpenROAD flow for sky130hd (``flow/run.sh``, the
 flow bench, doc/logic.rst section 7) at the slow and fast corners with a 5% derate, clk_ref at

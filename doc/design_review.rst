@@ -403,6 +403,10 @@ row names its corners.
      - the divider at the slow and cold crossing
      - no output before the tapered TSPC clock; now 0 errors, 23 in one of two mismatch
        samples (divider_count_cold, pending; doc/failures.rst 5.16)
+   * - ``python3 -m fridtc.benches.pfdcp --corner ff --temp 125`` and ``--corner ss --temp -40``
+     - the pump's lock point against the flop's trim at the hot and cold crossings
+     - trim left -11.29 and -27.49 ps; the crossing case ends in cal_fail (bb_trim_margin_hot,
+       bb_trim_margin_cold and logic_crossing, pending; doc/failures.rst 4.16)
    * - ``make loop-cp-off``
      - DR-6 and R-8, an open loop must fail the lock rows
      - after the pump's enable repair, at tt, ss and ff, the R-8 check fails as it must: the

@@ -389,6 +389,102 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    prints no ref_spur_est_dbc and the row fails (``signoff sim`` of the
    patched copy at commit 94bbb43).
 
+4.16 Lock point beyond the flop's trim at the hot and cold crossings (open)
+   At ff, 1.89 V and 125 C the pump's lock point lies below the flop's
+   threshold at trim code 0, and at ss, 1.71 V and -40 C above it at
+   code 63, so the skew loop runs bb_trim to its end and calibration ends
+   in cal_fail. The pump bench ran only at tt, ss (125 C) and ff (-40 C).
+   Its first design run at ss and -40 C stopped in the flop's trim deck,
+   whose code 63 edge came after the deck's 0.45 ns; the deck now runs
+   0.8 ns, which gave the same table to the last digit at tt, ss and ff.
+   The next table gives the design runs (``python3 -m
+   fridtc.benches.pfdcp --corner ff --temp 125`` and ``--corner ss --temp
+   -40``, schematic, DTC extracted), now the own rows
+   bb_trim_margin_hot and bb_trim_margin_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Lock points, low and high end (ps)
+        - Flop at codes 0 and 63 (ps)
+        - Trim left (ps)
+      * - ff, 1.89 V, 125 C
+        - -13.87 and -14.42
+        - -3.13 and +15.38
+        - -11.29
+      * - ss, 1.71 V, -40 C
+        - +26.65 and +32.61
+        - -15.88 and +5.13
+        - -27.49
+
+   The logic bench's crossing case cold_ff_125C_30.3 takes the first
+   line into the ff model and ends in cal_fail with bb_trim at 0 (own
+   row logic_crossing). It runs as a bench of its own so that the fault
+   bb_sign_late still turns a passing logic bench into a failing one.
+
+   Cause, as far as measured. Design runs of the lock deck at 0.5 VDD and
+   zero skew at the pins split the charge. With ideal 40 ps edges on all
+   four switch gates in place of the PFD, the pump alone leaves +2.54 fC
+   a cycle at ff and 125 C, +0.84 at ff and -40 C, +0.30 at tt, +0.03 at
+   ss and 125 C and -1.01 at ss and -40 C: the down switch (lvt nfet,
+   l = 0.15) turns on and off ahead of the up switch (lvt pfet, l = 0.35)
+   and leaves -6 to -9 fC at the leading edge that the trailing edge and
+   a tail of 0.5 ns return, less or more with the corner. On the PFD's
+   drivers the charge is +4.7 fC at ff and 125 C and -4.9 fC at ss and
+   -40 C. Read at mid-rail, the drivers widen the up switch's drive by
+   40.6 ps and the down switch's by 31.1 ps at ff and 125 C, and by 69.1
+   and 87.0 ps at ss and -40 C; the down path's pass gate alone adds
+   47.4 ps there against 17.3 ps at ff and 125 C. The flop's own centre
+   moves the other way, from +6.1 ps at ff and 125 C to -5.4 ps at ss and
+   -40 C. Lock point minus flop centre spans -20.0 to +31.9 ps over the
+   five conditions (ff at both temperatures, tt, ss at both), against
+   about plus or minus 3 to 6 ps that the trim's 14 to 21 ps leave with
+   4 ps at each end. Leakage is not the cause: at zero skew the pump carries
+   less than 10 nA between pulses at ff and 125 C.
+
+   Trials, lock point alone at 0.5 VDD at the five conditions, set against the flop
+   centres of the present flop (design runs, not mends). The next table
+   gives the span of lock point minus flop centre and its mean.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Span (ps)
+        - Mean (ps)
+      * - none
+        - 51.9
+        - +1.6
+      * - every p device of the x4 and x8 driver stages at 1.6 um
+        - 67.1
+        - +13.9
+      * - pass gates' nfet at 2.0 um
+        - 27.1
+        - -41.3
+      * - pass gates' pfet at 2.0 and 8.0 um
+        - 59.2 and 56.9
+        - +18.3 and -9.1
+      * - up steering switches as 8 um pfet_01v8 at l = 0.15
+        - 58.5
+        - +6.3
+      * - pass gates on lvt devices, nfet 0.6 um, pfet 3, 6 and 12 um at
+          l = 0.35
+        - 19.3, 17.0 and 42.9
+        - -18.8, -39.9 and -54.9
+      * - the same, nfet 0.42 um, pfet 4, 6 and 8 um
+        - 12.0, 6.2 and 11.3
+        - -14.4, -29.4 and -38.4
+
+   Pass gates on lvt devices take most of the temperature out of the down
+   path's widening: with a 0.42 um nfet and a 6 um pfet the span falls to
+   6.2 ps, within what the trim leaves, but every lock point sits about
+   30 ps below the flop's centre, so a mend still needs a shift of the
+   lock point or of the flop's centre that holds over the corners, and
+   then the whole check of the pump, model, logic and loop rows. No
+   change to the circuits is committed, so the pump and flop keep their
+   figures at tt, ss and ff.
+
 5. Divider and bang-bang flop
 -----------------------------
 

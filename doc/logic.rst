@@ -237,7 +237,11 @@ must be the same in every corner, and prints it as ``bb_trim_bits``. Each case
 runs in its own process, four at a time with the two cases of a cycle limit
 of their own (the 2^-16 channel, over a million cycles each) started first,
 and ``bench_cpu_s`` sums the CPU time of all of them. A case
-that fails stays in the list and counts in ``failures``. At commit a39af5d
+that fails stays in the list and counts in ``failures``. The crossing cases,
+which take a pump bench run's lock point and flop ends at a crossing of the
+ranges in place of the corner's own, run apart as the bench ``logic_crossing``
+(``--crossings``) under their own row; its one case, a cold start at ff with
+the figures of 125 C, ends in cal_fail (doc/failures.rst 4.16). At commit a39af5d
 (``make logic``) all 53 cases passed in 864.7 CPU-seconds. Among them the
 channels that wrap every 60, 70 and 127 edges, started 25% high and low, read
 within 0.3% of one period at LOCKED, 30 + 2^-9 from the reset word read

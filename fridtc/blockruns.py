@@ -37,7 +37,7 @@ FLOP_PERIOD    = 10e-9         # 5 ns runs moved the code 63 threshold by 0.25 p
 SETTLE_CYCLES  = 1
 DECISION_AT    = 0.9           # of a period after the reference edge
 TRIM_EDGE      = 0.05e-9
-TRIM_STOP      = 0.45e-9
+TRIM_STOP      = 0.8e-9        # code 63's edge comes after 0.45 ns at ss, 1.71 V and -40 C
 TRIM_STEP      = 4e-12
 
 DTC_CODE_DELAY = 0.5e-9        # code moves this long after each reference edge, as in the loop

@@ -36,9 +36,14 @@ def corner(name):
     return table[name]
 
 
-def header(name, seed=1):
-    """Model includes, temperature and supply of one corner, as signoff lays them."""
-    entry = corner(name)
+def header(name, seed=1, temp=None):
+    """Model includes, temperature and supply of one corner, as signoff lays them.
+
+    temp, where given, stands for the corner's temperature, as a row's at = {temp = [...]}.
+    """
+    entry = dict(corner(name))
+    if temp is not None:
+        entry["temp"] = temp
     process = entry["process"]
     res = entry.get("res", "nom")
     cap = entry.get("cap", "nom")

@@ -37,6 +37,12 @@ def test_case_names_are_unique_and_runnable():
         logic.find("cold_nokit_30.3")
 
 
+def test_crossing_cases_run_apart():
+    crossings = [item["name"] for item in logic.CASES if logic.crossing(item)]
+    assert crossings == ["cold_ff_125C_30.3"]
+    assert sum(not logic.crossing(item) for item in logic.CASES) == 53
+
+
 # ---------------------------------------------------------------- helpers
 def test_output_word_fields():
     word = 45 << 28 | 1 << 27 | 1 << 26 | 5 << 20 | 9 << 16 | 3 << 13 | 15 << 9 | 300
@@ -73,6 +79,19 @@ def test_bands_ordered_fastest_first(tmp_path):
     assert order == list(range(8))
     assert cases.nearest_band(corner, 30.3) == 3
     assert cases.nearest_band(corner, 29.7) == 4
+
+
+def test_crossing_takes_a_runs_lock_point_and_flop_ends():
+    corner = model.Corner(model.synthetic(trim_step=0.5e-12))
+    spec = {"lock_skew_ps": ((0.7, -13.0), (1.2, -14.0)), "flop_ps": (-3.0, 15.0)}
+    changed = cases.crossing(spec, corner)
+    assert changed.lock_skew(0.5) == pytest.approx(-13.0e-12)
+    assert changed.lock_skew(0.95) == pytest.approx(-13.5e-12)
+    assert changed.threshold(0) == pytest.approx(-3.0e-12)
+    assert changed.threshold(63) == pytest.approx(15.0e-12)
+    assert changed.threshold(21) == pytest.approx(3.0e-12)
+    plain = model.Corner(model.synthetic(threshold=1e-12))
+    assert cases.crossing({}, plain).threshold(32) == pytest.approx(1e-12)
 
 
 def test_railed_channel_sits_above_its_window(tmp_path):

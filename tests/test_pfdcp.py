@@ -294,3 +294,11 @@ def test_output_stage_is_the_dividers_own_with_its_input_renamed():
         blockruns.output_stage(CML2CMOS.replace("xmo2", "xmo9"), "fitted_div")
     with pytest.raises(blockruns.RunError):
         blockruns.output_stage(CML2CMOS.replace(".subckt cml2cmos", ".subckt c2c"), "fitted_div")
+
+
+def test_header_at_a_crossing_changes_the_temperature_alone():
+    from fridtc import corners
+    plain, hot = corners.header("ff").splitlines(), corners.header("ff", temp=125).splitlines()
+    assert [line for line in plain if not line.startswith(".temp")] == \
+           [line for line in hot if not line.startswith(".temp")]
+    assert ".temp -40" in plain and ".temp 125" in hot

@@ -36,11 +36,19 @@ WORKERS  = 4
 # slip        one reference cycle slipped while LOCKED: lock_lost, then LOCKED again
 # slip_twice  a slip while LOCKED and another soon after the relock: LOCKED again on the same band
 # last_step   near an integer from the right gain: the step at half a code when LOCKED rises
+# A crossing case carries lock_skew_ps and flop_ps, a pump bench run's lock
+# point and flop ends at a crossing of the ranges, in place of the corner's own.
+# The crossing cases run as a bench of their own (--crossings), with their own
+# row beside the logic bench's.
 CASES = []
 
 
 def case(name, kind, corner="tt", **settings):
     CASES.append(dict(name=name, kind=kind, corner=corner, **settings))
+
+
+def crossing(item):
+    return "lock_skew_ps" in item or "flop_ps" in item
 
 
 for corner in ("tt", "ss", "ff"):
@@ -78,6 +86,12 @@ case("railed_0.25MHz", "railed", ratio=30.9, short_hz=0.25e6)
 case("dtc_short", "dtc_short", ratio=30.3, dtc_span=0.8)
 case("slip", "slip", ratio=30.3)
 case("slip_twice", "slip_twice", ratio=30.3, second_after=261)
+
+# the ff model with the lock point and flop ends that the pump bench reads at ff,
+# 1.89 V and 125 C (python3 -m fridtc.benches.pfdcp --corner ff --temp 125, design
+# run, schematic, DTC extracted; doc/failures.rst 4.16)
+case("cold_ff_125C_30.3", "cold", "ff", ratio=30.3,
+     lock_skew_ps=((0.7053, -13.87), (1.2141, -14.42)), flop_ps=(-3.125, 15.375))
 
 for corner in ("tt", "ss", "ff"):
     for offset in (0.6, 0.8, 0.95):
@@ -201,6 +215,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/work/logic"))
     parser.add_argument("--corners", default=str(CASES_IN), help="folder of model_<corner>.json")
     parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--crossings", action="store_true", help="the crossing cases in place of the others")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--child", help=argparse.SUPPRESS)
     parser.add_argument("--trim-bits", type=int, help=argparse.SUPPRESS)
@@ -211,7 +226,7 @@ def main(argv=None):
         return child(args.child, folder, corners, args.trim_bits)
 
     start = time.monotonic()
-    names = args.case or [item["name"] for item in CASES]
+    names = args.case or [item["name"] for item in CASES if crossing(item) == args.crossings]
     stored = folder / "corners"
     try:
         loaded, missing = load_corners(names, corners, stored)

@@ -568,7 +568,26 @@ KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case
          "slip": case_slip, "slip_twice": case_slip_twice, "last_step": case_last_step}
 
 
+def crossing(spec, corner):
+    """The corner's model with the lock point and flop ends that a pump bench run read elsewhere.
+
+    lock_skew_ps holds (control voltage, lock point) pairs and flop_ps the
+    thresholds at trim codes 0 and top, in ps; the trim table keeps its shape.
+    """
+    if "lock_skew_ps" in spec:
+        corner.lock_volts = [float(volts) for volts, _ in spec["lock_skew_ps"]]
+        corner.lock_skews = [float(skew) * 1e-12 for _, skew in spec["lock_skew_ps"]]
+    if "flop_ps" in spec:
+        low, high = (float(value) * 1e-12 for value in spec["flop_ps"])
+        first, span = corner.trim_delay[0], corner.trim_delay[-1] - corner.trim_delay[0]
+        corner.trim_delay = [(delay - first) * (high - low) / span for delay in corner.trim_delay]
+        corner.flop_threshold, corner.flop_trim = low, 0
+    corner.check()
+    return corner
+
+
 def plant_for(spec, corner):
+    corner = crossing(spec, corner)
     scale = 1.0
     if "dtc_span" in spec:
         # the whole DTC span set to a share of one period at the channel

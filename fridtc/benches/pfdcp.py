@@ -153,16 +153,18 @@ def environment(options):
         return (float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
                 Path(os.environ["SIGNOFF_HEADER"]), dtcmerge.signoff_cells())
     corner = options.corner
-    folder = Path(options.folder or f"build/work/pfdcp/bench_{corner}")
+    label = corner if options.temp is None else f"{corner}_{options.temp:g}"
+    folder = Path(options.folder or f"build/work/pfdcp/bench_{label}")
     folder.mkdir(parents=True, exist_ok=True)
     cells = corners.design_cells(CELLS)
-    return corners.corners()[corner]["vdd"], folder, corners.header(corner), cells
+    return corners.corners()[corner]["vdd"], folder, corners.header(corner, temp=options.temp), cells
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PFD, pump, filter and bang-bang flop")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's (C)")
     options = parser.parse_args(argv)
     vdd, folder, header, cells = environment(options)
     folder.mkdir(parents=True, exist_ok=True)
