@@ -424,9 +424,10 @@ voltages of its two channels.
 At the hot and cold crossings of the ranges the skew trim can't reach the lock point, so the
 skew loop runs the trim to its end and calibration ends in cal_fail. The next table gives the
 figures of the pfdcp bench's design runs (``python3 -m fridtc.benches.pfdcp --corner ff --temp
-125`` and ``--corner ss --temp -40``) on the code of this release, schematic on the chip's
+125`` and ``--corner ss --temp -40``) on the code of commit 5bb307b, schematic on the chip's
 drivers with the DTC extracted. They are the own rows bb_trim_margin_hot and
-bb_trim_margin_cold, not met and on the pending list (doc/failures.rst 4.16).
+bb_trim_margin_cold, not met and on the pending list (doc/failures.rst 4.16); the clean-clone
+sign-off run of 5bb307b gave the same worst ends, -11.29 and -27.49 ps.
 
 .. list-table::
    :header-rows: 1

@@ -444,8 +444,11 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    less than 10 nA between pulses at ff and 125 C.
 
    Trials, lock point alone at 0.5 VDD at the five conditions, set against the flop
-   centres of the present flop (design runs, not mends). The next table
-   gives the span of lock point minus flop centre and its mean.
+   centres of the present flop (design runs of the lock-point search on
+   edited copies of spice/pfd.spice and spice/cp.spice, schematic, made
+   while working on commit 5bb307b; the edited netlists are not
+   committed). The next table gives the span of lock point minus flop
+   centre and its mean.
 
    .. list-table::
       :header-rows: 1
@@ -475,12 +478,36 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
       * - the same, nfet 0.42 um, pfet 4, 6 and 8 um
         - 12.0, 6.2 and 11.3
         - -14.4, -29.4 and -38.4
+      * - the lvt pass gates at 0.42 and 6 um, and the x8 upb pull-up at
+          1.6 um
+        - 6.4
+        - -27.0
+      * - the same pass gates, and the x8 upb pull-down at 0.42 um
+        - 8.3
+        - -20.5
+      * - the same pass gates, and the x8 dn pull-down at 0.42 um
+        - 15.2
+        - -18.8
+      * - the same pass gates, and the upb and dn pull-ups at 1.6 um
+        - 11.4
+        - -14.4
+      * - the same pass gates, the upb pull-down at 0.42 um and the upb and
+          dn pull-ups at 1.6 um
+        - 11.2 (16.1 with the upb pull-down at m = 5)
+        - -8.6 (-1.6)
+      * - the same pass gates, and one more in the up switch's drive
+        - 69.9
+        - +44.2
 
    Pass gates on lvt devices take most of the temperature out of the down
    path's widening: with a 0.42 um nfet and a 6 um pfet the span falls to
-   6.2 ps, within what the trim leaves, but every lock point sits about
-   30 ps below the flop's centre, so a mend still needs a shift of the
-   lock point or of the flop's centre that holds over the corners, and
+   6.2 ps at 0.5 VDD and 9.5 ps at 0.38 and 0.66 VDD, but every lock point
+   sits about 30 ps below the flop's centre. Every shift by driver sizes
+   widened the span, and a shift of the flop's centre by fixed replica
+   capacitance would too, since a trim code moves the threshold by 0.23 ps
+   at ff and -40 C and 0.33 ps at ss and -40 C. A mend still needs a shift
+   of the lock point or of the flop's centre that holds over the corners,
+   probably a trim of more reach at steps of at most 0.5 ps, and
    then the whole check of the pump, model, logic and loop rows. No
    change to the circuits is committed, so the pump and flop keep their
    figures at tt, ss and ff.

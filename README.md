@@ -41,7 +41,7 @@ runs at the same corner, and the fractional spur is an estimate.
 | Divider count errors at 1.71 V and -40 C, nominal and two mismatch samples | 0 | | 0, 0 and 23, not met | | mmd bench design run, schematic, own row (doc/failures.rst 5.16) |
 | Reference spur (dBc) | at most -42 | -92.64 | -90.81 | -90.91 | pfdcp bench, schematic, worse end of each corner's lock range (doc/datasheet.rst 4.3) |
 | Skew trim left once centred (ps) | at least 4 | 7.28 | 7.70 | 4.52 | pfdcp bench, schematic, PFD driven as in the chip (doc/failures.rst 4.14) |
-| Skew trim left once centred, ff at 125 C and ss at -40 C (ps) | at least 4 | | -27.49, not met | -11.29, not met | pfdcp bench design runs, schematic, own rows (doc/datasheet.rst 4.3, doc/failures.rst 4.16) |
+| Skew trim left once centred, ff at 125 C and ss at -40 C (ps) | at least 4 | | -27.49, not met | -11.29, not met | pfdcp bench, schematic, clean-clone run of 5bb307b (the same in design runs), own rows (doc/datasheet.rst 4.3, doc/failures.rst 4.16) |
 | DTC range (ps) | at least 360 | 719.9 | 1239.6 | 410.6 | dtc bench, extracted, flat; the same in the DTC's own configuration |
 | DTC INL (ps, 8 samples) | at most 1.5 | 0.37 to 0.82 | | | dtc bench, extracted, units merged by bit |
 | Drawn DTC: DRC, LVS and range (ps) | no error, match, at least 360 | clean, match, 719.8 | 1239.6 | 410.6 | DTC's own configuration (signoff/dtc.toml), extracted, 39,880 um2 |
@@ -55,7 +55,7 @@ runs at the same corner, and the fractional spur is an estimate.
 | Model against transistors, phase step (%) | at most 20 | 3.84 | 4.63 | 5.57 | loop bench, model and schematic |
 | Model against transistors, frequency step (%) | at most 20 | 13.91 | 23.53, not met | 10.85 | loop bench, model and schematic (doc/failures.rst 7.12) |
 | Logic bench failures | 0 | 0 of 53 | | | logic bench, RTL against the model |
-| Logic bench crossing cases failed | 0 | 1 of 1, not met | | | logic_crossing bench design run, RTL against the ff model with the pump bench's figures at 125 C, own row |
+| Logic bench crossing cases failed | 0 | 1 of 1, not met | | | logic_crossing bench, clean-clone run of 5bb307b, RTL against the ff model with the pump bench's schematic figures at 125 C, own row |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
 | Flow: router violations | 0 | 0 | | | flow bench, routed (doc/logic.rst section 7) |
 | Flow: setup slack (ns), slow and fast corner | at least 0 | -1.113, not met; +1.554 | | | flow bench, routed, 5% derate |
@@ -81,6 +81,11 @@ CPU-minutes. Every failure was on the pending list, the own row divider_count_co
 (0 and 23 errors in its two samples), and the four planted faults were caught.
 doc/datasheet.rst section 8 and doc/failures.rst 10.5 give where the time went and what was
 changed after it; the release after that run has not been run whole.
+
+The clean-clone run of commit 5bb307b, with the crossing rows of the pump and logic benches,
+took 116.1 minutes (6968 s) on this machine: the specification checks took 98.5 minutes and the
+fault checks 17.6, and the benches used 739.8 CPU-minutes. Every failure was on the pending list
+and the planted faults were caught. Trial simulations ran beside it at nice 19.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints whole. The
 datasheet (doc/datasheet.rst) gives the figures behind each row, and doc/failures.rst the design
