@@ -95,6 +95,95 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    design runs). The smallest swing, band 7 at ss, is 0.418 V differential
    peak (vco bench), and the divider bench counts right at ss on that tank.
 
+1.10 Band 7 too fast for R = 29.6 at the fast corners
+   The bench read every band at a 6 ps time step, which reads the tank
+   slow, on the first divider cell and capacitors in place of the whole
+   divider and the inv_8 loads, and ran ff at 1.89 V only. Band 7 at 0.4 V
+   is now read again on the top's loads (benches/vco_top.spice: the whole
+   divider at word 13, the LO buffer into two inv_8 and 20 fF, the top's
+   wire loads) at 2.5 and 1.25 ps. The next table gives the design runs of
+   band 7 on the bank as it was (7.6, 10.75 and 15.2 um plates), with the
+   bandgap current across res_high_po, as in the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition, control voltage
+        - 6 ps, bench loads (GHz)
+        - 6 ps, top loads (GHz)
+        - 2.5 ps, top loads (GHz)
+        - 1.25 ps, top loads (GHz)
+      * - ff, 1.89 V, -40 C, 0.4 V
+        - 2.94876
+        - 2.94881
+        - 2.95130
+        - 2.95172
+      * - ff, 1.89 V, -40 C, 1.0395 V (band search preset)
+        - 3.00344
+        - 3.00346
+        - 3.00609
+        - 3.00653
+      * - ff, 1.71 V, -40 C, 0.4 V
+        - 2.96020
+        - 2.96025
+        - 2.96280
+        - 2.96321
+      * - ff, 1.71 V, 125 C, 0.4 V
+        - 2.95658
+        - 2.95665
+        - 2.95918
+        - 2.95958
+
+   The top's loads move the frequency by 0.05 MHz and the step by about
+   3 MHz, of which 0.4 MHz lies between 2.5 and 1.25 ps. At ff, 1.71 V and
+   -40 C band 7 stays above 2.96 GHz at 0.4 V, now the own row
+   vco_low_end_low_supply (``signoff sim signoff/fridtc.toml vco --corner
+   ff --at vdd=1.71 --at temp=-40,125``: 2.96321 GHz at -40 C, 2.95958 GHz
+   at 125 C). The model's ff table, read at 6 ps, puts band 7 at 3.00344 GHz
+   at the preset, 15.0 counts of the 16 that the band search allows at
+   R = 29.6; 3.09 MHz more gives 16.1. The logic bench's crossing case
+   cold_ff_band7_29.6, the ff model with band 7 raised by those 3.09 MHz,
+   ended in band_fail (``python3 -m fridtc.benches.logic --crossings``).
+
+   Fix: the bank's plates are 3.4% wider (7.86, 11.12 and 15.72 um), 7%
+   more bank capacitance. Band 7, every bank switch on, falls by about
+   25 MHz at ff, and band 0, every switch off, keeps the top end. Plates
+   1.7% wider were tried first: band 7 then ran at 3.00531 GHz at the
+   preset at ff, 1.71 V and -40 C on the top's loads at 1.25 ps, 15.7
+   counts of 16, no margin. Design runs of the vco bench on the wider bank
+   give band 7 at 0.4 V 2.79028, 2.64198 and 2.92674 GHz at tt, ss and ff,
+   2.93783 and 2.93414 GHz at ff and 1.71 V at -40 and 125 C (``signoff
+   sim``), with the top end at 3.30204, 3.15636 and 3.45091 GHz, the
+   smallest overlap 60.7, 42.8 and 78.2%, and the smallest swing 0.374 V
+   (band 7 at ss). The next table gives band 7 at the band search's preset
+   (0.55 VDD) on the top's loads at 1.25 ps and its counts above R = 29.6,
+   of the 16 that the search allows (design runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Band 7 at the preset (GHz)
+        - Counts
+      * - ff, 1.89 V, -40 C
+        - 2.98032
+        - 7.0
+      * - ff, 1.89 V, 125 C
+        - 2.97552
+        - 5.4
+      * - ff, 1.71 V, -40 C
+        - 2.99191
+        - 11.0
+      * - ff, 1.71 V, 125 C
+        - 2.98249
+        - 7.8
+
+   The model cases were made again (``make model-cases``); ff now locks
+   R = 29.6 on band 7. The crossing case takes the 3.03 MHz between the 6 ps
+   staircase and the 1.25 ps reading at the preset at ff, 1.89 V and -40 C,
+   and locks on band 7. The model's tuning table is still read at 6 ps,
+   about 3 MHz slow at band 7.
+
 2. Output buffer
 ----------------
 
@@ -508,9 +597,49 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    at ff and -40 C and 0.33 ps at ss and -40 C. A mend still needs a shift
    of the lock point or of the flop's centre that holds over the corners,
    probably a trim of more reach at steps of at most 0.5 ps, and
-   then the whole check of the pump, model, logic and loop rows. No
-   change to the circuits is committed, so the pump and flop keep their
-   figures at tt, ss and ff.
+   then the whole check of the pump, model, logic and loop rows.
+
+   Three attempts are recorded: the driver and switch sizes of the first
+   rows of the table (1), the lvt pass gates (2) and the driver shifts on
+   them (3). Before a shift of the flop's centre and a wider trim were sized,
+   the lvt pass gates were read at 0.38, 0.5 and 0.66 VDD at the five
+   conditions (design runs of the lock-point search and of the flop's
+   thresholds at codes 0 and 63 on an edited copy of spice/pfd.spice,
+   schematic, DTC extracted). The next table gives the lock points.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Lock point at 0.38, 0.5 and 0.66 VDD (ps)
+        - Flop at codes 0 and 63 (ps)
+      * - ff, 1.89 V, 125 C
+        - -17.83, -23.30, -24.50
+        - -3.38 and +15.12 (-3.12 and +15.37 at 0.38 VDD)
+      * - ff, 1.89 V, -40 C
+        - -19.24, -27.90, -26.50
+        - -2.87 and +10.38
+      * - tt
+        - -21.88, -25.63, -20.91
+        - -6.62 and +11.62
+      * - ss, 1.71 V, 125 C
+        - -20.18, -23.12, -19.50
+        - -4.12 and +13.37
+      * - ss, 1.71 V, -40 C
+        - -31.10, -30.10, -24.17
+        - -15.88 and +5.12
+
+   Within one condition the lock point moves by up to 8.7 ps over the
+   lock range (ff, -40 C), where the trim spans 13.25 ps. Centred exactly,
+   that condition needs at least 8.7 + 2 x 4 = 16.7 ps of trim, 1.26 times
+   what it has, and the same scale takes the largest step at ss and -40 C
+   to about 0.49 ps against 0.5; the centre would also have to follow the
+   middle of the lock points from -21.2 to -27.6 ps over the conditions while the
+   flop's own centre moves from +6.1 to -5.4 ps. So the lvt pass gates
+   with a fixed replica shift and a wider trim leave no margin at ff and
+   -40 C, and the mend needs a pump whose lock point moves less with the
+   control voltage, not only with temperature. No change to the circuits
+   is committed, so the pump and flop keep their figures at tt, ss and ff.
 
 5. Divider and bang-bang flop
 -----------------------------

@@ -52,7 +52,7 @@ def band_lines(band, vctrl_points, vdd, step, data):
             f"wrdata {data} v(tp)-v(tn) i(vsup)"]
 
 
-def deck(header, cells, bands, vctrl_points, vdd, step="6p", options=None):
+def deck(header, cells, bands, vctrl_points, vdd, step="6p", options=None, bench=BENCH):
     """The oscillator bench netlist with a control block for the given points.
 
     step is the longest time step; a closed-loop run takes its lock values from
@@ -60,7 +60,7 @@ def deck(header, cells, bands, vctrl_points, vdd, step="6p", options=None):
     the frequency a little as the step grows (0.2% at 10 ps), and device bypass
     raised it by 30 ppm.
     """
-    title, netlist = BENCH.read_text().split("\n", 1)
+    title, netlist = Path(bench).read_text().split("\n", 1)
     lines = [f".options {options}"] if options else []
     lines += [".control"]
     for band in bands:
@@ -117,7 +117,7 @@ def read_band(path, vctrl_points, window=WINDOW):
 
 
 def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=None, jobs=1,
-            options=None, shared=False):
+            options=None, shared=False, bench=BENCH):
     """Every point of every band as read_band gives it, as {band: [point, ...]}.
 
     With jobs above 1 the bands run as that many ngspice runs side by side,
@@ -130,13 +130,13 @@ def measure(header, cells, folder, bands, vctrl_points, vdd, step="6p", usage=No
         raise ValueError("no bands or no control points to sweep")
     folder = Path(folder)
     if jobs <= 1 or len(bands) == 1:
-        ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step, options), folder,
+        ngspice.run(deck(header, cells, bands, vctrl_points, vdd, step, options, bench), folder,
                     name="tuning", usage=usage, shared=shared)
         return {band: read_band(folder / f"tuning_band{band}.txt", vctrl_points) for band in bands}
     spent = {band: {} for band in bands}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {band: pool.submit(measure, header, cells, folder / f"band{band}", [band],
-                                  vctrl_points, vdd, step, spent[band], 1, options, shared)
+                                  vctrl_points, vdd, step, spent[band], 1, options, shared, bench)
                 for band in bands}
         points = {band: run.result()[band] for band, run in runs.items()}
     if usage is not None:

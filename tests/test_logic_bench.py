@@ -39,7 +39,7 @@ def test_case_names_are_unique_and_runnable():
 
 def test_crossing_cases_run_apart():
     crossings = [item["name"] for item in logic.CASES if logic.crossing(item)]
-    assert crossings == ["cold_ff_125C_30.3"]
+    assert crossings == ["cold_ff_125C_30.3", "cold_ff_band7_29.6"]
     assert sum(not logic.crossing(item) for item in logic.CASES) == 53
 
 
@@ -92,6 +92,14 @@ def test_crossing_takes_a_runs_lock_point_and_flop_ends():
     assert changed.threshold(21) == pytest.approx(3.0e-12)
     plain = model.Corner(model.synthetic(threshold=1e-12))
     assert cases.crossing({}, plain).threshold(32) == pytest.approx(1e-12)
+
+
+def test_crossing_shifts_one_band_alone():
+    corner = model.Corner(model.synthetic())
+    before = {band: corner.frequency(band, 0.9)[0] for band in range(8)}
+    changed = cases.crossing({"band_shift_hz": (7, 3.0e6)}, corner)
+    assert changed.frequency(7, 0.9)[0] == pytest.approx(before[7] + 3.0e6)
+    assert all(changed.frequency(band, 0.9)[0] == pytest.approx(before[band]) for band in range(7))
 
 
 def test_railed_channel_sits_above_its_window(tmp_path):

@@ -37,7 +37,8 @@ WORKERS  = 4
 # slip_twice  a slip while LOCKED and another soon after the relock: LOCKED again on the same band
 # last_step   near an integer from the right gain: the step at half a code when LOCKED rises
 # A crossing case carries lock_skew_ps and flop_ps, a pump bench run's lock
-# point and flop ends at a crossing of the ranges, in place of the corner's own.
+# point and flop ends at a crossing of the ranges, or band_shift_hz, a band's
+# tuning curve as a finer oscillator run reads it, in place of the corner's own.
 # The crossing cases run as a bench of their own (--crossings), with their own
 # row beside the logic bench's.
 CASES = []
@@ -48,7 +49,7 @@ def case(name, kind, corner="tt", **settings):
 
 
 def crossing(item):
-    return "lock_skew_ps" in item or "flop_ps" in item
+    return any(key in item for key in ("lock_skew_ps", "flop_ps", "band_shift_hz"))
 
 
 for corner in ("tt", "ss", "ff"):
@@ -92,6 +93,11 @@ case("slip_twice", "slip_twice", ratio=30.3, second_after=261)
 # run, schematic, DTC extracted; doc/failures.rst 4.16)
 case("cold_ff_125C_30.3", "cold", "ff", ratio=30.3,
      lock_skew_ps=((0.7053, -13.87), (1.2141, -14.42)), flop_ps=(-3.125, 15.375))
+
+# the ff model with band 7 as the oscillator bench reads it on the top's loads at
+# 1.25 ps, 3.03 MHz above the 6 ps staircase at the band search's preset of
+# 1.0395 V (design runs at ff, 1.89 V and -40 C; doc/failures.rst 1.10)
+case("cold_ff_band7_29.6", "cold", "ff", ratio=29.6, band_shift_hz=(7, 3.03e6))
 
 for corner in ("tt", "ss", "ff"):
     for offset in (0.6, 0.8, 0.95):

@@ -569,11 +569,16 @@ KINDS = {"cold": case_cold, "gain": case_gain, "band": case_band, "change": case
 
 
 def crossing(spec, corner):
-    """The corner's model with the lock point and flop ends that a pump bench run read elsewhere.
+    """The corner's model with the lock point, flop ends or band that a block run read elsewhere.
 
     lock_skew_ps holds (control voltage, lock point) pairs and flop_ps the
     thresholds at trim codes 0 and top, in ps; the trim table keeps its shape.
+    band_shift_hz holds a band and the shift of its whole tuning curve.
     """
+    if "band_shift_hz" in spec:
+        band, shift = int(spec["band_shift_hz"][0]), float(spec["band_shift_hz"][1])
+        corner.tuning[band] = [(volts, freq + shift) for volts, freq in corner.tuning[band]]
+        corner.lines[band] = model.smooth(corner.tuning[band])
     if "lock_skew_ps" in spec:
         corner.lock_volts = [float(volts) for volts, _ in spec["lock_skew_ps"]]
         corner.lock_skews = [float(skew) * 1e-12 for _, skew in spec["lock_skew_ps"]]

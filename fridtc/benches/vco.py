@@ -10,7 +10,9 @@ import numpy as np
 
 from fridtc import corners, ngspice, tuning
 
-CELLS = tuning.CELLS
+CELLS = tuning.CELLS + ("cml2cmos", "div23_tspc")    # the top-load run takes the whole divider
+TOP_BENCH = tuning.ROOT / "benches" / "vco_top.spice"
+MMD = tuning.ROOT / "spice" / "mmd.spice"
 
 BANDS           = range(8)
 POINTS          = 5                # control voltages a band, 0.4 V to vdd - 0.4 V
@@ -33,6 +35,12 @@ DIVIDER_DRIVE   = 0.30
 # start-up kick with no oscillator behind it loses most of its swing in one window.
 SWING_TOLERANCE = 0.005
 STEP            = "6p"
+# The lowest frequency is read again on the top's loads, at a step and at half
+# of it. At ff, 1.89 V and -40 C the 6 ps staircase read band 7 3.0 MHz slow at
+# 0.4 V, 2.5 ps 0.42 MHz slow against 1.25 ps, and the top's loads moved it by
+# 0.05 MHz (design runs of the two benches).
+LOW_BAND        = 7                # the slowest band, where the lowest frequency lies
+LOW_STEPS       = ("2.5p", "1.25p")
 JOBS            = 3
 NICE            = 5                # below the loop bench's chains, within the 30 minutes at full load
 
@@ -91,6 +99,24 @@ def held(header, cells, folder, vdd, usage):
                 down_share=down_share, swing=end, swing_start=start)
 
 
+# ---------------------------------------------------------------- low end on the top's loads
+def top_cells(cells):
+    """The bench's cells with the kit's standard cells and the divider's mmd level."""
+    return "\n".join([f".include {corners.HD_SPICE}", cells, MMD.read_text()])
+
+
+def low_end(header, cells, folder, vdd, usage):
+    """Band LOW_BAND at 0.4 V on the top's loads at each of LOW_STEPS, as {step: frequency}."""
+    found = {}
+    for step in LOW_STEPS:
+        spent = {}
+        points = tuning.measure(header, top_cells(cells), folder / f"step{step}", [LOW_BAND], [0.4], vdd,
+                                step, spent, bench=TOP_BENCH)
+        usage[step] = spent["cpu_s"]
+        found[step] = points[LOW_BAND][0]["frequency"]
+    return found
+
+
 # ---------------------------------------------------------------- band figures
 def band_figures(points):
     """Band edges, overlap, step and reach from the staircase points of every band."""
@@ -118,16 +144,18 @@ def main(argv=None):
     volts = list(np.round(np.linspace(0.4, vdd - 0.4, POINTS), 4))
 
     # one staircase run a band, and the held run, side by side
-    usage = {name: {} for name in ["held", *(f"band{band}" for band in BANDS)]}
-    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+    usage = {name: {} for name in ["held", "low_end", *(f"band{band}" for band in BANDS)]}
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs) + 1) as pool:
+        lowest = pool.submit(low_end, header, cells, folder / "low_end", vdd, usage["low_end"])
         steady = pool.submit(held, header, cells, folder / "held", vdd, usage["held"])
         bands = {band: pool.submit(tuning.measure, header, cells, folder / f"band{band}", [band],
                                    volts, vdd, STEP, usage[f"band{band}"])
                  for band in BANDS}
         points = {band: future.result()[band] for band, future in bands.items()}
         result = steady.result()
+        low = lowest.result()
     for name, spent in usage.items():
-        print(f"{name}_cpu_s = {spent['cpu_s']:.1f}")
+        print(f"{name}_cpu_s = {sum(spent.values()) if name == 'low_end' else spent['cpu_s']:.1f}")
 
     # tuning table
     for band, rows in points.items():
@@ -139,7 +167,15 @@ def main(argv=None):
     kvco = ((gain_rows[3]["frequency"] - gain_rows[1]["frequency"])
             / (gain_rows[3]["vctrl"] - gain_rows[1]["vctrl"]))
     power = max(-row["supply"] * vdd for rows in points.values() for row in rows)
-    print(f"fmin_ghz = {figures['fmin'] / 1e9:.5f}")
+    # lowest frequency: the staircase's low end must be the band read on the top's loads
+    slowest = min(points, key=lambda band: points[band][0]["frequency"])
+    if slowest != LOW_BAND or points[slowest][0]["vctrl"] != 0.4:
+        raise BenchError(f"the lowest frequency lies on band {slowest}, not on band {LOW_BAND} at 0.4 V")
+    coarse, fine = (low[step] for step in LOW_STEPS)
+    print(f"fmin_ghz = {fine / 1e9:.5f}")
+    print(f"fmin_half_step_mhz = {abs(fine - coarse) / 1e6:.3f}")
+    print(f"fmin_table_ghz = {figures['fmin'] / 1e9:.5f}")
+    print(f"table_low_error_mhz = {(figures['fmin'] - fine) / 1e6:.3f}")
     print(f"fmax_ghz = {figures['fmax'] / 1e9:.5f}")
     print(f"overlap_pct = {figures['overlap']:.2f}")
     print(f"band_step_pct_min = {figures['step_min']:.4f}")
