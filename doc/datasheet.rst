@@ -537,19 +537,19 @@ the fractional spur is an estimate.
      - 2.815
      - 2.667
      - 2.952
-     - vco bench design runs, band 7 at 0.4 V on the top's loads at 1.25 ps (section 4.1)
+     - vco bench, band 7 at 0.4 V on the top's loads at 1.25 ps, clean-clone run of fb53552 (section 4.1)
    * - Lowest frequency at ff and 1.71 V, -40 and 125 C (GHz)
      - at most 2.96
      -
      -
      - 2.9632, not met; 2.9596
-     - ``signoff sim`` of the vco bench, own row vco_low_end_low_supply (section 4.1)
+     - vco bench, clean-clone run of fb53552, own row vco_low_end_low_supply (section 4.1)
    * - Change of the lowest frequency from 2.5 to 1.25 ps (MHz)
      - at most 1
      - 0.353
      - 0.292
      - 0.411
-     - vco bench design runs, own row vco_half_step (section 4.1)
+     - vco bench, clean-clone run of fb53552, own row vco_half_step (section 4.1)
    * - Highest frequency (GHz)
      - at least 3.10
      - 3.303
@@ -671,7 +671,7 @@ the fractional spur is an estimate.
      - 2 of 2, not met
      -
      -
-     - logic_crossing bench design run, own row (sections 4.1 and 4.3)
+     - logic_crossing bench, clean-clone run of fb53552, own row (sections 4.1 and 4.3)
    * - Unknown outputs after reset
      - 0
      - 0
@@ -1126,7 +1126,11 @@ with every miss on the pending list. Sign-off's specification checks took 99.1 m
 s), the three fault checks of the synthesizer 22.7 minutes (1364 s), and the package install
 and the layout the rest; pytest (430 s) ran beside sign-off. This machine runs each simulation
 slower than the one that ran 5fe26ec in 64.4 minutes (doc/failures.rst 10.5): the flow bench,
-which this release did not change, took 60.7 CPU-minutes against 30.2.
+which this release did not change, took 60.7 CPU-minutes against 30.2. The clean-clone run of
+commit fb53552, run the same way with nothing else on the machine, took 75.3 minutes (4518 s):
+the specification checks 64.8 minutes (3886 s) and the fault checks 10.5 minutes (630 s), with
+484.1 CPU-minutes of benches, the flow bench 29.7 of them; the figures of the next paragraphs
+and table are those of 864371e.
 
 Sign-off starts at most eight commands at once in the order of the locked rows, so the loop
 bench's three corners start first. In each, the settling chain (pre-run, check run and lock
