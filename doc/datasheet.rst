@@ -121,8 +121,8 @@ its runs; the lf row gives the cell's element values.
      - Bench
    * - vco, coil
      - 20
-     - 2.812 to 3.303 GHz over 8 bands, step 1.66% or more, 122 MHz/V at mid-band, settled
-       within 20 kHz 41.3 ns after start, 1.22 V smallest differential swing (section 4.1)
+     - 2.788 to 3.302 GHz over 8 bands, step 1.76% or more, 121 MHz/V at mid-band, settled
+       within 20 kHz 41.3 ns after start, 1.20 V smallest differential swing (section 4.1)
      - vco
    * - outbuf
      - 16
@@ -193,7 +193,7 @@ from one reference cycle after the step (a 10 ns window from 10 ns on) to the en
 as a share of the whole change. The bench fails unless every point keeps its swing through its
 window (within 0.5%) above the divider's smallest drive, 0.30 V differential peak, on which the
 divider counted right at ss and 2.69 GHz (``mmd_sine`` design run with 0.15 V a side). The
-next table gives the figures of vco bench design runs at commit 4e8d095 (schematic). The
+next table gives the figures of vco bench design runs on this release's code (schematic). The
 coil's Q is that of the coil alone at 3.03 GHz (AC design runs).
 
 .. list-table::
@@ -204,37 +204,37 @@ coil's Q is that of the coil alone at 3.03 GHz (AC design runs).
      - ss
      - ff
    * - lowest and highest frequency of the staircase (GHz)
-     - 2.812, 3.302
-     - 2.665, 3.157
-     - 2.949, 3.451
+     - 2.788, 3.302
+     - 2.640, 3.156
+     - 2.924, 3.451
    * - band overlap (% of a step), smallest step (%)
-     - 72.6, 1.66
-     - 53.4, 1.81
-     - 91.5, 1.58
+     - 60.7, 1.76
+     - 42.8, 1.92
+     - 78.2, 1.68
    * - gain at mid-band, band 3 (MHz/V)
-     - 121.2
-     - 135.2
-     - 114.4
+     - 121.1
+     - 135.1
+     - 114.0
    * - settling time, band 3 at VDD / 2 (ns)
      - 41.3
-     - 42.3
-     - 31.0
+     - 41.0
+     - 30.0
    * - 20 mV step up and down (MHz)
-     - 2.540, -2.541
-     - 3.090, -3.090
-     - 2.345, -2.346
+     - 2.542, -2.544
+     - 3.107, -3.107
+     - 2.339, -2.339
    * - slow part of the step, up and down (%, own check below 2)
-     - 0.98, 0.94
-     - 1.34, 1.30
-     - 0.63, 0.63
+     - 0.90, 0.91
+     - 1.29, 1.30
+     - 0.61, 0.64
    * - smallest swing over all points, and band 3 at VDD / 2 (V, differential peak)
-     - 1.220, 1.357
-     - 0.418, 0.712
-     - 1.696, 1.753
+     - 1.198, 1.346
+     - 0.374, 0.689
+     - 1.685, 1.748
    * - staircase against the held run, band 3 at VDD / 2 (kHz)
-     - -74
-     - -181
-     - -31
+     - -75
+     - -178
+     - -29
    * - coil Q at 3.03 GHz
      - 10.99
      - 8.18
@@ -243,10 +243,10 @@ coil's Q is that of the coil alone at 3.03 GHz (AC design runs).
      - 11.5
      - 9.2
      - 13.8
-   * - bench CPU time (s)
-     - 308
-     - 236
-     - 270
+   * - bench CPU time, with the low end on the top's loads (s)
+     - 341
+     - 310
+     - 403
 
 The smallest swing is that of band 7, at 0.4 V at tt and ss and at mid-rail at ff. The staircase reads a little
 low because the slow part of each 0.25 V step has not quite ended in its window.
@@ -269,31 +269,31 @@ table, which takes the staircase, reads it the same way (doc/failures.rst 1.10).
      - Change from 2.5 ps (MHz)
      - Staircase at 6 ps (GHz)
    * - tt
-     - 2.81477
-     - 0.353
-     - 2.81217
+     - 2.79028
+     - 0.343
+     - 2.78777
    * - ss
-     - 2.66700
-     - 0.292
-     - 2.66483
+     - 2.64198
+     - 0.284
+     - 2.63985
    * - ff, 1.89 V, -40 C
-     - 2.95172
-     - 0.411
-     - 2.94876
+     - 2.92674
+     - 0.401
+     - 2.92385
    * - ff, 1.71 V, -40 C
-     - 2.96321, not met
-     - 0.405
-     - 2.96020
+     - 2.93783
+     - 0.395
+     - 2.9349
    * - ff, 1.71 V, 125 C
-     - 2.95958
-     - 0.398
-     - 2.95658
+     - 2.93414
+     - 0.388
+     - 2.9312
 
-At ff and 1.71 V band 7 does not reach 2.96 GHz at -40 C (own row vco_low_end_low_supply,
-pending), and at 1.89 V and -40 C it runs at 3.00653 GHz at the band search's preset of
-1.0395 V, 16.1 counts above R = 29.6 against the 16 that the search allows. The logic bench's
-crossing case cold_ff_band7_29.6 raises the ff model's band 7 by the 3.09 MHz between that
-reading and the 6 ps staircase, and ends in band_fail (own row logic_crossing, pending).
+At the band search's preset (0.55 VDD) band 7 runs 5.4 to 11.0 counts above R = 29.6 at ff, of
+the 16 that the search allows: 2.98032 GHz at 1.89 V and -40 C and 2.99191 GHz at 1.71 V and
+-40 C on the top's loads at 1.25 ps (design runs; doc/failures.rst 1.10 gives the four). The
+logic bench's crossing case cold_ff_band7_29.6 raises the ff model's band 7 by the 3.03 MHz
+between the first reading and the staircase, and locks on band 7.
 
 4.2 DTC layout
 ~~~~~~~~~~~~~~
@@ -402,9 +402,9 @@ so the skew trim and the reference spur are read at both ends of each corner's l
 pfdcp bench takes its own tuning table, runs the logic's band search and gain calibration over
 R = 29.6 to 31.0 in steps of 0.001 in the model, and reads the lock point, the trim left once
 the flop is centred and the reference spur at the lowest and highest lock voltage. The next
-table gives the figures of ``signoff sim signoff/fridtc.toml pfdcp`` at commit f4ead0d (tt, ff)
-and eabe0c7 (ss), schematic on the chip's drivers with the DTC extracted. The rows are judged
-on the worse end of each corner.
+table gives the figures of pfdcp bench design runs (``python3 -m fridtc.benches.pfdcp --corner
+tt``, ``ss`` and ``ff``) on this release's code, schematic on the chip's drivers with the DTC
+extracted. The rows are judged on the worse end of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -417,47 +417,47 @@ on the worse end of each corner.
      - Centre code
      - Reference spur (dBc)
    * - tt, low
-     - 0.755
-     - 30.952 (2)
-     - +4.35
-     - 7.28
-     - 35
-     - -93.35
+     - 0.743
+     - 30.889 (2)
+     - +4.71
+     - 6.92
+     - 36
+     - -94.39
    * - tt, high
-     - 1.238
-     - 30.951 (3)
-     - +1.85
-     - 8.48
+     - 1.244
+     - 30.888 (3)
+     - +1.78
+     - 8.41
      - 26
-     - -92.64
+     - -92.66
    * - ss, low
-     - 0.720
-     - 30.753 (0)
-     - +3.97
-     - 8.09
+     - 0.709
+     - 30.735 (0)
+     - +4.14
+     - 8.27
      - 26
-     - -90.81
+     - -93.64
    * - ss, high
-     - 1.178
-     - 30.752 (1)
-     - +3.58
-     - 7.70
+     - 1.188
+     - 30.734 (1)
+     - +3.54
+     - 7.67
      - 24
-     - -91.42
+     - -91.39
    * - ff, low
-     - 0.582
+     - 0.727
      - 29.600 (7)
-     - +4.46
-     - 6.17
-     - 33
-     - -96.51
+     - +3.05
+     - 6.68
+     - 26
+     - -95.16
    * - ff, high
-     - 1.284
-     - 30.759 (6)
-     - +0.90
-     - 4.52
+     - 1.301
+     - 30.655 (6)
+     - +0.78
+     - 4.40
      - 17
-     - -90.91
+     - -91.03
 
 The flop replica stays at code 15, since every end of the three corners keeps more than 4 ps.
 The model takes the
@@ -534,22 +534,22 @@ the fractional spur is an estimate.
      - Run
    * - Lowest frequency (GHz)
      - at most 2.96
-     - 2.815
-     - 2.667
-     - 2.952
-     - vco bench, band 7 at 0.4 V on the top's loads at 1.25 ps, clean-clone run of fb53552 (section 4.1)
+     - 2.790
+     - 2.642
+     - 2.927
+     - vco bench design runs, band 7 at 0.4 V on the top's loads at 1.25 ps (section 4.1)
    * - Lowest frequency at ff and 1.71 V, -40 and 125 C (GHz)
      - at most 2.96
      -
      -
-     - 2.9632, not met; 2.9596
-     - vco bench, clean-clone run of fb53552, own row vco_low_end_low_supply (section 4.1)
+     - 2.9378; 2.9341
+     - ``signoff sim`` of the vco bench, own row vco_low_end_low_supply (section 4.1)
    * - Change of the lowest frequency from 2.5 to 1.25 ps (MHz)
      - at most 1
-     - 0.353
-     - 0.292
-     - 0.411
-     - vco bench, clean-clone run of fb53552, own row vco_half_step (section 4.1)
+     - 0.343
+     - 0.284
+     - 0.401
+     - vco bench design runs, own row vco_half_step (section 4.1)
    * - Highest frequency (GHz)
      - at least 3.10
      - 3.303
@@ -668,7 +668,7 @@ the fractional spur is an estimate.
      - logic bench (Icarus and cocotb against the model of each corner)
    * - Logic bench crossing cases failed
      - 0
-     - 2 of 2, not met
+     - 1 of 2, not met
      -
      -
      - logic_crossing bench, clean-clone run of fb53552, own row (sections 4.1 and 4.3)
@@ -793,7 +793,9 @@ which drew about 2.7 uA from the control node through the varactors at ss and mo
 -21 mV before the first comparison (design review R-28, doc/failures.rst 7.16). The check run prints the loop deck's oscillator
 over the cycle before the pump's first comparison against the channel and against the table at
 the control voltage of that cycle (own check within 200 ppm), and reads the code that each
-comparison latches. The cycle runs are placed on the first comparison that takes the
+comparison latches. The divider's count state comes out of the oscillator's start-up, so a
+check run whose comparison finds no divider edge within 2 ns runs once more, paired on its own
+divider (doc/failures.rst 7.17). The cycle runs are placed on the first comparison that takes the
 modulator's running code, and their pump turns on one comparison later, so that the PFD has
 paired that one first (Design failures, 7.11). The bench fails when a run can't be read, when
 the start error is below 300 ps, when the mean divider-to-ref_d error over the last 20 cycles is above 15% of the start error, when the

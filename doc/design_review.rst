@@ -409,8 +409,8 @@ row names its corners.
        bb_trim_margin_cold and logic_crossing, pending; doc/failures.rst 4.16)
    * - ``signoff sim signoff/fridtc.toml vco --corner ff --at vdd=1.71 --at temp=-40,125``
      - band 7's low end on the low supply
-     - 2.9632 GHz at -40 C; the R = 29.6 crossing case ends in band_fail (pending;
-       doc/failures.rst 1.10)
+     - 2.9632 GHz at -40 C on the old bank; 2.9378 GHz with the wider bank, and the R = 29.6
+       crossing case locks (doc/failures.rst 1.10)
    * - ``make loop-cp-off``
      - DR-6 and R-8, an open loop must fail the lock rows
      - after the pump's enable repair, at tt, ss and ff, the R-8 check fails as it must: the

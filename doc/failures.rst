@@ -95,15 +95,15 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    design runs). The smallest swing, band 7 at ss, is 0.418 V differential
    peak (vco bench), and the divider bench counts right at ss on that tank.
 
-1.10 Band 7 too fast for R = 29.6 at the fast corners (open)
+1.10 Band 7 too fast for R = 29.6 at the fast corners
    The bench read every band at a 6 ps time step, which reads the tank
    slow, on the first divider cell and capacitors in place of the whole
    divider and the inv_8 loads, and ran ff at 1.89 V only. Band 7 at 0.4 V
    is now read again on the top's loads (benches/vco_top.spice: the whole
    divider at word 13, the LO buffer into two inv_8 and 20 fF, the top's
    wire loads) at 2.5 and 1.25 ps. The next table gives the design runs of
-   band 7 on the bank of this release (7.6, 10.75 and 15.2 um plates), with
-   the bandgap current across res_high_po, as in the bench.
+   band 7 on the bank as it was (7.6, 10.75 and 15.2 um plates), with the
+   bandgap current across res_high_po, as in the bench.
 
    .. list-table::
       :header-rows: 1
@@ -145,27 +145,46 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    cold_ff_band7_29.6, the ff model with band 7 raised by those 3.09 MHz,
    ended in band_fail (``python3 -m fridtc.benches.logic --crossings``).
 
-   Attempt, not committed: the bank's plates 3.4% wider (7.86, 11.12 and
-   15.72 um), 7% more bank capacitance, lower band 7 by about 25 MHz at ff
-   and leave band 0, the top end, as it is. Plates 1.7% wider had left
-   15.7 counts of 16 at the preset at ff, 1.71 V and -40 C. Design runs of
-   the vco bench on the wider bank gave band 7 at 0.4 V 2.79028, 2.64198
-   and 2.92674 GHz at tt, ss and ff, and 2.93783 and 2.93414 GHz at ff and
-   1.71 V at -40 and 125 C, with the top end at 3.30204, 3.15636 and
-   3.45091 GHz, the smallest overlap 42.8% and the smallest swing 0.374 V
-   (band 7 at ss). At the preset band 7 ran 5.4 to 11.0 counts above
-   R = 29.6 at ff on both supplies and temperatures. With the model cases
-   made again, the logic bench passed its 53 cases and the crossing case
-   locked on band 7, and the pfdcp bench kept 6.91, 7.62 and 4.34 ps of
-   trim at tt, ss and ff. A clean-clone run of that commit (3e864d7) was
-   stopped 51 minutes in: the loop bench at ss ended with "no divider edge
-   within 2 ns of the comparison at 71.350 ns in the check run" of its
-   transistor cycle at R = 30.3, so its rows had no figure there. By then
-   the loop bench had read lock errors of 4.70 and 4.29 ps at tt and ff,
-   and the model bench's bandwidth and margin, the divider's counts, the
-   pump bench's trim and spur and the logic bench had met their rows at
-   tt, ss and ff. The bank stays as it was until the loop bench's check run
-   is understood on the new band plan.
+   Fix: the bank's plates are 3.4% wider (7.86, 11.12 and 15.72 um), 7%
+   more bank capacitance. Band 7, every bank switch on, falls by about
+   25 MHz at ff, and band 0, every switch off, keeps the top end. Plates
+   1.7% wider were tried first: band 7 then ran at 3.00531 GHz at the
+   preset at ff, 1.71 V and -40 C on the top's loads at 1.25 ps, 15.7
+   counts of 16, no margin. Design runs of the vco bench on the wider bank
+   give band 7 at 0.4 V 2.79028, 2.64198 and 2.92674 GHz at tt, ss and ff,
+   2.93783 and 2.93414 GHz at ff and 1.71 V at -40 and 125 C (``signoff
+   sim``), with the top end at 3.30204, 3.15636 and 3.45091 GHz, the
+   smallest overlap 60.7, 42.8 and 78.2%, and the smallest swing 0.374 V
+   (band 7 at ss). The next table gives band 7 at the band search's preset
+   (0.55 VDD) on the top's loads at 1.25 ps and its counts above R = 29.6,
+   of the 16 that the search allows (design runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Band 7 at the preset (GHz)
+        - Counts
+      * - ff, 1.89 V, -40 C
+        - 2.98032
+        - 7.0
+      * - ff, 1.89 V, 125 C
+        - 2.97552
+        - 5.4
+      * - ff, 1.71 V, -40 C
+        - 2.99191
+        - 11.0
+      * - ff, 1.71 V, 125 C
+        - 2.98249
+        - 7.8
+
+   The model cases were made again (``make model-cases``); ff now locks
+   R = 29.6 on band 7. The crossing case takes the 3.03 MHz between the 6 ps
+   staircase and the 1.25 ps reading at the preset at ff, 1.89 V and -40 C,
+   and locks on band 7. The model's tuning table is still read at 6 ps,
+   about 3 MHz slow at band 7. On this bank the loop bench at ss first
+   stopped in the check run of its transistor cycles at R = 30.3, whose
+   divider came out of start-up apart from the pre-run's (7.17).
 
 2. Output buffer
 ----------------
@@ -1110,6 +1129,48 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    same cycle figures, and its fitted runs, which keep device bypass and
    the filter floating, the same lock error (3.444 ps), phase step (4.55%)
    and frequency step (23.25%) as before; power read 12.81 mW.
+
+7.17 Check run's divider apart from the pre-run's at ss
+   On the wider band bank (1.10) a clean-clone run of commit 3e864d7
+   stopped the loop bench at ss with "no divider edge within 2 ns of the
+   comparison at 71.350 ns in the check run" of its transistor cycles at
+   R = 30.3 (band 1, 0.9059 V). A cycles-only design run at ss gave the
+   same stop. The check run's divider edges came 2.303 ns, seven
+   oscillator periods, after the pre-run's, while the tank's phase at
+   30 ns agreed within 7 ps: the divider's count state comes out of the
+   oscillator's start-up, and the pre-run differs from the check run
+   before the divider settles, by its reference from 3 ns on and its
+   preset at the lock voltage rather than the level read from it. The
+   reference was placed on the pre-run's divider, so the check run's
+   comparisons fell 2.05 ns from its divider edges. Fix: a check run
+   whose comparison has no divider edge within 2 ns is run once more,
+   paired on its own divider. Its reference, like the first check run's
+   and the cycle runs', starts after the oscillator has settled, so the
+   runs agree until the divider's state is set. The cycles-only design run
+   at ss (``python3 -m fridtc.benches.loop --corner ss --jobs 4
+   --cycles-only``, 3615.8 CPU-s, 23.8 minutes) moved the divider by the
+   same 2.303 ns, paired every comparison of the second check run, and
+   gave the cycle runs in the next table, with no divider count error and
+   the control voltage moved the right way in each.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, R
+        - Late: first to last error (ps)
+        - Late: control change (mV)
+        - Early: first to last error (ps)
+        - Early: control change (mV)
+      * - ss, 30.3
+        - -63.9 to -27.0
+        - -8.5
+        - +56.1 to +33.4
+        - +9.1
+      * - ss, 29.7
+        - -66.6 to -15.0
+        - -7.8
+        - +58.3 to +42.9
+        - +9.8
 
 8. Loop logic
 -------------

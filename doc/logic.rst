@@ -241,10 +241,10 @@ that fails stays in the list and counts in ``failures``. The crossing cases,
 which take a pump bench run's lock point and flop ends at a crossing of the
 ranges, or a band's tuning curve as a finer oscillator run reads it, in place
 of the corner's own, run apart as the bench ``logic_crossing``
-(``--crossings``) under their own row. Both of its cases fail: a cold start at
-ff with the pump's figures of 125 C ends in cal_fail (doc/failures.rst 4.16),
-and a cold start at ff on R = 29.6 with band 7 3.09 MHz faster, as a finer
-oscillator run reads it, ends in band_fail (doc/failures.rst 1.10). At commit a39af5d
+(``--crossings``) under their own row. A cold start at ff with the pump's
+figures of 125 C ends in cal_fail (doc/failures.rst 4.16), and a cold start at
+ff on R = 29.6 with band 7 3.03 MHz faster, as a finer oscillator run reads
+it, locks on band 7 (doc/failures.rst 1.10). At commit a39af5d
 (``make logic``) all 53 cases passed in 864.7 CPU-seconds. Among them the
 channels that wrap every 60, 70 and 127 edges, started 25% high and low, read
 within 0.3% of one period at LOCKED, 30 + 2^-9 from the reset word read

@@ -50,25 +50,28 @@ xmv2  vctrl g2  vctrl vss sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=20 ad=11.
 * under the full tank swing. The swing moves the mean of each switch node
 * through its junctions, which then settles through its resistor, so the
 * resistors are 20 kOhm: 93 kOhm left a 60 kHz drift with a 50 ns time
-* constant after start-up at tt.
-xcb0p tp   a0   sky130_fd_pr__cap_mim_m3_1            w=7.6   l=7.6                                               $ about 2 % step
-xcb0n tn   c0   sky130_fd_pr__cap_mim_m3_1            w=7.6   l=7.6
+* constant after start-up at tt. The bank's plates are sized so that band 7
+* reaches 2.96 GHz at 0.4 V on the low supply at ff (cap low) and runs R =
+* 29.6 at the band search's preset with counts to spare; band 0, the top
+* end, has every bank switch off and keeps its frequency.
+xcb0p tp   a0   sky130_fd_pr__cap_mim_m3_1            w=7.86  l=7.86                                              $ about 1.7 % step
+xcb0n tn   c0   sky130_fd_pr__cap_mim_m3_1            w=7.86  l=7.86
 xms0  a0   b0   c0   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=3
 xmi0n k0   b0   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi0p k0   b0   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
 xra0  a0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 xrc0  c0   k0   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 
-xcb1p tp   a1   sky130_fd_pr__cap_mim_m3_1            w=10.75 l=10.75
-xcb1n tn   c1   sky130_fd_pr__cap_mim_m3_1            w=10.75 l=10.75
+xcb1p tp   a1   sky130_fd_pr__cap_mim_m3_1            w=11.12 l=11.12
+xcb1n tn   c1   sky130_fd_pr__cap_mim_m3_1            w=11.12 l=11.12
 xms1  a1   b1   c1   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=6
 xmi1n k1   b1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi1p k1   b1   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
 xra1  a1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 xrc1  c1   k1   vss  sky130_fd_pr__res_high_po_0p35   l=21.5
 
-xcb2p tp   a2   sky130_fd_pr__cap_mim_m3_1            w=15.2  l=15.2
-xcb2n tn   c2   sky130_fd_pr__cap_mim_m3_1            w=15.2  l=15.2
+xcb2p tp   a2   sky130_fd_pr__cap_mim_m3_1            w=15.72 l=15.72
+xcb2n tn   c2   sky130_fd_pr__cap_mim_m3_1            w=15.72 l=15.72
 xms2  a2   b2   c2   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.25 nf=2  ad=1.74  as=3.48  pd=12.6  ps=25.2  m=12
 xmi2n k2   b2   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmi2p k2   b2   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26

@@ -321,3 +321,52 @@ def test_side_runs_wait_their_turn_and_the_chain_does_not(tmp_path, monkeypatch)
     assert sum(command[0] == "nice" for command in commands) == 5
     assert ["ngspice", "-b", "run.spice"] in commands
     assert len(ngspice.RUNS) == 6
+
+
+def placing_setup(monkeypatch, moves):
+    """A transistor set-up whose check runs see the divider moved by moves[k] from the pre-run's."""
+    setup = object.__new__(loop.Setup)
+    setup.name, setup.kind = "transistor_30p30", "transistor"
+    setup.lock = dict(lsb=2.4e-12)
+    setup.paired = (51.3e-9, 3.6e-9, 136)
+    setup.pairing_lock = loop.threading.Lock()
+    setup.placed = {}
+    made = []
+
+    def run(label, folder, header, vdd, ref_delay, release, stop, held=False, nice=0):
+        made.append(dict(label=label, ref_delay=ref_delay))
+        return f"run{len(made)}"
+
+    def edges(run_folder, vdd):
+        ref_delay = made[-1]["ref_delay"]
+        source = ref_delay + np.arange(6) * 10e-9
+        divider = 51.3e-9 + moves[len(made) - 1] - 20e-9 + np.arange(8) * 10e-9
+        return source, source + 3.6e-9, divider, np.array([]), np.array([])
+
+    monkeypatch.setattr(setup, "run", run, raising=False)
+    monkeypatch.setattr(setup, "frequency_error", lambda *args: None, raising=False)
+    monkeypatch.setattr(loop, "edges", edges)
+    monkeypatch.setattr(loop, "code_at", lambda run_folder, moment, vdd: 136)
+    return setup, made
+
+
+def test_a_check_run_whose_divider_moved_is_paired_once_more(monkeypatch, capsys):
+    setup, made = placing_setup(monkeypatch, [2.303e-9, 2.303e-9])
+    later, placed = setup.check("folder", "", 1.71, loop.RUNNING_LOOKAHEAD, None, 0)
+    assert [entry["label"] for entry in made] == ["check_running", "check_running_2"]
+    assert made[1]["ref_delay"] - made[0]["ref_delay"] == pytest.approx(2.303e-9)
+    assert later == 0
+    assert "divider_moved_ns = 2.303" in capsys.readouterr().out
+
+
+def test_a_check_run_in_place_is_run_once(monkeypatch):
+    setup, made = placing_setup(monkeypatch, [0.2e-9])
+    setup.check("folder", "", 1.71, loop.RUNNING_LOOKAHEAD, None, 0)
+    assert len(made) == 1
+
+
+def test_a_divider_that_moves_again_fails_the_placement(monkeypatch):
+    setup, made = placing_setup(monkeypatch, [2.303e-9, 4.9e-9])
+    with pytest.raises(BenchError, match="no divider edge within 2 ns .* in check run 2"):
+        setup.check("folder", "", 1.71, loop.RUNNING_LOOKAHEAD, None, 0)
+    assert len(made) == loop.PLACING_RUNS

@@ -95,9 +95,9 @@ case("cold_ff_125C_30.3", "cold", "ff", ratio=30.3,
      lock_skew_ps=((0.7053, -13.87), (1.2141, -14.42)), flop_ps=(-3.125, 15.375))
 
 # the ff model with band 7 as the oscillator bench reads it on the top's loads at
-# 1.25 ps, 3.09 MHz above the model's 6 ps table at the band search's preset of
+# 1.25 ps, 3.03 MHz above the 6 ps staircase at the band search's preset of
 # 1.0395 V (design runs at ff, 1.89 V and -40 C; doc/failures.rst 1.10)
-case("cold_ff_band7_29.6", "cold", "ff", ratio=29.6, band_shift_hz=(7, 3.09e6))
+case("cold_ff_band7_29.6", "cold", "ff", ratio=29.6, band_shift_hz=(7, 3.03e6))
 
 for corner in ("tt", "ss", "ff"):
     for offset in (0.6, 0.8, 0.95):

@@ -41,6 +41,7 @@ CYCLES_RUN      = 10               # reference cycles of the transistor runs sta
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
 FREQUENCY_MATCH = 2e-4             # own check: loop deck's oscillator against the table at the preset
 CHECK_TAIL      = 2e-9             # a check run goes on this far past the divider edge it pairs
+PLACING_RUNS    = 2                # check runs of one placement: the second is paired on the first
 RUNNING_LOOKAHEAD = 3              # comparisons a check run looks past the first for the running code
 LIVE_LATER      = 1                # comparisons past the first where the step run is placed
 FINE_STEP       = 0.05             # control points of the transistor runs' fine sweep, about the lock
@@ -625,10 +626,15 @@ class Setup:
             self.hold_level(run, settle + PRE_RUN)
         source, ref_d, div, _, _ = edges(run, vdd)
         delay = ref_d[0] - source[0]
+        return self.first_usable(div, delay, "pre-run"), delay, code_at(run, ref_d[0], vdd)
+
+    def first_usable(self, div, delay, where):
+        """First divider edge that a reference placed against it meets after the oscillator settles."""
+        settle = OSC_SETTLE if self.kind == "transistor" else 0.0
         usable = div[div + START_ERROR - delay > settle + 2.5e-9]
         if usable.size == 0:
-            raise BenchError(f"{self.name}: no divider edge in the pre-run to pair the reference with")
-        return usable[0], delay, code_at(run, ref_d[0], vdd)
+            raise BenchError(f"{self.name}: no divider edge in the {where} to pair the reference with")
+        return usable[0]
 
     def hold_level(self, run, stop):
         """Preset level that holds the control node at the lock voltage, from the pre-run.
@@ -687,28 +693,46 @@ class Setup:
         the first on the running code) within span comparisons after the pump's first."""
         div0, delay = self.pairing(folder, header, vdd, nice)
         code_pre = self.paired[2]
-        ref_delay = div0 - delay
-        release = ref_delay + 1e-9
         tag = "_running" if wanted is None else ""
-        # The check pairs the reference edge 2 + span cycles after ref_delay with the
-        # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
-        stop = ref_delay + (2 + span) * T_REF + delay + CHECK_TAIL
-        run = self.run(f"check{tag}", folder, header, vdd, ref_delay, release, stop,
-                       held=True, nice=nice)
-        source, ref_d, div, _, tank = edges(run, vdd)
-        # the pump turns on at the falling edge after the first rising one past release
-        compared = source[source > release]
-        if compared.size < 2 + span:
-            raise BenchError(f"{self.name}: the check run ended before the first comparison")
+        shifts = list(wanted if wanted is not None else range(span + 1))
+        # The divider's count state comes out of the oscillator's start-up, which a change
+        # before it moves: the pre-run's early reference and its preset level set it up to
+        # seven oscillator periods apart from the check run at ss (doc/failures.rst 1.10).
+        # The check run's reference starts after the divider has settled, so a second
+        # check run, paired on the first one's divider, meets the same divider state.
+        for attempt in range(PLACING_RUNS):
+            ref_delay = div0 - delay
+            release = ref_delay + 1e-9
+            # The check pairs the reference edge 2 + span cycles after ref_delay with the
+            # divider edge near it, so it ends CHECK_TAIL past where that edge is due.
+            stop = ref_delay + (2 + span) * T_REF + delay + CHECK_TAIL
+            name = f"check{tag}" + (f"_{attempt + 1}" if attempt else "")
+            run = self.run(name, folder, header, vdd, ref_delay, release, stop, held=True,
+                           nice=nice)
+            source, ref_d, div, _, tank = edges(run, vdd)
+            # the pump turns on at the falling edge after the first rising one past release
+            compared = source[source > release]
+            if compared.size < 2 + span:
+                raise BenchError(f"{self.name}: the check run ended before the first comparison")
+            paired = []
+            for shift in shifts:
+                due = compared[1 + shift] + delay
+                div_edge = div[np.argmin(np.abs(div - due))] if div.size else np.inf
+                if abs(div_edge - due) > CHECK_TAIL:
+                    break
+                paired.append((shift, div_edge))
+            if len(paired) == len(shifts):
+                break
+            if attempt + 1 == PLACING_RUNS:
+                raise BenchError(f"{self.name}: no divider edge within {CHECK_TAIL * 1e9:g} ns of "
+                                 f"the comparison at {due * 1e9:.3f} ns in check run {attempt + 1}")
+            moved = self.first_usable(div, delay, "check run") - div0
+            print(f"check_{self.name}{tag}_divider_moved_ns = {moved * 1e9:.3f}")
+            div0 += moved
         if self.kind == "transistor":
             self.frequency_error(run, tank, compared[1], tag)
         found = []
-        for shift in (wanted if wanted is not None else range(span + 1)):
-            due = compared[1 + shift] + delay
-            div_edge = div[np.argmin(np.abs(div - due))] if div.size else np.inf
-            if abs(div_edge - due) > CHECK_TAIL:
-                raise BenchError(f"{self.name}: no divider edge within {CHECK_TAIL * 1e9:g} ns of "
-                                 f"the comparison at {due * 1e9:.3f} ns in the check run")
+        for shift, div_edge in paired:
             code = code_at(run, div_edge - 0.1e-9, vdd)
             if wanted is not None or code != cosim.RESET_WORD[1]:
                 found.append((shift, code, div_edge))
