@@ -107,8 +107,8 @@ loop deck. The events of one cycle are given in the next table.
 Each block is one file in spice/. The next table gives the MOS instance count (kit standard
 cells counted by their transistors) and the figures at tt from the block benches (schematic, the
 dtc on its extraction). The dtc, pfd, cp and bbpd rows come from the clean-clone sign-off run of
-this release (commit 4d3de09, the same figures as that of 8ec0f67), the vco row from that of commit a87c93e, whose blocks are
-the same, and the mmd row from a design run of the divider bench at tt on this release's
+this release (commit 4d3de09, the same figures as that of 8ec0f67), the vco row from vco bench
+design runs on this release's band bank (section 4.1), and the mmd row from a design run of the divider bench at tt on this release's
 netlists (``signoff sim signoff/fridtc.toml mmd --corner tt``). The outbuf and bias cells are unchanged since the first cut, and their rows come from
 its runs; the lf row gives the cell's element values.
 
@@ -515,10 +515,8 @@ at 0 (own row logic_crossing, pending).
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of commit 5fe26ec (``make check``), unless the last column says otherwise. Its
-figures equal those of the runs of 9e64fac and 02517fd except the loop bench's rows at ss and ff,
-moved by the fitted runs' left-out devices (doc/failures.rst 10.3), and the flow rows, from the
-third setup attempt (section 7). Block and loop rows are schematic figures with the DTC extracted
+sign-off run of commit 1d1183d (``make check``), the release with the wider band bank
+(doc/failures.rst 1.10). Block and loop rows are schematic figures with the DTC extracted
 from its layout; the model rows are model figures with parameters fitted to those block runs at
 the same corner, and
 the fractional spur is an estimate.
@@ -537,61 +535,61 @@ the fractional spur is an estimate.
      - 2.790
      - 2.642
      - 2.927
-     - vco bench design runs, band 7 at 0.4 V on the top's loads at 1.25 ps (section 4.1)
+     - vco bench, band 7 at 0.4 V on the top's loads at 1.25 ps (section 4.1)
    * - Lowest frequency at ff and 1.71 V, -40 and 125 C (GHz)
      - at most 2.96
      -
      -
      - 2.9378; 2.9341
-     - ``signoff sim`` of the vco bench, own row vco_low_end_low_supply (section 4.1)
+     - vco bench, own row vco_low_end_low_supply (section 4.1)
    * - Change of the lowest frequency from 2.5 to 1.25 ps (MHz)
      - at most 1
      - 0.343
      - 0.284
      - 0.401
-     - vco bench design runs, own row vco_half_step (section 4.1)
+     - vco bench, own row vco_half_step (section 4.1)
    * - Highest frequency (GHz)
      - at least 3.10
-     - 3.303
-     - 3.157
-     - 3.452
+     - 3.302
+     - 3.156
+     - 3.451
      - vco bench
    * - Band overlap (% of a step)
      - at least 20
-     - 72.9
-     - 53.5
-     - 92.1
+     - 60.7
+     - 42.8
+     - 78.2
      - vco bench
    * - Divider count errors, 40 intervals of 29/30 and 30/31
      - 0
      - 0
      - 0
      - 0
-     - mmd bench; 0, 0 and 0 in design runs of this release's converter (doc/failures.rst 5.16)
+     - mmd bench (doc/failures.rst 5.16)
    * - Divider count errors at 1.71 V and -40 C, nominal and two mismatch samples
      - 0
      -
      - 0, 0 and 23, not met
      -
-     - mmd bench design run, own row divider_count_cold (doc/failures.rst 5.16)
+     - mmd bench, own row divider_count_cold (doc/failures.rst 5.16)
    * - Reference spur, worse end of the lock range (dBc)
      - at most -42
-     - -92.64
-     - -90.81
-     - -90.91
+     - -92.52
+     - -91.36
+     - -91.57
      - pfdcp bench (section 4.3)
    * - Skew trim left once centred, worse end of the lock range (ps)
      - at least 4
-     - 7.28
-     - 7.70
-     - 4.52
+     - 6.91
+     - 7.62
+     - 4.34
      - pfdcp bench, PFD driven as in the chip (sections 4 and 4.3; doc/failures.rst 4.14, 4.15)
    * - Skew trim left once centred, ff at 125 C and ss at -40 C (ps)
      - at least 4
      -
      - -27.49, not met
-     - -11.29, not met
-     - pfdcp bench design runs, own rows bb_trim_margin_hot and bb_trim_margin_cold (section 4.3)
+     - -11.30, not met
+     - pfdcp bench, own rows bb_trim_margin_hot and bb_trim_margin_cold (section 4.3)
    * - DTC range (ps)
      - at least 360
      - 719.9
@@ -607,27 +605,27 @@ the fractional spur is an estimate.
      - dtc bench, extracted, units merged by bit
    * - Duty cycle, 8 mismatch samples (%)
      - 45 to 55
-     - 50.17 to 50.79
-     - 50.21 to 51.36
+     - 50.17 to 50.78
+     - 50.22 to 51.39
      - 48.88 to 49.18
      - outbuf bench
    * - Loop bandwidth, worst channel (MHz)
      - 0.8 to 1.2
-     - 0.912
-     - 1.097
-     - 0.888
+     - 0.901
+     - 0.903
+     - 0.921
      - model bench, with the filter's node loads and C3 = 0.7 pF (doc/failures.rst 9.8, 9.9)
    * - Phase margin, worst channel (degrees)
      - at least 55
-     - 59.87
-     - 56.74
-     - 59.39
+     - 60.02
+     - 56.40
+     - 59.79
      - model bench, as the bandwidth
    * - Fractional spur, worst near-integer channel (dBc, estimate)
      - at most -36
-     - -48.98
-     - -44.80
-     - -51.75
+     - -50.29
+     - -44.74
+     - -51.64
      - model bench, extracted DTC table, lock point following the control voltage, every
        channel from the reset gain word through the whole calibration (doc/model.rst section 4)
    * - Integrated jitter (ps, estimate)
@@ -638,28 +636,29 @@ the fractional spur is an estimate.
      -
    * - Lock error, settling run (ps)
      - at most 20
-     - 7.79
-     - 3.85
-     - 4.56
+     - 4.70
+     - 3.52
+     - 4.29
      - loop bench, fitted oscillator and divider
    * - Power, transistor cycles (mW)
      - at most 90
-     - 15.87
+     - 15.94
      -
      -
-     - loop bench, every block on transistors, held start (design run at commit 4ece983)
+     - loop bench, every block on transistors, held start
    * - Model against transistors, phase step (%)
      - at most 20
-     - 3.84
-     - 4.63
-     - 5.57
+     - 3.33
+     - 4.68
+     - 9.00
      - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 13.91
-     - 23.53
-     - 10.85
-     - loop bench against the model, step run started on the running code (doc/failures.rst 7.12); not met at ss (signoff/pending)
+     - 15.07
+     - 25.52, not met
+     - 34.71, not met
+     - loop bench against the model, step run started on the running code (doc/failures.rst
+       1.10, 7.12; signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 53
@@ -671,7 +670,7 @@ the fractional spur is an estimate.
      - 1 of 2, not met
      -
      -
-     - logic_crossing bench, clean-clone run of fb53552, own row (sections 4.1 and 4.3)
+     - logic_crossing bench, own row (sections 4.1 and 4.3)
    * - Unknown outputs after reset
      - 0
      - 0
@@ -701,9 +700,11 @@ The bandwidth and margin are judged with the pump's output and the oscillator's 
 loading the filter's two nodes. Their capacitance comes from an AC run at 1 MHz in the model's
 block runs (``modelfit.filter_loads``, schematic, on the lock band at the nine control voltages
 of the tuning table), and the loads of the next table are those at the lock voltage of R = 30.3,
-top wires included, from ``make model-cases`` at commit 4b3b4d9. C3 is 0.7 pF, so that C3 and
-the varactors together stay near the 1.4 pF of the design at the lock voltage; with C3 at 1.4 pF
-and the loads, the worst margin at ss is 52.74 degrees.
+top wires included, read between the table's voltages from the model cases of ``make
+model-cases`` at commit 3e864d7, the wider band bank. C3 is 0.7 pF, so that C3 and
+the varactors together stayed near the 1.4 pF of the design at the lock voltages of the earlier
+band bank; with C3 at 1.4 pF and the loads, the worst margin at ss was 52.74 degrees. On the
+wider bank ff locks R = 30.3 at 1.056 V, where the varactors add only 0.35 pF.
 
 .. list-table::
    :header-rows: 1
@@ -713,21 +714,21 @@ and the loads, the worst margin at ss is 52.74 degrees.
      - ss
      - ff
    * - lock band and voltage of R = 30.3 (V)
-     - 3, 0.714
-     - 1, 0.884
-     - 6, 0.856
+     - 3, 0.809
+     - 1, 0.903
+     - 6, 1.056
    * - control node load at the lock voltage (pF)
-     - 0.78
-     - 0.57
-     - 0.68
+     - 0.69
+     - 0.54
+     - 0.35
    * - control node load from 0.3 V to VDD - 0.3 V (pF)
      - 0.91 to 0.17
      - 0.92 to 0.19
-     - 0.90 to 0.16
+     - 0.90 to 0.15
    * - pump node load at the lock voltage (fF)
-     - 99
-     - 127
-     - 116
+     - 113
+     - 128
+     - 125
    * - C3 at the corner (pF)
      - 0.70
      - 0.79
@@ -1131,8 +1132,11 @@ slower than the one that ran 5fe26ec in 64.4 minutes (doc/failures.rst 10.5): th
 which this release did not change, took 60.7 CPU-minutes against 30.2. The clean-clone run of
 commit fb53552, run the same way with nothing else on the machine, took 75.3 minutes (4518 s):
 the specification checks 64.8 minutes (3886 s) and the fault checks 10.5 minutes (630 s), with
-484.1 CPU-minutes of benches, the flow bench 29.7 of them; the figures of the next paragraphs
-and table are those of 864371e.
+484.1 CPU-minutes of benches, the flow bench 29.7 of them. The clean-clone run of commit
+1d1183d, the wider band bank with a second check run at ss in the loop bench, took 87.7 minutes
+(5260 s): the specification checks 75.6 minutes (4534 s) and the fault checks 12.0 minutes
+(722 s), with 584.0 CPU-minutes of benches (loop 294.4, flow 34.7) and short design runs beside
+it at nice 19. The figures of the next paragraphs and table are those of 864371e.
 
 Sign-off starts at most eight commands at once in the order of the locked rows, so the loop
 bench's three corners start first. In each, the settling chain (pre-run, check run and lock

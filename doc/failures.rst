@@ -184,7 +184,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    and locks on band 7. The model's tuning table is still read at 6 ps,
    about 3 MHz slow at band 7. On this bank the loop bench at ss first
    stopped in the check run of its transistor cycles at R = 30.3, whose
-   divider came out of start-up apart from the pre-run's (7.17).
+   divider came out of start-up apart from the pre-run's (7.17), and at ff
+   the model's loop gain is further off the settling run's at the new lock
+   voltage (7.18, open).
 
 2. Output buffer
 ----------------
@@ -1171,6 +1173,24 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
         - -7.8
         - +58.3 to +42.9
         - +9.8
+
+7.18 Model's loop gain off at ff on the wider bank's lock point (open)
+   On the wider band bank (1.10) R = 30.3 locks at ff on band 6 at
+   1.066 V, against 0.856 V before, where the varactors' load on the
+   control node falls from 562 to 183 fF between the tuning table's
+   points at 0.945 and 1.217 V. The clean-clone run of commit 1d1183d fits
+   the settling run with 0.8846 of the model's loop gain at ff (0.9694 at
+   tt, 0.9810 at ss; 0.9358 at ff in the run of a87c93e), and the model
+   misses the frequency step by 34.71% at ff (15.07 and 25.52% at tt and
+   ss) and the phase step by 9.00%. The model comparison was redone on a
+   copy of that run's ff folder (tuning, DTC and model fit run again,
+   design run): the same 0.8846. With the model's control node load set
+   to the fitted oscillator's 311 fF at every voltage, in place of the
+   393 fF interpolated between the table's points, it fits 0.8828, and
+   with no load 0.8766, so the load is not the cause. Both loops follow
+   the same tuning curve through the same five points. Not mended; the
+   pump's current over the lock transient at this voltage is the next
+   thing to read (signoff/pending, model_freq_step and loop_gain_ratio).
 
 8. Loop logic
 -------------
