@@ -23,8 +23,9 @@ the flop skew once the edge counts show lock. The logic, its states and its regi
 described in doc/logic.rst, and the edge-by-edge model that judges the loop rows in
 doc/model.rst.
 
-The analog figures in this datasheet are schematic figures (no block is drawn yet), and the loop
-figures are from the model fitted to schematic block runs; each table names its run.
+The analog figures in this datasheet are schematic figures, except the DTC's, which come from its
+extracted layout (section 4.2), and the loop figures are from the model fitted to these block
+runs; each table names its run.
 
 2. Ports
 --------
@@ -42,7 +43,9 @@ The analog top ``fridtc`` has the ports in the next table. Digital levels are 0 
      - 1.8 V plus or minus 5%
    * - iref
      - input
-     - 20 uA bandgap current into the pin
+     - 20 uA at typical into the pin, from the bandgap voltage across a res_high_po resistor, so
+       that it follows the corner of the loop filter's resistors; the loop bandwidth and margin
+       figures assume such a source (section 4)
    * - ref_in
      - input
      - 100 MHz CMOS reference
@@ -166,6 +169,38 @@ its runs; the lf row gives the cell's element values.
        lock range once centred on the pump's lock point, both on the chip's drivers at the PFD
        pins (section 4.3)
      - pfdcp
+
+The bias cell takes iref as the chip must give it. Every bench feeds the pin from 1.2 V, which
+stands for the bandgap voltage, across a res_high_po_1p41 resistor of l = 259.3 um (60 kOhm at
+typical), through a mirror of gain 1. The current then follows the corner of the loop filter's
+res_high_po resistors: lower at ss with res high, higher at ff with res low. GAIN_CAL measures
+only the oscillator's gain, so the pump current after calibration, and with it the loop
+bandwidth, follows iref, and this source cancels the spread of the filter's R. The loop
+bandwidth and phase margin figures (section 5) assume such a source. The next table gives the
+current into the pin (ngspice operating point of the benches' source, bandgap_lines in
+fridtc/blockruns.py, design runs at each corner's models).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - iref (uA)
+   * - tt
+     - 27
+     - 20.00
+   * - ss, res high
+     - 125
+     - 16.68
+   * - ss, res high
+     - -40
+     - 18.22
+   * - ff, res low
+     - -40
+     - 23.96
+   * - ff, res low
+     - 125
+     - 21.94
 
 Both PFD inputs leave their blocks with one edge shape: div through the divider's output stage
 (2 um NMOS and 4 um PMOS) and ref_d through the DTC's output inverter, 3 and 6 um because its

@@ -429,6 +429,9 @@ row names its corners.
      - second review, case 3, transistor step from R = 29.70 to 29.72
      - the divider counted 30 for 29 in 22 of 65 intervals (mean modulus 29.81), so the case
        stays open; the divider bench counts the same word sequence right with a sine source
+   * - operating point of the bandgap source in fridtc/blockruns.py at tt, ss and ff
+     - the iref source that the bandwidth figures assume
+     - 20.00, 16.68 and 23.96 uA (18.22 uA at ss, -40 C; 21.94 uA at ff, 125 C)
 
 5. Logic bridges in the loop deck
 ---------------------------------

@@ -79,12 +79,21 @@ pready, pslverr              output     always 1 and 0
 dtc_code[8:0]                output     DTC code
 div_p[3:0]                   output     divider modulus minus 16
 band[2:0]                    output     oscillator band, 0 is the fastest
-icp_trim[3:0]                output     pump current, 0.6 to 1.35 times in 0.05 steps
+icp_trim[3:0]                output     pump current, 0.6 to 1.35 times in 0.05
+                                        steps at typical; narrower at slow, cold,
+                                        low supply (below)
 bb_trim[BB_TRIM_BITS-1:0]    output     flop skew trim
 preset_en, preset_sel[3:0]   output     filter preset and its level, 0.25 to 0.75 VDD
 cp_en, vco_en                output     pump and oscillator enables
 locked                       output     sequencer in LOCKED
 ===========================  =========  =============================================
+
+The span of icp_trim holds at typical and narrows at slow, cold, low supply.
+Read 100 ns after the pump's enable with its output at VDD / 2 (the pump
+bench's enable deck, ``fridtc.benches.pfdcp.enable_currents``, design runs,
+schematic), code 15 gave 2.19 times the up current of code 0 at tt (266.1
+against 121.3 uA) and 1.91 times at ss, 1.71 V and -40 C (199.8 against
+104.7 uA), against 2.25 by design.
 
 3. Sequencer
 ============
