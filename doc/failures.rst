@@ -1188,9 +1188,13 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    to the fitted oscillator's 311 fF at every voltage, in place of the
    393 fF interpolated between the table's points, it fits 0.8828, and
    with no load 0.8766, so the load is not the cause. Both loops follow
-   the same tuning curve through the same five points. Not mended; the
-   pump's current over the lock transient at this voltage is the next
-   thing to read (signoff/pending, model_freq_step and loop_gain_ratio).
+   the same tuning curve through the same five points. Read 5 ns after
+   each of the first nine comparisons, the settling run's control voltage
+   has moved 0.80 to 0.94 of the model's at the next reference edge (the
+   two are read at different points of the cycle), so the charge that the
+   pump gives for the long first pulses, or the filter's answer to it, at
+   this voltage is the next thing to read. Not mended (signoff/pending,
+   model_freq_step and loop_gain_ratio).
 
 8. Loop logic
 -------------
