@@ -803,7 +803,7 @@ edge latches, and every run places its reference against that edge.
 
 A lock run with every block as transistors does not fit in 30 CPU-minutes (``make loop-full``
 took 52 CPU-minutes at tt), so the two-run form of the specification serves. The settling run
-(1.9 us) and the step run (30.3 to 30.32, 0.7 us) use an oscillator and a divider fitted to
+(1.9 us) and the step run (30.3 to 30.32, 0.8 us) use an oscillator and a divider fitted to
 their benches at the corner: a digital oscillator whose frequency follows the model's smooth
 curve through the measured tuning points of the lock band drives the logic's counting divider
 directly, with the transistor divider's one-cycle word latency, and every other block is
@@ -1060,13 +1060,15 @@ same cycle figures. Before the hold, at commit 51e27a2, the ss early runs' error
 Without device bypass the cycle runs take about 7.7 CPU-minutes more a corner (cycles-only run
 at ss, 2141.8 CPU-s against 1679.4 with bypass).
 
-The step run now starts on the
-running code: the bench's logic wrapper turns the pump on only after the PFD has paired the
-first comparison on the running code, which is placed in lock (doc/failures.rst 7.12).
+The step run starts on the running code: the bench's logic wrapper turns the pump on only
+after the PFD has paired the first comparison on the running code, which is placed in lock
+(doc/failures.rst 7.12). The step comes 11 comparisons after the pump's enable, once the charge
+that the first pulses after the enable carry has settled (doc/failures.rst 7.18).
 
 The lock run is the phase step of the comparison with the model, and the step run its
-frequency step. The model starts from the transistor run's preset state and measured start
-error at the pump's first comparison. The loop gain is fitted to the transistor lock transient
+frequency step. The model starts from the transistor run's filter node voltages (pump, zero and
+control node) and its measured phase error: for the phase step at the pump's first comparison
+on the running code, for the frequency step two comparisons before the step. The loop gain is fitted to the transistor lock transient
 as a scale on the model's pump current (own check 0.9 to 1.1), and the end offset and creep of
 both are printed. Of the +41 ps at the end of the first cut's lock run, the model attributes
 2.5 ps at tt to static offset (pump mismatch and flop) and the rest to the tail of the filter's

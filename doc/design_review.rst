@@ -69,7 +69,7 @@ judged serious.
        cp_en held low is recorded in section 3.
    * - DR-7
      - CI needed 450 CPU-minutes against 240.
-     - One lock run that is also the phase step, a 0.7 us step run, short block
+     - One lock run that is also the phase step, a 0.8 us step run, short block
        measurements.
      - CI prints the time of every bench (fridtc/cputime.py); section 3 gives
        the measured lock run.

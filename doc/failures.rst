@@ -185,8 +185,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    about 3 MHz slow at band 7. On this bank the loop bench at ss first
    stopped in the check run of its transistor cycles at R = 30.3, whose
    divider came out of start-up apart from the pre-run's (7.17), and at ff
-   the model's loop gain is further off the settling run's at the new lock
-   voltage (7.18, open).
+   the model comparisons came apart from the runs at the new lock voltage
+   (7.18).
 
 2. Output buffer
 ----------------
@@ -992,7 +992,9 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    ps of zero skew at the PFD pins, where the step run is placed: the ss
    loop bench (design run) started the step 5.7 ps off and gave 23.75%,
    and the clean-clone sign-off run of commit a87c93e 12.71, 23.75 and
-   11.67% at tt, ss and ff. Open at ss.
+   11.67% at tt, ss and ff. With the comparison started from the run's own
+   filter state well after the pump's enable (7.18), design runs gave
+   21.70% at ss. Open at ss.
 
 7.13 Fitted divider's ideal edge moved the loop's lock point
    The fitted divider drove div from the logic's bridge, an 80 ps ramp
@@ -1174,27 +1176,55 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
         - +58.3 to +42.9
         - +9.8
 
-7.18 Model's loop gain off at ff on the wider bank's lock point (open)
+7.18 Model comparisons started off the runs' own state (loop gain at ff open)
    On the wider band bank (1.10) R = 30.3 locks at ff on band 6 at
-   1.066 V, against 0.856 V before, where the varactors' load on the
-   control node falls from 562 to 183 fF between the tuning table's
-   points at 0.945 and 1.217 V. The clean-clone run of commit 1d1183d fits
-   the settling run with 0.8846 of the model's loop gain at ff (0.9694 at
-   tt, 0.9810 at ss; 0.9358 at ff in the run of a87c93e), and the model
-   misses the frequency step by 34.71% at ff (15.07 and 25.52% at tt and
-   ss) and the phase step by 9.00%. The model comparison was redone on a
-   copy of that run's ff folder (tuning, DTC and model fit run again,
-   design run): the same 0.8846. With the model's control node load set
-   to the fitted oscillator's 311 fF at every voltage, in place of the
-   393 fF interpolated between the table's points, it fits 0.8828, and
-   with no load 0.8766, so the load is not the cause. Both loops follow
-   the same tuning curve through the same five points. Read 5 ns after
-   each of the first nine comparisons, the settling run's control voltage
-   has moved 0.80 to 0.94 of the model's at the next reference edge (the
-   two are read at different points of the cycle), so the charge that the
-   pump gives for the long first pulses, or the filter's answer to it, at
-   this voltage is the next thing to read. Not mended (signoff/pending,
-   model_freq_step and loop_gain_ratio).
+   1.066 V, against 0.856 V before. The clean-clone run of commit 1d1183d
+   missed the frequency step by 34.71% at ff (15.07 and 25.52% at tt and
+   ss) and fitted 0.8846 of the model's loop gain at ff (0.9694 and
+   0.9810). Design runs on copies of its ff folder found two causes.
+
+   - The step run's filter was not where the model started. Its start
+     from the lock values (``.ic``) moved the pump node by +10 mV within
+     0.1 ns, as the pump's floating switch nodes (ou at 1.72 V, od at
+     0.09 V in the operating point) settled. The step came 14 ns after the
+     pump's enable. With the pump disabled, the PFD held DN for the 40 ns
+     before the first reference edge, and the dump node, whose buffer
+     gives or takes 10 uA, ran to 1.46 V with the up source's node pu
+     behind it. The first two comparisons after the enable then carried
+     +22 and +8.5 fC where their -12 ps asked for -3 fC, which lifted the
+     control node by about 4.5 mV (0.45 MHz) just before the 2 MHz step.
+     The model, started at the preset, had neither.
+   - The pump's charge per comparison is not its DC current times the
+     pulse. With the output held by a source at ff and 1.066 V, a pulse of
+     800 ps gives 0.89 to 0.91 of it and 1200 ps 0.85 to 0.86: dump rises
+     at about 0.2 V/ns while one source is steered out, and pu's charge
+     goes to the output when the other side turns on. Within 100 ps of
+     zero skew the charge slope is 1.1 to 1.2 times the current. tt at
+     0.809 V gives the same shares, but the ff loop on band 6 (100 MHz/V)
+     is slower and more of its comparisons are long.
+
+   Fix: the model starts from the run's own pump, zero and control node
+   voltages, read 0.5 ns before the raw reference edge of its first
+   compared cycle, and the step comes 150 ns into a 0.8 us step run, 11
+   comparisons after the pump's enable, with the comparison started two
+   comparisons before it. Design runs of this change (``python3 -m
+   fridtc.benches.loop --corner X --no-cycles --jobs 3``, schematic with
+   the DTC extracted) gave the frequency step 16.02, 21.70 and 17.36% at
+   tt, ss and ff, the phase step 4.81, 5.20 and 9.45%, and loop gains of
+   0.9419, 0.9412 and 0.8763; at the lock run's first live comparison the
+   control node sits 11.9, 9.9 and 8.6 mV below the lock voltage after the
+   reset code's comparisons.
+   Attempt on the model's pump (design experiment, not adopted): the
+   charge of each comparison from a table of held-output runs at 21 skews
+   from -1200 to +1200 ps gave loop gains of 0.9845 at tt and 0.9205 at
+   ff, the phase step 1.68 and 5.53%, and the frequency step 10.53 and
+   20.19%. A table at each fit's lock voltages costs about 25 CPU-minutes
+   a fit, and it was not built.
+   Open: loop_gain_ratio at ff and model_freq_step at ss, where the
+   transistor frequency runs ahead of the model's by up to 0.43 MHz 15
+   cycles after the step, as the near-lock charge slope above would give.
+   The pump's enable is not mended either: the first pulses after cp_en
+   rises carry the dump node's offset from the disabled time.
 
 8. Loop logic
 -------------

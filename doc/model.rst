@@ -293,7 +293,10 @@ each channel now runs the whole calibration and a record of eight residue period
 
 ``fridtc.modelsim`` gives the loop bench the model's side of the comparison with transistors,
 from the same corner parameters and the preset state of the transistor run (band, icp_trim,
-vctrl, gain word in DTC steps per period, bb_trim). The loop bench fits those parameters on its
+vctrl, gain word in DTC steps per period, bb_trim). With ``nodes``, the transistor run's pump,
+zero and control node voltages read 0.5 ns (``NODES_LEAD``) before the raw reference edge of
+its first compared cycle, the model's run starts from them that long before its own first edge,
+in place of the settled preset. The loop bench fits those parameters on its
 own five-point tuning table, and reads the pump's lock point at the lock voltages of its own
 channels (R = 30.3 and 29.7) alone. Every fit, here and in the model bench, reads the pump's lock point
 and the flop's thresholds with the PFD driven as in the chip (the DTC on the reference, the

@@ -388,6 +388,11 @@ class Plant:
         """Every filter node to one voltage, as a settled preset leaves them."""
         self.modes = self.filter.modes([volts, volts, volts])
 
+    def set_nodes(self, nodes):
+        """Pump, zero and control node voltages, as a run being compared holds them."""
+        pump, zero, control = (float(v) for v in nodes)
+        self.modes = self.filter.modes([pump, zero, control])
+
     # ------------------------------------------------------------ blocks
     def _tuning(self, band, vco_en, vctrl):
         if not vco_en:

@@ -16,6 +16,7 @@ SLOWEST_WRAP   = 2 ** 16      # residue period of the spur channel nearest an in
 LIMIT_WRAPS    = 40           # CALIBRATE limit in the channel's own wraps, beyond 10 of the slowest
 RECORD_WRAPS   = 2 * spur.MIN_PERIODS
 LOCK_GRID_STEP = 0.001        # ratio step of the lock range's channels
+NODES_LEAD     = 0.5e-9       # a run started from read node voltages: to its first raw reference edge, s
 
 
 # ---------------------------------------------------------------- closed-form loop
@@ -146,14 +147,20 @@ class Run:
 
     gain is the DTC gain word in DTC steps per oscillator period. With
     start_error None the oscillator starts at a seeded phase, as a release
-    from the preset finds it.
+    from the preset finds it. nodes (pump, zero and control node voltages)
+    start the filter off the settled preset at vctrl, as a run being
+    compared holds them NODES_LEAD before the raw reference edge of its
+    first compared cycle, and the run then starts that long before its own.
     """
 
     def __init__(self, corner, ratio, band, icp_trim, vctrl, gain, bb_trim=None, seed=1,
-                 start_error=0.0, pump_scale=1.0, mu=logicref.MU_RESET, dtc_scale=1.0):
+                 start_error=0.0, pump_scale=1.0, mu=logicref.MU_RESET, dtc_scale=1.0, nodes=None):
         self.corner = corner
-        self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=0.0,
+        lead = 0.0 if nodes is None else NODES_LEAD * corner.f_ref - 0.5
+        self.plant = Plant(corner, seed=seed, vctrl=vctrl, dtc_scale=dtc_scale, ref_phase=lead,
                            pump_scale=pump_scale)
+        if nodes is not None:
+            self.plant.set_nodes(nodes)
         trim_bits = len(corner.trim_delay).bit_length() - 1
         self.logic = logicref.DividerLogic(ratio, gain=round(gain * logicref.GAIN_ONE), bb_trim=bb_trim,
                                            mu=mu, trim_bits=trim_bits)
@@ -220,24 +227,27 @@ def table_gain(corner, ratio, dtc_scale=1.0):
     return 1 / (ratio * corner.f_ref) / (corner.lsb() * dtc_scale)
 
 
-def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_scale=1.0):
+def lock_run(corner, preset, ratio=30.3, start_error=-400e-12, cycles=190, pump_scale=1.0, nodes=None):
     """Phase step from a preset state: divider-minus-ref_d error and LO frequency per cycle.
 
     preset holds band, icp_trim, vctrl, gain (DTC steps per period) and
     bb_trim as the transistor run starts. A negative start error is a reference that comes late.
+    nodes, the filter's node voltages of the run being compared, stand in for the settled preset.
     """
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
-              preset.get("bb_trim"), start_error=start_error, pump_scale=pump_scale)
+              preset.get("bb_trim"), start_error=start_error, pump_scale=pump_scale, nodes=nodes)
     run.cycles(cycles + 1)
     return np.array(run.ref_d[:cycles]), run.errors()[:cycles], run.frequencies()[:cycles]
 
 
-def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70, start_error=None):
+def step_run(corner, preset, ratio=30.3, ratio_step=30.32, step_at=50e-9, cycles=70, start_error=None,
+             nodes=None):
     """Channel step started in lock (or start_error off it), the new word taken at the first
-    divider edge after step_at."""
+    divider edge after step_at; nodes as in lock_run."""
     run = Run(corner, ratio, preset["band"], preset["icp_trim"], preset["vctrl"], preset["gain"],
               preset.get("bb_trim"),
-              start_error=corner.lock_skew(preset["vctrl"]) if start_error is None else start_error)
+              start_error=corner.lock_skew(preset["vctrl"]) if start_error is None else start_error,
+              nodes=nodes)
     start = run.plant.next_raw
     stepped = False
     while len(run.lo) < cycles + 1:
@@ -279,14 +289,14 @@ def step_error_pct(model, measured, step):
     return float(np.max(np.abs(model[:count] - measured[:count])) / abs(step) * 100)
 
 
-def fit_loop_gain(corner, preset, measured, ratio=30.3, start_error=-400e-12, skip=0):
+def fit_loop_gain(corner, preset, measured, ratio=30.3, start_error=-400e-12, skip=0, nodes=None):
     """Pump scale that makes the model's phase transient best match a measured one."""
     measured = np.asarray(measured, dtype=float)
     if measured.ndim != 1 or measured.size < 20 or not np.all(np.isfinite(measured)):
         raise ModelError("measured transient needs 20 or more finite cycles")
 
     def misfit(log_scale):
-        _, errors, _ = lock_run(corner, preset, ratio, start_error, measured.size, 10 ** log_scale)
+        _, errors, _ = lock_run(corner, preset, ratio, start_error, measured.size, 10 ** log_scale, nodes)
         return float(np.mean((errors[skip:] - measured[skip:]) ** 2))
 
     found = optimize.minimize_scalar(misfit, bounds=(-0.5, 0.5), method="bounded",

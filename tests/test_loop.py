@@ -226,6 +226,35 @@ def test_code_at_reads_the_word_on_the_pins(tmp_path):
         code_at(tmp_path / "missing", 1e-9, 1.8)
 
 
+def edge_columns(time_axis, sources, vdd=1.8):
+    """edges.txt columns with rising edges of ref_src at the times given, all else low."""
+    ref = np.zeros_like(time_axis)
+    for moment in sources:
+        ref[time_axis >= moment] = vdd
+        ref[time_axis >= moment + 4e-9] = 0.0
+    low = np.zeros_like(time_axis)
+    return np.column_stack([time_axis, ref, time_axis, low, time_axis, low, time_axis, low,
+                            time_axis, low])
+
+
+def test_filter_state_is_read_one_lead_before_the_first_compared_reference(tmp_path):
+    from fridtc import modelsim
+    time_axis = np.linspace(0, 40e-9, 4001)
+    np.savetxt(tmp_path / "edges.txt", edge_columns(time_axis, [5e-9, 15e-9, 25e-9]))
+    pump, zero, control = 1.0 + time_axis * 1e5, 1.0 + 0 * time_axis, 1.0 - time_axis * 1e5
+    np.savetxt(tmp_path / "filter.txt",
+               np.column_stack([time_axis, pump, time_axis, zero, time_axis, control]))
+    rows = np.array([[16.9e-9, -10e-12], [26.9e-9, -5e-12]])
+    moment = 15e-9 - modelsim.NODES_LEAD
+    assert loop.filter_state(tmp_path, rows, 1.8) == pytest.approx(
+        [1.0 + moment * 1e5, 1.0, 1.0 - moment * 1e5], abs=1e-6)
+    with pytest.raises(BenchError):
+        loop.filter_state(tmp_path, np.array([[4e-9, 0.0]]), 1.8)
+    (tmp_path / "filter.txt").unlink()
+    with pytest.raises(OSError):
+        loop.filter_state(tmp_path, rows, 1.8)
+
+
 # ---------------------------------------------------------------- fine lock sweep
 def test_fine_lock_reads_the_channel_off_the_fine_points(monkeypatch):
     from fridtc import tuning

@@ -514,6 +514,22 @@ def test_step_run_moves_the_lo_to_the_new_channel():
     assert np.mean(frequencies[:4]) == pytest.approx(30.3e8, rel=2e-5)
 
 
+def test_a_run_from_read_nodes_starts_there_one_lead_before_its_first_edge():
+    c = corner()
+    cal = modelsim.calibrate(c, 30.3)
+    preset = dict(band=cal["band"], icp_trim=cal["icp_trim"], vctrl=cal["vctrl"],
+                  gain=modelsim.table_gain(c, 30.3))
+    level = cal["vctrl"]
+    nodes = [level + 0.010, level, level]
+    run = modelsim.Run(c, 30.3, preset["band"], preset["icp_trim"], level, preset["gain"], nodes=nodes)
+    assert run.plant.node_voltages() == pytest.approx(nodes, abs=1e-9)
+    assert run.plant.next_raw == pytest.approx(modelsim.NODES_LEAD, abs=1e-15)
+    # the pump node above the others pulls the control node and the LO up
+    _, _, held = modelsim.step_run(c, preset, ratio_step=30.3, cycles=6, start_error=0.0)
+    _, _, pulled = modelsim.step_run(c, preset, ratio_step=30.3, cycles=6, start_error=0.0, nodes=nodes)
+    assert pulled[1] - held[1] > 0.1e6
+
+
 def test_preset_pulls_every_filter_node_to_its_level_and_vco_off_stops_the_divider():
     c = corner()
     plant = Plant(c, vctrl=0.3)

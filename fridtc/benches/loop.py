@@ -34,8 +34,9 @@ T_STEP_FITTED   = 20e-12           # longest step with the fitted oscillator and
 # A 40 ps step halved the time points of the tt step run, but moved ref_d edges by up to
 # 4.7 ps and the per-cycle oscillator frequency by up to 277 kHz, 14% of the step.
 LOCK_RUN        = 1.9e-6
-STEP_RUN        = 0.7e-6
-STEP_AT         = 50e-9
+STEP_RUN        = 0.8e-6
+STEP_AT         = 150e-9           # 11 comparisons after the pump's enable (doc/failures.rst 7.18)
+STEP_LEAD       = 2                # comparisons before the step where the model comparison starts
 PRE_RUN         = 30e-9
 CYCLES_RUN      = 10               # reference cycles of the transistor runs started in lock
 CYCLES_OFFSET   = 60e-12           # reference late (+) or early (-) by this at the start
@@ -368,6 +369,7 @@ def deck(header, cells, vdd, vvp, lock, ref_delay, release, stop, step_at=None, 
         "wrdata supply.txt i(vdda)",
         "wrdata codes.txt " + " ".join(f"v(dtc_code{bit})" for bit in reversed(range(9))),
         "wrdata vctrl.txt v(xdut.vctrl)",
+        "wrdata filter.txt v(xdut.cp_out) v(xdut.xlf.mid) v(xdut.vctrl)",
         ".endc",
         ".end",
     ]
@@ -1028,6 +1030,27 @@ def live_comparisons(run, rows, vdd):
     return rows[keep:]
 
 
+def filter_state(run, rows, vdd):
+    """Pump, zero and control node voltages of a run where the model's run of it starts.
+
+    The nodes are read modelsim.NODES_LEAD before the raw reference edge of
+    the first compared cycle, after the pump's enable and before its pulse.
+    The run's filter is not at the preset there: the start from the lock
+    values and the pump's enable move the pump node by several mV at ff
+    (doc/failures.rst 7.18).
+    """
+    from fridtc import modelsim
+    source = edges(run, vdd)[0]
+    before = source[source < rows[0, 0]]
+    if not before.size:
+        raise BenchError(f"no reference edge before the first comparison in {run.name}")
+    moment = before[-1] - modelsim.NODES_LEAD
+    columns = ngspice.read_wrdata(run / "filter.txt")
+    if len(columns) != 6 or not columns[0][0] <= moment <= columns[0][-1]:
+        raise BenchError(f"{run / 'filter.txt'} does not hold the filter nodes at {moment * 1e9:.3f} ns")
+    return [float(np.interp(moment, columns[2 * k], columns[2 * k + 1])) for k in range(3)]
+
+
 def compare_lock(corner, lock, lock_run, vdd):
     """Phase-step figures: model against the settling run from the same state."""
     from fridtc import modelsim
@@ -1035,9 +1058,12 @@ def compare_lock(corner, lock, lock_run, vdd):
     rows = live_comparisons(lock_run, rows, vdd)
     times, measured = rows[:, 0] - rows[0, 0], rows[:, 1]
     preset = model_preset(lock)
+    nodes = filter_state(lock_run, rows, vdd)
     model_times, model, _ = modelsim.lock_run(corner, preset, lock["ratio"], start_error=measured[0],
-                                              cycles=measured.size)
-    scale = modelsim.fit_loop_gain(corner, preset, measured, lock["ratio"], start_error=measured[0])
+                                              cycles=measured.size, nodes=nodes)
+    scale = modelsim.fit_loop_gain(corner, preset, measured, lock["ratio"], start_error=measured[0],
+                                   nodes=nodes)
+    print(f"model_start_vctrl_offset_mv = {(nodes[2] - lock['vctrl']) * 1e3:.2f}")
     print(f"model_start_error_ps = {model[0] * 1e12:.2f}")
     print(f"phase_step_error_pct = {modelsim.step_error_pct(model, measured, measured[0]):.2f}")
     print(f"loop_gain_ratio = {scale:.4f}")
@@ -1052,19 +1078,26 @@ def compare_lock(corner, lock, lock_run, vdd):
 def compare_step(corner, lock, step_run, ratio_step, step_at, vdd):
     """Frequency-step figure: model against the step run from the same state.
 
-    Both start at the pump's first comparison on the modulator's running code,
-    the model with the phase error measured there, as in compare_lock.
+    Both start STEP_LEAD comparisons before the step, in lock, the model with
+    the phase error and filter state measured there. The first pulses after
+    the pump's enable carry a charge that the model does not hold (doc/
+    failures.rst 7.18), so the step comes well after them.
     """
     from fridtc import modelsim
-    phases = from_first_comparison(step_run, np.loadtxt(step_run / "phase_error.txt"), vdd)
-    phases = live_comparisons(step_run, phases, vdd)
+    phases = np.loadtxt(step_run / "phase_error.txt")
+    first = int(np.searchsorted(phases[:, 0], step_at)) - STEP_LEAD
+    if first < 0:
+        raise BenchError(f"fewer than {STEP_LEAD} comparisons before the step in {step_run.name}")
+    phases = phases[first:]
     rows = np.loadtxt(step_run / "frequency.txt")
     rows = rows[rows[:, 0] >= phases[0, 0] - T_REF / 4]
     measured = rows[:, 1]
+    nodes = filter_state(step_run, phases, vdd)
     print(f"step_start_error_ps = {phases[0, 1] * 1e12:.2f}")
+    print(f"step_start_vctrl_offset_mv = {(nodes[2] - lock['vctrl']) * 1e3:.2f}")
     _, _, model = modelsim.step_run(corner, model_preset(lock), lock["ratio"], ratio_step,
                                     step_at=step_at - rows[0, 0], cycles=measured.size,
-                                    start_error=phases[0, 1])
+                                    start_error=phases[0, 1], nodes=nodes)
     size = (ratio_step - lock["ratio"]) * F_REF
     print(f"freq_step_error_pct = {modelsim.step_error_pct(model, measured, size):.2f}")
 
