@@ -550,8 +550,9 @@ at 0 (own row logic_crossing, pending).
 -----------------------
 
 The rows of the specification are given in the next table at every corner, from the clean-clone
-sign-off run of commit 1d1183d (``make check``), the release with the wider band bank
-(doc/failures.rst 1.10). Block and loop rows are schematic figures with the DTC extracted
+sign-off run of commit e206c82 (``make check``), the release with the wider band bank
+(doc/failures.rst 1.10) and the loop bench's model comparisons started from the runs' own
+filter state (doc/failures.rst 7.18). Block and loop rows are schematic figures with the DTC extracted
 from its layout; the model rows are model figures with parameters fitted to those block runs at
 the same corner, and
 the fractional spur is an estimate.
@@ -683,17 +684,18 @@ the fractional spur is an estimate.
      - loop bench, every block on transistors, held start
    * - Model against transistors, phase step (%)
      - at most 20
-     - 3.33
-     - 4.68
-     - 9.00
-     - loop bench against the model (section 6; doc/failures.rst 7.13 to 7.15)
+     - 4.81
+     - 5.20
+     - 9.45
+     - loop bench against the model, started from the run's filter state (section 6;
+       doc/failures.rst 7.13 to 7.15, 7.18)
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 15.07
-     - 25.52, not met
-     - 34.71, not met
-     - loop bench against the model, step run started on the running code (doc/failures.rst
-       1.10, 7.12; signoff/pending)
+     - 16.02
+     - 21.70, not met
+     - 17.36
+     - loop bench against the model, step 11 comparisons after the pump's enable, the model
+       started from the run's filter state (doc/failures.rst 7.12, 7.18; signoff/pending)
    * - Logic bench failures
      - 0
      - 0 of 53
@@ -1076,6 +1078,58 @@ slow pole-zero doublet (9.9 ps left after 1.9 us in the model, creeping at -20 p
 transistor run ends higher than the model, as the table shows. The settling run of the
 clean-clone run at tt is plotted beside the model in doc/plots/lock_model_tt.png.
 
+The clean-clone run of commit e206c82, with the model started from the runs' own filter state
+and the step 11 comparisons after the pump's enable, gave the figures of the next table
+(schematic loop against the model). The plot above still starts the model at the preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - control node load of the fitted oscillator at the lock voltage (fF)
+     - 690.4
+     - 526.0
+     - 301.0
+   * - start error at the pump's first live comparison (ps)
+     - 834.33
+     - 831.85
+     - 842.21
+   * - control node against the lock voltage there, where the model starts (mV)
+     - -11.85
+     - -9.88
+     - -8.59
+   * - lock error, last 20 cycles (ps)
+     - 4.70
+     - 3.52
+     - 4.29
+   * - loop gain fitted to the lock run, share of the model's
+     - 0.9419
+     - 0.9412
+     - 0.8763, below the own check's 0.9
+   * - end offset, transistors and model (ps)
+     - 22.84, 22.08
+     - 19.70, 21.20
+     - 8.53, 10.30
+   * - creep at the end, transistors and model (ps/us)
+     - -27.2, -35.7
+     - -19.5, -20.4
+     - -26.9, -32.4
+   * - model against transistors, phase step (%)
+     - 4.81
+     - 5.20
+     - 9.45
+   * - step comparison's start error and control node against the lock voltage (ps, mV)
+     - 14.97, 0.35
+     - 3.25, -0.69
+     - -29.76, -3.51
+   * - model against transistors, frequency step (%)
+     - 16.02
+     - 21.70
+     - 17.36
+
 The runs outside CI are given in the next table.
 
 .. list-table::
@@ -1173,7 +1227,11 @@ the specification checks 64.8 minutes (3886 s) and the fault checks 10.5 minutes
 1d1183d, the wider band bank with a second check run at ss in the loop bench, took 87.7 minutes
 (5260 s): the specification checks 75.6 minutes (4534 s) and the fault checks 12.0 minutes
 (722 s), with 584.0 CPU-minutes of benches (loop 294.4, flow 34.7) and short design runs beside
-it at nice 19. The figures of the next paragraphs and table are those of 864371e.
+it at nice 19. The clean-clone run of commit e206c82, the model comparisons started from the
+runs' own filter state and a step run 0.1 us longer, took 85.6 minutes (5136 s) with nothing
+beside it: the specification checks 75.1 minutes (4505 s) and the fault checks 10.4 minutes
+(626 s), with 580.1 CPU-minutes of benches (loop 281.2, flow 41.1). The figures of the next
+paragraphs and table are those of 864371e.
 
 Sign-off starts at most eight commands at once in the order of the locked rows, so the loop
 bench's three corners start first. In each, the settling chain (pre-run, check run and lock

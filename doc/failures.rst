@@ -1213,7 +1213,8 @@ with its cause and fix, grouped by block. Every run named was a schematic run.
    tt, ss and ff, the phase step 4.81, 5.20 and 9.45%, and loop gains of
    0.9419, 0.9412 and 0.8763; at the lock run's first live comparison the
    control node sits 11.9, 9.9 and 8.6 mV below the lock voltage after the
-   reset code's comparisons.
+   reset code's comparisons. The clean-clone run of commit e206c82 gave
+   the same figures.
    Attempt on the model's pump (design experiment, not adopted): the
    charge of each comparison from a table of held-output runs at 21 skews
    from -1200 to +1200 ps gave loop gains of 0.9845 at tt and 0.9205 at

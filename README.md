@@ -54,8 +54,8 @@ runs at the same corner, and the fractional spur is an estimate.
 | Phase margin (degrees) | at least 55 | 60.02 | 56.40 | 59.79 | model bench, model with the filter's node loads |
 | Fractional spur (dBc) | at most -36 | -50.29 | -44.74 | -51.64 | model bench, estimate, extracted DTC table, every channel from the reset gain word (doc/model.rst section 4) |
 | Jitter (ps) | at most 1.5 | not built | | | model bench, estimate |
-| Model against transistors, phase step (%) | at most 20 | 3.33 | 4.68 | 9.00 | loop bench, model and schematic |
-| Model against transistors, frequency step (%) | at most 20 | 15.07 | 25.52, not met | 34.71, not met | loop bench, model and schematic (doc/failures.rst 1.10, 7.12) |
+| Model against transistors, phase step (%) | at most 20 | 4.81 | 5.20 | 9.45 | loop bench, model and schematic, the model started from the run's filter state |
+| Model against transistors, frequency step (%) | at most 20 | 16.02 | 21.70, not met | 17.36 | loop bench, model and schematic, the model started from the run's filter state (doc/failures.rst 7.12, 7.18) |
 | Logic bench failures | 0 | 0 of 53 | | | logic bench, RTL against the model |
 | Logic bench crossing cases failed | 0 | 1 of 2, not met | | | logic_crossing bench, RTL against the ff model with the pump bench's schematic figures at 125 C (fails), and with band 7 as the vco bench reads it on the top's loads (locks), own row |
 | Unknown outputs after reset | 0 | 0 | | | reset bench, RTL |
@@ -63,19 +63,19 @@ runs at the same corner, and the fractional spur is an estimate.
 | Flow: setup slack (ns), slow and fast corner | at least 0 | -1.113, not met; +1.554 | | | flow bench, routed, 5% derate |
 | Flow: hold slack (ns), slow and fast corner | at least 0 | +0.274; +0.092 | | | flow bench, routed, 5% derate |
 
-Every figure comes from the clean-clone run of commit 1d1183d (8 cores, empty HOME), the
-release with the wider band bank. It took 87.7 minutes (5260 s): sign-off's specification
-checks took 75.6 minutes (4534 s, 22 of 29 items met) and the three fault checks of the
-synthesizer 12.0 minutes (722 s). The benches used 584.0 CPU-minutes (loop 294.4, mmd 69.5,
-model 57.1, pfdcp 40.2, vco 36.7, flow 34.7, dtc 33.1, logic 14.0, outbuf 3.2, logic_crossing
-1.0), plus 4.3 in the DTC's own configuration. Short design runs (operating points and pump
-enable runs, then the ff model comparison redone) ran beside it at nice 19. Every failure was on
-the pending list (SIGNOFF OPEN for the synthesizer, SIGNOFF PASS for the DTC), the three planted
-faults were caught, and pytest gave 394 passed with 1 expected failure. The run time and CPU
-asked of this release (45 minutes, 300 CPU-minutes) are both missed (signoff/pending, ci_time
-and ci_cpu; doc/datasheet.rst section 8). On this bank R = 30.3 locks at ff on band 6 at
-1.066 V, where the loop bench's settling run fits 0.885 of the model's loop gain, and the
-frequency step misses at ff as well as at ss (doc/failures.rst 1.10).
+Every figure comes from the clean-clone run of commit e206c82 (8 cores, empty HOME), the
+release with the wider band bank and the model comparisons started from the runs' own filter
+state. It took 85.6 minutes (5136 s): sign-off's specification checks took 75.1 minutes (4505 s,
+22 of 29 items met) and the three fault checks of the synthesizer 10.4 minutes (626 s). The
+benches used 580.1 CPU-minutes (loop 281.2, mmd 72.8, model 65.0, flow 41.1, dtc 34.0, pfdcp
+34.0, vco 30.7, logic 17.2, outbuf 3.4, logic_crossing 0.8), plus 4.4 in the DTC's own
+configuration, with nothing else on the machine. Every failure was on the pending list (SIGNOFF
+OPEN for the synthesizer, SIGNOFF PASS for the DTC), the three planted faults were caught, and
+pytest gave 396 passed with 1 expected failure. The run time and CPU asked of this release (45
+minutes, 300 CPU-minutes) are both missed (signoff/pending, ci_time and ci_cpu; doc/datasheet.rst
+section 8). On this bank R = 30.3 locks at ff on band 6 at 1.066 V, where the loop bench's
+settling run fits 0.876 of the model's loop gain, below the own check's 0.9 (doc/failures.rst
+7.18).
 
 Earlier clean-clone runs of the same benches on this machine took 75.3 minutes (commit fb53552,
 nothing beside it) to 121.9 minutes (commit 864371e); doc/datasheet.rst section 8 and
