@@ -2024,3 +2024,15 @@ of ``signoff run signoff/dtc.toml --only drc,lvs``.
    that leaves about 393 ps at ff with the double count out, so the
    resistor stays at l = 7.2. The ff range needs a smaller spread between
    ss and ff, or a shorter base delay at ss.
+
+11.12 Tap rows flush with their psdm at the array's ends
+   A clean-checkout run of the sign-off command found no fault, but a
+   KLayout deck with rule psd.5a (diffusion or tap enclosed by psdm by
+   0.125 um) found 66: both ends of each of the 33 unit rows. Each unit's
+   ptap runs from edge to edge under its own psdm, so abutted units make one
+   tap row whose psdm stops where the tap stops, at x = 0 and x = 115.5 um.
+   The kit's KLayout deck that sign-off runs has no psd.5a or nsd.5a rule.
+   Fix: psdm 0.125 um past both ends of every row, and of the unit drawn
+   alone (layout/dtc.py, tap_ends). The own check tests/test_layout_implant.py
+   grows each diffusion and tap by 0.125 um and finds no part outside its
+   implant in the DTC or the unit; on the earlier drawing it finds the 66.

@@ -43,6 +43,10 @@ CLEAR_W    = 0.42
 MIM_SIDE   = 1.5
 RAIL_W     = 0.48
 
+TAP_Y0     = DEVICE_Y + 1.47   # ptap row under the vss rail, abutting from cell to cell
+TAP_Y1     = DEVICE_Y + 1.88
+IMPLANT_ENC = 0.125   # psd.5a and nsd.5a: implant around its diffusion or tap
+
 # track order from the bottom of the cell
 TRACKS = [f"gate{bit}" for bit in range(9)] + ["vdd", "clear"]
 
@@ -62,6 +66,12 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
             x = round((start_x + i * (size + space)) / 0.005) * 0.005
             y = round((start_y + j * (size + space)) / 0.005) * 0.005
             box(cell, layer, x, y, x + size, y + size)
+
+
+def tap_ends(cell, x0, x1, y0=0.0):
+    """psdm past both ends of a row of abutted units, whose tap runs edge to edge."""
+    for x in (x0 - IMPLANT_ENC, x1):
+        box(cell, PSDM, x, y0 + TAP_Y0 - IMPLANT_ENC, x + IMPLANT_ENC, y0 + TAP_Y1 + IMPLANT_ENC)
 
 
 def track_y(name):
@@ -84,8 +94,8 @@ def unit_cell(name, tap=None):
         y = track_y(track)
         box(cell, MET1, 0, y - TRACK_W / 2, PITCH_X, y + TRACK_W / 2)
     rail_y = dy + 1.675
-    box(cell, TAP, 0, dy + 1.47, PITCH_X, dy + 1.88)
-    box(cell, PSDM, 0, dy + 1.345, PITCH_X, dy + 2.005)
+    box(cell, TAP, 0, TAP_Y0, PITCH_X, TAP_Y1)
+    box(cell, PSDM, 0, TAP_Y0 - IMPLANT_ENC, PITCH_X, TAP_Y1 + IMPLANT_ENC)
     box(cell, LI, 0, dy + 1.51, PITCH_X, dy + 1.84)
     box(cell, MET1, 0, rail_y - RAIL_W / 2, PITCH_X, rail_y + RAIL_W / 2)
     for x in (0.2, 1.2, 2.2):
@@ -240,6 +250,7 @@ def array(top, library):
             x = bus_x(track)
             box(top, MET1, x - 0.2, y - TRACK_W / 2, 0, y + TRACK_W / 2)
             box(top, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        tap_ends(top, 0, width, base)
         y = base + DEVICE_Y + 1.675
         x = bus_x("vss")
         box(top, MET1, x - 0.2, y - RAIL_W / 2, 0, y + RAIL_W / 2)
@@ -529,6 +540,7 @@ def dtc_cell(library):
 def unit_alone():
     """The unit with its ports labelled, for extraction on its own."""
     cell = unit_cell("dtc_unit", tap="gate0")
+    tap_ends(cell, 0, PITCH_X)
     label(cell, MET4, "ramp", PITCH_X - 0.3, DEVICE_Y + 0.4 + MIM_SIDE / 2)
     label(cell, MET1, "gate", 0.3, track_y("gate0"))
     label(cell, MET1, "clear", 0.3, track_y("clear"))
