@@ -355,7 +355,11 @@ the tracks beside it, so every gate driver has bit 8's 13.44 um pull-up (11.7).
    :width: 45%
 
 The checks and figures of the drawn cell are given in the next table, from the clean-clone
-sign-off run of commit 4d3de09, in the DTC's own configuration (signoff/dtc.toml).
+sign-off run of commit 4d3de09, in the DTC's own configuration (signoff/dtc.toml). The drawing of
+commit 98f5562 adds psdm past both ends of each tap row and nothing else; ``signoff run
+signoff/dtc.toml`` on a clean clone of it gave SIGNOFF PASS with the same DRC, LVS, area and
+ranges (719.8, 1239.6 and 410.6 ps), and pytest ran the implant check on it (doc/failures.rst
+11.12).
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +368,9 @@ sign-off run of commit 4d3de09, in the DTC's own configuration (signoff/dtc.toml
      - Result
    * - DRC, kit KLayout deck and Magic's full rules
      - no violation in either
+   * - psd.5a and nsd.5a, implant around diffusion and tap by 0.125 um; the kit's deck has
+       no such rule, so the own check tests/test_layout_implant.py stands in
+     - no violation (pytest in the same run)
    * - LVS, Magic extraction and netgen
      - unique match, 3,155 devices a side once netgen has merged parallel fingers, 13 ports
    * - drawn area

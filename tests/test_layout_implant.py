@@ -4,13 +4,10 @@
 # The kit's KLayout deck that sign-off runs has no rule for the enclosure of
 # diffusion or tap by psdm and nsdm (psd.5a, nsd.5a: 0.125 um, butting edges
 # excepted), so this own check stands in for it on the drawn cell.
-import importlib.util
-from pathlib import Path
-
 import gdstk
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from fridtc.unitcap import layout_module
 
 ENCLOSURE = 0.125
 GRID      = 0.005     # the kit's grid: a short enclosure is short by a grid step or more
@@ -19,10 +16,7 @@ PRECISION = 1e-4
 
 @pytest.fixture(scope="module")
 def layout():
-    spec = importlib.util.spec_from_file_location("dtc_layout", ROOT / "layout" / "dtc.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return layout_module()
 
 
 def polygons(cell, *layers):

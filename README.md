@@ -46,7 +46,7 @@ runs at the same corner, and the fractional spur is an estimate.
 | Skew trim left once centred, ff at 125 C and ss at -40 C (ps) | at least 4 | | -27.49, not met | -11.30, not met | pfdcp bench, schematic, own rows (doc/datasheet.rst 4.3, doc/failures.rst 4.16) |
 | DTC range (ps) | at least 360 | 719.9 | 1239.6 | 410.6 | dtc bench, extracted, flat; the same in the DTC's own configuration |
 | DTC INL (ps, 8 samples) | at most 1.5 | 0.37 to 0.82 | | | dtc bench, extracted, units merged by bit |
-| Drawn DTC: DRC, LVS and range (ps) | no error, match, at least 360 | clean, match, 719.8 | 1239.6 | 410.6 | DTC's own configuration (signoff/dtc.toml), extracted, 39,880 um2 |
+| Drawn DTC: DRC, LVS and range (ps) | no error, match, at least 360 | clean, match, 719.8 | 1239.6 | 410.6 | DTC's own configuration (signoff/dtc.toml), extracted, 39,880 um2; psd.5a and nsd.5a by the own check tests/test_layout_implant.py, which the kit's deck lacks (doc/failures.rst 11.12) |
 | Duty cycle (%, 8 samples) | 45 to 55 | 50.17 to 50.78 | 50.22 to 51.39 | 48.88 to 49.18 | outbuf bench, schematic |
 | Lock error (ps) | at most 20 | 4.70 | 3.52 | 4.29 | loop bench settling run, schematic |
 | Power (mW) | at most 90 | 15.94 | | | loop bench transistor cycles, schematic, held start |
