@@ -43,9 +43,9 @@ CLEAR_W    = 0.42
 MIM_SIDE   = 1.5
 RAIL_W     = 0.48
 
-TAP_Y0     = DEVICE_Y + 1.47   # ptap row under the vss rail, abutting from cell to cell
-TAP_Y1     = DEVICE_Y + 1.88
-IMPLANT_ENC = 0.125   # psd.5a and nsd.5a: implant around its diffusion or tap
+TAP_Y0      = DEVICE_Y + 1.47   # ptap row under the vss rail, abutting from cell to cell
+TAP_Y1      = DEVICE_Y + 1.88
+IMPLANT_ENC = 0.125             # psd.5a and nsd.5a: implant around its diffusion or tap
 
 # track order from the bottom of the cell
 TRACKS = [f"gate{bit}" for bit in range(9)] + ["vdd", "clear"]
